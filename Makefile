@@ -1,0 +1,33 @@
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/fourclk.toml
+
+.PHONY: all sim test pytest signoff pending clean
+
+all: cosim osdi
+
+include rtl/logic.mk
+include model/model.mk
+
+# typical closed loop on transistors
+sim: all
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+	cp build/signoff/fourclk.sim.loop/spec/loop/tt/lock_transient.png build/lock_transient.png
+	@echo "lock transient: build/lock_transient.png"
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# pending rows are printed whatever the verdict
+test: all logic-test cosim-smoke pytest
+	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

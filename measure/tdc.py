@@ -1,0 +1,384 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waves import MeasureError, crossings, read_wrdata
+
+PORTS = [f"q{i}" for i in range(16)] + ["sign"]
+OUTPUTS = [f"q{i}" for i in range(8)] + ["sign"] + [f"q{i}" for i in range(8, 16)]
+TAPS = len(OUTPUTS)
+SIGN_TAP = 8
+
+# The bench steps the time difference once per 3 ns cycle instead of the loop's 10 ns, to save run time.
+# Each falling edge leaves a tap before the next rising edge reaches it, and every flop has decided
+# before the next cycle starts, so the shorter cycle does not change the thresholds.
+PERIOD = 3e-9
+START = 2e-9
+# the op point can leave the set-reset latches balanced and drawing current, so leakage is taken after the last cycle
+TAIL = 3e-9
+QUIET = 1e-9
+EDGE = 200e-12
+SOURCE_OHMS = 50
+REF_LOAD = 40e-15
+FB_LOAD = 30e-15
+HOLD_AFTER = 2e-9
+POINTS_PER_STEP = 4
+WINDOW_STEPS = 9.5
+# At fast a 10 ps ceiling on the time step moved thresholds by up to 4.6 ps against a 2.5 ps run, so the
+# fine sweep steps at most one vernier step or 7 ps, which stays within one sweep point of that run.
+FINE_STEP = 7e-12
+SCOUT_STEP = 20e-12
+OUTSIDE_PS = (200, 300, 400)
+SCOUT_SPACING = 20e-12
+SCOUT_ATTEMPTS = 4
+FAILURES = ("simulation interrupted", "timestep too small", "singular matrix", "no such vector")
+
+FB_DRIVER = """.subckt tdc_bench_fb vdd vss a y
+xna m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpb y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+.ends tdc_bench_fb
+"""
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD: {error}") from error
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd
+
+
+def ref_buffer_include(netlist):
+    """The reference buffer comes with the cells when the bench lists it, else from the project."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    if ".subckt tdc " not in text.lower():
+        raise MeasureError(f"{netlist} holds no tdc")
+    if ".subckt ref_buffer " in text.lower():
+        return ""
+    own = Path.cwd() / "spice" / "ref_buffer.spice"
+    if not own.is_file():
+        raise MeasureError("no ref_buffer in the cells or in spice/")
+    return f'.include "{own}"\n'
+
+
+def pwl(times, vdd):
+    """Rising edges at the given times, each high for half a period."""
+    points = ["0 0"]
+    for time in times:
+        points.append(f"{time:.6e} 0")
+        points.append(f"{time + EDGE:.6e} {vdd}")
+        points.append(f"{time + PERIOD / 2:.6e} {vdd}")
+        points.append(f"{time + PERIOD / 2 + EDGE:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(header, netlist, vdd, delays, data_path, step_ceiling):
+    """A warm-up cycle at zero skew, then one cycle per source delay."""
+    delays = [0.0] + list(delays)
+    ref_edges = [START + k * PERIOD for k in range(len(delays))]
+    fb_edges = [edge + delay for edge, delay in zip(ref_edges, delays)]
+    stop = START + len(delays) * PERIOD + TAIL
+    ports = " ".join(PORTS)
+    vectors = " ".join(["v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
+    return f"""* tdc transfer sweep
+.include "{header}"
+.include "{netlist}"
+{ref_buffer_include(netlist)}{FB_DRIVER}
+.options method=trap
+
+vsupply vdd 0 {vdd}
+vtdc vdd vdd_tdc 0
+
+* reference through the reference buffer
+vref ref_source 0 {pwl(ref_edges, vdd)}
+rref ref_source ref_in {SOURCE_OHMS}
+xref vdd 0 ref_in ref_clk ref_buffer
+cref_clk ref_clk 0 {REF_LOAD}
+
+* feedback through a copy of the divider output stage
+vfb fb_source 0 {pwl(fb_edges, vdd)}
+rfb fb_source fb_in {SOURCE_OHMS}
+xfb vdd 0 fb_in fb_clk tdc_bench_fb
+cfb_clk fb_clk 0 {FB_LOAD}
+
+xdut vdd_tdc 0 ref_clk fb_clk {ports} tdc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step_ceiling:.3e} {stop:.6e} 0 {step_ceiling:.3e}
+wrdata {data_path} {vectors}
+.endc
+.end
+"""
+
+
+def simulate(workdir, name, text):
+    deck_path = workdir / f"{name}.cir"
+    log_path = workdir / f"{name}.log"
+    data_path = workdir / f"{name}.txt"
+    if data_path.exists():
+        data_path.unlink()
+    deck_path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    failed = result.returncode != 0
+    for line in log_path.read_text(errors="replace").lower().splitlines():
+        if line.startswith("error") or any(word in line for word in FAILURES):
+            failed = True
+    if failed or not data_path.is_file():
+        raise MeasureError(f"ngspice failed on {deck_path}, see {log_path}")
+    return data_path, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def edge_pairs(time, ref, fb, level, cycles):
+    """Pin-level rising edges of ref and fb, one pair per cycle after the warm-up."""
+    ref_edges = crossings(time, ref, level, rising=True)
+    fb_edges = crossings(time, fb, level, rising=True)
+    if ref_edges.size != cycles + 1 or fb_edges.size != cycles + 1:
+        raise MeasureError(f"expected {cycles + 1} edges on each input, found {ref_edges.size} on ref and {fb_edges.size} on fb")
+    skew = fb_edges - ref_edges
+    if np.any(np.abs(skew) > PERIOD / 4):
+        raise MeasureError("a feedback edge is not paired with its reference edge")
+    return ref_edges[1:], fb_edges[1:]
+
+
+def sample(time, value, at):
+    index = np.searchsorted(time, at)
+    if np.any(index >= time.size):
+        raise MeasureError("a read time lies past the end of the run")
+    return value[index]
+
+
+def read_sweep(path, vdd, cycles):
+    """Per cycle: pin time difference, the tap bits read before the next edge, and whether they held from 2 ns."""
+    columns = read_wrdata(path, ["time", "v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
+    time = columns["time"]
+    ref_edges, fb_edges = edge_pairs(time, columns["v(ref_clk)"], columns["v(fb_clk)"], vdd / 2, cycles)
+    later = np.maximum(ref_edges, fb_edges)
+    earlier = np.minimum(ref_edges, fb_edges)
+    read_late = np.append(earlier[1:], earlier[-1] + PERIOD) - 20e-12
+    read_early = later + HOLD_AFTER
+    if np.any(read_early >= read_late):
+        raise MeasureError("the next cycle starts before the outputs can be read")
+    levels = np.array([sample(time, columns[f"v({name})"], read_late) for name in OUTPUTS]).T
+    early = np.array([sample(time, columns[f"v({name})"], read_early) for name in OUTPUTS]).T
+    bits = levels > vdd / 2
+    undecided = int(np.sum((levels > 0.2 * vdd) & (levels < 0.8 * vdd)))
+    late = int(np.sum(np.any(bits != (early > vdd / 2), axis=1)))
+
+    current = columns["i(vtdc)"]
+    quiet = time > time[-1] - QUIET
+    busy = (time >= START) & (time <= START + (cycles + 1) * PERIOD)
+    if np.count_nonzero(quiet) < 2 or np.count_nonzero(busy) < 2:
+        raise MeasureError("too few points to average the supply current")
+    leakage = float(np.mean(current[quiet]))
+    average = float(np.trapezoid(current[busy], time[busy]) / (time[busy][-1] - time[busy][0]))
+    return {
+        "dt": fb_edges - ref_edges,
+        "bits": bits,
+        "undecided": undecided,
+        "late": late,
+        "leakage": leakage,
+        "average": average,
+    }
+
+
+def codes(bits):
+    return np.sum(bits, axis=1)
+
+
+def threshold(dt, bit):
+    """Best single split of one tap's bits over sorted time differences, and its number of transitions."""
+    order = np.argsort(dt)
+    dt, bit = dt[order], bit[order].astype(int)
+    # errors when the split sits before index k: ones below plus zeros above
+    ones_below = np.concatenate([[0], np.cumsum(bit)])
+    zeros_above = np.concatenate([np.cumsum((1 - bit)[::-1])[::-1], [0]])
+    errors = ones_below + zeros_above
+    best = np.flatnonzero(errors == errors.min())
+    k = best[len(best) // 2]
+    if k == 0 or k == dt.size:
+        raise MeasureError("a tap never changes over the sweep")
+    transitions = int(np.count_nonzero(np.diff(bit)))
+    return 0.5 * (dt[k - 1] + dt[k]), transitions == 1 and bit[0] == 0
+
+
+def transfer(dt, bits):
+    """Thresholds of every tap, then the figures of the linear range and outside it."""
+    dt = np.asarray(dt, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    if bits.ndim != 2 or bits.shape[1] != TAPS or bits.shape[0] != dt.size or dt.size < 2:
+        raise MeasureError(f"expected {TAPS} taps for each of {dt.size} points")
+    found = [threshold(dt, bits[:, tap]) for tap in range(TAPS)]
+    theta = np.array([value for value, _ in found])
+    clean = [ok for _, ok in found]
+    steps = np.diff(theta)
+    monotonic = sum(1 for tap in range(1, TAPS) if clean[tap - 1] and clean[tap] and steps[tap - 1] > 0)
+
+    low, high = theta.min(), theta.max()
+    centre, half = (low + high) / 2, (high - low) / 2
+    below = dt < low
+    above = dt > high
+    if dt.min() > centre - 2 * half or dt.max() < centre + 2 * half:
+        raise MeasureError("the sweep does not reach twice the linear range on both sides")
+    sign = bits[:, SIGN_TAP]
+    n = codes(bits)
+    wrong = (below & (sign | (n >= 9))) | (above & (~sign | (n <= 8)))
+    unsaturated = (below & (n != 0)) | (above & (n != TAPS))
+    return {
+        "thresholds": theta,
+        "step_max": float(steps.max()),
+        "step_min": float(steps.min()),
+        "step_mean": float((theta[-1] - theta[0]) / (TAPS - 1)),
+        "steps": monotonic,
+        "offset": float(theta[SIGN_TAP]),
+        "sign_errors": int(np.count_nonzero(wrong)),
+        "unsaturated": int(np.count_nonzero(unsaturated)),
+        "codes": int(np.unique(n).size),
+    }
+
+
+def scout_fit(dt, bits):
+    """Rough tap-8 threshold and step from codes inside the range, each taken at the middle of its interval."""
+    n = codes(np.asarray(bits, dtype=bool))
+    inside = (n > 0) & (n < TAPS)
+    if np.unique(n[inside]).size < 2:
+        raise MeasureError("the scouting sweep found fewer than two codes inside the range")
+    slope, intercept = np.polyfit(n[inside] - (SIGN_TAP + 0.5), np.asarray(dt)[inside], 1)
+    if not slope > 0:
+        raise MeasureError("the code falls as the feedback edge moves later")
+    return intercept, slope
+
+
+def next_window(dt, n, spacing):
+    """Where to scout next when no two codes fell inside the range."""
+    dt = np.asarray(dt, dtype=float)
+    if np.all(n >= TAPS):
+        return dt.min() - 6 * spacing, spacing
+    if np.all(n <= 0):
+        return dt.max() + 6 * spacing, spacing
+    order = np.argsort(dt)
+    rising = np.flatnonzero(np.diff(n[order]) > 0)
+    if rising.size == 0:
+        raise MeasureError("the code never rises across the scouting sweep")
+    k = rising[0]
+    return 0.5 * (dt[order][k] + dt[order][k + 1]), spacing / 3
+
+
+def fine_points(low, high, step):
+    spacing = step / POINTS_PER_STEP
+    return np.arange(low, high + spacing / 2, spacing)
+
+
+def sweep_targets(offset, step):
+    """Fine points over the range and a step beyond, then coarse points out past twice the range."""
+    fine = fine_points(offset - WINDOW_STEPS * step, offset + WINDOW_STEPS * step, step)
+    outside = []
+    for side in (-1, 1):
+        for fraction in (1.5, 2.2):
+            outside.append(offset + side * fraction * SIGN_TAP * step)
+        outside.extend(side * np.array(OUTSIDE_PS) * 1e-12)
+    return fine, np.array(outside)
+
+
+def extension(thresholds, fine_dt, step):
+    """Fine points to add where an end threshold lies within two points of the fine sweep's edge."""
+    margin = 2 * step / POINTS_PER_STEP
+    low, high = np.min(fine_dt), np.max(fine_dt)
+    points = []
+    if np.min(thresholds) - margin < low:
+        points.append(fine_points(low - 4 * step, low - margin / 4, step))
+    if np.max(thresholds) + margin > high:
+        points.append(fine_points(high + margin / 2, high + 4 * step, step))
+    return np.concatenate(points) if points else np.array([])
+
+
+def power_at_reference(leakage, average, vdd, period=10e-9):
+    """Supply power at the loop's 100 MHz from the energy of one measurement."""
+    return vdd * (leakage + (average - leakage) * PERIOD / period)
+
+
+def main():
+    workdir, header, netlist, vdd = environment()
+    workdir.mkdir(parents=True, exist_ok=True)
+    cpu_total = 0.0
+
+    # scout the range, moving the window until codes inside the range turn up
+    centre, spacing, skew = 0.0, SCOUT_SPACING, 0.0
+    for attempt in range(SCOUT_ATTEMPTS):
+        pins = centre + spacing * np.arange(-6, 7)
+        name = f"tdc_scout{attempt}"
+        data, cpu = simulate(workdir, name, deck(header, netlist, vdd, pins - skew, workdir / f"{name}.txt", SCOUT_STEP))
+        cpu_total += cpu
+        scout = read_sweep(data, vdd, pins.size)
+        skew = float(np.mean(scout["dt"] - (pins - skew)))
+        try:
+            offset, step = scout_fit(scout["dt"], scout["bits"])
+            break
+        except MeasureError:
+            if attempt == SCOUT_ATTEMPTS - 1:
+                raise
+        centre, spacing = next_window(scout["dt"], codes(scout["bits"]), spacing)
+
+    # fine sweep at the pins, widened once if an end threshold sits at its edge
+    fine, outside = sweep_targets(offset, step)
+    ceiling = min(FINE_STEP, step)
+    targets = np.concatenate([fine, outside]) - skew
+    data, cpu = simulate(workdir, "tdc_sweep", deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", ceiling))
+    cpu_total += cpu
+    sweep = read_sweep(data, vdd, targets.size)
+    dt, bits = sweep["dt"], sweep["bits"]
+    late, undecided = sweep["late"], sweep["undecided"]
+    result = transfer(dt, bits)
+    more = extension(result["thresholds"], dt[:fine.size], step)
+    if more.size:
+        data, cpu = simulate(workdir, "tdc_sweep_more", deck(header, netlist, vdd, more - skew, workdir / "tdc_sweep_more.txt", ceiling))
+        cpu_total += cpu
+        extra = read_sweep(data, vdd, more.size)
+        dt, bits = np.concatenate([dt, extra["dt"]]), np.vstack([bits, extra["bits"]])
+        late, undecided = late + extra["late"], undecided + extra["undecided"]
+        result = transfer(dt, bits)
+        if extension(result["thresholds"], np.concatenate([dt[:fine.size], extra["dt"]]), step).size:
+            raise MeasureError("an end threshold lies outside the fine sweep")
+    np.savetxt(workdir / "tdc_transfer.txt", np.column_stack([dt * 1e12, codes(bits), bits.astype(int)]),
+               fmt="%.3f " + "%d " * (TAPS + 1), header="dt_ps n " + " ".join(OUTPUTS))
+
+    print(f"step_max_ps = {result['step_max'] * 1e12:.3f}")
+    print(f"step_min_ps = {result['step_min'] * 1e12:.3f}")
+    print(f"step_mean_ps = {result['step_mean'] * 1e12:.3f}")
+    print(f"steps = {result['steps']}")
+    print(f"sign_errors = {result['sign_errors']}")
+    print(f"unsaturated_points = {result['unsaturated']}")
+    print(f"offset_ps = {result['offset'] * 1e12:.3f}")
+    print(f"codes = {result['codes']}")
+    print(f"late_outputs = {late}")
+    print(f"undecided_outputs = {undecided}")
+    print(f"power_mw = {power_at_reference(sweep['leakage'], sweep['average'], vdd) * 1e3:.4f}")
+    print(f"cpu_s = {cpu_total:.1f}")
+    for tap, value in enumerate(result["thresholds"]):
+        print(f"# tap {tap:2d} threshold {value * 1e12:8.2f} ps", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        sys.exit(1)

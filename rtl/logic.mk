@@ -1,0 +1,60 @@
+LOGIC_RTL := rtl/fourclk_cosim.sv rtl/fourclk_logic.sv rtl/fourclk_restart.sv \
+	rtl/fourclk_tdc_decode.sv rtl/fourclk_loop_filter.sv \
+	rtl/fourclk_thermometer.sv rtl/fourclk_lock_detect.sv
+LOGIC_BUILD := build/logic
+COSIM_BUILD := build/cosim
+COSIM_LIBRARY := $(COSIM_BUILD)/fourclk_cosim.so
+
+# port order that the d_cosim vectors rely on
+COSIM_INPUTS := VL_DATA(,din_high,17,0) VL_DATA(,din_low,17,0)
+COSIM_OUTPUTS := VL_DATA(,dout_3,18,0) VL_DATA(,dout_2,18,0) \
+	VL_DATA(,dout_1,18,0) VL_DATA(,dout_0,18,0)
+
+.PHONY: cosim cosim-smoke logic-test logic-bench logic-reset logic-synth
+
+cosim: $(COSIM_LIBRARY)
+
+# vlnggen names its output after the first .v argument and writes a bare
+# ".so" for these .sv files, which is renamed. It exits 0 even when Verilator
+# or the compiler fails, so the library and the port order are checked here.
+$(COSIM_LIBRARY): $(LOGIC_RTL) rtl/logic.mk
+	rm -rf $(COSIM_BUILD)
+	mkdir -p $(COSIM_BUILD)
+	cd $(COSIM_BUILD) && ngspice vlnggen -- --top-module fourclk_cosim \
+		$(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1 < /dev/null
+	test -f $(COSIM_BUILD)/.so || { cat $(COSIM_BUILD)/vlnggen.log; exit 1; }
+	test "$$(grep -h VL_DATA $(COSIM_BUILD)/_obj_dir/inputs.h | tr '\n' ' ')" = "$(COSIM_INPUTS) "
+	test "$$(grep -h VL_DATA $(COSIM_BUILD)/_obj_dir/outputs.h | tr '\n' ' ')" = "$(COSIM_OUTPUTS) "
+	mv $(COSIM_BUILD)/.so $@
+
+cosim-smoke: $(COSIM_LIBRARY)
+	ngspice -b tb/cosim_smoke.cir > $(COSIM_BUILD)/cosim_smoke.log 2>&1
+	grep -E '^(smoke|fine_[a-z]+ = )' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^smoke passed' $(COSIM_BUILD)/cosim_smoke.log
+
+LOGIC_BENCH := $(LOGIC_BUILD)/bench_obj/fourclk_tb
+LOGIC_RESET := $(LOGIC_BUILD)/fourclk_reset_tb
+
+logic-test: logic-bench logic-reset
+
+$(LOGIC_BENCH): tb/fourclk_tb.sv $(LOGIC_RTL) rtl/logic.mk
+	mkdir -p $(LOGIC_BUILD)
+	verilator --binary -j 2 --timescale 1ns/1ps -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC \
+		--top-module fourclk_tb --Mdir $(LOGIC_BUILD)/bench_obj -o fourclk_tb \
+		tb/fourclk_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/bench_build.log 2>&1 \
+		|| { cat $(LOGIC_BUILD)/bench_build.log; exit 1; }
+
+logic-bench: $(LOGIC_BENCH)
+	$(LOGIC_BENCH) +verilator+quiet
+
+$(LOGIC_RESET): tb/fourclk_reset_tb.sv $(LOGIC_RTL) rtl/logic.mk
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $@ tb/fourclk_reset_tb.sv $(LOGIC_RTL)
+
+logic-reset: $(LOGIC_RESET)
+	vvp -n $(LOGIC_RESET)
+
+logic-synth:
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log \
+		-p 'read_slang $(LOGIC_RTL) --top fourclk_cosim; synth -top fourclk_cosim; check -assert; stat'

@@ -1,0 +1,85 @@
+.subckt ilfd vdd vss vbn vbp injp injn k0 k1 k2 outp outn
+
+* code drivers
+xdrive0 k0 on0 vdd vss bank_driver
+xdrive1 k1 on1 vdd vss bank_driver
+xdrive2 k2 on2 vdd vss bank_driver
+xinvert0 on0 off0 vdd vss ilfd_inv
+xinvert1 on1 off1 vdd vss ilfd_inv
+xinvert2 on2 off2 vdd vss ilfd_inv
+
+* tank
+xcoil outp outn tap vss sky130_fd_pr__ind_05_220
+* 1.69 pF centres the lock range of code 3 on 3.0 GHz at tt
+xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.92 l=28.92
+xbit0 outp outn on0 off0 vss ilfd_tank_unit
+xbit1a outp outn on1 off1 vss ilfd_tank_unit
+xbit1b outp outn on1 off1 vss ilfd_tank_unit
+xbit2a outp outn on2 off2 vss ilfd_tank_unit
+xbit2b outp outn on2 off2 vss ilfd_tank_unit
+xbit2c outp outn on2 off2 vss ilfd_tank_unit
+xbit2d outp outn on2 off2 vss ilfd_tank_unit
+
+* cross-coupled pair
+xnp outp outn second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
+xnn outn outp second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
+xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* 200 bias units, about 1.9 mA at tt with the drain near 0.29 V
+xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=402 ps=402
+
+* feedback amplifier
+* The pair itself is the amplifier. Its common source sees the 2 GHz tank, so the
+* rectified second harmonic of the pair current appears there and is linked to the
+* t-network node.
+xcoil2 second sink tap2 vss sky130_fd_pr__ind_05_125
+* 10 pF holds the tail at ground for 2 GHz
+xdecap sink vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+xfixed2 second vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xlink second common sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xamp0 second on0 off0 vss ilfd_amp_unit
+xamp1a second on1 off1 vss ilfd_amp_unit
+xamp1b second on1 off1 vss ilfd_amp_unit
+xamp2a second on2 off2 vss ilfd_amp_unit
+xamp2b second on2 off2 vss ilfd_amp_unit
+xamp2c second on2 off2 vss ilfd_amp_unit
+xamp2d second on2 off2 vss ilfd_amp_unit
+
+* t-network and injection
+xteep outp common sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xteen outn common sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* 48 um switches, wider ones load the tank without widening the lock
+xinjp outp injp common vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=97 ps=97
+xinjn outn injn common vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=97 ps=97
+
+* wire loads
+* tank nodes 80 um, common 40 um, second 60 um, code lines 50 um
+cwirep outp vss 16f
+cwiren outn vss 16f
+cwirecommon common vss 8f
+cwiresecond second vss 12f
+cwireon0 on0 vss 10f
+cwireon1 on1 vss 10f
+cwireon2 on2 vss 10f
+.ends ilfd
+
+.subckt ilfd_inv in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ilfd_inv
+
+* 0.14 pF across the tank when on, plates pulled to vdd when off
+.subckt ilfd_tank_unit a b on off vss
+xca a x sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xcb b y sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xswitch x on y vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xra x off vss sky130_fd_pr__res_high_po_0p35 l=20
+xrb y off vss sky130_fd_pr__res_high_po_0p35 l=20
+.ends ilfd_tank_unit
+
+* 0.06 pF, the same share of the 2 GHz tank as a tank unit has of the 1 GHz tank
+.subckt ilfd_amp_unit top on off vss
+xc top x sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+xswitch x on vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr x off vss sky130_fd_pr__res_high_po_0p35 l=20
+.ends ilfd_amp_unit

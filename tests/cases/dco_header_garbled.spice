@@ -1,0 +1,3 @@
+* slow
+.temp 125
+.param vdd =

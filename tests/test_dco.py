@@ -1,0 +1,202 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import dco
+from measure.waves import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+INDUCTANCE = 1.52e-9
+
+
+def waves(frequency, length=4e-9, step=0.2e-12, amplitude=0.6, current=3e-3, tap_ratio=32, vdd=1.8):
+    time = np.arange(0.0, length, step)
+    phase = 2 * math.pi * frequency * time
+    return {
+        "time": time,
+        "vd": amplitude * np.sin(phase),
+        "bp": vdd / 2 * (1 + np.tanh(4 * np.sin(phase))),
+        "tap": vdd / 2 * (1 + np.tanh(4 * np.sin(phase / tap_ratio + 0.3))),
+        "idco": np.full(time.size, current),
+    }
+
+
+def tank(weights, fine_unit=0.15e-15, fixed=1.53e-12):
+    """Frequency of a tank with the given coarse bit capacitances; a fine unit removes fine_unit."""
+    def frequency(coarse, units):
+        capacitance = fixed - units * fine_unit
+        capacitance += sum(weight for k, weight in enumerate(weights) if coarse >> k & 1)
+        return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance))
+    return frequency
+
+
+def summary_from(frequency, first, last):
+    points = [(code, 0, frequency(code, 0)) for code in dco.window_codes(first, last)]
+    points += [(first, 64, frequency(first, 64)), (last, 64, frequency(last, 64))]
+    fit, residual = dco.fit_bands(points)
+    return dict(fit=fit, residual=residual, first=first, last=last)
+
+
+# frequency and warp
+
+def test_warp_correction_matches_trapezoidal_rule():
+    step = 5e-12
+    simulated = 2.9e9
+    exact = math.tan(math.pi * simulated * step) / (math.pi * step)
+    corrected = dco.warp_corrected(np.arange(0, 1e-9, step), simulated)
+    assert corrected == pytest.approx(exact, rel=2e-6)
+    assert corrected > simulated
+
+
+def test_window_frequency_swing_and_power():
+    data = waves(3.0e9, length=12e-9, amplitude=0.6, current=3e-3)
+    result = dco.measure_window(data, (0.5e-9, 12e-9), 1.8)
+    assert result["frequency"] == pytest.approx(3.0e9, rel=1e-5)
+    assert result["swing"] == pytest.approx(0.6, rel=1e-3)
+    assert result["power"] == pytest.approx(5.4e-3, rel=1e-6)
+
+
+def test_window_without_oscillation_fails():
+    data = waves(3.0e9, length=12e-9, amplitude=0.0)
+    with pytest.raises(MeasureError):
+        dco.measure_window(data, (0.5e-9, 12e-9), 1.8)
+
+
+def test_window_shorter_than_a_tap_period_fails():
+    data = waves(3.0e9, length=8e-9)
+    with pytest.raises(MeasureError):
+        dco.measure_window(data, (0.0, 8e-9), 1.8)
+
+
+# tap
+
+def test_tap_dividing_by_32_has_no_miscount():
+    data = waves(3.0e9, length=40e-9, step=2e-12)
+    wrong, periods = dco.tap_miscounts(data, (0.0, 40e-9), 1.8)
+    assert periods >= 2 and wrong == 0
+
+
+def test_tap_dividing_by_31_miscounts_every_period():
+    data = waves(3.0e9, length=40e-9, step=2e-12, tap_ratio=31)
+    wrong, periods = dco.tap_miscounts(data, (0.0, 40e-9), 1.8)
+    assert periods >= 2 and wrong == periods
+
+
+def test_stuck_tap_counts_its_missing_periods():
+    data = waves(3.0e9, length=40e-9, step=2e-12)
+    data["tap"] = np.zeros(data["time"].size)
+    wrong, periods = dco.tap_miscounts(data, (0.0, 40e-9), 1.8)
+    assert periods == 0 and wrong == 2
+
+
+# band fit and figures
+
+def test_fit_reproduces_every_band_between_the_points():
+    weights = [5.3e-15 * 2 ** k for k in range(7)]
+    weights[6] *= 1.02
+    frequency = tank(weights)
+    summary = summary_from(frequency, 40, 80)
+    for code in range(40, 81):
+        for units in (0, 17, 64):
+            assert summary["fit"](code, units) == pytest.approx(frequency(code, units), rel=1e-9)
+    assert summary["residual"] < 1e-9
+
+
+def test_fit_refuses_a_band_outside_its_codes():
+    summary = summary_from(tank([5.3e-15 * 2 ** k for k in range(7)]), 40, 50)
+    with pytest.raises(MeasureError):
+        summary["fit"](100, 0)
+
+
+def test_fit_needs_two_fine_codes():
+    frequency = tank([5.3e-15 * 2 ** k for k in range(7)])
+    with pytest.raises(MeasureError):
+        dco.fit_bands([(code, 0, frequency(code, 0)) for code in range(40, 50)])
+
+
+def test_overlap_of_a_fine_range_of_1_4_bands():
+    unit = 5.3e-15
+    frequency = tank([unit * 2 ** k for k in range(7)], fine_unit=1.4 * unit / 64)
+    figures = dco.band_figures(summary_from(frequency, 20, 100))
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.4 / 1.4, abs=0.5)
+    highest = max(figures["bands"], key=lambda code: -code)
+    step = frequency(highest, 64) - frequency(highest, 63)
+    assert figures["fine_step_khz"] == pytest.approx(step / 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("short_bit", [2, 6])
+def test_overlap_is_the_worst_carry(short_bit):
+    unit = 5.3e-15
+    weights = [unit * 2 ** k for k in range(7)]
+    weights[short_bit] += 0.3 * unit
+    frequency = tank(weights, fine_unit=1.4 * unit / 64)
+    figures = dco.band_figures(summary_from(frequency, 20, 100))
+    worst = min(figures["overlaps"], key=figures["overlaps"].get)
+    assert dco.carry(worst) == short_bit
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.1 / 1.4, abs=1.0)
+
+
+def test_window_codes_pin_every_carry():
+    codes = dco.window_codes(45, 80)
+    for bits in {dco.carry(code) for code in range(45, 80)}:
+        assert any(dco.carry(code) == bits and code + 1 in codes for code in codes)
+
+
+def test_chosen_codes_keep_the_fine_code_near_the_middle():
+    unit = 5.3e-15
+    frequency = tank([unit * 2 ** k for k in range(7)], fine_unit=1.6 * unit / 64)
+    chosen = dco.choose_codes(frequency, 20, 100, 3.0e9)
+    assert abs(chosen["fine"] - 32) <= 20
+    assert abs(chosen["freq_hz"] - 3.0e9) <= chosen["fine_step_hz"]
+    assert 100e3 < chosen["fine_step_hz"] < 200e3
+
+
+# inputs
+
+def test_header_gives_supply_and_temperature():
+    assert dco.read_header(CASES / "dco_header.spice") == (1.71, 125.0)
+
+
+def test_garbled_header_fails():
+    with pytest.raises(MeasureError):
+        dco.read_header(CASES / "dco_header_garbled.spice")
+
+
+def test_deck_needs_every_leaf(tmp_path):
+    (tmp_path / "tap.spice").write_text(".subckt tap a b\n.ends tap\n")
+    with pytest.raises(MeasureError):
+        dco.write_deck(tmp_path / "deck.spice", CASES / "dco_header.spice", CASES / "dco_cells.spice", 1.71,
+                       spice_dir=tmp_path)
+
+
+def test_deck_takes_missing_leaves_from_the_project(tmp_path):
+    for name in ("bias", "dco_buffer", "ilfd"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} a b\nR1 a b 1k\n.ends {name}\n")
+    (tmp_path / "tspc_div2.spice").write_text(
+        ".subckt tspc_div2 a b\nR1 a b 1k\n.ends tspc_div2\n\n"
+        ".subckt tspc_div2_input a b\nX1 a b tspc_div2\n.ends tspc_div2_input\n")
+    (tmp_path / "tap.spice").write_text(".subckt tap a b\nxin a b tspc_div2_input\n.ends tap\n")
+    deck = tmp_path / "deck.spice"
+    dco.write_deck(deck, CASES / "dco_header.spice", CASES / "dco_cells.spice", 1.71, spice_dir=tmp_path)
+    text = deck.read_text()
+    leaves = (tmp_path / "leaves.spice").read_text()
+    assert f'.include "{tmp_path / "tap.spice"}"' in text
+    for name in ("bias", "dco_buffer", "ilfd", "tspc_div2_input", "tspc_div2"):
+        assert f".subckt {name} " in leaves
+    assert "bank_driver" not in leaves and ".subckt dco " not in leaves
+    assert text.count("pwl(0 0)") == 71
+
+
+def test_deck_with_an_unknown_cell_fails(tmp_path):
+    (tmp_path / "tap.spice").write_text(".subckt tap a b\nxin a b nokit_divider\n.ends tap\n")
+    with pytest.raises(MeasureError):
+        dco.write_deck(tmp_path / "deck.spice", CASES / "dco_header.spice", CASES / "dco_cells.spice", 1.71,
+                       spice_dir=tmp_path)
+
+
+def test_failing_simulation_is_an_error(tmp_path):
+    with pytest.raises(MeasureError):
+        session = dco.Ngspice(CASES / "dco_bad_deck.spice", tmp_path / "log")
+        session.run("op")

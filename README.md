@@ -1,0 +1,63 @@
+# fourclk
+
+fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz transmit clock of a 2 Gb/s half-rate serializer from a 100 MHz reference. An LC DCO at 3.0 GHz is divided by 3 in an LC injection-locked frequency divider (ILFD), whose odd-order division comes from a T-network odd-to-even harmonic converter and self-injection of the second harmonic through a feedback amplifier tuned near 2 GHz (Kim, Lee and Choi, "Injection-Locked Frequency Divider Topology and Design Techniques for Wide Locking-Range and High-Order Division", Sections II-B, II-C and III). TSPC dividers by 2 and by 5 return the 1.0 GHz clock to 100 MHz, a two-line vernier TDC compares it with the buffered reference, and a PI filter in SystemVerilog steers the DCO fine bank. A TSPC divide-by-32 taps the DCO for band search and the frequency monitor.
+
+```
+ ref_in ──50 Ω──► ref_buffer ──ref_clk──┬──────────────► tdc ──q[15:0], sign──► logic (PI filter, lock detect)
+                                        │                 ▲                      │ fine[63:0] coarse[6:0] k[2:0] restart
+                                        └──► logic clock  │ fb_clk               ▼
+                                                          │            bank drivers ──► dco (3.0 GHz, ind_03_90)
+                                              chain (/2, /5) ◄── fb_out                  │
+                                                          ▲                              ▼
+                     clk_out_p/n ◄── out_buffer ◄── ilfd (/3, 1.0 GHz, ind_05_220) ◄── dco_buffer ──► tap (/32) ──► tap_clk
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi |
+| `make sim` | runs the typical closed loop on transistors, prints whether it locked and writes build/lock_transient.png |
+| `make test` | runs the logic benches, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
+| `make sim-model` | runs the behavioural loop (Verilog-A DCO and ILFD, XSPICE dividers and TDC, the real logic) |
+
+CI runs `.ci/run`, which installs the Python packages of requirements.txt and calls `make test`.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. `signoff run` compares the project with its locked limits, runs every bench at every corner and judges each figure. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| spice | one block a file, hand-written SPICE subcircuits, and the levels above them (chain, tap, fourclk_analog) |
+| rtl, tb | the logic in SystemVerilog, its d_cosim wrapper, and its benches |
+| model | Verilog-A DCO and ILFD and the behavioural loop deck |
+| bench | short ngspice decks of the bias, dividers and buffers |
+| measure | Python benches, measurement and plotting |
+| tests | pytest of measure, with tests/cases for inputs the project writes |
+| signoff | configuration, the locked limits and the pending list |
+| doc | design review table, design failure notes |
+
+## Floorplan sketch and wire loads
+
+Every schematic carries 0.2 fF/um on its routed nets, with lengths from this sketch. The DCO coil (ind_03_90) sits at the left edge with the DCO core and banks beside it. The DCO buffer is placed between the DCO and the ILFD, whose coils (ind_05_220 for the tank, ind_05_125 for the feedback amplifier) take the middle. The output buffer sits at the ILFD's right edge next to the serializer, and the chain, tap, reference buffer and TDC form a digital strip along the bottom beside the logic.
+
+| net | length | load |
+|---|---|---|
+| bias lines to the blocks | 300 um | 60 fF and 45 ohm as a pi section |
+| DCO tank to DCO buffer | 50 um | 10 fF a side |
+| DCO buffer to ILFD injection gates | 150 um | 30 fF a side |
+| DCO buffer to tap | 200 um | 40 fF |
+| ILFD tank to output buffer | 50 um | 10 fF a side |
+| output buffer to chain | 100 um | 20 fF |
+| chain to TDC | 150 um | 30 fF |
+| reference buffer to TDC and logic | 200 um | 40 fF |
+| logic to bank drivers | 200 um | 40 fF each |
+
+Nets inside each block carry their own estimate beside the devices.
