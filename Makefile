@@ -8,10 +8,13 @@ all: cosim osdi
 include rtl/logic.mk
 include model/model.mk
 
-# typical closed loop on transistors
+LOOP_TT := build/signoff/fourclk.sim.loop/spec/loop/tt
+
+# typical closed loop: the loop bench, then the whole transistor loop for 120 cycles
 sim: all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
-	cp build/signoff/fourclk.sim.loop/spec/loop/tt/lock_transient.png build/lock_transient.png
+	$(PYTHON) -m measure.loop --whole $(LOOP_TT)
+	cp $(LOOP_TT)/whole/lock_transient.png build/lock_transient.png
 	@echo "lock transient: build/lock_transient.png"
 
 pytest:

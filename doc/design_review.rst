@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A TDC with a zero code is a dead zone, and the locked loop wanders a whole step (2.3 to 4.2 ps rms against 2.0 ps).
      - fails jitter
      - The vernier is offset by half a step, so it reads plus or minus 0.5 to 7.5 steps and has no zero code. The quantisation part of the jitter budget will come from the model's locked phase-error sequence.
-     - tdc bench (no zero code, RUN_R2); the model bench locked for 50 us is not built yet.
+     - tdc bench at tt (``signoff sim signoff/fourclk.toml tdc --corner tt``): all 18 codes appear, and the code steps from n = 8 (-0.5) to n = 9 (+0.5) between -1.84 and -0.14 ps, so there is no dead zone. The model bench locked for 50 us and the measure test of the quantisation part are not built yet (model, signoff/pending).
    * - R3
      - A band hop fires on an ordinary phase error, and acquisition hunts.
      - blocks the design
@@ -41,27 +41,27 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A TDC step of 8 to 13 ps at typical becomes 16 to 22 ps at slow.
      - fails tdc_step
      - Mean step at most 8 ps and largest at most 10 ps at typical.
-     - tdc bench at slow and at the slow-cold crossing (RUN_R6).
+     - tdc bench: mean and largest step 6.91 and 8.39 ps at tt, 8.08 and 8.24 ps at slow, 5.81 and 6.79 ps at fast, and 9.32 and 11.54 ps at the slow-cold crossing (ss, 1.71 V, -40 C, run with a header written for it), all within 15 ps.
    * - R7
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
      - Split the phase step (loop, 120 cycles from preset codes) from the frequency step (step, 100 cycles from lock), and time 20 transistor cycles first.
-     - RUN_R7
+     - The whole transistor loop (about 1,500 transistors) runs at 14 to 20 ms of CPU a time point, so 120 reference cycles at a 5 ps step take about 85 minutes at tt. The loop bench therefore runs the specification's pair of runs (a settling run on behavioural oscillators and dividers fitted at the corner, and ten reference cycles on transistors from lock), and the whole transistor loop is ``make sim``. CPU of each part at each corner is printed by the bench (``preset_cpu_s``, ``transistor_cpu_s``).
    * - R8
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
      - The amplifier's load is switched by the same code bits with the same MIM share as the tank.
-     - RUN_R8
+     - ilfd bench at slow and fast, with the amplifier bank switched by the code bits. Not yet met: the divider locked only at tt in the first pass, and slow and fast are the subject of the ILFD's second pass (ilfd_low and ilfd_high stay in signoff/pending).
    * - R9
      - The coarse-bank numbers do not add up, and the fine range is short at slow.
      - costs dco_overlap
      - Fine unit of 110 to 120 kHz at typical, band steps restated.
-     - RUN_R9
+     - dco bench at slow: the overlap of every band in the 2.94 to 3.06 GHz window (bands 4 to 29) is 33.8 to 37.4 %, the smallest at the carries 7 to 8 and 23 to 24. The 31-to-32 carry lies just outside the window with the final sizing and gave 35.9 % on the sizing before it. Fine step 130 kHz at tt and slow, fine range 1.61 band steps at slow and 3.06 GHz.
    * - R10
      - The bias current leaves its window at the crossings.
      - costs DCO swing and ILFD range
      - Size every block for 0.53 to 1.93 times typical bias, or flatten the bias.
-     - RUN_R10
+     - The bias mixes n-diffusion resistance (res_generic_nd) into res_high_po, which narrows its current to 0.77 to 1.17 times typical at the crossings (0.69 to 1.40 with res_high_po alone). The DCO held 0.635 V of swing at 0.53 times bias at tt on the sizing before the last. The DCO and ILFD benches have not been run at the crossings yet (crossings, signoff/pending).
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift

@@ -23,11 +23,14 @@ TAP_RATIO = 32
 STEP = 5e-12
 EDGE = 100e-12
 START = 30e-9
-SETTLE = 8e-9
-JUMP_SETTLE = 20e-9
+SETTLE = 10e-9
+JUMP_SETTLE = 30e-9
 FINE_SETTLE = 12e-9
+# the tank swing dips for a few ns when every coarse bit turns over, and the buffer can give a runt pulse
+TAP_SETTLE = 12e-9
 WINDOW = 11.5e-9
 MARGIN = 4
+FIT_LIMIT = 200e-6
 LONGEST_TAIL = 400e-9
 TAP_PERIODS = 3.1
 KICK = 0.045
@@ -428,7 +431,7 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
         bottom_length = TAP_PERIODS * TAP_RATIO / 2.3e9 if with_tap else WINDOW + SETTLE
         ends = [
             Segment(0, FINE_UNITS, 3e-9 + top_length, settle=3e-9, tap=with_tap),
-            Segment(COARSE_TOP, 0, 3e-9 + bottom_length, settle=3e-9, tap=with_tap),
+            Segment(COARSE_TOP, 0, TAP_SETTLE + bottom_length, settle=TAP_SETTLE, tap=with_tap),
         ]
         pause = sum(segment.length for segment in ends)
         ends.append(Segment(COARSE_TOP, 0, 1e-9, measured=False))
@@ -462,6 +465,8 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
         session.close()
 
     frequency, residual = fit_bands(points)
+    if residual > FIT_LIMIT:
+        raise MeasureError(f"band fit misses a measured band by {residual * 1e6:.0f} ppm")
     summary.update(found=found, points=points, fit=frequency, residual=residual, first=first, last=last,
                    plan=[(segment.coarse, segment.fine, *window) for segment, window in zip(ends + near, windows)])
     return summary

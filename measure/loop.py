@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.dco import STEP as TIME_STEP_MAX
-from measure.waves import MeasureError, crossings, read_wrdata
+from measure.waves import MeasureError, crossings, frequency, read_wrdata
 
 REF_PERIOD = 10e-9
 REF_EDGE = 250e-12          # 0 to 100 %, 200 ps from 10 to 90 %
@@ -21,20 +21,27 @@ LOCK_WINDOW = 50
 LOCK_ERROR_HALF = 3         # 1.5 TDC steps in half steps
 COMPARE_EDGE = 7            # reference edge after rst_n rises whose comparison the filter uses first
 RESTART_EDGE = 6
+RESTART_INDEX = 7           # the restart falls on the eighth reference edge of the run
+PAUSE = 88.5e-9             # after the first feedback edge, before the first compared reference edge
+CHECK_CYCLES = 10
+CHECK_PHASE_ERROR = 20e-12  # inside the TDC range, so the correction sign shows at once
+TRIM_FROM = 30e-9
+TRIM_STOP = 80e-9
+TRIM_ROUNDS = 3
+FINE_TOP = 60
+FINE_BOTTOM = 4
 LOGIC_WIRE = 40e-15         # 200 um from the logic to the banks
 
 TRACE = re.compile(r"loop_trace (\d+) (\d) (-?\d+) (\d+) (\d)")
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted|run simulation\(s\) aborted",
                      re.I | re.M)
 FIGURE = re.compile(r"^\s*(power_supply_a)\s*=\s*(\S+)", re.M)
+ALIGNMENT = re.compile(r"^alignment_start = (\S+)", re.M)
 
 
-def reference_edges(count, shift_from=None, shift=0.0):
-    """Rising edge times of the reference source, those from index shift_from on moved by shift."""
-    times = REF_START + REF_PERIOD * np.arange(count)
-    if shift_from is not None:
-        times[shift_from:] += shift
-    return times
+def reference_edges(count):
+    """Rising edge times of the reference source up to the restart."""
+    return REF_START + REF_PERIOD * np.arange(count)
 
 
 def reference_pwl(edges, stop, vdd):
@@ -52,7 +59,33 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(root, header, netlist, vdd, codes, edges, stop, voltages):
+def deck(root, header, netlist, vdd, codes, stop, voltages, phase_error, trim=False):
+    """The whole transistor loop. The run pauses after the first feedback edge that follows the
+    restart and moves the later reference edges so that the next feedback edge is phase_error late."""
+    early = reference_edges(RESTART_INDEX + 1)
+    restart_time = float(early[-1])
+    fb_period = 30.0 / codes["dco_hz"]
+    if trim:
+        control = "run\nwrdata loop_dco.dat v(xana.dco_p) v(xana.dco_n)"
+    else:
+        control = f"""stop when time > {PAUSE:g}
+run
+let first_feedback = -1
+let restart_clock = -1
+meas tran first_feedback when v(fb_clk)={vdd / 2:g} rise=1 from={restart_time + 1e-9:g}
+meas tran restart_clock when v(ref_clk)={vdd / 2:g} rise=1 from={restart_time - 1e-9:g}
+let late_start = first_feedback + {fb_period:.6e} - {phase_error:g} - (restart_clock - {restart_time:g})
+if first_feedback < 0 or restart_clock < 0
+  let late_start = -1
+end
+echo "alignment_start = $&late_start"
+delete all
+alter @vlate[pulse] = [ 0 {vdd} $&late_start {REF_EDGE:g} {REF_EDGE:g} {REF_PERIOD / 2 - REF_EDGE:g} {REF_PERIOD:g} ]
+resume
+wrdata loop_edges.dat v(ref_clk) v(fb_clk) v(locked)\nwrdata loop_dco.dat v(xana.dco_p) v(xana.dco_n)
+let power_supply_a = -1
+meas tran power_supply_a avg i(vdd) from={max(stop - LOCK_WINDOW * REF_PERIOD, PAUSE + 10e-9):g} to={stop:g}
+print power_supply_a"""
     fine_nodes = " ".join(f"f{index}" for index in range(63, -1, -1))
     rail = {0: "lo", 1: "hi"}
     presets = [rail[bit] for bit in reversed(bits(codes["ilfd"], 3))]
@@ -76,8 +109,9 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 vrst rst_a 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 200e-12:g} {vdd})
 
-* reference, 50 ohm source and pad
-vref ref_source 0 pwl({reference_pwl(edges, stop, vdd)})
+* reference, 50 ohm source and pad; vlate takes over after the restart edge
+vref ref_source ref_late pwl({reference_pwl(early, restart_time + REF_PERIOD, vdd)})
+vlate ref_late 0 pulse(0 {vdd} 1 {REF_EDGE:g} {REF_EDGE:g} {REF_PERIOD / 2 - REF_EDGE:g} {REF_PERIOD:g})
 rref ref_source ref_in 50
 cpad ref_in 0 300f
 
@@ -114,11 +148,7 @@ xobserve locked locked_seen vobs 0 bank_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
-wrdata loop_edges.dat v(ref_clk) v(fb_clk) v(locked)
-let power_supply_a = -1
-meas tran power_supply_a avg i(vdd) from={max(stop - LOCK_WINDOW * REF_PERIOD, 0):g} to={stop:g}
-print power_supply_a
+{control}
 rusage totaltime
 .endc
 .end
@@ -218,19 +248,6 @@ def first_released(trace):
     return int(released[0])
 
 
-def compared_edges(ref_rises, fb_rises, trace):
-    """Reference edge compared first after the restart, and the feedback edge it meets."""
-    start = first_released(trace)
-    restart_index = start + RESTART_EDGE - 1
-    compare_index = start + COMPARE_EDGE - 1
-    if compare_index >= ref_rises.size:
-        raise MeasureError("the run ends before the first compared reference edge")
-    later = fb_rises[fb_rises > ref_rises[restart_index]]
-    if later.size == 0:
-        raise MeasureError("no feedback edge after the restart")
-    return compare_index, float(ref_rises[compare_index]), float(later[0])
-
-
 def phase_errors(ref_rises, fb_rises):
     """Feedback minus reference time at each reference edge, from the nearest feedback edge."""
     if fb_rises.size == 0:
@@ -312,7 +329,7 @@ def find_codes(folder, header, netlist):
     dco_codes = dco.find_codes(folder / "dco_codes", header, netlist, target_hz=3.0e9)
     ilfd_code = ilfd.find_code(folder / "ilfd_code", header, netlist, input_hz=3.0e9)
     return {"coarse": int(dco_codes["coarse"]), "fine": int(dco_codes["fine"]), "ilfd": int(ilfd_code),
-            "dco_hz": float(dco_codes["freq_hz"])}
+            "dco_hz": float(dco_codes["freq_hz"]), "fine_step_hz": float(dco_codes["fine_step_hz"])}
 
 
 def cpu_seconds():
@@ -324,9 +341,8 @@ def cpu_seconds():
 TANKS = [("dco_p", "dco_n", 0.8), ("ilfd_p", "ilfd_n", 0.6)]
 
 
-def run_loop(folder, header, netlist, vdd, corner, codes, root):
-    """Operating point, phase probe and the whole transistor loop; returns the figures."""
-    figures = {}
+def run_loop(folder, header, netlist, vdd, corner, codes, root, cycles=CYCLES, phase_error=PHASE_ERROR):
+    """Operating point, then the whole transistor loop for cycles after the first compared edge."""
     started = cpu_seconds()
 
     # starting voltages from the analog part at its codes
@@ -336,75 +352,185 @@ def run_loop(folder, header, netlist, vdd, corner, codes, root):
     run_deck(settle / "op.cir", settle / "op.log")
     voltages = starting_voltages(settle / "operating_point.txt", TANKS)
 
-    # short run to find where the first compared feedback edge falls
-    total_edges = int((RESET_RELEASE - REF_START) / REF_PERIOD) + COMPARE_EDGE + CYCLES + 4
-    edges = reference_edges(total_edges)
-    probe_stop = RESET_RELEASE + (COMPARE_EDGE + 1.5) * REF_PERIOD
-    probe = folder / "loop_probe"
-    probe.mkdir(exist_ok=True)
-    (probe / "loop.cir").write_text(deck(root, header, netlist, vdd, codes, edges, probe_stop, voltages))
-    text = run_deck(probe / "loop.cir", probe / "loop.log")
-    ref_rises, fb_rises = edges_of(probe / "loop_edges.dat", vdd)
-    trace = read_trace(text)
-    compare_index, ref_time, fb_time = compared_edges(ref_rises, fb_rises, trace)
-    shift = fb_time - ref_time - PHASE_ERROR
-    source_index = int(np.argmin(np.abs(edges - ref_time)))
-    figures["probe_phase_ps"] = f"{(fb_time - ref_time) * 1e12:.1f}"
-
-    # whole run with the reference moved so that the first compared edge sees the phase error
-    edges = reference_edges(total_edges, shift_from=source_index, shift=shift)
-    stop = float(edges[source_index] + CYCLES * REF_PERIOD + 2e-9)
+    # whole loop
+    stop = PAUSE + 10e-9 + cycles * REF_PERIOD + 2e-9
     run = folder / "loop_run"
     run.mkdir(exist_ok=True)
-    (run / "loop.cir").write_text(deck(root, header, netlist, vdd, codes, edges, stop, voltages))
+    (run / "loop.cir").write_text(deck(root, header, netlist, vdd, codes, stop, voltages, phase_error))
     text = run_deck(run / "loop.cir", run / "loop.log")
+    aligned = ALIGNMENT.search(text)
+    if not aligned or float(aligned.group(1)) <= PAUSE:
+        raise MeasureError("the first feedback edge after the restart was not found before the pause")
     ref_rises, fb_rises = edges_of(run / "loop_edges.dat", vdd)
     trace = read_trace(text)
-    start = first_released(trace) + COMPARE_EDGE - 1
+    if first_released(trace) + RESTART_EDGE - 1 != RESTART_INDEX:
+        raise MeasureError("the restart did not fall on the reference edge the alignment assumes")
+    start = RESTART_INDEX + 1
     trace = trace[start:]
     ref_rises = ref_rises[start:start + trace.shape[0]]
     errors = phase_errors(ref_rises, fb_rises)
-    verdict = judge(trace, ref_rises, fb_rises)
     match = FIGURE.search(text)
     if not match or float(match.group(2)) >= 0:
         raise MeasureError("the supply current was not measured")
-    supply = float(match.group(2))
-    np.savetxt(folder / "loop_phase_error.txt", np.column_stack([trace, errors * 1e12]),
+    np.savetxt(folder / f"loop_phase_error_{cycles}.txt", np.column_stack([trace, errors * 1e12]),
                fmt="%d %d %d %d %d %.2f", header="cycle rst_n error_half fine locked fb_minus_ref_ps")
-    plot(folder / "lock_transient.png", trace, errors,
-         f"transistor loop, {corner}: locked = {verdict['locked']} (schematic)")
+    return {
+        "dco_hz": loop_dco_frequency(run / "loop_dco.dat", TRIM_FROM, PAUSE),
+        "trace": trace,
+        "ref_rises": ref_rises,
+        "fb_rises": fb_rises,
+        "errors": errors,
+        "power_mw": -float(match.group(2)) * vdd * 1e3,
+        "cpu_s": cpu_seconds() - started,
+    }
 
-    figures.update({
-        "locked": verdict["locked"],
-        "power_mw": f"{-supply * vdd * 1e3:.3f}",
-        "first_error_ps": f"{errors[0] * 1e12:.1f}",
-        "final_error_ps": f"{errors[-1] * 1e12:.1f}",
-        "lock_cycle": lock_cycle(trace),
-        "feedback_count": verdict["feedback_count"],
-        "final_fine_code": int(trace[-1, 3]),
-        "loop_cpu_s": f"{cpu_seconds() - started:.0f}",
-    })
-    return figures
+
+def loop_dco_frequency(path, start=TRIM_FROM, stop=None):
+    data = read_wrdata(path, ["v(xana.dco_p)", "v(xana.dco_n)"])
+    time = data["time"]
+    keep = time <= (stop if stop is not None else time[-1])
+    return frequency(time[keep], (data["v(xana.dco_p)"] - data["v(xana.dco_n)"])[keep], 0.0, start=start)
+
+
+def next_preset(codes, measured_hz, target_hz=3.0e9):
+    """Fine preset that moves the measured DCO onto the target, or the next band when the bank runs out."""
+    step = codes["fine_step_hz"]
+    if not step > 0:
+        raise MeasureError("the fine step is not positive")
+    fine = codes["fine"] + int(round((target_hz - measured_hz) / step))
+    coarse = codes["coarse"]
+    if fine > FINE_TOP:
+        coarse, fine = coarse - 1, 32
+    elif fine < FINE_BOTTOM:
+        coarse, fine = coarse + 1, 32
+    if not 0 <= coarse <= 127:
+        raise MeasureError("no band reaches the target")
+    return dict(codes, coarse=coarse, fine=fine, dco_hz=measured_hz + (fine - codes["fine"]) * step
+                if coarse == codes["coarse"] else target_hz)
+
+
+def trim(folder, header, netlist, vdd, codes, root, rounds=TRIM_ROUNDS):
+    """Fine preset from short runs of the whole loop deck, so that the DCO sees its loop's own loads."""
+    for index in range(rounds):
+        work = folder / f"loop_trim{index}"
+        work.mkdir(exist_ok=True)
+        (work / "op.cir").write_text(operating_point_deck(root, header, netlist, vdd, codes))
+        run_deck(work / "op.cir", work / "op.log")
+        voltages = starting_voltages(work / "operating_point.txt", TANKS)
+        (work / "loop.cir").write_text(deck(root, header, netlist, vdd, codes, TRIM_STOP, voltages, 0.0, trim=True))
+        run_deck(work / "loop.cir", work / "loop.log")
+        measured = loop_dco_frequency(work / "loop_dco.dat")
+        following = next_preset(codes, measured)
+        if following["coarse"] == codes["coarse"] and abs(following["fine"] - codes["fine"]) <= 1:
+            return dict(following, trimmed_hz=measured)
+        codes = following
+    return dict(codes, trimmed_hz=None)
+
+
+def check_in_lock(result, preset_fine, cycles=CHECK_CYCLES):
+    """Right count and a correction of the right sign over the transistor cycles."""
+    trace, ref_rises, fb_rises = result["trace"], result["ref_rises"], result["fb_rises"]
+    if trace.shape[0] < cycles or ref_rises.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles} transistor cycles")
+    begin, end = ref_rises[0] - REF_PERIOD / 2, ref_rises[cycles - 1] + REF_PERIOD / 2
+    feedback = int(np.count_nonzero((fb_rises > begin) & (fb_rises <= end)))
+    first_error = int(trace[1, 2])
+    moved = int(trace[2, 3]) - int(preset_fine)
+    return {
+        "count_ok": int(feedback == cycles),
+        "feedback_count": feedback,
+        "sign_ok": int(first_error != 0 and np.sign(moved) == np.sign(first_error)),
+        "first_error_half": first_error,
+        "fine_move": moved,
+    }
+
+
+def preset(folder, header, netlist, vdd, root):
+    codes = find_codes(folder, header, netlist)
+    print(f"bench_coarse_code = {codes['coarse']}")
+    print(f"bench_fine_preset = {codes['fine']}")
+    print(f"ilfd_code = {codes['ilfd']}")
+    codes = trim(folder, header, netlist, vdd, codes, root)
+    if codes["trimmed_hz"] is None:
+        raise MeasureError("the fine preset did not settle in the trim runs")
+    print(f"coarse_code = {codes['coarse']}")
+    print(f"fine_preset = {codes['fine']}")
+    print(f"trimmed_dco_ghz = {codes['trimmed_hz'] / 1e9:.6f}")
+    print(f"preset_cpu_s = {cpu_seconds():.0f}")
+    return codes
 
 
 def main():
+    from measure import settle
+
     folder, header, netlist, vdd, corner = environment()
     root = Path.cwd()
     if not (root / "build/cosim/fourclk_cosim.so").is_file():
         raise MeasureError("build/cosim/fourclk_cosim.so is missing: run make first")
-    codes = find_codes(folder, header, netlist)
-    print(f"coarse_code = {codes['coarse']}")
-    print(f"fine_preset = {codes['fine']}")
-    print(f"ilfd_code = {codes['ilfd']}")
-    print(f"preset_dco_ghz = {codes['dco_hz'] / 1e9:.6f}")
-    print(f"codes_cpu_s = {cpu_seconds():.0f}")
-    for name, value in run_loop(folder, header, netlist, vdd, corner, codes, root).items():
-        print(f"{name} = {value}")
+    codes = preset(folder, header, netlist, vdd, root)
+
+    # ten reference cycles on transistors, started in lock
+    result = run_loop(folder, header, netlist, vdd, corner, codes, root, CHECK_CYCLES + 2, CHECK_PHASE_ERROR)
+    check = check_in_lock(result, codes["fine"])
+    plot(folder / "lock_transient.png", result["trace"], result["errors"],
+         f"transistor loop, {corner}, {CHECK_CYCLES} cycles from lock (schematic)")
+    print(f"transistor_dco_ghz = {result['dco_hz'] / 1e9:.6f}")
+    print(f"transistor_count_ok = {check['count_ok']}")
+    print(f"transistor_feedback_count = {check['feedback_count']}")
+    print(f"transistor_sign_ok = {check['sign_ok']}")
+    print(f"transistor_first_error_half = {check['first_error_half']}")
+    print(f"transistor_fine_move = {check['fine_move']}")
+    print(f"transistor_cpu_s = {result['cpu_s']:.0f}")
+    print(f"power_mw = {result['power_mw']:.3f}")
+
+    # settling run on the behavioural oscillators and dividers, fitted at this corner
+    fitted = settle.fit(folder / "fit", header, netlist, vdd, dict(codes, dco_hz=result["dco_hz"]))
+    for name, value in fitted.items():
+        print(f"fit_{name} = {value}")
+    model = settle.run(folder / "settle", dict(codes, dco_hz=result["dco_hz"]), fitted, root)
+    print(f"settle_locked = {model['locked']}")
+    print(f"settle_lock_cycle = {model['lock_cycle']}")
+    print(f"settle_first_error_ps = {model['first_error_ps']:.1f}")
+    print(f"settle_final_error_ps = {model['final_error_ps']:.1f}")
+    print(f"locked = {int(model['locked'] and check['count_ok'] and check['sign_ok'])}")
+
+
+def whole(folder):
+    """The whole transistor loop for 120 cycles from a 60 ps phase error, in a folder that a
+    signoff run of the loop bench left with its header and cells."""
+    folder = Path(folder).resolve()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing: run the loop bench at the corner first")
+    supply = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M)
+    corner = re.search(r"^\* (\S+)", header.read_text(), re.M)
+    if not supply or not corner:
+        raise MeasureError(f"{header} names no supply or corner")
+    vdd = float(supply.group(1))
+    work = folder / "whole"
+    work.mkdir(exist_ok=True)
+    codes = preset(work, header, netlist, vdd, Path.cwd())
+    result = run_loop(work, header, netlist, vdd, corner.group(1), codes, Path.cwd())
+    verdict = judge(result["trace"], result["ref_rises"], result["fb_rises"])
+    plot(work / "lock_transient.png", result["trace"], result["errors"],
+         f"whole transistor loop, {corner.group(1)}: locked = {verdict['locked']} (schematic)")
+    print(f"whole_locked = {verdict['locked']}")
+    print(f"whole_lock_cycle = {lock_cycle(result['trace'])}")
+    print(f"whole_first_error_ps = {result['errors'][0] * 1e12:.1f}")
+    print(f"whole_final_error_ps = {result['errors'][-1] * 1e12:.1f}")
+    print(f"whole_feedback_count = {verdict['feedback_count']}")
+    print(f"whole_power_mw = {result['power_mw']:.3f}")
+    print(f"whole_cpu_s = {result['cpu_s']:.0f}")
+    print(f"whole_plot = {work / 'lock_transient.png'}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) == 3 and sys.argv[1] == "--whole":
+            whole(sys.argv[2])
+        else:
+            main()
     except MeasureError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

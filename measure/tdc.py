@@ -17,8 +17,12 @@ SIGN_TAP = 8
 # Each falling edge leaves a tap before the next rising edge reaches it, and every flop has decided
 # before the next cycle starts, so the shorter cycle does not change the thresholds.
 PERIOD = 3e-9
+# The saturated points run in the loop's own 10 ns cycle with the feedback high for 4 ns, as from the /5,
+# because the flops hold their outputs on floating nodes between measurements.
+HOLD_PERIOD = 10e-9
+FB_DUTY = 0.4
 START = 2e-9
-# the op point can leave the set-reset latches balanced and drawing current, so leakage is taken after the last cycle
+# the op point leaves the flops undecided, so leakage is taken after the last cycle
 TAIL = 3e-9
 QUIET = 1e-9
 EDGE = 200e-12
@@ -74,23 +78,31 @@ def ref_buffer_include(netlist):
     return f'.include "{own}"\n'
 
 
-def pwl(times, vdd):
-    """Rising edges at the given times, each high for half a period."""
+def pwl(times, highs, vdd):
+    """Rising edges at the given times, each followed by its high time."""
     points = ["0 0"]
-    for time in times:
+    for time, high in zip(times, highs):
         points.append(f"{time:.6e} 0")
         points.append(f"{time + EDGE:.6e} {vdd}")
-        points.append(f"{time + PERIOD / 2:.6e} {vdd}")
-        points.append(f"{time + PERIOD / 2 + EDGE:.6e} 0")
+        points.append(f"{time + high:.6e} {vdd}")
+        points.append(f"{time + high + EDGE:.6e} 0")
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, vdd, delays, data_path, step_ceiling):
+def cycle_periods(count, held=0):
+    """Measurement cycles at the short period, the last held ones at the loop's period."""
+    return np.array([PERIOD] * (count - held) + [HOLD_PERIOD] * held)
+
+
+def deck(header, netlist, vdd, delays, data_path, step_ceiling, held=0):
     """A warm-up cycle at zero skew, then one cycle per source delay."""
     delays = [0.0] + list(delays)
-    ref_edges = [START + k * PERIOD for k in range(len(delays))]
+    periods = np.concatenate([[PERIOD], cycle_periods(len(delays) - 1, held)])
+    ref_edges = START + np.concatenate([[0.0], np.cumsum(periods[:-1])])
     fb_edges = [edge + delay for edge, delay in zip(ref_edges, delays)]
-    stop = START + len(delays) * PERIOD + TAIL
+    ref_highs = periods / 2
+    fb_highs = np.where(periods > PERIOD, FB_DUTY * periods, periods / 2)
+    stop = START + np.sum(periods) + TAIL
     ports = " ".join(PORTS)
     vectors = " ".join(["v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
     return f"""* tdc transfer sweep
@@ -103,13 +115,13 @@ vsupply vdd 0 {vdd}
 vtdc vdd vdd_tdc 0
 
 * reference through the reference buffer
-vref ref_source 0 {pwl(ref_edges, vdd)}
+vref ref_source 0 {pwl(ref_edges, ref_highs, vdd)}
 rref ref_source ref_in {SOURCE_OHMS}
 xref vdd 0 ref_in ref_clk ref_buffer
 cref_clk ref_clk 0 {REF_LOAD}
 
 * feedback through a copy of the divider output stage
-vfb fb_source 0 {pwl(fb_edges, vdd)}
+vfb fb_source 0 {pwl(fb_edges, fb_highs, vdd)}
 rfb fb_source fb_in {SOURCE_OHMS}
 xfb vdd 0 fb_in fb_clk tdc_bench_fb
 cfb_clk fb_clk 0 {FB_LOAD}
@@ -166,14 +178,15 @@ def sample(time, value, at):
     return value[index]
 
 
-def read_sweep(path, vdd, cycles):
+def read_sweep(path, vdd, cycles, held=0):
     """Per cycle: pin time difference, the tap bits read before the next edge, and whether they held from 2 ns."""
+    periods = cycle_periods(cycles, held)
     columns = read_wrdata(path, ["time", "v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
     time = columns["time"]
     ref_edges, fb_edges = edge_pairs(time, columns["v(ref_clk)"], columns["v(fb_clk)"], vdd / 2, cycles)
     later = np.maximum(ref_edges, fb_edges)
     earlier = np.minimum(ref_edges, fb_edges)
-    read_late = np.append(earlier[1:], earlier[-1] + PERIOD) - 20e-12
+    read_late = np.append(earlier[1:], earlier[-1] + periods[-1]) - 20e-12
     read_early = later + HOLD_AFTER
     if np.any(read_early >= read_late):
         raise MeasureError("the next cycle starts before the outputs can be read")
@@ -185,7 +198,7 @@ def read_sweep(path, vdd, cycles):
 
     current = columns["i(vtdc)"]
     quiet = time > time[-1] - QUIET
-    busy = (time >= START) & (time <= START + (cycles + 1) * PERIOD)
+    busy = (time >= START) & (time <= START + (cycles - held + 1) * PERIOD)
     if np.count_nonzero(quiet) < 2 or np.count_nonzero(busy) < 2:
         raise MeasureError("too few points to average the supply current")
     leakage = float(np.mean(current[quiet]))
@@ -341,9 +354,10 @@ def main():
     fine, outside = sweep_targets(offset, step)
     ceiling = min(FINE_STEP, step)
     targets = np.concatenate([fine, outside]) - skew
-    data, cpu = simulate(workdir, "tdc_sweep", deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", ceiling))
+    text = deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", ceiling, held=outside.size)
+    data, cpu = simulate(workdir, "tdc_sweep", text)
     cpu_total += cpu
-    sweep = read_sweep(data, vdd, targets.size)
+    sweep = read_sweep(data, vdd, targets.size, held=outside.size)
     dt, bits = sweep["dt"], sweep["bits"]
     late, undecided = sweep["late"], sweep["undecided"]
     result = transfer(dt, bits)

@@ -1,6 +1,6 @@
 .subckt chain vdd vss clk restart fb_clk
 
-xsync vdd vss clk restart hold tspc_div2_sync
+xsync vdd vss clk restart hold chain_sync
 xdiv2 vdd vss clk hold half tspc_div2
 xdiv5 vdd vss half hold fb_clk tspc_div5
 

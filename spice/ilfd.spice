@@ -10,8 +10,8 @@ xinvert2 on2 off2 vdd vss ilfd_inv
 
 * tank
 xcoil outp outn tap vss sky130_fd_pr__ind_05_220
-* 1.69 pF centres the lock range of code 3 on 3.0 GHz at tt
-xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.92 l=28.92
+* 0.52 pF centres the lock range of code 3 on 3.0 GHz at tt, with the t-network in series
+xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
 xbit0 outp outn on0 off0 vss ilfd_tank_unit
 xbit1a outp outn on1 off1 vss ilfd_tank_unit
 xbit1b outp outn on1 off1 vss ilfd_tank_unit
@@ -25,7 +25,7 @@ xnp outp outn second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as
 xnn outn outp second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
 xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* 200 bias units, about 1.9 mA at tt with the drain near 0.29 V
+* 200 bias units, about 2.1 mA at tt with the drain near 0.3 V
 xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=402 ps=402
 
 * feedback amplifier
@@ -35,6 +35,7 @@ xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=40
 xcoil2 second sink tap2 vss sky130_fd_pr__ind_05_125
 * 10 pF holds the tail at ground for 2 GHz
 xdecap sink vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+* with the coil's own capacitance and the link into the t-network this tank sits below 2 GHz
 xfixed2 second vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xlink second common sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xamp0 second on0 off0 vss ilfd_amp_unit
@@ -46,9 +47,11 @@ xamp2c second on2 off2 vss ilfd_amp_unit
 xamp2d second on2 off2 vss ilfd_amp_unit
 
 * t-network and injection
-xteep outp common sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xteen outn common sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* 48 um switches, wider ones load the tank without widening the lock
+* 2.5 pF a side, about half the tank capacitance. The lock range widens with this
+* capacitance up to about this value and no further.
+xteep outp common sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+xteen outn common sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+* 48 um switches, wider ones add little lock range
 xinjp outp injp common vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=97 ps=97
 xinjn outn injn common vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=97 ps=97
 

@@ -1,6 +1,6 @@
 .subckt tap vdd vss clk tap_clk
 
-xin vdd vss clk clk_local tspc_div2_input
+xin vdd vss clk clk_local tap_input
 x1 vdd vss clk_local vss div2 tspc_div2
 x2 vdd vss div2 vss div4 tspc_div2
 x3 vdd vss div4 vss div8 tspc_div2

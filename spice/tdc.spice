@@ -1,72 +1,59 @@
-.subckt tdc_inv vdd vss a y
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends tdc_inv
-
-.subckt tdc_nand vdd vss a b y
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-.ends tdc_nand
-
-* sense-amplifier flop, q high when d is high at the rising edge of clk
+* tspc flop, q high when d is still low at the rising edge of clk
+* it does not regenerate, so an edge pair within about 2 ps of a tap threshold can leave q between the rails
 .subckt tdc_flop vdd vss d clk q
-* d and clk each see one small inverter, so both lines carry the same load whatever the flop state
-xdn vdd vss d dn tdc_inv
-xdp vdd vss dn dp tdc_inv
-xck vdd vss clk clkn tdc_inv
-xckn clkb clkn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckp clkb clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-
-* strongarm latch
-xtail tail clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinp x1 dp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinn x2 dn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* always on, so the latch still regenerates when d moves during evaluation
-xshort x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna sa sb x1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xnb sb sa x2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xpa sa sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb sb sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpca sa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpcb sb clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpc1 x1 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpc2 x2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* set-reset latch, holds through precharge
-xset vdd vss sa qn q tdc_nand
-xreset vdd vss sb q qn tdc_nand
+xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 x clk n1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 y x n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn3 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* q is driven only while clk is high and floats on its wire load until the next rising edge
+xp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4 q clk n3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends tdc_flop
 
-* line stage, one per tap, about 70 ps at tt
+* odd taps fall on both lines, so each reaches a rising-edge flop through its own inverter
+.subckt tdc_odd vdd vss s t q
+* the start inverter drives the four clk gates of the flop and the stop inverter its two d gates,
+* and each presents about the gate area of an even tap's flop to its line
+xsn sr s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp sr s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtn tr t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtp tr t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xflop vdd vss tr sr q tdc_flop
+* wire, 2 um to the flop
+csr sr vss 0.4f
+ctr tr vss 0.4f
+.ends tdc_odd
+
+* line stage, one inverter a tap, about 30 ps at tt
 .subckt tdc_fast vdd vss a y
-xan m a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xap m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xbn y m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xbp y m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* 2 um inside the stage
-cm m vss 0.4f
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_fast
 
 .subckt tdc_slow vdd vss a y
-xstage vdd vss a y tdc_fast
-* gate load sets the step, 1.5 um gives 6.9 ps at tt
-xload vss y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate load sets the step, 1.6 um gives 6.4 ps at tt
+xload vss y vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends tdc_slow
 
 .subckt tdc vdd vss ref fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sign
 
-* inputs, each regenerated by a full stage so tap 0 sees the same edge as the rest
+* inputs, each through a full stage so tap 0 sees a line edge
 xinref vdd vss ref rin tdc_fast
-xinfb vdd vss fb fin tdc_fast
-xs0 vdd vss rin s0 tdc_slow
-xt0 vdd vss fin t0 tdc_fast
-* the start line reaches tap 8 eight steps late, and the flop still takes a d edge that arrives about
-* 75 ps after its clk edge, so a trim load on the start line puts the tap-8 threshold at zero at tt
-xtrim vss rin vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
+* the stop side runs two stages longer, because the start line loses eight steps by tap 8
+* and the flop wants its d edge about 16 ps ahead of clk
+xdelay1 vdd vss fb fd1 tdc_fast
+xdelay2 vdd vss fd1 fd2 tdc_fast
+xinfb vdd vss fd2 fin tdc_fast
+* trim, 4.2 um puts the tap-8 threshold within 2 ps of zero at tt and slow
+xtrim vss fd2 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * start line, slow
+xs0 vdd vss rin s0 tdc_slow
 xs1 vdd vss s0 s1 tdc_slow
 xs2 vdd vss s1 s2 tdc_slow
 xs3 vdd vss s2 s3 tdc_slow
@@ -86,6 +73,7 @@ xs16 vdd vss s15 s16 tdc_slow
 xsend vdd vss s16 send tdc_slow
 
 * stop line, fast
+xt0 vdd vss fin t0 tdc_fast
 xt1 vdd vss t0 t1 tdc_fast
 xt2 vdd vss t1 t2 tdc_fast
 xt3 vdd vss t2 t3 tdc_fast
@@ -104,29 +92,31 @@ xt15 vdd vss t14 t15 tdc_fast
 xt16 vdd vss t15 t16 tdc_fast
 xtend vdd vss t16 tend tdc_fast
 
-* tap flops, d from the start line and clk from the stop line
-xf0 vdd vss s0 t0 q0 tdc_flop
-xf1 vdd vss s1 t1 q1 tdc_flop
-xf2 vdd vss s2 t2 q2 tdc_flop
-xf3 vdd vss s3 t3 q3 tdc_flop
-xf4 vdd vss s4 t4 q4 tdc_flop
-xf5 vdd vss s5 t5 q5 tdc_flop
-xf6 vdd vss s6 t6 q6 tdc_flop
-xf7 vdd vss s7 t7 q7 tdc_flop
-xf8 vdd vss s8 t8 sign tdc_flop
-xf9 vdd vss s9 t9 q8 tdc_flop
-xf10 vdd vss s10 t10 q9 tdc_flop
-xf11 vdd vss s11 t11 q10 tdc_flop
-xf12 vdd vss s12 t12 q11 tdc_flop
-xf13 vdd vss s13 t13 q12 tdc_flop
-xf14 vdd vss s14 t14 q13 tdc_flop
-xf15 vdd vss s15 t15 q14 tdc_flop
-xf16 vdd vss s16 t16 q15 tdc_flop
+* tap flops, clk from the start line and d from the stop line
+xf0 vdd vss t0 s0 q0 tdc_flop
+xf1 vdd vss s1 t1 q1 tdc_odd
+xf2 vdd vss t2 s2 q2 tdc_flop
+xf3 vdd vss s3 t3 q3 tdc_odd
+xf4 vdd vss t4 s4 q4 tdc_flop
+xf5 vdd vss s5 t5 q5 tdc_odd
+xf6 vdd vss t6 s6 q6 tdc_flop
+xf7 vdd vss s7 t7 q7 tdc_odd
+xf8 vdd vss t8 s8 sign tdc_flop
+xf9 vdd vss s9 t9 q8 tdc_odd
+xf10 vdd vss t10 s10 q9 tdc_flop
+xf11 vdd vss s11 t11 q10 tdc_odd
+xf12 vdd vss t12 s12 q11 tdc_flop
+xf13 vdd vss s13 t13 q12 tdc_odd
+xf14 vdd vss t14 s14 q13 tdc_flop
+xf15 vdd vss s15 t15 q14 tdc_odd
+xf16 vdd vss t16 s16 q15 tdc_flop
 
-* wire, 20 um from each pin
+* wire, 20 um from each pin and 8 um for each input stage
 cref ref vss 4f
 cfb fb vss 4f
 crin rin vss 1.6f
+cfd1 fd1 vss 1.6f
+cfd2 fd2 vss 1.6f
 cfin fin vss 1.6f
 
 * wire, 8 um a tap on both lines

@@ -26,6 +26,12 @@ def test_one_permille_beat_fails():
     assert not ilfd.divides_by_three(*waves(INPUT_HZ / 3 * 0.999))
 
 
+def test_beat_threshold():
+    assert not ilfd.divides_by_three(*waves(INPUT_HZ / 3 + 0.8e6))
+    assert not ilfd.divides_by_three(*waves(INPUT_HZ / 3 - 0.8e6))
+    assert ilfd.divides_by_three(*waves(INPUT_HZ / 3 + 0.1e6))
+
+
 def test_division_by_two_fails():
     assert not ilfd.divides_by_three(*waves(INPUT_HZ / 2))
 

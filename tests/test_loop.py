@@ -60,18 +60,57 @@ def test_trace_parsing_and_garbage():
         loop.read_trace("loop_trace 4 1 -3 30 0\nloop_trace 6 1 1 31 1\n")
 
 
-def test_compared_edges_pick_restart_and_compare_edges():
-    ref = 5e-9 + np.arange(12) * 10e-9
-    trace = np.array([[index, int(index >= 3), 0, 32, 0] for index in range(12)])
-    fb = np.array([80e-9, 96e-9, 106e-9])
-    index, ref_time, fb_time = loop.compared_edges(ref, fb, trace)
-    assert index == 3 + loop.COMPARE_EDGE - 1
-    assert ref_time == pytest.approx(ref[index])
-    assert fb_time == pytest.approx(96e-9)
-
-
-def test_reference_shift_and_overlap():
-    edges = loop.reference_edges(5, shift_from=2, shift=1e-9)
-    assert np.diff(edges).tolist() == pytest.approx([10e-9, 11e-9, 10e-9, 10e-9])
+def test_reference_edges_and_overlap():
+    edges = loop.reference_edges(4)
+    assert edges[0] == pytest.approx(loop.REF_START)
+    assert np.diff(edges).tolist() == pytest.approx([10e-9] * 3)
     with pytest.raises(MeasureError):
-        loop.reference_pwl(loop.reference_edges(3, shift_from=1, shift=-9.9e-9), 40e-9, 1.8)
+        loop.reference_pwl(np.array([5e-9, 5.1e-9]), 40e-9, 1.8)
+
+
+def check_result(errors_half, fines, fb_shift=5e-12, cycles=12):
+    ref = 100e-9 + np.arange(cycles) * 10e-9
+    trace = np.array([[index, 1, errors_half[index], fines[index], 0] for index in range(cycles)])
+    return {"trace": trace, "ref_rises": ref, "fb_rises": ref + fb_shift}
+
+
+def test_check_in_lock_right_sign_both_ways():
+    late = check_result([0, 5, 4] + [3] * 9, [19, 19, 23] + [23] * 9)
+    assert loop.check_in_lock(late, 19) == pytest.approx(
+        {"count_ok": 1, "feedback_count": 10, "sign_ok": 1, "first_error_half": 5, "fine_move": 4})
+    early = check_result([0, -5, -4] + [-3] * 9, [19, 19, 15] + [15] * 9)
+    assert loop.check_in_lock(early, 19)["sign_ok"] == 1
+
+
+def test_check_in_lock_wrong_sign_or_count():
+    wrong = check_result([0, 5, 4] + [3] * 9, [19, 19, 15] + [15] * 9)
+    assert loop.check_in_lock(wrong, 19)["sign_ok"] == 0
+    still = check_result([0, 5, 4] + [3] * 9, [19] * 12)
+    assert loop.check_in_lock(still, 19)["sign_ok"] == 0
+    slipped = check_result([0, 5, 4] + [3] * 9, [19, 19, 23] + [23] * 9)
+    slipped["fb_rises"] = np.sort(np.append(slipped["fb_rises"], 135e-9))
+    assert loop.check_in_lock(slipped, 19)["count_ok"] == 0
+
+
+def test_check_in_lock_short_run_fails():
+    with pytest.raises(MeasureError):
+        loop.check_in_lock(check_result([0] * 5, [19] * 5, cycles=5), 19)
+
+
+def test_next_preset_moves_the_right_way():
+    codes = {"coarse": 62, "fine": 19, "fine_step_hz": 115e3, "dco_hz": 3.0e9}
+    slow = loop.next_preset(codes, 2.9985e9)
+    assert slow["coarse"] == 62 and slow["fine"] == 19 + 13
+    assert slow["dco_hz"] == pytest.approx(2.9985e9 + 13 * 115e3)
+    assert loop.next_preset(codes, 2.99385e9)["coarse"] == 61
+    assert loop.next_preset(codes, 3.00115e9)["fine"] == 19 - 10
+    assert loop.next_preset(codes, 3.0e9)["fine"] == 19
+
+
+def test_next_preset_changes_band_at_the_rails():
+    codes = {"coarse": 62, "fine": 50, "fine_step_hz": 115e3, "dco_hz": 3.0e9}
+    assert loop.next_preset(codes, 2.998e9)["coarse"] == 61
+    codes["fine"] = 6
+    assert loop.next_preset(codes, 3.001e9)["coarse"] == 63
+    with pytest.raises(MeasureError):
+        loop.next_preset(dict(codes, fine_step_hz=0.0), 3.0e9)

@@ -128,26 +128,29 @@ def test_power_scales_to_the_reference_period():
     assert tdc.power_at_reference(leakage, average, vdd) == pytest.approx(expected)
 
 
-def write_sweep(path, vdd, skews, flip_tap=None, drop=None):
+def write_sweep(path, vdd, skews, flip_tap=None, drop=None, held=0, droop_at=None):
     """Two inputs with 20 ps edges, one cycle per skew after a warm-up, and tap outputs for a 7 ps vernier."""
     step = 1e-12
-    stop = tdc.START + (len(skews) + 1) * tdc.PERIOD + tdc.TAIL
+    periods = np.concatenate([[tdc.PERIOD], tdc.cycle_periods(len(skews), held)])
+    starts = tdc.START + np.concatenate([[0.0], np.cumsum(periods[:-1])])
+    stop = tdc.START + np.sum(periods) + tdc.TAIL
     time = np.arange(0.0, stop, step)
     skews = [0.0] + list(skews)
     ref = np.zeros_like(time)
     fb = np.zeros_like(time)
     outputs = np.zeros((time.size, tdc.TAPS))
-    for k, skew in enumerate(skews):
-        start = tdc.START + k * tdc.PERIOD
-        ramp = np.clip((time - start) / 20e-12, 0, 1) * (time < start + tdc.PERIOD / 2)
+    for k, (skew, start, period) in enumerate(zip(skews, starts, periods)):
+        ramp = np.clip((time - start) / 20e-12, 0, 1) * (time < start + period / 2)
         ref = np.maximum(ref, ramp)
-        ramp = np.clip((time - start - skew) / 20e-12, 0, 1) * (time < start + skew + tdc.PERIOD / 2)
+        ramp = np.clip((time - start - skew) / 20e-12, 0, 1) * (time < start + skew + period / 2)
         fb = np.maximum(fb, ramp)
-        decided = (time > start + 1e-9) & (time < start + tdc.PERIOD + 0.5e-9)
+        decided = (time > start + 1e-9) & (time < start + period + 0.5e-9)
         state = skew > ideal_thresholds()
         if flip_tap is not None and k > 0:
             state[flip_tap] = not state[flip_tap]
         outputs[decided] = state
+        if droop_at is not None and k == len(skews) - 1:
+            outputs[time > start + droop_at] = 0
     current = np.where(time < tdc.START, 5e-4, np.where(time < stop - tdc.TAIL, 1e-4, 1e-6))
     columns = {"time": time, "v(ref_clk)": ref * vdd, "v(fb_clk)": fb * vdd, "i(vtdc)": current}
     for tap, name in enumerate(tdc.OUTPUTS):
@@ -178,6 +181,24 @@ def test_read_sweep_keeps_tap_order(tmp_path):
     write_sweep(path, 1.8, [3e-12], flip_tap=9)
     bits = tdc.read_sweep(path, 1.8, 1)["bits"][0]
     assert bits[tdc.SIGN_TAP] and bits[9] and not bits[10]
+
+
+def test_read_sweep_held_cycle_reads_before_the_next_edge(tmp_path):
+    path = tmp_path / "sweep.txt"
+    skews = [-30e-12, 100e-12]
+    write_sweep(path, 1.8, skews, held=1)
+    sweep = tdc.read_sweep(path, 1.8, len(skews), held=1)
+    assert list(tdc.codes(sweep["bits"])) == [4, 17]
+    assert sweep["late"] == 0
+
+
+def test_read_sweep_output_lost_in_a_held_cycle(tmp_path):
+    path = tmp_path / "sweep.txt"
+    skews = [-30e-12, 100e-12]
+    write_sweep(path, 1.8, skews, held=1, droop_at=6e-9)
+    sweep = tdc.read_sweep(path, 1.8, len(skews), held=1)
+    assert list(tdc.codes(sweep["bits"])) == [4, 0]
+    assert sweep["late"] == 1
 
 
 def test_read_sweep_missing_column_fails(tmp_path):
