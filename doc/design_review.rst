@@ -16,12 +16,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - One injection switch on one buffer phase gives no 1 GHz current that depends on the 3 GHz phase, so the divider cannot lock.
      - blocks the design
      - Two injection switches, one from each tank node to the T-network node, gates on opposite DCO buffer phases.
-     - ilfd bench at tt with one phase against two (``python3 -m measure.ilfd --phases 1``). Two phases: code 3 divides by exactly 3 at 3.0 GHz, drift 0.001 output cycles over 50 ns. One phase: no code locked (code 3 drifted 0.157 cycles; codes 0 to 4 run).
+     - ilfd bench at tt with one phase against two (``python3 -m measure.ilfd --phases 1``). Final design at tt: with two phases code 3 divides by exactly 3 from 2.935 to 3.075 GHz; with one phase (``--phases 1``) no code divides and the bench fails. An intermediate design with small T-network capacitors locked weakly on one phase (2.990 to 3.000 GHz, against 2.950 to 3.040 with two).
    * - R2
      - A TDC with a zero code is a dead zone, and the locked loop wanders a whole step (2.3 to 4.2 ps rms against 2.0 ps).
      - fails jitter
      - The vernier is offset by half a step, so it reads plus or minus 0.5 to 7.5 steps and has no zero code. The quantisation part of the jitter budget will come from the model's locked phase-error sequence.
-     - tdc bench at tt (``signoff sim signoff/fourclk.toml tdc --corner tt``): all 18 codes appear, and the code steps from n = 8 (-0.5) to n = 9 (+0.5) between -1.84 and -0.14 ps, so there is no dead zone. The model bench locked for 50 us and the measure test of the quantisation part are not built yet (model, signoff/pending).
+     - tdc bench (``signoff sim signoff/fourclk.toml tdc``): all 18 codes appear at tt, slow and fast, and the sign tap sits at +0.7, -1.4 and +2.0 ps, so no code spans zero. The flops remember their last decision by about 2.8 ps at the sign tap at tt, which acts as a small dead band and is not yet in the bench. The model bench locked for 50 us and the measure test of the quantisation part are not built yet (model, signoff/pending).
    * - R3
      - A band hop fires on an ordinary phase error, and acquisition hunts.
      - blocks the design
@@ -41,7 +41,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A TDC step of 8 to 13 ps at typical becomes 16 to 22 ps at slow.
      - fails tdc_step
      - Mean step at most 8 ps and largest at most 10 ps at typical.
-     - tdc bench: mean and largest step 6.91 and 8.39 ps at tt, 8.08 and 8.24 ps at slow, 5.81 and 6.79 ps at fast, and 9.32 and 11.54 ps at the slow-cold crossing (ss, 1.71 V, -40 C, run with a header written for it), all within 15 ps.
+     - tdc bench on the 284-transistor vernier: mean and largest step 6.34 and 8.00 ps at tt, 7.77 and 9.01 ps at slow, 5.10 and 6.22 ps at fast, and 7.78 and 9.15 ps at the slow-cold crossing (ss, 1.71 V, -40 C, the same bench with a header written for it), all within 15 ps. The largest step can read up to a quarter step high, the sweep's spacing.
    * - R7
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
      - The amplifier's load is switched by the same code bits with the same MIM share as the tank.
-     - ilfd bench at slow and fast, with the amplifier bank switched by the code bits. Not yet met: the divider locked only at tt in the first pass, and slow and fast are the subject of the ILFD's second pass (ilfd_low and ilfd_high stay in signoff/pending).
+     - ilfd bench at slow and fast, with the amplifier bank switched by the same code bits: slow locks on code 1 from 2.970 to 3.045 GHz and fast on code 6 from 2.960 to 3.010 GHz, so both miss 2.94 to 3.06 GHz and the plus or minus 4 % aim is reached at no corner (ilfd_low and ilfd_high stay in signoff/pending). At fast the chosen code sits off centre.
    * - R9
      - The coarse-bank numbers do not add up, and the fine range is short at slow.
      - costs dco_overlap

@@ -129,6 +129,27 @@ Time-step error in the sweep
 Power misread at fast
    The starting operating point leaves the set-reset latches balanced and drawing 0.3 to 0.6 mA, which the leakage window at the start of the run caught. Leakage is taken after the last cycle.
 
+Slim TDC: flops of two senses
+   TSPC flops on rising and falling edges at alternate taps had offsets 22 ps apart, so odd and even thresholds interleaved and only 7 of 16 steps were monotonic. Every tap uses one positive-edge TSPC flop, with an inverter on each line tap at the odd taps.
+
+Slim TDC: step too small and alternating
+   With d from the start line and an NMOS load, the step was 2.3 ps and alternated between 3.5 and 1.2 ps. The clock of each flop comes from the start line, and 2/4 um stage inverters with a 1.6 um load give about 6.4 ps.
+
+Slim TDC: tap-8 threshold at +72 ps
+   The start line loses eight steps by tap 8, and the TSPC flop still takes a d edge about 20 ps after its clock edge. Two more stop-side inverters and a 4.2 um trim load bring the threshold near zero.
+
+Slim TDC: keeper on the dynamic node
+   A keeper added memory of the last decision, moved thresholds by 45 ps and made taps 0 to 3 switch together. It was removed.
+
+Slim TDC: odd taps early at cold
+   The odd thresholds sat 3 ps early at slow and cold, which gave an 11.8 ps largest step. A slightly wider stop-side odd inverter brought it to 9.2 ps.
+
+Slim TDC: sweeps from different histories
+   The fine sweep and a second run disagreed about tap 16 by about 2 ps because they started from different flop histories. The wider fine window avoids the second run. The history dependence itself is about 2.8 ps at the sign tap and stays open.
+
+PWL breakpoint stall
+   ngspice stopped with a time step too small at one PWL breakpoint at a 5 ps ceiling, with either TDC. The bench repeats such a run once at 0.9 times the ceiling before it fails.
+
 ILFD
 ----
 
@@ -143,6 +164,27 @@ Second harmonic in the wrong phase
 
 Lock range of fresh starts against a chirp
    A chirped input that follows the lock from 3.0 GHz showed about twice the range of fresh starts from initial conditions, which is what the loop sees after a start. The bench judges fresh starts with the real output buffer as load.
+
+First-pass divider lost 3.0 GHz with the real bias and buffer
+   With the real bias cell and the current output buffer, the first-pass ILFD drifted 0.096 output cycles over 50 ns at 3.0 GHz on code 3. Its range of about plus or minus 1 % sat off centre, so a small load change moved 3.0 GHz outside it. The redesign below widened and centred it.
+
+Class-A push-push amplifier cost too much
+   It burned most of 8.3 mW for about 0.1 V of second harmonic at the T-network node. A 2 GHz tank on ind_05_125 in the cross-coupled pair's common source gives the same lock range at 3.1 mW, following the tank-in-common-source arrangement of the reference paper's Sections II-A and III, so the separate amplifier was removed.
+
+PMOS-tail variant did not oscillate
+   Its tail sat in triode, and with a larger PMOS pair the run stopped 70 ps after the start with a time step too small, because the tank common mode had fallen to 0.7 V. The NMOS-tail core was kept. Note that pfet_01v8_lvt has no model bin at l = 0.15.
+
+Lower tank swing narrowed the lock
+   With 90 tail units and 0.39 V of swing the range narrowed, because the injection here scales with the swing. The swing is kept at 0.55 to 0.6 V a side.
+
+Lock width stuck near 90 MHz
+   Switch size, tail current and pair size gave no more than about 90 MHz. Enlarging the T-network capacitors from 0.145 to 2.5 pF a side widened it to 142 MHz at tt, and the fixed tank capacitor was cut from 1.75 to 0.52 pF to recentre. The T-network capacitance acts as the phase tuner of the reference paper's Section II-B.
+
+Fatal model check at fast
+   nfet_01v8 of w=6 and nf=2 falls into a bin where u0 and Pclm come out negative at -40 C, and ngspice stops. The amplifier unit has one finger and the buffer driver is w=12 nf=4.
+
+No code passed at slow
+   With the first buffer, code 1 was still settling at 80 ns at slow. Doubling the buffer driver sharpened the switch gate edges, and code 1 passes.
 
 Transistor loop
 ---------------

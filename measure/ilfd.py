@@ -266,7 +266,7 @@ def main(argv=None):
 
         records = {}
         passing = search_codes(folder / "codes", header, netlist, phases=arguments.phases, records=records)
-        print("passing = " + " ".join(str(int(ok)) for ok in passing), file=sys.stderr)
+        print("codes passing: " + " ".join(str(int(ok)) for ok in passing), file=sys.stderr)
         code = middle_of_longest_run(passing)
         print(f"code = {code}")
 

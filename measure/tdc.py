@@ -31,7 +31,9 @@ REF_LOAD = 40e-15
 FB_LOAD = 30e-15
 HOLD_AFTER = 2e-9
 POINTS_PER_STEP = 4
-WINDOW_STEPS = 9.5
+# The fine sweep reaches well past the estimated end taps, so a second run is seldom needed. A tap threshold
+# moves by up to about 3 ps with the flop's last decision, so points from a run with another history can cross.
+WINDOW_STEPS = 10.5
 # At fast a 10 ps ceiling on the time step moved thresholds by up to 4.6 ps against a 2.5 ps run, so the
 # fine sweep steps at most one vernier step or 7 ps, which stays within one sweep point of that run.
 FINE_STEP = 7e-12
@@ -40,6 +42,9 @@ OUTSIDE_PS = (200, 300, 400)
 SCOUT_SPACING = 20e-12
 SCOUT_ATTEMPTS = 4
 FAILURES = ("simulation interrupted", "timestep too small", "singular matrix", "no such vector")
+# ngspice can stall on a source breakpoint that lands just past a forced step, so a run that ends with
+# "timestep too small" is repeated once at a slightly finer ceiling before the bench fails.
+RETRY_CEILING = 0.9
 
 FB_DRIVER = """.subckt tdc_bench_fb vdd vss a y
 xna m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,6 +144,12 @@ wrdata {data_path} {vectors}
 """
 
 
+class TimestepFailure(MeasureError):
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
 def simulate(workdir, name, text):
     deck_path = workdir / f"{name}.cir"
     log_path = workdir / f"{name}.log"
@@ -150,13 +161,27 @@ def simulate(workdir, name, text):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     failed = result.returncode != 0
+    stalled = False
     for line in log_path.read_text(errors="replace").lower().splitlines():
         if line.startswith("error") or any(word in line for word in FAILURES):
             failed = True
+        stalled = stalled or "timestep too small" in line
+    if stalled:
+        raise TimestepFailure(f"ngspice stalled on {deck_path}, see {log_path}", cpu)
     if failed or not data_path.is_file():
         raise MeasureError(f"ngspice failed on {deck_path}, see {log_path}")
-    return data_path, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return data_path, cpu
+
+
+def simulate_sweep(workdir, name, build, ceiling):
+    """The deck that build makes for a step ceiling, repeated once at a finer ceiling if ngspice stalls."""
+    try:
+        return simulate(workdir, name, build(ceiling))
+    except TimestepFailure as error:
+        data, cpu = simulate(workdir, name, build(ceiling * RETRY_CEILING))
+        return data, cpu + error.cpu
 
 
 def edge_pairs(time, ref, fb, level, cycles):
@@ -338,7 +363,8 @@ def main():
     for attempt in range(SCOUT_ATTEMPTS):
         pins = centre + spacing * np.arange(-6, 7)
         name = f"tdc_scout{attempt}"
-        data, cpu = simulate(workdir, name, deck(header, netlist, vdd, pins - skew, workdir / f"{name}.txt", SCOUT_STEP))
+        data, cpu = simulate_sweep(workdir, name, lambda limit: deck(header, netlist, vdd, pins - skew, workdir / f"{name}.txt", limit),
+                                   SCOUT_STEP)
         cpu_total += cpu
         scout = read_sweep(data, vdd, pins.size)
         skew = float(np.mean(scout["dt"] - (pins - skew)))
@@ -354,8 +380,9 @@ def main():
     fine, outside = sweep_targets(offset, step)
     ceiling = min(FINE_STEP, step)
     targets = np.concatenate([fine, outside]) - skew
-    text = deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", ceiling, held=outside.size)
-    data, cpu = simulate(workdir, "tdc_sweep", text)
+    data, cpu = simulate_sweep(workdir, "tdc_sweep",
+                               lambda limit: deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", limit, held=outside.size),
+                               ceiling)
     cpu_total += cpu
     sweep = read_sweep(data, vdd, targets.size, held=outside.size)
     dt, bits = sweep["dt"], sweep["bits"]
@@ -363,7 +390,8 @@ def main():
     result = transfer(dt, bits)
     more = extension(result["thresholds"], dt[:fine.size], step)
     if more.size:
-        data, cpu = simulate(workdir, "tdc_sweep_more", deck(header, netlist, vdd, more - skew, workdir / "tdc_sweep_more.txt", ceiling))
+        data, cpu = simulate_sweep(workdir, "tdc_sweep_more",
+                                   lambda limit: deck(header, netlist, vdd, more - skew, workdir / "tdc_sweep_more.txt", limit), ceiling)
         cpu_total += cpu
         extra = read_sweep(data, vdd, more.size)
         dt, bits = np.concatenate([dt, extra["dt"]]), np.vstack([bits, extra["bits"]])

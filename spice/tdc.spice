@@ -17,10 +17,12 @@ xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 
 .subckt tdc_odd vdd vss s t q
 * the start inverter drives the four clk gates of the flop and the stop inverter its two d gates,
 * and each presents about the gate area of an even tap's flop to its line
+* the stop inverter is a little wider than that ratio, which centres the odd thresholds between their
+* neighbours at tt and within 1 ps at the cold corners
 xsn sr s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsp sr s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtn tr t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtp tr t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn tr t vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xtp tr t vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xflop vdd vss tr sr q tdc_flop
 * wire, 2 um to the flop
 csr sr vss 0.4f
@@ -36,7 +38,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 p
 .subckt tdc_slow vdd vss a y
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gate load sets the step, 1.6 um gives 6.4 ps at tt
+* gate load sets the step, 1.6 um gives 6.3 ps at tt
 xload vss y vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends tdc_slow
 
@@ -45,11 +47,11 @@ xload vss y vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 
 * inputs, each through a full stage so tap 0 sees a line edge
 xinref vdd vss ref rin tdc_fast
 * the stop side runs two stages longer, because the start line loses eight steps by tap 8
-* and the flop wants its d edge about 16 ps ahead of clk
+* and the flop still counts a d edge that comes about 20 ps after its clk edge
 xdelay1 vdd vss fb fd1 tdc_fast
 xdelay2 vdd vss fd1 fd2 tdc_fast
 xinfb vdd vss fd2 fin tdc_fast
-* trim, 4.2 um puts the tap-8 threshold within 2 ps of zero at tt and slow
+* trim, 4.2 um puts the tap-8 threshold near zero at tt and within 6 ps of it at every corner
 xtrim vss fd2 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * start line, slow

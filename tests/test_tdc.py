@@ -234,3 +234,28 @@ def test_netlist_without_tdc_fails(tmp_path):
     netlist.write_text(".subckt ref_buffer vdd vss ref_in ref_clk\n.ends\n")
     with pytest.raises(MeasureError):
         tdc.ref_buffer_include(netlist)
+
+
+def test_stalled_run_is_repeated_once_at_a_finer_ceiling(monkeypatch):
+    ceilings = []
+
+    def fake(workdir, name, text):
+        ceilings.append(text)
+        if len(ceilings) == 1:
+            raise tdc.TimestepFailure("stalled", 2.0)
+        return "data", 3.0
+
+    monkeypatch.setattr(tdc, "simulate", fake)
+    data, cpu = tdc.simulate_sweep(None, "sweep", lambda limit: limit, 7e-12)
+    assert data == "data"
+    assert cpu == pytest.approx(5.0)
+    assert ceilings == [7e-12, pytest.approx(7e-12 * tdc.RETRY_CEILING)]
+
+
+def test_second_stall_fails(monkeypatch):
+    def fake(workdir, name, text):
+        raise tdc.TimestepFailure("stalled", 1.0)
+
+    monkeypatch.setattr(tdc, "simulate", fake)
+    with pytest.raises(MeasureError):
+        tdc.simulate_sweep(None, "sweep", lambda limit: limit, 7e-12)

@@ -16,6 +16,16 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 RESULTS_TABLE
 
+## Loop bench
+
+The whole PLL on transistors (about 1,500 devices) costs 14 to 20 ms of CPU a time point, so 120 reference cycles at the 5 ps step take about 85 minutes, over the 30 minutes a corner that the specification allows a bench run. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target.
+
+1. Preset. The DCO bench finds the band and fine code nearest 3.0 GHz and the ILFD code search finds the tank code. Short runs of the whole loop deck (80 ns each) then trim the fine preset, because the DCO in the loop sees other loads than in its bench.
+2. Ten cycles on transistors. The whole transistor loop starts from the operating point of its analog part at the preset codes, with both tanks moved apart about their common mode. The chain restarts on the eighth reference edge, the run pauses after the first feedback edge, and the later reference edges are moved so that the next feedback edge is 20 ps late. The bench checks that the feedback count equals the reference count over ten cycles and that the fine code moves in the direction of the TDC error (transistor_count_ok, transistor_sign_ok). Power is taken over these locked cycles.
+3. Settling run. The DCO, the ILFD, the dividers and the TDC are behavioural (Verilog-A and XSPICE), fitted at the corner to short transistor runs: the DCO's frequency at the preset and its fine step, the ILFD's free-running frequency at its code, the delays of the output buffer, chain and reference buffer, and the TDC's step and offset. The logic is the product RTL through Verilator. The run starts 60 ps late and lasts 120 reference cycles. The ILFD's injection strength is not fitted yet.
+
+loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign. `make sim` runs the whole transistor loop for 120 cycles from a 60 ps phase error at tt, judged the same way.
+
 ## Commands
 
 | command | what it does |
