@@ -33,7 +33,8 @@ FINE_BOTTOM = 4
 LOGIC_WIRE = 40e-15         # 200 um from the logic to the banks
 
 TRACE = re.compile(r"loop_trace (\d+) (\d) (-?\d+) (\d+) (\d)")
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted|run simulation\(s\) aborted",
+# the pause that aligns the reference prints "run simulation interrupted", which is no failure
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|interrupted due to error|run simulation\(s\) aborted",
                      re.I | re.M)
 FIGURE = re.compile(r"^\s*(power_supply_a)\s*=\s*(\S+)", re.M)
 ALIGNMENT = re.compile(r"^alignment_start = (\S+)", re.M)

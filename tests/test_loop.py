@@ -114,3 +114,10 @@ def test_next_preset_changes_band_at_the_rails():
     assert loop.next_preset(codes, 3.001e9)["coarse"] == 63
     with pytest.raises(MeasureError):
         loop.next_preset(dict(codes, fine_step_hz=0.0), 3.0e9)
+
+
+def test_failure_pattern_passes_the_alignment_pause():
+    pause = "doAnalyses: pause requested\n\nrun simulation interrupted\nalignment_start = 9.4e-08\n"
+    assert not loop.FAILURE.search(pause)
+    assert loop.FAILURE.search("Error: unknown subckt x\n    Simulation interrupted due to error!\n")
+    assert loop.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
