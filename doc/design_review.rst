@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
      - The amplifier's load is switched by the same code bits with the same MIM share as the tank.
-     - ilfd bench at slow and fast, with the amplifier bank switched by the same code bits: slow locks on code 1 from 2.970 to 3.045 GHz and fast on code 6 from 2.960 to 3.010 GHz, so both miss 2.94 to 3.06 GHz and the plus or minus 4 % aim is reached at no corner (ilfd_low and ilfd_high stay in signoff/pending). At fast the chosen code sits off centre.
+     - ilfd bench at slow and fast, with the amplifier bank switched by the same code bits: slow locks on code 1 from 2.970 to 3.045 GHz and fast on code 6 from 2.965 to 3.005 GHz, so both miss 2.94 to 3.06 GHz and the plus or minus 4 % aim is reached at no corner (ilfd_low and ilfd_high stay in signoff/pending). At fast the chosen code sits off centre.
    * - R9
      - The coarse-bank numbers do not add up, and the fine range is short at slow.
      - costs dco_overlap

@@ -14,7 +14,31 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/fourclk.toml`, schematic benches at each corner unless the column says model). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). The run ended SIGNOFF OPEN: everything that failed stands in signoff/pending, and only SIGNOFF PASS is signed off.
+
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.733 | 2.556 | 2.930 | dco bench, schematic | met |
+| dco_high, highest DCO frequency | at least 3.06 GHz | 3.250 | 3.085 | 3.449 | dco bench, schematic | met |
+| dco_overlap, smallest band overlap | at least 20 % | 46.6 | 33.8 | 56.3 | dco bench, schematic | met |
+| dco_fine_step, largest fine step | at most 150 kHz | 130.2 | 129.7 | 131.4 | dco bench, schematic | met |
+| tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, schematic | met |
+| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.935 | 2.970 | 2.965 | ilfd bench, schematic | pending (slow, fast; no layout yet) |
+| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.075 | 3.045 | 3.005 | ilfd bench, schematic | pending (slow, fast; no layout yet) |
+| tdc_step, largest vernier step | at most 15 ps | 8.00 | 9.01 | 6.22 | tdc bench, schematic | met |
+| tdc_steps, monotonic steps | at least 16 | 16 | 16 | 16 | tdc bench, schematic | met |
+| tdc_sign, wrong saturated signs | 0 | 0 | 0 | 0 | tdc bench, schematic | met |
+| loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model, fitted at the corner) and ten transistor cycles (schematic) | met |
+| loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
+| power, analog blocks in the locked loop | at most 45 mW | 16.3 | 14.6 | 16.0 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
+| duty, duty_mismatch, spur, spur_stretch | | | | | no bench yet | pending |
+| agree_phase, agree_frequency | at most 20 % | | | | no comparison yet | pending |
+| jitter, jitter_stretch, lock_time, monitor_detect, monitor_quiet | | | | | no model bench yet | pending |
+| logic_bench, logic_cases, logic_reset, flow_routing, flow_setup, flow_hold, logic_power | | | | | no logic bench command or flow yet | pending |
+
+Loop bench details of the same run (tt, slow, fast): preset codes coarse 54, 16 and 107 with fine 56, 52 and 39 and ILFD codes 3, 1 and 6; DCO in the loop at the preset 2.999986, 2.999970 and 2.999970 GHz. In the ten transistor cycles every feedback count was 10, and the first TDC reading (+3.5, +2.5 and +3.5 steps) moved the fine code up by 4, 3 and 4 units, the correcting sense. At tt the phase error fell from 19.7 ps to 0.4 ps over twelve cycles. The fitted settling runs locked at cycles 81, 82 and 80 after a 60 ps start, with final errors of -2.3, -3.2 and 1.8 ps (model). CPU of the loop bench at tt: 1000 s for the preset codes, 772 s for the transistor cycles, 50 s for the fits and about 30 s for the settling run.
+
+Other figures of the same run: DCO swing 1.09, 0.83 and 1.15 V differential and DCO power 5.9, 5.6 and 5.3 mW (tt, slow, fast); ILFD power 3.85 mW and DCO buffer 2.38 mW at tt, ILFD codes 3, 1 and 6; TDC mean step 6.34, 7.77 and 5.10 ps and TDC power 0.28 mW at tt. The output buffer's duty cycle is 50.15 % at tt from the dividers' own deck (bench/blocks_out_buffer.sp), which is not a signoff bench. Everything that is not met stands in signoff/pending, with the parts of the specification not built yet.
 
 ## Loop bench
 
