@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
      - Split the phase step (loop, 120 cycles from preset codes) from the frequency step (step, 100 cycles from lock), and time 20 transistor cycles first.
-     - The whole transistor loop (about 1,500 transistors) runs at 14 to 20 ms of CPU a time point, so 120 reference cycles at a 5 ps step take about 85 minutes at tt. The loop bench therefore runs the specification's pair of runs (a settling run on behavioural oscillators and dividers fitted at the corner, and ten reference cycles on transistors from lock), and the whole transistor loop is ``make sim``. CPU of each part at each corner is printed by the bench (``preset_cpu_s``, ``transistor_cpu_s``).
+     - The whole transistor loop (about 1,500 transistors) runs at 14 to 20 ms of CPU a time point, so 120 reference cycles at a 5 ps step take about 85 minutes at tt. The loop bench therefore runs the specification's pair of runs (a settling run on behavioural oscillators and dividers fitted at the corner, and ten reference cycles on transistors from lock), and the whole transistor loop is ``make sim``. In the clean-clone CI run the loop bench took 1,872, 1,648 and 1,876 s of wall time at tt, slow and fast; at tt its CPU was 1,000 s to find and trim the preset codes, 772 s for the ten transistor cycles, 50 s for the fits and about 30 s for the settling run, so the bench still runs about a minute over its 30 minutes (loop_bench_time in signoff/pending).
    * - R8
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range

@@ -198,5 +198,8 @@ Transistor loop run time
 DCO preset off in the loop
    The preset found by the DCO bench ran 6.2 MHz low in the whole loop (feedback period 10.021 ns), far outside the 150 kHz that the loop pulls in over 120 cycles, so the TDC stayed saturated while the fine code climbed. The DCO shared its bias with the ILFD there, and its loads differ from the bench's. The DCO has its own bias generator in the top level, and the loop bench trims the fine preset with short runs of the whole loop deck before the measured run.
 
+Whole transistor loop raised no lock flag in 120 cycles
+   In the whole transistor loop at tt (make sim's run, on the netlist before the last ILFD and TDC passes, 100 minutes of one CPU) the 60 ps error was pulled in within about 25 cycles, and over the last 50 of 120 cycles the TDC error stayed within 1.5 steps with equal feedback and reference counts (doc/plots/loop_tt_whole_transistor.png). The lock flag had not risen, because after the pull-in the error sat at -2.5 steps for 17 cycles, which restarts the detector's count of 64. The slow integral (Ki = 1/64) carries the overshoot of a saturated pull-in for many cycles. Not fixed yet: the run has not been repeated on the final netlist, and the settling model, which locks by cycle 81, has not been compared with it (whole_loop and agree_phase in signoff/pending).
+
 TDC range against the starting phase error
    The vernier step at tt is 6.9 ps, so the linear range is plus or minus 55 ps and the 60 ps starting error of the loop bench saturates the TDC for its first cycles. The loop pulls in on the saturated sign, which the lock time shows.

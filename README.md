@@ -36,26 +36,26 @@ The figures below come from one run of `.ci/run` on a clean clone (`signoff run 
 | jitter, jitter_stretch, lock_time, monitor_detect, monitor_quiet | | | | | no model bench yet | pending |
 | logic_bench, logic_cases, logic_reset, flow_routing, flow_setup, flow_hold, logic_power | | | | | no logic bench command or flow yet | pending |
 
-Loop bench details of the same run (tt, slow, fast): preset codes coarse 54, 16 and 107 with fine 56, 52 and 39 and ILFD codes 3, 1 and 6; DCO in the loop at the preset 2.999986, 2.999970 and 2.999970 GHz. In the ten transistor cycles every feedback count was 10, and the first TDC reading (+3.5, +2.5 and +3.5 steps) moved the fine code up by 4, 3 and 4 units, the correcting sense. At tt the phase error fell from 19.7 ps to 0.4 ps over twelve cycles. The fitted settling runs locked at cycles 81, 82 and 80 after a 60 ps start, with final errors of -2.3, -3.2 and 1.8 ps (model). CPU of the loop bench at tt: 1000 s for the preset codes, 772 s for the transistor cycles, 50 s for the fits and about 30 s for the settling run.
+Loop bench details of the same run (tt, slow, fast): preset codes coarse 54, 16 and 107 with fine 56, 52 and 39 and ILFD codes 3, 1 and 6; DCO in the loop at the preset 2.999986, 2.999970 and 2.999970 GHz. In the ten transistor cycles every feedback count was 10, and the first TDC reading (+3.5, +2.5 and +3.5 steps) moved the fine code up by 4, 3 and 4 units, the correcting sense. The phase error fell from 19.7 to 4.6 ps at tt, from 19.7 to 6.0 ps at slow and from 20.0 to 6.7 ps at fast over twelve cycles (doc/plots/loop_tt_transistor.png, written by measure.loop in that run). The fitted settling runs locked at cycles 81, 82 and 80 after a 60 ps start, with final errors of -2.3, -3.2 and 1.8 ps (model). CPU of the loop bench at tt: 1000 s for the preset codes, 772 s for the transistor cycles, 50 s for the fits and about 30 s for the settling run.
 
 Other figures of the same run: DCO swing 1.09, 0.83 and 1.15 V differential and DCO power 5.9, 5.6 and 5.3 mW (tt, slow, fast); ILFD power 3.85 mW and DCO buffer 2.38 mW at tt, ILFD codes 3, 1 and 6; TDC mean step 6.34, 7.77 and 5.10 ps and TDC power 0.28 mW at tt. The output buffer's duty cycle is 50.15 % at tt from the dividers' own deck (bench/blocks_out_buffer.sp), which is not a signoff bench. Everything that is not met stands in signoff/pending, with the parts of the specification not built yet.
 
 ## Loop bench
 
-The whole PLL on transistors (about 1,500 devices) costs 14 to 20 ms of CPU a time point, so 120 reference cycles at the 5 ps step take about 85 minutes, over the 30 minutes a corner that the specification allows a bench run. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target.
+The whole PLL on transistors costs 14 to 20 ms of CPU a time point, and 120 reference cycles at the 5 ps step took about 85 minutes at tt on the netlist before the TDC was slimmed (about 1,500 MOS devices, 1,150 now), well over the 30 minutes a corner that the specification allows a bench run. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target.
 
 1. Preset. The DCO bench finds the band and fine code nearest 3.0 GHz and the ILFD code search finds the tank code. Short runs of the whole loop deck (80 ns each) then trim the fine preset, because the DCO in the loop sees other loads than in its bench.
 2. Ten cycles on transistors. The whole transistor loop starts from the operating point of its analog part at the preset codes, with both tanks moved apart about their common mode. The chain restarts on the eighth reference edge, the run pauses after the first feedback edge, and the later reference edges are moved so that the next feedback edge is 20 ps late. The bench checks that the feedback count equals the reference count over ten cycles and that the fine code moves in the direction of the TDC error (transistor_count_ok, transistor_sign_ok). Power is taken over these locked cycles.
 3. Settling run. The DCO, the ILFD, the dividers and the TDC are behavioural (Verilog-A and XSPICE), fitted at the corner to short transistor runs: the DCO's frequency at the preset and its fine step, the ILFD's free-running frequency at its code, the delays of the output buffer, chain and reference buffer, and the TDC's step and offset. The logic is the product RTL through Verilator. The run starts 60 ps late and lasts 120 reference cycles. The ILFD's injection strength is not fitted yet.
 
-loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign. `make sim` runs the whole transistor loop for 120 cycles from a 60 ps phase error at tt, judged the same way.
+loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign. `make sim` runs the whole transistor loop for 120 cycles from a 60 ps phase error at tt, judged the same way. Its one run so far, on the netlist before the last ILFD and TDC passes, pulled the error in within about 25 cycles and held it within 1.5 steps with equal counts over the last 50 cycles, but raised no lock flag, so it reads locked = 0 (doc/plots/loop_tt_whole_transistor.png, schematic, 100 minutes of one CPU).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi |
-| `make sim` | runs the typical closed loop on transistors, prints whether it locked and writes build/lock_transient.png |
+| `make sim` | runs the loop bench at tt (about 30 minutes of one CPU), then the whole transistor loop for 120 cycles (about 85 minutes), prints whether it locked and writes build/lock_transient.png |
 | `make test` | runs the logic benches, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
 | `make sim-model` | runs the behavioural loop (Verilog-A DCO and ILFD, XSPICE dividers and TDC, the real logic) |
 
