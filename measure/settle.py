@@ -130,12 +130,12 @@ def tdc_delays(step, offset, stop_stage=TDC_STOP_STAGE, floor=DELAY_FLOOR):
     """
     if not step > 0:
         raise MeasureError(f"tdc step {step:g} s is not positive")
-    lead = offset - tdc.SIGN_TAP * step
+    skew = offset - tdc.SIGN_TAP * step
     return {
         "start_stage": stop_stage + step,
         "stop_stage": stop_stage,
-        "start_lead": floor + max(lead, 0.0),
-        "stop_lead": floor + max(-lead, 0.0),
+        "start_lead": floor + max(skew, 0.0),
+        "stop_lead": floor + max(-skew, 0.0),
     }
 
 
