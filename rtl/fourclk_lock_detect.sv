@@ -1,45 +1,71 @@
-module fourclk_lock_detect (
+module fourclk_lock_detect #(
+    parameter int ACQUIRE_LIMIT = 4096
+) (
     input  logic              ref_clk,
     input  logic              reset_n,
-    input  logic              restart,
+    input  logic              load,
     input  logic              tracking,
-    input  logic              hold,
+    input  logic              mask,
     input  logic signed [5:0] error_half,
     input  logic              saturated,
-    output logic              locked
+    input  logic              hop,
+    input  logic              monitor_flag,
+    output logic              locked,
+    output logic              loss,
+    output logic              relock
 );
 
-    logic [5:0] settled_count;
-    logic [3:0] saturated_count;
-    logic       settled;
+    logic [5:0]  settled_count;
+    logic [3:0]  saturated_count;
+    logic [12:0] unlocked_count;
+    logic        settled;
+    logic        saturation_loss;
+    logic        timed_out;
 
     // within 1.5 steps
     assign settled = (error_half >= -6'sd3) && (error_half <= 6'sd3);
+
+    assign saturation_loss = saturated && (saturated_count == 4'd15);
+
+    // A loop that has not locked within the limit is sent back to the searches,
+    // because a band left far off makes the wrapped TDC sign average out.
+    assign timed_out = unlocked_count == 13'(ACQUIRE_LIMIT - 1);
+
+    // loss terms, masked in hold and self-test
+    assign relock = tracking && !mask
+                    && ((locked && (saturation_loss || monitor_flag)) || (!locked && timed_out));
+    assign loss   = (relock && locked) || (tracking && locked && !mask && hop);
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             settled_count   <= '0;
             saturated_count <= '0;
             locked          <= 1'b0;
-        end else if (restart) begin
+            unlocked_count  <= '0;
+        end else if (load) begin
             settled_count   <= '0;
             saturated_count <= '0;
             locked          <= 1'b0;
+            unlocked_count  <= '0;
         end else if (tracking) begin
-            if (!settled)
+            if (locked || mask || timed_out)
+                unlocked_count <= '0;
+            else
+                unlocked_count <= unlocked_count + 13'd1;
+
+            if (hop || loss) begin
+                settled_count <= '0;
+                locked        <= 1'b0;
+            end else if (!settled)
                 settled_count <= '0;
             else if (settled_count == 6'd63)
                 locked <= 1'b1;
             else
                 settled_count <= settled_count + 6'd1;
 
-            // hold keeps a frozen code from being called a loss of lock
-            if (!saturated || hold)
+            if (!saturated || mask || saturation_loss)
                 saturated_count <= '0;
-            else if (saturated_count == 4'd15) begin
-                saturated_count <= '0;
-                locked          <= 1'b0;
-            end else
+            else
                 saturated_count <= saturated_count + 4'd1;
         end
 

@@ -1,12 +1,14 @@
-LOGIC_RTL := rtl/fourclk_cosim.sv rtl/fourclk_logic.sv rtl/fourclk_restart.sv \
-	rtl/fourclk_tdc_decode.sv rtl/fourclk_loop_filter.sv \
+LOGIC_RTL := rtl/fourclk_cosim.sv rtl/fourclk_logic.sv rtl/fourclk_reset_sync.sv \
+	rtl/fourclk_gray_counter.sv rtl/fourclk_monitor.sv rtl/fourclk_slip_detect.sv \
+	rtl/fourclk_registers.sv rtl/fourclk_sequencer.sv rtl/fourclk_tdc_decode.sv \
+	rtl/fourclk_loop_filter.sv \
 	rtl/fourclk_thermometer.sv rtl/fourclk_lock_detect.sv
 LOGIC_BUILD := build/logic
 COSIM_BUILD := build/cosim
 COSIM_LIBRARY := $(COSIM_BUILD)/fourclk_cosim.so
 
 # port order that the d_cosim vectors rely on
-COSIM_INPUTS := VL_DATA(,din_high,17,0) VL_DATA(,din_low,17,0)
+COSIM_INPUTS := VL_DATA(,din_2,19,0) VL_DATA(,din_1,19,0) VL_DATA(,din_0,19,0)
 COSIM_OUTPUTS := VL_DATA(,dout_3,18,0) VL_DATA(,dout_2,18,0) \
 	VL_DATA(,dout_1,18,0) VL_DATA(,dout_0,18,0)
 
@@ -39,7 +41,7 @@ logic-test: logic-bench logic-reset
 
 $(LOGIC_BENCH): tb/fourclk_tb.sv $(LOGIC_RTL) rtl/logic.mk
 	mkdir -p $(LOGIC_BUILD)
-	verilator --binary -j 2 --timescale 1ns/1ps -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC \
+	verilator --binary -j 2 --timescale 1ns/1ps -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Wno-ZERODLY \
 		--top-module fourclk_tb --Mdir $(LOGIC_BUILD)/bench_obj -o fourclk_tb \
 		tb/fourclk_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/bench_build.log 2>&1 \
 		|| { cat $(LOGIC_BUILD)/bench_build.log; exit 1; }
@@ -54,7 +56,10 @@ $(LOGIC_RESET): tb/fourclk_reset_tb.sv $(LOGIC_RTL) rtl/logic.mk
 logic-reset: $(LOGIC_RESET)
 	vvp -n $(LOGIC_RESET)
 
+# the product top alone, with no latch allowed
 logic-synth:
 	mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log \
-		-p 'read_slang $(LOGIC_RTL) --top fourclk_cosim; synth -top fourclk_cosim; check -assert; stat'
+		-p 'read_slang $(filter-out rtl/fourclk_cosim.sv,$(LOGIC_RTL)) --top fourclk_logic' \
+		-p 'synth -top fourclk_logic' -p 'check -assert' \
+		-p 'select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*' -p 'stat'

@@ -5,20 +5,35 @@ vdd vdd 0 {vdd}
 vlow low 0 0
 vrst rst_a 0 pwl(0 0 22n 0 22.2n {vdd})
 
-* reference
+* reference, feedback and tap
 vref ref_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rref ref_source ref_a 50
 cref ref_a 0 20f
+vfb fb_source 0 pulse(0 {vdd} 105.1n 200p 200p 4.8n 10n)
+rfb fb_source fb_a 50
+cfb fb_a 0 20f
+vtap tap_source 0 pulse(0 {vdd} 7n 200p 200p 5.13333n 10.66667n)
+rtap tap_source tap_a 50
+ctap tap_a 0 20f
 
-* presets ilfd 3, coarse 64 and fine 32, TDC held at n = 12 (e = +3.5 steps)
-ain [rst_a low vdd vdd vdd low low low low low low low vdd low low low low low
-+ vdd low low low low low vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd ref_a]
-+ [rst_n pi2 pi1 pi0 pc6 pc5 pc4 pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0
-+ sign q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ref_clk]
+* one register write on the edge at 45 ns: gains, ki = 16/128 and kp = 20/16
+vwe we_a 0 pwl(0 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0)
+
+* warm start at ilfd 3, coarse 64 and fine 32, TDC held at n = 9 (e = +0.5 step)
+ain [rst_a vdd low vdd vdd vdd low low low low low low low vdd low low low low low
++ we_a low vdd low low
++ low low low vdd low low low low low low low vdd low vdd low low
++ tap_a fb_a vdd low low low low low low low low vdd vdd vdd vdd vdd vdd vdd vdd ref_a]
++ [rst_n warm wi2 wi1 wi0 wc6 wc5 wc4 wc3 wc2 wc1 wc0 wf6 wf5 wf4 wf3 wf2 wf1 wf0
++ we a3 a2 a1 a0
++ w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
++ tap_clk fb_clk sign q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ref_clk]
 + logic_adc
 
-alogic [rst_n pi2 pi1 pi0 pc6 pc5 pc4 pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0
-+ sign q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ref_clk]
+alogic [rst_n warm wi2 wi1 wi0 wc6 wc5 wc4 wc3 wc2 wc1 wc0 wf6 wf5 wf4 wf3 wf2 wf1 wf0
++ we a3 a2 a1 a0
++ w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
++ tap_clk fb_clk sign q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ref_clk]
 + [locked restart k2 k1 k0 c6 c5 c4 c3 c2 c1 c0 f63 f62 f61 f60 f59 f58 f57 f56
 + f55 f54 f53 f52 f51 f50 f49 f48 f47 f46 f45 f44 f43 f42 f41 f40 f39 f38 f37
 + f36 f35 f34 f33 f32 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18
@@ -58,8 +73,11 @@ while bit < 64
 end
 
 * restart falls on the 6th reference edge after rst_n rises (75 ns) and the
-* filter first updates 2 edges later (95 ns), so by 1.19 us it has made 110
-* updates of integral 32 + 110 * 3.5 / 64 and proportional 1.25 * 3.5
+* filter first updates 2 edges later (95 ns). The first 64 updates use the
+* gear gains (kp 4, ki 1/4) and the remaining 46 up to 1.19 us the written
+* ones, so the integral reaches 32 + 64 * 0.125 + 46 * 0.03125 and the
+* proportional adds 1.25 * 0.5. The error stays within 1.5 steps, so lock is
+* claimed after 64 updates.
 * a failed meas leaves its vector as it was, so each starts negative
 foreach name fine_preset fine_first fine_last restart_early restart_late locked_last ilfd_last coarse_last
   let $name = -1
@@ -83,21 +101,22 @@ end
 if abs(fine_preset - 32) > 0.01
   let failures = failures + 1
 end
-if abs(fine_first - 36) > 0.01
+if abs(fine_first - 34) > 0.01
   let failures = failures + 1
 end
-if abs(fine_last - 42) > 0.01
+if abs(fine_last - 44) > 0.01
   let failures = failures + 1
 end
 if restart_early < 1.7 or restart_late > 0.1
   let failures = failures + 1
 end
-if locked_last > 0.1 or ilfd_last < 1.7 or coarse_last < 1.7
+if locked_last < 1.7 or ilfd_last < 1.7 or coarse_last < 1.7
   let failures = failures + 1
 end
 echo "fine_preset = $&fine_preset"
 echo "fine_first = $&fine_first"
 echo "fine_last = $&fine_last"
+echo "locked_last = $&locked_last"
 if failures = 0
   echo "smoke passed"
   quit 0
