@@ -12,7 +12,8 @@
 //   MON_FREQ MON_RATIO CAL_ERROR HOPS TAP_COUNT CHAIN_COUNT
 // STATE: 0 start, 1 bias wait, 2 band search, 3 tank-code search,
 // 4 recheck high, 5 recheck low, 6 band correction, 7 chain restart,
-// 8 acquisition (gear gains), 9 tracking, 10 manual codes, 11 cal_error
+// 8 acquisition (gear gains), 9 tracking, 10 manual codes, 11 cal_error,
+// 12 monitor verdict after a loss of lock
 // LOSS is the sticky loss-of-lock bit, MON_FREQ and MON_RATIO the flags of the
 // last monitor window, TAP_COUNT and CHAIN_COUNT its counts.
 module fourclk_cosim #(

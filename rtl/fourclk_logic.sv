@@ -190,7 +190,7 @@ module fourclk_logic (
     // monitor
     // Self-test acts only in closed loop or manual codes, and a change of the
     // bit starts a new window so that no window mixes the two expectations.
-    assign monitor_state    = (state == 4'd8) || (state == 4'd9) || (state == 4'd10);
+    assign monitor_state    = (state == 4'd8) || (state == 4'd9) || (state == 4'd10) || (state == 4'd12);
     assign self_test_active = self_test && monitor_state;
     assign flag_window      = window_done && monitor_state;
 

@@ -63,7 +63,8 @@ module fourclk_sequencer #(
         ACQUIRE      = 4'd8,
         TRACK        = 4'd9,
         MANUAL       = 4'd10,
-        CAL_ERROR    = 4'd11
+        CAL_ERROR    = 4'd11,
+        VERDICT      = 4'd12
     } state_t;
 
     state_t             current;
@@ -379,14 +380,15 @@ module fourclk_sequencer #(
                             wait_count <= wait_count + 8'd1;
                     end
 
+                    // A loss of lock waits for one whole monitor window at the
+                    // held codes before the searches, because the searches reuse
+                    // the counters and would drop the window that flags the error.
                     ACQUIRE, TRACK: begin
                         if (relock) begin
-                            current         <= BAND_SEARCH;
-                            coarse_code     <= 7'd64;
-                            search_bit      <= 3'd6;
+                            current         <= VERDICT;
+                            preset_register <= fine_code;
                             wait_count      <= '0;
-                            measuring       <= 1'b0;
-                            preset_register <= 7'(FINE_MIDDLE);
+                            restart_window  <= 1'b1;
                         end else if (hop_up || hop_down) begin
                             coarse_code    <= hop_up ? coarse_code - 7'd1 : coarse_code + 7'd1;
                             current        <= ACQUIRE;
@@ -407,6 +409,17 @@ module fourclk_sequencer #(
                         if (!manual) begin
                             current    <= RESTART;
                             wait_count <= '0;
+                        end
+                    end
+
+                    VERDICT: begin
+                        if (window_done) begin
+                            current         <= BAND_SEARCH;
+                            coarse_code     <= 7'd64;
+                            search_bit      <= 3'd6;
+                            wait_count      <= '0;
+                            measuring       <= 1'b0;
+                            preset_register <= 7'(FINE_MIDDLE);
                         end
                     end
 

@@ -18,6 +18,7 @@ module fourclk_tb;
     localparam int STATE_TRACK = 9;
     localparam int STATE_MANUAL = 10;
     localparam int STATE_CAL_ERROR = 11;
+    localparam int STATE_VERDICT = 12;
 
     logic              ref_clk = 1'b0;
     logic              rst_n = 1'b0;
@@ -623,7 +624,9 @@ module fourclk_tb;
         wait_edges(1);
         check(!locked, "lock lost on the 16th saturated cycle");
         check(loss_of_lock, "sticky loss of lock set");
-        check(state == 4'(STATE_BAND), "loss of lock starts the searches again");
+        check(state == 4'(STATE_VERDICT), "loss of lock waits for a monitor window");
+        wait_edges(515);
+        check(state == 4'(STATE_BAND), "the searches start again after the window");
         end_case();
     endtask
 
@@ -1083,6 +1086,39 @@ module fourclk_tb;
         end_case();
     endtask
 
+    // 1 % error in closed loop: the loss of lock comes first, and the monitor
+    // window of the verdict must still flag it
+    task automatic test_monitor_in_lock(input real error_sign);
+        int lock_cycle;
+        int coarse_code;
+        int preset;
+        int detect = -1;
+        int status;
+        begin_case($sformatf("monitor_in_lock_%0s", error_sign > 0 ? "up" : "down"));
+        set_corner("tt");
+        coarse_code = band_for(DCO_TARGET);
+        preset = FINE_MIDDLE + int'((DCO_TARGET - band_hz(coarse_code)) / corner_fine_hz);
+        drift_hz = DCO_TARGET - dco_hz(coarse_code, preset);
+        phase_start = 0.0;
+        reset_logic(1'b1, coarse_code, preset, 3);
+        run_to_lock(400, lock_cycle);
+        wait_edges(1100);
+        write_register(1, 16'h002e);
+        drift_hz += error_sign * 0.01 * DCO_TARGET;
+        for (int tick = 0; tick < 1400 && detect < 0; tick++) begin
+            wait_edges(1);
+            if (monitor_freq)
+                detect = tick + 1;
+        end
+        wait_edges(1);
+        read_register(1, status);
+        $display("  monitor in lock: %0.0f %% DCO error flagged %0.2f us after the step, status %h",
+                 error_sign, detect / 100.0, status);
+        check(detect > 0 && detect <= 1200, "frequency flag within 12 us");
+        check((status & 16'h0006) == 16'h0006, $sformatf("loss of lock and frequency flag in status, %h", status));
+        end_case();
+    endtask
+
     // every read-write field
     task automatic test_registers();
         int expected[8];
@@ -1201,6 +1237,8 @@ module fourclk_tb;
         test_manual();
         test_self_test();
         test_monitor_detect();
+        test_monitor_in_lock(1.0);
+        test_monitor_in_lock(-1.0);
         test_registers();
         test_reset_in_search();
         $display("listed misses: %0d", misses.size());
