@@ -1,102 +1,151 @@
 import argparse
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
 
 import numpy as np
 
+from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO
 from measure.waves import MeasureError, crossings, read_wrdata
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CHAIN = ROOT / "spice" / "chain.spice"
-CODES = range(8)
+DECK = BENCH / "ilfd.sp"
+DCO_DECK = BENCH / "ilfd_dco.sp"
+CODES = range(ILFD_CODES)
 
-# DCO stand-in: 0.45 V a side behind 200 ohm, about the tank's own impedance at resonance
-SOURCE_AMPLITUDE = 0.45
+# dco stand-in behind about the tank's own impedance at resonance
 SOURCE_OHMS = 200.0
-TANK_IC = (1.3, 0.5)
 
-# 51 steps a cycle of the 3 GHz input
-STEP = 6.5e-12
-SETTLE = 30e-9
-WINDOW = 30e-9
-# 0.012 output cycles over 30 ns refuses any beat above 0.4 MHz at the output
+# the swing run of the transistor dco: a mid band first, then the band nearest 3.0 GHz
+DCO_FIRST_CODE = 64
+# a coarse step is 4.0 to 4.6 MHz near 3.0 GHz; the estimate only has to land within a few bands
+DCO_BAND_HZ = 4.3e6
+DCO_STOP = 10e-9
+DCO_SETTLE = 5e-9
+
+# 42 steps a cycle of the 3 GHz input
+STEP = 8e-12
+SETTLE = 20e-9
+WINDOW = 20e-9
+# 0.012 output cycles over 20 ns refuses any beat above 0.6 MHz at the output
 PHASE_LIMIT = 0.012
 
-EDGE_STEP = 40e6
-EDGE_RESOLUTION = 5e6
-EDGE_REACH = 0.15
+EDGE_STEP = 60e6
+EDGE_RESOLUTION = 7.5e6
+# the search stops 5 % out and reports that frequency as a bound, well past the 2 % the rows need
+EDGE_REACH = 0.05
+
+# devices of the feedback amplifier whose gates take the tank, cut for the run with the path off
+FEEDBACK_DEVICES = ("xfeedp", "xfeedn")
+
+WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)"]
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def deck(header, netlist, data, vdd, input_hz, code, stop, amplitude=SOURCE_AMPLITUDE, phases=2, chain=CHAIN):
-    k0, k1, k2 = (bit * vdd for bit in bits(code))
-    injn = "bufn" if phases == 2 else "bufp"
-    return f"""ilfd bench
-.include {header}
-.include {netlist}
-.include {chain}
-
-vsupply vdd 0 {vdd}
-vilfd vdd_ilfd 0 {vdd}
-vbuffer vdd_buffer 0 {vdd}
-xbias vdd 0 vbn vbp bias
-
-* dco tank stand-in
-vsourcep sourcep 0 sin({vdd / 2} {amplitude} {input_hz} 0 0 0)
-vsourcen sourcen 0 sin({vdd / 2} {amplitude} {input_hz} 0 0 180)
-rsourcep sourcep inp {SOURCE_OHMS}
-rsourcen sourcen inn {SOURCE_OHMS}
-
-vk0 k0 0 {k0}
-vk1 k1 0 {k1}
-vk2 k2 0 {k2}
-
-xbuffer vdd_buffer 0 inp inn bufp bufn dco_buffer
-xilfd vdd_ilfd 0 vbn vbp bufp {injn} k0 k1 k2 outp outn ilfd
-
-* next stages
-xout vdd 0 vbn outp outn clk_out_p clk_out_n fb_out out_buffer
-cloadp clk_out_p 0 50f
-cloadn clk_out_n 0 50f
-vrestart restart 0 0
-xchain vdd 0 fb_out restart fb_clk chain
-
-.ic v(outp)={TANK_IC[0]} v(outn)={TANK_IC[1]}
-.options method=trap
-.control
-set num_threads=1
-tran {STEP} {stop}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(outp) v(outn) v(sourcep) v(sourcen) i(vilfd) i(vbuffer)
-rusage totalcputime
-quit
-.endc
-.end
-"""
+def fill(text, includes, params):
+    """The deck with its placeholder includes pointed at files and its .param values replaced."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            name = words[1].strip("\"'")
+            if name in includes:
+                line = f".include {includes[name]}"
+                found.add(name)
+            else:
+                line = f".include {(BENCH / name).resolve()}"
+        lines.append(line)
+    missing = set(includes) - found
+    if missing:
+        raise MeasureError(f"deck has no include of {', '.join(sorted(missing))}")
+    text = "\n".join(lines) + "\n"
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{name}\s*=\s*)\S+", re.I | re.M)
+        if not pattern.search(text):
+            raise MeasureError(f"deck has no parameter {name}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{value:g}", text, count=1)
+    return text
 
 
-def simulate(folder, name, text):
-    folder = pathlib.Path(folder)
+def run_deck(deck, folder, name, header, netlist, params, record, includes=None, names=None):
+    """Runs a bench deck in its own folder and returns its waves."""
+    folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    data = folder / f"{name}.dat"
+    try:
+        text = pathlib.Path(deck).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {deck}: {error}") from error
+    path = folder / pathlib.Path(deck).name
+    path.write_text(fill(text, {"header.spice": header, "netlist.spice": netlist, **(includes or {})}, params))
+    data = folder / record
     data.unlink(missing_ok=True)
+    log = folder / "ngspice.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace").lower()
-    failed = result.returncode != 0 or not data.exists()
-    if failed or any(mark in output for mark in ("fatal", "no such vector", "timestep too small")):
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    for line in output.splitlines():
+        if re.search(r"\berror\b|fatal|no such vector|timestep too small|singular matrix", line, re.I):
+            raise MeasureError(f"ngspice failed on {path}: {line.strip()}")
+    if result.returncode != 0 or not data.exists():
         raise MeasureError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-    return read_wrdata(data, ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)"])
+    return read_wrdata(data, names)
+
+
+def dco_figures(columns, settle=DCO_SETTLE):
+    """Frequency and differential peak swing of the dco after settle."""
+    time = columns["time"]
+    difference = columns["v(dco_p)"] - columns["v(dco_n)"]
+    edges = crossings(time, difference, 0.0, rising=True)
+    edges = edges[edges >= settle]
+    if edges.size < 10:
+        raise MeasureError("the dco does not oscillate")
+    keep = time >= settle
+    swing = 0.5 * (np.max(difference[keep]) - np.min(difference[keep]))
+    return (edges.size - 1) / (edges[-1] - edges[0]), swing
+
+
+def dco_swing(folder, header, netlist):
+    """Differential peak swing of the transistor dco on the band nearest 3.0 GHz, and that band."""
+
+    def run(code):
+        params = {f"c{bit}": (code >> bit) & 1 for bit in range(7)}
+        params["stop"] = DCO_STOP
+        columns = run_deck(DCO_DECK, folder, f"dco{code}", header, netlist, params, "ilfd_dco.dat",
+                           names=["v(dco_p)", "v(dco_n)"])
+        return dco_figures(columns)
+
+    frequency, swing = run(DCO_FIRST_CODE)
+    code = int(np.clip(round(DCO_FIRST_CODE + (frequency - DCO_HZ) / DCO_BAND_HZ), 0, 127))
+    if code != DCO_FIRST_CODE:
+        frequency, swing = run(code)
+    return swing, code, frequency
+
+
+def cut_feedback(netlist, folder):
+    """A copy of the netlist with the feedback amplifier's gates tied to its source, so the path is off."""
+    try:
+        lines = pathlib.Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    cut = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() in FEEDBACK_DEVICES:
+            words[2] = words[3]
+            lines[index] = " ".join(words)
+            cut += 1
+    if cut != len(FEEDBACK_DEVICES):
+        raise MeasureError(f"found {cut} feedback amplifier devices in {netlist}, expected {len(FEEDBACK_DEVICES)}")
+    path = pathlib.Path(folder) / "netlist_feedback_off.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
 
 
 def phase_drift(time, output, source, start, window):
@@ -111,10 +160,10 @@ def phase_drift(time, output, source, start, window):
     if inputs.size < 2 or inputs[0] > start or inputs[-1] < stop:
         raise MeasureError("input edges do not cover the window")
     outputs = outputs[(outputs >= start) & (outputs <= stop)]
-    expected = window * (inputs.size - 1) / (inputs[-1] - inputs[0]) / 3.0
+    expected = window * (inputs.size - 1) / (inputs[-1] - inputs[0]) / ILFD_RATIO
     if outputs.size < max(4, 0.5 * expected):
         return None
-    count = np.interp(outputs, inputs, np.arange(inputs.size, dtype=float)) / 3.0
+    count = np.interp(outputs, inputs, np.arange(inputs.size, dtype=float)) / ILFD_RATIO
     offset = count - np.arange(outputs.size)
     return offset - offset[0]
 
@@ -122,6 +171,17 @@ def phase_drift(time, output, source, start, window):
 def divides_by_three(time, output, source, start=SETTLE, window=WINDOW, limit=PHASE_LIMIT):
     drift = phase_drift(time, output, source, start, window)
     return drift is not None and float(np.ptp(drift)) < limit
+
+
+def output_above_third(time, output, source, start=SETTLE):
+    """True when the output runs faster than a third of the input."""
+    inputs = crossings(time, source, 0.0, rising=True)
+    outputs = crossings(time, output, 0.0, rising=True)
+    inputs, outputs = inputs[inputs >= start], outputs[outputs >= start]
+    if inputs.size < 4 or outputs.size < 4:
+        raise MeasureError("too few edges to compare the output with the input")
+    rate = (outputs.size - 1) / (outputs[-1] - outputs[0])
+    return rate * ILFD_RATIO > (inputs.size - 1) / (inputs[-1] - inputs[0])
 
 
 def lock_time(time, output, source, limit=PHASE_LIMIT, tail=20e-9):
@@ -143,33 +203,12 @@ def lock_time(time, output, source, limit=PHASE_LIMIT, tail=20e-9):
     return float(edges[outside[-1] + 1]) if outside.size else float(edges[0])
 
 
+def signals(columns):
+    return columns["time"], columns["v(outp)"] - columns["v(outn)"], columns["v(sourcep)"] - columns["v(sourcen)"]
+
+
 def judge(columns, start=SETTLE, window=WINDOW):
-    time = columns["time"]
-    output = columns["v(outp)"] - columns["v(outn)"]
-    source = columns["v(sourcep)"] - columns["v(sourcen)"]
-    return divides_by_three(time, output, source, start, window)
-
-
-def corner_supply():
-    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
-
-
-def run_point(folder, header, netlist, input_hz, code, phases=2, vdd=None, chain=CHAIN):
-    vdd = corner_supply() if vdd is None else vdd
-    name = f"code{code}_{input_hz / 1e6:.0f}mhz_{phases}p"
-    folder = pathlib.Path(folder)
-    text = deck(header, netlist, folder / f"{name}.dat", vdd, input_hz, code, SETTLE + WINDOW + 2e-9, phases=phases, chain=chain)
-    return simulate(folder, name, text)
-
-
-def search_codes(folder, header, netlist, input_hz=3.0e9, phases=2, chain=CHAIN, records=None):
-    passing = []
-    for code in CODES:
-        columns = run_point(folder, header, netlist, input_hz, code, phases, chain=chain)
-        passing.append(judge(columns))
-        if records is not None:
-            records[code] = columns
-    return passing
+    return divides_by_three(*signals(columns), start, window)
 
 
 def middle_of_longest_run(passing):
@@ -186,57 +225,61 @@ def middle_of_longest_run(passing):
     return best_start + (best_length - 1) // 2
 
 
-def find_code(workdir, header, netlist, input_hz=3.0e9):
-    passing = search_codes(workdir, header, netlist, input_hz)
-    return middle_of_longest_run(passing)
+def search_codes(trial, first=3):
+    """Passing codes at the centre frequency; trial(code) -> (locks, output_above_third).
+
+    The tank frequency falls monotonically with the code, so the passing codes form one run. The
+    search walks from the first code in the direction that the beat gives until a code passes,
+    then widens the run to the first failure on each side. Codes never tried count as failing.
+    """
+    passing = [False] * len(CODES)
+    tried = {}
+
+    def attempt(code):
+        if code not in tried:
+            tried[code] = trial(code)
+        return tried[code][0]
+
+    code = first
+    while not attempt(code):
+        step = 1 if tried[code][1] else -1
+        code += step
+        if code not in CODES or code in tried:
+            return passing, sorted(tried)
+    passing[code] = True
+    for direction in (-1, 1):
+        other = code + direction
+        while other in CODES and attempt(other):
+            passing[other] = True
+            other += direction
+    return passing, sorted(tried)
 
 
 def find_edge(locks, centre, direction, step=EDGE_STEP, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):
-    """Last locking frequency from centre outward; locks(frequency) -> bool."""
+    """Last locking frequency from centre outward, and whether the search stopped at its reach while still
+    locked; locks(frequency) -> bool."""
     inside = centre
     outside = centre + direction * step
     while locks(outside):
         inside = outside
         outside += direction * step
-        if abs(outside - centre) > reach * centre:
-            raise MeasureError(f"still locked {reach:.0%} from {centre / 1e9:.3f} GHz")
+        if abs(outside - centre) > reach * centre + 1.0:
+            return inside, True
     while abs(outside - inside) > resolution:
         middle = 0.5 * (inside + outside)
         if locks(middle):
             inside = middle
         else:
             outside = middle
-    return inside
-
-
-def lock_edges(folder, header, netlist, code, centre=3.0e9, phases=2, chain=CHAIN, centre_locks=None):
-    def locks(frequency):
-        return judge(run_point(folder, header, netlist, frequency, code, phases, chain=chain))
-
-    if not (locks(centre) if centre_locks is None else centre_locks):
-        raise MeasureError(f"code {code} does not divide {centre / 1e9:.3f} GHz by exactly 3")
-    return find_edge(locks, centre, -1), find_edge(locks, centre, +1)
-
-
-def free_running(folder, header, netlist, code, chain=CHAIN):
-    vdd = corner_supply()
-    name = f"free{code}"
-    folder = pathlib.Path(folder)
-    text = deck(header, netlist, folder / f"{name}.dat", vdd, 3.0e9, code, SETTLE + WINDOW + 2e-9, amplitude=0.0, chain=chain)
-    columns = simulate(folder, name, text)
-    time = columns["time"]
-    edges = crossings(time, columns["v(outp)"] - columns["v(outn)"], 0.0, rising=True)
-    edges = edges[edges >= SETTLE]
-    if edges.size < 10:
-        raise MeasureError(f"code {code} does not oscillate without input")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return inside, False
 
 
 def power(columns, vdd, start=SETTLE):
     time = columns["time"]
     keep = time >= start
-    ilfd = -np.trapezoid(columns["i(vilfd)"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * vdd
-    buffer = -np.trapezoid(columns["i(vbuffer)"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * vdd
+    span = time[keep][-1] - time[keep][0]
+    ilfd = -np.trapezoid(columns["i(vilfd)"][keep], time[keep]) / span * vdd
+    buffer = -np.trapezoid(columns["i(vbuffer)"][keep], time[keep]) / span * vdd
     return ilfd, buffer
 
 
@@ -245,41 +288,81 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+class Bench:
+    def __init__(self, folder, header, netlist, amplitude, phases=2):
+        self.folder = pathlib.Path(folder)
+        self.injection = str(BENCH / ("ilfd_two_phases.sp" if phases == 2 else "ilfd_one_phase.sp"))
+        self.header = header
+        self.netlist = netlist
+        self.amplitude = amplitude
+
+    def run(self, place, input_hz, code):
+        k0, k1, k2 = bits(code)
+        params = dict(fin=input_hz, amplitude=self.amplitude, source_ohms=SOURCE_OHMS, k0=k0, k1=k1, k2=k2,
+                      stop=SETTLE + WINDOW + 2e-9, step=STEP)
+        name = f"code{code}_{input_hz / 1e6:.1f}mhz"
+        return run_deck(DECK, self.folder / place, name, self.header, self.netlist, params, "ilfd.dat",
+                        {"ilfd_two_phases.sp": self.injection}, WAVES)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.ilfd")
-    parser.add_argument("--phases", type=int, choices=(1, 2), default=2)
-    parser.add_argument("--free-running", action="store_true")
+    parser.add_argument("--phases", type=int, choices=(1, 2), default=2,
+                        help="1 puts both injection switches on one buffer phase")
+    parser.add_argument("--feedback", choices=("on", "off"), default="on",
+                        help="off runs a copy of the netlist with the feedback amplifier's gates cut")
+    parser.add_argument("--code", type=int, choices=CODES, help="this tank code in place of the search")
     arguments = parser.parse_args(argv)
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"missing environment {missing}", file=sys.stderr)
         return 2
-    vdd = corner_supply()
     try:
-        if arguments.free_running:
-            for code in CODES:
-                print(f"free_ghz_{code} = {free_running(folder / 'free', header, netlist, code) / 1e9:.4f}")
-            return 0
+        swing, band, dco_hz = dco_swing(folder / "dco", header, netlist)
+        print(f"dco_swing_v = {swing:.3f}")
+        print(f"dco band {band} at {dco_hz / 1e9:.4f} GHz", file=sys.stderr)
+        if arguments.feedback == "off":
+            netlist = cut_feedback(netlist, folder)
+        bench = Bench(folder, header, netlist, amplitude=0.5 * swing, phases=arguments.phases)
 
         records = {}
-        passing = search_codes(folder / "codes", header, netlist, phases=arguments.phases, records=records)
-        print("codes passing: " + " ".join(str(int(ok)) for ok in passing), file=sys.stderr)
-        code = middle_of_longest_run(passing)
+
+        def trial(code):
+            columns = bench.run("codes", DCO_HZ, code)
+            records[code] = columns
+            locks = judge(columns)
+            return locks, (not locks) and output_above_third(*signals(columns))
+
+        if arguments.code is None:
+            passing, tried = search_codes(trial)
+            print("codes tried " + " ".join(map(str, tried)) + ", passing " + " ".join(str(int(ok)) for ok in passing),
+                  file=sys.stderr)
+            code = middle_of_longest_run(passing)
+        else:
+            code = arguments.code
+            if not trial(code)[0]:
+                raise MeasureError(f"code {code} does not divide {DCO_HZ / 1e9:.3f} GHz by exactly 3")
         print(f"code = {code}")
 
         columns = records[code]
-        time = columns["time"]
-        print(f"lock_time_ns = {lock_time(time, columns['v(outp)'] - columns['v(outn)'], columns['v(sourcep)'] - columns['v(sourcen)']) * 1e9:.1f}")
+        print(f"lock_time_ns = {lock_time(*signals(columns)) * 1e9:.1f}")
         ilfd_watts, buffer_watts = power(columns, vdd)
         print(f"ilfd_power_mw = {ilfd_watts * 1e3:.2f}")
         print(f"buffer_power_mw = {buffer_watts * 1e3:.2f}")
 
-        low, high = lock_edges(folder / "edges", header, netlist, code, phases=arguments.phases, centre_locks=True)
-        print(f"lock_low_ghz = {low / 1e9:.4f}")
-        print(f"lock_high_ghz = {high / 1e9:.4f}")
+        def locks(frequency):
+            return judge(bench.run("edges", frequency, code))
+
+        for name, direction in (("low", -1), ("high", +1)):
+            edge, bound = find_edge(locks, DCO_HZ, direction)
+            print(f"lock_{name}_ghz = {edge / 1e9:.4f}")
+            if bound:
+                print(f"lock_{name}_ghz is a bound: still locked there, the search stops {EDGE_REACH:.0%} out",
+                      file=sys.stderr)
     except MeasureError as error:
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         return 1

@@ -15,7 +15,7 @@ xn1 b a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.
 xp1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * driver for the injection gate and the tap
-* sized for the 48 um switch gate, which needs sharp edges at slow to lock
+* drives the 64 um switch gates, which need sharp edges at slow to lock
 xn2 out b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
 .ends dco_buffer_phase

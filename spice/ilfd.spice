@@ -25,42 +25,75 @@ xnp outp outn second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as
 xnn outn outp second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
 xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* 200 bias units, about 2.1 mA at tt with the drain near 0.3 V
-xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=402 ps=402
+* tail of 200 units, about 3.1 mA at tt with the drain near 0.3 V
+* 60 units follow the shared bias and 140 a resistor reference of the divider's own, whose current
+* falls where the beta multiplier's rises. The sum measured 0.84 to 1.18 of typical over the corners
+* and crossings, wider than the shared bias alone (0.86 to 1.07).
+xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xtailref sink ref vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=281.4 ps=281.4
 
-* feedback amplifier
-* The pair itself is the amplifier. Its common source sees the 2 GHz tank, so the
-* rectified second harmonic of the pair current appears there and is linked to the
-* t-network node.
+* resistor reference, about 34 uA at tt
+xrref vdd ref vss sky130_fd_pr__res_high_po_0p35 l=22
+xdiode ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefcap ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* common-source tank
+* the pair's common source sees a tank near 2 GHz, so the rectified second harmonic of the
+* pair current appears there and is linked to the t-network node
 xcoil2 second sink tap2 vss sky130_fd_pr__ind_05_125
 * 10 pF holds the tail at ground for 2 GHz
 xdecap sink vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 * with the coil's own capacitance and the link into the t-network this tank sits below 2 GHz
 xfixed2 second vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xlink second common sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xamp0 second on0 off0 vss ilfd_amp_unit
-xamp1a second on1 off1 vss ilfd_amp_unit
-xamp1b second on1 off1 vss ilfd_amp_unit
-xamp2a second on2 off2 vss ilfd_amp_unit
-xamp2b second on2 off2 vss ilfd_amp_unit
-xamp2c second on2 off2 vss ilfd_amp_unit
-xamp2d second on2 off2 vss ilfd_amp_unit
+xsecond0 second on0 off0 vss ilfd_load_unit
+xsecond1a second on1 off1 vss ilfd_load_unit
+xsecond1b second on1 off1 vss ilfd_load_unit
+xsecond2a second on2 off2 vss ilfd_load_unit
+xsecond2b second on2 off2 vss ilfd_load_unit
+xsecond2c second on2 off2 vss ilfd_load_unit
+xsecond2d second on2 off2 vss ilfd_load_unit
+
+* feedback amplifier
+* a push-push pair on the tank nodes, whose drain current is the second harmonic, into a load
+* on ind_05_125 tuned to 2 GHz, linked to the t-network node
+xfeedp amp outp feedsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xfeedn amp outn feedsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+* 24 times the reference
+xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=97 ps=97
+xfeeddecap feedsource vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcoil3 amp vdd tap3 vss sky130_fd_pr__ind_05_125
+* 0.3 pF fixed and 0.5 pF of link with the code units bring the load to 2 GHz on the middle code
+xfeedfixed amp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xfeedlink amp common sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xfeed0 amp on0 off0 vss ilfd_load_unit
+xfeed1a amp on1 off1 vss ilfd_load_unit
+xfeed1b amp on1 off1 vss ilfd_load_unit
+xfeed2a amp on2 off2 vss ilfd_load_unit
+xfeed2b amp on2 off2 vss ilfd_load_unit
+xfeed2c amp on2 off2 vss ilfd_load_unit
+xfeed2d amp on2 off2 vss ilfd_load_unit
 
 * t-network and injection
 * 2.5 pF a side, about half the tank capacitance. The lock range widens with this
 * capacitance up to about this value and no further.
 xteep outp common sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
 xteen outn common sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
-* 48 um switches, wider ones add little lock range
-xinjp outp injp common vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=97 ps=97
-xinjn outn injn common vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=97 ps=97
+* Standard threshold on purpose. The two switches must not conduct together, because their overlap
+* shorts the tank through the common node. With lvt devices at fast it halved the tank swing.
+* 64 um balances the range at tt and slow, which wants more width, against the swing at fast.
+xinjp outp injp common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=129 ps=129
+xinjn outn injn common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=129 ps=129
 
 * wire loads
-* tank nodes 80 um, common 40 um, second 60 um, code lines 50 um
+* tank nodes 80 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
 cwirep outp vss 16f
 cwiren outn vss 16f
 cwirecommon common vss 8f
 cwiresecond second vss 12f
+cwireamp amp vss 12f
+cwirefeedsource feedsource vss 4f
+cwireref ref vss 6f
 cwireon0 on0 vss 10f
 cwireon1 on1 vss 10f
 cwireon2 on2 vss 10f
@@ -80,9 +113,9 @@ xra x off vss sky130_fd_pr__res_high_po_0p35 l=20
 xrb y off vss sky130_fd_pr__res_high_po_0p35 l=20
 .ends ilfd_tank_unit
 
-* 0.06 pF, the same share of the 2 GHz tank as a tank unit has of the 1 GHz tank
-.subckt ilfd_amp_unit top on off vss
+* 0.06 pF, the same share of a 2 GHz load as a tank unit has of the 1 GHz tank
+.subckt ilfd_load_unit top on off vss
 xc top x sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 xswitch x on vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xr x off vss sky130_fd_pr__res_high_po_0p35 l=20
-.ends ilfd_amp_unit
+.ends ilfd_load_unit

@@ -37,7 +37,7 @@ def test_division_by_two_fails():
 
 
 def test_single_slip_fails():
-    slip = lambda time: np.where(time > 55e-9, 1.0 / 3.0, 0.0)
+    slip = lambda time: np.where(time > 30e-9, 1.0 / 3.0, 0.0)
     assert not ilfd.divides_by_three(*waves(INPUT_HZ / 3, slip))
 
 
@@ -48,7 +48,7 @@ def test_quiet_output_fails():
 
 def test_short_record_raises():
     with pytest.raises(MeasureError):
-        ilfd.divides_by_three(*waves(INPUT_HZ / 3, stop=50e-9))
+        ilfd.divides_by_three(*waves(INPUT_HZ / 3, stop=35e-9))
 
 
 def test_lock_time_of_decaying_phase():
@@ -82,15 +82,24 @@ def test_no_passing_code_raises():
 @pytest.mark.parametrize("low, high", [(2.95e9, 3.07e9), (2.91e9, 3.02e9)])
 def test_edges_found_on_each_side(low, high):
     locks = lambda frequency: low <= frequency <= high
-    found_low = ilfd.find_edge(locks, 3.0e9, -1)
-    found_high = ilfd.find_edge(locks, 3.0e9, +1)
+    found_low, low_bound = ilfd.find_edge(locks, 3.0e9, -1)
+    found_high, high_bound = ilfd.find_edge(locks, 3.0e9, +1)
     assert low <= found_low <= low + ilfd.EDGE_RESOLUTION
     assert high - ilfd.EDGE_RESOLUTION <= found_high <= high
+    assert not low_bound and not high_bound
 
 
-def test_edge_search_stops_when_never_unlocked():
-    with pytest.raises(MeasureError):
-        ilfd.find_edge(lambda frequency: True, 3.0e9, +1)
+@pytest.mark.parametrize("direction", [-1, +1])
+def test_edge_search_stops_at_its_reach(direction):
+    tried = []
+
+    def locks(frequency):
+        tried.append(frequency)
+        return True
+    edge, bound = ilfd.find_edge(locks, 3.0e9, direction)
+    assert bound
+    assert edge == pytest.approx(3.0e9 + direction * 2 * ilfd.EDGE_STEP)
+    assert max(abs(frequency - 3.0e9) for frequency in tried) <= ilfd.EDGE_REACH * 3.0e9
 
 
 def test_bits_order():
@@ -111,3 +120,108 @@ def test_record_without_source_raises():
 def test_missing_record_raises():
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "ilfd_absent.dat")
+
+
+def test_output_above_third_in_both_directions():
+    assert ilfd.output_above_third(*waves(INPUT_HZ / 3 * 1.01))
+    assert not ilfd.output_above_third(*waves(INPUT_HZ / 3 * 0.99))
+
+
+def tank(lowest, highest):
+    """Trial of a tank whose free-running frequency falls by step with each code; codes lowest..highest lock."""
+    def trial(code):
+        locks = lowest <= code <= highest
+        return locks, (not locks) and code < lowest
+    return trial
+
+
+@pytest.mark.parametrize("lowest, highest, code", [
+    (3, 3, 3), (5, 6, 5), (6, 7, 6), (0, 1, 0), (1, 3, 2), (2, 6, 4),
+])
+def test_search_finds_the_run(lowest, highest, code):
+    passing, tried = ilfd.search_codes(tank(lowest, highest))
+    assert [index for index, ok in enumerate(passing) if ok] == list(range(lowest, highest + 1))
+    assert ilfd.middle_of_longest_run(passing) == code
+
+
+def test_search_tries_few_codes():
+    _, tried = ilfd.search_codes(tank(6, 6))
+    assert tried == [3, 4, 5, 6, 7]
+
+
+def test_search_without_a_passing_code():
+    def trial(code):
+        return False, code < 4
+    passing, tried = ilfd.search_codes(trial)
+    assert not any(passing)
+    with pytest.raises(MeasureError):
+        ilfd.middle_of_longest_run(passing)
+
+
+def test_power_known_answer():
+    time = np.linspace(0.0, 60e-9, 601)
+    columns = {"time": time, "i(vilfd)": -2e-3 * np.ones_like(time), "i(vbuffer)": -1e-3 * np.ones_like(time)}
+    ilfd_watts, buffer_watts = ilfd.power(columns, 1.8)
+    assert ilfd_watts == pytest.approx(3.6e-3)
+    assert buffer_watts == pytest.approx(1.8e-3)
+
+
+def test_dco_figures_known_answer():
+    time = np.arange(0.0, 20e-9, 2e-12)
+    difference = 0.55 * np.sin(2 * np.pi * 3.01e9 * time)
+    columns = {"time": time, "v(dco_p)": 0.7 + difference / 2, "v(dco_n)": 0.7 - difference / 2}
+    frequency, swing = ilfd.dco_figures(columns)
+    assert frequency == pytest.approx(3.01e9, rel=1e-4)
+    assert swing == pytest.approx(0.55, rel=1e-3)
+
+
+def test_dco_figures_refuse_a_dead_dco():
+    time = np.arange(0.0, 20e-9, 2e-12)
+    columns = {"time": time, "v(dco_p)": 0.7 + 0 * time, "v(dco_n)": 0.7 + 0 * time}
+    with pytest.raises(MeasureError):
+        ilfd.dco_figures(columns)
+
+
+def test_fill_sets_parameters_and_includes(tmp_path):
+    text = ".include header.spice\n.include netlist.spice\n.param fin=3e9 amplitude=0.45 k0=0\n.end\n"
+    filled = ilfd.fill(text, {"header.spice": "/h.spice", "netlist.spice": "/n.spice"}, {"fin": 2.94e9, "k0": 1})
+    assert ".include /h.spice" in filled and ".include /n.spice" in filled
+    assert ".param fin=2.94e+09 amplitude=0.45 k0=1" in filled
+
+
+def test_fill_refuses_an_unknown_parameter():
+    with pytest.raises(MeasureError):
+        ilfd.fill(".include header.spice\n.param fin=3e9\n", {"header.spice": "/h"}, {"amplitude": 0.4})
+
+
+def test_fill_refuses_a_deck_without_the_netlist():
+    with pytest.raises(MeasureError):
+        ilfd.fill(".include header.spice\n.param fin=3e9\n", {"header.spice": "/h", "netlist.spice": "/n"}, {})
+
+
+def test_feedback_cut(tmp_path):
+    copy = ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)
+    lines = {line.split()[0]: line.split() for line in pathlib.Path(copy).read_text().splitlines() if line.strip()}
+    assert lines["xfeedp"][1:4] == ["amp", "feedsource", "feedsource"]
+    assert lines["xfeedn"][1:4] == ["amp", "feedsource", "feedsource"]
+    assert lines["xnp"][2] == "outn"
+
+
+def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path):
+    with pytest.raises(MeasureError):
+        ilfd.cut_feedback(CASES / "ilfd_garbled.dat", tmp_path)
+
+
+def test_deck_holds_every_parameter_the_bench_sets():
+    text = ilfd.DECK.read_text()
+    ilfd.fill(text, {"header.spice": "/h", "netlist.spice": "/n", "ilfd_two_phases.sp": "/one"},
+              dict(fin=3e9, amplitude=0.5, source_ohms=200, k0=1, k1=0, k2=1, stop=62e-9, step=6.5e-12))
+    dco = ilfd.DCO_DECK.read_text()
+    ilfd.fill(dco, {"header.spice": "/h", "netlist.spice": "/n"}, {f"c{bit}": 1 for bit in range(7)} | {"stop": 2e-8})
+
+
+def test_phase_decks_differ_only_in_the_second_gate():
+    two = [line for line in (ilfd.BENCH / "ilfd_two_phases.sp").read_text().splitlines() if line.startswith("xilfd")]
+    one = [line for line in (ilfd.BENCH / "ilfd_one_phase.sp").read_text().splitlines() if line.startswith("xilfd")]
+    assert two[0].split()[5:7] == ["bufp", "bufn"]
+    assert one[0].split()[5:7] == ["bufp", "bufp"]
