@@ -75,6 +75,7 @@ module fourclk_sequencer #(
     logic [6:0]         band_result;
     logic [2:0]         ilfd_register;
     logic [2:0]         chosen_code;
+    logic               upper_middle;
     logic [6:0]         preset_register;
     logic signed [19:0] residual;
     logic signed [19:0] band_step;
@@ -117,7 +118,9 @@ module fourclk_sequencer #(
                 scan_length = '0;
     end
 
-    assign chosen_code = run_start + 3'((run_length - 4'd1) >> 1);
+    // an even run has two middle codes: the lower one is rechecked first,
+    // and the upper one only if the lower fails
+    assign chosen_code = run_start + 3'((run_length - 4'd1) >> 1) + 3'(upper_middle);
 
     // band correction
     // The long tap count's error (0.78 MHz a count) is scaled by the span of
@@ -207,6 +210,7 @@ module fourclk_sequencer #(
             span            <= '0;
             cal_error       <= 1'b0;
             pass_map        <= '0;
+            upper_middle    <= 1'b0;
             restart_window  <= 1'b0;
         end else begin
             restart_window <= 1'b0;
@@ -273,6 +277,7 @@ module fourclk_sequencer #(
                                 current       <= TANK_SEARCH;
                                 ilfd_register <= 3'd0;
                                 pass_map      <= '0;
+                                upper_middle  <= 1'b0;
                             end else begin
                                 search_bit                  <= search_bit - 3'd1;
                                 coarse_code[search_bit - 1] <= 1'b1;
@@ -321,7 +326,10 @@ module fourclk_sequencer #(
                         end else if (window_done) begin
                             measuring  <= 1'b0;
                             wait_count <= '0;
-                            if (ratio_flag) begin
+                            if (ratio_flag && !run_length[0] && !upper_middle) begin
+                                current      <= RECHECK_HIGH;
+                                upper_middle <= 1'b1;
+                            end else if (ratio_flag) begin
                                 current     <= CAL_ERROR;
                                 cal_error   <= 1'b1;
                                 coarse_code <= band_result;

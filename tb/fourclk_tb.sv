@@ -691,6 +691,31 @@ module fourclk_tb;
         end_case();
     endtask
 
+    // two codes pass at 3.0 GHz, and only the upper middle of the run holds
+    // the chain over the recheck
+    task automatic test_even_run();
+        int lock_cycle;
+        int edges;
+        begin_case("even_run");
+        set_corner("tt");
+        for (int code = 0; code < 8; code++) begin
+            ilfd_free_hz[code]  = 1.0e9 * (1.0 + 0.03 * (3.4 - code));
+            ilfd_range_hz[code] = 22.0e6;
+        end
+        ilfd_free_hz[3]  = 1.012e9;
+        ilfd_free_hz[4]  = 0.999e9;
+        ilfd_range_hz[4] = 25.0e6;
+        phase_start = 0.0;
+        reset_logic(1'b0, 64, 32, 4);
+        wait_state(STATE_RESTART, 10000, edges);
+        $display("  even run: passing %b, tank %0d, cal_error %0d", dut.pass_map, ilfd_code, cal_error);
+        check(dut.pass_map == 8'b0001_1000, $sformatf("codes 3 and 4 pass, map %b", dut.pass_map));
+        check(ilfd_code == 3'd4 && !cal_error, "the upper middle code is kept after the lower fails its recheck");
+        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
+        check(locked, "locks on the upper middle code");
+        end_case();
+    endtask
+
     // band search left well off, the long tap count correcting it
     // The DCO runs offset during the band search alone, as a tap count read
     // one or more counts wrong would leave it.
@@ -1225,6 +1250,7 @@ module fourclk_tb;
         test_cold_start("tt");
         test_cold_start("slow");
         test_cold_start("fast");
+        test_even_run();
         test_band_offset("band_search_3_bands_low", 24.0e6);
         test_band_offset("band_search_4_bands_high", -8.0e6);
         test_band_offset("band_search_5_bands_high", -10.0e6);
