@@ -1,144 +1,350 @@
+import math
+
 import numpy as np
 import pytest
 
 from measure import model
 from measure.waves import MeasureError
 
-PERIOD = 10e-9
-CODES = {"ref_clk": "!", "fb": '"', "locked": "#", "restart": "$"}
+
+def sine(frequency, stop, step, phase=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(2 * math.pi * frequency * time + phase)
 
 
-def write_vcd(path, ref, fb, locked_at=None, restart_fall=5e-9):
-    events = [(0.0, "ref_clk", 0), (0.0, "fb", 0), (0.0, "locked", 0), (0.0, "restart", 1)]
-    events.append((restart_fall, "restart", 0))
-    for time in ref:
-        events += [(time, "ref_clk", 1), (time + PERIOD / 2, "ref_clk", 0)]
-    for time in fb:
-        events += [(time, "fb", 1), (time + 0.4 * PERIOD, "fb", 0)]
-    if locked_at is not None:
-        events.append((locked_at, "locked", 1))
-    events.sort(key=lambda event: event[0])
+# deck filling
 
-    lines = ["$timescale 1 fs $end"]
-    lines += [f"$var wire 1 {code} {name} $end" for name, code in CODES.items()]
-    lines.append("$enddefinitions $end")
-    last = None
-    for time, name, value in events:
-        stamp = int(round(time * 1e15))
-        if stamp != last:
-            lines.append(f"#{stamp}")
-            last = stamp
-        lines.append(f"{value}{CODES[name]}")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def test_fill_replaces_param_and_csparam_values():
+    text = ".param a=1 b=2\n.csparam stop=3n\nr1 1 0 {a}\n"
+    filled = model.fill(text, {"b": 5e-9, "stop": 40e-9})
+    assert ".param a=1 b=5e-09" in filled
+    assert ".csparam stop=4e-08" in filled
 
 
-def loop_edges(offsets):
-    ref = 10e-9 + PERIOD * np.arange(len(offsets))
-    return ref, ref + np.asarray(offsets)
-
-
-def test_late_feedback_is_positive(tmp_path):
-    ref, fb = loop_edges([20e-12] * 60)
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)))
-    assert result["error"] == pytest.approx(np.full(60, 20e-12), abs=1e-15)
-    assert result["locked"] == 0
-
-
-def test_early_feedback_is_negative(tmp_path):
-    ref, fb = loop_edges([-7e-12] * 60)
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)))
-    assert result["error"] == pytest.approx(np.full(60, -7e-12), abs=1e-15)
-    assert result["settled_max"] == pytest.approx(7e-12, abs=1e-15)
-    assert result["locked"] == 1
-
-
-def test_settling_loop_locks_on_its_last_cycles(tmp_path):
-    offsets = 60e-12 * np.exp(-np.arange(120) / 10.0)
-    ref, fb = loop_edges(offsets)
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 5e-7)))
-    assert result["error"][0] == pytest.approx(60e-12, abs=1e-15)
-    assert result["locked"] == 1
-    assert result["feedback_count"] == 50
-
-
-def test_one_wide_cycle_in_either_place_fails(tmp_path):
-    for bad in (70, 119):
-        offsets = np.full(120, 3e-12)
-        offsets[bad] = 12.5e-12
-        ref, fb = loop_edges(offsets)
-        result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 5e-7)))
-        assert result["locked"] == 0
-        assert result["settled_max"] == pytest.approx(12.5e-12, abs=1e-15)
-
-
-def test_early_cycle_outside_window_is_ignored(tmp_path):
-    offsets = np.full(120, 3e-12)
-    offsets[69] = 12.5e-12
-    ref, fb = loop_edges(offsets)
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 5e-7)))
-    assert result["locked"] == 1
-
-
-def test_flag_low_fails(tmp_path):
-    ref, fb = loop_edges([2e-12] * 80)
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb)))
-    assert result["lock_flag"] == 0
-    assert result["locked"] == 0
-
-
-def test_extra_feedback_edge_fails(tmp_path):
-    ref, fb = loop_edges([2e-12] * 80)
-    fb = np.sort(np.append(fb, fb[70] + 6e-9))
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)))
-    assert result["feedback_count"] == 51
-    assert result["locked"] == 0
-
-
-def test_missing_feedback_edge_fails(tmp_path):
-    ref, fb = loop_edges([2e-12] * 80)
-    fb = np.delete(fb, 70)
-    result = model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)))
-    assert np.isnan(result["error"][70])
-    assert result["feedback_count"] == 49
-    assert result["locked"] == 0
-
-
-def test_no_feedback_at_all_raises(tmp_path):
-    ref, fb = loop_edges([2e-12] * 80)
+def test_fill_refuses_an_unknown_parameter():
     with pytest.raises(MeasureError):
-        model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb[:5], 1e-7)))
+        model.fill(".param a=1\n", {"c": 1})
 
 
-def test_short_run_raises(tmp_path):
-    ref, fb = loop_edges([2e-12] * 30)
+def test_code_sources_step_each_bank_input():
+    segments = ((0, 0, 0.0), (0, 64, 7e-9), (127, 0, 14e-9))
+    lines = model.code_sources(segments, 1.8).splitlines()
+    assert lines[0] == "vc0 c0 0 pwl(0 0 1.4e-08 0 1.41e-08 1.8)"
+    assert lines[7] == "vf0 f0 0 pwl(0 0 7e-09 0 7.1e-09 1.8 1.4e-08 1.8 1.41e-08 0)"
+    assert len(lines) == 7 + 64
+
+
+# dco
+
+def test_warped_frequency_adds_the_trapezoidal_stretch():
+    time, value = sine(3e9, 10e-9, 1e-12)
+    assert model.warped_frequency(time, value, 2e-9, 10e-9) == pytest.approx(3e9 * (1 + (2 * math.pi * 3e-3) ** 2 / 12),
+                                                                           rel=1e-6)
     with pytest.raises(MeasureError):
-        model.settle(model.read_vcd(write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)))
+        model.warped_frequency(time, value, 2e-9, 2.5e-9)
 
 
-def test_missing_wire_raises(tmp_path):
-    ref, fb = loop_edges([2e-12] * 80)
-    path = write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)
-    path.write_text(path.read_text().replace("$var wire 1 # locked $end\n", ""))
+def dco_data(frequencies, step=1e-12):
+    time = np.arange(0.0, model.DCO_STOP, step)
+    bounds = [0.0, 5e-9, 10e-9, model.DCO_STOP]
+    frequency = np.select([(time >= low) & (time < high) for low, high in zip(bounds[:-1], bounds[1:])],
+                          frequencies, frequencies[-1])
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    return {"time": time, "vd": np.sin(2 * math.pi * phase), "vc": np.full(time.size, 0.7)}
+
+
+def test_dco_figures_fit_bands_and_fine_gain():
+    figures = model.dco_figures(dco_data([3.24e9, 3.25e9, 2.73e9]))
+    assert figures["dco_band0"] == pytest.approx((1 / 3.24) ** 2, rel=1e-4)
+    assert figures["dco_band1"] == pytest.approx(((1 / 2.73) ** 2 - (1 / 3.24) ** 2) / 127, rel=1e-3)
+    assert figures["dco_fine_gain"] == pytest.approx(1e7 / 64, rel=2e-3)
+    assert figures["dco_fine_reference"] == pytest.approx(3.245e9, rel=1e-4)
+    assert figures["dco_amplitude"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_dco_figures_refuse_a_top_code_above_the_bottom():
     with pytest.raises(MeasureError):
-        model.settle(model.read_vcd(path))
+        model.dco_figures(dco_data([2.73e9, 2.74e9, 3.24e9]))
 
 
-def test_garbled_and_absent_files_raise(tmp_path):
-    garbled = tmp_path / "garbled.vcd"
-    garbled.write_text("$var wire 1 ! ref_clk $end\n$enddefinitions $end\n#12x\n1!\n")
+def test_fine_gain_scales_with_the_cube_of_the_band():
+    params = {"dco_band0": 1 / 9, "dco_band1": 0.0, "dco_band2": 0.0, "dco_fine_gain": 120e3,
+              "dco_fine_reference": 1.5e9}
+    assert model.fine_gain_at(params, 10) == pytest.approx(960e3)
+
+
+# ilfd
+
+def stepped_divider(offsets, fin=3.0e9, slip=None):
+    segment = model.ILFD_SEGMENT
+    time = np.arange(0.0, len(model.ILFD_STEPS) * segment, 2e-12)
+    index = np.clip(((time - 1e-9) // segment).astype(int), 0, len(offsets) - 1)
+    phase = model.input_phase(time, fin) / 3 + np.array(offsets)[index]
+    if slip is not None:
+        phase = phase + np.where(index == slip, 5e6 * (time - slip * segment), 0.0)
+    return time, np.sin(2 * math.pi * phase)
+
+
+def test_segment_phases_follow_the_stepped_input():
+    offsets = [0.15, 0.1, 0.05, 0.0, -0.05, -0.1, -0.15]
+    phases = model.segment_phases(*stepped_divider(offsets), 3.0e9)
+    assert len(phases) == 7
+    for (found, still, _), offset in zip(phases, offsets):
+        assert still
+        assert abs((found - offset + 0.5) % 1 - 0.5) < 1e-3
+
+
+def test_segment_phases_see_a_slipping_segment():
+    phases = model.segment_phases(*stepped_divider([0.0] * 7, slip=4), 3.0e9)
+    assert [still for _, still, _ in phases] == [True, True, True, True, False, True, True]
+    assert phases[4][2] == pytest.approx(5e6, rel=0.01)
+
+
+OUTPUTS = [0.976e9, 0.988e9, 1.0e9, 1.012e9, 1.024e9]
+
+
+def test_lock_window_from_the_locked_run():
+    assert model.lock_window(OUTPUTS, [False, True, True, True, False]) == pytest.approx((1.0e9, 18e6))
+    assert model.lock_window(OUTPUTS, [True, True, True, False, False]) == pytest.approx((0.988e9, 18e6))
+    assert model.lock_window(OUTPUTS, [False, False, True, True, True]) == pytest.approx((1.012e9, 18e6))
+    assert model.lock_window(OUTPUTS, [True] * 5) == pytest.approx((1.0e9, 30e6))
+
+
+def test_lock_window_takes_the_longest_run_and_a_narrow_one_when_none_holds():
+    assert model.lock_window(OUTPUTS, [True, False, True, True, False]) == pytest.approx((1.006e9, 12e6))
+    assert model.lock_window(OUTPUTS, [False] * 5) == pytest.approx((1.0e9, 3e6))
+
+
+def test_lock_window_refuses_garbled_input():
     with pytest.raises(MeasureError):
-        model.read_vcd(garbled)
+        model.lock_window(OUTPUTS[::-1], [True] * 5)
     with pytest.raises(MeasureError):
-        model.read_vcd(tmp_path / "absent.vcd")
+        model.lock_window(OUTPUTS, [True] * 4)
 
 
-def test_command_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
-    ref, fb = loop_edges([-4e-12] * 60)
-    path = write_vcd(tmp_path / "a.vcd", ref, fb, 1e-7)
-    assert model.main([str(path), str(tmp_path / "errors.txt")]) == 0
-    assert "locked = 1" in capsys.readouterr().out
-    rows = (tmp_path / "errors.txt").read_text().splitlines()
-    assert len(rows) == 61
-    assert rows[1].split()[3] == "-0.500"
-    assert model.main([str(tmp_path / "absent.vcd"), str(tmp_path / "e.txt")]) == 1
+def test_ilfd_parameters_scale_every_code_from_the_fitted_one():
+    free = [1.10e9, 1.05e9, 1.0e9, 0.95e9, 0.9e9, 0.88e9, 0.86e9, 0.84e9]
+    table = model.ilfd_parameters(free, 2, 1.01e9, 30e6)
+    assert table["ilfd_free2"] == pytest.approx(1.01e9)
+    assert table["ilfd_free0"] == pytest.approx(1.111e9)
+    assert table["ilfd_lock2"] == pytest.approx(30e6)
+    assert table["ilfd_lock4"] == pytest.approx(30e6 * 0.9)
+
+
+# chain and tdc
+
+def test_chain_fit_reads_ratio_latency_and_boundary():
+    tank = np.arange(0, 60) * 1e-9
+    feedback = np.array([14.744e-9, 24.744e-9, 40.744e-9])
+    rows = model.release_figures(tank, np.array([5.43e-9, 30.93e-9]), feedback, np.array([25.2e-9]))
+    assert [row[1] for row in rows] == [14, 40]
+    assert rows[0][2] == pytest.approx(0.744e-9)
+    assert rows[0][3] == pytest.approx(10e-9) and math.isnan(rows[1][3])
+    latency, boundary = model.chain_fit(rows)
+    assert latency == 10
+    assert 0.43 < boundary < 0.93
+    assert model.chain_ratio(rows) == 10
+
+
+def test_chain_ratio_reads_a_divide_by_five():
+    rows = [(5.43, 9, 0.7e-9, 5e-9), (30.93, 35, 0.7e-9, float("nan"))]
+    assert model.chain_ratio(rows) == 5
+    with pytest.raises(MeasureError):
+        model.chain_ratio([(5.43, 9, 0.7e-9, 5e-9), (30.93, 35, 0.7e-9, 10e-9)])
+    with pytest.raises(MeasureError):
+        model.chain_ratio([(5.43, 9, 0.7e-9, float("nan"))])
+
+
+def test_chain_fit_refuses_latencies_no_boundary_explains():
+    with pytest.raises(MeasureError):
+        model.chain_fit([(5.2, 14, 0.7e-9, 1e-8), (20.4, 31, 0.7e-9, 1e-8), (33.7, 42, 0.7e-9, 1e-8)])
+
+
+def tdc_readings(step, offset, differences):
+    thresholds = (np.arange(17) - 8) * step + offset
+    return [[int(difference > threshold) for threshold in thresholds] for difference in differences]
+
+
+def test_tdc_fit_recovers_step_and_offset():
+    differences = np.arange(-95e-12, 90e-12, 18e-12)
+    step, offset = model.tdc_fit(differences, tdc_readings(8e-12, 3e-12, differences))
+    assert step == pytest.approx(8e-12, abs=0.5e-12)
+    assert offset == pytest.approx(3e-12, abs=2e-12)
+    shuffled = np.random.default_rng(1).permutation(differences.size)
+    assert model.tdc_fit(differences[shuffled], np.array(tdc_readings(8e-12, 3e-12, differences))[shuffled])[0] == step
+
+
+def test_tdc_fit_refuses_a_reversed_line_and_a_short_sweep():
+    differences = np.arange(-95e-12, 90e-12, 18e-12)
+    with pytest.raises(MeasureError):
+        model.tdc_fit(differences, [row[::-1] for row in tdc_readings(8e-12, 0, differences)])
+    with pytest.raises(MeasureError):
+        model.tdc_fit(differences[:4], tdc_readings(8e-12, 0, differences[:4]))
+
+
+# model runs
+
+def test_control_lines_lay_out_the_input_vector():
+    lines = model.control_lines([(100e-9, 4, 0x1014)], {"coarse": 54, "fine": 56, "ilfd": 3}).splitlines()
+    states = [word[0] for word in lines[2].split()[1:]]
+    assert len(states) == 40
+    assert states[:2] == ["1", "1"]
+    assert "".join(states[2:5]) == "011"
+    assert "".join(states[5:12]) == format(54, "07b")
+    assert "".join(states[12:19]) == format(56, "07b")
+    assert states[19] == "1"
+    assert "".join(states[20:24]) == "0100"
+    assert "".join(states[24:40]) == format(0x1014, "016b")
+    assert lines[0].split()[1] == "0s"
+    assert lines[3].split()[20] == "0s"
+    with pytest.raises(MeasureError):
+        model.control_lines([(1e-9, 4, 1)])
+    with pytest.raises(MeasureError):
+        model.control_lines([(100e-9, 4, 1), (105e-9, 6, 1)])
+
+
+def test_control_lines_join_back_to_back_writes():
+    lines = model.control_lines([(100e-9, 4, 1), (110e-9, 6, 2)]).splitlines()
+    times = [float(line.split()[0]) for line in lines]
+    assert times == sorted(set(times))
+    assert len(lines) == 5
+
+
+def test_read_trace_takes_lines_behind_progress_text():
+    log = " Reference value :  2.0e-06loop_trace 3 1 -1 55 1 54 3 9 0 0 0 0 2 480 512\nloop_trace 4 1 1 56 1 54 3 9 0 1 0 0 2 480 512\n"
+    trace = model.read_trace(log)
+    assert trace.shape == (2, 15)
+    assert model.field(trace, "error_half").tolist() == [-1, 1]
+    assert model.field(trace, "monitor_freq").tolist() == [0, 1]
+    with pytest.raises(MeasureError):
+        model.read_trace("no trace here")
+
+
+def phase_data(lag_cycles, cycles=20):
+    time = np.linspace(0, cycles * 1e-8, 4001)
+    reference = 0.25 + time / 1e-8
+    return {"time": time, "v(ref_phase)": reference, "v(fb_phase)": reference - lag_cycles + 7}
+
+
+def test_reference_edges_read_late_and_early_feedback():
+    times, errors = model.reference_edges(phase_data(0.002))
+    assert times[0] == pytest.approx(0.75e-8)
+    assert errors == pytest.approx(np.full(errors.size, 20e-12), abs=1e-15)
+    assert model.reference_edges(phase_data(-0.0007))[1] == pytest.approx(np.full(errors.size, -7e-12), abs=1e-15)
+    assert model.reference_edges(phase_data(0.6))[1][0] == pytest.approx(-4e-9)
+
+
+def test_reference_edges_refuse_a_phase_that_runs_back():
+    data = phase_data(0.0)
+    data["v(ref_phase)"] = data["v(ref_phase)"][::-1]
+    with pytest.raises(MeasureError):
+        model.reference_edges(data)
+
+
+def trace_with(columns, length=10):
+    trace = np.zeros((length, 15), dtype=int)
+    for name, values in columns.items():
+        trace[:, model.TRACE_FIELDS.index(name)] = values
+    return trace
+
+
+def test_rising_flags_count_flag_windows_not_cycles():
+    trace = trace_with({"monitor_freq": [0, 1, 1, 0, 0, 0, 0, 0, 0, 0], "monitor_ratio": [0, 0, 0, 0, 1, 1, 0, 1, 0, 0]})
+    assert model.rising_flags(trace, 0, 10) == 3
+    assert model.rising_flags(trace, 2, 10) == 3
+    assert model.rising_flags(trace, 6, 10) == 1
+
+
+def test_first_compared_follows_the_restart():
+    assert model.first_compared(trace_with({"state": [0, 7, 7, 7, 8, 8, 8, 9, 9, 9]})) == 5
+    with pytest.raises(MeasureError):
+        model.first_compared(trace_with({"state": [7] * 10}))
+
+
+def test_warm_codes_pick_band_fine_and_tank():
+    params = model.nominal()
+    codes = model.warm_codes(params)
+    assert codes == {"coarse": 53, "fine": 23, "ilfd": 3}
+    params["ilfd_free3"] = 1.02e9
+    params["ilfd_free5"] = 1.001e9
+    assert model.warm_codes(params)["ilfd"] == 5
+
+
+def test_gain_word_packs_kp_and_ki():
+    assert model.gain_word(1.25, 1 / 8) == 0x1014
+    assert model.gain_word(1.25, 0) == 0x0014
+    with pytest.raises(MeasureError):
+        model.gain_word(1.3, 1 / 64)
+
+
+def test_param_lines_need_every_parameter():
+    lines = model.param_lines(model.nominal())
+    assert ".param dco_fine_gain=130000\n" in lines
+    broken = model.nominal()
+    del broken["tdc_step"]
+    with pytest.raises(MeasureError):
+        model.param_lines(broken)
+    broken = model.nominal()
+    broken["tdc_step"] = float("nan")
+    with pytest.raises(MeasureError):
+        model.param_lines(broken)
+
+
+# agreement
+
+def test_decay_rate_of_a_geometric_sequence():
+    assert model.decay_rate(20 * 0.7 ** np.arange(10)) == pytest.approx(0.7)
+    assert model.decay_rate(20 * (-0.5) ** np.arange(10)) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        model.decay_rate([1.0, 2.0])
+    with pytest.raises(MeasureError):
+        model.decay_rate(np.zeros(10))
+
+
+def test_agreement_known_answer():
+    transistor = 20 * 0.6 ** np.arange(10)
+    total, rms, rate = model.agreement(transistor + 1.0, transistor)
+    assert rms == pytest.approx(5.0)
+    assert total >= rms
+    same = model.agreement(transistor, transistor)
+    assert same == (0.0, 0.0, 0.0)
+
+
+def test_half_loop_gain_fails_a_ten_cycle_phase_step():
+    cycles = np.arange(10)
+    gain = 0.4
+    transistor = 20 * (1 - gain) ** cycles
+    model_half = 20 * (1 - gain / 2) ** cycles
+    total, rms, rate = model.agreement(model_half, transistor)
+    assert total > 30
+    assert rate > rms
+
+
+def test_agreement_takes_the_larger_part_in_either_order():
+    transistor = 20 * 0.6 ** np.arange(10)
+    offset = transistor + 6.0
+    total, rms, rate = model.agreement(offset, transistor)
+    assert rms > rate and total == rms
+    slower = 20 * 0.66 ** np.arange(10)
+    total, rms, rate = model.agreement(slower, transistor)
+    assert rate > rms and total == rate
+    assert model.agreement(transistor, slower)[2] == pytest.approx(100 * (0.66 - 0.6) / 0.66, rel=1e-6)
+
+
+def test_agreement_refuses_garbled_input():
+    good = 20 * 0.6 ** np.arange(10)
+    with pytest.raises(MeasureError):
+        model.agreement(good[:9], good)
+    with pytest.raises(MeasureError):
+        model.agreement(np.where(np.arange(10) == 3, np.nan, good), good)
+    with pytest.raises(MeasureError):
+        model.agreement(good, np.zeros(10))
+    with pytest.raises(MeasureError):
+        model.agreement([[1.0, 2.0]], [[1.0, 2.0]])
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "not set" in capsys.readouterr().err

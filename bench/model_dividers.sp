@@ -1,0 +1,62 @@
+model fit, output buffer, chain and tdc
+.include header.spice
+.include cells.spice
+.include levels.spice
+* a gigaohm from every node lets the operating point settle the dynamic nodes of the
+* held dividers, which it cannot find otherwise
+.options method=trap rshunt=1e9 gmin=1e-10
+* the tank stand-in gives divider edges at whole nanoseconds; restart falls at two
+* phases of the divider cycle, the first time for two feedback periods. The tdc sees a feedback edge that slides past the
+* reference by slide a cycle, so one run sweeps its whole range.
+.param tank_common=1.0 tank_amplitude=0.6 tank_ohms=300
+.param period=3n slide=18p lead=-81p
+.csparam ceiling=8p
+.csparam stop=41n
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp bias
+
+* ilfd tank stand-in, 1 GHz
+vtank_p tank_p 0 sin({tank_common} {tank_amplitude} 1e9 0 0 0)
+vtank_n tank_n 0 sin({tank_common} {tank_amplitude} 1e9 0 0 180)
+rtank_p tank_p inp {tank_ohms}
+rtank_n tank_n inn {tank_ohms}
+cilfd_p inp 0 10f
+cilfd_n inn 0 10f
+xout vdd 0 vbn inp inn clk_out_p clk_out_n fb_out out_buffer
+cload_p clk_out_p 0 50f
+cload_n clk_out_n 0 50f
+cfb_out fb_out 0 20f
+
+* restart from the logic through two bank drivers, released at 0.3 and 0.8 of a divider cycle
+vrestart_in restart_in 0 pwl(0 {vdd} 5.25n {vdd} 5.3n 0 25.2n 0 25.25n {vdd} 30.75n {vdd} 30.8n 0)
+xrestart restart_in restart_b vdd 0 bank_driver
+xrestart_b restart_b restart vdd 0 bank_driver
+xchain vdd 0 fb_out restart fb_clk chain
+* tdc stop input, adc bridge and 150 um of wire
+cfb_clk fb_clk 0 45f
+
+* reference, 50 ohm source and pad, through the reference buffer
+vref ref_source 0 pulse(0 {vdd} 1n 200p 200p {period / 2 - 200p} {period})
+rref ref_source ref_in 50
+cpad ref_in 0 300f
+xref vdd 0 ref_in ref_clk ref_buffer
+cref_clk ref_clk 0 40f
+
+* feedback into the tdc through two inverters, as from the chain
+vfb fb_source 0 pulse(0 {vdd} {1n + lead} 100p 100p {0.4 * period - 100p} {period + slide})
+xfb_a fb_source fb_mid vdd 0 bank_driver
+xfb_b fb_mid fb_tdc vdd 0 bank_driver
+xtdc vdd 0 ref_clk fb_tdc q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sign tdc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $&ceiling $&stop 0 $&ceiling
+let tank = v(tank_p) - v(tank_n)
+wrdata model_dividers.dat tank v(restart) v(fb_clk) v(ref_clk) v(fb_tdc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
++ v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sign)
+rusage totalcputime
+.endc
+.end

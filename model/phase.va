@@ -1,0 +1,4 @@
+`include "dco.va"
+`include "ilfd.va"
+`include "chain.va"
+`include "tdc.va"
