@@ -20,6 +20,8 @@ CORNERS = {
     "fast": ("ff", "low", -40, 1.89),
     "slow_cold": ("ss", "high", -40, 1.71),
     "fast_hot": ("ff", "low", 125, 1.71),
+    "tt_passives_high": ("tt", "high", 27, 1.8),
+    "tt_passives_low": ("tt", "low", 27, 1.8),
 }
 BLOCKS = ("tap", "chain", "out_buffer", "ref_buffer", "bias")
 

@@ -9,20 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.plan import BENCH, COARSE_BITS, COARSE_TOP, FINE_UNITS, ROOT, TAP_RATIO, WINDOW_HZ
 from measure.waves import MeasureError, crossings, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
-
-WINDOW_HZ = (2.94e9, 3.06e9)
-COARSE_BITS = 7
-COARSE_TOP = 2 ** COARSE_BITS - 1
-FINE_UNITS = 64
-TAP_RATIO = 32
+DECK = BENCH / "dco.sp"
 
 # the step is held fixed so that the frequency warp of the trapezoidal rule can be taken out
 STEP = 5e-12
 EDGE = 100e-12
 START = 30e-9
+# a coarse unit switched off drags the frequency for about 10 ns while its plates are pulled up through the poly
 SETTLE = 10e-9
 JUMP_SETTLE = 30e-9
 FINE_SETTLE = 12e-9
@@ -33,7 +29,6 @@ MARGIN = 4
 FIT_LIMIT = 200e-6
 LONGEST_TAIL = 400e-9
 TAP_PERIODS = 3.1
-KICK = 0.045
 
 CELLS = ("dco", "bias", "dco_buffer", "ilfd", "tap")
 ABOVE = ("tap",)
@@ -114,73 +109,43 @@ def missing_leaves(netlist, needed, spice_dir):
     return "\n".join("\n".join(project[name][0]) for name in taken)
 
 
-def write_deck(path, header, netlist, vdd, spice_dir=None):
+def write_includes(workdir, header, netlist, spice_dir=None, prefix="dco", levels=ABOVE, cells=CELLS):
+    """Links the corner's header and cells beside the bench deck, and writes the levels above the leaves
+    with any leaf that the configuration does not hand over."""
+    workdir = Path(workdir)
     spice_dir = Path(spice_dir or ROOT / "spice")
-    includes = [f'.include "{header}"', f'.include "{netlist}"']
+    for name, target in (("header", header), ("cells", netlist)):
+        target = Path(target).resolve()
+        if not target.is_file():
+            raise MeasureError(f"no {name} file {target}")
+        link = workdir / f"{prefix}_{name}.spice"
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
 
-    # levels above the leaves, and any leaf the configuration does not hand over
-    needed = set(CELLS)
-    for level in ABOVE:
+    needed = set(cells)
+    texts = []
+    for level in levels:
         source = spice_dir / f"{level}.spice"
-        includes.append(f'.include "{source}"')
-        for name, (_, cells) in subcircuit_blocks(read_text(source, "level")).items():
+        text = read_text(source, "level")
+        texts.append(text)
+        for name, (_, inside) in subcircuit_blocks(text).items():
             needed.discard(name)
-            needed.update(cells)
+            needed.update(inside)
     extra = missing_leaves(netlist, needed, spice_dir)
     if extra:
-        leaves = Path(path).with_name("leaves.spice")
-        leaves.write_text(extra + "\n")
-        includes.append(f'.include "{leaves}"')
-
-    fine = " ".join(f"f{i}" for i in range(FINE_UNITS))
-    coarse = " ".join(f"c{k}" for k in range(COARSE_BITS))
-    lines = ["dco bench", *includes, ".options method=trap", ""]
-    lines += [
-        "* supplies, the dco on its own source for its power",
-        "vdd vdd 0 {vdd}",
-        "vddco vdd_dco 0 {vdd}",
-        "",
-        "xbias vdd 0 vbn vbp bias",
-        f"xdco vdd_dco 0 vbp {coarse} {fine} dco_p dco_n dco",
-        "",
-        "* loads as in the analog top level, wires included",
-        "cdco_p dco_p 0 10f",
-        "cdco_n dco_n 0 10f",
-        "xbuf vdd 0 dco_p dco_n bufp bufn dco_buffer",
-        "cinj_p bufp 0 30f",
-        "cinj_n bufn 0 30f",
-        "* the ilfd has its own bias, so that its start-up and lock do not pull the dco",
-        "xbias_ilfd vdd 0 vbn_ilfd vbp_ilfd bias",
-        "xilfd vdd 0 vbn_ilfd vbp_ilfd bufp bufn 0 0 vk2 ilfd_p ilfd_n ilfd",
-        "vk2 vk2 0 {vdd}",
-        "cilfd_p ilfd_p 0 10f",
-        "cilfd_n ilfd_n 0 10f",
-        "xtap vdd 0 bufp tap_clk tap",
-        "ctap_clk tap_clk 0 40f",
-        "",
-        "* code inputs at logic level, rewritten before each run",
-    ]
-    lines += [f"vc{k} c{k} 0 pwl(0 0)" for k in range(COARSE_BITS)]
-    lines += [f"vf{i} f{i} 0 pwl(0 0)" for i in range(FINE_UNITS)]
-    lines += [
-        "",
-        "* tank started near its full swing, about its own common mode",
-        ".param kick_cm=0.7",
-        f".ic v(dco_p)={{kick_cm+{KICK:g}}} v(dco_n)={{kick_cm-{KICK:g}}}",
-        ".end",
-    ]
-    Path(path).write_text("\n".join(lines) + "\n")
+        texts.append(extra)
+    (workdir / f"{prefix}_levels.spice").write_text("\n".join(texts) + "\n")
 
 
 class Ngspice:
     """One interactive ngspice process, so the kit is parsed once."""
 
-    def __init__(self, deck, log):
+    def __init__(self, deck, log, cwd=None):
         self.log = open(log, "w")
         self.marker = 0
         try:
             self.process = subprocess.Popen(
-                ["ngspice", "-p", str(deck)], cwd=Path(deck).parent, stdin=subprocess.PIPE,
+                ["ngspice", "-p", str(deck)], cwd=cwd or Path(deck).parent, stdin=subprocess.PIPE,
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             raise MeasureError(f"cannot start ngspice: {error}") from error
@@ -412,11 +377,10 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd, _ = read_header(header)
-    deck = workdir / "dco_bench.spice"
-    write_deck(deck, header, netlist, vdd, spice_dir)
+    write_includes(workdir, header, netlist, spice_dir)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     summary = dict(swing=[], power=[], tap=0, tap_periods=0)
-    session = Ngspice(deck, workdir / "ngspice.log")
+    session = Ngspice(DECK, workdir / "ngspice.log", cwd=workdir)
     try:
         # the kick must sit on the operating point, or the slow bias nodes take a step
         output = session.run("op", "print v(dco_p) v(dco_n)")

@@ -6,10 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import dco
+from measure.plan import BENCH, TDC_STAGES
 from measure.waves import MeasureError, crossings, read_wrdata
 
-PORTS = [f"q{i}" for i in range(16)] + ["sign"]
-OUTPUTS = [f"q{i}" for i in range(8)] + ["sign"] + [f"q{i}" for i in range(8, 16)]
+DECK = BENCH / "tdc.sp"
+
+PORTS = [f"q{i}" for i in range(TDC_STAGES)] + ["sign"]
+OUTPUTS = [f"q{i}" for i in range(TDC_STAGES // 2)] + ["sign"] + [f"q{i}" for i in range(TDC_STAGES // 2, TDC_STAGES)]
 TAPS = len(OUTPUTS)
 SIGN_TAP = 8
 
@@ -26,9 +30,6 @@ START = 2e-9
 TAIL = 3e-9
 QUIET = 1e-9
 EDGE = 200e-12
-SOURCE_OHMS = 50
-REF_LOAD = 40e-15
-FB_LOAD = 30e-15
 HOLD_AFTER = 2e-9
 POINTS_PER_STEP = 4
 # The fine sweep reaches well past the estimated end taps, so a second run is seldom needed. A tap threshold
@@ -46,15 +47,6 @@ FAILURES = ("simulation interrupted", "timestep too small", "singular matrix", "
 # "timestep too small" is repeated once at a slightly finer ceiling before the bench fails.
 RETRY_CEILING = 0.9
 
-FB_DRIVER = """.subckt tdc_bench_fb vdd vss a y
-xna m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnb y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xpb y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-.ends tdc_bench_fb
-"""
-
-
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -67,31 +59,24 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd
 
 
-def ref_buffer_include(netlist):
-    """The reference buffer comes with the cells when the bench lists it, else from the project."""
+def write_includes(workdir, header, netlist):
+    """The corner's header and cells beside the deck, and the reference buffer from the project when the
+    bench does not list it."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {netlist}: {error}") from error
     if ".subckt tdc " not in text.lower():
         raise MeasureError(f"{netlist} holds no tdc")
-    if ".subckt ref_buffer " in text.lower():
-        return ""
-    own = Path.cwd() / "spice" / "ref_buffer.spice"
-    if not own.is_file():
-        raise MeasureError("no ref_buffer in the cells or in spice/")
-    return f'.include "{own}"\n'
+    dco.write_includes(workdir, header, netlist, prefix="tdc", levels=(), cells=("tdc", "ref_buffer"))
 
 
 def pwl(times, highs, vdd):
-    """Rising edges at the given times, each followed by its high time."""
-    points = ["0 0"]
+    """Rising edges at the given times, each followed by its high time, as an alter vector."""
+    points = [0.0, 0.0]
     for time, high in zip(times, highs):
-        points.append(f"{time:.6e} 0")
-        points.append(f"{time + EDGE:.6e} {vdd}")
-        points.append(f"{time + high:.6e} {vdd}")
-        points.append(f"{time + high + EDGE:.6e} 0")
-    return "pwl(" + " ".join(points) + ")"
+        points += [time, 0.0, time + EDGE, vdd, time + high, vdd, time + high + EDGE, 0.0]
+    return "[ " + " ".join(f"{value:.6e}" for value in points) + " ]"
 
 
 def cycle_periods(count, held=0):
@@ -100,7 +85,11 @@ def cycle_periods(count, held=0):
 
 
 def deck(header, netlist, vdd, delays, data_path, step_ceiling, held=0):
-    """A warm-up cycle at zero skew, then one cycle per source delay."""
+    """Commands for bench/tdc.sp: a warm-up cycle at zero skew, then one cycle per source delay.
+
+    The corner's header and cells are linked beside data_path, where the deck runs.
+    """
+    write_includes(Path(data_path).parent, header, netlist)
     delays = [0.0] + list(delays)
     periods = np.concatenate([[PERIOD], cycle_periods(len(delays) - 1, held)])
     ref_edges = START + np.concatenate([[0.0], np.cumsum(periods[:-1])])
@@ -108,40 +97,17 @@ def deck(header, netlist, vdd, delays, data_path, step_ceiling, held=0):
     ref_highs = periods / 2
     fb_highs = np.where(periods > PERIOD, FB_DUTY * periods, periods / 2)
     stop = START + np.sum(periods) + TAIL
-    ports = " ".join(PORTS)
     vectors = " ".join(["v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
-    return f"""* tdc transfer sweep
-.include "{header}"
-.include "{netlist}"
-{ref_buffer_include(netlist)}{FB_DRIVER}
-.options method=trap
-
-vsupply vdd 0 {vdd}
-vtdc vdd vdd_tdc 0
-
-* reference through the reference buffer
-vref ref_source 0 {pwl(ref_edges, ref_highs, vdd)}
-rref ref_source ref_in {SOURCE_OHMS}
-xref vdd 0 ref_in ref_clk ref_buffer
-cref_clk ref_clk 0 {REF_LOAD}
-
-* feedback through a copy of the divider output stage
-vfb fb_source 0 {pwl(fb_edges, fb_highs, vdd)}
-rfb fb_source fb_in {SOURCE_OHMS}
-xfb vdd 0 fb_in fb_clk tdc_bench_fb
-cfb_clk fb_clk 0 {FB_LOAD}
-
-xdut vdd_tdc 0 ref_clk fb_clk {ports} tdc
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {step_ceiling:.3e} {stop:.6e} 0 {step_ceiling:.3e}
-wrdata {data_path} {vectors}
-.endc
-.end
-"""
+    return "\n".join([
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"alter @vref[pwl] = {pwl(ref_edges, ref_highs, vdd)}",
+        f"alter @vfb[pwl] = {pwl(fb_edges, fb_highs, vdd)}",
+        f"tran {step_ceiling:.3e} {stop:.6e} 0 {step_ceiling:.3e}",
+        f"wrdata {data_path} {vectors}",
+        "quit",
+    ]) + "\n"
 
 
 class TimestepFailure(MeasureError):
@@ -150,16 +116,19 @@ class TimestepFailure(MeasureError):
         self.cpu = cpu
 
 
-def simulate(workdir, name, text):
-    deck_path = workdir / f"{name}.cir"
+def simulate(workdir, name, commands):
+    """Runs bench/tdc.sp in workdir with the commands of deck()."""
+    workdir = Path(workdir)
+    command_path = workdir / f"{name}.cmd"
     log_path = workdir / f"{name}.log"
     data_path = workdir / f"{name}.txt"
     if data_path.exists():
         data_path.unlink()
-    deck_path.write_text(text)
+    command_path.write_text(commands)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT, cwd=workdir)
+    with open(log_path, "w") as log, open(command_path) as source:
+        result = subprocess.run(["ngspice", "-p", str(DECK)], stdin=source, stdout=log, stderr=subprocess.STDOUT,
+                                cwd=workdir)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     failed = result.returncode != 0
@@ -169,9 +138,9 @@ def simulate(workdir, name, text):
             failed = True
         stalled = stalled or "timestep too small" in line
     if stalled:
-        raise TimestepFailure(f"ngspice stalled on {deck_path}, see {log_path}", cpu)
+        raise TimestepFailure(f"ngspice stalled on {command_path}, see {log_path}", cpu)
     if failed or not data_path.is_file():
-        raise MeasureError(f"ngspice failed on {deck_path}, see {log_path}")
+        raise MeasureError(f"ngspice failed on {command_path}, see {log_path}")
     return data_path, cpu
 
 
@@ -243,16 +212,21 @@ def codes(bits):
 
 
 def threshold(dt, bit):
-    """Best single split of one tap's bits over sorted time differences, and its number of transitions."""
+    """Best single split of one tap's bits over sorted time differences, and whether the tap is clean: one
+    transition, from low to high. A tap that falls instead is split the same way and counts as not clean."""
     order = np.argsort(dt)
     dt, bit = dt[order], bit[order].astype(int)
-    # errors when the split sits before index k: ones below plus zeros above
+    # errors when the split sits before index k: ones below plus zeros above, or the reverse for a falling tap
     ones_below = np.concatenate([[0], np.cumsum(bit)])
     zeros_above = np.concatenate([np.cumsum((1 - bit)[::-1])[::-1], [0]])
-    errors = ones_below + zeros_above
-    best = np.flatnonzero(errors == errors.min())
+    rising = ones_below + zeros_above
+    falling = dt.size - rising
+    # a tap is taken as falling only where that explains its bits far better, so a few bad points do not flip it
+    errors = falling if 2 * falling[1:-1].min() < rising[1:-1].min() else rising
+    best = np.flatnonzero(errors == errors[1:-1].min())
+    best = best[(best > 0) & (best < dt.size)]
     k = best[len(best) // 2]
-    if k == 0 or k == dt.size:
+    if errors[k] >= min(errors[0], errors[-1]):
         raise MeasureError("a tap never changes over the sweep")
     transitions = int(np.count_nonzero(np.diff(bit)))
     return 0.5 * (dt[k - 1] + dt[k]), transitions == 1 and bit[0] == 0

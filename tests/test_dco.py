@@ -167,8 +167,7 @@ def test_garbled_header_fails():
 def test_deck_needs_every_leaf(tmp_path):
     (tmp_path / "tap.spice").write_text(".subckt tap a b\n.ends tap\n")
     with pytest.raises(MeasureError):
-        dco.write_deck(tmp_path / "deck.spice", CASES / "dco_header.spice", CASES / "dco_cells.spice", 1.71,
-                       spice_dir=tmp_path)
+        dco.write_includes(tmp_path, CASES / "dco_header.spice", CASES / "dco_cells.spice", spice_dir=tmp_path)
 
 
 def test_deck_takes_missing_leaves_from_the_project(tmp_path):
@@ -178,22 +177,33 @@ def test_deck_takes_missing_leaves_from_the_project(tmp_path):
         ".subckt tspc_div2 a b\nR1 a b 1k\n.ends tspc_div2\n\n"
         ".subckt tspc_div2_input a b\nX1 a b tspc_div2\n.ends tspc_div2_input\n")
     (tmp_path / "tap.spice").write_text(".subckt tap a b\nxin a b tspc_div2_input\n.ends tap\n")
-    deck = tmp_path / "deck.spice"
-    dco.write_deck(deck, CASES / "dco_header.spice", CASES / "dco_cells.spice", 1.71, spice_dir=tmp_path)
-    text = deck.read_text()
-    leaves = (tmp_path / "leaves.spice").read_text()
-    assert f'.include "{tmp_path / "tap.spice"}"' in text
+    dco.write_includes(tmp_path, CASES / "dco_header.spice", CASES / "dco_cells.spice", spice_dir=tmp_path)
+    levels = (tmp_path / "dco_levels.spice").read_text()
+    assert ".subckt tap a b" in levels
     for name in ("bias", "dco_buffer", "ilfd", "tspc_div2_input", "tspc_div2"):
-        assert f".subckt {name} " in leaves
-    assert "bank_driver" not in leaves and ".subckt dco " not in leaves
-    assert text.count("pwl(0 0)") == 71
+        assert f".subckt {name} " in levels
+    assert "bank_driver" not in levels and ".subckt dco " not in levels
+    assert (tmp_path / "dco_header.spice").resolve() == (CASES / "dco_header.spice").resolve()
+    assert (tmp_path / "dco_cells.spice").resolve() == (CASES / "dco_cells.spice").resolve()
 
 
 def test_deck_with_an_unknown_cell_fails(tmp_path):
     (tmp_path / "tap.spice").write_text(".subckt tap a b\nxin a b nokit_divider\n.ends tap\n")
     with pytest.raises(MeasureError):
-        dco.write_deck(tmp_path / "deck.spice", CASES / "dco_header.spice", CASES / "dco_cells.spice", 1.71,
-                       spice_dir=tmp_path)
+        dco.write_includes(tmp_path, CASES / "dco_header.spice", CASES / "dco_cells.spice", spice_dir=tmp_path)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        dco.write_includes(tmp_path, tmp_path / "none.spice", CASES / "dco_cells.spice")
+
+
+def test_bench_deck_drives_every_code_input():
+    text = dco.DECK.read_text()
+    for name in [f"c{k}" for k in range(7)] + [f"f{i}" for i in range(64)]:
+        assert f"\nv{name} {name} 0 pwl(0 0)\n" in text
+    assert text.splitlines()[0].strip()
+    assert '.include "dco_header.spice"' in text and '.include "dco_cells.spice"' in text
 
 
 def test_failing_simulation_is_an_error(tmp_path):

@@ -70,6 +70,17 @@ def test_wrong_saturated_sign_is_counted():
     assert result["sign_errors"] == np.count_nonzero(above) + np.count_nonzero(below)
 
 
+def test_sign_tap_of_the_wrong_sense_gives_every_saturated_sign_wrong():
+    thresholds = ideal_thresholds()
+    dt, bits = sweep_of(thresholds)
+    bits[:, tdc.SIGN_TAP] = ~bits[:, tdc.SIGN_TAP]
+    result = tdc.transfer(dt, bits)
+    saturated = (dt < thresholds.min()) | (dt > thresholds.max())
+    assert result["sign_errors"] == np.count_nonzero(saturated)
+    assert result["steps"] == 14
+    assert result["thresholds"][tdc.SIGN_TAP] == pytest.approx(0.0, abs=0.6e-12)
+
+
 def test_short_sweep_fails():
     dt, bits = sweep_of(ideal_thresholds(), reach=100e-12)
     with pytest.raises(MeasureError):
@@ -233,7 +244,22 @@ def test_netlist_without_tdc_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ref_buffer vdd vss ref_in ref_clk\n.ends\n")
     with pytest.raises(MeasureError):
-        tdc.ref_buffer_include(netlist)
+        tdc.write_includes(tmp_path, netlist, netlist)
+
+
+def test_commands_place_the_edges(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc vdd vss ref fb\n.ends tdc\n.subckt ref_buffer vdd vss a y\n.ends ref_buffer\n")
+    commands = tdc.deck(header, netlist, 1.8, [10e-12, -20e-12], tmp_path / "sweep.txt", 7e-12)
+    lines = {line.split()[1]: line for line in commands.splitlines() if line.startswith("alter")}
+    ref = [float(word) for word in lines["@vref[pwl]"].split("[")[2].split("]")[0].split()]
+    fb = [float(word) for word in lines["@vfb[pwl]"].split("[")[2].split("]")[0].split()]
+    ref_rise, fb_rise = np.array(ref[2::8]), np.array(fb[2::8])
+    assert fb_rise - ref_rise == pytest.approx([0.0, 10e-12, -20e-12], abs=1e-16)
+    assert (tmp_path / "tdc_cells.spice").resolve() == netlist.resolve()
+    assert "tran 7.000e-12" in commands and commands.rstrip().endswith("quit")
 
 
 def test_stalled_run_is_repeated_once_at_a_finer_ceiling(monkeypatch):

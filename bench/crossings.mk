@@ -1,0 +1,5 @@
+# each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI
+crossings:
+	python3 -m measure.crossings --folder build/crossings
+
+.PHONY: crossings

@@ -1,0 +1,107 @@
+import pytest
+
+from measure import crossings
+from measure.waves import MeasureError
+
+ROWS = [
+    dict(name="dco_low", figure="dco.fmin_ghz", max=2.94),
+    dict(name="dco_overlap", figure="dco.overlap_pct", min=20),
+    dict(name="duty", figure="duty.duty_pct", min=48, max=52),
+    dict(name="spur_stretch", figure="spur.ref_spur_dbc", max=-45, stretch=True),
+]
+
+
+def result(bench, figures, corner="slow_cold", exit=0):
+    return dict(bench=bench, corner=corner, exit=exit, figures=figures, cpu=1.0)
+
+
+def verdicts(results, corners=("slow_cold",)):
+    return {(line["row"], line["corner"]): line["verdict"] for line in crossings.judge(results, ROWS, corners)}
+
+
+def test_figures_inside_their_limits_are_met():
+    found = verdicts([result("dco", dict(fmin_ghz=2.7, overlap_pct=30)), result("duty", dict(duty_pct=50.2)),
+                      result("spur", dict(ref_spur_dbc=-50))])
+    assert set(found.values()) == {"met"}
+
+
+@pytest.mark.parametrize("figures, row", [(dict(fmin_ghz=2.95, overlap_pct=30), "dco_low"),
+                                          (dict(fmin_ghz=2.7, overlap_pct=19.9), "dco_overlap")])
+def test_figure_outside_its_limit_fails(figures, row):
+    found = verdicts([result("dco", figures), result("duty", dict(duty_pct=50)), result("spur", dict(ref_spur_dbc=-50))])
+    assert found[(row, "slow_cold")] == "fail"
+    assert [key for key, verdict in found.items() if verdict == "fail"] == [(row, "slow_cold")]
+
+
+@pytest.mark.parametrize("duty", [47.9, 52.1])
+def test_both_sides_of_a_window_fail(duty):
+    found = verdicts([result("duty", dict(duty_pct=duty))])
+    assert found[("duty", "slow_cold")] == "fail"
+
+
+def test_missing_figure_fails():
+    found = verdicts([result("dco", dict(fmin_ghz=2.7)), result("duty", dict(duty_pct=50))])
+    assert found[("dco_overlap", "slow_cold")] == "fail"
+    assert found[("dco_low", "slow_cold")] == "met"
+
+
+def test_bench_not_run_at_a_crossing_fails():
+    found = verdicts([result("dco", dict(fmin_ghz=2.7, overlap_pct=30), corner="fast_hot")],
+                     corners=("slow_cold", "fast_hot"))
+    assert found[("dco_low", "slow_cold")] == "fail"
+    assert found[("dco_low", "fast_hot")] == "met"
+
+
+def test_failed_run_fails_even_with_figures():
+    found = verdicts([result("dco", dict(fmin_ghz=2.7, overlap_pct=30), exit=1)])
+    assert found[("dco run", "slow_cold")] == "fail"
+
+
+def test_unmet_stretch_row_is_listed_but_does_not_fail():
+    found = verdicts([result("spur", dict(ref_spur_dbc=-42))])
+    assert found[("spur_stretch", "slow_cold")] == "unmet, stretch"
+
+
+def test_rows_come_from_the_limits_without_mismatch_or_single_corner_rows():
+    rows = {row["name"] for row in crossings.limit_rows()}
+    assert {"dco_low", "dco_high", "dco_overlap", "dco_fine_step", "tap_divides", "tdc_step", "tdc_steps",
+            "tdc_sign", "ilfd_low", "ilfd_high", "duty"} <= rows
+    assert "duty_mismatch" not in rows and "power" not in rows
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = \n")
+    with pytest.raises(MeasureError):
+        crossings.limit_rows(path)
+
+
+def test_row_without_a_limit_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "dco_low"\nfigure = "dco.fmin_ghz"\n')
+    with pytest.raises(MeasureError):
+        crossings.limit_rows(path)
+
+
+def test_printed_figures_skip_words():
+    assert crossings.printed("fmin_ghz = 2.71\nband 40: 2.9 to 3.0 GHz\nnote = high\n") == {"fmin_ghz": 2.71}
+
+
+def test_every_crossing_has_a_corner():
+    for corner in crossings.CROSSINGS:
+        process, passives, temp, vdd = crossings.blocks.CORNERS[corner]
+        assert process in ("tt", "ss", "ff") and passives in ("typ", "high", "low")
+
+
+def test_collected_results_are_read_back(tmp_path):
+    kept = result("dco", dict(fmin_ghz=2.7))
+    (tmp_path / "slow_cold" / "dco").mkdir(parents=True)
+    crossings.keep(tmp_path / "slow_cold" / "dco", kept)
+    assert crossings.collected(tmp_path) == [kept]
+
+
+def test_garbled_collected_result_fails(tmp_path):
+    (tmp_path / "slow_cold" / "dco").mkdir(parents=True)
+    (tmp_path / "slow_cold" / "dco" / "result.json").write_text('{"bench": "dco", ')
+    with pytest.raises(MeasureError):
+        crossings.collected(tmp_path)
