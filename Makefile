@@ -1,23 +1,36 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fourclk.toml
 
-.PHONY: all sim test pytest signoff pending clean
+.PHONY: all setup sim test pytest signoff pending clean
 
 all: cosim osdi
 
 include rtl/logic.mk
 include model/model.mk
+-include bench/crossings.mk
+
+# python packages of requirements.txt, installed where they are missing
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 LOOP_TT := build/signoff/fourclk.sim.loop/spec/loop/tt
+SIM_DIR := build/sim
+# preset codes for the whole loop as "COARSE FINE ILFD"; empty takes them from the model fitted at tt
+SIM_CODES :=
 
-# typical closed loop: the loop bench, then the whole transistor loop for 120 cycles
-sim: all
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
-	$(PYTHON) -m measure.loop --whole $(LOOP_TT)
-	cp $(LOOP_TT)/whole/lock_transient.png build/lock_transient.png
-	@echo "lock transient: build/lock_transient.png"
+# typical closed loop: the loop bench, then the whole transistor loop for 120 cycles from a 60 ps error.
+# The whole loop runs on copies of the loop bench's header and cells, so that a later signoff run
+# cannot empty them under it, and it runs even when the loop bench fails.
+sim: setup all
+	status=0; signoff sim $(SIGNOFF_CONFIG) loop --corner tt || status=1; \
+	mkdir -p $(SIM_DIR) && cp $(LOOP_TT)/header.spice $(LOOP_TT)/cells.spice $(SIM_DIR)/ || exit 1; \
+	$(PYTHON) -u -m measure.loop --whole $(SIM_DIR) $(SIM_DIR)/header.spice $(SIM_DIR)/cells.spice tt $(SIM_CODES) \
+		> $(SIM_DIR)/whole.log 2>&1 || status=1; \
+	grep -E '^(whole_|loop bench failed)' $(SIM_DIR)/whole.log; \
+	cp $(SIM_DIR)/lock_transient.png build/lock_transient.png && echo "lock transient: build/lock_transient.png"; \
+	exit $$status
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -28,7 +41,7 @@ pending:
 	@cat signoff/pending
 
 # pending rows are printed whatever the verdict
-test: all logic-test cosim-smoke pytest
+test: setup all logic-test cosim-smoke pytest
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

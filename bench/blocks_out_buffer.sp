@@ -6,6 +6,8 @@ output buffer from an ilfd-like tank into the serializer and the chain
 .include ../spice/bias.spice
 .include ../spice/out_buffer.spice
 .include ../spice/tspc_div2.spice
+.include ../spice/tspc_div2_flop.spice
+.include ../spice/chain_sync.spice
 .include ../spice/tspc_div5.spice
 .include ../spice/chain.spice
 .options method=trap

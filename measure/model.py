@@ -747,6 +747,8 @@ def agreement(model_ps, transistor_ps):
 
 # jitter
 
+FINE_MIDDLE = 32
+
 
 def fine_gain_at(params, coarse):
     """Fitted fine gain on a band, scaled with the cube of its frequency as in model/dco.va."""
@@ -759,7 +761,9 @@ def jitter(header, netlist, folder, params, codes, errors_ps):
         from measure.noise import budget
     except ImportError as error:
         raise MeasureError(f"the noise budget is missing: {error}") from error
-    return budget(header, netlist, folder, coarse=codes["coarse"], fine=codes["fine"], error_ps=errors_ps,
+    # The DCO's sensitivity and noise are taken on the locked band at the middle of the fine bank. At tt the
+    # kick fit on band 53 misfits by 28 % at the locked fine code 19 and by 1.4 % at code 32, a 1.6 MHz move.
+    return budget(header, netlist, folder, coarse=codes["coarse"], fine=FINE_MIDDLE, error_ps=errors_ps,
                   fine_hz=fine_gain_at(params, codes["coarse"]), tdc_step_ps=params["tdc_step"] * 1e12,
                   kp=DEFAULT_KP, ki=DEFAULT_KI, ilfd_lock_hz=params[f"ilfd_lock{codes['ilfd']}"])
 

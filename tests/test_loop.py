@@ -5,79 +5,74 @@ from measure import loop
 from measure.waves import MeasureError
 
 
-def locked_trace(cycles, error_half=1, flag=1):
-    return np.array([[index, 1, error_half, 32, flag] for index in range(cycles)])
+# gains register
+
+def test_gains_word_holds_kp_low_and_ki_high():
+    assert loop.gains_word(1.25, 1 / 64) == 2 << 8 | 20
+    assert loop.gains_word(1.25, 1 / 8) == 16 << 8 | 20
+    assert loop.gains_word(3.0, 1 / 8) == 16 << 8 | 48
 
 
-def test_phase_error_sign_and_size():
-    ref = np.arange(5) * 10e-9
-    fb = ref + 60e-12
-    assert loop.phase_errors(ref, fb) == pytest.approx(np.full(5, 60e-12))
-    assert loop.phase_errors(ref, ref - 25e-12) == pytest.approx(np.full(5, -25e-12))
-
-
-def test_phase_error_takes_nearest_feedback_edge():
-    ref = np.array([10e-9, 20e-9])
-    fb = np.array([9.9e-9, 14e-9, 20.2e-9])
-    assert loop.phase_errors(ref, fb) == pytest.approx([-0.1e-9, 0.2e-9])
-
-
-def test_judge_locked():
-    ref = np.arange(60) * 10e-9
-    verdict = loop.judge(locked_trace(60), ref, ref + 5e-12)
-    assert verdict["locked"] == 1
-
-
-def test_judge_error_outside_window_of_steps():
-    ref = np.arange(60) * 10e-9
-    trace = locked_trace(60)
-    trace[-10, 2] = 5
-    assert loop.judge(trace, ref, ref)["locked"] == 0
-    trace[-10, 2] = -5
-    assert loop.judge(trace, ref, ref)["locked"] == 0
-
-
-def test_judge_flag_low_or_slipped_cycle():
-    ref = np.arange(60) * 10e-9
-    assert loop.judge(locked_trace(60, flag=0), ref, ref)["locked"] == 0
-    fast = np.arange(62) * 10e-9 * 60 / 62
-    assert loop.judge(locked_trace(60), ref, fast)["locked"] == 0
-
-
-def test_judge_needs_enough_cycles():
-    ref = np.arange(20) * 10e-9
+@pytest.mark.parametrize("kp, ki", [(16.0, 1 / 8), (1.25, 2.0), (1.3, 1 / 8), (1.25, 1 / 1000), (-1.0, 0.0)])
+def test_gains_that_do_not_fit_fail(kp, ki):
     with pytest.raises(MeasureError):
-        loop.judge(locked_trace(20), ref, ref)
+        loop.gains_word(kp, ki)
 
 
-def test_trace_parsing_and_garbage():
-    text = "noise loop_trace 4 1 -3 30 0\nloop_trace 5 1 1 31 1\n"
-    trace = loop.read_trace(text)
-    assert trace[0].tolist() == [4, 1, -3, 30, 0]
+# starting voltages
+
+def write_operating_point(path, dco=(0.9, 0.9), ilfd=(1.1, 1.1)):
+    path.write_text(
+        "vdd#branch = -1.0e-02\n"
+        f"xana.dco_p = {dco[0]}\nxana.dco_n = {dco[1]}\n"
+        f"xana.ilfd_p = {ilfd[0]}\nxana.ilfd_n = {ilfd[1]}\n"
+        "xana.xchain.half = 1.8\n")
+
+
+def test_tanks_move_apart_about_their_common_mode(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    write_operating_point(path, dco=(0.92, 0.88))
+    voltages = loop.starting_voltages(path)
+    assert voltages["xana.dco_p"] == pytest.approx(0.9 + 0.4)
+    assert voltages["xana.dco_n"] == pytest.approx(0.9 - 0.4)
+    assert voltages["xana.ilfd_p"] - voltages["xana.ilfd_n"] == pytest.approx(0.6)
+    assert voltages["xana.xchain.half"] == pytest.approx(1.8)
+    assert "vdd#branch" not in voltages
+
+
+def test_operating_point_without_a_tank_or_garbled_fails(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("xana.dco_p = 0.9\nxana.dco_n = 0.9\n")
     with pytest.raises(MeasureError):
-        loop.read_trace("nothing here")
+        loop.starting_voltages(path)
+    write_operating_point(path)
+    path.write_text(path.read_text() + "xana.x1.n = open\n")
     with pytest.raises(MeasureError):
-        loop.read_trace("loop_trace 4 1 -3 30 0\nloop_trace 6 1 1 31 1\n")
-
-
-def test_reference_edges_and_overlap():
-    edges = loop.reference_edges(4)
-    assert edges[0] == pytest.approx(loop.REF_START)
-    assert np.diff(edges).tolist() == pytest.approx([10e-9] * 3)
+        loop.starting_voltages(path)
     with pytest.raises(MeasureError):
-        loop.reference_pwl(np.array([5e-9, 5.1e-9]), 40e-9, 1.8)
+        loop.starting_voltages(tmp_path / "absent.txt")
 
 
-def check_result(errors_half, fines, fb_shift=5e-12, cycles=12):
+def test_start_file_sets_each_node(tmp_path):
+    path = tmp_path / "start.ic"
+    loop.write_start(path, {"xana.dco_p": 1.3, "xana.dco_n": 0.5})
+    assert path.read_text() == ".ic v(xana.dco_p)=1.3\n.ic v(xana.dco_n)=0.5\n"
+
+
+# ten cycles from lock
+
+def check_result(errors_half, fines, fb_shift=5e-12, cycles=12, fb_period=10e-9):
     ref = 100e-9 + np.arange(cycles) * 10e-9
     trace = np.array([[index, 1, errors_half[index], fines[index], 0] for index in range(cycles)])
-    return {"trace": trace, "ref_rises": ref, "fb_rises": ref + fb_shift}
+    fb = ref[0] + fb_shift + np.arange(cycles) * fb_period
+    return {"trace": trace, "ref_rises": ref, "fb_rises": fb, "dco_hz": 3.0e9}
 
 
 def test_check_in_lock_right_sign_both_ways():
     late = check_result([0, 5, 4] + [3] * 9, [19, 19, 23] + [23] * 9)
     assert loop.check_in_lock(late, 19) == pytest.approx(
-        {"count_ok": 1, "feedback_count": 10, "sign_ok": 1, "first_error_half": 5, "fine_move": 4})
+        {"count_ok": 1, "feedback_count": 10, "feedback_ratio": 1.0, "sign_ok": 1, "first_error_half": 5,
+         "fine_move": 4})
     early = check_result([0, -5, -4] + [-3] * 9, [19, 19, 15] + [15] * 9)
     assert loop.check_in_lock(early, 19)["sign_ok"] == 1
 
@@ -92,32 +87,114 @@ def test_check_in_lock_wrong_sign_or_count():
     assert loop.check_in_lock(slipped, 19)["count_ok"] == 0
 
 
+@pytest.mark.parametrize("fb_period", [9.78e-9, 10.22e-9])
+def test_check_in_lock_refuses_a_slipping_divider(fb_period):
+    slipping = check_result([0, -19, -19] + [-19] * 9, [20, 20, 0] + [0] * 9, fb_period=fb_period)
+    verdict = loop.check_in_lock(slipping, 20)
+    assert verdict["feedback_count"] == 10 and verdict["count_ok"] == 0
+    assert verdict["feedback_ratio"] == pytest.approx(fb_period / 10e-9)
+
+
 def test_check_in_lock_short_run_fails():
     with pytest.raises(MeasureError):
         loop.check_in_lock(check_result([0] * 5, [19] * 5, cycles=5), 19)
 
 
-def test_next_preset_moves_the_right_way():
-    codes = {"coarse": 62, "fine": 19, "fine_step_hz": 115e3, "dco_hz": 3.0e9}
-    slow = loop.next_preset(codes, 2.9985e9)
-    assert slow["coarse"] == 62 and slow["fine"] == 19 + 13
-    assert slow["dco_hz"] == pytest.approx(2.9985e9 + 13 * 115e3)
-    assert loop.next_preset(codes, 2.99385e9)["coarse"] == 61
-    assert loop.next_preset(codes, 3.00115e9)["fine"] == 19 - 10
-    assert loop.next_preset(codes, 3.0e9)["fine"] == 19
+# set-up
 
-
-def test_next_preset_changes_band_at_the_rails():
-    codes = {"coarse": 62, "fine": 50, "fine_step_hz": 115e3, "dco_hz": 3.0e9}
-    assert loop.next_preset(codes, 2.998e9)["coarse"] == 61
-    codes["fine"] = 6
-    assert loop.next_preset(codes, 3.001e9)["coarse"] == 63
+def test_missing_logic_library_fails(tmp_path):
     with pytest.raises(MeasureError):
-        loop.next_preset(dict(codes, fine_step_hz=0.0), 3.0e9)
+        loop.check_built(tmp_path)
 
 
-def test_failure_pattern_passes_the_alignment_pause():
-    pause = "doAnalyses: pause requested\n\nrun simulation interrupted\nalignment_start = 9.4e-08\n"
-    assert not loop.FAILURE.search(pause)
-    assert loop.FAILURE.search("Error: unknown subckt x\n    Simulation interrupted due to error!\n")
-    assert loop.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+def test_environment_must_be_complete(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, "1.8")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasureError):
+        loop.environment()
+
+
+# preset from the fitted model
+
+FIT = {"dco_band0": 0.094318, "dco_band1": 3.21e-4, "dco_band2": 0.0, "dco_fine_gain": 130e3, "dco_fine_reference": 3e9,
+       **{f"ilfd_free{code}": 1.045e9 - 15e6 * code for code in range(8)},
+       **{f"ilfd_lock{code}": 23e6 for code in range(8)}}
+
+
+def fitted_frequency(coarse, fine, fit=FIT):
+    band = 1e9 / np.sqrt(fit["dco_band0"] + fit["dco_band1"] * coarse + fit["dco_band2"] * coarse ** 2)
+    return band + fine * fit["dco_fine_gain"] * (band / fit["dco_fine_reference"]) ** 3
+
+
+def test_codes_from_the_fitted_model():
+    codes = loop.codes_from_model(FIT)
+    assert abs(fitted_frequency(codes["coarse"], codes["fine"]) - 3.0e9) <= 66e3
+    assert codes["model_hz"] == pytest.approx(fitted_frequency(codes["coarse"], codes["fine"]))
+    others = [abs(int(round((3.0e9 - fitted_frequency(band, 0)) / (fitted_frequency(band, 1) - fitted_frequency(band, 0))))
+                  - 32) for band in range(128)]
+    assert abs(codes["fine"] - 32) == min(other for other in others if other < 32)
+    assert abs(codes["fine"] - 32) <= 17
+    assert codes["passing"] == "00111000" and codes["ilfd"] == 3
+    edge = dict(FIT, **{f"ilfd_free{code}": 1.045e9 - 15e6 * code - 4e6 for code in range(8)},
+                **{f"ilfd_lock{code}": 12e6 for code in range(8)})
+    assert loop.codes_from_model(edge)["passing"] == "00110000" and loop.codes_from_model(edge)["ilfd"] == 3
+
+
+def test_codes_follow_a_faster_dco_and_a_lower_tank():
+    faster = dict(FIT, dco_band0=FIT["dco_band0"] * 0.98)
+    assert loop.codes_from_model(faster)["coarse"] > loop.codes_from_model(FIT)["coarse"]
+    lower = dict(FIT, **{f"ilfd_free{code}": 1.045e9 - 15e6 * code - 30e6 for code in range(8)})
+    assert loop.codes_from_model(lower)["ilfd"] == 1
+
+
+@pytest.mark.parametrize("change", [{"dco_fine_gain": 0.0}, {"dco_band1": "x"}, {"ilfd_lock3": None},
+                                    {"dco_band0": 0.5}, {**{f"ilfd_lock{code}": 0.0 for code in range(8)}}])
+def test_model_without_a_usable_band_or_code_fails(change):
+    fit = dict(FIT)
+    for name, value in change.items():
+        if value is None:
+            del fit[name]
+        else:
+            fit[name] = value
+    with pytest.raises(MeasureError):
+        loop.codes_from_model(fit)
+
+
+@pytest.mark.parametrize("codes", [{"coarse": 53, "fine": 23}, {"coarse": 60, "fine": 2}, {"coarse": 40, "fine": 63}])
+def test_model_moved_onto_frequency_at_the_codes(codes):
+    scaled = loop.on_frequency(FIT, codes)
+    assert loop.model_frequency(scaled, codes["coarse"], codes["fine"]) == pytest.approx(3.0e9, rel=1e-9)
+    assert scaled["dco_fine_gain"] == FIT["dco_fine_gain"]
+    ratio = scaled["dco_band1"] / FIT["dco_band1"]
+    assert scaled["dco_band0"] / FIT["dco_band0"] == pytest.approx(ratio)
+    assert FIT["dco_band0"] == 0.094318
+
+
+# decks
+
+def instance_lines(text):
+    """Element lines with their continuations joined, comments and dot lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(" ".join(line.split()))
+    return [line for line in lines if not line.startswith(".")]
+
+
+def test_loop_decks_hold_the_transistor_tdc_and_reference_buffer():
+    for deck in (loop.WHOLE_DECK, loop.settle.SETTLE_DECK):
+        text = deck.read_text()
+        assert "fourclk_cosim.so" in text and "loop_straps.txt" in text
+    settling = instance_lines(loop.settle.SETTLE_DECK.read_text())
+    assert any(line.startswith("xtdc ") and line.endswith(" tdc") for line in settling)
+    assert any(line.startswith("xref ") and line.endswith(" ref_buffer") for line in settling)
+    assert not any(line.split()[0].lower().startswith(("astart", "astop", "aflop")) for line in settling)
+
+
+def test_plot_writes_a_figure(tmp_path):
+    trace = np.array([[index, 1, 1, 32, int(index > 5), 54, 3, 9] for index in range(12)])
+    loop.plot(tmp_path / "run.png", trace, np.linspace(20e-12, 2e-12, 11), "run", np.linspace(21e-12, 3e-12, 11))
+    assert (tmp_path / "run.png").read_bytes()[:4] == b"\x89PNG"

@@ -1,215 +1,227 @@
-import math
-
 import numpy as np
 import pytest
 
-from measure import loop, settle, tdc
+from measure import plan, settle
 from measure.waves import MeasureError
 
-CODES = dict(coarse=62, fine=19, dco_hz=3.0000056e9, fine_step_hz=114449.0, ilfd=3)
+
+def trace_line(cycle, rst_n=1, error_half=1, fine=32, locked=1):
+    return f"loop_trace {cycle} {rst_n} {error_half} {fine} {locked} 54 3 9 0 0 0 0 0 480 512"
 
 
-def square(time, rises, width):
-    high = np.zeros_like(time)
-    for rise in rises:
-        high[(time >= rise) & (time < rise + width)] = 1.0
-    return high
+def locked_trace(cycles, error_half=1, flag=1):
+    return np.array([[index, 1, error_half, 32, flag] for index in range(cycles)])
 
 
-# dco capacitances
+# trace
 
-def test_fine_unit_matches_small_signal_step():
-    fitted = settle.dco_capacitances(CODES)
-    total = 1 / ((2 * math.pi * CODES["dco_hz"]) ** 2 * settle.DCO_INDUCTANCE)
-    expected = 2 * total * CODES["fine_step_hz"] / CODES["dco_hz"]
-    assert fitted["dco_cf_ff"] == pytest.approx(expected * 1e15, rel=1e-3)
-    assert fitted["dco_cf_ff"] == pytest.approx(0.1413, abs=2e-4)
-
-
-def test_fine_unit_follows_the_step():
-    double = dict(CODES, fine_step_hz=2 * CODES["fine_step_hz"])
-    ratio = settle.dco_capacitances(double)["dco_cf_ff"] / settle.dco_capacitances(CODES)["dco_cf_ff"]
-    assert ratio == pytest.approx(2.0, rel=1e-3)
+def test_trace_reads_every_field():
+    text = "noise\n" + trace_line(4, error_half=-3, fine=30, locked=0) + "\n" + trace_line(5) + "\n"
+    trace = settle.read_trace(text)
+    assert trace.shape == (2, 15)
+    assert trace[0, :5].tolist() == [4, 1, -3, 30, 0]
+    assert settle.field(trace, "coarse").tolist() == [54, 54]
+    assert settle.field(trace, "chain_count").tolist() == [512, 512]
 
 
-def test_fixed_part_gives_the_preset_tank():
-    fitted = settle.dco_capacitances(CODES)
-    stretch = settle.trapezoidal_stretch(CODES["dco_hz"])
-    tank = (fitted["dco_cfix_ff"] + settle.coarse_capacitance(CODES["coarse"]) * 1e15
-            - CODES["fine"] * fitted["dco_cf_ff"] + settle.MODEL_CCM * 1e15 / 2)
-    frequency = 1 / (2 * math.pi * math.sqrt(settle.DCO_INDUCTANCE * tank * 1e-15))
-    assert frequency == pytest.approx(CODES["dco_hz"] * (1 + stretch), rel=1e-9)
-
-
-def test_fixed_part_grows_with_the_fine_preset():
-    low = settle.dco_capacitances(dict(CODES, fine=10))["dco_cfix_ff"]
-    high = settle.dco_capacitances(dict(CODES, fine=40))["dco_cfix_ff"]
-    assert high - low == pytest.approx(30 * settle.dco_capacitances(CODES)["dco_cf_ff"], rel=1e-6)
-
-
-def test_coarse_bits_add_capacitance():
-    assert settle.coarse_capacitance(0b1000001) == pytest.approx((5.3 + 339.2) * 1e-15)
-    assert settle.coarse_capacitance(62) == pytest.approx(5.3e-15 * 124)
-
-
-def test_trapezoidal_stretch_at_the_settling_step():
-    assert settle.trapezoidal_stretch(3e9, 3.33e-12) == pytest.approx(3.283e-4, rel=1e-3)
-
-
-# calibration
-
-def test_correction_moves_a_fast_tank_down():
-    assert settle.corrected(1000.0, 0.0, 1.01e9, 1.0e9) == pytest.approx(1020.1)
-    assert settle.corrected(1000.0, 0.0, 0.99e9, 1.0e9) == pytest.approx(980.1)
-
-
-def test_correction_scales_with_the_whole_tank():
-    assert settle.corrected(1500.0, 500.0, 1.01e9, 1.0e9) == pytest.approx(1500.0 + 2000.0 * 0.0201)
-
-
-def test_correction_refuses_a_dead_tank():
-    with pytest.raises(MeasureError):
-        settle.corrected(1000.0, 0.0, 0.0, 1.0e9)
-
-
-def test_ilfd_fixed_part():
-    fixed = settle.ilfd_capacitance(1.0e9, 3, step=0.0)
-    total = 1 / ((2 * math.pi * 1.0e9) ** 2 * settle.ILFD_INDUCTANCE) * 1e15
-    assert fixed == pytest.approx(total - 10.0 - 140.4 - 280.8, rel=1e-9)
-
-
-def test_oscillation_frequency_of_a_sine():
-    time = np.arange(0, 40e-9, 2e-12)
-    assert settle.oscillation_hz(time, np.sin(2 * np.pi * 1.234e9 * time), 5e-9) == pytest.approx(1.234e9, rel=1e-5)
-
-
-def test_oscillation_frequency_needs_cycles():
-    time = np.arange(0, 2e-9, 2e-12)
-    with pytest.raises(MeasureError):
-        settle.oscillation_hz(time, np.sin(2 * np.pi * 1e9 * time), 0.0)
-
-
-# tdc
-
-@pytest.mark.parametrize("offset", [-6.6e-12, 0.0, 25e-12])
-def test_vernier_thresholds(offset):
-    step = 6.7e-12
-    delays = settle.tdc_delays(step, offset)
-    for tap in range(tdc.TAPS):
-        threshold = (delays["start_lead"] + tap * delays["start_stage"]) - (delays["stop_lead"] + tap * delays["stop_stage"])
-        assert threshold == pytest.approx((tap - 8) * step + offset, abs=1e-15)
-    assert min(delays.values()) >= settle.DELAY_FLOOR
-
-
-def test_vernier_needs_a_positive_step():
-    with pytest.raises(MeasureError):
-        settle.tdc_delays(-6.7e-12, 0.0)
-
-
-# delays
-
-def test_edge_delay_takes_the_latest_cause():
-    causes = np.array([0.0, 1e-9, 2e-9, 3e-9])
-    assert settle.edge_delay(causes, np.array([1.2e-9, 3.2e-9]), 1e-9) == pytest.approx(0.2e-9)
-
-
-@pytest.mark.parametrize("effects", [np.array([-1e-9]), np.array([]), np.array([5e-9])])
-def test_edge_delay_refuses_unpaired_edges(effects):
-    with pytest.raises(MeasureError):
-        settle.edge_delay(np.array([0.0, 1e-9]), effects, 1e-9)
-
-
-def test_divider_delays_of_known_waves():
-    vdd = 1.8
-    time = np.arange(0, 32e-9, 1e-12)
-    tank = np.sin(2 * np.pi * 1e9 * time)
-    fb_out_rises = np.arange(0, 32e-9, 1e-9) + 0.26e-9
-    fb_clk_rises = fb_out_rises[3::10] + 0.45e-9
-    ref_rises = np.array([5e-9, 15e-9, 25e-9])
-    columns = {
-        "time": time,
-        "v(inp)": 1.0 + 0.3 * tank,
-        "v(inn)": 1.0 - 0.3 * tank,
-        "v(fb_out)": vdd * square(time, fb_out_rises, 0.5e-9),
-        "v(fb_clk)": vdd * square(time, fb_clk_rises, 5e-9),
-        "v(ref_in)": vdd * square(time, ref_rises, 5e-9),
-        "v(ref_clk)": vdd * square(time, ref_rises + 0.15e-9, 5e-9),
-    }
-    delays = settle.divider_delays(columns, vdd)
-    assert delays["out_buffer_delay_ps"] == pytest.approx(260, abs=2)
-    assert delays["chain_delay_ps"] == pytest.approx(450, abs=2)
-    assert delays["ref_buffer_delay_ps"] == pytest.approx(150, abs=2)
-
-
-# alignment
-
-def test_reference_moves_onto_the_compared_feedback_edge():
-    count = loop.RESTART_INDEX + 20
-    source = loop.REF_START + loop.REF_PERIOD * np.arange(count)
-    ref_rises = source + 150e-12
-    first = source[loop.RESTART_INDEX] + 6.3e-9
-    fb_rises = np.array([source[loop.RESTART_INDEX] - 3e-9, first])
-    edges = settle.aligned_edges(count, ref_rises, fb_rises, 3.0e9, 60e-12)
-    assert np.allclose(edges[:loop.RESTART_INDEX + 1], source[:loop.RESTART_INDEX + 1])
-    compared = edges[loop.RESTART_INDEX + 1] + 150e-12
-    assert first + 10e-9 - compared == pytest.approx(60e-12, abs=1e-15)
-    assert np.allclose(np.diff(edges[loop.RESTART_INDEX + 1:]), loop.REF_PERIOD)
-
-
-def test_alignment_needs_a_feedback_edge_after_the_restart():
-    count = loop.RESTART_INDEX + 20
-    ref_rises = loop.REF_START + loop.REF_PERIOD * np.arange(count)
-    with pytest.raises(MeasureError):
-        settle.aligned_edges(count, ref_rises, np.array([ref_rises[2]]), 3.0e9, 60e-12)
-
-
-# decks
-
-def test_presets_enter_the_logic_most_significant_bit_first():
-    fitted = dict(dco_cfix_ff=1500, dco_cf_ff=0.14, ilfd_cfix_ff=2000, ilfd_iinj_ma=5, out_buffer_delay_ps=260,
-                  chain_delay_ps=450, ref_buffer_delay_ps=150, tdc_step_ps=6.7, tdc_offset_ps=-6.6)
-    text = settle.loop_deck(CODES, fitted, 1.8, loop.REF_START + loop.REF_PERIOD * np.arange(12), 100e-9)
-    presets = "rst_n zero one one zero one one one one one zero zero zero one zero zero one one"
-    assert presets in text
-    assert "cfix=1500f cf=0.14f" in text
-    assert "rise_delay=150p" in text
-
-
-# inputs
-
-@pytest.mark.parametrize("change", [
-    {"coarse": None},
-    {"fine": "19"},
-    {"ilfd": 9},
-    {"dco_hz": "fast"},
-    {"fine_step_hz": -114449.0},
-    {"coarse": True},
+@pytest.mark.parametrize("text", [
+    "nothing here",
+    trace_line(4) + "\n" + trace_line(6) + "\n",
+    trace_line(4) + "\nloop_trace 5 1 1 31\n",
+    "loop_trace 4 1 x 31 1\n",
 ])
-def test_garbled_codes_fail(change):
-    codes = dict(CODES)
-    for name, value in change.items():
-        if value is None:
-            del codes[name]
-        else:
-            codes[name] = value
+def test_garbled_trace_fails(text):
     with pytest.raises(MeasureError):
-        settle.check_codes(codes)
+        settle.read_trace(text)
 
 
-def test_garbled_probe_data_fails(tmp_path):
-    path = tmp_path / "dco.dat"
-    path.write_text("time dco\n0 0.1\n1e-12 nan-ish\n")
-    trace = np.array([[0, 0, 0, 19, 0], [1, 1, 0, 19, 0]])
+def test_short_trace_has_no_late_fields():
+    trace = settle.read_trace("loop_trace 1 1 0 32 0\nloop_trace 2 1 0 32 0\n")
     with pytest.raises(MeasureError):
-        settle.preset_frequency(path, trace, np.array([5e-9, 15e-9]))
+        settle.field(trace, "hops")
 
 
-def test_missing_probe_data_fails(tmp_path):
-    trace = np.array([[0, 0, 0, 19, 0], [1, 1, 0, 19, 0]])
+# phase errors
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(5) * 10e-9
+    assert settle.phase_errors(ref, ref + 60e-12) == pytest.approx(np.full(5, 60e-12))
+    assert settle.phase_errors(ref, ref - 25e-12) == pytest.approx(np.full(5, -25e-12))
+
+
+def test_phase_error_takes_nearest_feedback_edge():
+    ref = np.array([10e-9, 20e-9])
+    fb = np.array([9.9e-9, 14e-9, 20.2e-9])
+    assert settle.phase_errors(ref, fb) == pytest.approx([-0.1e-9, 0.2e-9])
+
+
+def test_phase_error_needs_feedback_edges():
     with pytest.raises(MeasureError):
-        settle.preset_frequency(tmp_path / "absent.dat", trace, np.array([5e-9, 15e-9]))
+        settle.phase_errors(np.arange(3) * 10e-9, np.array([]))
 
 
-def test_run_needs_the_built_models(tmp_path):
+# lock as judged on a run
+
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_judge_locked_with_feedback_either_side(shift):
+    ref = np.arange(60) * 10e-9
+    verdict = settle.judge(locked_trace(60), ref, ref + shift)
+    assert verdict["locked"] == 1 and verdict["feedback_count"] == 50
+
+
+@pytest.mark.parametrize("error_half", [4, -4])
+def test_judge_error_outside_one_and_a_half_steps(error_half):
+    ref = np.arange(60) * 10e-9
+    trace = locked_trace(60)
+    trace[-10, 2] = error_half
+    assert settle.judge(trace, ref, ref)["locked"] == 0
+    trace[-10, 2] = error_half // abs(error_half) * 3
+    assert settle.judge(trace, ref, ref)["locked"] == 1
+
+
+def test_judge_flag_low_or_slipped_cycle():
+    ref = np.arange(60) * 10e-9
+    assert settle.judge(locked_trace(60, flag=0), ref, ref)["locked"] == 0
+    fast = np.arange(62) * 10e-9 * 60 / 62
+    verdict = settle.judge(locked_trace(60), ref, fast)
+    assert verdict["locked"] == 0 and verdict["feedback_count"] == 52
+
+
+def test_judge_needs_enough_cycles():
+    ref = np.arange(20) * 10e-9
     with pytest.raises(MeasureError):
-        settle.run(tmp_path / "run", CODES, {"vdd_v": 1.8}, root=tmp_path)
+        settle.judge(locked_trace(20), ref, ref)
+
+
+def test_lock_cycle_is_the_first_high_row():
+    trace = locked_trace(10, flag=0)
+    assert settle.lock_cycle(trace) == -1
+    trace[6:, 4] = 1
+    assert settle.lock_cycle(trace) == 6
+
+
+# restart alignment
+
+def test_compared_rows_start_after_the_restart():
+    released = plan.RESTART_INDEX - settle.RESTART_AFTER_RELEASE
+    rows = [[index, int(index >= released), 0, 32, 0, 54, 3, 7 if index <= plan.RESTART_INDEX else 8,
+             0, 0, 0, 0, 0, 0, 0] for index in range(20)]
+    ref = plan.REF_START + np.arange(20) * plan.REF_PERIOD
+    trace, rises, errors = settle.compared(np.array(rows), ref, ref + 7e-12)
+    assert trace[0, 0] == plan.RESTART_INDEX + 1
+    assert rises[0] == pytest.approx(ref[plan.RESTART_INDEX + 1])
+    assert errors == pytest.approx(np.full(len(trace), 7e-12))
+
+
+def test_restart_on_another_edge_fails():
+    rows = [[index, int(index >= 1), 0, 32, 0] for index in range(20)]
+    ref = plan.REF_START + np.arange(20) * plan.REF_PERIOD
+    with pytest.raises(MeasureError):
+        settle.compared(np.array(rows), ref, ref)
+    released = plan.RESTART_INDEX - settle.RESTART_AFTER_RELEASE
+    late = [[index, int(index >= released), 0, 32, 0, 54, 3, 7 if index <= plan.RESTART_INDEX + 1 else 8,
+             0, 0, 0, 0, 0, 0, 0] for index in range(20)]
+    with pytest.raises(MeasureError):
+        settle.compared(np.array(late), ref, ref)
+    with pytest.raises(MeasureError):
+        settle.compared(np.array([[index, 0, 0, 32, 0] for index in range(20)]), ref, ref)
+
+
+# deck inputs
+
+def test_parameters_for_netlist_and_control(tmp_path):
+    path = tmp_path / "run.param"
+    settle.write_parameters(path, {"stop_time": 2.2e-7, "tap_rises": 6})
+    assert path.read_text().splitlines() == [".param stop_time=2.2e-07", ".param tap_rises=6",
+                                             ".csparam stop_time=2.2e-07", ".csparam tap_rises=6"]
+    settle.write_parameters(path, {"fine": 33}, control=False)
+    assert path.read_text() == ".param fine=33\n"
+
+
+@pytest.mark.parametrize("value", [float("nan"), "1n", None, True])
+def test_parameters_refuse_what_is_no_number(tmp_path, value):
+    with pytest.raises(MeasureError):
+        settle.write_parameters(tmp_path / "run.param", {"stop_time": value})
+
+
+def test_straps_most_significant_bit_first():
+    states = settle.strap_states({"ilfd": 3, "coarse": 54, "fine": 33}).split()
+    assert len(states) == 39
+    assert "".join(state[0] for state in states[:18]) == "1" + "011" + "0110110" + "0100001"
+    assert set(states[18:]) == {"0s"}
+    written = settle.strap_states({"ilfd": 3, "coarse": 54, "fine": 33}, (4, 0x1014)).split()
+    assert "".join(state[0] for state in written[18:]) == "1" + "0100" + "0001000000010100"
+
+
+def test_register_writes_one_a_cycle(tmp_path):
+    path = tmp_path / "straps.txt"
+    settle.write_straps(path, {"ilfd": 1, "coarse": 16, "fine": 32}, [(4, 1), (5, 2)])
+    lines = path.read_text().splitlines()
+    times = [float(line.split()[0]) for line in lines]
+    early = plan.EARLY_PERIOD
+    assert times == pytest.approx([0.0, settle.WRITE_FROM, settle.WRITE_FROM + early, settle.WRITE_FROM + 2 * early])
+    edges = plan.REF_START + early * np.arange(plan.RESTART_INDEX + 1)
+    released = edges[edges > plan.RESET_RELEASE]
+    assert released[1] < settle.WRITE_FROM < released[2] < settle.WRITE_FROM + early < released[3]
+    assert settle.WRITE_FROM + 2 * early < edges[-1]
+    assert [line.split()[19] for line in lines] == ["0s", "1s", "1s", "0s"]
+
+
+@pytest.mark.parametrize("codes", [{"ilfd": 8, "coarse": 16, "fine": 32}, {"ilfd": 1, "coarse": 128, "fine": 32},
+                                   {"ilfd": 1, "coarse": 16, "fine": 32.0}, {"ilfd": 1, "coarse": 16}])
+def test_codes_out_of_range_fail(codes):
+    with pytest.raises((MeasureError, KeyError)):
+        settle.strap_states(codes)
+
+
+def test_run_parameters_place_the_pause_before_the_compared_edge():
+    values = settle.run_parameters(1.8, 12, 20e-12, 1.0004)
+    assert values["restart_time"] == pytest.approx(plan.REF_START + plan.RESTART_INDEX * plan.EARLY_PERIOD)
+    assert values["restart_time"] + plan.REF_PERIOD < values["pause_time"] < values["restart_time"] + 2 * plan.REF_PERIOD
+    assert values["stop_time"] == pytest.approx(values["pause_time"] + 10e-9 + 12 * plan.REF_PERIOD + 2e-9)
+    tap_end = values["dco_from"] + values["tap_rises"] * plan.TAP_RATIO / plan.DCO_HZ
+    dco_end = values["dco_from"] + values["dco_rises"] / plan.DCO_HZ
+    assert tap_end < values["pause_time"] and dco_end < values["pause_time"]
+    released = plan.REF_START + plan.EARLY_PERIOD * np.arange(plan.RESTART_INDEX + 1) > plan.RESET_RELEASE
+    assert np.count_nonzero(released) == settle.RESTART_AFTER_RELEASE + 1
+    assert values["early_edges"] == plan.RESTART_INDEX + 1
+    assert values["half_vdd"] == pytest.approx(0.9)
+
+
+# logs
+
+def test_echoed_value_and_failures():
+    text = "alignment_start = 9.41e-08\nsupply_current = -0.0091\nsupply_current = -0.0090\n"
+    assert settle.echoed(text, "alignment_start") == pytest.approx(9.41e-08)
+    assert settle.echoed(text, "supply_current") == pytest.approx(-0.009)
+    with pytest.raises(MeasureError):
+        settle.echoed(text, "dco_preset_hz")
+    with pytest.raises(MeasureError):
+        settle.echoed("dco_preset_hz = nan-ish\n", "dco_preset_hz")
+
+
+def test_failure_pattern_passes_the_alignment_pause():
+    pause = "doAnalyses: pause requested\n\nrun simulation interrupted\nalignment_start = 9.4e-08\n"
+    assert not settle.FAILURE.search(pause)
+    assert settle.FAILURE.search("Error: unknown subckt x\n    Simulation interrupted due to error!\n")
+    assert settle.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        settle.run_deck(tmp_path / "absent.sp", tmp_path, "absent.log")
+
+
+def test_link_needs_its_target(tmp_path):
+    with pytest.raises(MeasureError):
+        settle.link(tmp_path, "header.spice", tmp_path / "absent.spice")
+    (tmp_path / "real.spice").write_text("* tt\n")
+    settle.link(tmp_path, "header.spice", tmp_path / "real.spice")
+    settle.link(tmp_path, "header.spice", tmp_path / "real.spice")
+    assert (tmp_path / "header.spice").read_text() == "* tt\n"
+
+
+def test_trace_behind_progress_text():
+    text = "Reference value :  1.66386e-11" + trace_line(7, error_half=-2) + "\n" + trace_line(8) + "\n"
+    trace = settle.read_trace(text)
+    assert trace[:, 0].tolist() == [7, 8] and trace[0, 2] == -2
