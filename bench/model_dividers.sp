@@ -9,9 +9,9 @@ model fit, output buffer, chain and tdc
 * phases of the divider cycle, the first time for two feedback periods. The tdc sees a feedback edge that slides past the
 * reference by slide a cycle, so one run sweeps its whole range.
 .param tank_common=1.0 tank_amplitude=0.6 tank_ohms=300
-.param period=3n slide=18p lead=-81p
+.param period=3n slide=18p advance=-81p
 .csparam ceiling=8p
-.csparam stop=41n
+.csparam stop=46n
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias
@@ -44,7 +44,7 @@ xref vdd 0 ref_in ref_clk ref_buffer
 cref_clk ref_clk 0 40f
 
 * feedback into the tdc through two inverters, as from the chain
-vfb fb_source 0 pulse(0 {vdd} {1n + lead} 100p 100p {0.4 * period - 100p} {period + slide})
+vfb fb_source 0 pulse(0 {vdd} {1n + advance} 100p 100p {0.4 * period - 100p} {period + slide})
 xfb_a fb_source fb_mid vdd 0 bank_driver
 xfb_b fb_mid fb_tdc vdd 0 bank_driver
 xtdc vdd 0 ref_clk fb_tdc q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sign tdc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model.
+The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, and a review of the plan as revised after the first loop added R11 to R15. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -16,64 +16,89 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - One injection switch on one buffer phase gives no 1 GHz current that depends on the 3 GHz phase, so the divider cannot lock.
      - blocks the design
      - Two injection switches, one from each tank node to the T-network node, gates on opposite DCO buffer phases.
-     - ilfd bench at tt with one phase against two (``python3 -m measure.ilfd --phases 1``). Final design at tt: with two phases code 3 divides by exactly 3 from 2.935 to 3.075 GHz; with one phase (``--phases 1``) no code divides and the bench fails. An intermediate design with small T-network capacitors locked weakly on one phase (2.990 to 3.000 GHz, against 2.950 to 3.040 with two).
+     - ilfd bench at tt with one phase against two (``python3 -m measure.ilfd --phases 1``). On the second ILFD with two phases code 3 divides by exactly 3 from 2.940 to 3.060 GHz. With both switches on one phase no code divides 3.0 GHz (code 3 runs at 1.0011 GHz and code 4 at 0.9758 GHz) and the bench fails.
    * - R2
      - A TDC with a zero code is a dead zone, and the locked loop wanders a whole step (2.3 to 4.2 ps rms against 2.0 ps).
      - fails jitter
-     - The vernier is offset by half a step, so it reads plus or minus 0.5 to 7.5 steps and has no zero code. The quantisation part of the jitter budget will come from the model's locked phase-error sequence.
-     - tdc bench (``signoff sim signoff/fourclk.toml tdc``): all 18 codes appear at tt, slow and fast, and the sign tap sits at +0.7, -1.4 and +2.0 ps, so no code spans zero. The flops remember their last decision by about 2.8 ps at the sign tap at tt, which acts as a small dead band and is not yet in the bench. The model bench locked for 50 us and the measure test of the quantisation part are not built yet (model, signoff/pending).
+     - The vernier is offset by half a step, so it reads plus or minus 0.5 to 8.5 steps and has no zero code. The quantisation part of the jitter budget comes from the model's locked phase-error sequence.
+     - tdc bench: 16 monotonic steps and no wrong sign at tt, slow and fast (largest step 8.00, 9.90 and 5.41 ps). tests/test_noise.py reads 4.33 ps rms from a plus or minus 7.5 ps triangle from the sequence's spectrum, where a step squared over 12 would read 2.2 ps. In the model bench at tt, slow and fast the locked error sits at the TDC's sign threshold (mean 8.8, 9.4 and 7.2 ps) with a spread of 0.40, 0.63 and 0.22 ps, one fine unit of dither and no dead zone. The TDC's 2.8 ps memory of its last decision is added to the budget from a discrete-time run of the same loop (1.23 ps of the 1.31 ps at tt). The sweep of the fine residual over a 50 us locked model run is written (``--residual``) and was not run.
    * - R3
      - A band hop fires on an ordinary phase error, and acquisition hunts.
      - blocks the design
-     - The chain restarts on a reference edge when acquisition starts; hops only on a cycle slip with the fine code on a rail; a hop shifts the fine code by one band.
-     - Restart is built and checked by the logic bench over 16 start phases (lock in 71 to 89 cycles, model of the loop in the bench). The band hop is not built yet and stays in signoff/pending.
+     - The chain restarts on a reference edge when acquisition starts. Hops come only on a cycle slip with the fine code or the integral on a rail, and a hop shifts the fine code by one band.
+     - Logic bench: warm starts over 16 start phases from -60 to +60 ps and plus or minus 150 kHz lock on edges 71 to 95 with no hop, a 2 ns start at the right frequency locks with no hop, and a slip with the code on its rail hops exactly one band. Model cold start at fast: no hop (lock_hops = 0).
    * - R4
      - The band search leaves up to four bands of error, which the loop cannot pull in.
      - fails lock_time at slow
-     - Band correction and fine preset from the tap counts summed over the eight tank-search windows.
-     - Not built yet (band search, signoff/pending).
+     - Band correction and fine preset from a long tap count of the tank search. One count over 4096 reference cycles replaces the sum of the eight window counts, because windows a few cycles apart round alike, and the band step is measured from the two recheck windows.
+     - Logic bench: band searches left -14.4, +15.6 and +20.0 MHz off start acquisition within 0.8 MHz, and cold starts at the tt, slow and fast band tables start within 0.62 MHz and lock in about 73 us. The exact 12.5 and 16.8 MHz offsets cannot be made, because the searched error comes in band steps of about 4.3 MHz. Model at nominal parameters: searches moved +16 and -16 MHz end on bands 56 and 48, and the correction brings both to 53.
    * - R5
      - Hold, manual codes and self-test turn into an automatic relock.
      - blocks those modes
      - Mask the loss-of-lock terms in those modes, make no hop or relock, report flags in status only.
-     - Hold is built in the loop filter and masks the lock detector's drop; manual codes and self-test are not built yet (registers, signoff/pending).
+     - Logic bench: 100 us of hold with 2.9 codes of drift keeps the codes with no loss or relock, hold with the code on its rail makes no hop, manual codes make no hop or relock while the flags go to status, and self-test sets only self_test_flag and keeps lock.
    * - R6
      - A TDC step of 8 to 13 ps at typical becomes 16 to 22 ps at slow.
      - fails tdc_step
      - Mean step at most 8 ps and largest at most 10 ps at typical.
-     - tdc bench on the 284-transistor vernier: mean and largest step 6.34 and 8.00 ps at tt, 7.77 and 9.01 ps at slow, 5.10 and 6.22 ps at fast, and 7.78 and 9.15 ps at the slow-cold crossing (ss, 1.71 V, -40 C, the same bench with a header written for it), all within 15 ps. The largest step can read up to a quarter step high, the sweep's spacing.
+     - tdc bench (deck under bench/): mean and largest step 6.34 and 8.00 ps at tt, 7.79 and 9.90 ps at slow, 5.12 and 5.41 ps at fast, within 15 ps. The slow-cold crossing read 7.78 and 9.15 ps in the first loop and was not rerun.
    * - R7
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
-     - Split the phase step (loop, 120 cycles from preset codes) from the frequency step (step, 100 cycles from lock), and time 20 transistor cycles first.
-     - The whole transistor loop (about 1,500 transistors) runs at 14 to 20 ms of CPU a time point, so 120 reference cycles at a 5 ps step take about 85 minutes at tt. The loop bench therefore runs the specification's pair of runs (a settling run on behavioural oscillators and dividers fitted at the corner, and ten reference cycles on transistors from lock), and the whole transistor loop is ``make sim``. In the clean-clone CI run the loop bench took 1,872, 1,648 and 1,876 s of wall time at tt, slow and fast; at tt its CPU was 1,000 s to find and trim the preset codes, 772 s for the ten transistor cycles, 50 s for the fits and about 30 s for the settling run, so the bench still runs about a minute over its 30 minutes (loop_bench_time in signoff/pending).
+     - The specification's pair of runs: a settling run on the fitted model and ten transistor cycles from lock. The preset codes come from the model fitted at the corner, and the reference after the alignment pause runs at a thirtieth of the DCO frequency measured in the same run, so no trim runs of the whole loop are needed.
+     - Loop bench in the clean-clone run (README): 38 CPU minutes at tt (fit 4, ten transistor cycles 25, settling run 9) and 32 at slow, so the bench still exceeds its 30 minutes (loop_bench_time in signoff/pending); at fast the whole loop's operating point does not converge and the bench runs to its time-out. The step bench's transistor run took 2667 s at tt, and the step bench is not in the configuration yet.
    * - R8
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
-     - The amplifier's load is switched by the same code bits with the same MIM share as the tank.
-     - ilfd bench at slow and fast, with the amplifier bank switched by the same code bits: slow locks on code 1 from 2.970 to 3.045 GHz and fast on code 6 from 2.965 to 3.005 GHz, so both miss 2.94 to 3.06 GHz and the plus or minus 4 % aim is reached at no corner (ilfd_low and ilfd_high stay in signoff/pending). At fast the chosen code sits off centre.
+     - The amplifier's load and the common-source tank switch on the same code bits with the tank's MIM share.
+     - ilfd bench: slow locks on code 1 from 3.000 to 3.0375 GHz and fast on code 5 from 2.925 GHz to past 3.120 GHz (the search stops 5 % out). Slow misses 2.94 to 3.06 GHz, so ilfd_low and ilfd_high stay in signoff/pending.
    * - R9
      - The coarse-bank numbers do not add up, and the fine range is short at slow.
      - costs dco_overlap
      - Fine unit of 110 to 120 kHz at typical, band steps restated.
-     - dco bench at slow: the overlap of every band in the 2.94 to 3.06 GHz window (bands 4 to 29) is 33.8 to 37.4 %, the smallest at the carries 7 to 8 and 23 to 24. The 31-to-32 carry lies just outside the window with the final sizing and gave 35.9 % on the sizing before it. Fine step 130 kHz at tt and slow, fine range 1.61 band steps at slow and 3.06 GHz.
+     - dco bench in the first loop at slow: overlap of every band in the window 33.8 to 37.4 %, fine step 130 kHz. This round a direct run of bands 15 and 16 at slow gave 34.5 % across the 15 to 16 carry. The dco bench with its deck under bench/ gives the first loop's figures at tt to five digits (46.57 %, 130.22 kHz); its clean-clone figures are in the README.
    * - R10
      - The bias current leaves its window at the crossings.
      - costs DCO swing and ILFD range
      - Size every block for 0.53 to 1.93 times typical bias, or flatten the bias.
-     - The bias mixes n-diffusion resistance (res_generic_nd) into res_high_po, which narrows its current to 0.77 to 1.17 times typical at the crossings (0.69 to 1.40 with res_high_po alone). The DCO held 0.635 V of swing at 0.53 times bias at tt on the sizing before the last. The DCO and ILFD benches have not been run at the crossings yet (crossings, signoff/pending).
+     - ``make crossings``: the bias gives 9.95 uA at tt, 7.69 uA (0.77) at slow-cold, 11.62 uA (1.17) at fast-hot, 8.33 uA (0.84) with passives high and 12.23 uA (1.23) with passives low. Tap, chain and reference buffer count without error at every crossing run. The DCO buffer drove the ILFD bench with 1.15 to 1.40 V of swing there, and the ILFD misses at slow-cold (no code divides), fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz). The dco and tdc benches were not run at the crossings.
+   * - R11
+     - The amplifier alone cannot give the ILFD its range at slow and fast.
+     - fails ilfd_low, ilfd_high, ilfd_core_window
+     - Hold the core's oscillation current flat over the corners and size the injection for fast and fast-hot.
+     - ilfd bench: tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.0375, fast code 5 from 2.925 to past 3.120, fast-hot code 5 from 2.970 to 3.045, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (doc/failures.rst). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt); standard-threshold switches restored 1.13 V. The core current spread over corners and crossings is 0.84 to 1.18 of typical with the resistor mix, against 0.86 to 1.07 for the shared bias alone. Rows unmet at slow and both crossings.
+   * - R12
+     - CI exceeds its budget on the plan's own figures.
+     - fails landing by time-out
+     - Budget of 300 CPU-minutes with faults and both configurations, faults aimed at short benches.
+     - The clean-clone CPU of every bench and fault is in the README. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed). The step bench is left out of the configuration because it alone costs about 55 CPU minutes a corner, and the whole CI still exceeds 300 CPU-minutes (ci_budget in signoff/pending).
+   * - R13
+     - In the model an ILFD slip never reaches the chain.
+     - fails logic_cases, hides cal_error
+     - The model's chain clock is made from the ILFD's own phase.
+     - ``make model-unlockable``: with every tank code 10 % high, cal_error is set at 61.8 us and lock is never claimed, at nominal parameters and at fitted fast parameters (model). At slow the fitted lock range of plus or minus 12 MHz at the output is narrower than the recheck, and the model's cold start ends in cal_error, as the transistor ILFD's narrow range at slow implies.
+   * - R14
+     - A 25-cycle frequency step at the default Ki cannot see the integral path.
+     - agree_frequency passes a wrong model
+     - Step bench at Ki = 1/8 by register with no gear shift, 400 ppm, 30 cycles.
+     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one (step.integral_removed_error_pct). No valid transistor run exists yet: the first set the reference from a DCO still drifting (about 140 ppm instead of 400), the second was stopped on a tank code that did not divide. The pytest case with the integral removed is not written, for want of a recorded transistor sequence.
+   * - R15
+     - The settling run replaced the TDC, which the specification's substitute run does not allow.
+     - loop_lock claimed on evidence the specification does not accept
+     - The settling run keeps the transistor reference buffer and TDC, driven by the phase-domain model's chain clock.
+     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. Runs of it at tt on the netlist before the freeze locked at cycle 78 on the nominal model and at cycle 82 on the tt fit (final error 8.9 ps, 50 of 50 feedback edges). In the clean-clone run (README) the settling runs locked at cycle 78 at tt and at cycle 80 at slow, each with equal feedback and reference counts over its last 50 cycles.
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift
-     - The band hop must also fire when the integral has stayed clamped for about 32 cycles while the error still pushes outward.
-     - Not built yet: the rule stands in the band hop's pending entry, and the case goes into the logic bench with the hop.
+     - The band hop also fires when the integral has stayed clamped for 32 unsaturated cycles while the error pushes outward.
+     - Logic bench case rail_short_of_target: one hop on edge 1923 with a 162 kHz step, locked again with no search.
    * - S2
      - The tank-code search can accept an ILFD that is not injection-locked: a tank free-running at 1.004 GHz passes the 3-count threshold at 3.000 GHz on roughly 40 % of such parts.
      - fails calibration
-     - Recheck the chosen code with the DCO moved about 1.5 % up and then down, and require the chain-to-tap ratio at both.
-     - Not built yet: the rule stands in the tank-code search's pending entry, and a free-running tank near 1 GHz goes into the logic bench with it.
+     - Recheck the chosen code with the DCO moved 10 bands (about 1.5 %) up and then down, and require the chain-to-tap ratio at both. An even run of passing codes rechecks its lower middle code, then its upper one.
+     - Logic bench: case tank_free_running at 1.004 GHz passes the one-point check, is refused by the recheck, sets cal_error and never claims lock. Case even_run keeps the upper middle code after the lower fails its recheck.
    * - S3
      - Register writes are sampled on the buffered reference, which no port brings out, so a write can be taken half old and half new at some corner.
      - corrupts register writes
-     - Bring the register block's clock out as a port for the register master, and time the register inputs and outputs against that port in the flow.
-     - Not built yet: the rule stands in the registers' pending entry.
+     - The register block's clock leaves the IP as reg_clk for the register master, and the register inputs and outputs are timed against that port in the flow.
+     - reg_clk is an output of fourclk_logic and clocks the register block (logic bench case registers). The flow that times the ports against it is not built (logic_flow in signoff/pending).

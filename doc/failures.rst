@@ -203,3 +203,235 @@ Whole transistor loop raised no lock flag in 120 cycles
 
 TDC range against the starting phase error
    The vernier step at tt is 6.9 ps, so the linear range is plus or minus 55 ps and the 60 ps starting error of the loop bench saturates the TDC for its first cycles. The loop pulls in on the saturated sign, which the lock time shows.
+
+
+Calibration logic
+-----------------
+
+Summed tank windows round alike
+   The band correction first added the tap counts of the eight 512-cycle tank windows. The windows start only a few cycles apart, so the tap phase hardly moves from one window to the next and every window rounds the same way. At band 63 of the bench's tt table each window read 479 against 478.4, the sum came out 5 counts (3.9 MHz) high, and acquisition started 4.3 MHz off. The correction now takes one tap count over 4096 reference cycles of the tank-code search, which keeps the 0.78 MHz count.
+
+Fixed band step in the correction
+   With a fixed 36 fine units a band and 6.25 units a count, a band search left 33 MHz off was corrected to 3.0 MHz off, because the bench's band step and fine unit differ from those constants by up to 15 %. The band step is now measured from the two recheck windows, 20 bands apart, and only the residual within half a band is turned into fine units. In a sweep of the band-search offset on the cycle model of the logic bench (tt table, searched errors of -14 to +42 MHz, 20 runs) acquisition then started within 0.8 MHz in 19 runs and 1.95 MHz off in one at +33 MHz.
+
+Plusargs stop d_cosim
+   The wrapper read ``$test$plusargs`` to silence its trace in the benches. Inside ngspice's d_cosim the verilated model then waited on a futex at the first time step and the run never ended. The wrapper takes a parameter, ``TRACE``, instead.
+
+Register writes lost after reset
+   The bench's gain writes on the second reference edge after reset release were lost, because the register block leaves reset on that same edge through its synchronizer. The first write must come on the third edge or later. The smoke deck writes on the third.
+
+reg_clk unknown in the reset test
+   The reset test keeps the reference unknown until reset is asserted, so ``reg_clk``, which is the reference itself, read as unknown before the first clock. The test judges ``reg_clk`` only once the clock runs, and every other output from reset assertion on.
+
+Wrapped TDC sign and the integral rule
+   Worked through by hand for a band 25 to 50 MHz off: after each cycle slip the saturated TDC sign reverses for half the slip period, so an integral clamped at zero while the sign read early would have hopped the band the wrong way. The integral rule counts only unsaturated errors, and saturated pull-in is left to the slip rule. For the same reason a slip is judged to be on a rail when either the code or the integral is on it, because the proportional kick of the reversed sign lifts the code off its rail in the cycle that the slip is seen.
+
+Band hop in hold
+   The hop request was gated by self-test but not by hold, so in hold a cycle slip with the code on its rail would have moved the band (found by reading the filter against R5). Hold now also gates the hop, and the bench case hold_on_rail holds the code on its top rail while the reference gains a cycle on every edge; with the old gate that case failed.
+
+Monitor window lost at a loss of lock
+   In the phase-domain model a 1 % DCO error applied in lock saturated the TDC within a few cycles, and 16 saturated cycles later the sequencer went back to the band search, whose first window restarted the monitor's counters. The window that would have flagged the error never ended, so no flag came within 15 us. A loss of lock now holds the codes for one whole monitor window (state 12) before the searches, and the logic bench flags a 1 % error in lock, up and down, 5.31 us after the step.
+
+Even run of passing tank codes
+   In the model at tt codes 2 and 3 passed the tank-code search, and the middle-of-run rule kept code 2, whose lock edge lay 2 MHz from the searched frequency, so the recheck 1.5 % low failed and the cold start ended in cal_error although code 3 held both rechecks. For an even run the recheck now tries the lower middle code and then the upper one before cal_error. The logic bench's case even_run keeps code 4 after code 3 fails its recheck.
+
+Phase-domain model
+------------------
+
+OpenVAF miscompiled a weighted sum of tanh levels
+   In the OpenVAF build on this machine, ``a + 2 * b`` with ``a`` and ``b`` each of the form ``0.5 + 0.5 * tanh(x)`` evaluated to 2 with both at 1 (``a + b`` and ``a + 3 * b`` were right), so the weighted sum of the coarse bits came out one code low and the model DCO ran one band high at every code. The same expression through ``1 / (1 + exp(-2 x))`` is right. Every bank bit and clock level in the model now goes through that form (model/levels.vams), and a deck that drives the DCO at codes 0, 54, 85 and 127 was checked against the band formula to six digits.
+
+Scale factor M in a SPICE parameter
+   A lock range written as ``23M`` in a ``.param`` line is 23 milli in SPICE, so the model divider had no injection and slipped at every code. Parameter files are written in plain exponent form.
+
+d_cosim library without a path
+   ``simulation="fourclk_cosim.so"`` is not found by dlopen, and ngspice only prints a message and runs on with the logic missing. The deck names ``./fourclk_cosim.so``, and the bench fails on "failed to load" or "cannot open" in the log.
+
+Phase nodes and the time step
+   The DCO phase grows to about 3e5 cycles in 100 us, so the local truncation error of its node never limits the step, while the restart anchor and a slipping divider need one. A first run at a 50 ps ceiling cost 7 s of CPU a microsecond. The anchor now follows the divider with a 1 ns lag that is led out exactly, the clock outputs drive no capacitance in the model's own deck, and the run takes a 500 ps ceiling, about 1 s of CPU a microsecond.
+
+Chain latency of the first guess
+   With the nominal latency of 11 divider edges the first feedback edge after the restart came 0.9 ns after its reference edge, so acquisition started saturated and hopped bands for 300 cycles. The latency and the sampling phase of the restart are now fitted from the transistor chain: 10 edges at tt, with the count changing where the restart falls between 0.43 and 0.93 of a divider cycle.
+
+Free-running divider after a code change
+   Stepping the tank code inside one transient left codes 2, 4 and 6 still settling 8 ns after the change (1.069 GHz against 0.974 GHz settled for code 4), because the tank units switch slowly on. Eight dividers in one transient settled from their operating points but cost 72 s, because every divider's edges set the time step. The free-running run now steps the code between transients with ``alter``, each from its own operating point, in 22 s at tt.
+
+Divider sweep too slow to run
+   A sweep of the input from 2.7 to 3.3 GHz over 120 ns with eight dividers cost 6 s of CPU a nanosecond and was stopped. Adler's equation also puts the lock edge of such a sweep some 20 MHz past its place at 5 MHz a nanosecond, by estimate. The lock range is fitted instead on the code nearest 1.0 GHz from five 20 ns segments of fixed input frequency, 36 MHz apart about three times its free-running frequency, and the other codes are scaled from it.
+
+Lock fit from three locked phases
+   Adler's equation through the locked phase at three input frequencies put the tt lock window at 972 MHz plus or minus 60 MHz, while a run 20 MHz above the free-running frequency slipped, because the new divider's phase does not follow the sine of Adler's equation near its edges. At slow the divider did not hold lock even at its own free-running frequency for 20 ns. The window is now the longest run of segments that hold still, with each edge halfway to the first segment that slips.
+
+Operating point of the held chain
+   With the chain in the dividers' fitting deck the operating point failed gmin and source stepping and then spent 180 s in its fallback, because the dynamic nodes of the held TSPC stages float. A 1 Gohm shunt on every node (``rshunt``) with gmin at 1e-10 lets it converge in a few seconds.
+
+Monitor window cleared by the relock
+   With the DCO moved 1 % in lock, the TDC saturates within a few cycles, loss of lock follows 16 cycles later and the sequencer returns to the band search, whose restart clears the monitor window in progress. No monitor flag appeared within 15 us, so model.monitor_detect_us read the 15 us bound at tt. The logic was mended (Calibration logic, monitor window lost at a loss of lock).
+
+Odd sequence length in the noise budget
+   The budget refused a locked sequence of 5351 cycles, because the spectrum of an odd count ends just below 50 MHz. The bench passes an even count.
+
+Stop on the lock flag
+   The cold start ends on the lock flag through ``stop when``, which ngspice reports as an interrupted simulation, and the last trace line is printed before the flag. The bench accepts the interruption only when the stop condition was met, and takes the last line's reference edge as the lock time. A reference that starts high also gives the logic a rising edge at time zero with a trace line of its own, which the bench drops so that trace line k belongs to reference edge k.
+
+Jitter budget
+-------------
+
+Transient of the DCO too slow with the whole ILFD as load
+   With the ILFD, its own bias and the tap behind the DCO buffer, the kick run cost about 20 ms of CPU a time point at 200 points a cycle, so 20 ns took 243 s. The buffer is now loaded by the ILFD's two injection switches and the tap's input stage alone, since the tank's sensitivity does not see past the buffer. The transient costs 12 to 15 ms a point.
+
+Start-up kick of 0.45 V stalled the transient
+   The tank was started 0.45 V apart about its common mode, as if that were its swing. The operating point under ``.ic`` then drives about 0.44 A through the coil, which holds a hundred times the energy of a full swing, and ngspice took 9 minutes for the first 17 ps. The kick is 0.045 V, as in the dco bench, because the coil's current at that point already holds about a full swing's energy.
+
+Alterparam and reset parse the deck again
+   Each ``alterparam`` needs a ``reset``, which parses the deck and the kit again for about 15 s, so the twelve ``.noise`` points took over 3 minutes. The held voltages and the codes are now set with ``alter`` on their sources, and the twelve points take 15 s.
+
+Noise input without an ac value
+   ``.noise`` named vdd as its input source and ngspice aborted the analysis because vdd has no ac value. The noise deck has a source of its own with ``ac 1``, which the budget never reads.
+
+Single-ended kicks could not be read
+   Kicks into dco_p alone set off a frequency shift that decays over many cycles (the common-mode path through the tail), so with kicks 2.6 cycles apart the fitted shifts depended on the drift model and the zero kicks read as much as the real ones. The kicks are now differential, from dco_n into dco_p, and settle within about two cycles. The common-mode path is taken through the DCO's pushing instead, read from the start-up drift of the same transient.
+
+Fit floor against kick size
+   The fit of the kick shifts has a floor of about 1 mrad whatever the kick, so 25 fC kicks left a zero kick at 30 % of a real one and a 35 % misfit, while the rms sensitivity matched the 50 fC run within 0.4 %. The kicks are 80 fC, about 4 % of the tank's charge swing, and the zero kick reads 0.6 to 2.9 % of a real one at the three corners.
+
+Drift basis on measured crossing times
+   The first fit of the kick shifts used a polynomial in the measured crossing time, which fits every crossing exactly and returned shifts near zero. The smooth drift is now a function of the crossing's count.
+
+Kicks of one sign pass for a drift
+   With every kick of the same sign, the mean shift of the kicks is a slope of the crossing times and the drift terms took it. The kicks alternate in sign.
+
+DCO bias noise dominates the jitter
+   The budget gives 4.67 ps rms at tt, 2.07 ps at slow and 8.41 ps at fast against 2.0 ps (schematic DCO, stand-in locked sequence). 91 % of it at tt, 60 % at slow and 96 % at fast is common-mode noise of the DCO's tail current through a pushing of -30, -20 and -60 MHz/mA. At 10 kHz the largest contributors are the bias generator's own devices (xbias_dco xn1, xp2, xn2a to xn2d, xp1), mirrored up about 390 times into the 3.1 mA tail, then the DCO's local mirror (xmrefn, xmgaten). The tail device itself is minor. The 22 ohm and 30 fF filter on vbp_dco does nothing below 200 GHz. The fix is under DCO bias noise below.
+
+Kick fit at a fine code near the bank's end
+   Run by the model bench on its locked codes at tt (band 53, fine code 19) under the sign-off settings, the kick fit read a zero kick of 3.1e-2 rad against a limit of a tenth of a kick's rms (7.6e-2 rad), and the bench stopped. Run directly on the same codes it passed its zero-kick check but misfit the sensitivity by 28 %, against 1.4 % at fine code 32 on the same band, where it also passed under the sign-off settings (1.310 ps). The cause is not found. The model bench takes the DCO's sensitivity and noise on the locked band at fine code 32, 1.6 MHz from the locked frequency.
+
+DCO bias noise
+--------------
+
+Bias flicker set the DCO's phase noise
+   The jitter budget (``python3 -m measure.noise``, schematic DCO, stand-in locked error sequence) read 4.67, 2.07 and 8.41 ps rms at tt, slow and fast, and 60 to 96 % of it came through the DCO's pushing from the tail current. Per-device ``.noise`` named the bias generator's 1 um by 1 um devices at 10 uA first, then the nmos half of the local mirror. Each is mirrored about 300 times into the 3 mA tail. A low-pass of 4 Mohm (res_xhigh_po) and 10.5 pF of nmos capacitance, about 4 kHz, now sits between the nmos diode of the local mirror and the gate of its output device. The local mirror runs at twice its former current with its nmos at l = 4. The budget reads 1.35, 1.31 and 1.51 ps, and the DCO's phase noise at 1 MHz fell from -85.5 to -106.9 dBc/Hz at tt.
+
+A filter on the tail gate broke the kick run
+   The low-pass placed directly on the tail gate (vtg) removed a little more noise, but the kick run at tt then failed on its zero-kick check (3.3e-2 rad against a limit of 7.3e-3). Each kick couples into vtg through the tail's gate-drain capacitance, and behind 4 Mohm the step lasts about 100 us instead of 8 ns, so the frequency keeps the kick's offset for the rest of the run and the fit sees a ramp. At fast the run passed, but the pushing read -77 instead of -60 MHz/mA. The filter was moved to the local mirror's gate, where the tail gate keeps its diode and its fast recovery.
+
+A filter at the mirror's input slowed the bias start-up
+   With the low-pass between vbp and the local pmos reference, the start-up bypass hung 10 pF on the bias generator's vbp, which the 10 uA unit charges slowly. At fast the bypass opened before vbp had settled, and the tail current stayed 20 % high, recovering with the filter's 20 us time constant. Inside the mirror the filter node is driven by the local diode and settles in tens of nanoseconds.
+
+Start-up bypass timer
+   The filter's time constant is about 40 us against the 2 us that the logic waits before the band search. An nmos switch shorts the resistor until a 0.8 pF timer, charged by about 0.7 uA from vbp, passes an inverter's threshold. The timer starts only when the bias generator runs. It opens the switch 0.90, 1.15 and 0.74 us after the supply starts to rise (tt, slow, fast, 200 ns ramp, tank held at its common mode), 0.2 to 0.5 us after vbp has settled, and the tail current is within 1 % of its final value after 0.58, 0.80 and 0.57 us. The timer is not discharged on a short supply dip, so a dip that leaves it charged skips the bypass and the tail recovers with the filter's time constant.
+
+DCO, TDC and spur benches
+-------------------------
+
+Coarse units switched off drag the DCO frequency
+   After a coarse code change that switches units off, the DCO frequency creeps up for about 10 ns, because the plates of those units are pulled up through 150 kohm of poly each, and a slower tail of a few hundred kHz follows any large change. At tt the step from band 64 to 63 (64 units off) was still 1 MHz low 10 ns after the change and 0.1 MHz low after 14 ns, and one unit switched off left about 120 kHz after 5 ns. Units switched on settle within about 5 ns. A dco bench that cut the settling of every band from 10 to 6 ns moved its fitted bands by up to 1 MHz, so the bench keeps 10 ns.
+
+Fine range taken far from a measured band
+   A band fit from eight codes near the middle of the window, with the fine range measured on a band 14 codes from the nearest code measured with the fine bank low, read a fine step of 115.6 kHz and an overlap of 29.4 % at tt. A direct run of bands 39 and 40 with 20 ns of settling gave 135 kHz a unit and 49.9 %. The fine range rested on a frequency that the fit extrapolated, and the variant was dropped.
+
+Band fit from chains of codes misses at slow
+   A dco bench that visited the band codes in chains that only switch units on (a base code, then one more bit at each step) ran 0.65 of the pair bench's simulated time and matched the direct run of bands 39 and 40 at tt within 50 kHz. At slow it read band 16 about 0.6 MHz low, because the weight of bit 4 was taken between codes 15 and 31 and applied from code 0, and gave 29.3 % at the 15 to 16 carry against 34.5 % from a direct run of bands 15 and 16. The bench keeps a measured pair across every carry.
+
+Sign tap of the wrong sense stopped the tdc bench
+   The threshold of each tap was found by a split that assumed the tap rises with the time difference, so a tap that falls (for example the sign flop with its data and clock swapped) ended the bench with "a tap never changes" instead of a figure. A tap that falls is now split as falling, counted as not monotonic, and its saturated points count as wrong signs.
+
+Spur survey ran past the end of its record
+   The spur bench measures the carrier on one band before it picks the band nearest 3.0 GHz, and read the carrier up to the instant at which the run paused, where no crossing follows. It now stops half a nanosecond short of the pause.
+
+Tap and chain decks lacked the split leaves
+   bench/blocks_tap.sp and bench/blocks_chain.sp still included only the levels from before tap_input, chain_sync and tspc_div2_flop were split into leaf files, so both stopped with an unknown subcircuit at every corner. Both decks now include the leaves.
+
+ILFD feedback amplifier and range
+---------------------------------
+
+Lock range narrow at fast
+   The first core locked only 2.965 to 3.005 GHz at fast, a third of its width at tt. Its lvt injection switches loaded the tank at fast: locked at 3.0 GHz on code 6, the tank swung 0.56 V differential at fast against 1.16 V at tt at about the same supply current (1.85 and 2.14 mA), and the lock range scales with the swing. The likely mechanism is conduction of both switches at once around the crossings of the buffer phases, which joins the tank nodes through the T-network node; it was not isolated in a run of its own. Standard-threshold switches of the same width restored 1.13 V at fast, and three codes (4 to 6) then divided 3.0 GHz there. Width trades the corners against each other: 48 um lost 2.94 GHz at tt, 80 um lost 2.93 GHz at fast, so the switches are 64 um. With them fast locks from 2.925 GHz to beyond 3.12 GHz on code 5.
+
+Feedback amplifier narrowed the range
+   A push-push pair on the tank nodes into a 2 GHz load on ind_05_125, linked to the T-network node, was put back beside the common-source tank. In its first version (lvt switches) it raised the second harmonic at the T-network node from 0.031 to 0.075 V at tt, against the same netlist with its input cut. On the final netlist at tt and code 3, the range with the amplifier working (2.940 to 3.060 GHz) is narrower than with its input cut in a copy of the netlist (2.9175 to 3.060 GHz), which is the opposite of the reference paper's Section III. In earlier trials three times the amplifier current with a larger link, and the load retuned either side of 2 GHz, changed the beat at 3.08 GHz, just above the range, by at most 12 % and never locked it. The likely cause is the phase of the self-injected harmonic against the one that the common-source tank already puts on the T-network node, whose link the amplifier's link also loads. Not fixed, because it was measured after the netlist was frozen for the round.
+
+Narrow range at slow
+   At slow only code 1 divides 3.0 GHz, from 3.000 to 3.0375 GHz, about half of the first core's 75 MHz. The second harmonic at the T-network node is 0.013 to 0.016 V at slow against 0.06 to 0.09 V at tt, because the large swing (1.2 to 1.3 V differential) switches the pair hard, so its common-source current carries little second harmonic. The standard-threshold switches are also weaker there than the lvt ones were. Twice the amplifier current, 0.8 of the core current and wider switches (80 um) changed the 13 MHz beat at 2.97 GHz by -3.3 to +2.1 MHz, and none locked it. Not fixed.
+
+No code at slow and cold
+   At the slow-cold crossing (ss, 1.71 V, -40 C) no code divides 3.0 GHz. Codes 1 and 2 run at 1.0094 and 0.9817 GHz under injection, and 3.0 GHz falls between their lock ranges. Not fixed.
+
+Resistor reference widened the tail's spread
+   140 of the tail's 200 units were moved from the shared bias to a resistor reference of the divider's own (res_high_po into a diode), to hold the core current against the beta multiplier's 0.53 to 1.93 times typical. The operating point of the tail with its drain at 0.3 V shows that the shared bias as it now stands already holds 0.86 to 1.07 of typical at tt, slow, fast and both crossings, while the mix gives 0.84 to 1.18. The reference also runs 34 uA and the tail 3.07 mA at tt, against the 21 uA and 2.1 mA that the netlist's comments give. Not fixed, because it was found after the netlist was frozen for the round. All 200 units on the shared bias are the better choice on these figures.
+
+Stand-in drive
+   The stand-in in front of the DCO buffer swung 0.45 V a side at every corner. The bench now runs the transistor DCO at the corner first (a mid band, then the band nearest 3.0 GHz estimated from it) and drives the buffer with half of its differential peak swing a side, behind 200 ohm. A start of 0.3 V either side of 0.7 V stopped ngspice with a time step too small at fast, so the tank starts 0.05 V either side, and it settles within 6 ns.
+
+ILFD bench over its time limit at fast
+   At fast the range reached past 3.12 GHz, the edge search kept stepping out towards its 15 % reach, and signoff stopped the bench at its 20 minutes. The search now stops 5 % out and prints the last locking frequency as a bound.
+
+Output buffer and duty bench
+----------------------------
+
+Duty cycle followed the inverters' trip points
+   The first buffer set the decision level of each side with a self-biased inverter, so the rise and fall asymmetry of the later inverters and every device's offset went straight to the output. In the dividers' own deck it gave 48.85 % at slow and cold and 51.16 % at fast and hot, and in the duty bench at slow four mismatch samples already reached 51.86 %. Each side now has a duty loop. The output is averaged by an RC and compared with half the supply, and an integrating amplifier moves the decision level of that side's first inverter.
+
+Operating point lost with the duty loops
+   With the loops in place the operating point holds the main path at mid-supply, so the feedback branch held the chain's TSPC clock input mid-rail. Gmin and source stepping both failed and ngspice fell back to a transient operating point that ran for minutes. The feedback branch is now AC coupled from yn and self-biased, and a skewed inverter puts fb_out at a rail at rest whatever the main path does. It was first skewed to rest high, as the first buffer did, but in some mismatch samples at slow the chain's flops with their clock high then stopped gmin and source stepping, so fb_out rests low.
+
+Loop mirrors out of headroom
+   The first error amplifiers had 4 um by 2 um PMOS mirrors, which need about 1.4 V of gate drive. The mirror node sat at 0.41 V at tt and the input pair was in triode. The mirrors are 8 um by 0.5 um. Mirrors of 1 um length, tried to cut the systematic offset, stopped the operating point of the whole duty deck from converging at slow and were not kept.
+
+Averaging resistor read as duty
+   A 5 k averaging resistor drew enough current to hold the driver 50 mV below the high rail and 25 mV above the low one. The loop read this as duty and left the output at 50.84 % at tt. The resistor is 30 k and averages into the amplifier's gate capacitance.
+
+Loop too slow for the bench, then ringing
+   With 1 pF integrators the loops took more than 30 ns to settle after the start-up transient. Integrators of 0.08 pF settled faster but rang at slow and cold, down to 17 % duty for a cycle. With 0.2 pF and degenerated pairs the loops settle within about 20 ns at every corner, and the bench measures from 26 to 36 ns.
+
+Residual offset of the average
+   The loop equalises the output's average, not its mid-supply crossings. The edges are not mirror images, so the loop leaves the duty 0.1 to 0.5 % above 50 % depending on the corner.
+
+Mismatch across the code search
+   Every run of a mismatch sample is the same deck with other parameter values, so ngspice draws the same device values in each and the tank code is found on the devices that are measured. A check deck showed the same seed giving the same draws across separate runs and across alterparam with reset.
+
+Chain include missing in the dividers' deck
+   bench/blocks_out_buffer.sp stopped with an unknown subcircuit after the chain gained its retiming flops. The deck includes tspc_div2_flop and chain_sync.
+
+Latch between the phases lost the operating point with mismatch
+   The cross-coupled pair between yp and yn, kept from the first buffer, and the two duty loops, which hold both sides at mid-supply in the operating point, left ngspice unable to find the operating point of the duty deck in mismatch samples at slow. Gmin and source stepping failed and the transient operating point ran for many minutes. The pair is removed, since each side's duty loop now sets its own duty, and source stepping converges.
+
+Loop and step benches on the new logic
+--------------------------------------
+
+Trace option read by plusargs hung the co-simulation
+   With ``initial trace_on = !$test$plusargs("no_loop_trace");`` in the d_cosim wrapper, every deck with the logic stopped at the first time point: ngspice waited on a lock at no CPU after the initial solution and printed no trace line, the logic's own smoke deck included. A private build of the same RTL with ``trace_on`` set to 1 ran normally. The plusargs call must stay out of the code that vlnggen builds.
+
+Feedback count missed an early edge
+   The lock judgement counted feedback edges between the first and the last reference edge of its window. In the first settling run with the transistor TDC the loop held its error at about -1 step, so the feedback edge of the first window cycle came 11 ps ahead of its reference edge and fell outside, and the count read 49 against 50 while every cycle had its edge. The window now runs half a reference period after each of its end edges.
+
+Transistor preset search too slow
+   A deck of the clock path alone (bias, DCO, its buffer, ILFD, output buffer and tap) ran at about 5 s of CPU a nanosecond, as much as the whole loop, so a band survey and a tank-code sweep in it would have cost 15 minutes, and the DCO and ILFD benches' own searches cost about as much. The preset codes now come from the model fitted at the corner, which the loop and step benches need anyway. The reference after the alignment pause then runs at the feedback frequency that the preset gives in the same run, timed on the tap before the first compared edge, so a preset off by a few fine steps, or the trapezoidal rule's slowing of the simulated DCO, no longer has to be trimmed away with runs of the whole loop.
+
+Transient held at 17 ps
+   The clock-path deck started from ``.ic`` values without ``uic`` held its time step near 17 ps and made no progress. Started from its own operating point with the tanks moved apart and ``uic``, as the whole loop is, it ran.
+
+Parameter named after a subcircuit
+   A ``.param ilfd`` in the operating-point deck was reported as undefined in every expression that used it, because a subcircuit of that name exists. The preset parameters are named ``preset_coarse``, ``preset_fine`` and ``preset_ilfd``.
+
+Operating point of the analog part
+   On the current netlist the operating point of the analog part at its preset codes fails dynamic and true gmin stepping and converges only by source stepping, which costs about 2 minutes of CPU before each transistor run.
+
+DCO still drifting when the reference was set
+   In the first step run at tt the reference was set 400 ppm above a thirtieth of the DCO frequency timed on the tap from 13 to 35 ns, but the feedback period then measured 10.0058, 10.0053 and 10.0049 ns against the 10.0083 ns that timing gave: the DCO started from its operating point rises by about 300 ppm over its first 50 ns. The step the loop saw was about 140 ppm, and the error peaked at 8.9 ps instead of near 30 ps. Reset is now released at 41 ns, so that the chain restart falls at 67 ns, and the DCO is timed over 80 of its own cycles from 48 ns, just before the pause.
+
+Gear gains in the ten cycles from lock
+   With the logic's default gear gains (kp 4, ki 1/4 for 64 updates) the ten transistor cycles from a 20 ps start at tt went to -17.6 ps by the sixth cycle, an overshoot of almost the whole step, before turning back. The count and the sign of the first correction are right. The step bench writes gear_cycles = 0, so that its thirty cycles see only kp 1.25 and ki 1/8.
+
+Model run could not be aligned with the transistor run
+   The phase-domain model started from the transistor run's codes could not be brought to the transistor run's first used error (15 ps at tt): the model's own alignment moves the whole reference, chain restart included, so its first compared difference only takes values inside one ILFD period set by its fitted chain latency, and 15 ps lay outside it (every attempt ended 1000 ps away). The transistor decks move only the reference edges after the restart, at the alignment pause. Until the model run does the same, the loop and step benches stop at the comparison and print no agreement figure.
+
+Ten-cycle count passed a slipping divider
+   In the loop bench at tt on the frozen ILFD the fitted model passed ILFD codes 2 and 3, and the middle-of-run rule took code 2. On transistors that code did not divide by 3: the feedback period was about 9.79 ns against a reference of 10.01 ns, the error ran from -120 to -2416 ps over the ten cycles, and the TDC stayed saturated. The check still read ten feedback edges in ten cycles and a correction of the right sign, because a 2 % slip adds only a fifth of an edge over ten cycles. The check now also requires the mean feedback period to be thirty DCO periods within 0.5 %, and the preset takes the passing code whose fitted lock range is most nearly centred on 1.0 GHz (code 3 on the final netlist at tt).
+
+Dividers' fitting run ended before the feedback edge at slow
+   The model's fitting deck of the output buffer and chain released the chain's restart a second time at 31 ns and stopped at 41 ns. At slow, with the output buffer's duty loops, the first feedback edge after that release came at 41.1 ns, so the fit stopped with "no feedback edge after the release" and the model and loop benches gave no figure at slow in the clean-clone run. The deck now stops at 46 ns, and the model and loop benches at slow then ran through (lock_time 140 us with cal_error, monitor 5.31 us, jitter 1.25 ps, loop locked).
+
+Operating point of the whole loop at fast
+   At fast the operating point of the analog part at the preset codes failed gmin and source stepping, and ngspice was still in its transient operating point 50 minutes later, so the loop bench gives no figure there. The duty bench fails the same way at fast. The output buffer's duty loops hold its inverters at mid-supply at DC, which leaves the chain's clock input between the rails. Not fixed: holding the chain's clock input at a rail through a weak device, or a nodeset of the loops, are the next trials.

@@ -355,7 +355,7 @@ module fourclk_tb;
         end
     end
 
-    // stimulus helpers
+    // stimulus tasks
     task automatic wait_edges(input int count);
         repeat (count) @(posedge ref_clk);
         #1;

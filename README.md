@@ -1,6 +1,6 @@
 # fourclk
 
-fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz transmit clock of a 2 Gb/s half-rate serializer from a 100 MHz reference. An LC DCO at 3.0 GHz is divided by 3 in an LC injection-locked frequency divider (ILFD), whose odd-order division comes from a T-network odd-to-even harmonic converter and self-injection of the second harmonic through a feedback amplifier tuned near 2 GHz (Kim, Lee and Choi, "Injection-Locked Frequency Divider Topology and Design Techniques for Wide Locking-Range and High-Order Division", Sections II-B, II-C and III). TSPC dividers by 2 and by 5 return the 1.0 GHz clock to 100 MHz, a two-line vernier TDC compares it with the buffered reference, and a PI filter in SystemVerilog steers the DCO fine bank. A TSPC divide-by-32 taps the DCO for band search and the frequency monitor.
+fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz transmit clock of a 2 Gb/s half-rate serializer from a 100 MHz reference. An LC DCO at 3.0 GHz is divided by 3 in an LC injection-locked frequency divider (ILFD), whose odd-order division comes from a T-network odd-to-even harmonic converter and self-injection of the second harmonic through a feedback amplifier whose load on ind_05_125 is tuned to 2 GHz (Kim, Lee and Choi, "Injection-Locked Frequency Divider Topology and Design Techniques for Wide Locking-Range and High-Order Division", Sections II-B, II-C and III). TSPC dividers by 2 and by 5 return the 1.0 GHz clock to 100 MHz, a two-line vernier TDC compares it with the buffered reference, and a PI filter in SystemVerilog steers the DCO fine bank. The logic also calibrates the loop from a cold start (band search on the tap, ILFD tank-code search judged by the frequency monitor, band correction) and watches it with the monitor. A TSPC divide-by-32 taps the DCO for band search and the frequency monitor.
 
 ```
  ref_in ──50 Ω──► ref_buffer ──ref_clk──┬──────────────► tdc ──q[15:0], sign──► logic (PI filter, lock detect)
@@ -14,69 +14,186 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/fourclk.toml`, schematic benches at each corner unless the column says model). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). The run ended SIGNOFF OPEN: everything that failed stands in signoff/pending, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). In that run the model's fitting deck of the dividers ended 0.1 ns before the first feedback edge after its second restart at slow, so the model and loop benches stopped at slow. The deck runs 5 ns longer now, and those two benches were run again at slow alone with `signoff sim` on this tree (marked ¹). Everything that is not met stands in signoff/pending, and only SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.733 | 2.556 | 2.930 | dco bench, schematic | met |
-| dco_high, highest DCO frequency | at least 3.06 GHz | 3.250 | 3.085 | 3.449 | dco bench, schematic | met |
-| dco_overlap, smallest band overlap | at least 20 % | 46.6 | 33.8 | 56.3 | dco bench, schematic | met |
-| dco_fine_step, largest fine step | at most 150 kHz | 130.2 | 129.7 | 131.4 | dco bench, schematic | met |
+| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.732 | 2.556 | 2.930 | dco bench, schematic | met |
+| dco_high, highest DCO frequency | at least 3.06 GHz | 3.249 | 3.085 | 3.448 | dco bench, schematic | met |
+| dco_overlap, smallest band overlap | at least 20 % | 46.6 | 35.4 | 56.1 | dco bench, schematic | met |
+| dco_fine_step, largest fine step | at most 150 kHz | 130.1 | 130.0 | 131.3 | dco bench, schematic | met |
 | tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, schematic | met |
-| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.935 | 2.970 | 2.965 | ilfd bench, schematic | pending (slow, fast; no layout yet) |
-| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.075 | 3.045 | 3.005 | ilfd bench, schematic | pending (slow, fast; no layout yet) |
+| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.940 (code 3) | 3.000 (code 1) | 2.925 (code 5) | ilfd bench, schematic | pending (slow; no layout yet) |
+| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.060 | 3.0375 | 3.120 or more | ilfd bench, schematic | pending (slow; no layout yet) |
+| duty, output duty cycle | 48 to 52 % | 50.39 | 50.09 | no figure | duty bench, schematic | pending (operating point at fast) |
+| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.78 to 50.92 (29 samples) | | duty bench, schematic | pending (sample 22 gives no figure) |
 | tdc_step, largest vernier step | at most 15 ps | 8.00 | 9.01 | 6.22 | tdc bench, schematic | met |
 | tdc_steps, monotonic steps | at least 16 | 16 | 16 | 16 | tdc bench, schematic | met |
 | tdc_sign, wrong saturated signs | 0 | 0 | 0 | 0 | tdc bench, schematic | met |
-| loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model, fitted at the corner) and ten transistor cycles (schematic) | met |
-| loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
-| power, analog blocks in the locked loop | at most 45 mW | 16.3 | 14.6 | 16.0 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
-| duty, duty_mismatch, spur, spur_stretch | | | | | no bench yet | pending |
-| agree_phase, agree_frequency | at most 20 % | | | | no comparison yet | pending |
-| jitter, jitter_stretch, lock_time, monitor_detect, monitor_quiet | | | | | no model bench yet | pending |
-| logic_bench, logic_cases, logic_reset, flow_routing, flow_setup, flow_hold, logic_power | | | | | no logic bench command or flow yet | pending |
+| spur, reference spur at the output | at most -40 dBc | -95.6 | -107.2 | -120.2 | spur bench, schematic | met (stretch -45 dBc met) |
+| loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles (schematic) | met |
+| loop_lock, at every corner | 1 | 1 | 1 ¹ | no figure | loop bench, as above | pending (fast: operating point) |
+| power, analog blocks in the locked loop | at most 45 mW | 19.6 | 16.7 ¹ |  | loop bench, ten transistor cycles, schematic | met (tt is the row) |
+| agree_phase, model against transistors | at most 20 % | 54.2 | 54.0 ¹ |  | loop bench, model and schematic | pending |
+| agree_frequency | at most 20 % | | | | step bench not in the configuration | pending |
+| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.25 ¹ | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
+| lock_time, cold start to lock | at most 100 us | 83.7 | no lock ¹ | 73.3 | model bench, model | pending (cal_error at slow) |
+| monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 ¹ | 5.31 | model bench, model | met |
+| monitor_quiet, flags in lock | 0 | 0 | 0 ¹ | 0 | model bench, model | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 48, 0 | | | logic bench (no corners) | met |
+| flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
 
-Loop bench details of the same run (tt, slow, fast): preset codes coarse 54, 16 and 107 with fine 56, 52 and 39 and ILFD codes 3, 1 and 6; DCO in the loop at the preset 2.999986, 2.999970 and 2.999970 GHz. In the ten transistor cycles every feedback count was 10, and the first TDC reading (+3.5, +2.5 and +3.5 steps) moved the fine code up by 4, 3 and 4 units, the correcting sense. The phase error fell from 19.7 to 4.6 ps at tt, from 19.7 to 6.0 ps at slow and from 20.0 to 6.7 ps at fast over twelve cycles (doc/plots/loop_tt_transistor.png, written by measure.loop in that run). The fitted settling runs locked at cycles 81, 82 and 80 after a 60 ps start, with final errors of -2.3, -3.2 and 1.8 ps (model). CPU of the loop bench at tt: 1000 s for the preset codes, 772 s for the transistor cycles, 50 s for the fits and about 30 s for the settling run.
+The three planted faults (logic_monitor_wrong_count on the logic bench, circuit_tdc_sign_swapped on tdc_sign, model_bias_filter_bypassed on jitter) run after the benches, and the clean-clone run had not reached them when this was written, because the loop bench at fast was still in its operating point. Each was checked once on a copy of the tree before: the logic fault gave 86 failed checks, and the TDC fault 61 wrong signs at tt. The jitter fault was not run on its own.
 
-Other figures of the same run: DCO swing 1.09, 0.83 and 1.15 V differential and DCO power 5.9, 5.6 and 5.3 mW (tt, slow, fast); ILFD power 3.85 mW and DCO buffer 2.38 mW at tt, ILFD codes 3, 1 and 6; TDC mean step 6.34, 7.77 and 5.10 ps and TDC power 0.28 mW at tt. The output buffer's duty cycle is 50.15 % at tt from the dividers' own deck (bench/blocks_out_buffer.sp), which is not a signoff bench. Everything that is not met stands in signoff/pending, with the parts of the specification not built yet.
+Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ILFD bench drives the DCO buffer with the DCO's own swing measured in the same run (1.25, 1.23 and 1.19 V). The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at tt and slow every feedback count was 10, the mean feedback period was within 0.04 % of thirty DCO periods, and the first TDC reading (+3.5 steps) moved the fine code by 15 units, the correcting sense. The settling runs locked at cycle 78 at tt (final error 7.9 ps) and at cycle 80 at slow (final error 13.3 ps) from a 60 ps start. At fast the operating point of the whole loop failed gmin and source stepping, and ngspice was still in its transient operating point after 50 minutes, as the duty bench was at fast. The model's locked error has a spread of 0.53, 0.46 and 0.27 ps rms, and its jitter is 88 % the TDC's memory of its last decision (doc/plots/noise_by_source.png, a direct run at tt).
+
+The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (doc/failures.rst). The crossings (`make crossings`, run once outside CI) gave a bias current 0.77 to 1.23 times typical, no miscount of the tap, chain and reference buffer, and an ILFD that misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz). The dco, tdc and duty benches have not been run at the crossings.
+
+`make sim`'s whole transistor loop at tt (120 cycles from a 60 ps error, started from the model's preset codes) had not finished when this was written, so no lock cycle is recorded for it (whole_loop in signoff/pending).
+
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 24.5, 22.6, 28.3; ilfd 12.1, 10.5, 11.3; tdc 9.9, 9.2, 12.9; duty 1.2, 1.8, 15 (time-out) and 29 slow samples of 1.2 to 2 each plus one time-out of 15; spur 2.7, 2.3, 2.6; model 9.7, 8.6 ¹, 9.6; loop 38.0, 32.0 ¹, over 50 at fast (operating point, not finished); logic 1.5. Without the faults and the loop bench at fast this is about 330 CPU minutes, against the budget of 300 for the whole CI (ci_budget in signoff/pending).
+
+## Logic
+
+The logic (`fourclk_logic`, rtl/) calibrates the DCO and the ILFD from a cold start, closes the PI loop on the TDC, watches the loop with the frequency monitor, and holds the register block. A cold start runs the 2 us bias wait, the binary band search on the tap, the ILFD tank-code search with its recheck, the band correction, the chain restart and acquisition. With `warm_start` high at reset release the stored codes go straight to the banks and acquisition starts from them, the chain restart falling on the sixth reference edge after `rst_n` rises. The first 64 filter updates after every restart or band hop use the acquisition gains (gear shifting), then the register gains.
+
+### Ports
+
+| port | direction | meaning |
+|---|---|---|
+| ref_clk | input | buffered reference, 100 MHz |
+| rst_n | input | asynchronous reset, released synchronously in each clock domain |
+| tdc_q[15:0], tdc_sign | input | vernier taps and arbiter sign |
+| fb_clk | input | chain output, 100 MHz in lock |
+| tap_clk | input | DCO divided by 32, 93.75 MHz at 3.0 GHz |
+| warm_start | input | start from the stored codes at reset release |
+| warm_coarse[6:0], warm_fine[6:0], warm_ilfd[2:0] | input | stored codes |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | input | register write, sampled on the rising edge of reg_clk |
+| reg_clk | output | the buffered reference, which clocks the register block, for the register master |
+| reg_rdata[15:0] | output | read data of the word at reg_addr |
+| restart | output | holds the chain while high |
+| ilfd_code[2:0] | output | ILFD tank code |
+| coarse[6:0] | output | DCO band, a higher code being a lower frequency |
+| fine[63:0] | output | DCO fine bank, thermometer |
+| locked | output | lock flag |
+| state[3:0], fine_code[6:0], error_half[5:0], loss_of_lock, monitor_freq, monitor_ratio, cal_error, hops[7:0], tap_count[10:0], chain_count[10:0] | output | status, also readable through the registers |
+
+The first register write after reset must come on the third reference edge after `rst_n` rises or later, because the register block leaves reset on the second.
+
+### Registers
+
+Words are 16 bits. Bits not listed read as zero. A w1 bit acts for one cycle when written with 1 and reads 0. A w1c bit is sticky and is cleared by writing 1 to it.
+
+| address | field | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0 | start | 0 | w1 | 0 | runs the calibration again from the band search |
+| 0 | hold | 1 | rw | 0 | freezes the fine code and masks the loss-of-lock terms, with no hop or relock |
+| 0 | manual | 2 | rw | 0 | codes from addresses 2 and 3, loop open; clearing it restarts the chain and acquires from those codes |
+| 0 | relock | 3 | w1 | 0 | chain restart and acquisition at the present codes |
+| 0 | self_test | 4 | rw | 0 | moves the monitor's expected counts by 8, flags to self_test_flag only |
+| 1 | locked | 0 | r | 0 | lock flag |
+| 1 | loss_of_lock | 1 | w1c | 0 | a loss of lock (16 saturated cycles, a monitor flag or a band hop) |
+| 1 | monitor_freq | 2 | w1c | 0 | a monitor window with the tap count more than 3 from 480 |
+| 1 | monitor_ratio | 3 | w1c | 0 | a monitor window with the chain count more than 3 from 16/15 of the tap count |
+| 1 | cal_error | 4 | r | 0 | no tank code passed, or the chosen code failed its recheck |
+| 1 | self_test_flag | 5 | w1c | 0 | a monitor flag raised during self-test |
+| 1 | state | 11:8 | r | 0 | sequencer state (table below) |
+| 2 | manual_coarse | 6:0 | rw | 64 | band in manual mode |
+| 2 | manual_ilfd | 10:8 | rw | 4 | tank code in manual mode |
+| 3 | manual_fine | 6:0 | rw | 32 | fine code in manual mode |
+| 4 | kp | 7:0 | rw | 20 | proportional gain, u4.4 codes a TDC step (1.25) |
+| 4 | ki | 15:8 | rw | 2 | integral gain, u1.7 codes a TDC step (1/64) |
+| 5 | gear_kp | 7:0 | rw | 64 | proportional gain in acquisition (4.0) |
+| 5 | gear_ki | 15:8 | rw | 32 | integral gain in acquisition (1/4) |
+| 6 | gear_cycles | 7:0 | rw | 64 | filter updates at the acquisition gains |
+| 6 | band_units | 13:8 | rw | 36 | fine units by which a band hop shifts the fine code |
+| 7 | count_units | 5:0 | rw | 25 | quarter fine units a tap count of the band correction (0.78 MHz) |
+| 8 | coarse | 6:0 | r | 64 | band |
+| 8 | ilfd_code | 10:8 | r | 4 | tank code |
+| 9 | fine_code | 6:0 | r | 32 | fine code |
+| 9 | hops | 15:8 | r | 0 | band hops since reset, held at 255 |
+| 10 | tap_count | 10:0 | r | 0 | tap count of the last monitor window |
+| 11 | chain_count | 10:0 | r | 0 | chain count of the last monitor window |
+| 12 | error_half | 5:0 | r | | TDC error in half steps, two's complement |
+| 13 | pass_map | 7:0 | r | 0 | tank codes that passed the search |
+| 14 | tap_sum | 12:0 | r | 0 | tap count over 4096 reference cycles of the tank-code search (3840 at 3.0 GHz) |
+| 15 | band_counts | 10:0 | r | 0 | tap count difference of the two recheck windows, the measured band step |
+
+The reset values of addresses 8 and 9 are those of a cold start. A warm start shows the stored codes.
+
+### Sequencer states
+
+| state | name | chain |
+|---|---|---|
+| 0 | start, one edge after reset release | held |
+| 1 | bias wait, 2 us | held |
+| 2 | band search, 7 windows of 256 cycles | held |
+| 3 | tank-code search, 8 windows of 512 cycles | running |
+| 4 | recheck with the DCO 10 bands (about 1.5 %) high | running |
+| 5 | recheck with the DCO 10 bands low | running |
+| 6 | band correction and fine preset | held |
+| 7 | chain restart, 4 cycles | held |
+| 8 | acquisition at the gear gains | running |
+| 9 | tracking at the register gains | running |
+| 10 | manual codes | running |
+| 11 | cal_error, lock never claimed | held |
+| 12 | monitor verdict after a loss of lock: one whole monitor window at the held codes, then the band search | running |
+
+### Co-simulation
+
+`make cosim` builds `fourclk_cosim`, the d_cosim wrapper, into build/cosim/fourclk_cosim.so. Its input vector of 60 bits is split most significant first into `din_2`, `din_1` and `din_0`: {rst_n, warm_start, warm_ilfd[2:0], warm_coarse[6:0], warm_fine[6:0], reg_we, reg_addr[3:0], reg_wdata[15:0], tap_clk, fb_clk, tdc_sign, tdc_q[15:0], ref_clk}. Its output vector of 76 bits is split into `dout_3` to `dout_0`: {locked, restart, ilfd_code[2:0], coarse[6:0], fine[63:0]}. On every rising reference edge it prints
+
+    loop_trace CYCLE RST_N ERROR_HALF FINE_CODE LOCKED COARSE ILFD_CODE STATE LOSS MON_FREQ MON_RATIO CAL_ERROR HOPS TAP_COUNT CHAIN_COUNT
+
+in decimal, where LOSS is the sticky loss-of-lock bit and the monitor fields are those of the last window. ngspice can print its own progress text in front of the trace on the same line, so a reader must search for `loop_trace` within the line.
+
+## Model
+
+The model is the loop in the phase domain, in ngspice, so that a 100 us cold start runs in minutes (model/). The DCO (model/dco.va) integrates its frequency, the fitted band frequency plus the fine code times the fitted fine gain, into its phase and puts out the tap's clock from a thirty-second of it. The ILFD (model/ilfd.va) follows Adler's equation for its phase against a third of the DCO's, with its free-running frequency and lock range fitted per code, so it locks and slips by itself. The chain's clock is made from the ILFD's own phase, so that a slipping ILFD shows in the chain count. The TDC (model/tdc.va) is a set of thresholds on the continuous phase difference of reference and feedback, sampled by the logic on the reference edge. The logic is the product RTL through Verilator and d_cosim. The model bench (`python3 -m measure.model`) fits the model at its corner to short transistor runs (bench/model_dco.sp, model_ilfd_free.sp, model_ilfd_lock.sp, model_dividers.sp), then runs a cold start to the lock flag, a 1 % DCO error both ways in lock, at least 50 us of lock for false monitor flags, and the jitter budget on the locked error sequence.
+
+The jitter budget (measure/noise.py) is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The DCO's impulse sensitivity comes from 20 charge kicks and a zero kick in one transient of the transistor DCO on the locked band (bench/noise_isf.sp), its device noise from `.noise` at eight points of the cycle (bench/noise_bias.sp), and the TDC and fine-step quantisation from the spectrum of the model's locked error sequence, with the TDC's 2.8 ps memory of its last decision added from a discrete-time run of the same loop. The loop's transfer functions shape each source, and the sum is referred to the 1.0 GHz output and integrated from 10 kHz to 50 MHz (doc/plots/noise_by_source.png, a direct run at tt).
 
 ## Loop bench
 
-The whole PLL on transistors costs 14 to 20 ms of CPU a time point, and 120 reference cycles at the 5 ps step took about 85 minutes at tt on the netlist before the TDC was slimmed (about 1,500 MOS devices, 1,150 now), well over the 30 minutes a corner that the specification allows a bench run. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target.
+The whole PLL on transistors runs at about 7 s of CPU a nanosecond of simulated time at tt on this netlist, so a run of 120 reference cycles takes over two hours. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
 
-1. Preset. The DCO bench finds the band and fine code nearest 3.0 GHz and the ILFD code search finds the tank code. Short runs of the whole loop deck (80 ns each) then trim the fine preset, because the DCO in the loop sees other loads than in its bench.
-2. Ten cycles on transistors. The whole transistor loop starts from the operating point of its analog part at the preset codes, with both tanks moved apart about their common mode. The chain restarts on the eighth reference edge, the run pauses after the first feedback edge, and the later reference edges are moved so that the next feedback edge is 20 ps late. The bench checks that the feedback count equals the reference count over ten cycles and that the fine code moves in the direction of the TDC error (transistor_count_ok, transistor_sign_ok). Power is taken over these locked cycles.
-3. Settling run. The DCO, the ILFD, the dividers and the TDC are behavioural (Verilog-A and XSPICE), fitted at the corner to short transistor runs: the DCO's frequency at the preset and its fine step, the ILFD's free-running frequency at its code, the delays of the output buffer, chain and reference buffer, and the TDC's step and offset. The logic is the product RTL through Verilator. The run starts 60 ps late and lasts 120 reference cycles. The ILFD's injection strength is not fitted yet.
+1. Preset. The model is fitted at the corner. The band whose fine code for 3.0 GHz lies nearest mid-range, that fine code, and the passing ILFD code whose fitted lock range is most nearly centred on 1.0 GHz are the preset codes. They reach the logic as its warm-start straps.
+2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes with both tanks moved apart. The DCO frequency is timed on the tap before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
+3. Settling run (bench/loop_settle.sp). The DCO, ILFD, chain and tap are the model fitted at the corner, and the reference buffer and the TDC are the transistor cells, driven by the model's feedback clock (design review R15). It starts 60 ps late and runs 120 cycles.
+4. Phase-step agreement. The model runs from the transistor run's codes and first used error over the same ten cycles, and loop.phase_step_error_pct is the larger of the RMS difference in percent of the transistor response's peak and the difference of the fitted per-cycle decay rates.
 
-loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign. `make sim` runs the whole transistor loop for 120 cycles from a 60 ps phase error at tt, judged the same way. Its one run so far, on the netlist before the last ILFD and TDC passes, pulled the error in within about 25 cycles and held it within 1.5 steps with equal counts over the last 50 cycles, but raised no lock flag, so it reads locked = 0 (doc/plots/loop_tt_whole_transistor.png, schematic, 100 minutes of one CPU).
+loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign. The step bench (measure/step.py) starts the transistor loop from lock with Ki = 1/8 and no gear shift by register writes, steps the reference by 400 ppm and compares 30 cycles with the model under the same registers. It takes about 55 CPU minutes a corner and is not in the configuration yet (signoff/pending).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi |
-| `make sim` | runs the loop bench at tt (about 30 minutes of one CPU), then the whole transistor loop for 120 cycles (about 85 minutes), prints whether it locked and writes build/lock_transient.png |
-| `make test` | runs the logic benches, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
-| `make sim-model` | runs the behavioural loop (Verilog-A DCO and ILFD, XSPICE dividers and TDC, the real logic) |
+| `make test` | installs the Python packages of requirements.txt, runs the logic bench, the reset test, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
+| `make sim` | installs the Python packages, runs the loop bench at tt, then the whole transistor loop at tt for 120 cycles from a 60 ps error (over two CPU hours), prints whether it locked and writes build/lock_transient.png |
+| `make sim-model` | runs the model from a cold start at its nominal parameters with the product RTL and prints the lock time |
+| `make model-unlockable` | the model's cold start with every tank code 10 % high, which must end in cal_error with no lock claimed |
+| `make crossings` | runs each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings |
+| `make logic-synth` | synthesises the logic with Yosys and fails on any latch |
 
-CI runs `.ci/run`, which installs the Python packages of requirements.txt and calls `make test`.
+CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. `signoff run` compares the project with its locked limits, runs every bench at every corner and judges each figure. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. `signoff run` compares the project with its locked limits, runs every bench at every corner and the planted faults, and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| spice | one block a file, hand-written SPICE subcircuits, and the levels above them (chain, tap, fourclk_analog) |
+| spice | one block a file, hand-written SPICE subcircuits, and the levels above them (chain, tap, fourclk_analog); spice/dco.spice is written by spice/generate_dco.py |
 | rtl, tb | the logic in SystemVerilog, its d_cosim wrapper, and its benches |
-| model | Verilog-A DCO and ILFD and the behavioural loop deck |
-| bench | short ngspice decks of the bias, dividers and buffers |
-| measure | Python benches, measurement and plotting |
-| tests | pytest of measure, with tests/cases for inputs the project writes |
+| model | the phase-domain Verilog-A models and their subcircuits |
+| bench | the ngspice decks of every bench, filled by the Python commands through .param, .include and alter |
+| measure | Python bench commands, measurement, fitting, the noise budget and plotting |
+| tests | pytest of measure, tests/cases for inputs the project writes, tests/faults for the planted faults |
 | signoff | configuration, the locked limits and the pending list |
-| doc | design review table, design failure notes |
+| doc | design review table, design failure notes, plots |
 
 ## Floorplan sketch and wire loads
 
