@@ -10,6 +10,7 @@ import tempfile
 import numpy as np
 
 from measure.blocks import CORNERS, models, worst_from_half
+from measure.ilfd import fill
 from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, SPICE
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
@@ -39,32 +40,6 @@ STEP = 8e-12
 # 0.02 over the 10 ns that are measured refuses one above 2 MHz while letting a slow pull-in finish
 PHASE_LIMIT = 0.01
 LONG_PHASE_LIMIT = 0.02
-
-
-def fill(text, includes, params):
-    """The deck with its placeholder includes pointed at files and its .param values replaced."""
-    lines = []
-    found = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            name = words[1].strip("\"'")
-            if name in includes:
-                line = f".include {includes[name]}"
-                found.add(name)
-            else:
-                line = f".include {(BENCH / name).resolve()}"
-        lines.append(line)
-    missing = set(includes) - found
-    if missing:
-        raise MeasureError(f"deck has no include of {', '.join(sorted(missing))}")
-    text = "\n".join(lines) + "\n"
-    for name, value in params.items():
-        pattern = re.compile(rf"^(\.param\b.*?\b{name}\s*=\s*)\S+", re.I | re.M)
-        if not pattern.search(text):
-            raise MeasureError(f"deck has no parameter {name}")
-        text = pattern.sub(lambda match: f"{match.group(1)}{value:g}", text, count=1)
-    return text
 
 
 def child_seconds():
