@@ -13,7 +13,7 @@ vilfd vdd_ilfd 0 {vdd}
 vout vdd_out 0 {vdd}
 xbias vdd 0 vbn vbp bias
 
-* dco tank behind its own impedance at resonance, with no more than its swing at the corner
+* dco tank behind its own impedance at resonance, at the swing of the transistor dco measured in the same run
 vsourcep sourcep 0 sin({vdd / 2} {swing / 2} {fin} 0 0 0)
 vsourcen sourcen 0 sin({vdd / 2} {swing / 2} {fin} 0 0 180)
 rsourcep sourcep dco_p {source_ohms}
@@ -41,7 +41,9 @@ vrestart restart 0 0
 xchain vdd 0 fb_out restart fb_clk chain
 cfb_clk fb_clk 0 30f
 
-.ic v(ilfd_p)=1.3 v(ilfd_n)=0.5
+* no kick on the divider's tank: an .ic that holds its nodes apart drives the coil's dc current through the
+* transient's operating point, which then fails gmin and source stepping at fast, so the divider starts
+* from the injection alone
 
 .control
 set num_threads=1

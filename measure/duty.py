@@ -10,17 +10,13 @@ import tempfile
 import numpy as np
 
 from measure.blocks import CORNERS, models, worst_from_half
-from measure.ilfd import fill
+from measure.ilfd import dco_swing, fill
 from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, SPICE
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
 DECK = BENCH / "duty.sp"
 WAVES = ["v(sourcep)", "v(sourcen)", "v(ilfd_p)", "v(ilfd_n)", "v(clk_out_p)", "v(clk_out_n)", "i(vout)"]
 
-# Differential peak swing of the transistor dco on its band nearest 3.0 GHz, rounded down, as the ilfd bench
-# measured it on the current dco. The table saves a dco run in each of the 30 mismatch runs and must follow
-# the dco when it changes. Other corners measure the swing in the run.
-DCO_SWING = {"tt": 1.24, "slow": 1.22, "fast": 1.17}
 COILS = ("03_90", "05_125", "05_220")
 CELLS = ("ilfd", "out_buffer", "dco_buffer", "bank_driver", "tspc_div2", "tspc_div2_flop", "tspc_div5",
          "chain_sync", "bias")
@@ -29,17 +25,23 @@ SWING_CELLS = ("dco",)
 MIDDLE_CODE = 3
 # the tank bank's step is 2.5 to 3 % of frequency a code
 CODE_STEP = 0.025
+# The search starts on the tank code that the dco's band puts the corner's tanks at. Band 53 meets 3.0 GHz
+# at tt, and a tank code spans about 19 dco bands of 0.14 %. A stale value costs only a short run.
+TYPICAL_BAND = 53
+BANDS_A_CODE = 19
 # tank codes are tried in short runs, and the run that is measured is long enough for the duty loops to settle
+# (from 20 ns on the duty reads within 0.01 % of its value at 26 to 36 ns at tt, slow, fast and slow
+# sample 22)
 CHECK_STOP = 12e-9
 CHECK_START = 6e-9
-STOP = 36e-9
-WINDOW = 10e-9
+STOP = 28e-9
+WINDOW = 8e-9
 # 125 steps a cycle of the 1 GHz output, whose edges the duty is read on, and 41 of the input
 STEP = 8e-12
 # output cycles of phase drift over a window; 0.01 over 6 ns refuses a beat above 1.7 MHz in the search, and
-# 0.02 over the 10 ns that are measured refuses one above 2 MHz while letting a slow pull-in finish
+# 0.016 over the 8 ns that are measured refuses one above 2 MHz while letting a slow pull-in finish
 PHASE_LIMIT = 0.01
-LONG_PHASE_LIMIT = 0.02
+LONG_PHASE_LIMIT = 0.016
 
 
 def child_seconds():
@@ -131,32 +133,58 @@ def find_code(run, first=MIDDLE_CODE):
     return min(ratios, key=lambda tried: abs(np.log(ratios[tried])))
 
 
-def measure(folder, header, netlist, vdd, swing):
+def first_code(dco_band):
+    return int(np.clip(MIDDLE_CODE + round((dco_band - TYPICAL_BAND) / BANDS_A_CODE), 0, ILFD_CODES - 1))
+
+
+def measure(folder, header, netlist, vdd, swing, first=MIDDLE_CODE):
     base = {"swing": swing, "step": STEP}
     start = STOP - WINDOW
 
+    ratios = {}
+
     def check(code):
         columns = simulate(folder, f"code{code}_check", header, netlist, dict(base, code=code, stop=CHECK_STOP))
-        return divides(columns, CHECK_START, CHECK_STOP)
+        ok, ratios[code] = divides(columns, CHECK_START, CHECK_STOP)
+        return ok, ratios[code]
 
-    code = find_code(check)
-    columns = simulate(folder, f"code{code}", header, netlist, dict(base, code=code, stop=STOP))
-    ok, _ = divides(columns, start, STOP, LONG_PHASE_LIMIT)
+    def long_run(code):
+        columns = simulate(folder, f"code{code}", header, netlist, dict(base, code=code, stop=STOP))
+        ok, ratio = divides(columns, start, STOP, LONG_PHASE_LIMIT)
+        return ok, ratio, columns
+
+    # A divider still pulling in at the end of its short run can read farther off than its neighbour,
+    # and one near its lock edge can pass the short run and slip later. So when the long run fails, the
+    # nearest other code that was tried, or else the neighbour that the long run points to, gets a long
+    # run of its own before the bench gives up.
+    code = find_code(check, first)
+    ok, ratio, columns = long_run(code)
     if not ok:
-        raise MeasureError(f"no tank code divides by exactly 3 (code {code} came nearest)")
+        others = sorted((tried for tried in ratios if tried != code and ratios[tried] > 0),
+                        key=lambda tried: abs(np.log(ratios[tried])))
+        neighbour = code + (1 if ratio > 1 else -1)
+        if others:
+            code = others[0]
+        elif ratio > 0 and 0 <= neighbour < ILFD_CODES:
+            code = neighbour
+        else:
+            raise MeasureError(f"no tank code divides by exactly 3 (code {code} came nearest)")
+        ok, _, columns = long_run(code)
+        if not ok:
+            raise MeasureError(f"no tank code divides by exactly 3 (codes {sorted(set(ratios) | {code})} tried)")
     figures = duty_figures(columns, vdd, start)
     figures["code"] = code
     figures["swing_v"] = swing
     return figures
 
 
-def drive_swing(corner, folder, header, netlist):
-    if corner in DCO_SWING:
-        return DCO_SWING[corner]
-    from measure.ilfd import dco_swing
-
-    swing, _, _ = dco_swing(pathlib.Path(folder) / "dco", header, netlist)
-    return swing
+def drive_swing(folder, header, netlist):
+    """Swing, band and frequency of the transistor dco on its band nearest 3.0 GHz, in this run's own
+    corner and mismatch sample."""
+    swing, code, frequency = dco_swing(pathlib.Path(folder) / "dco", header, netlist)
+    if not swing > 0:
+        raise MeasureError(f"the dco swing reads {swing} V")
+    return swing, code, frequency
 
 
 def corner_files(corner, folder):
@@ -195,13 +223,14 @@ def main(argv=None):
                 folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
                 header = os.environ["SIGNOFF_HEADER"]
                 netlist = os.environ["SIGNOFF_NETLIST"]
-                corner = os.environ["SIGNOFF_CORNER"]
                 vdd = float(os.environ["SIGNOFF_VDD"])
             except KeyError as missing:
                 print(f"missing environment {missing}", file=sys.stderr)
                 return 2
-        swing = drive_swing(corner, folder, header, netlist)
-        figures = measure(folder, header, netlist, vdd, swing)
+        swing, dco_code, dco_hz = drive_swing(folder, header, netlist)
+        figures = measure(folder, header, netlist, vdd, swing, first_code(dco_code))
+        figures["dco_code"] = dco_code
+        figures["dco_ghz"] = dco_hz / 1e9
     except MeasureError as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1

@@ -45,24 +45,28 @@ Xp6n clk_out_n zn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.3
 Xn6n clk_out_n zn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * feedback branch, with a matching dummy on the other side
-* The branch is ac coupled from yn and self-biased, so the chain's clock input sits at a rail in the operating
-* point whatever level the duty loops hold the main path at. Three inversions from yn put fb_out in
-* phase with clk_out_p. The skewed second inverter puts fb_out low at rest, because with it high the chain's
-* flops stopped gmin and source stepping in some mismatch samples at slow.
+* The branch is ac coupled from yn, so the chain's clock input rests at a rail in the operating point
+* whatever level the duty loops hold the main path at. Three inversions from yn put fb_out in phase
+* with clk_out_p. The first inverter is biased by its own feedback resistor and a pull-up of three times
+* that value, which holds fp 0.2 to 0.3 V below mid-supply at rest, so fb_out rests low in every mismatch
+* sample. Self-bias alone left fp on the next inverter's threshold and fb_out at 0.5 V in one slow sample,
+* and the chain's half-clocked flops then stopped gmin and source stepping.
 Xcfp yn fa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xrfp fp fa vss sky130_fd_pr__res_high_po_0p35 l=30
+Xrup vdd fa vss sky130_fd_pr__res_high_po_0p35 l=90
 Xp7p fp fa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn7p fp fa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xp8p fq fp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn8p fq fp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn8p fq fp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp9p fb_out fq vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xn9p fb_out fq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xcfn yp da sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xrfn dp da vss sky130_fd_pr__res_high_po_0p35 l=30
+Xrun vdd da vss sky130_fd_pr__res_high_po_0p35 l=90
 Xp7n dp da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn7n dp da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xp8n dq dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn8n dq dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn8n dq dp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp9n dd dq vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xn9n dd dq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * dummy load, the chain clock input and its wire

@@ -139,7 +139,7 @@ def test_deck_takes_its_includes_and_parameters():
     text = duty.fill(duty.DECK.read_text(), {"header.spice": "/h.spice", "netlist.spice": "/n.spice"},
                      {"swing": 0.83, "code": 5, "stop": duty.STOP, "step": duty.STEP})
     assert ".include /h.spice" in text and ".include /n.spice" in text
-    assert "swing=0.83" in text and "code=5" in text and "stop=3.6e-08" in text
+    assert "swing=0.83" in text and "code=5" in text and "stop=2.8e-08" in text
 
 
 def test_deck_without_a_parameter_fails():
@@ -168,29 +168,65 @@ def test_missing_environment_fails(monkeypatch):
     assert duty.main([]) != 0
 
 
-def test_untabulated_corner_measures_its_swing(monkeypatch, tmp_path):
-    import measure.ilfd
+def test_swing_is_measured_in_the_run(monkeypatch, tmp_path):
+    folders = []
 
+    def measured(folder, header, netlist):
+        folders.append(folder)
+        return 1.19, 53, 2.996e9
+
+    monkeypatch.setattr(duty, "dco_swing", measured)
+    assert duty.drive_swing(tmp_path, "h", "n") == (1.19, 53, 2.996e9)
+    assert folders == [tmp_path / "dco"]
+
+
+def test_failed_dco_run_fails(monkeypatch, tmp_path):
     def failing(folder, header, netlist):
         raise MeasureError("the dco does not oscillate")
 
-    monkeypatch.setattr(measure.ilfd, "dco_swing", failing)
-    assert duty.drive_swing("tt", tmp_path, "h", "n") == duty.DCO_SWING["tt"]
+    monkeypatch.setattr(duty, "dco_swing", failing)
     with pytest.raises(MeasureError):
-        duty.drive_swing("slow_cold", tmp_path, "h", "n")
+        duty.drive_swing(tmp_path, "h", "n")
 
 
-def test_failed_swing_run_fails_the_bench(monkeypatch, tmp_path):
-    def failing(corner, folder, header, netlist):
-        raise MeasureError("the dco does not oscillate")
+@pytest.mark.parametrize("swing", [0.0, -0.4, float("nan")])
+def test_dead_swing_fails(monkeypatch, tmp_path, swing):
+    monkeypatch.setattr(duty, "dco_swing", lambda folder, header, netlist: (swing, 53, 2.996e9))
+    with pytest.raises(MeasureError):
+        duty.drive_swing(tmp_path, "h", "n")
 
-    monkeypatch.setattr(duty, "drive_swing", failing)
+
+def signoff_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+
+
+def test_failed_swing_run_fails_the_bench(monkeypatch, tmp_path):
+    def failing(folder, header, netlist):
+        raise MeasureError("the dco does not oscillate")
+
+    monkeypatch.setattr(duty, "drive_swing", failing)
+    signoff_environment(monkeypatch, tmp_path)
     assert duty.main([]) == 1
+
+
+def test_bench_drives_the_divider_at_the_measured_swing(monkeypatch, tmp_path, capsys):
+    swings = []
+
+    def measure(folder, header, netlist, vdd, swing, first):
+        swings.append(swing)
+        return {"duty_pct": 50.2, "swing_v": swing}
+
+    monkeypatch.setattr(duty, "drive_swing", lambda folder, header, netlist: (1.07, 41, 3.0021e9))
+    monkeypatch.setattr(duty, "measure", measure)
+    signoff_environment(monkeypatch, tmp_path)
+    assert duty.main([]) == 0
+    assert swings == [1.07]
+    output = capsys.readouterr().out
+    assert "swing_v = 1.07" in output and "dco_code = 41" in output and "dco_ghz = 3.0021" in output
 
 
 def fake_simulate(locking, long_hz):
@@ -216,7 +252,71 @@ def test_bench_measures_on_the_code_found(monkeypatch, tmp_path):
 
 
 def test_bench_fails_when_the_long_run_beats(monkeypatch, tmp_path):
-    simulate, _ = fake_simulate({3}, OUTPUT_HZ * 1.005)
+    simulate, calls = fake_simulate({3}, OUTPUT_HZ * 1.005)
     monkeypatch.setattr(duty, "simulate", simulate)
     with pytest.raises(MeasureError):
         duty.measure(tmp_path, "h", "n", VDD, 0.83)
+    assert [call for call in calls if call[1] == duty.STOP] == [(3, duty.STOP), (4, duty.STOP)]
+
+
+def slipping_simulate(long_hz):
+    """A short run that divides on code 5 alone, and long runs at long_hz[code]."""
+    calls = []
+
+    def simulate(folder, name, header, netlist, params):
+        calls.append((params["code"], params["stop"]))
+        code = params["code"]
+        output_hz = (OUTPUT_HZ if code == 5 else OUTPUT_HZ * 0.9) if params["stop"] == duty.CHECK_STOP else long_hz[code]
+        return columns(0.49e-9, 0.505e-9, output_hz=output_hz, stop=params["stop"] + 1e-9)
+
+    return simulate, calls
+
+
+@pytest.mark.parametrize("slip, neighbour", [(0.994, 4), (1.006, 6)])
+def test_slip_after_the_short_run_moves_to_the_neighbour(monkeypatch, tmp_path, slip, neighbour):
+    simulate, calls = slipping_simulate({5: OUTPUT_HZ * slip, neighbour: OUTPUT_HZ})
+    monkeypatch.setattr(duty, "simulate", simulate)
+    assert duty.measure(tmp_path, "h", "n", VDD, 0.83, first=5)["code"] == neighbour
+    assert calls == [(5, duty.CHECK_STOP), (5, duty.STOP), (neighbour, duty.STOP)]
+
+
+def pulling_simulate(long_hz):
+    """Short runs that miss on codes 2 and 3, code 3 reading nearer, and long runs at long_hz[code]."""
+    calls = []
+    short_hz = {3: OUTPUT_HZ * 0.993, 2: OUTPUT_HZ * 1.0077}
+
+    def simulate(folder, name, header, netlist, params):
+        calls.append((params["code"], params["stop"]))
+        code = params["code"]
+        output_hz = short_hz.get(code, OUTPUT_HZ * 0.9) if params["stop"] == duty.CHECK_STOP else long_hz[code]
+        return columns(0.49e-9, 0.505e-9, output_hz=output_hz, stop=params["stop"] + 1e-9)
+
+    return simulate, calls
+
+
+def test_runner_up_gets_a_long_run(monkeypatch, tmp_path):
+    simulate, calls = pulling_simulate({3: OUTPUT_HZ * 0.995, 2: OUTPUT_HZ})
+    monkeypatch.setattr(duty, "simulate", simulate)
+    figures = duty.measure(tmp_path, "h", "n", VDD, 0.83)
+    assert figures["code"] == 2
+    assert calls[-2:] == [(3, duty.STOP), (2, duty.STOP)]
+
+
+def test_bench_fails_when_both_long_runs_beat(monkeypatch, tmp_path):
+    simulate, calls = pulling_simulate({3: OUTPUT_HZ * 0.995, 2: OUTPUT_HZ * 1.005})
+    monkeypatch.setattr(duty, "simulate", simulate)
+    with pytest.raises(MeasureError):
+        duty.measure(tmp_path, "h", "n", VDD, 0.83)
+    assert [call for call in calls if call[1] == duty.STOP] == [(3, duty.STOP), (2, duty.STOP)]
+
+
+@pytest.mark.parametrize("band, code", [(53, 3), (13, 1), (99, 5), (62, 3), (44, 3), (0, 0), (127, 7)])
+def test_first_code_follows_the_dco_band(band, code):
+    assert duty.first_code(band) == code
+
+
+def test_search_starts_on_the_given_code(monkeypatch, tmp_path):
+    simulate, calls = fake_simulate({5}, OUTPUT_HZ)
+    monkeypatch.setattr(duty, "simulate", simulate)
+    assert duty.measure(tmp_path, "h", "n", VDD, 0.83, first=5)["code"] == 5
+    assert calls == [(5, duty.CHECK_STOP), (5, duty.STOP)]
