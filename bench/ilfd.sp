@@ -3,7 +3,7 @@ ilfd bench
 .include netlist.spice
 .include ../spice/chain.spice
 
-.param fin=3e9 amplitude=0.45 source_ohms=200 k0=0 k1=0 k2=0 stop=42n step=8p
+.param fin=3e9 amplitude=0.45 source_ohms=200 k0=0 k1=0 k2=0 stop=32.5n step=8p
 .csparam tstep={step} tstop={stop}
 .options method=trap
 
@@ -42,13 +42,10 @@ cfbclk fb_clk 0 45f
 
 .ic v(outp)=1.3 v(outn)=0.5
 
+* runs are driven through ngspice's pipe, one alter and tran per run
 .control
 set num_threads=1
-tran $&tstep $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata ilfd.dat v(outp) v(outn) v(sourcep) v(sourcen) i(vilfd) i(vbuffer)
-rusage totalcputime
-quit
 .endc
 .end

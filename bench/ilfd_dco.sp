@@ -2,7 +2,7 @@ ilfd bench, dco swing at the corner
 .include header.spice
 .include netlist.spice
 
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=1 stop=10n step=5p
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=1 stop=7n step=8p
 .csparam tstep={step} tstop={stop}
 .options method=trap
 
@@ -37,13 +37,10 @@ cinj_n bufn 0 30f
 
 .ic v(dco_p)=0.75 v(dco_n)=0.65
 
+* runs are driven through ngspice's pipe, one alter and tran per run
 .control
 set num_threads=1
-tran $&tstep $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata ilfd_dco.dat v(dco_p) v(dco_n)
-rusage totalcputime
-quit
 .endc
 .end

@@ -5,10 +5,11 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
-from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO
+from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, WINDOW_HZ
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "ilfd.sp"
@@ -22,20 +23,24 @@ SOURCE_OHMS = 200.0
 DCO_FIRST_CODE = 64
 # a coarse step is 4.0 to 4.6 MHz near 3.0 GHz; the estimate only has to land within a few bands
 DCO_BAND_HZ = 4.3e6
-DCO_STOP = 10e-9
-DCO_SETTLE = 5e-9
+# 7 ns at 8 ps read the swing 0.3 to 1.0 % above a 10 ns run at 5 ps, and the frequency only has to pick a band
+DCO_STOP = 7e-9
+DCO_SETTLE = 3e-9
+DCO_STEP = 8e-12
 
 # 42 steps a cycle of the 3 GHz input
 STEP = 8e-12
 SETTLE = 20e-9
-WINDOW = 20e-9
-# 0.012 output cycles over 20 ns refuses any beat above 0.6 MHz at the output
-PHASE_LIMIT = 0.012
+WINDOW = 12e-9
+STOP = SETTLE + WINDOW + 0.5e-9
+# refuses any beat above 0.6 MHz at the output (0.0072 output cycles over 12 ns)
+BEAT_LIMIT = 0.6e6
+PHASE_LIMIT = BEAT_LIMIT * WINDOW
 
-EDGE_STEP = 60e6
-EDGE_RESOLUTION = 7.5e6
-# the search stops 5 % out and reports that frequency as a bound, well past the 2 % the rows need
-EDGE_REACH = 0.05
+# the limits themselves are always tried, so the resolution only rounds a figure inward
+EDGE_RESOLUTION = 15e6
+# the search stops at the architecture's 4 % and reports that frequency as a bound
+EDGE_REACH = 0.04
 
 # devices of the feedback amplifier whose gates take the tank, cut for the run with the path off
 FEEDBACK_DEVICES = ("xfeedp", "xfeedn")
@@ -73,28 +78,100 @@ def fill(text, includes, params):
     return text
 
 
-def run_deck(deck, folder, name, header, netlist, params, record, includes=None, names=None):
-    """Runs a bench deck in its own folder and returns its waves."""
-    folder = pathlib.Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        text = pathlib.Path(deck).read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {deck}: {error}") from error
-    path = folder / pathlib.Path(deck).name
-    path.write_text(fill(text, {"header.spice": header, "netlist.spice": netlist, **(includes or {})}, params))
-    data = folder / record
-    data.unlink(missing_ok=True)
-    log = folder / "ngspice.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    for line in output.splitlines():
-        if re.search(r"\berror\b|fatal|no such vector|timestep too small|singular matrix", line, re.I):
-            raise MeasureError(f"ngspice failed on {path}: {line.strip()}")
-    if result.returncode != 0 or not data.exists():
-        raise MeasureError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-    return read_wrdata(data, names)
+ERRORS = re.compile(r"\berror\b|fatal|no such vector|timestep too small|singular matrix", re.I)
+
+
+class Session:
+    """ngspice in pipe mode on one filled deck, so that the kit is parsed once for every run of the deck.
+
+    Each run alters sources and runs the deck's own transient again from a fresh operating point.
+    """
+
+    def __init__(self, deck, folder, header, netlist, params, includes=None):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        try:
+            text = pathlib.Path(deck).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read {deck}: {error}") from error
+        self.deck = self.folder / pathlib.Path(deck).name
+        self.deck.write_text(fill(text, {"header.spice": header, "netlist.spice": netlist, **(includes or {})},
+                                  params))
+        self.log = self.folder / "ngspice.log"
+        self.runs = 0
+        self.read = 0
+        try:
+            with open(self.log, "w") as handle:
+                self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, text=True,
+                                                stdin=subprocess.PIPE, stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise MeasureError(f"cannot start ngspice: {error}") from error
+
+    def send(self, commands):
+        self.runs += 1
+        marker = self.folder / f"done{self.runs}"
+        marker.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write("\n".join(commands + [f"shell touch {marker.name}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise MeasureError(f"ngspice on {self.deck} stopped taking commands: {error}") from error
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise MeasureError(f"ngspice on {self.deck} ended (exit {self.process.returncode}), see {self.log}")
+            time.sleep(0.05)
+        self.check()
+
+    def check(self):
+        output = self.log.read_text(errors="replace")
+        for line in output[self.read:].splitlines():
+            if ERRORS.search(line):
+                raise MeasureError(f"ngspice failed on {self.deck}: {line.strip()}")
+        self.read = len(output)
+
+    def run(self, alters, record, names, stop):
+        """Alters the sources, runs the transient and returns the waves written to record."""
+        data = self.folder / record
+        data.unlink(missing_ok=True)
+        self.send([f"alter {line}" for line in alters]
+                  + ["tran $&tstep $&tstop", f"wrdata {record} {' '.join(names)}", "destroy all"])
+        if not data.exists():
+            raise MeasureError(f"ngspice wrote no {record}, see {self.log}")
+        columns = read_wrdata(data, names)
+        if columns["time"][-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"{record} ends at {columns['time'][-1]:g} s, short of {stop:g} s")
+        return columns
+
+    def close(self):
+        """Ends ngspice and reads the whole log again, since its own output reaches the file only at exit."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.read = 0
+        self.check()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        if failure[0] is None:
+            self.close()
+        elif self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def level(source, volts):
+    return f"{source} dc = {volts:g}"
+
+
+def sine(source, offset, amplitude, frequency, phase):
+    return f"@{source}[sin] = [ {offset:g} {amplitude:g} {frequency:g} 0 0 {phase:g} ]"
 
 
 def dco_figures(columns, settle=DCO_SETTLE):
@@ -110,20 +187,33 @@ def dco_figures(columns, settle=DCO_SETTLE):
     return (edges.size - 1) / (edges[-1] - edges[0]), swing
 
 
+def header_vdd(header):
+    try:
+        found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", pathlib.Path(header).read_text(), re.I | re.M)
+    except OSError as error:
+        raise MeasureError(f"cannot read {header}: {error}") from error
+    if len(found) != 1:
+        raise MeasureError(f"{header} sets vdd {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{header}: vdd {found[0]} is not a number") from error
+
+
 def dco_swing(folder, header, netlist):
     """Differential peak swing of the transistor dco on the band nearest 3.0 GHz, and that band."""
+    vdd = header_vdd(header)
+    names = ["v(dco_p)", "v(dco_n)"]
+    with Session(DCO_DECK, folder, header, netlist, {"stop": DCO_STOP, "step": DCO_STEP}) as session:
 
-    def run(code):
-        params = {f"c{bit}": (code >> bit) & 1 for bit in range(7)}
-        params["stop"] = DCO_STOP
-        columns = run_deck(DCO_DECK, folder, f"dco{code}", header, netlist, params, "ilfd_dco.dat",
-                           names=["v(dco_p)", "v(dco_n)"])
-        return dco_figures(columns)
+        def run(code):
+            alters = [level(f"vc{bit}", ((code >> bit) & 1) * vdd) for bit in range(7)]
+            return dco_figures(session.run(alters, f"dco{code}.dat", names, DCO_STOP))
 
-    frequency, swing = run(DCO_FIRST_CODE)
-    code = int(np.clip(round(DCO_FIRST_CODE + (frequency - DCO_HZ) / DCO_BAND_HZ), 0, 127))
-    if code != DCO_FIRST_CODE:
-        frequency, swing = run(code)
+        frequency, swing = run(DCO_FIRST_CODE)
+        code = int(np.clip(round(DCO_FIRST_CODE + (frequency - DCO_HZ) / DCO_BAND_HZ), 0, 127))
+        if code != DCO_FIRST_CODE:
+            frequency, swing = run(code)
     return swing, code, frequency
 
 
@@ -184,7 +274,7 @@ def output_above_third(time, output, source, start=SETTLE):
     return rate * ILFD_RATIO > (inputs.size - 1) / (inputs[-1] - inputs[0])
 
 
-def lock_time(time, output, source, limit=PHASE_LIMIT, tail=20e-9):
+def lock_time(time, output, source, limit=PHASE_LIMIT, tail=WINDOW):
     """First time after which every output edge stays within limit of the final phase."""
     inputs = crossings(time, source, 0.0, rising=True)
     if inputs.size < 2:
@@ -255,17 +345,29 @@ def search_codes(trial, first=3):
     return passing, sorted(tried)
 
 
-def find_edge(locks, centre, direction, step=EDGE_STEP, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):
+def find_edge(locks, centre, limit, direction, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):
     """Last locking frequency from centre outward, and whether the search stopped at its reach while still
-    locked; locks(frequency) -> bool."""
-    inside = centre
-    outside = centre + direction * step
-    while locks(outside):
-        inside = outside
-        outside += direction * step
-        if abs(outside - centre) > reach * centre + 1.0:
-            return inside, True
-    while abs(outside - inside) > resolution:
+    locked; locks(frequency) -> bool, and centre is known to lock.
+
+    The row's limit is tried first, so whether the row holds never rests on the resolution. Beyond a limit
+    that locks the step doubles from the resolution, up to the reach.
+    """
+    end = centre + direction * reach * centre
+    if locks(limit):
+        inside, step = limit, resolution
+        while True:
+            outside = inside + direction * step
+            if direction * (outside - end) >= 0:
+                outside = end
+            if not locks(outside):
+                break
+            inside = outside
+            if inside == end:
+                return inside, True
+            step *= 2
+    else:
+        inside, outside = centre, limit
+    while abs(outside - inside) > resolution + 1.0:
         middle = 0.5 * (inside + outside)
         if locks(middle):
             inside = middle
@@ -288,21 +390,57 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-class Bench:
-    def __init__(self, folder, header, netlist, amplitude, phases=2):
-        self.folder = pathlib.Path(folder)
-        self.injection = str(BENCH / ("ilfd_two_phases.sp" if phases == 2 else "ilfd_one_phase.sp"))
-        self.header = header
-        self.netlist = netlist
+class Bench(Session):
+    def __init__(self, folder, header, netlist, amplitude, vdd, phases=2):
+        injection = str(BENCH / ("ilfd_two_phases.sp" if phases == 2 else "ilfd_one_phase.sp"))
+        params = dict(fin=DCO_HZ, amplitude=amplitude, source_ohms=SOURCE_OHMS, k0=0, k1=0, k2=0, stop=STOP,
+                      step=STEP)
+        super().__init__(DECK, folder, header, netlist, params, {"ilfd_two_phases.sp": injection})
         self.amplitude = amplitude
+        self.vdd = vdd
 
-    def run(self, place, input_hz, code):
-        k0, k1, k2 = bits(code)
-        params = dict(fin=input_hz, amplitude=self.amplitude, source_ohms=SOURCE_OHMS, k0=k0, k1=k1, k2=k2,
-                      stop=SETTLE + WINDOW + 2e-9, step=STEP)
-        name = f"code{code}_{input_hz / 1e6:.1f}mhz"
-        return run_deck(DECK, self.folder / place, name, self.header, self.netlist, params, "ilfd.dat",
-                        {"ilfd_two_phases.sp": self.injection}, WAVES)
+    def trial(self, input_hz, code):
+        alters = [sine("vsourcep", self.vdd / 2, self.amplitude, input_hz, 0),
+                  sine("vsourcen", self.vdd / 2, self.amplitude, input_hz, 180)]
+        alters += [level(f"vk{bit}", value * self.vdd) for bit, value in enumerate(bits(code))]
+        return self.run(alters, f"code{code}_{input_hz / 1e6:.1f}mhz.dat", WAVES, STOP)
+
+
+def measure_bench(bench, chosen, vdd):
+    records = {}
+
+    def trial(code):
+        columns = bench.trial(DCO_HZ, code)
+        records[code] = columns
+        locks = judge(columns)
+        return locks, (not locks) and output_above_third(*signals(columns))
+
+    if chosen is None:
+        passing, tried = search_codes(trial)
+        print("codes tried " + " ".join(map(str, tried)) + ", passing " + " ".join(str(int(ok)) for ok in passing),
+              file=sys.stderr)
+        code = middle_of_longest_run(passing)
+    else:
+        code = chosen
+        if not trial(code)[0]:
+            raise MeasureError(f"code {code} does not divide {DCO_HZ / 1e9:.3f} GHz by exactly 3")
+    print(f"code = {code}")
+
+    columns = records[code]
+    print(f"lock_time_ns = {lock_time(*signals(columns)) * 1e9:.1f}")
+    ilfd_watts, buffer_watts = power(columns, vdd)
+    print(f"ilfd_power_mw = {ilfd_watts * 1e3:.2f}")
+    print(f"buffer_power_mw = {buffer_watts * 1e3:.2f}")
+
+    def locks(frequency):
+        return judge(bench.trial(frequency, code))
+
+    for name, direction, limit in (("low", -1, WINDOW_HZ[0]), ("high", +1, WINDOW_HZ[1])):
+        edge, bound = find_edge(locks, DCO_HZ, limit, direction)
+        print(f"lock_{name}_ghz = {edge / 1e9:.4f}")
+        if bound:
+            print(f"lock_{name}_ghz is a bound: still locked there, the search stops {EDGE_REACH:.0%} out",
+                  file=sys.stderr)
 
 
 def main(argv=None):
@@ -327,42 +465,8 @@ def main(argv=None):
         print(f"dco band {band} at {dco_hz / 1e9:.4f} GHz", file=sys.stderr)
         if arguments.feedback == "off":
             netlist = cut_feedback(netlist, folder)
-        bench = Bench(folder, header, netlist, amplitude=0.5 * swing, phases=arguments.phases)
-
-        records = {}
-
-        def trial(code):
-            columns = bench.run("codes", DCO_HZ, code)
-            records[code] = columns
-            locks = judge(columns)
-            return locks, (not locks) and output_above_third(*signals(columns))
-
-        if arguments.code is None:
-            passing, tried = search_codes(trial)
-            print("codes tried " + " ".join(map(str, tried)) + ", passing " + " ".join(str(int(ok)) for ok in passing),
-                  file=sys.stderr)
-            code = middle_of_longest_run(passing)
-        else:
-            code = arguments.code
-            if not trial(code)[0]:
-                raise MeasureError(f"code {code} does not divide {DCO_HZ / 1e9:.3f} GHz by exactly 3")
-        print(f"code = {code}")
-
-        columns = records[code]
-        print(f"lock_time_ns = {lock_time(*signals(columns)) * 1e9:.1f}")
-        ilfd_watts, buffer_watts = power(columns, vdd)
-        print(f"ilfd_power_mw = {ilfd_watts * 1e3:.2f}")
-        print(f"buffer_power_mw = {buffer_watts * 1e3:.2f}")
-
-        def locks(frequency):
-            return judge(bench.run("edges", frequency, code))
-
-        for name, direction in (("low", -1), ("high", +1)):
-            edge, bound = find_edge(locks, DCO_HZ, direction)
-            print(f"lock_{name}_ghz = {edge / 1e9:.4f}")
-            if bound:
-                print(f"lock_{name}_ghz is a bound: still locked there, the search stops {EDGE_REACH:.0%} out",
-                      file=sys.stderr)
+        with Bench(folder / "runs", header, netlist, 0.5 * swing, vdd, arguments.phases) as bench:
+            measure_bench(bench, arguments.code, vdd)
     except MeasureError as error:
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import os
 import pathlib
 
 import numpy as np
@@ -30,6 +31,7 @@ def test_beat_threshold():
     assert not ilfd.divides_by_three(*waves(INPUT_HZ / 3 + 0.8e6))
     assert not ilfd.divides_by_three(*waves(INPUT_HZ / 3 - 0.8e6))
     assert ilfd.divides_by_three(*waves(INPUT_HZ / 3 + 0.1e6))
+    assert ilfd.divides_by_three(*waves(INPUT_HZ / 3 - 0.4e6))
 
 
 def test_division_by_two_fails():
@@ -48,7 +50,7 @@ def test_quiet_output_fails():
 
 def test_short_record_raises():
     with pytest.raises(MeasureError):
-        ilfd.divides_by_three(*waves(INPUT_HZ / 3, stop=35e-9))
+        ilfd.divides_by_three(*waves(INPUT_HZ / 3, stop=ilfd.SETTLE + ilfd.WINDOW - 1e-9))
 
 
 def test_lock_time_of_decaying_phase():
@@ -79,14 +81,34 @@ def test_no_passing_code_raises():
         ilfd.middle_of_longest_run([False] * 8)
 
 
-@pytest.mark.parametrize("low, high", [(2.95e9, 3.07e9), (2.91e9, 3.02e9)])
+def edges(locks):
+    low = ilfd.find_edge(locks, 3.0e9, 2.94e9, -1)
+    high = ilfd.find_edge(locks, 3.0e9, 3.06e9, +1)
+    return low, high
+
+
+@pytest.mark.parametrize("low, high", [(2.95e9, 3.07e9), (2.91e9, 3.02e9), (2.9995e9, 3.0005e9), (2.931e9, 3.111e9), (2.885e9, 3.0e9)])
 def test_edges_found_on_each_side(low, high):
-    locks = lambda frequency: low <= frequency <= high
-    found_low, low_bound = ilfd.find_edge(locks, 3.0e9, -1)
-    found_high, high_bound = ilfd.find_edge(locks, 3.0e9, +1)
+    (found_low, low_bound), (found_high, high_bound) = edges(lambda frequency: low <= frequency <= high)
     assert low <= found_low <= low + ilfd.EDGE_RESOLUTION
     assert high - ilfd.EDGE_RESOLUTION <= found_high <= high
     assert not low_bound and not high_bound
+
+
+def test_edge_on_the_limit_takes_two_trials():
+    tried = []
+
+    def locks(frequency):
+        tried.append(frequency)
+        return 2.94e9 <= frequency <= 3.06e9
+    (found_low, _), (found_high, _) = edges(locks)
+    assert (found_low, found_high) == (2.94e9, 3.06e9)
+    assert tried == [2.94e9, 2.94e9 - ilfd.EDGE_RESOLUTION, 3.06e9, 3.06e9 + ilfd.EDGE_RESOLUTION]
+
+
+def test_limit_that_fails_is_never_reported():
+    (found_low, _), (found_high, _) = edges(lambda frequency: 2.9401e9 <= frequency <= 3.0599e9)
+    assert found_low > 2.94e9 and found_high < 3.06e9
 
 
 @pytest.mark.parametrize("direction", [-1, +1])
@@ -96,10 +118,11 @@ def test_edge_search_stops_at_its_reach(direction):
     def locks(frequency):
         tried.append(frequency)
         return True
-    edge, bound = ilfd.find_edge(locks, 3.0e9, direction)
+    limit = 3.0e9 + direction * 60e6
+    edge, bound = ilfd.find_edge(locks, 3.0e9, limit, direction)
     assert bound
-    assert edge == pytest.approx(3.0e9 + direction * 2 * ilfd.EDGE_STEP)
-    assert max(abs(frequency - 3.0e9) for frequency in tried) <= ilfd.EDGE_REACH * 3.0e9
+    assert edge == pytest.approx(3.0e9 * (1 + direction * ilfd.EDGE_REACH))
+    assert max(abs(frequency - 3.0e9) for frequency in tried) <= ilfd.EDGE_REACH * 3.0e9 + 1.0
 
 
 def test_bits_order():
@@ -225,3 +248,75 @@ def test_phase_decks_differ_only_in_the_second_gate():
     one = [line for line in (ilfd.BENCH / "ilfd_one_phase.sp").read_text().splitlines() if line.startswith("xilfd")]
     assert two[0].split()[5:7] == ["bufp", "bufn"]
     assert one[0].split()[5:7] == ["bufp", "bufp"]
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import pathlib, sys
+mode = pathlib.Path("mode").read_text().strip() if pathlib.Path("mode").exists() else "good"
+commands = open("commands", "w")
+for line in sys.stdin:
+    commands.write(line)
+    commands.flush()
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "quit":
+        break
+    if words[0] == "tran" and mode == "dies":
+        sys.exit(3)
+    if words[0] == "tran" and mode == "error":
+        print("doAnalyses: TRAN:  Timestep too small", file=sys.stderr, flush=True)
+    if words[0] == "wrdata":
+        stop = 5e-9 if mode == "short" else 10e-9
+        with open(words[1], "w") as record:
+            record.write("time " + " ".join(words[2:]) + "\\n")
+            for index in range(11):
+                record.write(" ".join(["%g" % (stop * index / 10)] + ["0.5"] * (len(words) - 2)) + "\\n")
+    if words[0] == "shell":
+        pathlib.Path(words[2]).touch()
+"""
+
+
+def fake_session(tmp_path, monkeypatch, mode):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").write_text(FAKE_NGSPICE)
+    (binary / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include header.spice\n.include netlist.spice\n.param stop=1n\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "mode").write_text(mode)
+    return ilfd.Session(deck, folder, "/h.spice", "/n.spice", {"stop": 10e-9})
+
+
+def test_session_sends_alters_and_reads_each_run(tmp_path, monkeypatch):
+    with fake_session(tmp_path, monkeypatch, "good") as session:
+        first = session.run([ilfd.level("vk0", 1.8)], "one.dat", ["v(a)"], 10e-9)
+        second = session.run([ilfd.sine("vsourcep", 0.9, 0.6, 3.06e9, 180)], "two.dat", ["v(a)"], 10e-9)
+    assert first["time"][-1] == pytest.approx(10e-9) and second["v(a)"][0] == 0.5
+    sent = (tmp_path / "run" / "commands").read_text().splitlines()
+    assert sent[0] == "alter vk0 dc = 1.8"
+    assert "alter @vsourcep[sin] = [ 0.9 0.6 3.06e+09 0 0 180 ]" in sent
+    assert sent[-1] == "quit"
+
+
+@pytest.mark.parametrize("mode", ["error", "dies", "short"])
+def test_session_failures_raise(tmp_path, monkeypatch, mode):
+    with pytest.raises(MeasureError):
+        with fake_session(tmp_path, monkeypatch, mode) as session:
+            session.run([], "one.dat", ["v(a)"], 10e-9)
+
+
+@pytest.mark.parametrize("text, vdd", [(".param vdd=1.71\n", 1.71), ("* fast\n.PARAM VDD = 1.89\n", 1.89)])
+def test_header_vdd(tmp_path, text, vdd):
+    (tmp_path / "header.spice").write_text(text)
+    assert ilfd.header_vdd(tmp_path / "header.spice") == vdd
+
+
+@pytest.mark.parametrize("text", ["* none\n", ".param vdd=1.8\n.param vdd=1.7\n", ".param vdd=high\n"])
+def test_header_vdd_refuses_a_bad_header(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        ilfd.header_vdd(tmp_path / "header.spice")
