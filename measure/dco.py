@@ -14,21 +14,31 @@ from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "dco.sp"
 
-# the step is held fixed so that the frequency warp of the trapezoidal rule can be taken out
-STEP = 5e-12
+# The step is held fixed so that the frequency warp of the trapezoidal rule can be taken out. At 10 ps the
+# corrected frequency of a settled band lies within 40 kHz of a 5 ps run.
+STEP = 10e-12
 EDGE = 100e-12
-START = 30e-9
-# a coarse unit switched off drags the frequency for about 10 ns while its plates are pulled up through the poly
 SETTLE = 10e-9
-JUMP_SETTLE = 30e-9
-FINE_SETTLE = 12e-9
-# the tank swing dips for a few ns when every coarse bit turns over, and the buffer can give a runt pulse
-TAP_SETTLE = 12e-9
-WINDOW = 11.5e-9
+START_SETTLE = 3e-9
+# The swing rises when every coarse bit turns off at once, and the tap divides cleanly from the switch on.
+# The bottom end, where the swing would dip and the buffer give a runt pulse, starts from the operating point.
+TAP_SETTLE = 3e-9
+TAP_MARGIN = 0.3e-9
+# A unit switched off drags the frequency down while its plates are pulled up through the poly, by about
+# 90 kHz a unit 3 ns after the switch, decaying with about 3 ns. A unit switched on settles within about 3 ns.
+ON_SETTLE = 3e-9
+# The jump from the top end to the first band, up to 350 MHz at fast, rings down with about 1 ns and still
+# leaves 5 MHz at 3.5 ns, which the fine range of that band would take up.
+JUMP_SETTLE = 8e-9
+FINE_SETTLE = 5e-9
+DRAG_AT = 3e-9
+DRAG_TIME = 3.2e-9
+UNIT_DRAG_HZ = 90e3
+DRAG_LIMIT_HZ = 250e3
+# two cycles of the divider's load a window
+BAND_CYCLES = 6
 MARGIN = 4
 FIT_LIMIT = 200e-6
-LONGEST_TAIL = 400e-9
-TAP_PERIODS = 3.1
 
 CELLS = ("dco", "bias", "dco_buffer", "ilfd", "tap")
 ABOVE = ("tap",)
@@ -276,19 +286,24 @@ def measure_window(data, window, vdd, cycles=TAP_RATIO):
 
 
 def tap_miscounts(data, window, vdd):
-    """Tap periods that do not hold exactly 32 buffer cycles, plus periods missing altogether."""
+    """Tap periods, rising edge to rising edge and falling to falling, that do not hold exactly 32 buffer
+    cycles, plus periods missing altogether."""
     begin, end = window
     time_axis = data["time"]
     inside = (time_axis >= begin) & (time_axis <= end)
     clock = crossings(time_axis[inside], data["bp"][inside], vdd / 2, rising=True)
-    taps = crossings(time_axis[inside], data["tap"][inside], vdd / 2, rising=True)
-    if clock.size < 3 * TAP_RATIO:
+    if clock.size < TAP_RATIO + 1:
         raise MeasureError(f"buffer gives {clock.size} edges between {begin:g} and {end:g} s")
     expected = (clock.size - 1) // TAP_RATIO - 1
-    lengths = [int(np.count_nonzero((clock > first) & (clock <= second)))
-               for first, second in zip(taps[:-1], taps[1:])]
+    lengths = []
+    whole = 0
+    for rising in (True, False):
+        taps = crossings(time_axis[inside], data["tap"][inside], vdd / 2, rising=rising)
+        found = [int(np.count_nonzero((clock > first) & (clock <= second))) for first, second in zip(taps[:-1], taps[1:])]
+        lengths += found
+        whole = max(whole, len(found))
     wrong = sum(1 for length in lengths if length != TAP_RATIO)
-    return wrong + max(0, expected - len(lengths)), len(lengths)
+    return wrong + max(0, expected - whole), len(lengths)
 
 
 def fit_bands(points):
@@ -328,19 +343,45 @@ def carry(code):
     return ones
 
 
-def window_codes(low, high):
-    """Codes that pin every carry met between low and high, each by its pair nearest the middle."""
-    middle = (low + high) / 2
-    chosen = {}
-    for code in range(low, high):
-        bits = carry(code)
-        if bits not in chosen or abs(code + 0.5 - middle) < abs(chosen[bits] + 0.5 - middle):
-            chosen[bits] = code
-    codes = set()
-    for code in chosen.values():
-        codes.update((code, code + 1))
-    codes.add(int(round(middle)))
-    return sorted(codes)
+def chain_codes(low, high):
+    """Codes whose bits span every band from low to high, in two chains that only ever add bits.
+
+    The highest carry between low and high splits the bands. Below it the chain clears low bits from the
+    code just under the carry until it reaches low, and above it the chain starts at the carry and adds only
+    the bits that the lower chain does not already hold.
+    """
+    if not 0 <= low <= high <= COARSE_TOP:
+        raise MeasureError(f"bands {low} to {high} out of range")
+    if low == high:
+        return [low], []
+    split = (high ^ low).bit_length() - 1
+    boundary = high >> split << split
+    below = []
+    cleared = 0
+    while True:
+        code = (boundary - 1) & ~((1 << cleared) - 1)
+        below.append(code)
+        if code <= low:
+            break
+        cleared += 1
+    above = [boundary]
+    for bit in range(cleared, (high - boundary).bit_length()):
+        above.append(above[-1] | 1 << bit)
+    return below[::-1], above
+
+
+def units_off(before, after):
+    """Coarse units switched off from one code to the next; bit k holds 2^k units."""
+    return before & ~after
+
+
+def settle_time(before, after):
+    """Wait after a code change until the drag of the units switched off is under DRAG_LIMIT_HZ."""
+    settle = ON_SETTLE if before.fine == after.fine else FINE_SETTLE
+    off = units_off(before.coarse, after.coarse)
+    if off:
+        settle = max(settle, DRAG_AT + DRAG_TIME * math.log(max(1.0, off * UNIT_DRAG_HZ / DRAG_LIMIT_HZ)))
+    return settle
 
 
 def predict(found, frequency_hz):
@@ -351,28 +392,155 @@ def predict(found, frequency_hz):
     return (1 / frequency_hz ** 2 - 1 / top ** 2) / slope
 
 
-def measure_segments(data, segments, windows, vdd, summary):
+def measure_segments(data, segments, windows, vdd, summary, cycles=TAP_RATIO):
     results = []
     for segment, window in zip(segments, windows):
         if not segment.measured:
             continue
-        result = measure_window(data, window, vdd)
+        result = measure_window(data, window, vdd, cycles)
         results.append((segment.coarse, segment.fine, result["frequency"]))
         summary["swing"].append(result["swing"])
         summary["power"].append(result["power"])
         if segment.tap:
             wrong, periods = tap_miscounts(data, window, vdd)
-            if periods < 2:
-                raise MeasureError(f"tap gave {periods} whole periods on band {segment.coarse}")
+            if periods < 1:
+                raise MeasureError(f"tap gave no whole period on band {segment.coarse}")
             summary["tap"] += wrong
             summary["tap_periods"] += periods
     return results
 
 
+def check_code(base, high):
+    """A code above base, reached by adding bits, that repeats a bit weight the chains measured already,
+    so that the fit is left one code to spare."""
+    code = base
+    for bit in reversed(range(COARSE_BITS)):
+        if not code >> bit & 1 and code | 1 << bit <= high:
+            code |= 1 << bit
+    if code == base:
+        free = [bit for bit in range(COARSE_BITS) if not base >> bit & 1]
+        if not free:
+            return None
+        code = base | 1 << free[0]
+    return code
+
+
+def band_plan(first, last):
+    """Segments of the bands, fine range first, in an order that switches units off only at the carry."""
+    below, above = chain_codes(first, last)
+    codes = below + above
+    extra = check_code(codes[-1], last)
+    if extra is not None:
+        codes.append(extra)
+    return [Segment(below[0], FINE_UNITS, 0.0)] + [Segment(code, 0, 0.0) for code in codes]
+
+
+class Transient:
+    """One transient that runs a segment at a time, pausing so the next can be chosen from the waves."""
+
+    def __init__(self, session, workdir, vdd):
+        self.session = session
+        self.workdir = Path(workdir)
+        self.vdd = vdd
+        self.segments = []
+        self.windows = []
+        self.now = 0.0
+        self.started = False
+        self.data = None
+
+    def advance(self, until):
+        held = self.segments + [Segment(self.segments[-1].coarse, self.segments[-1].fine, 1e-6, measured=False)]
+        load_codes(self.session, held, self.vdd)
+        if self.started:
+            self.session.run("delete all", f"stop when time > {until:g}", "resume")
+        else:
+            self.session.run(f"stop when time > {until:g}", f"tran {STEP:g} {until + 1e-6:g} 0 {STEP:g}")
+            self.started = True
+        self.data = save_waves(self.session, self.workdir / "dco.dat", until)
+        self.now = float(self.data["time"][-1])
+
+    def segment(self, segment, settle, ready, cycles):
+        """Holds the codes of segment from now until ready(data, begin) gives no further time to wait.
+
+        The first pause is placed where cycles of the last measured period would end.
+        """
+        begin = self.now
+        segment.settle = settle
+        self.segments.append(segment)
+        wanted = begin + settle + 1e-9
+        if self.data is not None:
+            edges = dco_edges(self.data, self.data["time"][-1] - 2e-9)
+            if edges.size > 2:
+                wanted = begin + settle + (cycles + 1) * float(np.mean(np.diff(edges))) + TAP_MARGIN
+        for _ in range(8):
+            segment.length = 1e-6
+            self.advance(wanted)
+            later = ready(self.data, begin + settle)
+            if later is None:
+                break
+            wanted = max(later, self.now + STEP)
+        else:
+            raise MeasureError(f"band {segment.coarse}/{segment.fine} never gave its cycles")
+        segment.length = self.now + 2 * STEP - begin
+        self.now = begin + segment.length
+        self.windows.append((begin + settle, self.now))
+
+
+def dco_edges(data, begin):
+    inside = data["time"] >= begin
+    return crossings(data["time"][inside], data["vd"][inside], 0.0, rising=True)
+
+
+def cycles_ready(cycles):
+    """Wait until cycles whole dco cycles lie after the settle."""
+    def ready(data, begin):
+        edges = dco_edges(data, begin)
+        if edges.size > cycles:
+            return None
+        if edges.size < 3:
+            return data["time"][-1] + 1e-9
+        period = float(np.mean(np.diff(edges)))
+        return edges[-1] + (cycles + 1 - edges.size) * period + TAP_MARGIN
+    return ready
+
+
+def tap_ready(vdd):
+    """Wait until one whole tap period, between edges of either sense, and a tap period of dco cycles lie
+    after the settle.
+
+    A tap that stops dividing is waited for only as long as three of its periods would take, and is then counted.
+    """
+    def ready(data, begin):
+        inside = data["time"] >= begin
+        edges = dco_edges(data, begin)
+        now = float(data["time"][-1])
+        if edges.size > 3 * TAP_RATIO:
+            return None
+        if edges.size < 3:
+            return now + 1e-9
+        tap_period = TAP_RATIO * float(np.mean(np.diff(edges)))
+        waits = []
+        for rising in (True, False):
+            taps = crossings(data["time"][inside], data["tap"][inside], vdd / 2, rising=rising)
+            if taps.size > 1:
+                waits.append(None)
+            elif taps.size == 1:
+                waits.append(taps[0] + tap_period + TAP_MARGIN)
+        if None in waits:
+            if edges.size > TAP_RATIO:
+                return None
+            return edges[-1] + (TAP_RATIO + 1 - edges.size) * tap_period / TAP_RATIO + TAP_MARGIN
+        if waits:
+            return min(waits)
+        return now + tap_period / 2 + TAP_MARGIN
+    return ready
+
+
 def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz=None):
     """Both ends of the range with the tap, then the bands near the window, in one transient.
 
-    The run pauses after the ends, so the bands can be chosen from them without a second start-up.
+    The run pauses after every segment, so each lasts only as long as its cycles need and the bands can be
+    chosen from the ends without a second start-up.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -383,27 +551,25 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
     session = Ngspice(DECK, workdir / "ngspice.log", cwd=workdir)
     try:
         # the kick must sit on the operating point, or the slow bias nodes take a step
+        bottom = Segment(COARSE_TOP, 0, 0.0, tap=with_tap)
+        load_codes(session, [bottom, Segment(COARSE_TOP, 0, 1e-6, measured=False)], vdd)
         output = session.run("op", "print v(dco_p) v(dco_n)")
         levels = re.findall(r"^v\(dco_[pn]\)\s*=\s*(\S+)", output, re.M)
         if len(levels) != 2:
             raise MeasureError("operating point of the tank not found")
         common = (float(levels[0]) + float(levels[1])) / 2
         session.run(f"alterparam kick_cm={common:.4f}", "reset")
+        run = Transient(session, workdir, vdd)
 
-        # range ends, the tap counted at both
-        top_length = TAP_PERIODS * TAP_RATIO / 3.0e9 if with_tap else START
-        bottom_length = TAP_PERIODS * TAP_RATIO / 2.3e9 if with_tap else WINDOW + SETTLE
-        ends = [
-            Segment(0, FINE_UNITS, 3e-9 + top_length, settle=3e-9, tap=with_tap),
-            Segment(COARSE_TOP, 0, TAP_SETTLE + bottom_length, settle=TAP_SETTLE, tap=with_tap),
-        ]
-        pause = sum(segment.length for segment in ends)
-        ends.append(Segment(COARSE_TOP, 0, 1e-9, measured=False))
-        windows, _ = load_codes(session, ends, vdd)
-        session.run(f"stop when time > {pause:g}", f"tran {STEP:g} {pause + LONGEST_TAIL:g} 0 {STEP:g}")
-        data = save_waves(session, workdir / "ends.dat", pause)
+        # Range ends, the bottom first from the operating point, so only the top follows a jump of every bit.
+        # The first pause comes after half a tap period, when an edge of the tap fixes where a whole period ends.
+        ends_ready = tap_ready(vdd) if with_tap else cycles_ready(TAP_RATIO)
+        first_pause = TAP_RATIO // 2 if with_tap else TAP_RATIO
+        run.segment(bottom, START_SETTLE, ends_ready, first_pause)
+        top = Segment(0, FINE_UNITS, 0.0, tap=with_tap)
+        run.segment(top, TAP_SETTLE if with_tap else settle_time(bottom, top), ends_ready, first_pause)
         found = {(coarse, fine): frequency
-                 for coarse, fine, frequency in measure_segments(data, ends, windows, vdd, summary)}
+                 for coarse, fine, frequency in measure_segments(run.data, run.segments, run.windows, vdd, summary)}
 
         # bands near the window, or near the target
         if target_hz is None:
@@ -414,17 +580,14 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
         last = min(COARSE_TOP, int(math.ceil(predict(found, low_hz))) + MARGIN)
         if first >= last:
             raise MeasureError("range ends give no bands near the window")
-        codes = sorted(window_codes(first, last), reverse=True)
-        near = [Segment(code, 0, SETTLE + WINDOW) for code in codes]
-        near[0] = Segment(codes[0], 0, JUMP_SETTLE + WINDOW, settle=JUMP_SETTLE)
-        near += [Segment(first, FINE_UNITS, FINE_SETTLE + WINDOW, settle=FINE_SETTLE),
-                 Segment(last, FINE_UNITS, FINE_SETTLE + WINDOW, settle=FINE_SETTLE)]
-        windows, stop = load_codes(session, ends + near, vdd)
-        if stop > pause + LONGEST_TAIL:
-            raise MeasureError(f"{len(near)} band segments do not fit the run")
-        session.run("delete all", f"stop when time > {stop:g}", "resume")
-        data = save_waves(session, workdir / "bands.dat", stop)
-        points = measure_segments(data, near, windows[len(ends):], vdd, summary)
+        ends = len(run.segments)
+        for index, segment in enumerate(band_plan(first, last)):
+            settle = settle_time(run.segments[-1], segment)
+            if index == 0:
+                settle = max(settle, JUMP_SETTLE)
+            run.segment(segment, settle, cycles_ready(BAND_CYCLES), BAND_CYCLES)
+        near = run.segments[ends:]
+        points = measure_segments(run.data, near, run.windows[ends:], vdd, summary, cycles=BAND_CYCLES)
     finally:
         session.close()
 
@@ -432,7 +595,7 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
     if residual > FIT_LIMIT:
         raise MeasureError(f"band fit misses a measured band by {residual * 1e6:.0f} ppm")
     summary.update(found=found, points=points, fit=frequency, residual=residual, first=first, last=last,
-                   plan=[(segment.coarse, segment.fine, *window) for segment, window in zip(ends + near, windows)])
+                   plan=[(segment.coarse, segment.fine, *window) for segment, window in zip(run.segments, run.windows)])
     return summary
 
 

@@ -17,10 +17,10 @@ OUTPUTS = [f"q{i}" for i in range(TDC_STAGES // 2)] + ["sign"] + [f"q{i}" for i 
 TAPS = len(OUTPUTS)
 SIGN_TAP = 8
 
-# The bench steps the time difference once per 3 ns cycle instead of the loop's 10 ns, to save run time.
+# The bench steps the time difference once per 2.5 ns cycle instead of the loop's 10 ns, to save run time.
 # Each falling edge leaves a tap before the next rising edge reaches it, and every flop has decided
 # before the next cycle starts, so the shorter cycle does not change the thresholds.
-PERIOD = 3e-9
+PERIOD = 2.5e-9
 # The saturated points run in the loop's own 10 ns cycle with the feedback high for 4 ns, as from the /5,
 # because the flops hold their outputs on floating nodes between measurements.
 HOLD_PERIOD = 10e-9
@@ -31,15 +31,15 @@ TAIL = 3e-9
 QUIET = 1e-9
 EDGE = 200e-12
 HOLD_AFTER = 2e-9
-POINTS_PER_STEP = 4
-# The fine sweep reaches well past the estimated end taps, so a second run is seldom needed. A tap threshold
-# moves by up to about 3 ps with the flop's last decision, so points from a run with another history can cross.
-WINDOW_STEPS = 10.5
+POINTS_PER_STEP = 3
+# The fine sweep reaches a step and a half past the estimated end taps, so a second run is seldom needed. A tap
+# threshold moves by up to about 3 ps with the flop's last decision, so points from a run with another history can cross.
+WINDOW_STEPS = 9.5
 # At fast a 10 ps ceiling on the time step moved thresholds by up to 4.6 ps against a 2.5 ps run, so the
 # fine sweep steps at most one vernier step or 7 ps, which stays within one sweep point of that run.
 FINE_STEP = 7e-12
 SCOUT_STEP = 20e-12
-OUTSIDE_PS = (200, 300, 400)
+OUTSIDE_PS = (200, 400)
 SCOUT_SPACING = 20e-12
 SCOUT_ATTEMPTS = 4
 FAILURES = ("simulation interrupted", "timestep too small", "singular matrix", "no such vector")
@@ -187,8 +187,8 @@ def read_sweep(path, vdd, cycles, held=0):
     levels = np.array([sample(time, columns[f"v({name})"], read_late) for name in OUTPUTS]).T
     early = np.array([sample(time, columns[f"v({name})"], read_early) for name in OUTPUTS]).T
     bits = levels > vdd / 2
-    undecided = int(np.sum((levels > 0.2 * vdd) & (levels < 0.8 * vdd)))
-    late = int(np.sum(np.any(bits != (early > vdd / 2), axis=1)))
+    undecided = np.sum((levels > 0.2 * vdd) & (levels < 0.8 * vdd), axis=1)
+    late = np.any(bits != (early > vdd / 2), axis=1)
 
     current = columns["i(vtdc)"]
     quiet = time > time[-1] - QUIET
@@ -200,8 +200,10 @@ def read_sweep(path, vdd, cycles, held=0):
     return {
         "dt": fb_edges - ref_edges,
         "bits": bits,
-        "undecided": undecided,
-        "late": late,
+        "undecided": int(np.sum(undecided)),
+        "late": int(np.sum(late)),
+        "undecided_cycles": undecided,
+        "late_cycles": late,
         "leakage": leakage,
         "average": average,
     }
@@ -300,14 +302,18 @@ def fine_points(low, high, step):
 
 
 def sweep_targets(offset, step):
-    """Fine points over the range and a step beyond, then coarse points out past twice the range."""
-    fine = fine_points(offset - WINDOW_STEPS * step, offset + WINDOW_STEPS * step, step)
-    outside = []
-    for side in (-1, 1):
-        for fraction in (1.5, 2.2):
-            outside.append(offset + side * fraction * SIGN_TAP * step)
-        outside.extend(side * np.array(OUTSIDE_PS) * 1e-12)
-    return fine, np.array(outside)
+    """Fine points over the range and a step and a half beyond it on both sides."""
+    return fine_points(offset - WINDOW_STEPS * step, offset + WINDOW_STEPS * step, step)
+
+
+def far_targets():
+    """Held points far outside the range on both sides, which need no estimate of it.
+
+    The late side comes first, because the first follows a short cycle and an early feedback edge there
+    would leave the short cycle's outputs less than HOLD_AFTER to settle.
+    """
+    far = np.array(OUTSIDE_PS) * 1e-12
+    return np.concatenate([far, -far])
 
 
 def extension(thresholds, fine_dt, step):
@@ -331,16 +337,26 @@ def main():
     workdir, header, netlist, vdd = environment()
     workdir.mkdir(parents=True, exist_ok=True)
     cpu_total = 0.0
+    runs = []
 
-    # scout the range, moving the window until codes inside the range turn up
+    # Scout the range, moving the window until codes inside the range turn up. The saturated points, held
+    # for a whole loop cycle, ride on the first scouting run, whose coarse step does not matter that far
+    # from every threshold. The fine sweep's own ends check the sign just outside the range.
     centre, spacing, skew = 0.0, SCOUT_SPACING, 0.0
+    far = far_targets()
     for attempt in range(SCOUT_ATTEMPTS):
         pins = centre + spacing * np.arange(-6, 7)
+        held = far if attempt == 0 else np.array([])
+        delays = np.concatenate([pins, held])
         name = f"tdc_scout{attempt}"
-        data, cpu = simulate_sweep(workdir, name, lambda limit: deck(header, netlist, vdd, pins - skew, workdir / f"{name}.txt", limit),
+        data, cpu = simulate_sweep(workdir, name, lambda limit: deck(header, netlist, vdd, delays - skew, workdir / f"{name}.txt", limit, held=held.size),
                                    SCOUT_STEP)
         cpu_total += cpu
-        scout = read_sweep(data, vdd, pins.size)
+        runs.append((name, cpu))
+        scout = read_sweep(data, vdd, delays.size, held=held.size)
+        if attempt == 0:
+            far_sweep = {key: scout[key][pins.size:] for key in ("dt", "bits", "late_cycles", "undecided_cycles")}
+        scout = {key: scout[key][:pins.size] for key in ("dt", "bits")}
         skew = float(np.mean(scout["dt"] - (pins - skew)))
         try:
             offset, step = scout_fit(scout["dt"], scout["bits"])
@@ -351,22 +367,26 @@ def main():
         centre, spacing = next_window(scout["dt"], codes(scout["bits"]), spacing)
 
     # fine sweep at the pins, widened once if an end threshold sits at its edge
-    fine, outside = sweep_targets(offset, step)
+    fine = sweep_targets(offset, step)
     ceiling = min(FINE_STEP, step)
-    targets = np.concatenate([fine, outside]) - skew
+    targets = fine - skew
     data, cpu = simulate_sweep(workdir, "tdc_sweep",
-                               lambda limit: deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", limit, held=outside.size),
+                               lambda limit: deck(header, netlist, vdd, targets, workdir / "tdc_sweep.txt", limit),
                                ceiling)
     cpu_total += cpu
-    sweep = read_sweep(data, vdd, targets.size, held=outside.size)
-    dt, bits = sweep["dt"], sweep["bits"]
-    late, undecided = sweep["late"], sweep["undecided"]
+    runs.append(("tdc_sweep", cpu))
+    sweep = read_sweep(data, vdd, targets.size)
+    dt = np.concatenate([sweep["dt"], far_sweep["dt"]])
+    bits = np.vstack([sweep["bits"], far_sweep["bits"]])
+    late = sweep["late"] + int(np.sum(far_sweep["late_cycles"]))
+    undecided = sweep["undecided"] + int(np.sum(far_sweep["undecided_cycles"]))
     result = transfer(dt, bits)
     more = extension(result["thresholds"], dt[:fine.size], step)
     if more.size:
         data, cpu = simulate_sweep(workdir, "tdc_sweep_more",
                                    lambda limit: deck(header, netlist, vdd, more - skew, workdir / "tdc_sweep_more.txt", limit), ceiling)
         cpu_total += cpu
+        runs.append(("tdc_sweep_more", cpu))
         extra = read_sweep(data, vdd, more.size)
         dt, bits = np.concatenate([dt, extra["dt"]]), np.vstack([bits, extra["bits"]])
         late, undecided = late + extra["late"], undecided + extra["undecided"]
@@ -388,6 +408,8 @@ def main():
     print(f"undecided_outputs = {undecided}")
     print(f"power_mw = {power_at_reference(sweep['leakage'], sweep['average'], vdd) * 1e3:.4f}")
     print(f"cpu_s = {cpu_total:.1f}")
+    for name, seconds in runs:
+        print(f"# run {name} cpu {seconds:.1f} s", file=sys.stderr)
     for tap, value in enumerate(result["thresholds"]):
         print(f"# tap {tap:2d} threshold {value * 1e12:8.2f} ps", file=sys.stderr)
 

@@ -33,8 +33,8 @@ def tank(weights, fine_unit=0.15e-15, fixed=1.53e-12):
 
 
 def summary_from(frequency, first, last):
-    points = [(code, 0, frequency(code, 0)) for code in dco.window_codes(first, last)]
-    points += [(first, 64, frequency(first, 64)), (last, 64, frequency(last, 64))]
+    points = [(segment.coarse, segment.fine, frequency(segment.coarse, segment.fine))
+              for segment in dco.band_plan(first, last)]
     fit, residual = dco.fit_bands(points)
     return dict(fit=fit, residual=residual, first=first, last=last)
 
@@ -76,6 +76,15 @@ def test_tap_dividing_by_32_has_no_miscount():
     data = waves(3.0e9, length=40e-9, step=2e-12)
     wrong, periods = dco.tap_miscounts(data, (0.0, 40e-9), 1.8)
     assert periods >= 2 and wrong == 0
+
+
+def test_tap_counts_both_senses():
+    data = waves(3.0e9, length=40e-9, step=2e-12)
+    wrong, periods = dco.tap_miscounts(data, (0.0, 25e-9), 1.8)
+    assert wrong == 0 and periods == 2
+    # rising edges at 10.2 and 20.8 ns, falling at 4.8 and 15.5 ns
+    wrong, periods = dco.tap_miscounts(data, (0.0, 16e-9), 1.8)
+    assert wrong == 0 and periods == 1
 
 
 def test_tap_dividing_by_31_miscounts_every_period():
@@ -138,10 +147,62 @@ def test_overlap_is_the_worst_carry(short_bit):
     assert figures["overlap_pct"] == pytest.approx(100 * 0.1 / 1.4, abs=1.0)
 
 
-def test_window_codes_pin_every_carry():
-    codes = dco.window_codes(45, 80)
-    for bits in {dco.carry(code) for code in range(45, 80)}:
-        assert any(dco.carry(code) == bits and code + 1 in codes for code in codes)
+@pytest.mark.parametrize("low, high", [(33, 72), (60, 100), (90, 127), (10, 50), (63, 64), (0, 127), (100, 120)])
+def test_chains_only_add_bits_and_span_every_band(low, high):
+    below, above = dco.chain_codes(low, high)
+    for chain in (below, above):
+        for before, after in zip(chain[:-1], chain[1:]):
+            assert dco.units_off(before, after) == 0 and after > before
+    assert below[0] <= low and above[0] == below[-1] + 1 and above[0] <= high
+    weights = [5.3e-15 * 2 ** k * (1.03 if k == 3 else 1.0) for k in range(7)]
+    summary = summary_from(tank(weights), low, high)
+    for code in range(low, high + 1):
+        assert summary["fit"](code, 64) == pytest.approx(tank(weights)(code, 64), rel=1e-9)
+
+
+def test_band_plan_spares_one_code_and_switches_units_off_only_at_the_carry():
+    plan = dco.band_plan(33, 72)
+    assert [(segment.coarse, segment.fine) for segment in plan] == [
+        (32, 64), (32, 0), (48, 0), (56, 0), (60, 0), (62, 0), (63, 0), (64, 0), (72, 0)]
+    off = [dco.units_off(before.coarse, after.coarse) for before, after in zip(plan[:-1], plan[1:])]
+    assert off == [0, 0, 0, 0, 0, 0, 63, 0]
+
+
+def test_settle_follows_the_units_switched_off():
+    carry = dco.settle_time(dco.Segment(63, 0, 0.0), dco.Segment(64, 0, 0.0))
+    back = dco.settle_time(dco.Segment(64, 0, 0.0), dco.Segment(72, 0, 0.0))
+    fine = dco.settle_time(dco.Segment(32, 64, 0.0), dco.Segment(32, 0, 0.0))
+    expected = dco.DRAG_AT + dco.DRAG_TIME * math.log(63 * dco.UNIT_DRAG_HZ / dco.DRAG_LIMIT_HZ)
+    assert carry == pytest.approx(expected)
+    assert 10e-9 < carry < 16e-9
+    assert back == dco.ON_SETTLE
+    assert fine == dco.FINE_SETTLE
+
+
+def test_tap_ready_waits_for_a_whole_period_of_either_sense():
+    data = waves(3.0e9, length=40e-9, step=2e-12)
+    ready = dco.tap_ready(1.8)
+    tap_period = 32 / 3.0e9
+    assert ready(data, 0.0) is None
+    early = {name: values[data["time"] <= 0.6 * tap_period] for name, values in data.items()}
+    later = ready(early, 0.0)
+    assert later is not None and 0.6 * tap_period < later < 1.6 * tap_period
+
+
+def test_tap_that_stops_is_waited_for_three_periods_then_counted():
+    data = waves(3.0e9, length=40e-9, step=2e-12)
+    data["tap"] = np.zeros(data["time"].size)
+    ready = dco.tap_ready(1.8)
+    assert ready(data, 0.0) is None
+    short = {name: values[data["time"] <= 20e-9] for name, values in data.items()}
+    assert ready(short, 0.0) > 20e-9
+
+
+def test_cycles_ready_places_the_end_after_the_cycles():
+    data = waves(3.0e9, length=1.5e-9, step=1e-12)
+    later = dco.cycles_ready(6)(data, 0.0)
+    assert later == pytest.approx(7 / 3.0e9 + dco.TAP_MARGIN, abs=0.1e-9)
+    assert dco.cycles_ready(3)(data, 0.0) is None
 
 
 def test_chosen_codes_keep_the_fine_code_near_the_middle():

@@ -132,6 +132,22 @@ def test_extension_only_on_the_short_side():
     assert np.all(more < fine.min())
 
 
+def test_sweep_targets_reach_past_the_range_on_both_sides():
+    offset, step = 2e-12, 8e-12
+    fine = tdc.sweep_targets(offset, step)
+    assert fine.min() == pytest.approx(offset - 9.5 * step)
+    assert fine.max() == pytest.approx(offset + 9.5 * step)
+    assert np.diff(fine) == pytest.approx(step / tdc.POINTS_PER_STEP)
+
+
+def test_far_targets_reach_past_twice_the_range_on_both_sides():
+    far = tdc.far_targets()
+    assert sorted(far) == pytest.approx(sorted(-far))
+    assert far.min() == pytest.approx(-400e-12) and far.max() == pytest.approx(400e-12)
+    assert np.all(np.abs(far) >= 200e-12)
+    assert far[0] > 0
+
+
 def test_power_scales_to_the_reference_period():
     vdd = 1.8
     leakage, average = 1e-6, 101e-6
@@ -210,6 +226,7 @@ def test_read_sweep_output_lost_in_a_held_cycle(tmp_path):
     sweep = tdc.read_sweep(path, 1.8, len(skews), held=1)
     assert list(tdc.codes(sweep["bits"])) == [4, 0]
     assert sweep["late"] == 1
+    assert list(sweep["late_cycles"]) == [False, True]
 
 
 def test_read_sweep_missing_column_fails(tmp_path):
