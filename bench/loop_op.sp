@@ -96,6 +96,10 @@ xana vdd 0 ref_in clk_out_p clk_out_n c0 c1 c2 c3 c4 c5 c6
 cload_p clk_out_p 0 50f
 cload_n clk_out_n 0 50f
 
+* a gigaohm from every node gives the held dynamic stages of the chain and the tap a dc path,
+* without which the operating point at fast fails gmin and source stepping
+.options rshunt=1e9
+
 .control
 set num_threads=1
 op

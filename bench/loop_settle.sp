@@ -178,11 +178,29 @@ echo "alignment_start = $&late_start"
 echo "reference_period = $&late_period"
 delete all
 alter @vlate[pulse] = [ 0 $&vdd_level $&late_start $&ref_edge $&ref_edge $&late_high $&late_period ]
+
+* the run ends end_margin after the last compared edge, or hold_cycles after the lock flag rises
+let run_end = late_start + (compared_cycles - 1) * late_period + end_margin
+if late_start < 0 or run_end > stop_time
+  let run_end = stop_time
+end
+stop when time > $&run_end
+stop when v(locked) > $&half_vdd
 resume
+let flag_time = time[length(time) - 1]
+if flag_time < run_end - end_margin
+  let hold_end = flag_time + hold_cycles * late_period + end_margin
+  if hold_end < run_end
+    let run_end = hold_end
+  end
+  delete all
+  stop when time > $&run_end
+  resume
+end
 
 wrdata loop_edges.dat v(ref_clk) v(fb_clk) v(locked)
 let supply_current = 1
-meas tran supply_current avg i(vdd) from=$&power_from to=$&stop_time
+meas tran supply_current avg i(vdd) from=$&power_from to=$&run_end
 echo "supply_current = $&supply_current"
 rusage totaltime
 .endc

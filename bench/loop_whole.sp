@@ -149,7 +149,7 @@ xobserve locked locked_seen observe 0 bank_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_clk) v(fb_clk) v(locked) v(xana.dco_p) v(xana.dco_n) i(vdd)
+save v(ref_clk) v(fb_clk) v(tap_clk) v(locked) v(xana.dco_p) v(xana.dco_n) i(vdd)
 stop when time > $&pause_time
 tran 2p $&stop_time 0 $&max_step uic
 
@@ -178,11 +178,18 @@ echo "alignment_start = $&late_start"
 echo "reference_period = $&late_period"
 delete all
 alter @vlate[pulse] = [ 0 $&vdd_level $&late_start $&ref_edge $&ref_edge $&late_high $&late_period ]
+
+* the run ends end_margin after the last compared edge
+let run_end = late_start + (compared_cycles - 1) * late_period + end_margin
+if late_start < 0 or run_end > stop_time
+  let run_end = stop_time
+end
+stop when time > $&run_end
 resume
 
-wrdata loop_edges.dat v(ref_clk) v(fb_clk) v(locked)
+wrdata loop_edges.dat v(ref_clk) v(fb_clk) v(tap_clk) v(locked)
 let supply_current = 1
-meas tran supply_current avg i(vdd) from=$&power_from to=$&stop_time
+meas tran supply_current avg i(vdd) from=$&power_from to=$&run_end
 echo "supply_current = $&supply_current"
 rusage totaltime
 .endc

@@ -3,14 +3,16 @@ model loop, phase-domain analog blocks around the logic
 .include model_fit.param
 .include phase_analog.cir
 .param stop=100u
-.param detune=0 detune_at=1 detune_until=2 shift=0 shift_at=1 ref_start=0.25
+.param detune=0 detune_at=1 detune_until=2 shift=0 shift_at=1 ref_start=0.25 move=0 move_at=1
 * until_lock=1 ends the run on the lock flag
 .param until_lock=0
 
 vdd vdd 0 {vdd}
 
 * reference at the tdc and the logic, stepped in frequency at shift_at
-vshift shift 0 pwl(0 0 {shift_at} 0 {shift_at + 1n} {shift})
+* move_at starts a 5 ns pulse of frequency that brings every later edge move seconds earlier
+vshift shift moved pwl(0 0 {shift_at} 0 {shift_at + 1n} {shift})
+vmove moved 0 pwl(0 0 {move_at} 0 {move_at + 0.5n} {move / 4.5n} {move_at + 4.5n} {move / 4.5n} {move_at + 5n} 0)
 nreference vdd 0 shift ref_phase ref_clk phase_reference_model
 .model phase_reference_model phase_reference start={ref_start}
 

@@ -61,8 +61,11 @@ UNLOCKABLE_STOP = 80e-6
 TRACE = re.compile(r"loop_trace((?:\s+-?\d+){15})")
 TRACE_FIELDS = ("cycle", "rst_n", "error_half", "fine", "locked", "coarse", "ilfd", "state", "loss",
                 "monitor_freq", "monitor_ratio", "cal_error", "hops", "tap_count", "chain_count")
-ALIGN_ATTEMPTS = 5
 ALIGN_TOLERANCE = 0.5e-12
+# the reference is moved by a pulse of frequency from 1 to 6 ns after the restart edge, which keeps its
+# phase moving forward and clear of the next edge for moves of -4.5 to +3.5 ns
+MOVE_DELAY = 1e-9
+MOVE_RANGE = (-4.5e-9, 3.5e-9)
 
 # registers and their reset values
 DEFAULT_KP = 1.25
@@ -518,7 +521,7 @@ def reference_edges(data, period=plan.REF_PERIOD):
 
 
 def run_model(folder, params, stop, warm=None, writes=(), detune=0.0, detune_at=1.0, detune_until=2.0, shift=0.0,
-              shift_at=1.0, ref_start=0.25, until_lock=False):
+              shift_at=1.0, ref_start=0.25, until_lock=False, move=0.0, move_at=1.0):
     """One run of bench/model_loop.sp; the trace, the reference edge times and the tdc time differences."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -535,7 +538,7 @@ def run_model(folder, params, stop, warm=None, writes=(), detune=0.0, detune_at=
     log = run_deck(folder, "model_loop", {"stop": stop, "detune": detune, "detune_at": detune_at,
                                           "detune_until": detune_until, "shift": shift,
                                           "shift_at": shift_at, "ref_start": ref_start,
-                                          "until_lock": int(until_lock)})
+                                          "until_lock": int(until_lock), "move": move, "move_at": move_at})
     data = read_wrdata(data_path, ["v(ref_phase)", "v(fb_phase)", "v(locked_a)"])
     edges, errors = reference_edges(data)
     trace = read_trace(log)
@@ -683,31 +686,34 @@ def first_compared(trace, start=0):
 
 def run_from_state(folder, params, codes, phase_error_ps, cycles, kp=1.25, ki=1 / 64, gear=True, shift=0.0,
                    shift_cycle=0):
-    """The model from a warm start at the given codes, its first compared feedback edge phase_error_ps
-    late, for the given number of reference cycles; the per-cycle tdc time difference in ps.
+    """The model from a warm start at the given codes for the given number of reference cycles, with the
+    edge before its first compared one (row 0, whose word the filter skips) phase_error_ps ahead of the
+    feedback edge; the tdc time difference of rows 1 on, in ps.
 
-    The reference phase is moved until the first compared difference is within half a picosecond.
+    As in the transistor decks, only the reference is moved, and only after the chain restart, so the
+    restart falls where it fell in the unmoved run and row 0 holds the given error.
     """
     writes = [(RESET_RELEASE + 3 * plan.REF_PERIOD, REG_GAINS, gain_word(kp, ki))]
     if not gear:
         writes.append((RESET_RELEASE + 4 * plan.REF_PERIOD, REG_GEAR, BAND_UNITS << 8))
-    start_phase = 0.25
-    for attempt in range(ALIGN_ATTEMPTS):
-        stop = RESET_RELEASE + (16 + cycles) * plan.REF_PERIOD
-        trace, edges, errors = run_model(Path(folder) / f"attempt{attempt}", params, stop, warm=codes,
-                                         writes=writes, ref_start=start_phase)
-        first = first_compared(trace)
-        miss = errors[first] - phase_error_ps * 1e-12
-        if abs(miss) < ALIGN_TOLERANCE:
-            break
-        start_phase -= miss / plan.REF_PERIOD
-    else:
-        raise MeasureError(f"the first compared edge stays {miss * 1e12:.2f} ps from its target")
+    stop = RESET_RELEASE + (16 + cycles) * plan.REF_PERIOD
+    trace, edges, errors = run_model(Path(folder) / "unmoved", params, stop, warm=codes, writes=writes)
+    first = first_compared(trace)
+    move = phase_error_ps * 1e-12 - errors[first - 1]
+    move_at = edge_time(edges, first - 2) + MOVE_DELAY
+    if not MOVE_RANGE[0] < move < MOVE_RANGE[1]:
+        raise MeasureError(f"the reference would have to move {move * 1e9:.2f} ns after the restart")
+    shift_at = 1.0
     if shift:
-        stop = edge_time(edges, first + shift_cycle) + (cycles - shift_cycle + 1) * plan.REF_PERIOD
-        trace, edges, errors = run_model(Path(folder) / "shifted", params, stop, warm=codes, writes=writes,
-                                         ref_start=start_phase, shift=shift,
-                                         shift_at=edge_time(edges, first + shift_cycle) + 1e-9)
+        shift_at = edge_time(edges, first + shift_cycle) - move + 1e-9
+        stop = shift_at + (cycles - shift_cycle + 1) * plan.REF_PERIOD
+    trace, edges, errors = run_model(Path(folder) / "moved", params, stop, warm=codes, writes=writes, move=move,
+                                     move_at=move_at, shift=shift, shift_at=shift_at)
+    if first_compared(trace) != first:
+        raise MeasureError("moving the reference changed the restart")
+    miss = errors[first - 1] - phase_error_ps * 1e-12
+    if abs(miss) > ALIGN_TOLERANCE:
+        raise MeasureError(f"row 0 lies {miss * 1e12:.2f} ps from its target after the move")
     sequence = errors[first:first + cycles] * 1e12
     if sequence.size < cycles:
         raise MeasureError(f"{sequence.size} compared cycles, {cycles} wanted")

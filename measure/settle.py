@@ -14,6 +14,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|interrupted due to e
                      r"|no such file|cannot open|could not find", re.I | re.M)
 # ngspice can print its progress text on the same line in front of a trace line
 TRACE = re.compile(r"loop_trace((?: -?\d+)+)")
+# The logic's output is buffered apart from ngspice's, so a breakpoint note can land inside a trace
+# line. These notes are cut out before the trace is read.
+NOTES = re.compile(r"\d+ : condition met: stop[^\n]*\n(?:doAnalyses: pause requested\n)?\s*(?:tran )?"
+                   r"simulation interrupted\n|Reducing trtol to 1 for xspice 'A' devices\n"
+                   r"|Doing analysis at TEMP = [^\n]*\n")
 TRACE_FIELDS = ("cycle", "rst_n", "error_half", "fine", "locked", "coarse", "ilfd", "state", "loss",
                 "monitor_freq", "monitor_ratio", "cal_error", "hops", "tap_count", "chain_count")
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -119,7 +124,7 @@ def echoed(text, name):
 
 def read_trace(text):
     """Per-cycle lines of the logic as an integer array, one row a reference edge."""
-    rows = [[int(word) for word in match.split()] for match in TRACE.findall(text)]
+    rows = [[int(word) for word in match.split()] for match in TRACE.findall(NOTES.sub("", text))]
     if not rows:
         raise MeasureError("the logic printed no loop_trace line")
     width = len(rows[0])
@@ -230,6 +235,11 @@ RESTART_TIME = plan.REF_START + plan.RESTART_INDEX * plan.EARLY_PERIOD
 PAUSE = RESTART_TIME + 13.5e-9
 
 
+# time run after the last compared reference edge, for its feedback edge and its trace line
+END_MARGIN = 2e-9
+# the settling run ends this many cycles after its lock flag rises, one whole loss-of-lock window
+HOLD_CYCLES = 16
+
 # the phase model has no time constant of its own to resolve, and the tdc's edges set their own steps
 SETTLE_STEP = 100e-12
 DCO_FROM = 48e-9
@@ -251,6 +261,9 @@ def run_parameters(vdd, cycles, phase_error, frequency_scale=1.0):
         "late_period": plan.REF_PERIOD,
         "late_high": plan.REF_PERIOD / 2 - plan.REF_EDGE,
         "stop_time": stop,
+        "compared_cycles": cycles,
+        "end_margin": END_MARGIN,
+        "hold_cycles": HOLD_CYCLES,
         "pause_time": PAUSE,
         "max_step": plan.LOOP_STEP,
         "restart_time": restart_time,

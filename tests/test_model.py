@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -288,6 +289,65 @@ def test_param_lines_need_every_parameter():
     broken["tdc_step"] = float("nan")
     with pytest.raises(MeasureError):
         model.param_lines(broken)
+
+
+# model run from the transistor run's state
+
+def fake_runner(natural, moves_reference=True, calls=None):
+    """A stand-in for run_model: reference edges every 10 ns, the restart on row 7, and fb - ref
+    errors that a move of the reference after move_at shifts by the move."""
+    def run(folder, params, stop, warm=None, writes=(), move=0.0, move_at=1.0, shift=0.0, shift_at=1.0, **_):
+        if calls is not None:
+            calls.append({"move": move, "move_at": move_at, "shift_at": shift_at})
+        edges = 10e-9 * np.arange(30) + 2.5e-9
+        errors = np.array(natural, dtype=float)
+        if moves_reference:
+            errors = errors + np.where(edges > move_at, move, 0.0)
+        states = [0] * 3 + [7] * 5 + [8] * 22
+        return trace_with({"state": states}, length=30), edges, errors
+    return run
+
+
+def test_run_from_state_sets_row_zero_and_moves_only_after_the_restart(monkeypatch, tmp_path):
+    natural = 400e-12 - 2e-12 * np.arange(30)
+    calls = []
+    monkeypatch.setattr(model, "run_model", fake_runner(natural, calls=calls))
+    sequence = model.run_from_state(tmp_path, {}, {"coarse": 53, "fine": 19, "ilfd": 3}, 20.0, 10)
+    first = 9
+    move = 20e-12 - natural[first - 1]
+    assert calls[1]["move"] == pytest.approx(move)
+    assert calls[1]["move_at"] == pytest.approx(10e-9 * (first - 2) + 2.5e-9 + model.MOVE_DELAY)
+    assert sequence == pytest.approx((natural[first:first + 10] + move) * 1e12)
+    assert sequence[0] == pytest.approx(18.0)
+
+
+def test_run_from_state_fails_when_the_move_does_not_reach_row_zero(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "run_model", fake_runner(np.full(30, 400e-12), moves_reference=False))
+    with pytest.raises(MeasureError):
+        model.run_from_state(tmp_path, {}, {"coarse": 53, "fine": 19, "ilfd": 3}, 20.0, 10)
+
+
+@pytest.mark.parametrize("natural", [4.6e-9, -3.6e-9])
+def test_run_from_state_refuses_a_move_past_the_next_edge(monkeypatch, tmp_path, natural):
+    monkeypatch.setattr(model, "run_model", fake_runner(np.full(30, natural)))
+    with pytest.raises(MeasureError):
+        model.run_from_state(tmp_path, {}, {"coarse": 53, "fine": 19, "ilfd": 3}, 20.0, 10)
+
+
+def test_move_pulse_of_the_model_deck_holds_the_move():
+    line = next(line for line in (model.ROOT / "bench" / "model_loop.sp").read_text().splitlines()
+                if line.startswith("vmove "))
+    move, move_at = -2e-9, 80e-9
+    body = line[line.index("pwl(") + 4:line.rindex(")")]
+    numbers = []
+    for word in re.findall(r"\{[^}]*\}|[^\s{}]+", body):
+        expression = re.sub(r"(\d)n\b", r"\1e-9", word.strip("{}"))
+        numbers.append(eval(expression, {"move": move, "move_at": move_at}))
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) >= 0)
+    area = np.sum(np.diff(times) * (levels[1:] + levels[:-1]) / 2)
+    assert area == pytest.approx(move)
+    assert times[-1] - move_at == pytest.approx(5e-9)
 
 
 # agreement

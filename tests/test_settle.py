@@ -179,6 +179,8 @@ def test_run_parameters_place_the_pause_before_the_compared_edge():
     assert values["restart_time"] == pytest.approx(plan.REF_START + plan.RESTART_INDEX * plan.EARLY_PERIOD)
     assert values["restart_time"] + plan.REF_PERIOD < values["pause_time"] < values["restart_time"] + 2 * plan.REF_PERIOD
     assert values["stop_time"] == pytest.approx(values["pause_time"] + 10e-9 + 12 * plan.REF_PERIOD + 2e-9)
+    assert values["compared_cycles"] == 12
+    assert 0 < values["end_margin"] < plan.REF_PERIOD / 2
     tap_end = values["dco_from"] + values["tap_rises"] * plan.TAP_RATIO / plan.DCO_HZ
     dco_end = values["dco_from"] + values["dco_rises"] / plan.DCO_HZ
     assert tap_end < values["pause_time"] and dco_end < values["pause_time"]
@@ -225,3 +227,15 @@ def test_trace_behind_progress_text():
     text = "Reference value :  1.66386e-11" + trace_line(7, error_half=-2) + "\n" + trace_line(8) + "\n"
     trace = settle.read_trace(text)
     assert trace[:, 0].tolist() == [7, 8] and trace[0, 2] == -2
+
+
+def test_trace_line_split_by_a_breakpoint_note():
+    line = "loop_trace 96 1 -1 26 1 108 5 9 0 0 0 0 0 0 0\n"
+    text = (line + "loop_trac9 : condition met: stop  when time > 9.988e-07\ndoAnalyses: pause requested\n\n"
+            "simulation interrupted\ne 97 1 -1 24 1 108 5 9 0 0 0 0 0 0 0\n")
+    trace = settle.read_trace(text)
+    assert trace[:, 0].tolist() == [96, 97]
+    assert trace[1, 3] == 24
+    with pytest.raises(MeasureError):
+        settle.read_trace(line + "loop_trac9 : something else\ne 97 1 -1 24 1 108 5 9 0 0 0 0 0 0 0\n"
+                          + "loop_trace 98 1 -1 24 1 108 5 9 0 0 0 0 0 0 0\n")
