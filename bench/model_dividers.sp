@@ -43,10 +43,19 @@ cpad ref_in 0 300f
 xref vdd 0 ref_in ref_clk ref_buffer
 cref_clk ref_clk 0 40f
 
-* feedback into the tdc through two inverters, as from the chain
+* copy of the divider output stage, so the stop edge has the chain's own shape
+.subckt model_fit_fb vdd vss a y
+xna m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpb y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+.ends model_fit_fb
+
+* feedback into the tdc through the divider output stage, loaded as fb_clk in the analog top level
 vfb fb_source 0 pulse(0 {vdd} {1n + advance} 100p 100p {0.4 * period - 100p} {period + slide})
-xfb_a fb_source fb_mid vdd 0 bank_driver
-xfb_b fb_mid fb_tdc vdd 0 bank_driver
+rfb fb_source fb_in 50
+xfb vdd 0 fb_in fb_tdc model_fit_fb
+cfb_tdc fb_tdc 0 30f
 xtdc vdd 0 ref_clk fb_tdc q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sign tdc
 
 .control
