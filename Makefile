@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fourclk.toml
 
-.PHONY: all setup sim test pytest signoff pending clean
+.PHONY: all setup sim step test pytest signoff pending clean
 
 all: cosim osdi
 
@@ -29,6 +29,11 @@ sim: setup all
 	grep -E '^(whole_|loop bench failed)' $(SIM_DIR)/whole.log; \
 	cp $(SIM_DIR)/lock_transient.png build/lock_transient.png && echo "lock transient: build/lock_transient.png"; \
 	exit $$status
+
+# frequency-step bench (agree_frequency), about 50 CPU minutes a corner, outside the sign-off configuration
+STEP_CORNER := tt
+step: setup all
+	signoff sim signoff/step.toml step --corner $(STEP_CORNER)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
