@@ -66,7 +66,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The amplifier alone cannot give the ILFD its range at slow and fast.
      - fails ilfd_low, ilfd_high, ilfd_core_window
      - Hold the core's oscillation current flat over the corners and size the injection for fast and fast-hot.
-     - ilfd bench: tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.0375, fast code 5 from 2.925 to past 3.120, fast-hot code 5 from 2.970 to 3.045, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (doc/failures.rst). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt); standard-threshold switches restored 1.13 V. The core current spread over corners and crossings is 0.84 to 1.18 of typical with the resistor mix, against 0.86 to 1.07 for the shared bias alone. Rows unmet at slow and both crossings.
+     - ilfd bench: tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.0375, fast code 5 from 2.925 to past 3.120, fast-hot code 5 from 2.970 to 3.045, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt); standard-threshold switches restored 1.13 V. The core current spread over corners and crossings is 0.84 to 1.18 of typical with the resistor mix, against 0.86 to 1.07 for the shared bias alone. Rows unmet at slow and both crossings.
    * - R12
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out

@@ -79,7 +79,7 @@ ILFD pulled the shared bias
    The ILFD's start-up and lock moved vbp by 10 mV for more than 30 ns, which moved the DCO by megahertz (it pushes by about 35 MHz a mA of tail current). The bench gives the ILFD a bias of its own, and the top level gives the DCO a bias generator of its own.
 
 Tap runt pulse at fast
-   One tap period was counted as 31 right after every coarse bit switched at once, because the swing dips and the buffer gives a runt pulse. Tap counting starts 12 ns after that switch.
+   One tap period was counted as 31 right after every coarse bit switched at once, because the swing dips and the buffer gives a runt pulse. The dco bench now measures the bottom end first from the operating point and then the top end, where the tap divides cleanly from the first edge (see Bands read low after units switch off).
 
 Bias, dividers and buffers
 --------------------------
@@ -343,6 +343,27 @@ Spur survey ran past the end of its record
 Tap and chain decks lacked the split leaves
    bench/blocks_tap.sp and bench/blocks_chain.sp still included only the levels from before tap_input, chain_sync and tspc_div2_flop were split into leaf files, so both stopped with an unknown subcircuit at every corner. Both decks now include the leaves.
 
+Bands read low after units switch off
+   After coarse units switch off, the frequency reads low and creeps up for 10 to 15 ns, because the plates of those units are pulled up through the poly (3.7 MHz low 4.5 ns after 63 units switched off at the 63-to-64 carry, decaying with about 3 ns). A uniform 10 ns wait before each band cost most of the 25 CPU minutes of the dco bench and still left the band after a large carry 0.1 to 0.4 MHz low. The bench now measures the bands in two chains that only add bits, so units switch off only once, at the highest carry in the window, and waits there for the drag of the units switched off to fall under 250 kHz. Elsewhere it waits 3 ns.
+
+Jump to the first band rang into the fine range
+   The jump from the top end to the first band (350 MHz at fast) still left 5 MHz 3.5 ns after the switch, and the fine range of that band, measured there, read 205 kHz a unit instead of about 135. The first band after the top end waits 8 ns.
+
+Tap runt and the order of the ends
+   The runt pulse that the tap counted right after every coarse bit switched at once comes with the swing dip at the bottom end. The bench starts at the bottom end from the operating point and then jumps to the top end, where the differential swing rises from 1.13 to 1.48 V and the tap divides cleanly from the first edge (tt, and no miscount at fast and the four crossings). Each end is held for one whole tap period of either sense.
+
+Fine step read low with a uniform wait
+   The earlier bench measured the fine end of a band 12 ns after switching on all 64 fine units, whose gates settle with a similar drag, and read 130.1 kHz at tt. Two bands held for 20 ns give 129.6 kHz at 3.023 GHz, which is 135.1 kHz at the highest judged band when scaled with f cubed. The chained bench reads 136.6 kHz.
+
+Short cycle left no time to read
+   At a 2.5 ns cycle a held point with the feedback edge 400 ps early, right after a short cycle 120 ps late, left the short cycle's outputs less than the 2 ns that the bench waits before reading them. The held points start on the late side.
+
+Step ceiling against ngspice's own step control
+   The fine sweep at a 20 ps ceiling with trtol=1 took 183 CPU seconds against 294 at the 7 ps ceiling and moved the tt thresholds by up to 1.8 ps, about one sweep point. It was not checked at fast, where a 10 ps ceiling once moved thresholds by 4.6 ps, so the bench keeps the 7 ps ceiling.
+
+Late outputs at slow
+   At slow the tdc bench counts outputs that still change more than 2 ns after the later edge: 3 with the 2.5 ns cycle and 2 with the former 3 ns cycle, with thresholds within 0.02 ps of each other (step_max 9.61 and 9.62 ps). The count is printed and judged by no row, and it stays open.
+
 ILFD feedback amplifier and range
 ---------------------------------
 
@@ -365,7 +386,19 @@ Stand-in drive
    The stand-in in front of the DCO buffer swung 0.45 V a side at every corner. The bench now runs the transistor DCO at the corner first (a mid band, then the band nearest 3.0 GHz estimated from it) and drives the buffer with half of its differential peak swing a side, behind 200 ohm. A start of 0.3 V either side of 0.7 V stopped ngspice with a time step too small at fast, so the tank starts 0.05 V either side, and it settles within 6 ns.
 
 ILFD bench over its time limit at fast
-   At fast the range reached past 3.12 GHz, the edge search kept stepping out towards its 15 % reach, and signoff stopped the bench at its 20 minutes. The search now stops 5 % out and prints the last locking frequency as a bound.
+   At fast the range reached past 3.12 GHz, the edge search kept stepping out towards its 15 % reach, and signoff stopped the bench at its 20 minutes. The search now stops 4 % out, the architecture's aim, and prints the last locking frequency as a bound.
+
+ILFD bench over its CPU time
+   The bench took 10.5 to 12.1 CPU minutes a corner against the 5 that the architecture gives it. Every run was an ngspice process of its own, which parsed the kit again (about 5 s of a 35 s run), every divider run lasted 42 ns, and the two DCO runs lasted 10 ns at a 5 ps step. The edge search stepped 60 MHz out from 3.0 GHz and then halved down to 7.5 MHz, so it took 4 to 5 runs a side at tt although both edges lay on the limits. Each deck now runs in one ngspice session in pipe mode, with the sources changed by ``alter`` and a fresh operating point for every run. A divider run is 32.5 ns, judged over 12 ns after 20 ns of settling at the same 0.6 MHz beat limit, and the DCO runs are 7 ns at 8 ps. The edge search tries the row limit first and then doubles outward from 15 MHz up to the architecture's 4 %, so the row verdict never rests on the resolution. On the present netlist the bench took 197, 295 and 408 CPU seconds at tt, slow and fast (295 s at tt under ``signoff sim``, on a busier machine). It gives the same code and edges as before at tt (3, 2.940 and 3.060 GHz), and at slow the high edge reads 3.045 GHz against 3.0375 GHz. That 3.045 GHz run is marginal in both benches. It reads 0.97 of the beat limit in the new bench, and 1.07 over the same 12 ns window and 1.31 over 20 ns in a run of the old bench on the same netlist. At fast the low edge reads 2.910 GHz against 2.925 GHz in the last CI run, and the old bench on the same netlist also locks at 2.910 GHz (0.12 of the limit), so that move does not come from the bench. Fast still takes more than 5 minutes, because its range is wide and the search follows it out to 4 % on both sides (13 divider runs).
+
+Shorter settling failed slow locks
+   Before the runs were shortened, the stored runs of the last tt run and of the first slow run of attempt 4 were judged again over shorter spans. Every pass and fail kept its verdict with 20 ns of settling and a 12 ns window. With 16 ns of settling, code 1 at 3.0 GHz at slow, which locks after 14.6 ns, read a 0.64 MHz beat and failed, so the settling stays at 20 ns. A beat just outside the edge shows less over a shorter window (3.045 GHz at slow in that run read 1.41 times the limit over 12 ns and 1.79 over 20 ns).
+
+Slow range, attempt 4: whole tail on the shared bias
+   All 200 tail units were put on the shared bias, with the resistor reference kept for the feedback amplifier alone. At slow code 1 locked from 3.000 to 3.0375 GHz, as before (old bench). At tt code 3 locked only from 2.955 to 3.045 GHz against 2.940 to 3.060, and the divider drew 5.54 mW against 6.39 mW, so the shared units alone carry less current at tt than the mix. At fast code 5 locked from 2.940 to 3.105 GHz against 2.925 to past 3.12 (old bench). Not kept.
+
+Slow range, attempt 4: stronger injection drive
+   The driver of each DCO buffer phase was doubled (nfet w=24, pfet w=48), which sharpens the gate edges of the 64 um injection switches, and the range widened at every corner. At tt code 3 locked from 2.9325 GHz (2.940 before) to 3.060 GHz, at fast code 5 from 2.9025 to 3.136 GHz, both on the 7.5 MHz search, and at slow 3.045 GHz locked with a beat of 0.12 of the limit against 0.97 without the change. On the bench's 15 MHz grid all three corners read the same as without the change (2.940 to 3.060, 3.000 to 3.045 and 2.910 to past 3.120 GHz). The buffer drew 4.13 mW at tt against 3.39 mW and the architecture's 4 mW. Not kept. The slow range still misses both limits, because code 1 covers only about 1.5 % there while the tank codes are 2.5 to 3 % apart, and drive strength alone does not close that gap.
 
 Output buffer and duty bench
 ----------------------------
@@ -396,6 +429,21 @@ Chain include missing in the dividers' deck
 
 Latch between the phases lost the operating point with mismatch
    The cross-coupled pair between yp and yn, kept from the first buffer, and the two duty loops, which hold both sides at mid-supply in the operating point, left ngspice unable to find the operating point of the duty deck in mismatch samples at slow. Gmin and source stepping failed and the transient operating point ran for many minutes. The pair is removed, since each side's duty loop now sets its own duty, and source stepping converges.
+
+Feedback branch half-clocked the chain in a slow sample
+   In slow mismatch sample 22 the self-biased first inverter of the feedback branch rested at 0.92 V, on the threshold of the skewed second inverter, so fq sat at 0.88 V and fb_out at 0.50 V. The chain's flops, clocked half on, stopped gmin and source stepping, and the duty deck's operating point ran into its time-out. A pull-up of three times the bias resistor on the first inverter's input now holds fp 0.2 to 0.3 V below mid-supply at rest, so fq rests at the rail and fb_out at 10 uV in that sample. The second inverter is no longer skewed (its nfet went from 0.42 to 1 um), which raised fb_out's duty at slow from 39.4 to 45.2 % and brought its rising edge from 183 to 115 ps after clk_out_p's. The dummy branch has the same change.
+
+Divider kick stopped the operating point at fast
+   The duty deck started the divider with ``.ic`` on its tank nodes (1.3 and 0.5 V). At fast that drove the coil's dc current through the transient's operating point, which then failed gmin and source stepping, and the transient operating point ran past the time-out. The duty loops were not the cause: the deck's plain operating point converged at fast in 2.5 s, and with the output buffer and chain removed the .ic still failed (it failed with as little as 0.18 V across the tank). The deck now has no kick, and the divider starts from the injection.
+
+Short runs caught the divider still pulling in
+   Without the kick the divider on code 3 at tt reads 0.994 of a third of the input over 6 to 12 ns and locks only by about 16 ns. In tt mismatch sample 11 the search then took code 2 as the nearest, whose long run beat, and the bench gave no figure. When the long run on the nearest code fails, the nearest other code that was tried now gets a long run before the bench gives up.
+
+Operating point of the analog part at fast
+   The loop bench's operating point (bench/loop_op.sp) at fast failed gmin and source stepping with the old output buffer, without it, and with the new one. The held TSPC stages of the chain and the tap have dynamic nodes with no dc path, and the tap's input stage rests at 0.86 V, half clocking the tap's first stage. With ``.options rshunt=1e9`` and the new output buffer the operating point converges by dynamic gmin stepping in 16 to 18 s at fast (17 s at tt, where it took 38 s without the shunt). The shunt moves the DCO's bias nodes by at most 12 mV and leaves the held flops in other, equally valid states.
+
+No tank code at the slow-cold and fast-hot crossings
+   At the crossings the duty bench gives no figure at slow-cold (codes 1 and 2 read 1.012 and 0.983 of a third of the input) and at fast-hot (code 4 beats at about 1.014, and code 5 locks for 8 ns and then slips to 0.992 by 28 ns), because 3.0 GHz falls between two tank codes of the divider. The output buffer itself holds its duty there: its own bench, driven at 1 GHz, reads 50.28 % at slow-cold and 49.79 % at fast-hot. The divider's range at the crossings stays open.
 
 Loop and step benches on the new logic
 --------------------------------------
@@ -434,4 +482,56 @@ Dividers' fitting run ended before the feedback edge at slow
    The model's fitting deck of the output buffer and chain released the chain's restart a second time at 31 ns and stopped at 41 ns. At slow, with the output buffer's duty loops, the first feedback edge after that release came at 41.1 ns, so the fit stopped with "no feedback edge after the release" and the model and loop benches gave no figure at slow in the clean-clone run. The deck now stops at 46 ns, and the model and loop benches at slow then ran through (lock_time 140 us with cal_error, monitor 5.31 us, jitter 1.25 ps, loop locked).
 
 Operating point of the whole loop at fast
-   At fast the operating point of the analog part at the preset codes failed gmin and source stepping, and ngspice was still in its transient operating point 50 minutes later, so the loop bench gives no figure there. The duty bench fails the same way at fast. The output buffer's duty loops hold its inverters at mid-supply at DC, which leaves the chain's clock input between the rails. Not fixed: holding the chain's clock input at a rail through a weak device, or a nodeset of the loops, are the next trials.
+   At fast the operating point of the analog part at the preset codes failed gmin and source stepping, and ngspice was still in its transient operating point 50 minutes later, so the loop bench gives no figure there. The duty bench fails the same way at fast. The output buffer's duty loops hold its inverters at mid-supply at DC, which leaves the chain's clock input between the rails. The output buffer was not the only cause, and the fix is under Operating point of the analog part at fast below.
+
+Model run moved the chain restart with the reference
+   agree_phase read 54 % at tt. The model's run from the transistor run's state moved the reference's starting phase until its row 1 matched the transistors' row 1, so the chain restart moved with the reference and the model read its first used TDC word at another error than the transistors did (15 against 18 ps in the first loop's tt data). The model now runs once unmoved and once with the reference alone moved by a 5 ns pulse of frequency that starts 1 ns after the restart edge, as bench/loop_whole.sp moves only the reference after its pause. Row 0, the edge whose word the filter skips, then holds exactly the transistors' row 0 error (within 0.5 ps), and rows 1 to 10 are compared.
+
+TDC offset of the model against the loop's TDC
+   With the restart fixed, agree_phase still read 53.8 % at tt, 52.3 % at slow and 43.2 % at fast (loop bench, model against schematic). The dividers' fitting run puts the model TDC's sign threshold at +9.6 ps at tt and +9.3 ps at slow, with steps of 6.35 and 7.72 ps. The transistor TDC's own words in the ten cycles bracket its sign threshold between -2.2 and +0.4 ps at tt, between -6.0 and -2.1 ps at slow and between +1.8 and +2.0 ps at fast (fitted +8.3 ps) (at slow 2.5 steps at 12.5 to 20.4 ps, 0.5 at -2.1 ps, -0.5 at -6.0 ps). The model therefore reads 1.5 steps where the transistors read 3.5 at tt, kicks the fine code by 6 units instead of 15, and settles near +9 ps where the transistors pass through -5 ps (tt) and -11 ps (slow). The likely cause is the stop edge. The fitting run drives the TDC's stop input through two bank drivers, a 69 ps edge (20 to 80 %, slow), while in the loop the chain's last TSPC stage drives fb_clk with a 132 ps edge, so the stop arrives at a different point of its crossing. The fine gain agrees within 3 % at tt (127 kHz a unit from the transistor cycles against 123 kHz fitted on band 53).
+
+   With only the offset changed, the model runs on each corner's fit give:
+
+   ====  =============  ===================  ==================  ===========
+   run   fitted offset  offset in the         the same with a     offset used
+                        transistors' bracket  one-cycle hold
+   ====  =============  ===================  ==================  ===========
+   tt    53.8 %         11.2 %               12.3 %              -1 ps
+   slow  52.3 %         9.5 %                10.5 %              -4.5 ps
+   fast  43.2 %         11.8 %               9.5 %               +2 ps
+   ====  =============  ===================  ==================  ===========
+
+   The one-cycle hold (a flop on every model TDC word, clocked by the reference) gives the model the transistor TDC's latency, whose word at an edge holds the previous edge's comparison. It moves the figure by 1 to 2 points either way, so the offset is the parameter that is off. Not fixed in the loop bench, because the offset comes from the model bench's fitting run.
+
+Decks ran past the last compared edge
+   The ten transistor cycles ran to the pause plus 10 ns plus ten reference periods plus 2 ns, about 15 ns (90 s of CPU at tt) after the last compared edge, and printed a twelfth trace line that no figure used. Both loop decks now stop 2 ns after the last compared reference edge, reckoned from the aligned reference.
+
+Settling run ran on after its lock flag
+   The settling run locks at about cycle 78 and ran to cycle 120. It now ends 16 cycles after the lock flag rises, one whole loss-of-lock window, and runs to cycle 120 only when no flag rises. The judgement (flag high at the end, 50 cycles within 1.5 steps with equal counts) is unchanged.
+
+Where the transistor cycles spend their time
+   At tt the whole deck takes about 6 s of CPU a nanosecond on an idle machine and 7 s on a loaded one (the time step is set by truncation error near 6.3 ps, 3.6 Newton iterations and about 38 ms a point, so a larger ceiling does not help). Under signoff's own .spiceinit (ng_nomodcheck, ngbehavior=hsa) a deck is parsed in about 5 s and the operating point takes 38 s, so neither is the large part. A deck run outside it pays about 55 s of parsing. Of the 189 ns run, 86.5 ns come before the first compared edge (reset release at 41 ns, restart at 67 ns, first compared edge at 86.5 ns), about 45 % of the transient. The tap in the tt run kept the DCO within about 50 ppm of its timed frequency from 13 ns on, so an earlier reset release looks possible, but it has not been run at slow and fast and is not changed.
+
+Shunt in the loop's operating-point deck
+   loop_op.sp failed gmin and source stepping at fast because the held TSPC stages of the chain and the tap have dynamic nodes with no dc path, as the dividers' fitting deck had found. The operating-point deck now has rshunt at 1 Gohm. The transient starts from these voltages with uic and has no shunt.
+
+Trace line split by a breakpoint note
+   The fast settling run stopped with "loop_trace cycles are not consecutive". The logic's trace is buffered apart from ngspice's own output, and the note of the final breakpoint landed inside the line of cycle 97 ("loop_trac9 : condition met ... e 97 1 -1 ..."). The trace reader now cuts ngspice's breakpoint and resume notes out of the log before it reads the lines, and the run judged from its files locks at cycle 76.
+
+Step taken from a drifting DCO
+   In the first transistor step run the DCO was timed from 8 ns after the start, while it still drifted by about 300 ppm. The loop saw a step of 138 ppm instead of 400 (1.38 ps in the first cycle), the fine code moved by only 3 codes and the error peaked at 6.6 ps. The loop decks now time the DCO from 48 ns. The bench also takes the step that the loop saw from the first cycle after the step edge, where the fine code is still the preset's, gives the model that step, and fails when it lies more than 25 % from the set step. At tt the loop saw 418.3 ppm against 401.2 ppm set.
+
+Model step ramp after the edge
+   The model's reference reaches its new frequency over a 1 ns ramp, which started 1 ns after the step edge, so the model's first cycle gained only 0.85 of the step (0.6 ps at 400 ppm), and the model's row 1 was set to the transistor run's row 0. The ramp now starts 0.5 ns ahead of the step edge, and the model's row 0 is put on the transistor run's row 0 by moving the reference alone after the chain restart.
+
+Two cycles more than compared
+   The transistor run asked for 32 cycles and got 33 rows, of which 31 were compared. It now runs rows 0 to 30 (the step edge and the 30 cycles after it), which saves about 20 ns of transistor time.
+
+TDC offset of the fit against the loop
+   At tt the model's error peaked at 38.4 ps against the transistors' 29.5 ps, and freq_step_error_pct was 35.4 %. The transistor loop's TDC words lie about 1.8 steps above the model's at the same fb_clk minus ref_clk difference (+1 against -1 half steps at 4.3 ps). The transistor words over the 30 cycles fit thresholds at a tdc_offset of about -2 ps, against the fitted 9.58 ps. The fitting deck drives the TDC stop input from a pulse through two bank_driver inverters, while in the loop it is the tspc_div5 output with 30 fF. With only tdc_offset changed, the model gives 3.1 % at 0 ps and 8.7 % at -2 ps. At slow the figure is 37.0 % with the fitted 9.29 ps, and 8.3 % at 0 ps and 5.7 % at -1 ps. The fine gain seen in the transistor run (128.3 kHz a code) is 4 % above the fit and moves the figure by 1 to 4 points. Not fixed yet, because the fit is outside the step bench.
+
+Transistor run time
+   The step bench took 3183 CPU seconds at tt (model fit 226, transistor loop 2956, model runs 1) and 2836 at slow (221, 2613, 2), against 22 minutes. A time point of the whole loop costs about 38 ms (3.6 Newton iterations of 7.2 ms device load each), and the truncation error holds the step near 6.3 ps, so a nanosecond costs about 6 s. A maximum step of 10 or 13.3 ps rejected 267 and 375 points in 8 ns and ran 23 and 40 % slower, and device bypass saved 6 %. The 30 compared cycles alone cost about 30 minutes, and the start-up before the step edge (about 90 ns) adds about 9. Not fixed: the bench stays over its 30 minutes a corner.
+
+TDC offset fitted on a sharp stop edge
+   The dividers' fitting run drove the TDC's stop input from a pulse through two bank drivers (a 57 ps edge at tt, 20 to 80 %), while in the loop the divide-by-5's output stage drives fb_clk with 30 fF (107 ps at tt). The TDC's first stages do not switch at half the supply, so the fit put the sign threshold at +9.6 ps at tt while the transistor loop's own words placed it between -2.2 and +0.4 ps, and agree_phase and agree_frequency read 54 % and 35 %. The fitting run now drives the stop input through a copy of the divider output stage loaded with 30 fF, as the tdc bench does. In the same fitting run at tt the stop edge is 94 ps and the fitted offset 2.5 ps (step 5.96 ps).

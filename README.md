@@ -47,7 +47,7 @@ The three planted faults (logic_monitor_wrong_count on the logic bench, circuit_
 
 Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ILFD bench drives the DCO buffer with the DCO's own swing measured in the same run (1.25, 1.23 and 1.19 V). The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at tt and slow every feedback count was 10, the mean feedback period was within 0.04 % of thirty DCO periods, and the first TDC reading (+3.5 steps) moved the fine code by 15 units, the correcting sense. The settling runs locked at cycle 78 at tt (final error 7.9 ps) and at cycle 80 at slow (final error 13.3 ps) from a 60 ps start. At fast the operating point of the whole loop failed gmin and source stepping, and ngspice was still in its transient operating point after 50 minutes, as the duty bench was at fast. The model's locked error has a spread of 0.53, 0.46 and 0.27 ps rms, and its jitter is 88 % the TDC's memory of its last decision (doc/plots/noise_by_source.png, a direct run at tt).
 
-The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (doc/failures.rst). The crossings (`make crossings`, run once outside CI) gave a bias current 0.77 to 1.23 times typical, no miscount of the tap, chain and reference buffer, and an ILFD that misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz). The dco, tdc and duty benches have not been run at the crossings.
+The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, run once outside CI) gave a bias current 0.77 to 1.23 times typical, no miscount of the tap, chain and reference buffer, and an ILFD that misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz). The dco, tdc and duty benches have not been run at the crossings.
 
 `make sim`'s whole transistor loop at tt (120 cycles from a 60 ps error, started from the model's preset codes) had not finished when this was written, so no lock cycle is recorded for it (whole_loop in signoff/pending).
 
@@ -155,14 +155,16 @@ The jitter budget (measure/noise.py) is an estimate from simulated sensitivities
 
 ## Loop bench
 
-The whole PLL on transistors runs at about 7 s of CPU a nanosecond of simulated time at tt on this netlist, so a run of 120 reference cycles takes over two hours. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
+The whole PLL on transistors runs at about 6 to 9 s of CPU a nanosecond of simulated time on this netlist (the time step is held near 6.3 ps by truncation error, about 38 ms a point), so a run of 120 reference cycles takes about two hours. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
 
 1. Preset. The model is fitted at the corner. The band whose fine code for 3.0 GHz lies nearest mid-range, that fine code, and the passing ILFD code whose fitted lock range is most nearly centred on 1.0 GHz are the preset codes. They reach the logic as its warm-start straps.
-2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes with both tanks moved apart. The DCO frequency is timed on the tap before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
-3. Settling run (bench/loop_settle.sp). The DCO, ILFD, chain and tap are the model fitted at the corner, and the reference buffer and the TDC are the transistor cells, driven by the model's feedback clock (design review R15). It starts 60 ps late and runs 120 cycles.
-4. Phase-step agreement. The model runs from the transistor run's codes and first used error over the same ten cycles, and loop.phase_step_error_pct is the larger of the RMS difference in percent of the transistor response's peak and the difference of the fitted per-cycle decay rates.
+2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes (found with a 1 Gohm shunt on every node, because the held TSPC stages have dynamic nodes with no dc path) with both tanks moved apart. The DCO frequency is timed on the tap before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The run ends 2 ns after the last compared edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
+3. Settling run (bench/loop_settle.sp). The DCO, ILFD, chain and tap are the model fitted at the corner, and the reference buffer and the TDC are the transistor cells, driven by the model's feedback clock (design review R15). It starts 60 ps late and ends 16 cycles after its lock flag rises, or at cycle 120.
+4. Phase-step agreement. The model runs once unmoved from the transistor run's codes, and again with the reference alone moved after the chain restart, so that its row 0 (the word the filter skips) holds the transistor run's row 0 error within 0.5 ps. loop.phase_step_error_pct compares rows 1 to 10 and is the larger of the RMS difference in percent of the transistor response's peak and the difference of the fitted per-cycle decay rates.
 
-loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign. The step bench (measure/step.py) starts the transistor loop from lock with Ki = 1/8 and no gear shift by register writes, steps the reference by 400 ppm and compares 30 cycles with the model under the same registers. It takes about 55 CPU minutes a corner and is not in the configuration yet (signoff/pending).
+loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign.
+
+The step bench (`make step`, python3 -m measure.step) runs the whole transistor loop from the preset with Ki = 1/8 and no gear shift by register writes, steps the reference by about 400 ppm at row 0, and runs the 30 cycles after it. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers, and step.freq_step_error_pct compares rows 1 to 30. The same figure for the model with its integral path removed is printed beside it (design review R14). The bench takes about 50 CPU minutes a corner, over the 30 minutes that a bench of the sign-off configuration may take, so it runs from signoff/step.toml through `make step` and stands in signoff/pending.
 
 ## Commands
 
@@ -171,6 +173,7 @@ loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error
 | `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi |
 | `make test` | installs the Python packages of requirements.txt, runs the logic bench, the reset test, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
 | `make sim` | installs the Python packages, runs the loop bench at tt, then the whole transistor loop at tt for 120 cycles from a 60 ps error (over two CPU hours), prints whether it locked and writes build/lock_transient.png |
+| `make step` | runs the frequency-step bench at tt (STEP_CORNER=slow for another corner), about 50 CPU minutes, outside the sign-off configuration |
 | `make sim-model` | runs the model from a cold start at its nominal parameters with the product RTL and prints the lock time |
 | `make model-unlockable` | the model's cold start with every tank code 10 % high, which must end in cal_error with no lock claimed |
 | `make crossings` | runs each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings |
