@@ -41,12 +41,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A TDC step of 8 to 13 ps at typical becomes 16 to 22 ps at slow.
      - fails tdc_step
      - Mean step at most 8 ps and largest at most 10 ps at typical.
-     - tdc bench (deck under bench/): mean and largest step 6.34 and 8.00 ps at tt, 7.79 and 9.90 ps at slow, 5.12 and 5.41 ps at fast, within 15 ps. The slow-cold crossing read 7.78 and 9.15 ps in the first loop and was not rerun.
+     - tdc bench in the clean-clone run (README): largest step 8.54 ps at tt, 9.61 ps at slow and 6.61 ps at fast, within 15 ps. make crossings read 9.80 ps at slow-cold, 8.32 ps at fast-hot and 8.10 ps with passives high and low.
    * - R7
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
      - The specification's pair of runs: a settling run on the fitted model and ten transistor cycles from lock. The preset codes come from the model fitted at the corner, and the reference after the alignment pause runs at a thirtieth of the DCO frequency measured in the same run, so no trim runs of the whole loop are needed.
-     - Loop bench in the clean-clone run (README): 38 CPU minutes at tt (fit 4, ten transistor cycles 25, settling run 9) and 32 at slow, so the bench still exceeds its 30 minutes (loop_bench_time in signoff/pending); at fast the whole loop's operating point does not converge and the bench runs to its time-out. The step bench's transistor run took 2667 s at tt, and the step bench is not in the configuration yet.
+     - Loop bench in the clean-clone run (README): 28.0 CPU minutes at tt, 25.9 at slow and 31.1 at fast (fit 4.3 to 4.4, ten transistor cycles 17.3 to 22.6, settling run 4.0 to 4.7), so fast still exceeds its 30 minutes (loop_bench_time in signoff/pending). The runs end 2 ns after the last compared edge, the settling run 16 cycles after its lock flag, and the operating point is found with a 1 Gohm shunt in about 17 s. The step bench's transistor run took 2800 s at tt, so the step bench runs outside the configuration (make step).
    * - R8
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
@@ -56,7 +56,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The coarse-bank numbers do not add up, and the fine range is short at slow.
      - costs dco_overlap
      - Fine unit of 110 to 120 kHz at typical, band steps restated.
-     - dco bench in the first loop at slow: overlap of every band in the window 33.8 to 37.4 %, fine step 130 kHz. This round a direct run of bands 15 and 16 at slow gave 34.5 % across the 15 to 16 carry. The dco bench with its deck under bench/ gives the first loop's figures at tt to five digits (46.57 %, 130.22 kHz); its clean-clone figures are in the README.
+     - dco bench in the clean-clone run (README): smallest overlap 45.2, 37.1 and 55.7 % and largest fine step 134.6, 134.0 and 134.2 kHz at tt, slow and fast. make crossings: smallest overlap 30.1 % at slow-cold (at the 31 to 32 carry) and largest fine step 139.8 kHz with passives high. A direct run of bands 15 and 16 at slow gave 34.5 % across the 15 to 16 carry.
    * - R10
      - The bias current leaves its window at the crossings.
      - costs DCO swing and ILFD range
@@ -66,12 +66,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The amplifier alone cannot give the ILFD its range at slow and fast.
      - fails ilfd_low, ilfd_high, ilfd_core_window
      - Hold the core's oscillation current flat over the corners and size the injection for fast and fast-hot.
-     - ilfd bench: tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.0375, fast code 5 from 2.925 to past 3.120, fast-hot code 5 from 2.970 to 3.045, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt); standard-threshold switches restored 1.13 V. The core current spread over corners and crossings is 0.84 to 1.18 of typical with the resistor mix, against 0.86 to 1.07 for the shared bias alone. Rows unmet at slow and both crossings.
+     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings fast-hot code 5 from 2.970 to 3.045, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings.
    * - R12
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
      - Budget of 300 CPU-minutes with faults and both configurations, faults aimed at short benches.
-     - The clean-clone CPU of every bench and fault is in the README. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed). The step bench is left out of the configuration because it alone costs about 55 CPU minutes a corner, and the whole CI still exceeds 300 CPU-minutes (ci_budget in signoff/pending).
+     - The clean-clone run (README) took 242 CPU minutes and 58.5 minutes of wall time on 8 cores, faults included. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, about 4 to 6 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, about 9 minutes a corner). The dco bench measures only the bands that its rows judge (4.1 to 4.8 minutes a corner). The step bench, about 50 CPU minutes a corner, runs outside the configuration (make step), and the loop bench at fast took 31.1 minutes against the 30 a bench may take (loop_bench_time in signoff/pending).
    * - R13
      - In the model an ILFD slip never reaches the chain.
      - fails logic_cases, hides cal_error
@@ -81,12 +81,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A 25-cycle frequency step at the default Ki cannot see the integral path.
      - agree_frequency passes a wrong model
      - Step bench at Ki = 1/8 by register with no gear shift, 400 ppm, 30 cycles.
-     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one (step.integral_removed_error_pct). No valid transistor run exists yet: the first set the reference from a DCO still drifting (about 140 ppm instead of 400), the second was stopped on a tank code that did not divide. The pytest case with the integral removed is not written, for want of a recorded transistor sequence.
+     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``make step`` at tt on this netlist with the model fitted on the new stop edge: the transistors peak at 29.6 ps after 13 cycles and are half back by cycle 26 (step seen 417 ppm), the model peaks at 28.7 ps after 13 cycles, and step.freq_step_error_pct is 4.95 % against 20 %, while the model with its integral removed reads 67.8 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench takes about 50 CPU minutes a corner and runs outside the sign-off configuration, so slow and fast stand in signoff/pending.
    * - R15
      - The settling run replaced the TDC, which the specification's substitute run does not allow.
      - loop_lock claimed on evidence the specification does not accept
      - The settling run keeps the transistor reference buffer and TDC, driven by the phase-domain model's chain clock.
-     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. Runs of it at tt on the netlist before the freeze locked at cycle 78 on the nominal model and at cycle 82 on the tt fit (final error 8.9 ps, 50 of 50 feedback edges). In the clean-clone run (README) the settling runs locked at cycle 78 at tt and at cycle 80 at slow, each with equal feedback and reference counts over its last 50 cycles.
+     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. In ``signoff sim`` loop runs of this tree the settling runs locked at cycle 79 at tt, 82 at slow and 76 at fast from a 60 ps start, each with equal feedback and reference counts over its last 50 cycles. The whole transistor loop of ``make sim`` at tt (120 cycles from 60 ps, schematic) raised its lock flag at cycle 77 and ended at -1.0 ps (doc/plots/lock_transient.png).
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift

@@ -389,7 +389,7 @@ ILFD bench over its time limit at fast
    At fast the range reached past 3.12 GHz, the edge search kept stepping out towards its 15 % reach, and signoff stopped the bench at its 20 minutes. The search now stops 4 % out, the architecture's aim, and prints the last locking frequency as a bound.
 
 ILFD bench over its CPU time
-   The bench took 10.5 to 12.1 CPU minutes a corner against the 5 that the architecture gives it. Every run was an ngspice process of its own, which parsed the kit again (about 5 s of a 35 s run), every divider run lasted 42 ns, and the two DCO runs lasted 10 ns at a 5 ps step. The edge search stepped 60 MHz out from 3.0 GHz and then halved down to 7.5 MHz, so it took 4 to 5 runs a side at tt although both edges lay on the limits. Each deck now runs in one ngspice session in pipe mode, with the sources changed by ``alter`` and a fresh operating point for every run. A divider run is 32.5 ns, judged over 12 ns after 20 ns of settling at the same 0.6 MHz beat limit, and the DCO runs are 7 ns at 8 ps. The edge search tries the row limit first and then doubles outward from 15 MHz up to the architecture's 4 %, so the row verdict never rests on the resolution. On the present netlist the bench took 197, 295 and 408 CPU seconds at tt, slow and fast (295 s at tt under ``signoff sim``, on a busier machine). It gives the same code and edges as before at tt (3, 2.940 and 3.060 GHz), and at slow the high edge reads 3.045 GHz against 3.0375 GHz. That 3.045 GHz run is marginal in both benches. It reads 0.97 of the beat limit in the new bench, and 1.07 over the same 12 ns window and 1.31 over 20 ns in a run of the old bench on the same netlist. At fast the low edge reads 2.910 GHz against 2.925 GHz in the last CI run, and the old bench on the same netlist also locks at 2.910 GHz (0.12 of the limit), so that move does not come from the bench. Fast still takes more than 5 minutes, because its range is wide and the search follows it out to 4 % on both sides (13 divider runs).
+   The bench took 10.5 to 12.1 CPU minutes a corner against the 5 that the architecture gives it. Every run was an ngspice process of its own, which parsed the kit again (about 5 s of a 35 s run), every divider run lasted 42 ns, and the two DCO runs lasted 10 ns at a 5 ps step. The edge search stepped 60 MHz out from 3.0 GHz and then halved down to 7.5 MHz, so it took 4 to 5 runs a side at tt although both edges lay on the limits. Each deck now runs in one ngspice session in pipe mode, with the sources changed by ``alter`` and a fresh operating point for every run. A divider run is 32.5 ns, judged over 12 ns after 20 ns of settling at the same 0.6 MHz beat limit, and the DCO runs are 7 ns at 8 ps. The edge search tries the row limit first and then doubles outward from 15 MHz up to the architecture's 4 %, so the row verdict never rests on the resolution. On the present netlist the bench took 197, 295 and 408 CPU seconds at tt, slow and fast (295 s at tt under ``signoff sim``, on a busier machine). It gives the same code and edges as before at tt (3, 2.940 and 3.060 GHz), and at slow the high edge reads 3.045 GHz against 3.0375 GHz. That 3.045 GHz run is marginal in both benches. It reads 0.97 of the beat limit in the new bench, and 1.07 over the same 12 ns window and 1.31 over 20 ns in a run of the old bench on the same netlist. At fast the low edge reads 2.910 GHz against 2.925 GHz in the last CI run, and the old bench on the same netlist also locks at 2.910 GHz (0.12 of the limit), so that move does not come from the bench. These slow and fast trials ran with headers built by hand from the kit's corner files. The clean-clone run under signoff's own headers read 3.000 to 3.030 GHz at slow and from 2.925 GHz at fast, and the difference between the headers was not traced. Fast still takes more than 5 minutes, because its range is wide and the search follows it out to 4 % on both sides (13 divider runs).
 
 Shorter settling failed slow locks
    Before the runs were shortened, the stored runs of the last tt run and of the first slow run of attempt 4 were judged again over shorter spans. Every pass and fail kept its verdict with 20 ns of settling and a 12 ns window. With 16 ns of settling, code 1 at 3.0 GHz at slow, which locks after 14.6 ns, read a 0.64 MHz beat and failed, so the settling stays at 20 ns. A beat just outside the edge shows less over a shorter window (3.045 GHz at slow in that run read 1.41 times the limit over 12 ns and 1.79 over 20 ns).

@@ -14,44 +14,46 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). In that run the model's fitting deck of the dividers ended 0.1 ns before the first feedback edge after its second restart at slow, so the model and loop benches stopped at slow. The deck runs 5 ns longer now, and those two benches were run again at slow alone with `signoff sim` on this tree (marked ¹). Everything that is not met stands in signoff/pending, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, started 07:20 UTC on 2026-12-21). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Everything that is not met stands in signoff/pending, and only SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.732 | 2.556 | 2.930 | dco bench, schematic | met |
-| dco_high, highest DCO frequency | at least 3.06 GHz | 3.249 | 3.085 | 3.448 | dco bench, schematic | met |
-| dco_overlap, smallest band overlap | at least 20 % | 46.6 | 35.4 | 56.1 | dco bench, schematic | met |
-| dco_fine_step, largest fine step | at most 150 kHz | 130.1 | 130.0 | 131.3 | dco bench, schematic | met |
+| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.731 | 2.556 | 2.930 | dco bench, schematic | met |
+| dco_high, highest DCO frequency | at least 3.06 GHz | 3.246 | 3.083 | 3.444 | dco bench, schematic | met |
+| dco_overlap, smallest band overlap | at least 20 % | 45.2 | 37.1 | 55.7 | dco bench, schematic | met |
+| dco_fine_step, largest fine step | at most 150 kHz | 134.6 | 134.0 | 134.2 | dco bench, schematic | met |
 | tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, schematic | met |
 | ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.940 (code 3) | 3.000 (code 1) | 2.925 (code 5) | ilfd bench, schematic | pending (slow; no layout yet) |
-| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.060 | 3.0375 | 3.120 or more | ilfd bench, schematic | pending (slow; no layout yet) |
-| duty, output duty cycle | 48 to 52 % | 50.39 | 50.09 | no figure | duty bench, schematic | pending (operating point at fast) |
-| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.78 to 50.92 (29 samples) | | duty bench, schematic | pending (sample 22 gives no figure) |
-| tdc_step, largest vernier step | at most 15 ps | 8.00 | 9.01 | 6.22 | tdc bench, schematic | met |
+| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.060 | 3.030 | 3.120 or more | ilfd bench, schematic | pending (slow; no layout yet) |
+| duty, output duty cycle | 48 to 52 % | 50.41 | 50.01 | 50.19 | duty bench, schematic | met |
+| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.59 to 51.76 (30 samples) | | duty bench, schematic | met |
+| tdc_step, largest vernier step | at most 15 ps | 8.54 | 9.61 | 6.61 | tdc bench, schematic | met |
 | tdc_steps, monotonic steps | at least 16 | 16 | 16 | 16 | tdc bench, schematic | met |
 | tdc_sign, wrong saturated signs | 0 | 0 | 0 | 0 | tdc bench, schematic | met |
 | spur, reference spur at the output | at most -40 dBc | -95.6 | -107.2 | -120.2 | spur bench, schematic | met (stretch -45 dBc met) |
 | loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles (schematic) | met |
-| loop_lock, at every corner | 1 | 1 | 1 ¹ | no figure | loop bench, as above | pending (fast: operating point) |
-| power, analog blocks in the locked loop | at most 45 mW | 19.6 | 16.7 ¹ |  | loop bench, ten transistor cycles, schematic | met (tt is the row) |
-| agree_phase, model against transistors | at most 20 % | 54.2 | 54.0 ¹ |  | loop bench, model and schematic | pending |
-| agree_frequency | at most 20 % | | | | step bench not in the configuration | pending |
-| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.25 ¹ | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
-| lock_time, cold start to lock | at most 100 us | 83.7 | no lock ¹ | 73.3 | model bench, model | pending (cal_error at slow) |
-| monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 ¹ | 5.31 | model bench, model | met |
-| monitor_quiet, flags in lock | 0 | 0 | 0 ¹ | 0 | model bench, model | met |
+| loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
+| power, analog blocks in the locked loop | at most 45 mW | 19.3 | 16.5 | 21.5 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
+| agree_phase, model against transistors | at most 20 % | 20.47 | 18.27 | 12.39 | loop bench, model and schematic | pending (tt) |
+| agree_frequency | at most 20 % | 4.95 ² | | | step bench outside the configuration, model and schematic | pending |
+| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.25 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
+| lock_time, cold start to lock | at most 100 us | 83.8 | no lock (140, cal_error) | 73.3 | model bench, model | pending (slow) |
+| monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
+| monitor_quiet, flags in lock | 0 | 0 | 0 | 0 | model bench, model | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 48, 0 | | | logic bench (no corners) | met |
 | flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
 
-The three planted faults (logic_monitor_wrong_count on the logic bench, circuit_tdc_sign_swapped on tdc_sign, model_bias_filter_bypassed on jitter) run after the benches, and the clean-clone run had not reached them when this was written, because the loop bench at fast was still in its operating point. Each was checked once on a copy of the tree before: the logic fault gave 86 failed checks, and the TDC fault 61 wrong signs at tt. The jitter fault, run through the noise budget alone at tt on the patched netlist under the sign-off settings, gave 4.30 ps against 2.0.
+² `make step` at tt on this tree (2991 CPU seconds), outside the sign-off configuration because the bench takes about 50 CPU minutes a corner. The model with its integral path removed reads 67.8 % in the same run.
 
-Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ILFD bench drives the DCO buffer with the DCO's own swing measured in the same run (1.25, 1.23 and 1.19 V). The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at tt and slow every feedback count was 10, the mean feedback period was within 0.04 % of thirty DCO periods, and the first TDC reading (+3.5 steps) moved the fine code by 15 units, the correcting sense. The settling runs locked at cycle 78 at tt (final error 7.9 ps) and at cycle 80 at slow (final error 13.3 ps) from a 60 ps start. At fast the operating point of the whole loop failed gmin and source stepping, and ngspice was still in its transient operating point after 50 minutes, as the duty bench was at fast. The model's locked error has a spread of 0.53, 0.46 and 0.27 ps rms, and its jitter is 88 % the TDC's memory of its last decision (doc/plots/noise_by_source.png, a direct run at tt).
+The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 33 to 40 wrong saturated signs over the three corners, and model_bias_filter_bypassed raised the jitter to between 1.83 and 7.46 ps, over 2.0 ps at two of the three corners.
 
-The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, run once outside CI) gave a bias current 0.77 to 1.23 times typical, no miscount of the tap, chain and reference buffer, and an ILFD that misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz). The dco, tdc and duty benches have not been run at the crossings.
+Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The duty bench's DCO sits on band 53 at tt, 13 at slow and 99 at fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10, the mean feedback period was within 0.05 % of thirty DCO periods, and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 79 at tt (final error 9.3 ps), 82 at slow (13.1 ps) and 76 at fast (5.6 ps) from a 60 ps start. The model's TDC offset is fitted on a stop edge shaped like fb_clk's (+2.5 ps at tt, step 5.96 ps), and agree_phase at tt misses by 0.47 points.
 
-`make sim`'s whole transistor loop at tt (120 cycles from a 60 ps error, started from the model's preset codes) had not finished when this was written, so no lock cycle is recorded for it (whole_loop in signoff/pending).
+The whole transistor loop of `make sim` at tt (`python3 -m measure.loop --whole` on the loop bench's tt header and this netlist, 120 cycles from a 60 ps error, schematic) raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64 and 50 feedback edges in the last 50 cycles, drawing 19.4 mW. Under the acquisition gains (Kp 4, Ki 1/4) the fine code reached 63 for one cycle and the error overshot to -17 ps before it settled. The run took 7000 CPU seconds (doc/plots/lock_transient.png).
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 24.5, 22.6, 28.3; ilfd 12.1, 10.5, 11.3; tdc 9.9, 9.2, 12.9; duty 1.2, 1.8, 15 (time-out) and 29 slow samples of 1.2 to 2 each plus one time-out of 15; spur 2.7, 2.3, 2.6; model 9.7, 8.6 ¹, 9.6; loop 38.0, 32.0 ¹, over 50 at fast (operating point, not finished); logic 1.5. Without the faults and the loop bench at fast this is about 330 CPU minutes, against the budget of 300 for the whole CI (ci_budget in signoff/pending).
+The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
+
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.6, 4.1, 4.8; ilfd 4.7, 6.0, 7.7; tdc 4.1, 4.3, 5.5; duty 2.0, 1.5, 1.9 and 36.3 for the 30 slow samples (at most 1.5 each); spur 2.1, 2.1, 2.3; model 9.2, 9.0, 8.6; loop 28.0, 25.9, 31.1 (model fit 4.3 to 4.4, ten transistor cycles 17.3 to 22.6, settling run 4.0 to 4.7); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (832 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 242 CPU minutes (user and system) and 58.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench at fast exceeds the 30 minutes that a bench may take (loop_bench_time in signoff/pending).
 
 ## Logic
 
