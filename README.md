@@ -187,6 +187,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. `signoff run` compares the project with its locked limits, runs every bench at every corner and the planted faults, and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
+One bench at one corner runs with `signoff sim signoff/fourclk.toml BENCH --corner CORNER`. For the duty bench add `--samples 0` at tt and fast, because `signoff sim` otherwise runs the 30 mismatch samples at that corner as well, although the sampled row is set at slow alone (`signoff run` samples only at slow).
+
 ## Repository
 
 | folder | holds |
