@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
      - The amplifier's load and the common-source tank switch on the same code bits with the tank's MIM share.
-     - ilfd bench: slow locks on code 1 from 3.000 to 3.0375 GHz and fast on code 5 from 2.925 GHz to past 3.120 GHz (the search stops 5 % out). Slow misses 2.94 to 3.06 GHz, so ilfd_low and ilfd_high stay in signoff/pending.
+     - ilfd bench in the clean-clone run (README, schematic): slow locks on code 1 from 3.000 to 3.030 GHz and fast on code 5 from 2.925 GHz to past 3.120 GHz (the search stops 4 % out). Slow misses 2.94 to 3.06 GHz, so ilfd_low and ilfd_high stay in signoff/pending.
    * - R9
      - The coarse-bank numbers do not add up, and the fine range is short at slow.
      - costs dco_overlap
@@ -61,12 +61,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The bias current leaves its window at the crossings.
      - costs DCO swing and ILFD range
      - Size every block for 0.53 to 1.93 times typical bias, or flatten the bias.
-     - ``make crossings``: the bias gives 9.95 uA at tt, 7.69 uA (0.77) at slow-cold, 11.62 uA (1.17) at fast-hot, 8.33 uA (0.84) with passives high and 12.23 uA (1.23) with passives low. Tap, chain and reference buffer count without error at every crossing run. The DCO buffer drove the ILFD bench with 1.15 to 1.40 V of swing there, and the ILFD misses at slow-cold (no code divides), fast-hot (2.970 to 3.0375 GHz) and with passives high (from 2.970 GHz). The dco and tdc benches were not run at the crossings.
+     - ``make crossings``: the bias gives 9.95 uA at tt, 7.69 uA (0.77) at slow-cold, 11.62 uA (1.17) at fast-hot, 8.33 uA (0.84) with passives high and 12.23 uA (1.23) with passives low. Tap, chain and reference buffer count without error at every crossing run. The DCO buffer drove the ILFD bench with 1.15 to 1.40 V of swing there, and the ILFD misses at slow-cold (no code divides), fast-hot (2.970 to 3.030 GHz on this tree's ilfd bench) and with passives high (from 2.970 GHz, on the former ilfd bench). The dco and tdc benches meet every row at all four crossings (schematic, make crossings on this tree).
    * - R11
      - The amplifier alone cannot give the ILFD its range at slow and fast.
      - fails ilfd_low, ilfd_high, ilfd_core_window
      - Hold the core's oscillation current flat over the corners and size the injection for fast and fast-hot.
-     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings fast-hot code 5 from 2.970 to 3.045, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings.
+     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings on this tree fast-hot code 5 from 2.970 to 3.030, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings.
    * - R12
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
