@@ -51,7 +51,7 @@ Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW
 
 The whole transistor loop of `make sim` at tt (`python3 -m measure.loop --whole` on the loop bench's tt header and this netlist, 120 cycles from a 60 ps error, schematic) raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64 and 50 feedback edges in the last 50 cycles, drawing 19.4 mW. Under the acquisition gains (Kp 4, Ki 1/4) the fine code reached 63 for one cycle and the error overshot to -17 ps before it settled. The run took 7000 CPU seconds (doc/plots/lock_transient.png).
 
-The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on this tree) and with passives high (from 2.970 GHz), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
+The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on this tree) and with passives high (from 2.970 GHz, on the former ilfd bench), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
 
 CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.6, 4.1, 4.8; ilfd 4.7, 6.0, 7.7; tdc 4.1, 4.3, 5.5; duty 2.0, 1.5, 1.9 and 36.3 for the 30 slow samples (at most 1.5 each); spur 2.1, 2.1, 2.3; model 9.2, 9.0, 8.6; loop 28.0, 25.9, 31.1 (model fit 4.3 to 4.4, ten transistor cycles 17.3 to 22.6, settling run 4.0 to 4.7); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (832 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 242 CPU minutes (user and system) and 58.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench at fast exceeds the 30 minutes that a bench may take (loop_bench_time in signoff/pending).
 
