@@ -2,7 +2,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.plan import BENCH, COARSE_BITS, COARSE_TOP, FINE_UNITS, ROOT, TAP_RATIO, WINDOW_HZ
+from measure.session import Pipe
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "dco.sp"
@@ -145,64 +145,6 @@ def write_includes(workdir, header, netlist, spice_dir=None, prefix="dco", level
     if extra:
         texts.append(extra)
     (workdir / f"{prefix}_levels.spice").write_text("\n".join(texts) + "\n")
-
-
-class Ngspice:
-    """One interactive ngspice process, so the kit is parsed once."""
-
-    def __init__(self, deck, log, cwd=None):
-        self.log = open(log, "w")
-        self.marker = 0
-        try:
-            self.process = subprocess.Popen(
-                ["ngspice", "-p", str(deck)], cwd=cwd or Path(deck).parent, stdin=subprocess.PIPE,
-                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        except OSError as error:
-            raise MeasureError(f"cannot start ngspice: {error}") from error
-        try:
-            self.run("set num_threads=1", "set nomoremode", "set wr_singlescale", "set wr_vecnames")
-        except MeasureError:
-            self.close()
-            raise
-
-    def run(self, *commands):
-        self.marker += 1
-        tag = f"@@done{self.marker}"
-        try:
-            self.process.stdin.write("\n".join(commands) + f"\necho {tag}\n")
-            self.process.stdin.flush()
-        except OSError as error:
-            raise MeasureError(f"ngspice went away: {error}") from error
-        text = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(text))
-                raise MeasureError("ngspice stopped before finishing its commands")
-            if line.strip() == tag:
-                break
-            text.append(line)
-        output = "".join(text)
-        self.log.write(output)
-        self.log.flush()
-        for line in text:
-            if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I):
-                raise MeasureError(f"ngspice: {line.strip()}")
-        return output
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except OSError:
-                pass
-            try:
-                self.process.wait(timeout=30)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
 
 
 def schedule(segments, vdd):
@@ -548,7 +490,7 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
     write_includes(workdir, header, netlist, spice_dir)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     summary = dict(swing=[], power=[], tap=0, tap_periods=0)
-    session = Ngspice(DECK, workdir / "ngspice.log", cwd=workdir)
+    session = Pipe(DECK, workdir / "ngspice.log", cwd=workdir)
     try:
         # the kick must sit on the operating point, or the slow bias nodes take a step
         bottom = Segment(COARSE_TOP, 0, 0.0, tap=with_tap)

@@ -3,13 +3,13 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, WINDOW_HZ
+from measure.session import Pipe
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "ilfd.sp"
@@ -78,9 +78,6 @@ def fill(text, includes, params):
     return text
 
 
-ERRORS = re.compile(r"\berror\b|fatal|no such vector|timestep too small|singular matrix", re.I)
-
-
 class Session:
     """ngspice in pipe mode on one filled deck, so that the kit is parsed once for every run of the deck.
 
@@ -98,43 +95,14 @@ class Session:
         self.deck.write_text(fill(text, {"header.spice": header, "netlist.spice": netlist, **(includes or {})},
                                   params))
         self.log = self.folder / "ngspice.log"
-        self.runs = 0
-        self.read = 0
-        try:
-            with open(self.log, "w") as handle:
-                self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, text=True,
-                                                stdin=subprocess.PIPE, stdout=handle, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise MeasureError(f"cannot start ngspice: {error}") from error
-
-    def send(self, commands):
-        self.runs += 1
-        marker = self.folder / f"done{self.runs}"
-        marker.unlink(missing_ok=True)
-        try:
-            self.process.stdin.write("\n".join(commands + [f"shell touch {marker.name}"]) + "\n")
-            self.process.stdin.flush()
-        except OSError as error:
-            raise MeasureError(f"ngspice on {self.deck} stopped taking commands: {error}") from error
-        while not marker.exists():
-            if self.process.poll() is not None:
-                raise MeasureError(f"ngspice on {self.deck} ended (exit {self.process.returncode}), see {self.log}")
-            time.sleep(0.05)
-        self.check()
-
-    def check(self):
-        output = self.log.read_text(errors="replace")
-        for line in output[self.read:].splitlines():
-            if ERRORS.search(line):
-                raise MeasureError(f"ngspice failed on {self.deck}: {line.strip()}")
-        self.read = len(output)
+        self.pipe = Pipe(self.deck.name, self.log, cwd=self.folder)
 
     def run(self, alters, record, names, stop):
         """Alters the sources, runs the transient and returns the waves written to record."""
         data = self.folder / record
         data.unlink(missing_ok=True)
-        self.send([f"alter {line}" for line in alters]
-                  + ["tran $&tstep $&tstop", f"wrdata {record} {' '.join(names)}", "destroy all"])
+        self.pipe.run(*[f"alter {line}" for line in alters],
+                      "tran $&tstep $&tstop", f"wrdata {record} {' '.join(names)}", "destroy all")
         if not data.exists():
             raise MeasureError(f"ngspice wrote no {record}, see {self.log}")
         columns = read_wrdata(data, names)
@@ -143,17 +111,7 @@ class Session:
         return columns
 
     def close(self):
-        """Ends ngspice and reads the whole log again, since its own output reaches the file only at exit."""
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=60)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.read = 0
-        self.check()
+        self.pipe.close()
 
     def __enter__(self):
         return self
@@ -161,9 +119,8 @@ class Session:
     def __exit__(self, *failure):
         if failure[0] is None:
             self.close()
-        elif self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
+        else:
+            self.pipe.kill()
 
 
 def level(source, volts):

@@ -9,6 +9,7 @@ import numpy as np
 
 from measure import dco
 from measure.plan import BENCH, DCO_HZ, FINE_UNITS, ILFD_RATIO, REF_HZ
+from measure.session import Pipe
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "spur.sp"
@@ -115,7 +116,7 @@ def run_bench(workdir, header, netlist):
     vdd, _ = dco.read_header(header)
     dco.write_includes(workdir, header, netlist, prefix="spur", levels=(), cells=CELLS)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    session = dco.Ngspice(DECK, workdir / "ngspice.log", cwd=workdir)
+    session = Pipe(DECK, workdir / "ngspice.log", cwd=workdir)
     try:
         # the kick must sit on the operating point, or the slow bias nodes take a step
         output = session.run("op", "print v(dco_p) v(dco_n)")

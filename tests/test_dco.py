@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import dco
+from measure.session import Pipe
 from measure.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -269,5 +270,5 @@ def test_bench_deck_drives_every_code_input():
 
 def test_failing_simulation_is_an_error(tmp_path):
     with pytest.raises(MeasureError):
-        session = dco.Ngspice(CASES / "dco_bad_deck.spice", tmp_path / "log")
+        session = Pipe(CASES / "dco_bad_deck.spice", tmp_path / "log")
         session.run("op")

@@ -272,8 +272,8 @@ for line in sys.stdin:
             record.write("time " + " ".join(words[2:]) + "\\n")
             for index in range(11):
                 record.write(" ".join(["%g" % (stop * index / 10)] + ["0.5"] * (len(words) - 2)) + "\\n")
-    if words[0] == "shell":
-        pathlib.Path(words[2]).touch()
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
 """
 
 
@@ -297,8 +297,9 @@ def test_session_sends_alters_and_reads_each_run(tmp_path, monkeypatch):
         second = session.run([ilfd.sine("vsourcep", 0.9, 0.6, 3.06e9, 180)], "two.dat", ["v(a)"], 10e-9)
     assert first["time"][-1] == pytest.approx(10e-9) and second["v(a)"][0] == 0.5
     sent = (tmp_path / "run" / "commands").read_text().splitlines()
-    assert sent[0] == "alter vk0 dc = 1.8"
-    assert "alter @vsourcep[sin] = [ 0.9 0.6 3.06e+09 0 0 180 ]" in sent
+    first_alter = sent.index("alter vk0 dc = 1.8")
+    assert sent[first_alter + 1:first_alter + 3] == ["tran $&tstep $&tstop", "wrdata one.dat v(a)"]
+    assert sent.index("alter @vsourcep[sin] = [ 0.9 0.6 3.06e+09 0 0 180 ]") > first_alter
     assert sent[-1] == "quit"
 
 
