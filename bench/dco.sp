@@ -2,7 +2,7 @@ dco bench
 .include "dco_header.spice"
 .include "dco_cells.spice"
 .include "dco_levels.spice"
-.options method=trap
+.options method=trap klu
 
 * supplies, the dco on its own source for its power
 vdd vdd 0 {vdd}

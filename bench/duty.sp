@@ -6,7 +6,7 @@ duty cycle of the divider and output buffer at 3.0 GHz input
 .param fin=3e9 swing=1.09 source_ohms=200 code=3 stop=30n step=8p
 .param k0={vdd * (code - 2 * floor(code / 2))} k1={vdd * (floor(code / 2) - 2 * floor(code / 4))} k2={vdd * floor(code / 4)}
 .csparam tstep={step} tstop={stop}
-.options method=trap
+.options method=trap klu
 
 vsupply vdd 0 {vdd}
 vilfd vdd_ilfd 0 {vdd}

@@ -5,7 +5,7 @@ ilfd bench
 
 .param fin=3e9 amplitude=0.45 source_ohms=200 k0=0 k1=0 k2=0 stop=32.5n step=8p
 .csparam tstep={step} tstop={stop}
-.options method=trap
+.options method=trap klu
 
 vsupply vdd 0 {vdd}
 vilfd vdd_ilfd 0 {vdd}

@@ -4,7 +4,7 @@ ilfd bench, dco swing at the corner
 
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=1 stop=7n step=8p
 .csparam tstep={step} tstop={stop}
-.options method=trap
+.options method=trap klu
 
 vdd vdd 0 {vdd}
 vdco vdd_dco 0 {vdd}

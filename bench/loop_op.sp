@@ -98,7 +98,7 @@ cload_n clk_out_n 0 50f
 
 * a gigaohm from every node gives the held dynamic stages of the chain and the tap a dc path,
 * without which the operating point at fast fails gmin and source stepping
-.options rshunt=1e9
+.options rshunt=1e9 klu
 
 .control
 set num_threads=1

@@ -142,7 +142,7 @@ xobserve locked locked_seen observe 0 bank_driver
 .model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 .model fourclk_logic d_cosim simulation="./fourclk_cosim.so" delay=200p
 
-.options method=trap
+.options method=trap klu
 
 .control
 pre_osdi phase.osdi

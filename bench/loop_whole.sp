@@ -143,10 +143,12 @@ xobserve locked locked_seen observe 0 bank_driver
 .model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 .model fourclk_logic d_cosim simulation="./fourclk_cosim.so" delay=200p
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
+* the XSPICE parts would cut trtol to 1; the 50 steps a DCO cycle of max_step bound the step here
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ref_clk) v(fb_clk) v(tap_clk) v(locked) v(xana.dco_p) v(xana.dco_n) i(vdd)

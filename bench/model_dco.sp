@@ -3,7 +3,7 @@ model fit, dco bands and fine gain
 .include header.spice
 .include cells.spice
 .include levels.spice
-.options method=trap
+.options method=trap klu
 .param kick=0.045 kick_cm=0.7
 .csparam ceiling=10p
 .csparam stop=16n

@@ -4,14 +4,19 @@ model fit, output buffer, chain and tdc
 .include levels.spice
 * a gigaohm from every node lets the operating point settle the dynamic nodes of the
 * held dividers, which it cannot find otherwise
-.options method=trap rshunt=1e9 gmin=1e-10
+.options method=trap rshunt=1e9 gmin=1e-10 klu
 * the tank stand-in gives divider edges at whole nanoseconds; restart falls at two
-* phases of the divider cycle, the first time for two feedback periods. The tdc sees a feedback edge that slides past the
-* reference by slide a cycle, so one run sweeps its whole range.
+* phases of the divider cycle, the first time for two feedback periods. The tdc sees two sweeps of a feedback edge
+* against the reference. The first slides it later by coarse_slide a cycle for coarse_count readings, from about 50 ps
+* before the reference to 50 ps after it, and gives the step. The second slides it earlier by fine_slide a cycle,
+* from about 14 ps after the reference to 18 ps before it, and gives the sign tap's threshold to 2 ps. It runs from
+* late to early because the loop's transients reach lock from a late feedback edge. With one 18 ps sweep the sign
+* tap's threshold was 9 ps uncertain and the loop's model settled 5 ps away from the transistor loop.
 .param tank_common=1.0 tank_amplitude=0.6 tank_ohms=300
-.param period=3n slide=18p advance=-81p
+.param period=2.5n coarse_slide=8p coarse_count=14 advance=7p
+.param fine_slide=2p fine_count=17 fine_advance=71p
 .csparam ceiling=8p
-.csparam stop=46n
+.csparam stop=79n
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias
@@ -52,7 +57,9 @@ xpb y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 
 .ends model_fit_fb
 
 * feedback into the tdc through the divider output stage, loaded as fb_clk in the analog top level
-vfb fb_source 0 pulse(0 {vdd} {1n + advance} 100p 100p {0.4 * period - 100p} {period + slide})
+vfb fb_source fb_fine pulse(0 {vdd} {1n + advance} 100p 100p {0.4 * period - 100p} {period + coarse_slide} {coarse_count})
+vfb_fine fb_fine 0 pulse(0 {vdd} {1n + coarse_count * period + fine_advance} 100p 100p {0.4 * period - 100p}
++ {period - fine_slide} {fine_count})
 rfb fb_source fb_in 50
 xfb vdd 0 fb_in fb_tdc model_fit_fb
 cfb_tdc fb_tdc 0 30f

@@ -1,7 +1,7 @@
 model fit, ilfd lock at seven input frequencies
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap klu
 * the input runs segment by segment at fin - 3 delta up to fin + 3 delta, phase continuous;
 * each segment is long enough for the divider's phase to settle
 .param k0=0 k1=0 k2=0 fin=3e9 delta=36e6 segment=20n amplitude=0.55 common=0.7 source_ohms=200

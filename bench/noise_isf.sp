@@ -2,7 +2,7 @@ dco impulse sensitivity from small differential charge kicks into the tank
 .include noise_header.spice
 .include noise_cells.spice
 .param coarse=54 fine=32 kick_cm=0.7 kick=0.045
-.options method=trap
+.options method=trap klu
 
 vdd vdd 0 {vdd}
 vddco vdd_dco 0 {vdd}

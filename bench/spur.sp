@@ -2,7 +2,7 @@ spur bench
 .include "spur_header.spice"
 .include "spur_cells.spice"
 .include "spur_levels.spice"
-.options method=trap
+.options method=trap klu
 
 .param logic_ohms=1k wire_load=40f
 

@@ -2,7 +2,7 @@ tdc transfer sweep
 .include "tdc_header.spice"
 .include "tdc_cells.spice"
 .include "tdc_levels.spice"
-.options method=trap
+.options method=trap klu
 
 * copy of the divider output stage, so the feedback edge has the chain's own shape
 .subckt tdc_bench_fb vdd vss a y

@@ -14,6 +14,10 @@ OP_DECK = plan.BENCH / "loop_op.sp"
 
 # differential start of each tank, about its settled swing
 TANKS = [("dco_p", "dco_n", 0.8), ("ilfd_p", "ilfd_n", 0.6)]
+# The coils' centre taps that the cells leave open: only the coil's inductors touch them, so the matrix
+# has no diagonal entry there, the KLU solver refuses an initial condition on them, and their voltage
+# follows from the coil's currents in the first step.
+OPEN_TAPS = ("xana.xdco.xcore.ct", "xana.xilfd.tap", "xana.xilfd.tap2", "xana.xilfd.tap3")
 
 # the fine code moves the DCO by at most about 0.4 % over ten cycles
 RATIO_LIMIT = 0.005
@@ -109,8 +113,8 @@ def codes_from_model(fitted, target_hz=plan.DCO_HZ):
             "fine_step_hz": best[3], "passing": "".join(str(int(ok)) for ok in passing)}
 
 
-def starting_voltages(path, tanks=TANKS):
-    """Node voltages from the operating point, with the tanks moved apart."""
+def starting_voltages(path, tanks=TANKS, open_taps=OPEN_TAPS):
+    """Node voltages from the operating point, with the tanks moved apart and the open centre taps left out."""
     voltages = {}
     try:
         lines = Path(path).read_text().splitlines()
@@ -125,6 +129,9 @@ def starting_voltages(path, tanks=TANKS):
             voltages[name] = float(value)
         except ValueError as error:
             raise MeasureError(f"{path}: unparsed line {line!r}") from error
+    for tap in open_taps:
+        if voltages.pop(tap, None) is None:
+            raise MeasureError(f"{path}: no operating point for the open centre tap {tap}")
     for positive, negative, swing in tanks:
         for node in (positive, negative):
             if f"xana.{node}" not in voltages:

@@ -10,8 +10,8 @@ from measure import model, plan
 from measure.waves import MeasureError, crossings, read_wrdata
 
 # the alignment pause prints "run simulation interrupted", which is no failure
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|interrupted due to error|run simulation\(s\) aborted"
-                     r"|no such file|cannot open|could not find", re.I | re.M)
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|interrupted due to error|simulation\(s\) aborted"
+                     r"|no such file|cannot open|could not find|cannot create a new element|out of memory", re.I | re.M)
 # ngspice can print its progress text on the same line in front of a trace line
 TRACE = re.compile(r"loop_trace((?: -?\d+)+)")
 # The logic's output is buffered apart from ngspice's, so a breakpoint note can land inside a trace
@@ -28,7 +28,7 @@ RESTART_AFTER_RELEASE = 5
 ACQUISITION = 8
 
 # register writes start after the reset synchronizer's two edges, in the middle of a cycle
-WRITE_FROM = 49.5e-9
+WRITE_FROM = plan.RESET_RELEASE + 8.5e-9
 
 
 def cpu_seconds():
@@ -227,10 +227,11 @@ def save_errors(path, trace, errors):
 # settling run: phase-domain oscillator and dividers, transistor reference buffer and tdc
 
 SETTLE_DECK = plan.BENCH / "loop_settle.sp"
-# The reference runs at twice its frequency up to the chain restart, which only counts its edges. Reset
-# is released late because the transistor DCO drifts by about 300 ppm over its first 50 ns from the
-# operating point, and its frequency is timed in the last 30 ns before the pause. The pause falls after
-# the first feedback edge that follows the restart.
+# The reference runs at twice its frequency up to the chain restart, which only counts its edges. The
+# transistor DCO, started from its operating point with its tank moved apart, holds its frequency within
+# about 100 ppm from 15 ns on (tap periods of the loop bench at tt, slow and fast), and it is timed over
+# the 27 ns before the pause, from 7 ns after reset is released. The pause falls after the first feedback
+# edge that follows the restart.
 RESTART_TIME = plan.REF_START + plan.RESTART_INDEX * plan.EARLY_PERIOD
 PAUSE = RESTART_TIME + 13.5e-9
 
@@ -242,7 +243,7 @@ HOLD_CYCLES = 16
 
 # the phase model has no time constant of its own to resolve, and the tdc's edges set their own steps
 SETTLE_STEP = 100e-12
-DCO_FROM = 48e-9
+DCO_FROM = plan.RESET_RELEASE + 7e-9
 DCO_RISES = 81
 TAP_RISES = 3
 

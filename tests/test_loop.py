@@ -26,7 +26,8 @@ def write_operating_point(path, dco=(0.9, 0.9), ilfd=(1.1, 1.1)):
         "vdd#branch = -1.0e-02\n"
         f"xana.dco_p = {dco[0]}\nxana.dco_n = {dco[1]}\n"
         f"xana.ilfd_p = {ilfd[0]}\nxana.ilfd_n = {ilfd[1]}\n"
-        "xana.xchain.half = 1.8\n")
+        "xana.xchain.half = 1.8\n"
+        + "".join(f"{tap} = 0.8\n" for tap in loop.OPEN_TAPS))
 
 
 def test_tanks_move_apart_about_their_common_mode(tmp_path):
@@ -38,6 +39,16 @@ def test_tanks_move_apart_about_their_common_mode(tmp_path):
     assert voltages["xana.ilfd_p"] - voltages["xana.ilfd_n"] == pytest.approx(0.6)
     assert voltages["xana.xchain.half"] == pytest.approx(1.8)
     assert "vdd#branch" not in voltages
+    assert not set(loop.OPEN_TAPS) & set(voltages)
+
+
+def test_operating_point_without_an_open_tap_fails(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    write_operating_point(path)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(loop.OPEN_TAPS[-1])]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="open centre tap"):
+        loop.starting_voltages(path)
 
 
 def test_operating_point_without_a_tank_or_garbled_fails(tmp_path):

@@ -207,6 +207,10 @@ def test_failure_pattern_passes_the_alignment_pause():
     assert not settle.FAILURE.search(pause)
     assert settle.FAILURE.search("Error: unknown subckt x\n    Simulation interrupted due to error!\n")
     assert settle.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    # the KLU solver's refusal of an initial condition, and the run it then aborts
+    assert settle.FAILURE.search("Warning: The needed element doesn't exist in the matrix, but KLU mode cannot "
+                                 "create a new element. Please specify an existing element for .ic\n")
+    assert settle.FAILURE.search("doAnalyses: out of memory\n\ntran simulation(s) aborted\n")
 
 
 def test_missing_deck_fails(tmp_path):
