@@ -40,7 +40,7 @@ ILFD_STILL = 0.025
 
 # divider and tdc fitting run
 TANK_HZ = 1e9
-TDC_PERIOD = 3e-9
+TDC_PERIOD = 2.5e-9
 TDC_READ = 2e-9
 TDC_TAPS = [f"q{index}" for index in range(8)] + ["sign"] + [f"q{index}" for index in range(8, 16)]
 TDC_SIGN_TAP = 8
@@ -377,6 +377,28 @@ def tdc_fit(differences, bits, least=TDC_LEAST_TAPS):
     return float(step), float(offset)
 
 
+def sweeps(differences):
+    """Split readings in time order into the rising coarse sweep and the falling fine sweep after it."""
+    differences = np.asarray(differences, dtype=float)
+    falls = np.nonzero(np.diff(differences) < 0)[0]
+    if differences.ndim != 1 or falls.size == 0:
+        raise MeasureError("the tdc readings hold no falling sweep after the rising one")
+    split = int(falls[0]) + 1
+    if split < 3 or np.any(np.diff(differences[:split]) <= 0) or np.any(np.diff(differences[split:]) >= 0):
+        raise MeasureError("the tdc readings are not one rising sweep followed by one falling sweep")
+    return split
+
+
+def tdc_figures(differences, bits):
+    """Step from the coarse sweep's line; offset from the sign tap's threshold in the fine sweep."""
+    split = sweeps(differences)
+    step, _ = tdc_fit(differences[:split], bits[:split])
+    fine = tdc_thresholds(differences[split:], bits[split:])
+    if TDC_SIGN_TAP not in fine:
+        raise MeasureError("the fine sweep did not cross the sign tap")
+    return step, float(fine[TDC_SIGN_TAP])
+
+
 def divider_figures(data, vdd, period=TDC_PERIOD, read=TDC_READ):
     time = data["time"]
     tank = crossings(time, data["tank"], 0.0)
@@ -400,7 +422,7 @@ def divider_figures(data, vdd, period=TDC_PERIOD, read=TDC_READ):
             continue
         differences.append(nearest - edge)
         readings.append([int(np.interp(edge + read, time, data[f"v({tap})"]) > vdd / 2) for tap in TDC_TAPS])
-    step, offset = tdc_fit(differences, readings)
+    step, offset = tdc_figures(np.array(differences), np.array(readings))
     return {"chain_ratio": chain_ratio(rows), "chain_latency": latency, "chain_boundary": boundary,
             "chain_delay": float(np.mean(delays)),
             "tdc_step": step, "tdc_offset": offset}

@@ -183,6 +183,37 @@ def test_tdc_fit_refuses_a_reversed_line_and_a_short_sweep():
         model.tdc_fit(differences[:4], tdc_readings(8e-12, 0, differences[:4]))
 
 
+def two_sweeps(sign_threshold):
+    """A rising coarse sweep of 8 ps slides and a falling fine sweep of 2 ps slides, as the fit deck reads them."""
+    coarse = np.arange(-50e-12, 55e-12, 8e-12)
+    fine = np.arange(14e-12, -19e-12, -2e-12)
+    bits = tdc_readings(6e-12, 3e-12, coarse) + tdc_readings(6e-12, sign_threshold, fine)
+    return np.concatenate([coarse, fine]), np.array(bits)
+
+
+def test_tdc_figures_take_the_step_from_the_coarse_sweep_and_the_offset_from_the_fine_one():
+    differences, bits = two_sweeps(-1.5e-12)
+    step, offset = model.tdc_figures(differences, bits)
+    assert step == pytest.approx(6e-12, abs=0.6e-12)
+    # the sign tap turns between -2 and 0 ps in the fine sweep, not at the coarse line's 3 ps
+    assert offset == pytest.approx(-1e-12, abs=0.1e-12)
+    differences, bits = two_sweeps(4.5e-12)
+    assert model.tdc_figures(differences, bits)[1] == pytest.approx(5e-12, abs=0.1e-12)
+
+
+def test_tdc_figures_refuse_sweeps_out_of_order_or_missing():
+    differences, bits = two_sweeps(0.0)
+    split = model.sweeps(differences)
+    assert split == 14
+    with pytest.raises(MeasureError):
+        model.tdc_figures(differences[:split], bits[:split])
+    with pytest.raises(MeasureError):
+        model.tdc_figures(np.concatenate([differences[split:], differences[:split]]),
+                          np.concatenate([bits[split:], bits[:split]]))
+    with pytest.raises(MeasureError, match="sign tap"):
+        model.tdc_figures(differences, np.concatenate([bits[:split], bits[split:] * 0]))
+
+
 # model runs
 
 def test_control_lines_lay_out_the_input_vector():
