@@ -108,6 +108,9 @@ module fourclk_cosim #(
             $display("loop_trace %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                      cycle, rst_n, error_half, fine_code, locked, coarse, ilfd_code, state,
                      loss_of_lock, monitor_freq, monitor_ratio, cal_error, hops, tap_count, chain_count);
+        // each line leaves whole: ngspice's own notes reach the same log unbuffered
+        if (TRACE)
+            $fflush();
     end
 
     assign dout = {locked, restart, ilfd_code, coarse, fine};
