@@ -555,4 +555,4 @@ Trace line cut by a breakpoint note, again
    The settling run at slow stopped with "loop_trace lines differ in their fields". ngspice's note of the final breakpoint ("9 : condition met: stop when time > 1.02924e-06") goes to the log unbuffered, while the logic's trace lines left the co-simulation in 4 kB blocks, so a block ended inside the line of cycle 94 ("... 0 0 09 : condition met ..."). The reader's pattern for the note took "09" for the breakpoint's number and with it the trace's last field. The co-simulation wrapper now flushes its output after each trace line, so a line leaves whole.
 
 Earlier reset release
-   Tap periods of the loop bench's transistor runs at tt, slow and fast held the DCO within about 130 ppm from 10 ns on, against the 300 ppm over 50 ns of the first step runs, so reset is now released at 21 ns instead of 41 ns, the chain restart falls at 47 ns, the DCO is timed from 28 to 55 ns and the first compared edge comes 20 ns earlier. In the loop bench at tt the DCO at the preset then read 3.002780 GHz, as it did with the later release, and the ten cycles' CPU fell from 969 to 872 s; at fast 3.000020 against 3.000460 GHz in the clean-clone run. At slow the first compared error came 1.5 ps above its 20 ps target and grew by 0.8 ps in the next cycle (0.3 ps with the later release), a drift of about 80 ppm.
+   Tap periods of the loop bench's transistor runs at tt, slow and fast held the DCO within about 130 ppm from 10 ns on, against the 300 ppm over 50 ns of the first step runs, so reset is now released at 21 ns instead of 41 ns, the chain restart falls at 47 ns, the DCO is timed from 28 to 55 ns and the first compared edge comes 20 ns earlier. In the loop bench at tt the DCO at the preset then read 3.002780 GHz, as it did with the later release, and the ten cycles' CPU fell from 969 to 872 s; at fast it read 3.000020 against 3.000460 GHz in the clean-clone run, while the first two compared errors stayed on the reference as before (20.17 and 20.31 ps against 20.08 and 20.21 ps). At slow the first compared error came 1.5 ps above its 20 ps target and grew by 0.8 ps in the next cycle (0.3 ps with the later release), a drift of about 80 ppm.
