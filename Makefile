@@ -30,7 +30,7 @@ sim: setup all
 	cp $(SIM_DIR)/lock_transient.png build/lock_transient.png && echo "lock transient: build/lock_transient.png"; \
 	exit $$status
 
-# frequency-step bench (agree_frequency), about 50 CPU minutes a corner, outside the sign-off configuration
+# frequency-step bench (agree_frequency), about 36 CPU minutes a corner, outside the sign-off configuration
 STEP_CORNER := tt
 step: setup all
 	signoff sim signoff/step.toml step --corner $(STEP_CORNER)

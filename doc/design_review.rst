@@ -81,7 +81,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A 25-cycle frequency step at the default Ki cannot see the integral path.
      - agree_frequency passes a wrong model
      - Step bench at Ki = 1/8 by register with no gear shift, 400 ppm, 30 cycles.
-     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``make step`` at tt on this netlist with the model fitted on the new stop edge: the transistors peak at 29.6 ps after 13 cycles and are half back by cycle 26 (step seen 417 ppm), the model peaks at 28.7 ps after 13 cycles, and step.freq_step_error_pct is 4.95 % against 20 %, while the model with its integral removed reads 67.8 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench takes about 50 CPU minutes a corner and runs outside the sign-off configuration, so slow and fast stand in signoff/pending.
+     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``make step`` at tt on this netlist, with the model's TDC offset from the fine falling sweep: the transistors peak at 29.6 ps after 13 cycles and are half back by cycle 26 (step seen 414 ppm against 400 ppm set), the model peaks at 28.2 ps after 13 cycles and is half back by cycle 26, and step.freq_step_error_pct is 3.25 % against 20 %, while the model with its integral removed reads 65.25 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench took 2026 CPU s at tt (fit 259, transistor loop 1765), over the 30 minutes a bench may take, and runs outside the sign-off configuration, so agree_frequency stands in signoff/pending.
    * - R15
      - The settling run replaced the TDC, which the specification's substitute run does not allow.
      - loop_lock claimed on evidence the specification does not accept

@@ -157,16 +157,16 @@ The jitter budget (measure/noise.py) is an estimate from simulated sensitivities
 
 ## Loop bench
 
-The whole PLL on transistors runs at about 6 to 9 s of CPU a nanosecond of simulated time on this netlist (the time step is held near 6.3 ps by truncation error, about 38 ms a point), so a run of 120 reference cycles takes about two hours. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
+The whole PLL on transistors runs at about 4.5 to 5 s of CPU a nanosecond of simulated time on this netlist (KLU solver, the time step near 6.5 ps under its ceiling of 50 steps a DCO cycle, about 3.9 Newton iterations and 30 ms a point, three quarters of it device load), so a run of 120 reference cycles takes about an hour and a half. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
 
 1. Preset. The model is fitted at the corner. The band whose fine code for 3.0 GHz lies nearest mid-range, that fine code, and the passing ILFD code whose fitted lock range is most nearly centred on 1.0 GHz are the preset codes. They reach the logic as its warm-start straps.
-2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes (found with a 1 Gohm shunt on every node, because the held TSPC stages have dynamic nodes with no dc path) with both tanks moved apart. The DCO frequency is timed on the tap before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The run ends 2 ns after the last compared edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
+2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes (found with a 1 Gohm shunt on every node, because the held TSPC stages have dynamic nodes with no dc path) with both tanks moved apart. Reset is released at 21 ns and the chain restarts at 47 ns. The DCO frequency is timed over 81 of its cycles from 28 ns, before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The run ends 2 ns after the last compared edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
 3. Settling run (bench/loop_settle.sp). The DCO, ILFD, chain and tap are the model fitted at the corner, and the reference buffer and the TDC are the transistor cells, driven by the model's feedback clock (design review R15). It starts 60 ps late and ends 16 cycles after its lock flag rises, or at cycle 120.
-4. Phase-step agreement. The model runs once unmoved from the transistor run's codes, and again with the reference alone moved after the chain restart, so that its row 0 (the word the filter skips) holds the transistor run's row 0 error within 0.5 ps. loop.phase_step_error_pct compares rows 1 to 10 and is the larger of the RMS difference in percent of the transistor response's peak and the difference of the fitted per-cycle decay rates.
+4. Phase-step agreement. The model's TDC takes its step from a rising sweep of 8 ps slides in the dividers' fitting run and its offset from the sign tap's threshold in a falling sweep of 2 ps slides after it. The model runs once unmoved from the transistor run's codes, and again with the reference alone moved after the chain restart, so that its row 0 (the word the filter skips) holds the transistor run's row 0 error within 0.5 ps. loop.phase_step_error_pct compares rows 1 to 10 and is the larger of the RMS difference in percent of the transistor response's peak and the difference of the fitted per-cycle decay rates.
 
 loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign.
 
-The step bench (`make step`, python3 -m measure.step) runs the whole transistor loop from the preset with Ki = 1/8 and no gear shift by register writes, steps the reference by about 400 ppm at row 0, and runs the 30 cycles after it. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers, and step.freq_step_error_pct compares rows 1 to 30. The same figure for the model with its integral path removed is printed beside it (design review R14). The bench takes about 50 CPU minutes a corner, over the 30 minutes that a bench of the sign-off configuration may take, so it runs from signoff/step.toml through `make step` and stands in signoff/pending.
+The step bench (`make step`, python3 -m measure.step) runs the whole transistor loop from the preset with Ki = 1/8 and no gear shift by register writes, steps the reference by about 400 ppm at row 0, and runs the 30 cycles after it. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers, and step.freq_step_error_pct compares rows 1 to 30. The same figure for the model with its integral path removed is printed beside it (design review R14). The bench takes about 36 CPU minutes a corner, of which about 30 are the 31 cycles of the whole transistor loop and its start, over the 30 minutes that a bench of the sign-off configuration may take, so it runs from signoff/step.toml through `make step` and stands in signoff/pending.
 
 ## Commands
 
@@ -175,7 +175,7 @@ The step bench (`make step`, python3 -m measure.step) runs the whole transistor 
 | `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi |
 | `make test` | installs the Python packages of requirements.txt, runs the logic bench, the reset test, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
 | `make sim` | installs the Python packages, runs the loop bench at tt, then the whole transistor loop at tt for 120 cycles from a 60 ps error (over two CPU hours), prints whether it locked and writes build/lock_transient.png |
-| `make step` | runs the frequency-step bench at tt (STEP_CORNER=slow for another corner), about 50 CPU minutes, outside the sign-off configuration |
+| `make step` | runs the frequency-step bench at tt (STEP_CORNER=slow for another corner), about 36 CPU minutes, outside the sign-off configuration |
 | `make sim-model` | runs the model from a cold start at its nominal parameters with the product RTL and prints the lock time |
 | `make model-unlockable` | the model's cold start with every tank code 10 % high, which must end in cal_error with no lock claimed |
 | `make crossings` | runs each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings |
