@@ -554,8 +554,8 @@ Sign threshold fitted on 18 ps slides
 Trace line cut by a breakpoint note, again
    The settling run at slow stopped with "loop_trace lines differ in their fields". ngspice's note of the final breakpoint ("9 : condition met: stop when time > 1.02924e-06") goes to the log unbuffered, while the logic's trace lines left the co-simulation in 4 kB blocks, so a block ended inside the line of cycle 94 ("... 0 0 09 : condition met ..."). The reader's pattern for the note took "09" for the breakpoint's number and with it the trace's last field. The co-simulation wrapper now flushes its output after each trace line, so a line leaves whole.
 
-Earlier reset release
-   Tap periods of the loop bench's transistor runs at tt, slow and fast held the DCO within about 130 ppm from 10 ns on, against the 300 ppm over 50 ns of the first step runs, so reset is now released at 21 ns instead of 41 ns, the chain restart falls at 47 ns, the DCO is timed from 28 to 55 ns and the first compared edge comes 20 ns earlier. In the loop bench at tt the DCO at the preset then read 3.002780 GHz, as it did with the later release, and the ten cycles' CPU fell from 969 to 872 s; at fast it read 3.000020 against 3.000460 GHz in the clean-clone run, while the first two compared errors stayed on the reference as before (20.17 and 20.31 ps against 20.08 and 20.21 ps). At slow the first compared error came 1.5 ps above its 20 ps target and grew by 0.8 ps in the next cycle (0.3 ps with the later release), a drift of about 80 ppm.
+Earlier reset release tried
+   Tap periods of the loop bench's transistor runs at tt, slow and fast held the DCO within about 130 ppm from 10 ns on, so reset was released at 21 ns instead of 41 ns, with the chain restart at 47 ns and the DCO timed from 28 to 55 ns, which saved about 100 CPU s a transistor run. At tt the DCO at the preset read 3.002780 GHz, as with the later release, and the ten cycles' CPU fell from 969 to 872 s. At slow, though, the first compared error came 1.5 ps above its 20 ps target and grew by 0.8 ps in the next cycle (0.3 ps with the later release), and the error then fell faster than the fine code explains: the DCO was still drifting by about 80 to 200 ppm. agree_phase read 21.46 % at slow (loop bench, signoff sim), while the same fitted model against the clean-clone run's slow cycles (reset at 41 ns) read 16.9 %. Reset is released at 41 ns again.
 
 Step bench still over its 30 minutes
-   With KLU, trtol 7 and the earlier reset release, ``make step`` at tt took 2026 CPU s (fit 259, the whole transistor loop 1765 for about 370 ns, model runs 2), against 3183 s before, and read 3.25 %. The 31 cycles from the step edge are 310 ns of the whole loop at about 4.8 s a nanosecond, about 25 minutes before any start-up or fit, so no cut of the start-up brings the bench under 30 minutes. It stays outside the sign-off configuration.
+   With KLU, trtol 7 and the earlier reset release (since taken back), ``make step`` at tt took 2026 CPU s (fit 259, the whole transistor loop 1765 for about 370 ns, model runs 2), against 3183 s before, and read 3.25 %. The 31 cycles from the step edge are 310 ns of the whole loop at about 4.8 s a nanosecond, about 25 minutes before any start-up or fit, so no cut of the start-up brings the bench under 30 minutes. It stays outside the sign-off configuration.

@@ -32,10 +32,10 @@ MONITOR_THRESHOLD = 3
 # loop benches: reference and start-up
 REF_EDGE = 250e-12
 REF_START = 2e-9
-RESET_RELEASE = 21e-9
+RESET_RELEASE = 41e-9
 EARLY_PERIOD = 5e-9
-# the first edge to see rst_n high is the fifth, and the chain restart falls five edges later
-RESTART_INDEX = 9
+# the first edge to see rst_n high is the ninth, and the chain restart falls five edges later
+RESTART_INDEX = 13
 LOOP_STEP = 6.67e-12
 
 # loop benches: lock as judged on a run

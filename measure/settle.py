@@ -227,11 +227,11 @@ def save_errors(path, trace, errors):
 # settling run: phase-domain oscillator and dividers, transistor reference buffer and tdc
 
 SETTLE_DECK = plan.BENCH / "loop_settle.sp"
-# The reference runs at twice its frequency up to the chain restart, which only counts its edges. The
-# transistor DCO, started from its operating point with its tank moved apart, holds its frequency within
-# about 100 ppm from 15 ns on (tap periods of the loop bench at tt, slow and fast), and it is timed over
-# the 27 ns before the pause, from 7 ns after reset is released. The pause falls after the first feedback
-# edge that follows the restart.
+# The reference runs at twice its frequency up to the chain restart, which only counts its edges. Reset
+# is released late because the transistor DCO, started from its operating point, still drifts: with reset
+# at 21 ns the slow DCO moved by about 80 ppm over the first compared cycles and agree_phase read 21.5 %
+# at slow. The DCO is timed over the 27 ns before the pause, from 7 ns after reset is released. The pause
+# falls after the first feedback edge that follows the restart.
 RESTART_TIME = plan.REF_START + plan.RESTART_INDEX * plan.EARLY_PERIOD
 PAUSE = RESTART_TIME + 13.5e-9
 
