@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
      - The specification's pair of runs: a settling run on the fitted model and ten transistor cycles from lock. The preset codes come from the model fitted at the corner, and the reference after the alignment pause runs at a thirtieth of the DCO frequency measured in the same run, so no trim runs of the whole loop are needed.
-     - Loop bench in the clean-clone run (README): 28.0 CPU minutes at tt, 25.9 at slow and 31.1 at fast (fit 4.3 to 4.4, ten transistor cycles 17.3 to 22.6, settling run 4.0 to 4.7), so fast still exceeds its 30 minutes (loop_bench_time in signoff/pending). The runs end 2 ns after the last compared edge, the settling run 16 cycles after its lock flag, and the operating point is found with a 1 Gohm shunt in about 17 s. The step bench's transistor run took 2800 s at tt, so the step bench runs outside the configuration (make step).
+     - Loop bench in the clean-clone run (README): 30.2 CPU minutes at tt, 28.5 at slow and 31.6 at fast (fit 5.3 to 5.7, ten transistor cycles 16.8 to 19.7, settling run 6.2 to 6.8), so tt and fast exceed their 30 minutes (loop_bench_time in signoff/pending). The transistor decks now run on the KLU solver and the whole-loop deck with trtol 7 (a 30 ns piece 37 % faster on a lightly loaded machine, 5 to 13 % in CI), while the two-sweep TDC fit added about 1.2 minutes. The runs end 2 ns after the last compared edge and the settling run 16 cycles after its lock flag. The step bench took 38 to 45 CPU minutes a corner beside a CI run, so it runs outside the configuration (make step).
    * - R8
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
@@ -71,7 +71,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
      - Budget of 300 CPU-minutes with faults and both configurations, faults aimed at short benches.
-     - The clean-clone run (README) took 242 CPU minutes and 58.5 minutes of wall time on 8 cores, faults included. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, about 4 to 6 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, about 9 minutes a corner). The dco bench measures only the bands that its rows judge (4.1 to 4.8 minutes a corner). The step bench, about 50 CPU minutes a corner, runs outside the configuration (make step), and the loop bench at fast took 31.1 minutes against the 30 a bench may take (loop_bench_time in signoff/pending).
+     - The clean-clone run (README) took 274 CPU minutes and 67.5 minutes of wall time on 8 cores, faults included, against 300. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, about 4.5 to 6 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, 11.3 to 12.1 minutes a corner, over its 10: model_bench_time in signoff/pending). The dco bench measures only the bands that its rows judge (3.5 to 4.5 minutes a corner). The step bench, 38 to 45 CPU minutes a corner beside a CI run, runs outside the configuration (make step), and the loop bench took 30.2 and 31.6 minutes at tt and fast against the 30 a bench may take (loop_bench_time in signoff/pending).
    * - R13
      - In the model an ILFD slip never reaches the chain.
      - fails logic_cases, hides cal_error
@@ -81,12 +81,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A 25-cycle frequency step at the default Ki cannot see the integral path.
      - agree_frequency passes a wrong model
      - Step bench at Ki = 1/8 by register with no gear shift, 400 ppm, 30 cycles.
-     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``make step`` at tt on this netlist, with the model's TDC offset from the fine falling sweep: the transistors peak at 29.6 ps after 13 cycles and are half back by cycle 26 (step seen 414 ppm against 400 ppm set), the model peaks at 28.2 ps after 13 cycles and is half back by cycle 26, and step.freq_step_error_pct is 3.25 % against 20 %, while the model with its integral removed reads 65.25 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench took 2026 CPU s at tt (fit 259, transistor loop 1765), over the 30 minutes a bench may take, and runs outside the sign-off configuration, so agree_frequency stands in signoff/pending.
+     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``signoff sim signoff/step.toml step`` (what ``make step`` runs) at each corner on this tree, with the model's TDC offset from the fine falling sweep: at tt the transistors peak at 29.8 ps after 14 cycles and are half back by cycle 26 (step seen 418 ppm against 400 ppm set), the model peaks at 28.4 ps after 13 cycles, and step.freq_step_error_pct is 3.53 %; at slow 33.1 ps after 14 cycles against the model's 33.5 ps after 15, 6.42 %; at fast 27.3 ps after 12 against 22.2 ps after 11, 14.73 %, all against 20 %. The model with its integral removed reads 65.97, 68.57 and 56.77 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench took 2436, 2281 and 2688 CPU s (of which the whole transistor loop 2129, 1990 and 2364 s), run beside the clean-clone CI on the same 8 cores, so it is over the 30 minutes a bench may take and runs outside the sign-off configuration; agree_frequency stands in signoff/pending.
    * - R15
      - The settling run replaced the TDC, which the specification's substitute run does not allow.
      - loop_lock claimed on evidence the specification does not accept
      - The settling run keeps the transistor reference buffer and TDC, driven by the phase-domain model's chain clock.
-     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. In ``signoff sim`` loop runs of this tree the settling runs locked at cycle 79 at tt, 82 at slow and 76 at fast from a 60 ps start, each with equal feedback and reference counts over its last 50 cycles. The whole transistor loop of ``make sim`` at tt (120 cycles from 60 ps, schematic) raised its lock flag at cycle 77 and ended at -1.0 ps (doc/plots/lock_transient.png).
+     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. In the clean-clone run (README) the settling runs locked at cycle 79 at tt, 81 at slow and 76 at fast from a 60 ps start, each with equal feedback and reference counts over its last 50 cycles. The whole transistor loop of ``make sim`` at tt (120 cycles from 60 ps, schematic) raised its lock flag at cycle 77 and ended at -1.0 ps (doc/plots/lock_transient.png).
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift

@@ -14,7 +14,7 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, started 07:20 UTC on 2026-12-21). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Everything that is not met stands in signoff/pending, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, started 12:47 UTC on 2026-12-21, commit 0aaacbb; a first clean-clone run of the same commit from 11:31 UTC, beside three step-bench runs, gave the same figures). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Everything that is not met stands in signoff/pending, and only SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -34,8 +34,8 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 | loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles (schematic) | met |
 | loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
 | power, analog blocks in the locked loop | at most 45 mW | 19.3 | 16.5 | 21.5 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
-| agree_phase, model against transistors | at most 20 % | 20.47 | 18.27 | 12.39 | loop bench, model and schematic | pending (tt) |
-| agree_frequency | at most 20 % | 4.95 ² | | | step bench outside the configuration, model and schematic | pending |
+| agree_phase, model against transistors | at most 20 % | 12.37 | 17.10 | 4.90 | loop bench, model and schematic | met |
+| agree_frequency | at most 20 % | 3.53 ² | 6.42 ² | 14.73 ² | step bench outside the configuration, model and schematic | pending (not judged by signoff run) |
 | jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.25 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
 | lock_time, cold start to lock | at most 100 us | 83.8 | no lock (140, cal_error) | 73.3 | model bench, model | pending (slow) |
 | monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
@@ -43,17 +43,17 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 48, 0 | | | logic bench (no corners) | met |
 | flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
 
-² `make step` at tt on this tree (2991 CPU seconds), outside the sign-off configuration because the bench takes about 50 CPU minutes a corner. The model with its integral path removed reads 67.8 % in the same run.
+² `signoff sim signoff/step.toml step` (what `make step` runs) on this tree at tt, slow and fast, run beside the clean-clone CI: 3.53, 6.42 and 14.73 % (model and schematic), outside the sign-off configuration because the bench takes 38 to 45 CPU minutes a corner there (2436, 2281 and 2688 s). The model with its integral path removed reads 65.97, 68.57 and 56.77 % in the same runs.
 
-The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 33 to 40 wrong saturated signs over the three corners, and model_bias_filter_bypassed raised the jitter to between 1.83 and 7.46 ps, over 2.0 ps at two of the three corners.
+The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.81 and 7.37 ps, over 2.0 ps at tt and fast.
 
-Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The duty bench's DCO sits on band 53 at tt, 13 at slow and 99 at fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10, the mean feedback period was within 0.05 % of thirty DCO periods, and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 79 at tt (final error 9.3 ps), 82 at slow (13.1 ps) and 76 at fast (5.6 ps) from a 60 ps start. The model's TDC offset is fitted on a stop edge shaped like fb_clk's (+2.5 ps at tt, step 5.96 ps), and agree_phase at tt misses by 0.47 points.
+Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The duty bench's DCO sits on band 53 at tt, 13 at slow and 99 at fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10, the mean feedback period was within 0.04 % of thirty DCO periods, and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 79 at tt (final error 9.1 ps), 81 at slow (13.0 ps) and 76 at fast (6.9 ps) from a 60 ps start. The model's TDC takes its step from a rising sweep of 8 ps slides and its offset from the sign tap's threshold in a falling sweep of 2 ps slides (step 6.26, 8.00 and 5.17 ps, offset +0.10, -2.45 and +0.52 ps at tt, slow and fast), which brought agree_phase from 20.47, 18.27 and 12.39 % in the former run to 12.37, 17.10 and 4.90 %.
 
 The whole transistor loop of `make sim` at tt (`python3 -m measure.loop --whole` on the loop bench's tt header and this netlist, 120 cycles from a 60 ps error, schematic) raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64 and 50 feedback edges in the last 50 cycles, drawing 19.4 mW. Under the acquisition gains (Kp 4, Ki 1/4) the fine code reached 63 for one cycle and the error overshot to -17 ps before it settled. The run took 7000 CPU seconds (doc/plots/lock_transient.png).
 
 The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on this tree) and with passives high (from 2.970 GHz, on the former ilfd bench), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.6, 4.1, 4.8; ilfd 4.7, 6.0, 7.7; tdc 4.1, 4.3, 5.5; duty 2.0, 1.5, 1.9 and 36.3 for the 30 slow samples (at most 1.5 each); spur 2.1, 2.1, 2.3; model 9.2, 9.0, 8.6; loop 28.0, 25.9, 31.1 (model fit 4.3 to 4.4, ten transistor cycles 17.3 to 22.6, settling run 4.0 to 4.7); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (832 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 242 CPU minutes (user and system) and 58.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench at fast exceeds the 30 minutes that a bench may take (loop_bench_time in signoff/pending).
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.2, 3.5, 4.5; ilfd 4.5, 5.8, 8.0; tdc 4.6, 4.5, 5.8; duty 1.6, 1.3, 1.6 and 39.3 for the 30 slow samples (at most 1.55 each); spur 2.2, 2.0, 2.3; model 11.3, 12.1, 11.8 (dividers' fit 2.9 to 3.1, model runs 2.6 to 3.9, noise budget 3.0 to 3.5); loop 30.2, 28.5, 31.6 (model fit 5.3 to 5.7, ten transistor cycles 16.8 to 19.7, settling run 6.2 to 6.8); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (1303 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 274 CPU minutes (user and system) and 67.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench exceeds the 30 minutes that a bench may take at tt and fast (loop_bench_time), and the model bench its 10 minutes a corner (model_bench_time), both in signoff/pending.
 
 ## Logic
 
