@@ -157,7 +157,7 @@ The jitter budget (measure/noise.py) is an estimate from simulated sensitivities
 
 ## Loop bench
 
-The whole PLL on transistors runs at about 4.5 to 5 s of CPU a nanosecond of simulated time on this netlist (KLU solver, the time step near 6.5 ps under its ceiling of 50 steps a DCO cycle, about 3.9 Newton iterations and 30 ms a point, three quarters of it device load), so a run of 120 reference cycles takes about an hour and a half. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
+The whole PLL on transistors runs at about 4.5 to 6 s of CPU a nanosecond of simulated time on this netlist (the more under a full CI load) (KLU solver, the time step near 6.5 ps under its ceiling of 50 steps a DCO cycle, about 3.9 Newton iterations and 30 ms a point, three quarters of it device load), so a run of 120 reference cycles takes about an hour and a half. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
 
 1. Preset. The model is fitted at the corner. The band whose fine code for 3.0 GHz lies nearest mid-range, that fine code, and the passing ILFD code whose fitted lock range is most nearly centred on 1.0 GHz are the preset codes. They reach the logic as its warm-start straps.
 2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes (found with a 1 Gohm shunt on every node, because the held TSPC stages have dynamic nodes with no dc path) with both tanks moved apart. Reset is released at 41 ns and the chain restarts at 67 ns. The DCO frequency is timed over 81 of its cycles from 48 ns, before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The run ends 2 ns after the last compared edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
