@@ -61,12 +61,12 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The bias current leaves its window at the crossings.
      - costs DCO swing and ILFD range
      - Size every block for 0.53 to 1.93 times typical bias, or flatten the bias.
-     - ``make crossings``: the bias gives 9.95 uA at tt, 7.69 uA (0.77) at slow-cold, 11.62 uA (1.17) at fast-hot, 8.33 uA (0.84) with passives high and 12.23 uA (1.23) with passives low. Tap, chain and reference buffer count without error at every crossing run. The DCO buffer drove the ILFD bench with 1.15 to 1.40 V of swing there, and the ILFD misses at slow-cold (no code divides), fast-hot (2.970 to 3.030 GHz on this tree's ilfd bench) and with passives high (from 2.970 GHz, on the former ilfd bench). The dco and tdc benches meet every row at all four crossings (schematic, make crossings on this tree).
+     - ``make crossings``: the bias gives 9.95 uA at tt, 7.69 uA (0.77) at slow-cold, 11.62 uA (1.17) at fast-hot, 8.33 uA (0.84) with passives high and 12.23 uA (1.23) with passives low. Tap, chain and reference buffer count without error at every crossing run. The DCO buffer drove the ILFD bench with 1.15 to 1.40 V of swing there, and the ILFD misses at slow-cold (no code divides), fast-hot (2.970 to 3.030 GHz in make crossings on commit 61d63d5, this netlist before the decks moved to the KLU solver) and with passives high (from 2.970 GHz, on the former ilfd bench). The dco and tdc benches meet every row at all four crossings (schematic, make crossings on this tree).
    * - R11
      - The amplifier alone cannot give the ILFD its range at slow and fast.
      - fails ilfd_low, ilfd_high, ilfd_core_window
      - Hold the core's oscillation current flat over the corners and size the injection for fast and fast-hot.
-     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings on this tree fast-hot code 5 from 2.970 to 3.030, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings.
+     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings on commit 61d63d5 (this netlist, sparse solver) fast-hot code 5 from 2.970 to 3.030, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings.
    * - R12
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
@@ -81,7 +81,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - A 25-cycle frequency step at the default Ki cannot see the integral path.
      - agree_frequency passes a wrong model
      - Step bench at Ki = 1/8 by register with no gear shift, 400 ppm, 30 cycles.
-     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``signoff sim signoff/step.toml step`` (what ``make step`` runs) at each corner on this tree, with the model's TDC offset from the fine falling sweep: at tt the transistors peak at 29.8 ps after 14 cycles and are half back by cycle 26 (step seen 418 ppm against 400 ppm set), the model peaks at 28.4 ps after 13 cycles, and step.freq_step_error_pct is 3.53 %; at slow 33.1 ps after 14 cycles against the model's 33.5 ps after 15, 6.42 %; at fast 27.3 ps after 12 against 22.2 ps after 11, 14.73 %, all against 20 %. The model with its integral removed reads 65.97, 68.57 and 56.77 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench took 2436, 2281 and 2688 CPU s (of which the whole transistor loop 2129, 1990 and 2364 s), run beside the clean-clone CI on the same 8 cores, so it is over the 30 minutes a bench may take and runs outside the sign-off configuration; agree_frequency stands in signoff/pending.
+     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``signoff sim signoff/step.toml step`` (what ``make step`` runs) at each corner on commit 0aaacbb, with the model's TDC offset from the fine falling sweep: at tt the transistors peak at 29.8 ps after 14 cycles and are half back by cycle 26 (step seen 418 ppm against 400 ppm set), the model peaks at 28.4 ps after 13 cycles, and step.freq_step_error_pct is 3.53 %; at slow 33.1 ps after 14 cycles against the model's 33.5 ps after 15, 6.42 %; at fast 27.3 ps after 12 against 22.2 ps after 11, 14.73 %, all against 20 %. The model with its integral removed reads 65.97, 68.57 and 56.77 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench took 2436, 2281 and 2688 CPU s (of which the whole transistor loop 2129, 1990 and 2364 s), run beside the clean-clone CI on the same 8 cores, so it is over the 30 minutes a bench may take and runs outside the sign-off configuration; agree_frequency stands in signoff/pending.
    * - R15
      - The settling run replaced the TDC, which the specification's substitute run does not allow.
      - loop_lock claimed on evidence the specification does not accept

@@ -540,22 +540,22 @@ Solver, tolerances and bench time
 ---------------------------------
 
 Whole loop on the sparse solver with trtol cut to 1
-   The whole-loop deck ran on ngspice's Sparse 1.3 solver, and the XSPICE parts of the logic made ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation error, not the ceiling of 50 steps a DCO cycle, held the step near 6.1 ps. On a 30 ns piece of the fast deck (one run each, with two to four such runs on the machine at once) the sparse solver took 242 CPU s, the KLU solver 179 s and KLU with ``set xtrtol=7`` 153 s; 77 % of the analysis is device load (6318 equations, 3.9 Newton iterations a point), so the solver alone cannot give more. The loop decks, the dividers' fitting deck and the transistor decks of the block benches now use KLU, and the whole-loop deck sets xtrtol to 7. In the loop bench at tt the ten transistor cycles then ran from 20.08 to -5.65 ps against 20.17 to -5.68 ps on the sparse solver, the DCO at the preset read 3.002780 against 3.002810 GHz, and the power 19.256 mW in both.
+   The whole-loop deck ran on ngspice's Sparse 1.3 solver, and the XSPICE parts of the logic made ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation error, not the ceiling of 50 steps a DCO cycle, held the step near 6.1 ps. On a 30 ns piece of the fast deck (one run each, with two to four such runs on the machine at once) the sparse solver took 242 CPU s, the KLU solver 179 s and KLU with ``set xtrtol=7`` 153 s; 77 % of the analysis is device load (6318 equations, 3.9 Newton iterations a point), so the solver alone cannot give more. The loop decks, the dividers' fitting deck and the transistor decks of the block benches now use KLU, and the whole-loop deck sets xtrtol to 7. In the loop bench at tt (signoff sim, schematic) the ten transistor cycles then ran from 20.08 to -5.65 ps against 20.17 to -5.68 ps on the sparse solver in the clean-clone run of commit 8f046e6, the DCO at the preset read 3.002780 against 3.002810 GHz, and the power 19.256 mW in both.
 
 KLU refused the coils' centre taps
    With KLU the whole-loop deck stopped at its first point with "KLU mode cannot create a new element. Please specify an existing element for .ic" and then "out of memory". The starting voltages held an ``.ic`` for each coil's centre tap, which the cells leave open (the DCO coil's ct, the ILFD's tap, tap2 and tap3), and only the coil's inductors touch those nodes, so the matrix has no diagonal entry there. The taps are left out of the starting voltages, and the loop decks fail on either message.
 
 Device bypass and looser tolerances not used
-   ``.options bypass=1`` ran the ten cycles 13 % faster, but moved the DCO at the preset from 3.002780 to 3.001940 GHz (280 ppm) and ended the ten cycles at +6.7 ps instead of -5.7 ps, so it is not used. In the settling deck, whose ceiling is 100 ps, ``set xtrtol=7`` let the transistor TDC decide on steps too long: its words jumped by up to 9 half steps from one cycle to the next near lock, and no lock flag rose in 133 cycles (181 against about 300 CPU s), so that deck keeps ngspice's trtol of 1. vntol 1e-5 with abstol 1e-10, reltol 2e-3, and both together saved 2, 0 and 7 % of a 10 ns piece, and are not used.
+   ``.options bypass=1`` ran the ten cycles of the loop bench at tt (signoff sim, schematic) 13 % faster, but moved the DCO at the preset from 3.002780 to 3.001940 GHz (280 ppm) and ended the ten cycles at +6.7 ps instead of -5.7 ps, so it is not used. In the settling deck, whose ceiling is 100 ps, ``set xtrtol=7`` let the transistor TDC decide on steps too long: its words jumped by up to 9 half steps from one cycle to the next near lock, and no lock flag rose in 133 cycles (181 against about 300 CPU s), so that deck keeps ngspice's trtol of 1. vntol 1e-5 with abstol 1e-10, reltol 2e-3, and both together saved 2, 0 and 7 % of a 10 ns piece, and are not used.
 
 Sign threshold fitted on 18 ps slides
-   The dividers' fitting run slid the feedback edge 18 ps a cycle from -138 to +114 ps, so the taps' thresholds came in steps of 18 ps, three taps at a time (at tt -39.9, -39.9, -39.9, -21.9, ... ps), and the line through them put the offset at +2.5 ps with the sign tap's own threshold anywhere from -12.3 to +5.7 ps. The transistor loop's words, read one cycle late as the logic reads them, put the sign threshold between -2.3 and +0.3 ps at tt. With the tt fit and only the offset changed, agree_phase read 20.46 % at the fitted +2.48 ps, 20.56 % at +1.59, 15.7 % at +1.0, 12.5 % at +0.07, 8.7 % at 0 and 8.7 % at -1.0 ps. The run now makes two sweeps: 14 readings from about -50 to +54 ps in 8 ps slides for the step, then 17 readings from about +14 to -18 ps in 2 ps slides, from late to early as the loop's transients reach lock, for the sign tap's threshold, which is the model's offset. In the fitting deck alone this gave +0.70 ps at tt (between -0.3 and +1.7 ps), -1.76 ps at slow and +1.03 ps at fast, with steps of 6.26, 8.00 and 5.17 ps, in 159 to 172 CPU s against about 110 s for the single sweep. A falling sweep and a rising one put the sign tap within 0.6 ps of each other at tt (5 ps slides), so the TDC's memory of its last decision moves little here.
+   The dividers' fitting run slid the feedback edge 18 ps a cycle from -138 to +114 ps, so the taps' thresholds came in steps of 18 ps, three taps at a time (at tt -39.9, -39.9, -39.9, -21.9, ... ps), and the line through them put the offset at +2.5 ps with the sign tap's own threshold anywhere from -12.3 to +5.7 ps. The transistor loop's words in that run (clean-clone run of commit 8f046e6, schematic), read one cycle late as the logic reads them, put the sign threshold between -2.3 and +0.3 ps at tt. With the tt fit and only the offset changed, the model runs from that run's start (model against schematic) read agree_phase 20.46 % at the fitted +2.48 ps, 20.56 % at +1.59, 15.7 % at +1.0, 12.5 % at +0.07, 8.7 % at 0 and 8.7 % at -1.0 ps. The run now makes two sweeps: 14 readings from about -50 to +54 ps in 8 ps slides for the step, then 17 readings from about +14 to -18 ps in 2 ps slides, from late to early as the loop's transients reach lock, for the sign tap's threshold, which is the model's offset. In the fitting deck alone this gave +0.70 ps at tt (between -0.3 and +1.7 ps), -1.76 ps at slow and +1.03 ps at fast, with steps of 6.26, 8.00 and 5.17 ps, in 159 to 172 CPU s against about 110 s for the single sweep. In the clean-clone run of commit 0aaacbb the model bench's fits gave offsets of +0.10, -2.45 and +0.52 ps and agree_phase 12.37, 17.10 and 4.90 % (loop bench, model against schematic). A falling sweep and a rising one put the sign tap within 0.6 ps of each other at tt (5 ps slides), so the TDC's memory of its last decision moves little here.
 
 Trace line cut by a breakpoint note, again
-   The settling run at slow stopped with "loop_trace lines differ in their fields". ngspice's note of the final breakpoint ("9 : condition met: stop when time > 1.02924e-06") goes to the log unbuffered, while the logic's trace lines left the co-simulation in 4 kB blocks, so a block ended inside the line of cycle 94 ("... 0 0 09 : condition met ..."). The reader's pattern for the note took "09" for the breakpoint's number and with it the trace's last field. The co-simulation wrapper now flushes its output after each trace line, so a line leaves whole.
+   The settling run of the loop bench at slow (signoff sim) stopped with "loop_trace lines differ in their fields". ngspice's note of the final breakpoint ("9 : condition met: stop when time > 1.02924e-06") goes to the log unbuffered, while the logic's trace lines left the co-simulation in 4 kB blocks, so a block ended inside the line of cycle 94 ("... 0 0 09 : condition met ..."). The reader's pattern for the note took "09" for the breakpoint's number and with it the trace's last field. The co-simulation wrapper now flushes its output after each trace line, so a line leaves whole.
 
 Earlier reset release tried
-   Tap periods of the loop bench's transistor runs at tt, slow and fast held the DCO within about 130 ppm from 10 ns on, so reset was released at 21 ns instead of 41 ns, with the chain restart at 47 ns and the DCO timed from 28 to 55 ns, which saved about 100 CPU s a transistor run. At tt the DCO at the preset read 3.002780 GHz, as with the later release, and the ten cycles' CPU fell from 969 to 872 s. At slow, though, the first compared error came 1.5 ps above its 20 ps target and grew by 0.8 ps in the next cycle (0.3 ps with the later release), and the error then fell faster than the fine code explains: the DCO was still drifting by about 80 to 200 ppm. agree_phase read 21.46 % at slow (loop bench, signoff sim), while the same fitted model against the clean-clone run's slow cycles (reset at 41 ns) read 16.9 %. Reset is released at 41 ns again.
+   Tap periods of the loop bench's transistor runs at tt, slow and fast held the DCO within about 130 ppm from 10 ns on, so reset was released at 21 ns instead of 41 ns, with the chain restart at 47 ns and the DCO timed from 28 to 55 ns, which saved about 100 CPU s a transistor run. At tt the DCO at the preset read 3.002780 GHz, as with the later release, and the ten cycles' CPU fell from 969 to 872 s. At slow, though, the first compared error came 1.5 ps above its 20 ps target and grew by 0.8 ps in the next cycle (0.3 ps with the later release), and the error then fell faster than the fine code explains: the DCO was still drifting by about 80 to 200 ppm. agree_phase read 21.46 % at slow (loop bench, signoff sim), while the same fitted model against the slow cycles of the clean-clone run of commit 8f046e6 (reset at 41 ns, schematic) read 16.9 %. Reset is released at 41 ns again.
 
 Step bench still over its 30 minutes
-   With KLU, trtol 7 and the earlier reset release (since taken back), ``make step`` at tt took 2026 CPU s (fit 259, the whole transistor loop 1765 for about 370 ns, model runs 2), against 3183 s before, and read 3.25 %. The 31 cycles from the step edge are 310 ns of the whole loop at about 4.8 s a nanosecond, about 25 minutes before any start-up or fit, so no cut of the start-up brings the bench under 30 minutes. It stays outside the sign-off configuration.
+   With KLU, trtol 7 and the earlier reset release (since taken back), ``make step`` at tt (signoff sim signoff/step.toml, model against schematic) took 2026 CPU s (fit 259, the whole transistor loop 1765 for about 370 ns, model runs 2), against 3183 s before, and read 3.25 %. The 31 cycles from the step edge are 310 ns of the whole loop at about 4.8 s a nanosecond, about 25 minutes before any start-up or fit, so no cut of the start-up brings the bench under 30 minutes. It stays outside the sign-off configuration.

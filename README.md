@@ -43,7 +43,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 48, 0 | | | logic bench (no corners) | met |
 | flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
 
-² `signoff sim signoff/step.toml step` (what `make step` runs) on this tree at tt, slow and fast, run beside the clean-clone CI: 3.53, 6.42 and 14.73 % (model and schematic), outside the sign-off configuration because the bench takes 38 to 45 CPU minutes a corner there (2436, 2281 and 2688 s). The model with its integral path removed reads 65.97, 68.57 and 56.77 % in the same runs.
+² `signoff sim signoff/step.toml step` (what `make step` runs) on commit 0aaacbb at tt, slow and fast, run beside the clean-clone CI: 3.53, 6.42 and 14.73 % (model and schematic), outside the sign-off configuration because the bench takes 38 to 45 CPU minutes a corner there (2436, 2281 and 2688 s). The model with its integral path removed reads 65.97, 68.57 and 56.77 % in the same runs.
 
 The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.81 and 7.37 ps, over 2.0 ps at tt and fast.
 
@@ -51,7 +51,7 @@ Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW
 
 The whole transistor loop of `make sim` at tt (`python3 -m measure.loop --whole` on the loop bench's tt header and this netlist, 120 cycles from a 60 ps error, schematic) raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64 and 50 feedback edges in the last 50 cycles, drawing 19.4 mW. Under the acquisition gains (Kp 4, Ki 1/4) the fine code reached 63 for one cycle and the error overshot to -17 ps before it settled. The run took 7000 CPU seconds (doc/plots/lock_transient.png).
 
-The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on this tree) and with passives high (from 2.970 GHz, on the former ilfd bench), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
+The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on commit 61d63d5, this netlist before the decks moved to the KLU solver) and with passives high (from 2.970 GHz, on the former ilfd bench), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
 
 CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.2, 3.5, 4.5; ilfd 4.5, 5.8, 8.0; tdc 4.6, 4.5, 5.8; duty 1.6, 1.3, 1.6 and 39.3 for the 30 slow samples (at most 1.55 each); spur 2.2, 2.0, 2.3; model 11.3, 12.1, 11.8 (dividers' fit 2.9 to 3.1, model runs 2.6 to 3.9, noise budget 3.0 to 3.5); loop 30.2, 28.5, 31.6 (model fit 5.3 to 5.7, ten transistor cycles 16.8 to 19.7, settling run 6.2 to 6.8); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (1303 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 274 CPU minutes (user and system) and 67.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench exceeds the 30 minutes that a bench may take at tt and fast (loop_bench_time), and the model bench its 10 minutes a corner (model_bench_time), both in signoff/pending.
 
