@@ -559,3 +559,6 @@ Earlier reset release tried
 
 Step bench still over its 30 minutes
    With KLU, trtol 7 and the earlier reset release (since taken back), ``make step`` at tt (signoff sim signoff/step.toml, model against schematic) took 2026 CPU s (fit 259, the whole transistor loop 1765 for about 370 ns, model runs 2), against 3183 s before, and read 3.25 %. The 31 cycles from the step edge are 310 ns of the whole loop at about 4.8 s a nanosecond, about 25 minutes before any start-up or fit, so no cut of the start-up brings the bench under 30 minutes. It stays outside the sign-off configuration.
+
+Model bench over its 10 minutes
+   In the clean-clone run of commit 0aaacbb the model bench took 11.3, 12.1 and 11.8 CPU minutes at tt, slow and fast, against 9.2, 9.0 and 8.6 in the run of commit 8f046e6. Most of the rise is the dividers' fitting run with the two TDC sweeps (79 ns, 175 to 188 s against about 110 s), which keeps the output buffer and chain switching for its whole length although the chain figures need only its first 32 ns. Not fixed yet: the chain part and the TDC sweeps belong in two decks, the first stopping at 32 ns (model_bench_time in signoff/pending).
