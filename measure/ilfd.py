@@ -5,6 +5,8 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack
 
 import numpy as np
 
@@ -27,6 +29,9 @@ DCO_BAND_HZ = 4.3e6
 DCO_STOP = 7e-9
 DCO_SETTLE = 3e-9
 DCO_STEP = 8e-12
+
+# two ngspice sessions share the eight codes' runs at the centre frequency
+SESSIONS = 2
 
 # 42 steps a cycle of the 3 GHz input
 STEP = 8e-12
@@ -220,17 +225,6 @@ def divides_by_three(time, output, source, start=SETTLE, window=WINDOW, limit=PH
     return drift is not None and float(np.ptp(drift)) < limit
 
 
-def output_above_third(time, output, source, start=SETTLE):
-    """True when the output runs faster than a third of the input."""
-    inputs = crossings(time, source, 0.0, rising=True)
-    outputs = crossings(time, output, 0.0, rising=True)
-    inputs, outputs = inputs[inputs >= start], outputs[outputs >= start]
-    if inputs.size < 4 or outputs.size < 4:
-        raise MeasureError("too few edges to compare the output with the input")
-    rate = (outputs.size - 1) / (outputs[-1] - outputs[0])
-    return rate * ILFD_RATIO > (inputs.size - 1) / (inputs[-1] - inputs[0])
-
-
 def lock_time(time, output, source, limit=PHASE_LIMIT, tail=WINDOW):
     """First time after which every output edge stays within limit of the final phase."""
     inputs = crossings(time, source, 0.0, rising=True)
@@ -258,48 +252,41 @@ def judge(columns, start=SETTLE, window=WINDOW):
     return divides_by_three(*signals(columns), start, window)
 
 
-def middle_of_longest_run(passing):
-    best_start, best_length, start = None, 0, None
+def runs_widest_first(passing):
+    """Runs of passing codes as (first code, length), the widest first and the lower of equal runs first."""
+    runs, start = [], None
     for index, ok in enumerate(list(passing) + [False]):
         if ok and start is None:
             start = index
         if not ok and start is not None:
-            if index - start > best_length:
-                best_start, best_length = start, index - start
+            runs.append((start, index - start))
             start = None
-    if best_start is None:
-        raise MeasureError("no tank code divides by exactly 3")
-    return best_start + (best_length - 1) // 2
+    return sorted(runs, key=lambda run: (-run[1], run[0]))
 
 
-def search_codes(trial, first=3):
-    """Passing codes at the centre frequency; trial(code) -> (locks, output_above_third).
+def middle_codes(first, length):
+    """The middle code of a run, or the lower and then the upper middle code of an even run."""
+    lower = first + (length - 1) // 2
+    return [lower] if length % 2 else [lower, lower + 1]
 
-    The tank frequency falls monotonically with the code, so the passing codes form one run. The
-    search walks from the first code in the direction that the beat gives until a code passes,
-    then widens the run to the first failure on each side. Codes never tried count as failing.
+
+def calibrate(divides, codes=CODES, centre=DCO_HZ, window=WINDOW_HZ):
+    """The calibration's choice of tank code; divides(code, frequency) -> bool.
+
+    Every code is judged at the centre. The middle codes of the runs of passing codes, widest run first, are
+    then rechecked at both edges of the window, and the first that divides at both is kept. Returns the pass
+    map, the codes rechecked in order, and the kept code or None.
     """
-    passing = [False] * len(CODES)
-    tried = {}
-
-    def attempt(code):
-        if code not in tried:
-            tried[code] = trial(code)
-        return tried[code][0]
-
-    code = first
-    while not attempt(code):
-        step = 1 if tried[code][1] else -1
-        code += step
-        if code not in CODES or code in tried:
-            return passing, sorted(tried)
-    passing[code] = True
-    for direction in (-1, 1):
-        other = code + direction
-        while other in CODES and attempt(other):
-            passing[other] = True
-            other += direction
-    return passing, sorted(tried)
+    passing = [divides(code, centre) for code in codes]
+    if not any(passing):
+        raise MeasureError(f"no tank code divides {centre / 1e9:.3f} GHz by exactly 3")
+    tried = []
+    for first, length in runs_widest_first(passing):
+        for code in middle_codes(first, length):
+            tried.append(code)
+            if all(divides(code, edge) for edge in window):
+                return passing, tried, code
+    return passing, tried, None
 
 
 def find_edge(locks, centre, limit, direction, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):
@@ -363,25 +350,48 @@ class Bench(Session):
         return self.run(alters, f"code{code}_{input_hz / 1e6:.1f}mhz.dat", WAVES, STOP)
 
 
-def measure_bench(bench, chosen, vdd):
-    records = {}
+def centre_runs(benches, codes=CODES):
+    """Every code's run at the centre frequency, the codes shared out over the benches, one thread each."""
+    shares = [list(codes)[index::len(benches)] for index in range(len(benches))]
 
-    def trial(code):
-        columns = bench.trial(DCO_HZ, code)
-        records[code] = columns
-        locks = judge(columns)
-        return locks, (not locks) and output_above_third(*signals(columns))
+    def run_share(bench, share):
+        return {code: bench.trial(DCO_HZ, code) for code in share}
+
+    with ThreadPoolExecutor(len(benches)) as pool:
+        results = list(pool.map(run_share, benches, shares))
+    return {code: columns for result in results for code, columns in result.items()}
+
+
+def measure_bench(benches, chosen, vdd):
+    bench = benches[0]
+    verdicts, records = {}, {}
+
+    def divides(code, frequency):
+        if (code, frequency) not in verdicts:
+            columns = bench.trial(frequency, code)
+            if frequency == DCO_HZ:
+                records[code] = columns
+            verdicts[code, frequency] = judge(columns)
+        return verdicts[code, frequency]
 
     if chosen is None:
-        passing, tried = search_codes(trial)
-        print("codes tried " + " ".join(map(str, tried)) + ", passing " + " ".join(str(int(ok)) for ok in passing),
+        records.update(centre_runs(benches))
+        verdicts.update({(code, DCO_HZ): judge(columns) for code, columns in records.items()})
+        passing, tried, code = calibrate(divides)
+        print("passing " + " ".join(str(int(ok)) for ok in passing) + ", rechecked " + " ".join(map(str, tried)),
               file=sys.stderr)
-        code = middle_of_longest_run(passing)
+        calibrated = code is not None
+        if not calibrated:
+            code = tried[0]
+            print(f"no code divides at both {WINDOW_HZ[0] / 1e9:.2f} and {WINDOW_HZ[1] / 1e9:.2f} GHz, so the "
+                  f"calibration ends in cal_error; the edges below are those of code {code}", file=sys.stderr)
     else:
         code = chosen
-        if not trial(code)[0]:
+        calibrated = False
+        if not divides(code, DCO_HZ):
             raise MeasureError(f"code {code} does not divide {DCO_HZ / 1e9:.3f} GHz by exactly 3")
     print(f"code = {code}")
+    print(f"calibrated = {int(calibrated)}")
 
     columns = records[code]
     print(f"lock_time_ns = {lock_time(*signals(columns)) * 1e9:.1f}")
@@ -389,11 +399,8 @@ def measure_bench(bench, chosen, vdd):
     print(f"ilfd_power_mw = {ilfd_watts * 1e3:.2f}")
     print(f"buffer_power_mw = {buffer_watts * 1e3:.2f}")
 
-    def locks(frequency):
-        return judge(bench.trial(frequency, code))
-
     for name, direction, limit in (("low", -1, WINDOW_HZ[0]), ("high", +1, WINDOW_HZ[1])):
-        edge, bound = find_edge(locks, DCO_HZ, limit, direction)
+        edge, bound = find_edge(lambda frequency: divides(code, frequency), DCO_HZ, limit, direction)
         print(f"lock_{name}_ghz = {edge / 1e9:.4f}")
         if bound:
             print(f"lock_{name}_ghz is a bound: still locked there, the search stops {EDGE_REACH:.0%} out",
@@ -422,8 +429,10 @@ def main(argv=None):
         print(f"dco band {band} at {dco_hz / 1e9:.4f} GHz", file=sys.stderr)
         if arguments.feedback == "off":
             netlist = cut_feedback(netlist, folder)
-        with Bench(folder / "runs", header, netlist, 0.5 * swing, vdd, arguments.phases) as bench:
-            measure_bench(bench, arguments.code, vdd)
+        with ExitStack() as stack:
+            benches = [stack.enter_context(Bench(folder / f"runs{index}", header, netlist, 0.5 * swing, vdd,
+                                                 arguments.phases)) for index in range(SESSIONS)]
+            measure_bench(benches, arguments.code, vdd)
     except MeasureError as error:
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         return 1

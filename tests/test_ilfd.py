@@ -65,20 +65,70 @@ def test_lock_time_refuses_unlocked_run():
         ilfd.lock_time(*waves(INPUT_HZ / 3 * 1.002))
 
 
-@pytest.mark.parametrize("passing, code", [
-    ([0, 1, 1, 1, 0, 1, 1, 0], 2),
-    ([1, 1, 0, 1, 1, 1, 1, 0], 4),
-    ([1, 1, 1, 1, 0, 1, 1, 0], 1),
-    ([0, 0, 0, 0, 0, 0, 1, 1], 6),
-    ([1, 0, 0, 0, 0, 0, 0, 0], 0),
+def tank_map(holds, passes):
+    """divides(code, frequency) of a bank where the codes in holds divide the whole window and those in passes
+    only its centre."""
+    def divides(code, frequency):
+        return code in holds or (code in passes and frequency == 3.0e9)
+    return divides
+
+
+@pytest.mark.parametrize("passing, runs", [
+    ([0, 1, 1, 1, 0, 1, 1, 0], [(1, 3), (5, 2)]),
+    ([1, 1, 0, 1, 1, 1, 1, 0], [(3, 4), (0, 2)]),
+    ([0, 1, 0, 1, 0, 0, 0, 0], [(1, 1), (3, 1)]),
+    ([0, 0, 0, 0, 0, 0, 1, 1], [(6, 2)]),
+    ([0] * 8, []),
 ])
-def test_middle_of_longest_run(passing, code):
-    assert ilfd.middle_of_longest_run([bool(ok) for ok in passing]) == code
+def test_runs_widest_first(passing, runs):
+    assert ilfd.runs_widest_first([bool(ok) for ok in passing]) == runs
+
+
+@pytest.mark.parametrize("first, length, codes", [(2, 1, [2]), (1, 3, [2]), (3, 2, [3, 4]), (0, 4, [1, 2]),
+                                                   (2, 5, [4])])
+def test_middle_codes(first, length, codes):
+    assert ilfd.middle_codes(first, length) == codes
+
+
+def test_two_passing_codes_keep_the_upper_that_holds_the_window():
+    passing, tried, code = ilfd.calibrate(tank_map(holds={4}, passes={3}))
+    assert passing == [False, False, False, True, True, False, False, False]
+    assert (tried, code) == ([3, 4], 4)
+
+
+def test_two_passing_codes_keep_the_lower_when_both_hold():
+    assert ilfd.calibrate(tank_map(holds={3, 4}, passes=set()))[1:] == ([3], 3)
+
+
+def test_split_runs_are_all_tried():
+    passing, tried, code = ilfd.calibrate(tank_map(holds={4}, passes={2}))
+    assert passing == [False, False, True, False, True, False, False, False]
+    assert (tried, code) == ([2, 4], 4)
+
+
+def test_widest_run_is_tried_first_in_both_orders():
+    assert ilfd.calibrate(tank_map(holds={1, 5, 6, 7}, passes=set()))[1:] == ([6], 6)
+    assert ilfd.calibrate(tank_map(holds={0, 1, 2, 6}, passes=set()))[1:] == ([1], 1)
+
+
+def test_no_code_holding_the_window_is_reported():
+    passing, tried, code = ilfd.calibrate(tank_map(holds=set(), passes={2, 3, 6}))
+    assert (tried, code) == ([2, 3, 6], None)
 
 
 def test_no_passing_code_raises():
     with pytest.raises(MeasureError):
-        ilfd.middle_of_longest_run([False] * 8)
+        ilfd.calibrate(tank_map(holds=set(), passes=set()))
+
+
+def test_recheck_uses_both_window_edges():
+    asked = []
+
+    def divides(code, frequency):
+        asked.append((code, frequency))
+        return code == 5
+    assert ilfd.calibrate(divides)[2] == 5
+    assert asked[8:] == [(5, 2.94e9), (5, 3.06e9)]
 
 
 def edges(locks):
@@ -143,42 +193,6 @@ def test_record_without_source_raises():
 def test_missing_record_raises():
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "ilfd_absent.dat")
-
-
-def test_output_above_third_in_both_directions():
-    assert ilfd.output_above_third(*waves(INPUT_HZ / 3 * 1.01))
-    assert not ilfd.output_above_third(*waves(INPUT_HZ / 3 * 0.99))
-
-
-def tank(lowest, highest):
-    """Trial of a tank whose free-running frequency falls by step with each code; codes lowest..highest lock."""
-    def trial(code):
-        locks = lowest <= code <= highest
-        return locks, (not locks) and code < lowest
-    return trial
-
-
-@pytest.mark.parametrize("lowest, highest, code", [
-    (3, 3, 3), (5, 6, 5), (6, 7, 6), (0, 1, 0), (1, 3, 2), (2, 6, 4),
-])
-def test_search_finds_the_run(lowest, highest, code):
-    passing, tried = ilfd.search_codes(tank(lowest, highest))
-    assert [index for index, ok in enumerate(passing) if ok] == list(range(lowest, highest + 1))
-    assert ilfd.middle_of_longest_run(passing) == code
-
-
-def test_search_tries_few_codes():
-    _, tried = ilfd.search_codes(tank(6, 6))
-    assert tried == [3, 4, 5, 6, 7]
-
-
-def test_search_without_a_passing_code():
-    def trial(code):
-        return False, code < 4
-    passing, tried = ilfd.search_codes(trial)
-    assert not any(passing)
-    with pytest.raises(MeasureError):
-        ilfd.middle_of_longest_run(passing)
 
 
 def test_power_known_answer():
