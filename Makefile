@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fourclk.toml
 
-.PHONY: all setup sim step test pytest signoff pending clean
+.PHONY: all setup sim step ilfd-cut test pytest signoff pending clean
 
 all: cosim osdi
 
@@ -34,6 +34,12 @@ sim: setup all
 STEP_CORNER := tt
 step: setup all
 	signoff sim signoff/step.toml step --corner $(STEP_CORNER)
+
+# the ilfd bench with the feedback amplifier's input cut, at one corner (CORNER=tt, slow, fast or a crossing),
+# outside CI, under build/ilfd_cut
+CORNER ?= tt
+ilfd-cut: setup
+	$(PYTHON) -m measure.crossings --folder build/ilfd_cut --corner $(CORNER) --bench ilfd --arguments "--feedback off"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

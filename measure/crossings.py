@@ -86,13 +86,15 @@ def run(command, folder, environment, name):
     return process.returncode, (folder / f"{name}.out").read_text(), usage.ru_utime + usage.ru_stime
 
 
-def bench_job(bench, corner, folder, setup):
-    """One bench at one crossing, with the header and cells that signoff would hand it."""
+def bench_job(bench, corner, folder, setup, arguments=""):
+    """One bench at one crossing, with the header and cells that signoff would hand it, and arguments added to its
+    command."""
     work = folder / corner / bench
     work.mkdir(parents=True, exist_ok=True)
     process, _, temp, vdd = blocks.CORNERS[corner]
     (work / "header.spice").write_text(header_text(corner, setup.get("spice", {})))
     cells, command = netlist_text(bench, setup)
+    command = f"{command} {arguments}".strip()
     (work / "cells.spice").write_text(cells)
     (work / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}",
@@ -175,8 +177,10 @@ def table(lines, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.crossings")
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossings"))
-    parser.add_argument("--corner", action="append", choices=CROSSINGS)
+    parser.add_argument("--corner", action="append", choices=tuple(blocks.CORNERS),
+                        help="a crossing, or a sign-off corner for a record outside CI")
     parser.add_argument("--bench", action="append", choices=BENCHES + tuple(f"blocks_{block}" for block in BLOCKS))
+    parser.add_argument("--arguments", default="", help="added to each bench's command, e.g. --feedback off")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--collect", action="store_true", help="judge the results already in the folder, run nothing")
     args = parser.parse_args(argv)
@@ -205,7 +209,7 @@ def main(argv=None):
                 if name.startswith("blocks_"):
                     jobs.append(pool.submit(blocks_job, name.removeprefix("blocks_"), corner, folder))
                 else:
-                    jobs.append(pool.submit(bench_job, name, corner, folder, setup))
+                    jobs.append(pool.submit(bench_job, name, corner, folder, setup, args.arguments))
         results = []
         for job in jobs:
             try:
@@ -227,6 +231,7 @@ def report(folder, results, rows, corners):
     (folder / "crossings.md").write_text(text)
     print(text)
     failed = [line for line in lines if line["verdict"] == "fail"]
+    print(f"crossings: FAIL, {len(failed)} of {len(lines)} lines" if failed else f"crossings: PASS, {len(lines)} lines")
     return 1 if failed else 0
 
 

@@ -42,8 +42,9 @@ EDGE_RESOLUTION = 15e6
 # the search stops at the architecture's 4 % and reports that frequency as a bound
 EDGE_REACH = 0.04
 
-# devices of the feedback amplifier whose gates take the tank, cut for the run with the path off
-FEEDBACK_DEVICES = ("xfeedp", "xfeedn")
+# the feedback amplifier's input device and the t-network node on its gate, cut for the run with the path off
+FEEDBACK_DEVICES = ("xfeed",)
+FEEDBACK_INPUT = "common"
 
 WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)"]
 
@@ -175,7 +176,8 @@ def dco_swing(folder, header, netlist):
 
 
 def cut_feedback(netlist, folder):
-    """A copy of the netlist with the feedback amplifier's gates tied to its source, so the path is off."""
+    """A copy of the netlist with the feedback amplifier's gate moved from the t-network node to its own source,
+    so the amplifier's input is cut and the rest of the netlist is unchanged."""
     try:
         lines = pathlib.Path(netlist).read_text().splitlines()
     except OSError as error:
@@ -184,11 +186,13 @@ def cut_feedback(netlist, folder):
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() in FEEDBACK_DEVICES:
+            if len(words) < 5 or words[2].lower() != FEEDBACK_INPUT:
+                raise MeasureError(f"{words[0]} in {netlist} has no gate on {FEEDBACK_INPUT}: {line.strip()}")
             words[2] = words[3]
             lines[index] = " ".join(words)
             cut += 1
     if cut != len(FEEDBACK_DEVICES):
-        raise MeasureError(f"found {cut} feedback amplifier devices in {netlist}, expected {len(FEEDBACK_DEVICES)}")
+        raise MeasureError(f"found {cut} feedback amplifier inputs in {netlist}, expected {len(FEEDBACK_DEVICES)}")
     path = pathlib.Path(folder) / "netlist_feedback_off.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -405,7 +409,7 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, choices=(1, 2), default=2,
                         help="1 puts both injection switches on one buffer phase")
     parser.add_argument("--feedback", choices=("on", "off"), default="on",
-                        help="off runs a copy of the netlist with the feedback amplifier's gates cut")
+                        help="off runs a copy of the netlist with the feedback amplifier's input cut")
     parser.add_argument("--code", type=int, choices=CODES, help="this tank code in place of the search")
     arguments = parser.parse_args(argv)
     try:

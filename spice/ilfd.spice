@@ -21,10 +21,11 @@ xbit2c outp outn on2 off2 vss ilfd_tank_unit
 xbit2d outp outn on2 off2 vss ilfd_tank_unit
 
 * cross-coupled pair
+* the pmos sources take the core supply from the feedback amplifier's load, which the amplifier modulates at 2 GHz
 xnp outp outn second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
 xnn outn outp second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
-xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpp outp outn amp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpn outn outp amp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 * tail of 200 units, about 3.1 mA at tt with the drain near 0.3 V
 * 60 units follow the shared bias and 140 a resistor reference of the divider's own, whose current
 * falls where the beta multiplier's rises. The sum measured 0.84 to 1.18 of typical over the corners
@@ -38,14 +39,13 @@ xdiode ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xrefcap ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * common-source tank
-* the pair's common source sees a tank near 2 GHz, so the rectified second harmonic of the
-* pair current appears there and is linked to the t-network node
+* the pair's common source sees a tank near 2 GHz, which holds the pair as a current source there
 xcoil2 second sink tap2 vss sky130_fd_pr__ind_05_125
 * 10 pF holds the tail at ground for 2 GHz
 xdecap sink vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-* with the coil's own capacitance and the link into the t-network this tank sits below 2 GHz
+* 1.3 pF with the coil's own capacitance puts this tank below 2 GHz, as when it was linked to the t-network
 xfixed2 second vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xlink second common sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xlink second vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xsecond0 second on0 off0 vss ilfd_load_unit
 xsecond1a second on1 off1 vss ilfd_load_unit
 xsecond1b second on1 off1 vss ilfd_load_unit
@@ -55,17 +55,16 @@ xsecond2c second on2 off2 vss ilfd_load_unit
 xsecond2d second on2 off2 vss ilfd_load_unit
 
 * feedback amplifier
-* a push-push pair on the tank nodes, whose drain current is the second harmonic, into a load
-* on ind_05_125 tuned to 2 GHz, linked to the t-network node
-xfeedp amp outp feedsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xfeedn amp outn feedsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+* The t-network node drives the gate, and the load on ind_05_125 is the core supply, so the converter's
+* own second harmonic is amplified and injected back through the pair. Its input is cut for the record
+* with self-injection off (measure/ilfd.py), which expects exactly this device with its gate on common.
+xfeed amp common feedsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34 ps=34
 * 24 times the reference
 xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=97 ps=97
 xfeeddecap feedsource vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoil3 amp vdd tap3 vss sky130_fd_pr__ind_05_125
-* 0.3 pF fixed and 0.5 pF of link with the code units bring the load to 2 GHz on the middle code
-xfeedfixed amp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xfeedlink amp common sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* 0.8 pF gave the widest range at tt on the middle code of 0.4, 0.6 and 0.8 pF
+xfeedfixed amp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xfeed0 amp on0 off0 vss ilfd_load_unit
 xfeed1a amp on1 off1 vss ilfd_load_unit
 xfeed1b amp on1 off1 vss ilfd_load_unit

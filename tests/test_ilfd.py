@@ -225,14 +225,31 @@ def test_fill_refuses_a_deck_without_the_netlist():
 def test_feedback_cut(tmp_path):
     copy = ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)
     lines = {line.split()[0]: line.split() for line in pathlib.Path(copy).read_text().splitlines() if line.strip()}
-    assert lines["xfeedp"][1:4] == ["amp", "feedsource", "feedsource"]
-    assert lines["xfeedn"][1:4] == ["amp", "feedsource", "feedsource"]
+    assert lines["xfeed"][1:5] == ["amp", "feedsource", "feedsource", "vss"]
+    assert lines["xfeedtail"][1:4] == ["feedsource", "ref", "vss"]
+    assert lines["xinjp"][1:4] == ["outp", "injp", "common"]
+    assert lines["xpp"][3] == "amp"
     assert lines["xnp"][2] == "outn"
 
 
 def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path):
     with pytest.raises(MeasureError):
         ilfd.cut_feedback(CASES / "ilfd_garbled.dat", tmp_path)
+
+
+def test_feedback_cut_refuses_the_push_push_amplifier(tmp_path):
+    with pytest.raises(MeasureError):
+        ilfd.cut_feedback(CASES / "ilfd_feedback_push_push.spice", tmp_path)
+
+
+def test_feedback_cut_refuses_an_amplifier_on_the_tank(tmp_path):
+    with pytest.raises(MeasureError):
+        ilfd.cut_feedback(CASES / "ilfd_feedback_tank_gate.spice", tmp_path)
+
+
+def test_feedback_cut_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(MeasureError):
+        ilfd.cut_feedback(tmp_path / "absent.spice", tmp_path)
 
 
 def test_deck_holds_every_parameter_the_bench_sets():
