@@ -105,3 +105,33 @@ def test_garbled_collected_result_fails(tmp_path):
     (tmp_path / "slow_cold" / "dco" / "result.json").write_text('{"bench": "dco", ')
     with pytest.raises(MeasureError):
         crossings.collected(tmp_path)
+
+
+def collect_ilfd(tmp_path, capsys, low, high):
+    (tmp_path / "tt" / "ilfd").mkdir(parents=True)
+    crossings.keep(tmp_path / "tt" / "ilfd", result("ilfd", dict(lock_low_ghz=low, lock_high_ghz=high), corner="tt"))
+    status = crossings.main(["--folder", str(tmp_path), "--corner", "tt", "--bench", "ilfd", "--collect"])
+    return status, capsys.readouterr().out.strip().splitlines()[-1]
+
+
+def test_record_at_a_signoff_corner_ends_with_its_verdict(tmp_path, capsys):
+    status, last = collect_ilfd(tmp_path, capsys, 2.895, 3.12)
+    assert status == 0 and last.startswith("crossings: PASS")
+
+
+@pytest.mark.parametrize("low, high", [(2.955, 3.12), (2.895, 3.045)])
+def test_record_with_an_edge_missed_fails_with_its_verdict(tmp_path, capsys, low, high):
+    status, last = collect_ilfd(tmp_path, capsys, low, high)
+    assert status == 1 and last.startswith("crossings: FAIL")
+
+
+def test_arguments_reach_the_bench_command(tmp_path, monkeypatch):
+    commands = []
+
+    def record(command, folder, environment, name):
+        commands.append(command[-1])
+        return 0, "lock_low_ghz = 2.9\n", 0.0
+
+    monkeypatch.setattr(crossings, "run", record)
+    crossings.bench_job("ilfd", "tt", tmp_path, crossings.configuration(), "--feedback off")
+    assert commands == ["python3 -m measure.ilfd --feedback off"]
