@@ -17,7 +17,8 @@ TANKS = [("dco_p", "dco_n", 0.8), ("ilfd_p", "ilfd_n", 0.6)]
 # The coils' centre taps that the cells leave open: only the coil's inductors touch them, so the matrix
 # has no diagonal entry there, the KLU solver refuses an initial condition on them, and their voltage
 # follows from the coil's currents in the first step.
-OPEN_TAPS = ("xana.xdco.xcore.ct", "xana.xilfd.tap", "xana.xilfd.tap2", "xana.xilfd.tap3", "xana.xilfd.tap4")
+OPEN_TAPS = ("xana.xdco.xcore.ct", "xana.xilfd.tap", "xana.xilfd.tap2", "xana.xilfd.tap3", "xana.xilfd.tap4",
+             "xana.xilfd.tap5")
 
 # the fine code moves the DCO by at most about 0.4 % over ten cycles
 RATIO_LIMIT = 0.005

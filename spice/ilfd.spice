@@ -9,12 +9,13 @@ xinvert1 on1 off1 vdd vss ilfd_inv
 xinvert2 on2 off2 vdd vss ilfd_inv
 
 * tank
-* Two ind_05_220 in series, twice the coil area of one. The tank's impedance doubles for the same
-* injection switches, which widened the lock range at tt from about 105 to over 240 MHz.
+* Three ind_05_220 in series, three times the coil area of one. The lock range grew with the tank's
+* inductance for the same injection switches (slow code 1 from 45 MHz on one coil to about 150 on two).
 xcoil outp middle tap vss sky130_fd_pr__ind_05_220
-xcoilb middle outn tap4 vss sky130_fd_pr__ind_05_220
-* 0.2 pF centres the lock range of code 3 on 3.0 GHz at tt, with the t-network in series
-xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xcoilb middle middle2 tap4 vss sky130_fd_pr__ind_05_220
+xcoilc middle2 outn tap5 vss sky130_fd_pr__ind_05_220
+* 8 fF, the trim position for the centre, because the pair, switches and t-network already tune the tank
+xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xbit0 outp outn on0 off0 vss ilfd_tank_unit
 xbit1a outp outn on1 off1 vss ilfd_tank_unit
 xbit1b outp outn on1 off1 vss ilfd_tank_unit
@@ -77,9 +78,9 @@ xfeed2c amp on2 off2 vss ilfd_load_unit
 xfeed2d amp on2 off2 vss ilfd_load_unit
 
 * t-network and injection
-* 1.25 pF a side, about half the tank capacitance, the share that gave the widest range on one coil
-xteep outp common sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
-xteen outn common sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
+* 0.85 pF a side, what the three-coil tank leaves once the pair and switches are counted
+xteep outp common sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xteen outn common sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 * Standard threshold on purpose. The two switches must not conduct together, because their overlap
 * shorts the tank through the common node. With lvt devices at fast it halved the tank swing.
 * 64 um balances the range at tt and slow, which wants more width, against the swing at fast.
@@ -89,6 +90,7 @@ xinjn outn injn common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as
 * wire loads
 * tank nodes 80 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
 cwiremiddle middle vss 4f
+cwiremiddle2 middle2 vss 4f
 cwirep outp vss 16f
 cwiren outn vss 16f
 cwirecommon common vss 8f
@@ -106,10 +108,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ilfd_inv
 
-* 0.07 pF across the tank when on, plates pulled to vdd when off
+* 0.047 pF across the tank when on, plates pulled to vdd when off
 .subckt ilfd_tank_unit a b on off vss
-xca a x sky130_fd_pr__cap_mim_m3_1 w=8.27 l=8.27
-xcb b y sky130_fd_pr__cap_mim_m3_1 w=8.27 l=8.27
+xca a x sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
+xcb b y sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xswitch x on y vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xra x off vss sky130_fd_pr__res_high_po_0p35 l=20
 xrb y off vss sky130_fd_pr__res_high_po_0p35 l=20
