@@ -401,7 +401,7 @@ Slow range, attempt 4: stronger injection drive
    The driver of each DCO buffer phase was doubled (nfet w=24, pfet w=48), which sharpens the gate edges of the 64 um injection switches, and the range widened at every corner. At tt code 3 locked from 2.9325 GHz (2.940 before) to 3.060 GHz, at fast code 5 from 2.9025 to 3.136 GHz, both on the 7.5 MHz search, and at slow 3.045 GHz locked with a beat of 0.12 of the limit against 0.97 without the change. On the bench's 15 MHz grid all three corners read the same as without the change (2.940 to 3.060, 3.000 to 3.045 and 2.910 to past 3.120 GHz). The buffer drew 4.13 mW at tt against 3.39 mW and the architecture's 4 mW. Not kept. The slow range still misses both limits, because code 1 covers only about 1.5 % there while the tank codes are 2.5 to 3 % apart, and drive strength alone does not close that gap.
 
 Self-injection on the reference paper's path gave no range
-   The push-push pair was removed. The T-network node now drives the gate of the feedback amplifier (xfeed), whose load on ind_05_125 is the supply of the pair's PMOS sources, as in the reference paper's Fig. 8, and the common-source tank's link into the T-network node goes to ground instead. On the one-coil core (commit 6f76921, schematic) ``signoff sim signoff/fourclk.toml ilfd`` read code 3 from 2.955 to 3.060 GHz at tt, code 1 from 2.985 to 3.030 GHz at slow and code 5 from 2.955 to past 3.120 GHz at fast. With the amplifier's input cut (``make ilfd-cut``, whose headers come from measure/crossings.py) it read 2.955 to 3.075 GHz at tt, 2.985 to 3.030 GHz at slow, and code 6 from 2.910 to 3.090 GHz at fast. On the two-coil core (commit 294c9d9) tt read 2.895 to past 3.120 GHz both with the amplifier and with its input cut. So the path as built adds nothing that the bench's 15 MHz grid can see. Its second harmonic at the supply node stayed at 0.01 to 0.13 V in scratch runs at 3.0 GHz, whether the input was cut or not, because the pair's sources load that node and most of its 2 GHz voltage is the pair's own current. The amplifier also runs starved. Its tail sits at 0.09 V at tt in the operating point with the gate at the T-network node's 0.75 V, so it draws about 0.2 mA against the 0.8 mA that 24 times the reference would give. Not fixed. A larger share of the range would need the gate biased apart from the T-network node's level (a coupling capacitor and a bias resistor) and more current.
+   The push-push pair was removed. The T-network node now drives the gate of the feedback amplifier (xfeed), whose load on ind_05_125 is the supply of the pair's PMOS sources, as in the reference paper's Fig. 8, and the common-source tank's link into the T-network node goes to ground instead. On the one-coil core (commit 6f76921, schematic) ``signoff sim signoff/fourclk.toml ilfd`` read code 3 from 2.955 to 3.060 GHz at tt, code 1 from 2.985 to 3.030 GHz at slow and code 5 from 2.955 to past 3.120 GHz at fast. With the amplifier's input cut (``make ilfd-cut``, whose headers come from measure/crossings.py) it read 2.955 to 3.075 GHz at tt, 2.985 to 3.030 GHz at slow, and code 6 from 2.910 to 3.090 GHz at fast. On the two-coil core (commit 294c9d9) tt read 2.895 to past 3.120 GHz both with the amplifier and with its input cut, and on the three-coil core (commit 80e537b) tt and slow read the same edges either way. So the path as built adds nothing that the bench's 15 MHz grid can see. Its second harmonic at the supply node stayed at 0.01 to 0.13 V in scratch runs at 3.0 GHz, whether the input was cut or not, because the pair's sources load that node and most of its 2 GHz voltage is the pair's own current. The amplifier also runs starved. Its tail sits at 0.09 V at tt in the operating point with the gate at the T-network node's 0.75 V, so it draws about 0.2 mA against the 0.8 mA that 24 times the reference would give. Not fixed. A larger share of the range would need the gate biased apart from the T-network node's level (a coupling capacitor and a bias resistor) and more current.
 
 Tail in triode, so the core current follows the devices
    The operating point of the one-coil core puts the tail's drain at 0.105 V at tt, 0.114 V at slow, 0.131 V at fast, 0.016 V at slow-cold and 0.219 V at fast-hot, so the 200-unit tail is a resistor and the pair's own devices set the current. In scratch runs of the two-coil core locked at 3.0 GHz the divider drew 2.7 mA at tt, 1.8 to 1.9 mA at slow, 1.5 mA at slow-cold and 4.0 mA at fast. A 1.3 and a 1.6 times wider tail on one coil raised the current at slow only from 2.07 to 2.22 and 2.33 mA. Twice the pair (nfet 64 um, pfet 120 um) on two coils gave 2.15 mA at slow. Not fixed. Holding the current flat needs the pair wide enough that its gate drive at slow-cold leaves the tail 0.3 V or more, and the tank capacitance that the wider pair adds has to come out of the T-network.

@@ -88,7 +88,7 @@ xinjp outp injp common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as
 xinjn outn injn common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=129 ps=129
 
 * wire loads
-* tank nodes 80 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
+* tank nodes 80 um, coil joints 20 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
 cwiremiddle middle vss 4f
 cwiremiddle2 middle2 vss 4f
 cwirep outp vss 16f
