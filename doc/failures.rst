@@ -416,6 +416,9 @@ Slow range, attempt 6: three coils in series
 
    By Eq. 12 the three-coil tank at slow swings about 1.59 V differential peak on about 1.6 mA of core current (scratch runs at 3.0 GHz), an oscillation current near 2.05 mA and a loaded resistance near 775 ohm, which against omega_0 L of 187 ohm gives Q_L of about 4.1. At least 195 MHz of input is a half width of 3.25 % at the output or more, so i_inj is at least about 0.55 mA, 0.27 of i_osc. The widening again comes mostly from the lower Q_L at about the same tank resistance. Note that the lower edge at slow and both edges at tt and fast are the bench's 4 % bound.
 
+Slow-cold short of the window plus a step
+   In the crossings on commit 80e537b (``python3 -m measure.crossings --bench ilfd --bench duty``, schematic) fast-hot locked on code 5 from 2.925 to past 3.120 GHz, tt with passives high on code 2 from 2.895 to past 3.120 GHz and with passives low on code 6 from 2.895 to past 3.120 GHz, and duty read 50.25 % at slow-cold, 49.76 % at fast-hot, 50.31 % with passives high and 50.32 % with passives low. At slow-cold codes 1 and 2 divide 3.0 GHz, the middle-of-run rule takes code 1, and code 1 locks only from 3.000 to past 3.120 GHz, so ilfd_low fails there. The same bench held on code 2 (``--arguments '--code 2'``) locks from 2.910 to 3.060 GHz, which holds the window but is only 150 MHz wide against the 195 to 210 MHz that the window and a code step need. The core current is lowest at slow-cold (about 1.5 mA on the two-coil core), because the tail is in triode and the pair sets the current. Not fixed. A flat core current is the lever left (Tail in triode, so the core current follows the devices), and the calibration's rule that rechecks a code at 2.94 and 3.06 GHz would take code 2 here.
+
 Output buffer and duty bench
 ----------------------------
 
