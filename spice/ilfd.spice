@@ -10,7 +10,7 @@ xinvert2 on2 off2 vdd vss ilfd_inv
 
 * tank
 * Three ind_05_220 in series, three times the coil area of one. The lock range grew with the tank's
-* inductance for the same injection switches (slow code 1 from 45 MHz on one coil to about 150 on two).
+* inductance for the same injection switches (at slow 45 MHz on one coil, about 150 on two, 195 or more on three).
 xcoil outp middle tap vss sky130_fd_pr__ind_05_220
 xcoilb middle middle2 tap4 vss sky130_fd_pr__ind_05_220
 xcoilc middle2 outn tap5 vss sky130_fd_pr__ind_05_220
@@ -30,10 +30,9 @@ xnp outp outn second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as
 xnn outn outp second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
 xpp outp outn amp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpn outn outp amp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* tail of 200 units, about 3.1 mA at tt with the drain near 0.3 V
-* 60 units follow the shared bias and 140 a resistor reference of the divider's own, whose current
-* falls where the beta multiplier's rises. The sum measured 0.84 to 1.18 of typical over the corners
-* and crossings, wider than the shared bias alone (0.86 to 1.07).
+* tail of 200 units, 60 on the shared bias and 140 on the divider's own resistor reference
+* Its drain sits near 0.1 V at tt in the operating point, so it acts as a resistor and the pair's
+* devices set the core current, which therefore follows the corner.
 xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xtailref sink ref vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=281.4 ps=281.4
 
@@ -67,7 +66,7 @@ xfeed amp common feedsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=
 xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=97 ps=97
 xfeeddecap feedsource vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoil3 amp vdd tap3 vss sky130_fd_pr__ind_05_125
-* 0.8 pF gave the widest range at tt on the middle code of 0.4, 0.6 and 0.8 pF
+* 0.8 pF gave the widest range at tt on the middle code of 0.4, 0.6 and 0.8 pF, tried on one tank coil
 xfeedfixed amp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xfeed0 amp on0 off0 vss ilfd_load_unit
 xfeed1a amp on1 off1 vss ilfd_load_unit
