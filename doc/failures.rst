@@ -404,7 +404,7 @@ Self-injection on the reference paper's path gave no range
    The push-push pair was removed. The T-network node now drives the gate of the feedback amplifier (xfeed), whose load on ind_05_125 is the supply of the pair's PMOS sources, as in the reference paper's Fig. 8, and the common-source tank's link into the T-network node goes to ground instead. On the one-coil core (commit 6f76921, schematic) ``signoff sim signoff/fourclk.toml ilfd`` read code 3 from 2.955 to 3.060 GHz at tt, code 1 from 2.985 to 3.030 GHz at slow and code 5 from 2.955 to past 3.120 GHz at fast. With the amplifier's input cut (``make ilfd-cut``, whose headers come from measure/crossings.py) it read 2.955 to 3.075 GHz at tt, 2.985 to 3.030 GHz at slow, and code 6 from 2.910 to 3.090 GHz at fast. On the two-coil core (commit 294c9d9) tt read 2.895 to past 3.120 GHz both with the amplifier and with its input cut, and on the three-coil core (commit 80e537b) tt and slow read the same edges either way. So the path as built adds nothing that the bench's 15 MHz grid can see. Its second harmonic at the supply node stayed at 0.01 to 0.13 V in scratch runs at 3.0 GHz, whether the input was cut or not, because the pair's sources load that node and most of its 2 GHz voltage is the pair's own current. The amplifier also runs starved. Its tail sits at 0.09 V at tt in the operating point with the gate at the T-network node's 0.75 V, so it draws about 0.2 mA against the 0.8 mA that 24 times the reference would give. Not fixed. A larger share of the range would need the gate biased apart from the T-network node's level (a coupling capacitor and a bias resistor) and more current.
 
 Tail in triode, so the core current follows the devices
-   The operating point of the one-coil core puts the tail's drain at 0.105 V at tt, 0.114 V at slow, 0.131 V at fast, 0.016 V at slow-cold and 0.219 V at fast-hot, so the 200-unit tail is a resistor and the pair's own devices set the current. In scratch runs of the two-coil core locked at 3.0 GHz the divider drew 2.7 mA at tt, 1.8 to 1.9 mA at slow, 1.5 mA at slow-cold and 4.0 mA at fast. A 1.3 and a 1.6 times wider tail on one coil raised the current at slow only from 2.07 to 2.22 and 2.33 mA. Twice the pair (nfet 64 um, pfet 120 um) on two coils gave 2.15 mA at slow. Not fixed. Holding the current flat needs the pair wide enough that its gate drive at slow-cold leaves the tail 0.3 V or more, and the tank capacitance that the wider pair adds has to come out of the T-network.
+   The operating point of the one-coil core puts the tail's drain at 0.105 V at tt, 0.114 V at slow, 0.131 V at fast, 0.016 V at slow-cold and 0.219 V at fast-hot, so the 200-unit tail is a resistor and the pair's own devices set the current. In scratch runs of the two-coil core locked at 3.0 GHz the divider drew 2.7 mA at tt, 1.8 to 1.9 mA at slow, 1.5 mA at slow-cold and 4.0 mA at fast. A 1.3 and a 1.6 times wider tail on one coil raised the current at slow only from 2.07 to 2.22 and 2.33 mA. Twice the pair (nfet 64 um, pfet 120 um) on two coils gave 2.15 mA at slow, and its code ranges there were no wider (about 135 to 150 MHz). On three coils at slow-cold the divider drew 1.3 to 1.6 mA with a tank swing of 1.7 to 1.8 V differential peak, close to what the supply allows, and 1.5 times the pair (T-network cut to 0.7 pF a side to keep the centre) raised that to 1.4 to 1.8 mA with no verdict widened at 2.94, 3.0 and 3.06 GHz. Not fixed. Holding the current flat needs the pair wide enough that its gate drive at slow-cold leaves the tail 0.3 V or more, and the tank capacitance that the wider pair adds has to come out of the T-network.
 
 Slow range, attempt 5: two coils in series
    The tank runs on two ind_05_220 in series (19.8 nH, twice the coil area) with every tank capacitor halved: the fixed capacitor is 0.2 pF, the T-network 1.25 pF a side and a bank unit 0.07 pF. For the same injection switches the tank's impedance doubles. On commit 294c9d9 (schematic, ``signoff sim signoff/fourclk.toml ilfd``) tt locked on code 3 from 2.895 to past 3.120 GHz, fast on code 6 from past 2.880 to 3.105 GHz, and slow on code 0 from 3.000 to past 3.120 GHz. With the amplifier's input cut (``make ilfd-cut``) the same commit read code 3 from 2.895 to past 3.120 GHz at tt, code 0 from 3.000 to past 3.120 GHz at slow, and code 5 from 2.925 to past 3.120 GHz at fast. The bench's search reaches 4 % out, so 2.880 and 3.120 GHz are bounds. At slow codes 0 and 1 both divide 3.0 GHz, and the middle-of-run rule takes code 0. In scratch runs of the bench's deck (headers from measure/crossings.py, stand-in swing 0.615 V a side) code 1 at slow locked at 2.910, 2.940, 3.000, 3.030 and 3.045 GHz and not at 2.880 or 3.060 GHz, so its range is 135 to 180 MHz wide. Neither slow code holds both 2.94 and 3.06 GHz. The divider drew 4.69 mW at tt, 3.20 mW at slow and 7.21 mW at fast, and the DCO buffer 3.41, 2.87 and 3.88 mW. In the same scratch runs wider injection switches (80 and 96 um) changed no verdict on slow code 1 (2.910 GHz locked, 3.060 GHz did not), and fast code 5 then failed at 2.910 GHz and locked at 3.090 GHz. In the crossings on the same commit (``python3 -m measure.crossings --bench ilfd --bench duty``, schematic) slow-cold locked on code 1 from 2.940 to 3.015 GHz, fast-hot on code 5 from 2.895 to 3.060 GHz, tt with passives high on code 1 from 2.910 to past 3.120 GHz and with passives low on code 5 from 2.895 to past 3.120 GHz, and duty read 50.25, 49.77, 50.33 and 50.35 %. Not kept, because slow and slow-cold still missed.
