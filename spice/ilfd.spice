@@ -9,9 +9,13 @@ xinvert1 on1 off1 vdd vss ilfd_inv
 xinvert2 on2 off2 vdd vss ilfd_inv
 
 * tank
-xcoil outp outn tap vss sky130_fd_pr__ind_05_220
-* 0.52 pF centres the lock range of code 3 on 3.0 GHz at tt, with the t-network in series
-xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+* Three ind_05_220 in series, three times the coil area of one. The lock range grew with the tank's
+* inductance for the same injection switches (at slow 45 MHz on one coil, about 150 on two, 195 or more on three).
+xcoil outp middle tap vss sky130_fd_pr__ind_05_220
+xcoilb middle middle2 tap4 vss sky130_fd_pr__ind_05_220
+xcoilc middle2 outn tap5 vss sky130_fd_pr__ind_05_220
+* 8 fF, the trim position for the centre, because the pair, switches and t-network already tune the tank
+xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xbit0 outp outn on0 off0 vss ilfd_tank_unit
 xbit1a outp outn on1 off1 vss ilfd_tank_unit
 xbit1b outp outn on1 off1 vss ilfd_tank_unit
@@ -21,14 +25,14 @@ xbit2c outp outn on2 off2 vss ilfd_tank_unit
 xbit2d outp outn on2 off2 vss ilfd_tank_unit
 
 * cross-coupled pair
+* the pmos sources take the core supply from the feedback amplifier's load, which the amplifier modulates at 2 GHz
 xnp outp outn second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
 xnn outn outp second vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=65 ps=65
-xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* tail of 200 units, about 3.1 mA at tt with the drain near 0.3 V
-* 60 units follow the shared bias and 140 a resistor reference of the divider's own, whose current
-* falls where the beta multiplier's rises. The sum measured 0.84 to 1.18 of typical over the corners
-* and crossings, wider than the shared bias alone (0.86 to 1.07).
+xpp outp outn amp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpn outn outp amp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* tail of 200 units, 60 on the shared bias and 140 on the divider's own resistor reference
+* Its drain sits near 0.1 V at tt in the operating point, so it acts as a resistor and the pair's
+* devices set the core current, which therefore follows the corner.
 xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xtailref sink ref vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=281.4 ps=281.4
 
@@ -38,14 +42,13 @@ xdiode ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xrefcap ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * common-source tank
-* the pair's common source sees a tank near 2 GHz, so the rectified second harmonic of the
-* pair current appears there and is linked to the t-network node
+* the pair's common source sees a tank near 2 GHz, which holds the pair as a current source there
 xcoil2 second sink tap2 vss sky130_fd_pr__ind_05_125
 * 10 pF holds the tail at ground for 2 GHz
 xdecap sink vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-* with the coil's own capacitance and the link into the t-network this tank sits below 2 GHz
+* 1.3 pF with the coil's own capacitance puts this tank below 2 GHz, as when it was linked to the t-network
 xfixed2 second vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xlink second common sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xlink second vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xsecond0 second on0 off0 vss ilfd_load_unit
 xsecond1a second on1 off1 vss ilfd_load_unit
 xsecond1b second on1 off1 vss ilfd_load_unit
@@ -55,17 +58,16 @@ xsecond2c second on2 off2 vss ilfd_load_unit
 xsecond2d second on2 off2 vss ilfd_load_unit
 
 * feedback amplifier
-* a push-push pair on the tank nodes, whose drain current is the second harmonic, into a load
-* on ind_05_125 tuned to 2 GHz, linked to the t-network node
-xfeedp amp outp feedsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xfeedn amp outn feedsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+* The t-network node drives the gate, and the load on ind_05_125 is the core supply, so the converter's
+* own second harmonic is amplified and injected back through the pair. Its input is cut for the record
+* with self-injection off (measure/ilfd.py), which expects exactly this device with its gate on common.
+xfeed amp common feedsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34 ps=34
 * 24 times the reference
 xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=97 ps=97
 xfeeddecap feedsource vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoil3 amp vdd tap3 vss sky130_fd_pr__ind_05_125
-* 0.3 pF fixed and 0.5 pF of link with the code units bring the load to 2 GHz on the middle code
-xfeedfixed amp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xfeedlink amp common sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* 0.8 pF gave the widest range at tt on the middle code of 0.4, 0.6 and 0.8 pF, tried on one tank coil
+xfeedfixed amp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xfeed0 amp on0 off0 vss ilfd_load_unit
 xfeed1a amp on1 off1 vss ilfd_load_unit
 xfeed1b amp on1 off1 vss ilfd_load_unit
@@ -75,10 +77,9 @@ xfeed2c amp on2 off2 vss ilfd_load_unit
 xfeed2d amp on2 off2 vss ilfd_load_unit
 
 * t-network and injection
-* 2.5 pF a side, about half the tank capacitance. The lock range widens with this
-* capacitance up to about this value and no further.
-xteep outp common sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
-xteen outn common sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+* 0.85 pF a side, what the three-coil tank leaves once the pair and switches are counted
+xteep outp common sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xteen outn common sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 * Standard threshold on purpose. The two switches must not conduct together, because their overlap
 * shorts the tank through the common node. With lvt devices at fast it halved the tank swing.
 * 64 um balances the range at tt and slow, which wants more width, against the swing at fast.
@@ -86,7 +87,9 @@ xinjp outp injp common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as
 xinjn outn injn common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=129 ps=129
 
 * wire loads
-* tank nodes 80 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
+* tank nodes 80 um, coil joints 20 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
+cwiremiddle middle vss 4f
+cwiremiddle2 middle2 vss 4f
 cwirep outp vss 16f
 cwiren outn vss 16f
 cwirecommon common vss 8f
@@ -104,10 +107,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ilfd_inv
 
-* 0.14 pF across the tank when on, plates pulled to vdd when off
+* 0.047 pF across the tank when on, plates pulled to vdd when off
 .subckt ilfd_tank_unit a b on off vss
-xca a x sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xcb b y sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xca a x sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
+xcb b y sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 xswitch x on y vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xra x off vss sky130_fd_pr__res_high_po_0p35 l=20
 xrb y off vss sky130_fd_pr__res_high_po_0p35 l=20
