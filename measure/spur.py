@@ -24,6 +24,9 @@ STEP = 10e-12
 SURVEY_CODE = 63
 SURVEY_SETTLE = 3e-9
 SURVEY_LENGTH = 7e-9
+# the second band sits after a jump that switches many units off, whose drag is about 1 MHz after 8 ns
+SECOND_SETTLE = 8e-9
+SECOND_LENGTH = 12e-9
 # nominal band step at 3.0 GHz, enough to land within a few bands of the carrier
 BAND_STEP_HZ = 4.3e6
 SETTLE_CYCLES = 2
@@ -137,6 +140,20 @@ def predict_band(survey_hz, target_hz=DCO_HZ, code=SURVEY_CODE):
     return int(min(dco.COARSE_TOP, max(0, round(band))))
 
 
+def refine_band(first_hz, second_hz, second_band, first_band=SURVEY_CODE, target_hz=DCO_HZ):
+    """Band nearest target_hz from two measured bands, with 1 / f squared taken as linear in the band."""
+    for hz in (first_hz, second_hz):
+        if not (math.isfinite(hz) and hz > 0):
+            raise MeasureError(f"band frequency {hz} Hz")
+    if second_band == first_band:
+        return second_band
+    slope = (1 / second_hz ** 2 - 1 / first_hz ** 2) / (second_band - first_band)
+    if slope <= 0:
+        raise MeasureError(f"band {second_band} at {second_hz:g} Hz is not below band {first_band} at {first_hz:g} Hz")
+    band = second_band + (1 / target_hz ** 2 - 1 / second_hz ** 2) / slope
+    return int(min(dco.COARSE_TOP, max(0, round(band))))
+
+
 def dither(band, cycles, mean=FINE_MEAN, step=DITHER):
     """The fine code alternately up and down by step on every reference cycle, as in lock."""
     return [dco.Segment(band, mean + step * (index % 2 == 0), REF_PERIOD, settle=0.0, measured=False)
@@ -245,8 +262,8 @@ def run_bench(workdir, header, netlist):
     dco.write_includes(workdir, header, netlist, prefix="spur", levels=LEVELS, cells=CELLS)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
 
-    # timeline: survey, the code changing from the band jump on, then held
-    jump = SURVEY_LENGTH
+    # two surveys, the code changing from the jump to the chosen band, then held
+    jump = SURVEY_LENGTH + SECOND_LENGTH
     first_edge = jump - CLOCK_TO_CODE
     changing_start = first_edge - LEAD + SETTLE_CYCLES * REF_PERIOD
     hold_at = jump + (SETTLE_CYCLES + RECORD_CYCLES) * REF_PERIOD
@@ -272,13 +289,20 @@ def run_bench(workdir, header, netlist):
         # the replay source would cut trtol to 1, and the fixed step already bounds the error
         session.run("set xtrtol=7")
 
-        # one band measured, then the band nearest 3.0 GHz
+        # two bands measured, then the band nearest 3.0 GHz
         survey = [dco.Segment(SURVEY_CODE, FINE_MEAN, SURVEY_LENGTH, settle=SURVEY_SETTLE, measured=False)]
         dco.load_codes(session, survey + [dco.Segment(SURVEY_CODE, FINE_MEAN, 1e-9, measured=False)], vdd)
         session.run(f"stop when time > {SURVEY_LENGTH:g}", f"tran {STEP:g} {total + 1e-9:g} 0 {STEP:g}")
         data = save(session, workdir / "survey.dat", SURVEY_LENGTH)
         survey_hz = carrier_hz(data["time"], data["vd"], SURVEY_SETTLE, SURVEY_LENGTH - 0.5e-9)
-        band = predict_band(survey_hz)
+        first_band = predict_band(survey_hz)
+
+        survey.append(dco.Segment(first_band, FINE_MEAN, SECOND_LENGTH, settle=SECOND_SETTLE, measured=False))
+        dco.load_codes(session, survey + [dco.Segment(first_band, FINE_MEAN, 1e-9, measured=False)], vdd)
+        session.run("delete all", f"stop when time > {jump:g}", "resume")
+        data = save(session, workdir / "second.dat", jump)
+        second_hz = carrier_hz(data["time"], data["vd"], SURVEY_LENGTH + SECOND_SETTLE, jump - 0.5e-9)
+        band = refine_band(survey_hz, second_hz, first_band)
 
         changing = dither(band, SETTLE_CYCLES + RECORD_CYCLES)
         held = [dco.Segment(band, FINE_MEAN, total + 1e-9 - hold_at, settle=0.0, measured=False)]
@@ -293,7 +317,7 @@ def run_bench(workdir, header, netlist):
     tones = against_floor(changing_lines, held_lines)
     inside = span_of(data, changing_start, length)
     quiet = span_of(data, held_start, length)
-    return dict(band=band, survey_hz=survey_hz, carrier_hz=changing_hz, held_hz=held_hz, tones=tones,
+    return dict(band=band, survey_hz=survey_hz, first_band=first_band, second_hz=second_hz, carrier_hz=changing_hz, held_hz=held_hz, tones=tones,
                 lines=changing_lines, swing=0.5 * float(np.ptp(data["vd"][inside])),
                 dco_power=vdd * float(np.mean(data["idco"][inside])),
                 supply_power=vdd * float(np.mean(data["iboard"][inside])),
@@ -309,7 +333,8 @@ def main():
         print(f"spur bench: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"spur at {corner}: band {result['band']} from {result['survey_hz'] / 1e9:.4f} GHz on band {SURVEY_CODE}, "
+    print(f"spur at {corner}: band {result['band']} from {result['survey_hz'] / 1e9:.4f} GHz on band {SURVEY_CODE} "
+          f"and {result['second_hz'] / 1e9:.4f} GHz on band {result['first_band']}, "
           f"fine code {FINE_MEAN} and {FINE_MEAN + DITHER} alternating every reference cycle, "
           f"then held at {FINE_MEAN}", file=sys.stderr)
     tones = result["tones"]

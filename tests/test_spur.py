@@ -251,3 +251,30 @@ def test_dither_alternates_one_unit_every_reference_cycle():
     segments = spur.dither(40, 4)
     assert [segment.fine for segment in segments] == [spur.FINE_MEAN + 1, spur.FINE_MEAN] * 2
     assert all(segment.coarse == 40 and segment.length == pytest.approx(10e-9) for segment in segments)
+
+
+def band_hz(band, top=3.3e9, spread=0.36):
+    """Bands with 1 / f squared linear in the code, the highest frequency at code 0."""
+    return top / math.sqrt(1 + spread * band / 127)
+
+
+@pytest.mark.parametrize("first_band", [40, 110])
+def test_two_bands_find_the_band_at_3_ghz_from_either_side(first_band):
+    frequencies = [band_hz(band) for band in range(128)]
+    expected = int(np.argmin([abs(hz - 3.0e9) for hz in frequencies]))
+    found = spur.refine_band(frequencies[spur.SURVEY_CODE], frequencies[first_band], first_band)
+    assert found == expected
+
+
+def test_one_band_twice_stays_there():
+    assert spur.refine_band(3.1e9, 3.1e9, spur.SURVEY_CODE) == spur.SURVEY_CODE
+
+
+def test_bands_in_the_wrong_order_fail():
+    with pytest.raises(MeasureError):
+        spur.refine_band(2.9e9, 3.1e9, 80)
+
+
+def test_band_frequency_not_finite_fails():
+    with pytest.raises(MeasureError):
+        spur.refine_band(float("nan"), 3.1e9, 20)
