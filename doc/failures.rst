@@ -562,3 +562,16 @@ Step bench still over its 30 minutes
 
 Model bench over its 10 minutes
    In the clean-clone run of commit 0aaacbb the model bench took 11.3, 12.1 and 11.8 CPU minutes at tt, slow and fast, against 9.2, 9.0 and 8.6 in the run of commit 8f046e6. Most of the rise is the dividers' fitting run with the two TDC sweeps (79 ns, 175 to 188 s against about 110 s), which keeps the output buffer and chain switching for its whole length although the chain figures need only its first 32 ns. Not fixed yet: the chain part and the TDC sweeps belong in two decks, the first stopping at 32 ns (model_bench_time in signoff/pending).
+
+Spur bench
+----------
+
+Code toggle read the bench's own floor
+   The former spur bench toggled the fine code between 32 and 33 each cycle on ideal supplies and read a 40 ns record (25 MHz bins). It gave -95.53 dBc at tt (signoff sim on commit bda263b, schematic), and -104.4 dBc with the code held (design review, R19), because a 50 MHz pattern has no 100 MHz line of its own and no supply carried the reference rate to the DCO. The bench now puts the DCO, its drivers and the current of the 100 MHz blocks and the logic on one supply with a package model, and reads 200 ns with the code changing against 200 ns held (README, Spur bench).
+
+Replay source cut trtol to 1
+   The blocks' current is replayed by an XSPICE filesource, and with it ngspice cut trtol from 7 to 1, so the step fell below its 10 ps ceiling. The bench then took 851 CPU s at tt (signoff sim, schematic, the bench of commit d2bf463 without its xtrtol line). With ``set xtrtol=7`` the same bench on the same tt netlist took 572 s, every tone moved by at most 1.0 dB (100 MHz -62.39 against -61.58 dBc at the output) and the floors fell by 2 to 30 dB. The main session sets xtrtol to 7.
+
+One survey missed 3.0 GHz at slow and fast
+   The band predicted from band 63 alone with the nominal band step of 4.3 MHz put the carrier at 3.0406 GHz at slow (band 6 from 2.7817 GHz on band 63) and at 3.0326 GHz at fast (band 95 from 3.1490 GHz), in signoff sim on commit d2bf463 (schematic), because the band step is larger at slow and smaller at fast than the nominal one (4.5 and 3.7 MHz on average between the two bands measured). The bench now measures the predicted band as well and takes the slope of 1 / f squared against the code from the two, which gave band 14 at 3.0007 GHz at slow and band 104 at 3.0014 GHz at fast on commit f174954. The 100 MHz figure stayed at -54.21 dBc at slow and moved from -66.94 to -67.67 dBc at fast.
+

@@ -168,6 +168,53 @@ loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error
 
 The step bench (`make step`, python3 -m measure.step) runs the whole transistor loop from the preset with Ki = 1/8 and no gear shift by register writes, steps the reference by about 400 ppm at row 0, and runs the 30 cycles after it. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers, and step.freq_step_error_pct compares rows 1 to 30. The same figure for the model with its integral path removed is printed beside it (design review R14). The bench takes about 36 CPU minutes a corner, of which about 30 are the 31 cycles of the whole transistor loop and its start, over the 30 minutes that a bench of the sign-off configuration may take, so it runs from signoff/step.toml through `make step` and stands in signoff/pending.
 
+## Spur bench
+
+The spur bench (`python3 -m measure.spur`, bench/spur.sp) runs the DCO with its bank drivers, the DCO buffer, the ILFD as the buffer's load on its own bias and code 4, and the tap's input stage on one supply network. The reference buffer, chain, TDC and logic share that network as their supply current, replayed each reference cycle.
+
+| part of the supply network | model |
+|---|---|
+| board | ideal source at the corner's supply |
+| package, vdd and vss each | one bond wire and pin, 1 nH and 0.3 ohm (ideal L and R outside the IP) |
+| on-chip decoupling | 100 cap_mim_m3_1 units of 30 by 30 um between vdd and vss, 182 pF at typical in 0.090 mm² of MIM |
+| reference buffer, chain, TDC | supply current measured in the same bench at the corner, repeated every reference cycle |
+| logic | the 5 mW budget at 100 MHz (27.8 pC a cycle at 1.8 V), drawn as a triangle that rises for 0.5 ns and falls for 2 ns after every buffered reference edge |
+
+The package and the decoupling resonate near 260 MHz with a Q of about 5.5 (by hand), which lifts the 200 and 300 MHz lines above the 100 MHz line in the runs below.
+
+The blocks' current comes from bench/spur_blocks.sp at the same corner. The reference buffer is driven from a 50 ohm source with 200 ps edges, the chain is clocked at 1 GHz through two inverters and restarted once, and the TDC compares the two. A first run of 40 ns finds the feedback edge, the reference is moved onto it as in lock, and a second run gives the current of the last whole reference period, taken from 1 ns before the buffered reference edge.
+
+In the main run the carrier is measured on band 63 and on the band that it predicts, and the two give the band nearest 3.0 GHz. From the jump to that band the fine code alternates between 33 and 32 through the bank drivers at every reference edge, 0.3 ns after the buffered edge of the replayed current, which is the worst case for a locked loop that moves about half a unit a cycle. After two settling cycles 200 ns are recorded. The code is then held at 32 and the blocks' and logic current is replaced by its mean, so that nothing in the bench repeats at the reference rate, and after two more cycles a second record of 200 ns gives the floor. Both records come from one ngspice session at a fixed 10 ps step.
+
+Each record is read under a Hann window at the carrier plus and minus 50 MHz and every multiple of 100 MHz up to 500 MHz (5 MHz resolution), and the worse sideband of each pair is taken, which holds amplitude as well as phase modulation. Every tone is referred to the output through the divide-by-3 (9.54 dB). A tone that does not rise above its floor is reported as below it.
+
+| figure | meaning |
+|---|---|
+| ref_spur_dbc | the 100 MHz tone at the output where it stands above its floor, otherwise the floor as an upper bound (the specification's spur rows) |
+| ref_floor_dbc, ref_spur_below_floor | the floor of the 100 MHz line, and 1 when ref_spur_dbc is that floor |
+| tone_NNN_dbc, floor_NNN_dbc, tone_NNN_below_floor | tone, floor and flag at NNN MHz (050, 100, 200, 300, 400, 500) |
+| dco_spur_lower_dbc, dco_spur_upper_dbc | the two 100 MHz sidebands at the DCO |
+| supply_ripple_mv, held_supply_ripple_mv | peak-to-peak on-chip supply in each record |
+| power_mw, supply_power_mw, blocks_current_ma | DCO power, power from the board, mean replayed current |
+| cpu_s | CPU seconds of both ngspice sessions |
+
+The figures below come from `signoff sim signoff/fourclk.toml spur --corner CORNER --out build/signoff/spur_CORNER` on commit f174954 (schematic), with each tone and its floor at the output in dBc.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, carrier (GHz) | 51, 3.0013 | 14, 3.0007 | 104, 3.0014 |
+| 100 MHz tone and floor, ref_spur_dbc and ref_floor_dbc | -61.15, -118.56 | -54.21, -128.92 | -67.67, -135.96 |
+| 50 MHz | -71.03, -95.87 | -71.38, -108.00 | -71.59, -104.49 |
+| 200 MHz | -54.40, -120.23 | -47.03, -141.11 | -60.74, -143.83 |
+| 300 MHz | -55.68, -131.12 | -52.08, -142.79 | -57.35, -140.86 |
+| 400 MHz | -70.24, -131.97 | -65.30, -148.03 | -71.40, -140.07 |
+| 500 MHz | -77.52, -140.93 | -74.26, -145.72 | -79.65, -143.41 |
+| supply ripple peak to peak, code changing and held (mV) | 114.0, 3.3 | 107.7, 2.4 | 136.4, 4.4 |
+| power from the board (mW) | 21.95 | 19.26 | 23.85 |
+| cpu_s | 536.5 | 479.7 | 578.8 |
+
+Every tone stands above its floor, so ref_spur_below_floor is 0 at every corner. The lower 100 MHz sideband at the DCO lies 6 to 18 dB above the upper one (-51.60 against -68.80 dBc at tt), so part of the line is amplitude modulation, and the figure takes the worse sideband all the same.
+
 ## Commands
 
 | command | what it does |
