@@ -44,6 +44,7 @@ module fourclk_logic (
     logic        manual;
     logic        relock_request;
     logic        self_test;
+    logic        trust_warm;
     logic [6:0]  manual_coarse;
     logic [2:0]  manual_ilfd;
     logic [6:0]  manual_fine;
@@ -119,6 +120,7 @@ module fourclk_logic (
         .manual         (manual),
         .relock         (relock_request),
         .self_test      (self_test),
+        .trust_warm     (trust_warm),
         .manual_coarse  (manual_coarse),
         .manual_ilfd    (manual_ilfd),
         .manual_fine    (manual_fine),
@@ -155,6 +157,7 @@ module fourclk_logic (
         .warm_coarse   (warm_coarse),
         .warm_fine     (warm_fine),
         .warm_ilfd     (warm_ilfd),
+        .trust_warm    (trust_warm),
         .start         (start),
         .relock_request(relock_request),
         .manual        (manual),

@@ -7,6 +7,7 @@
 // |      |             | 2     | manual         | rw     | 0     |
 // |      |             | 3     | relock         | w1     | 0     |
 // |      |             | 4     | self_test      | rw     | 0     |
+// |      |             | 5     | trust_warm     | rw     | 0     |
 // | 1    | status      | 0     | locked         | r      | 0     |
 // |      |             | 1     | loss_of_lock   | r w1c  | 0     |
 // |      |             | 2     | monitor_freq   | r w1c  | 0     |
@@ -50,6 +51,7 @@ module fourclk_registers (
     output logic        manual,
     output logic        relock,
     output logic        self_test,
+    output logic        trust_warm,
     output logic [6:0]  manual_coarse,
     output logic [2:0]  manual_ilfd,
     output logic [6:0]  manual_fine,
@@ -97,6 +99,7 @@ module fourclk_registers (
             manual        <= 1'b0;
             relock        <= 1'b0;
             self_test     <= 1'b0;
+            trust_warm    <= 1'b0;
             manual_coarse <= 7'd64;
             manual_ilfd   <= 3'd4;
             manual_fine   <= 7'd32;
@@ -111,9 +114,10 @@ module fourclk_registers (
             start  <= write_control && reg_wdata[0];
             relock <= write_control && reg_wdata[3];
             if (write_control) begin
-                hold      <= reg_wdata[1];
-                manual    <= reg_wdata[2];
-                self_test <= reg_wdata[4];
+                hold       <= reg_wdata[1];
+                manual     <= reg_wdata[2];
+                self_test  <= reg_wdata[4];
+                trust_warm <= reg_wdata[5];
             end
             if (reg_we)
                 case (reg_addr)
@@ -150,7 +154,7 @@ module fourclk_registers (
     // read
     always_comb
         case (reg_addr)
-            4'd0:    reg_rdata = {11'd0, self_test, 1'b0, manual, hold, 1'b0};
+            4'd0:    reg_rdata = {10'd0, trust_warm, self_test, 1'b0, manual, hold, 1'b0};
             4'd1:    reg_rdata = {4'd0, state, 2'd0, self_test_flag, cal_error,
                                   monitor_ratio, monitor_freq, loss_of_lock, locked};
             4'd2:    reg_rdata = {5'd0, manual_ilfd, 1'b0, manual_coarse};

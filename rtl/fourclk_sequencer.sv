@@ -5,7 +5,12 @@ module fourclk_sequencer #(
     parameter int BAND_TAP_EXPECTED = 240,
     parameter int TANK_TAP_SUM = 3840,
     parameter int SUM_CYCLES = 4096,
-    parameter int RECHECK_BANDS = 10,
+    parameter int PROBE_CYCLES = 512,
+    parameter int PROBE_BANDS = 32,
+    parameter int HIGH_SUM = 3917,
+    parameter int LOW_SUM = 3763,
+    parameter int PROBE_SLACK = 9,
+    parameter int CURVE = 2400,
     parameter int FINE_MIDDLE = 32,
     parameter int FINE_MAX = 64
 ) (
@@ -16,6 +21,7 @@ module fourclk_sequencer #(
     input  logic [6:0]  warm_coarse,
     input  logic [6:0]  warm_fine,
     input  logic [2:0]  warm_ilfd,
+    input  logic        trust_warm,
 
     input  logic        start,
     input  logic        relock_request,
@@ -67,7 +73,15 @@ module fourclk_sequencer #(
         VERDICT      = 4'd12
     } state_t;
 
+    typedef enum logic [1:0] {
+        CHECK_SUM,
+        CHECK_PROBE,
+        CHECK_DIVIDE,
+        CHECK_EDGE
+    } check_t;
+
     state_t             current;
+    check_t             check_step;
     logic [7:0]         wait_count;
     logic               measuring;
     logic [2:0]         search_bit;
@@ -84,10 +98,35 @@ module fourclk_sequencer #(
     logic [6:0]         quotient;
     logic               dividing;
     logic [10:0]        tap_high;
-    logic [12:0]        sum_start;
-    logic [12:0]        sum_cycles;
-    logic               sum_running;
-    logic [4:0]         span;
+    logic [6:0]         span;
+    logic               warm_pending;
+    logic               warm_check;
+    logic [7:0]         remaining;
+    logic [7:0]         run_mask;
+    logic [7:0]         left_after;
+    logic [5:0]         probe_bands;
+    logic [10:0]        probe_count;
+    logic signed [14:0] rise;
+    logic signed [14:0] distance_high;
+    logic signed [14:0] distance_low;
+    logic signed [14:0] distance;
+    logic signed [14:0] bend;
+    logic               recheck_valid;
+    logic [31:0]        product;
+    logic [31:0]        multiplicand;
+    logic [12:0]        multiplier;
+    logic signed [31:0] divisor_step;
+    logic [5:0]         bands_high;
+    logic [5:0]         bands_low;
+    logic [5:0]         band_count;
+    logic               dividing_low;
+    logic               counting;
+    logic               count_armed;
+    logic               count_running;
+    logic               count_done;
+    logic [12:0]        count_cycles;
+    logic [12:0]        count_last;
+    logic [12:0]        count_start;
     logic [6:0]         rounded;
     logic [6:0]         fine_corrected;
     logic [2:0]         run_start;
@@ -99,14 +138,14 @@ module fourclk_sequencer #(
 
     assign state = current;
 
-    // longest run of passing tank codes, the first of equal runs
+    // longest run of the passing codes not yet rechecked, the lowest of equal runs
     always_comb begin
         run_start   = '0;
         run_length  = '0;
         scan_start  = '0;
         scan_length = '0;
         for (int code = 0; code < 8; code++)
-            if (pass_map[code]) begin
+            if (remaining[code]) begin
                 if (scan_length == 4'd0)
                     scan_start = 3'(code);
                 scan_length = scan_length + 4'd1;
@@ -118,9 +157,27 @@ module fourclk_sequencer #(
                 scan_length = '0;
     end
 
-    // an even run has two middle codes: the lower one is rechecked first,
-    // and the upper one only if the lower fails
+    // an even run has two middle codes, the lower one rechecked first
     assign chosen_code = run_start + 3'((run_length - 4'd1) >> 1) + 3'(upper_middle);
+    assign run_mask    = 8'((9'(1) << run_length) - 9'd1) << run_start;
+    assign left_after  = remaining & ~run_mask;
+
+    // bands to each window edge
+    // The band step comes from the long count at the searched band and the
+    // probe count PROBE_BANDS higher. Because 1/f squared is linear in the band,
+    // the bands to an edge are the linear estimate scaled by 1 + 1.5 x (probe
+    // minus edge) / f, CURVE being f / 1.5 in sum units. The rise is taken
+    // PROBE_SLACK counts low, its quantisation, so that an edge is never fallen
+    // short of.
+    assign probe_bands   = (band_result < 7'(PROBE_BANDS)) ? 6'(band_result) : 6'(PROBE_BANDS);
+    assign rise          = 15'($signed({1'b0, probe_count, 3'd0}) - $signed({2'd0, tap_sum}));
+    assign distance_high = 15'(HIGH_SUM) - $signed({2'd0, tap_sum});
+    assign distance_low  = $signed({2'd0, tap_sum}) - 15'(LOW_SUM);
+    assign distance      = dividing_low ? distance_low : distance_high;
+    assign bend          = dividing_low ? rise + distance_low : rise - distance_high;
+    assign divisor_step  = 32'(CURVE) * 32'(rise - 15'(PROBE_SLACK));
+    assign recheck_valid = rise > 15'(PROBE_SLACK) && rise < 15'd1024
+                           && distance_high < 15'd1024 && distance_low < 15'd1024;
 
     // band correction
     // The long tap count's error (0.78 MHz a count) is scaled by the span of
@@ -128,7 +185,7 @@ module fourclk_sequencer #(
     // bands, 6.25 MHz a count) is subtracted from it with no divider.
     assign tap_error = $signed({7'd0, tap_sum}) - 20'(TANK_TAP_SUM);
     assign band_step = $signed({6'd0, band_counts, 3'd0});
-    assign divisor   = {13'd0, span, 2'd0};
+    assign divisor   = {11'd0, span, 2'd0};
     assign rounded   = quotient + 7'((quarters >= (divisor >> 1)) ? 1 : 0);
 
     always_comb begin
@@ -138,26 +195,45 @@ module fourclk_sequencer #(
             fine_corrected = (rounded > 7'(FINE_MAX - FINE_MIDDLE)) ? 7'(FINE_MAX) : 7'(FINE_MIDDLE) + rounded;
     end
 
-    // tap count over 4096 reference cycles of the tank-code search
-    // One long count is taken instead of adding the eight window counts,
-    // because windows a few cycles apart round their counts alike.
+    // long tap counts
+    // The tank-code search counts over 4096 cycles from its first window
+    // instead of adding the eight window counts, because windows a few cycles
+    // apart round their counts alike. The warm check takes the same count at
+    // the stored codes, and the probe a shorter one.
+    assign counting   = (current == TANK_SEARCH)
+                        || (current == RECHECK_HIGH && measuring && (check_step == CHECK_SUM || check_step == CHECK_PROBE));
+    assign count_last = (current == RECHECK_HIGH && check_step == CHECK_PROBE) ? 13'(PROBE_CYCLES - 1)
+                                                                                : 13'(SUM_CYCLES - 1);
+
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            sum_running <= 1'b0;
-            sum_cycles  <= '0;
-            sum_start   <= '0;
-            tap_sum     <= '0;
-        end else if (current != TANK_SEARCH) begin
-            sum_running <= 1'b0;
-            sum_cycles  <= '0;
-        end else if (!sum_running && sum_cycles == '0 && restart_window) begin
-            sum_running <= 1'b1;
-            sum_start   <= tap_total;
-        end else if (sum_running) begin
-            sum_cycles <= sum_cycles + 13'd1;
-            if (sum_cycles == 13'(SUM_CYCLES - 1)) begin
-                sum_running <= 1'b0;
-                tap_sum     <= tap_total - sum_start;
+            count_armed   <= 1'b1;
+            count_running <= 1'b0;
+            count_done    <= 1'b0;
+            count_cycles  <= '0;
+            count_start   <= '0;
+            tap_sum       <= '0;
+            probe_count   <= '0;
+        end else begin
+            count_done <= 1'b0;
+            if (!counting) begin
+                count_armed   <= 1'b1;
+                count_running <= 1'b0;
+                count_cycles  <= '0;
+            end else if (count_armed && restart_window) begin
+                count_armed   <= 1'b0;
+                count_running <= 1'b1;
+                count_start   <= tap_total;
+            end else if (count_running) begin
+                count_cycles <= count_cycles + 13'd1;
+                if (count_cycles == count_last) begin
+                    count_running <= 1'b0;
+                    count_done    <= 1'b1;
+                    if (current == RECHECK_HIGH && check_step == CHECK_PROBE)
+                        probe_count <= 11'(tap_total - count_start);
+                    else
+                        tap_sum <= tap_total - count_start;
+                end
             end
         end
 
@@ -212,6 +288,17 @@ module fourclk_sequencer #(
             pass_map        <= '0;
             upper_middle    <= 1'b0;
             restart_window  <= 1'b0;
+            check_step      <= CHECK_SUM;
+            warm_pending    <= 1'b0;
+            warm_check      <= 1'b0;
+            remaining       <= '0;
+            product         <= '0;
+            multiplicand    <= '0;
+            multiplier      <= '0;
+            band_count      <= '0;
+            bands_high      <= '0;
+            bands_low       <= '0;
+            dividing_low    <= 1'b0;
         end else begin
             restart_window <= 1'b0;
 
@@ -222,6 +309,8 @@ module fourclk_sequencer #(
                 preset_register <= manual_fine;
                 cal_error       <= 1'b0;
                 wait_count      <= '0;
+                warm_pending    <= 1'b0;
+                warm_check      <= 1'b0;
             end else if (start && current != START) begin
                 current         <= BAND_SEARCH;
                 coarse_code     <= 7'd64;
@@ -230,6 +319,8 @@ module fourclk_sequencer #(
                 cal_error       <= 1'b0;
                 wait_count      <= '0;
                 measuring       <= 1'b0;
+                warm_pending    <= 1'b0;
+                warm_check      <= 1'b0;
             end else if (relock_request && closed_loop) begin
                 current         <= RESTART;
                 preset_register <= fine_code;
@@ -242,6 +333,7 @@ module fourclk_sequencer #(
                             coarse_code     <= warm_coarse;
                             ilfd_register   <= warm_ilfd;
                             preset_register <= warm_fine;
+                            warm_pending    <= 1'b1;
                             current         <= RESTART;
                             // reset release plus this edge count as the first restart cycle
                             wait_count      <= 8'd1;
@@ -297,52 +389,142 @@ module fourclk_sequencer #(
                             wait_count              <= '0;
                             pass_map[ilfd_register] <= !ratio_flag;
                             if (ilfd_register == 3'd7) begin
-                                band_result <= coarse_code;
-                                current     <= RECHECK_HIGH;
+                                band_result  <= coarse_code;
+                                remaining    <= {!ratio_flag, pass_map[6:0]};
+                                upper_middle <= 1'b0;
+                                warm_check   <= 1'b0;
+                                check_step   <= CHECK_PROBE;
+                                current      <= RECHECK_HIGH;
                             end else
                                 ilfd_register <= ilfd_register + 3'd1;
                         end
                     end
 
-                    // the chosen code must hold the chain with the DCO moved
-                    // about 1.5 % up and down, which a free-running tank cannot
+                    // recheck at the window edges
+                    // A code is kept only if it divides with the DCO at 3.06 and
+                    // at 2.94 GHz, which a code that barely passed at the searched
+                    // band or a free-running tank cannot.
                     RECHECK_HIGH, RECHECK_LOW: begin
-                        if (run_length == 4'd0) begin
-                            current   <= CAL_ERROR;
-                            cal_error <= 1'b1;
+                        if (!warm_check && remaining == '0) begin
+                            current     <= CAL_ERROR;
+                            cal_error   <= 1'b1;
+                            coarse_code <= band_result;
+                        end else if (check_step == CHECK_DIVIDE) begin
+                            // probe bands x distance x (CURVE + bend) by shift and add,
+                            // then whole divisor steps counted up to the quotient
+                            if (wait_count == 8'd0) begin
+                                if (!recheck_valid) begin
+                                    wait_count <= 8'd4;
+                                    band_count <= 6'd63;
+                                end else if (distance <= 0) begin
+                                    wait_count <= 8'd4;
+                                    band_count <= '0;
+                                end else begin
+                                    wait_count   <= 8'd1;
+                                    product      <= '0;
+                                    multiplicand <= 32'(probe_bands);
+                                    multiplier   <= 13'(distance);
+                                end
+                            end else if ((wait_count == 8'd1 || wait_count == 8'd2) && multiplier != '0) begin
+                                if (multiplier[0])
+                                    product <= product + multiplicand;
+                                multiplicand <= multiplicand << 1;
+                                multiplier   <= multiplier >> 1;
+                            end else if (wait_count == 8'd1) begin
+                                wait_count   <= 8'd2;
+                                product      <= '0;
+                                multiplicand <= product;
+                                multiplier   <= 13'(CURVE) + 13'(bend);
+                            end else if (wait_count == 8'd2) begin
+                                wait_count <= 8'd3;
+                                band_count <= '0;
+                            end else if (wait_count == 8'd3 && $signed(product) > 0 && band_count != 6'd63) begin
+                                product    <= product - divisor_step;
+                                band_count <= band_count + 6'd1;
+                            end else if (!dividing_low) begin
+                                bands_high   <= band_count;
+                                dividing_low <= 1'b1;
+                                wait_count   <= '0;
+                            end else begin
+                                bands_low    <= band_count;
+                                dividing_low <= 1'b0;
+                                wait_count   <= '0;
+                                // an edge out of the bank's reach or an unusable
+                                // count fails the recheck
+                                if (bands_high == 6'd63 || band_count == 6'd63
+                                    || 7'(bands_high) > band_result || 8'(band_result) + 8'(band_count) > 8'd127)
+                                    if (warm_check) begin
+                                        current         <= BAND_SEARCH;
+                                        coarse_code     <= 7'd64;
+                                        search_bit      <= 3'd6;
+                                        preset_register <= 7'(FINE_MIDDLE);
+                                        warm_check      <= 1'b0;
+                                    end else begin
+                                        current     <= CAL_ERROR;
+                                        cal_error   <= 1'b1;
+                                        coarse_code <= band_result;
+                                    end
+                                else
+                                    check_step <= CHECK_EDGE;
+                            end
                         end else if (!measuring) begin
-                            ilfd_register <= chosen_code;
-                            if (current == RECHECK_HIGH)
-                                coarse_code <= (band_result < 7'(RECHECK_BANDS)) ? 7'd0
-                                               : band_result - 7'(RECHECK_BANDS);
-                            else
-                                coarse_code <= (band_result > 7'(127 - RECHECK_BANDS)) ? 7'd127
-                                               : band_result + 7'(RECHECK_BANDS);
+                            if (!warm_check)
+                                ilfd_register <= chosen_code;
+                            case (check_step)
+                                CHECK_SUM:   coarse_code <= band_result;
+                                CHECK_PROBE: coarse_code <= band_result - 7'(probe_bands);
+                                default:     coarse_code <= (current == RECHECK_HIGH) ? band_result - 7'(bands_high)
+                                                                                      : band_result + 7'(bands_low);
+                            endcase
                             if (wait_count == 8'(SETTLE_CYCLES - 1)) begin
                                 measuring      <= 1'b1;
                                 restart_window <= 1'b1;
                             end else
                                 wait_count <= wait_count + 8'd1;
+                        end else if (check_step != CHECK_EDGE) begin
+                            if (count_done) begin
+                                measuring  <= 1'b0;
+                                wait_count <= '0;
+                                if (check_step == CHECK_SUM)
+                                    check_step <= CHECK_PROBE;
+                                else
+                                    check_step <= CHECK_DIVIDE;
+                            end
                         end else if (window_done) begin
                             measuring  <= 1'b0;
                             wait_count <= '0;
-                            if (ratio_flag && !run_length[0] && !upper_middle) begin
+                            if (ratio_flag && warm_check) begin
+                                current         <= BAND_SEARCH;
+                                coarse_code     <= 7'd64;
+                                search_bit      <= 3'd6;
+                                preset_register <= 7'(FINE_MIDDLE);
+                                warm_check      <= 1'b0;
+                            end else if (ratio_flag && !run_length[0] && !upper_middle) begin
                                 current      <= RECHECK_HIGH;
                                 upper_middle <= 1'b1;
                             end else if (ratio_flag) begin
-                                current     <= CAL_ERROR;
-                                cal_error   <= 1'b1;
-                                coarse_code <= band_result;
+                                current      <= RECHECK_HIGH;
+                                upper_middle <= 1'b0;
+                                remaining    <= left_after;
+                                if (left_after == '0) begin
+                                    current     <= CAL_ERROR;
+                                    cal_error   <= 1'b1;
+                                    coarse_code <= band_result;
+                                end
                             end else if (current == RECHECK_HIGH) begin
                                 current  <= RECHECK_LOW;
                                 tap_high <= tap_count;
-                                span     <= 5'(band_result - coarse_code);
                             end else begin
-                                current     <= CORRECT;
                                 coarse_code <= band_result;
                                 band_counts <= tap_high - tap_count;
-                                span        <= span + 5'(coarse_code - band_result);
-                                dividing    <= 1'b0;
+                                span        <= 7'(bands_high) + 7'(bands_low);
+                                if (warm_check) begin
+                                    current    <= RESTART;
+                                    warm_check <= 1'b0;
+                                end else begin
+                                    current  <= CORRECT;
+                                    dividing <= 1'b0;
+                                end
                             end
                         end
                     end
@@ -351,7 +533,7 @@ module fourclk_sequencer #(
                     // band, then the residual in fine units by repeated subtraction
                     CORRECT: begin
                         if (wait_count == 8'd0) begin
-                            residual   <= tap_error * $signed({15'd0, span});
+                            residual   <= tap_error * $signed({13'd0, span});
                             wait_count <= 8'd1;
                         end else if (!dividing) begin
                             if (residual > (band_step >>> 1) && coarse_code != 7'd127 && band_counts != '0) begin
@@ -379,11 +561,22 @@ module fourclk_sequencer #(
                         end
                     end
 
+                    // The stored codes are trusted only when the register says so
+                    // by the last restart cycle, otherwise they are rechecked with
+                    // the chain running from this restart.
                     RESTART: begin
                         if (wait_count == 8'(RESTART_CYCLES - 1)) begin
-                            current        <= ACQUIRE;
                             wait_count     <= '0;
                             restart_window <= 1'b1;
+                            warm_pending   <= 1'b0;
+                            if (warm_pending && !trust_warm) begin
+                                current     <= RECHECK_HIGH;
+                                check_step  <= CHECK_SUM;
+                                band_result <= coarse_code;
+                                warm_check  <= 1'b1;
+                                measuring   <= 1'b0;
+                            end else
+                                current <= ACQUIRE;
                         end else
                             wait_count <= wait_count + 8'd1;
                     end

@@ -82,6 +82,7 @@ module fourclk_tb;
     bit  model_on = 1'b0;
     bit  chain_running = 1'b0;
     bit  ilfd_held = 1'b1;
+    bit  trust_stored = 1'b1;
     int  wrapper_mismatches = 0;
 
     always #5 ref_clk = !ref_clk;
@@ -376,6 +377,8 @@ module fourclk_tb;
     endtask
 
     // reset, with the model running from the first edge after release
+    // A warm start writes trust_warm on the third edge, the first that the
+    // register block takes, unless a case clears trust_stored.
     task automatic reset_logic(input bit warm, input int coarse_code, input int fine_units, input int tank_code);
         model_on    = 1'b0;
         reg_we      = 1'b0;
@@ -390,6 +393,10 @@ module fourclk_tb;
         tap_phase     = 0.0;
         model_on      = 1'b1;
         #2 rst_n = 1'b1;
+        if (warm && trust_stored) begin
+            wait_edges(2);
+            write_register(0, 1 << 5);
+        end
     endtask
 
     // edges run until locked, or the limit
@@ -468,7 +475,9 @@ module fourclk_tb;
         check(coarse == 7'd61 && ilfd_code == 3'd3, "band and tank code follow the stored codes in reset");
         wait_edges(2);
         #2 rst_n = 1'b1;
-        edges = 0;
+        wait_edges(2);
+        write_register(0, 1 << 5);
+        edges = 3;
         while (restart && edges < 20) begin
             wait_edges(1);
             edges++;
@@ -500,13 +509,15 @@ module fourclk_tb;
         int  state_value = seed;
         int  mismatches = 0;
         begin_case($sformatf("filter_kp%0d_ki%0d", kp_value, ki_value));
+        trust_stored = 1'b0;
         reset_logic(1'b1, 61, 32, 3);
+        trust_stored = 1'b1;
         model_on = 1'b0;
         wait_edges(2);
-        // no gear, and self-test so that no hop disturbs the arithmetic
+        // self-test so that no hop disturbs the arithmetic, and no gear
+        write_register(0, (1 << 4) | (1 << 5));
         write_register(4, (ki_value << 8) | kp_value);
         write_register(6, 36 << 8);
-        write_register(0, 1 << 4);
         while (restart)
             wait_edges(1);
         wait_edges(1);
@@ -655,6 +666,19 @@ module fourclk_tb;
         end_case();
     endtask
 
+    // the recheck bands against the window edges, read as the sequencer leaves
+    // the recheck, with the fine code at mid-range as in the searches
+    task automatic check_recheck_edges(input string what);
+        int  band = dut.sequencer.band_result;
+        real high_hz = dco_hz(band - dut.sequencer.bands_high, FINE_MIDDLE);
+        real low_hz = dco_hz(band + dut.sequencer.bands_low, FINE_MIDDLE);
+        $display("  %s: recheck at bands %0d and %0d, %0.2f MHz above 3.06 GHz and %0.2f MHz below 2.94 GHz",
+                 what, band - dut.sequencer.bands_high, band + dut.sequencer.bands_low,
+                 (high_hz - 3.06e9) * 1e-6, (2.94e9 - low_hz) * 1e-6);
+        check(high_hz >= 3.06e9 - 0.78125e6 && low_hz <= 2.94e9 + 0.78125e6,
+              $sformatf("%s: recheck inside the window, %0.3f and %0.3f GHz", what, high_hz * 1e-9, low_hz * 1e-9));
+    endtask
+
     // cold start through every search to lock, at one corner's band table
     task automatic test_cold_start(input string corner);
         int  lock_cycle;
@@ -673,7 +697,8 @@ module fourclk_tb;
         check(state == 4'(STATE_TANK), "band search ends in the tank-code search");
         check(coarse >= 7'(ideal - 4) && coarse <= 7'(ideal + 4),
               $sformatf("band search chose %0d against %0d", coarse, ideal));
-        wait_state(STATE_RESTART, 7000, edges);
+        wait_state(STATE_RESTART, 9000, edges);
+        check_recheck_edges(corner);
         acquisition_error = dco_hz(coarse, fine_code) - DCO_TARGET;
         $display("  %s: band %0d (ideal %0d), tank %0d, passing %b, tap sum %0d, preset %0d, %0.2f MHz off",
                  corner, coarse, ideal, ilfd_code, dut.pass_map, dut.tap_sum, fine_code, acquisition_error * 1e-6);
@@ -716,6 +741,120 @@ module fourclk_tb;
         end_case();
     endtask
 
+    // tank codes for the window cases: every code far off the target unless set
+    task automatic far_tanks();
+        set_corner("tt");
+        for (int code = 0; code < 8; code++) begin
+            ilfd_free_hz[code]  = 1.25e9 + code * 30.0e6;
+            ilfd_range_hz[code] = 0.0;
+        end
+    endtask
+
+    // cold start that must end on one code, locked
+    task automatic run_to_code(input int code, input bit [7:0] map);
+        int lock_cycle;
+        int edges;
+        phase_start = 0.0;
+        reset_logic(1'b0, 64, 32, 4);
+        wait_state(STATE_RESTART, 10000, edges);
+        $display("  %s: passing %b, tank %0d, cal_error %0d", case_name, dut.pass_map, ilfd_code, cal_error);
+        check(dut.pass_map == map, $sformatf("passing codes %b, not %b", dut.pass_map, map));
+        check(state == 4'(STATE_RESTART) && ilfd_code == 3'(code) && !cal_error,
+              $sformatf("tank code %0d kept, not %0d", ilfd_code, code));
+        check_recheck_edges(case_name);
+        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
+        check(locked && ilfd_code == 3'(code), $sformatf("locks on code %0d", code));
+        end_case();
+    endtask
+
+    // codes 3 and 4 pass at 3.0 GHz and would both hold 1.5 % either side,
+    // but code 3 divides only from 2.95 GHz
+    task automatic test_lower_misses_window();
+        begin_case("two_codes_upper_holds");
+        far_tanks();
+        ilfd_free_hz[3]  = 3.01e9 / 3.0;
+        ilfd_range_hz[3] = 20.0e6;
+        ilfd_free_hz[4]  = 1.0e9;
+        ilfd_range_hz[4] = 30.0e6;
+        run_to_code(4, 8'b0001_1000);
+    endtask
+
+    // codes 2 and 4 pass with 3 failing between them, and only 4 holds the window
+    task automatic test_split_runs();
+        begin_case("split_runs");
+        far_tanks();
+        ilfd_free_hz[2]  = 3.006e9 / 3.0;
+        ilfd_range_hz[2] = 14.0e6;
+        ilfd_free_hz[4]  = 1.0e9;
+        ilfd_range_hz[4] = 30.0e6;
+        run_to_code(4, 8'b0001_0100);
+    endtask
+
+    // the stored codes rechecked at the window edges and kept
+    task automatic test_warm_recheck();
+        int  lock_cycle;
+        int  coarse_code;
+        int  preset;
+        int  searched = 0;
+        real release_time;
+        begin_case("warm_recheck");
+        set_corner("tt");
+        coarse_code = band_for(DCO_TARGET);
+        preset = FINE_MIDDLE + int'((DCO_TARGET - band_hz(coarse_code)) / corner_fine_hz);
+        phase_start = 0.0;
+        trust_stored = 1'b0;
+        reset_logic(1'b1, coarse_code, preset, 3);
+        trust_stored = 1'b1;
+        release_time = $realtime;
+        for (int tick = 0; tick < 8000 && !locked; tick++) begin
+            wait_edges(1);
+            if (state == 4'(STATE_BAND) || state == 4'(STATE_TANK))
+                searched++;
+        end
+        $display("  warm recheck: locked %0.1f us after reset release on band %0d, tank %0d, fine %0d",
+                 ($realtime - release_time) / 1000.0, coarse, ilfd_code, fine_code);
+        check_recheck_edges("warm recheck");
+        check(searched == 0, "no search after a recheck that passes");
+        check(locked && ilfd_code == 3'd3 && coarse == 7'(coarse_code) && !cal_error,
+              "locks on the stored codes");
+        end_case();
+    endtask
+
+    // A tank code free-running at 1.00001 GHz is stored. It passes at 3.0 GHz
+    // but not at the window edges, so no lock may be claimed on it, and the
+    // full calibration that follows must find code 4.
+    task automatic test_warm_stale_code();
+        int lock_cycle;
+        int coarse_code;
+        int preset;
+        int stale_locked = 0;
+        int searched = 0;
+        begin_case("warm_stale_code");
+        far_tanks();
+        ilfd_free_hz[3]  = 1.00001e9;
+        ilfd_free_hz[4]  = 1.0e9;
+        ilfd_range_hz[4] = 30.0e6;
+        coarse_code = band_for(DCO_TARGET);
+        preset = FINE_MIDDLE + int'((DCO_TARGET - band_hz(coarse_code)) / corner_fine_hz);
+        phase_start = 0.0;
+        trust_stored = 1'b0;
+        reset_logic(1'b1, coarse_code, preset, 3);
+        trust_stored = 1'b1;
+        for (int tick = 0; tick < 20000 && !(locked && ilfd_code != 3'd3); tick++) begin
+            wait_edges(1);
+            if (locked && ilfd_code == 3'd3)
+                stale_locked++;
+            if (state == 4'(STATE_BAND))
+                searched++;
+        end
+        $display("  stale warm code: %0d edges locked on code 3, passing %b, tank %0d, locked %0d",
+                 stale_locked, dut.pass_map, ilfd_code, locked);
+        check(stale_locked == 0, $sformatf("lock claimed on the stale code for %0d edges", stale_locked));
+        check(searched > 0, "the failed recheck falls back to the band search");
+        check(locked && ilfd_code == 3'd4 && !cal_error, "the full calibration locks on code 4");
+        end_case();
+    endtask
+
     // band search left well off, the long tap count correcting it
     // The DCO runs offset during the band search alone, as a tap count read
     // one or more counts wrong would leave it.
@@ -734,7 +873,8 @@ module fourclk_tb;
         searched_error = dco_hz(coarse, FINE_MIDDLE) - DCO_TARGET;
         check(searched_error * offset < 0.0 && (searched_error > 12.5e6 || searched_error < -12.5e6),
               $sformatf("band search left only %0.2f MHz off", searched_error * 1e-6));
-        wait_state(STATE_RESTART, 7000, edges);
+        wait_state(STATE_RESTART, 9000, edges);
+        check_recheck_edges(name);
         acquisition_error = dco_hz(coarse, fine_code) - DCO_TARGET;
         $display("  band search %0.2f MHz off: searched band %0d, corrected %0d, preset %0d, acquisition %0.2f MHz off",
                  searched_error * 1e-6, searched, coarse, fine_code, acquisition_error * 1e-6);
@@ -785,7 +925,7 @@ module fourclk_tb;
         wait_state(STATE_RECHECK_HIGH, 8000, edges);
         $display("  free-running tank: passing codes %b after the one-point check", dut.pass_map);
         check(dut.pass_map == 8'b0010_0000, "the one-point check passes the free-running code");
-        wait_state(STATE_CAL_ERROR, 2000, edges);
+        wait_state(STATE_CAL_ERROR, 4000, edges);
         check(state == 4'(STATE_CAL_ERROR) && cal_error, "the recheck refuses the free-running code");
         for (int tick = 0; tick < 2000; tick++) begin
             wait_edges(1);
@@ -1148,7 +1288,7 @@ module fourclk_tb;
     task automatic test_registers();
         int expected[8];
         int patterns[2] = '{16'haaaa, 16'h5555};
-        int masks[8] = '{16'h0016, 16'h0000, 16'h077f, 16'h007f, 16'hffff, 16'hffff, 16'h3fff, 16'h003f};
+        int masks[8] = '{16'h0036, 16'h0000, 16'h077f, 16'h007f, 16'hffff, 16'hffff, 16'h3fff, 16'h003f};
         int resets[8] = '{16'h0000, 16'h0000, 16'h0440, 16'h0020, 16'h0214, 16'h2040, 16'h2440, 16'h0019};
         int value;
         begin_case("registers");
@@ -1172,7 +1312,7 @@ module fourclk_tb;
             end
         end
         // control bits one at a time, start and relock reading zero
-        for (int bit_index = 0; bit_index < 5; bit_index++) begin
+        for (int bit_index = 0; bit_index < 6; bit_index++) begin
             write_register(0, 1 << bit_index);
             read_register(0, value);
             check(value == ((1 << bit_index) & masks[0]), $sformatf("control bit %0d read %h", bit_index, value));
@@ -1251,6 +1391,10 @@ module fourclk_tb;
         test_cold_start("slow");
         test_cold_start("fast");
         test_even_run();
+        test_lower_misses_window();
+        test_split_runs();
+        test_warm_recheck();
+        test_warm_stale_code();
         test_band_offset("band_search_3_bands_low", 24.0e6);
         test_band_offset("band_search_4_bands_high", -8.0e6);
         test_band_offset("band_search_5_bands_high", -10.0e6);
