@@ -70,8 +70,10 @@ MOVE_RANGE = (-4.5e-9, 3.5e-9)
 # registers and their reset values
 DEFAULT_KP = 1.25
 DEFAULT_KI = 1 / 64
+REG_CONTROL = 0
 REG_GAINS = 4
 REG_GEAR = 6
+TRUST_WARM = 1 << 5
 BAND_UNITS = 36
 
 
@@ -493,7 +495,9 @@ def param_lines(params):
 
 
 def control_lines(events, warm=None):
-    """d_source lines: reset release, warm codes and register writes as (time, address, data)."""
+    """d_source lines: reset release, warm codes and register writes as (time, address, data). A warm start
+    also writes trust_warm on the third edge after the release, so that the logic acquires on the warm codes
+    at once instead of rechecking them."""
     def bits(value, width):
         return [value >> bit & 1 for bit in range(width - 1, -1, -1)]
 
@@ -509,6 +513,8 @@ def control_lines(events, warm=None):
     # each write is held for one reference period, so exactly one rising edge takes it
     lines = [state(0.0, 0), state(RESET_RELEASE, 1)]
     events = sorted(events)
+    if warm_start:
+        events = sorted(events + [(RESET_RELEASE + 2 * plan.REF_PERIOD, REG_CONTROL, TRUST_WARM)])
     for index, (time, address, data) in enumerate(events):
         if time <= RESET_RELEASE:
             raise MeasureError(f"a register write at {time:g} s comes before the reset release")

@@ -85,14 +85,14 @@ def strap_states(codes, write=None):
 
 
 def write_straps(path, codes, writes=()):
-    """d_source file of the warm-start straps and the register writes, one a reference cycle."""
+    """d_source file of the warm-start straps and the register writes, one a reference cycle. trust_warm is
+    written first, so that the logic acquires on the straps at once instead of rechecking them."""
     lines = [f"0 {strap_states(codes)}"]
     time = WRITE_FROM
-    for write in writes:
+    for write in [(model.REG_CONTROL, model.TRUST_WARM)] + list(writes):
         lines.append(f"{time:.6e} {strap_states(codes, write)}")
         time += plan.EARLY_PERIOD
-    if writes:
-        lines.append(f"{time:.6e} {strap_states(codes)}")
+    lines.append(f"{time:.6e} {strap_states(codes)}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -16,13 +16,16 @@ vtap tap_source 0 pulse(0 {vdd} 7n 200p 200p 5.13333n 10.66667n)
 rtap tap_source tap_a 50
 ctap tap_a 0 20f
 
-* one register write on the edge at 45 ns: gains, ki = 16/128 and kp = 20/16
-vwe we_a 0 pwl(0 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0)
+* register writes on the edges at 45 ns, trust_warm so that the warm codes are
+* taken at once, and at 55 ns, gains ki = 16/128 and kp = 20/16
+vwe we_a 0 pwl(0 0 40n 0 40.2n {vdd} 60n {vdd} 60.2n 0)
+vtrust trust_a 0 pwl(0 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0)
+vgains gains_a 0 pwl(0 0 50n 0 50.2n {vdd} 60n {vdd} 60.2n 0)
 
 * warm start at ilfd 3, coarse 64 and fine 32, TDC held at n = 9 (e = +0.5 step)
 ain [rst_a vdd low vdd vdd vdd low low low low low low low vdd low low low low low
-+ we_a low vdd low low
-+ low low low vdd low low low low low low low vdd low vdd low low
++ we_a low gains_a low low
++ low low low gains_a low low low low low low trust_a gains_a low gains_a low low
 + tap_a fb_a vdd low low low low low low low low vdd vdd vdd vdd vdd vdd vdd vdd ref_a]
 + [rst_n warm wi2 wi1 wi0 wc6 wc5 wc4 wc3 wc2 wc1 wc0 wf6 wf5 wf4 wf3 wf2 wf1 wf0
 + we a3 a2 a1 a0

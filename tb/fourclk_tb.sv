@@ -679,6 +679,39 @@ module fourclk_tb;
               $sformatf("%s: recheck inside the window, %0.3f and %0.3f GHz", what, high_hz * 1e-9, low_hz * 1e-9));
     endtask
 
+    // recheck bands over the band tables and band search errors up to 5 bands
+    task automatic test_recheck_sweep();
+        string corners[3] = '{"tt", "slow", "fast"};
+        real   offsets[5] = '{-20.0e6, -10.0e6, 0.0, 10.0e6, 20.0e6};
+        int    edges;
+        real   worst_high = 0.0;
+        real   worst_low = 0.0;
+        real   high_hz;
+        real   low_hz;
+        begin_case("recheck_sweep");
+        foreach (corners[corner]) begin
+            foreach (offsets[index]) begin
+                set_corner(corners[corner]);
+                search_offset_hz = offsets[index];
+                phase_start = 0.0;
+                reset_logic(1'b0, 64, 32, 4);
+                wait_state(STATE_CORRECT, 9000, edges);
+                check(state == 4'(STATE_CORRECT), $sformatf("%s, %0.0f MHz: no band correction",
+                                                            corners[corner], offsets[index] * 1e-6));
+                check_recheck_edges($sformatf("%s, %0.0f MHz", corners[corner], offsets[index] * 1e-6));
+                high_hz = dco_hz(dut.sequencer.band_result - dut.sequencer.bands_high, FINE_MIDDLE);
+                low_hz = dco_hz(dut.sequencer.band_result + dut.sequencer.bands_low, FINE_MIDDLE);
+                if (high_hz - 3.06e9 > worst_high)
+                    worst_high = high_hz - 3.06e9;
+                if (2.94e9 - low_hz > worst_low)
+                    worst_low = 2.94e9 - low_hz;
+            end
+        end
+        $display("  recheck sweep: at most %0.2f MHz above 3.06 GHz and %0.2f MHz below 2.94 GHz",
+                 worst_high * 1e-6, worst_low * 1e-6);
+        end_case();
+    endtask
+
     // cold start through every search to lock, at one corner's band table
     task automatic test_cold_start(input string corner);
         int  lock_cycle;
@@ -1391,6 +1424,7 @@ module fourclk_tb;
         test_cold_start("slow");
         test_cold_start("fast");
         test_even_run();
+        test_recheck_sweep();
         test_lower_misses_window();
         test_split_runs();
         test_warm_recheck();

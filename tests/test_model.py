@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from measure import model
+from measure import model, plan
 from measure.waves import MeasureError
 
 
@@ -218,7 +218,8 @@ def test_tdc_figures_refuse_sweeps_out_of_order_or_missing():
 
 def test_control_lines_lay_out_the_input_vector():
     lines = model.control_lines([(100e-9, 4, 0x1014)], {"coarse": 54, "fine": 56, "ilfd": 3}).splitlines()
-    states = [word[0] for word in lines[2].split()[1:]]
+    states = [word[0] for word in lines[4].split()[1:]]
+    assert float(lines[4].split()[0]) == pytest.approx(100e-9)
     assert len(states) == 40
     assert states[:2] == ["1", "1"]
     assert "".join(states[2:5]) == "011"
@@ -228,11 +229,22 @@ def test_control_lines_lay_out_the_input_vector():
     assert "".join(states[20:24]) == "0100"
     assert "".join(states[24:40]) == format(0x1014, "016b")
     assert lines[0].split()[1] == "0s"
-    assert lines[3].split()[20] == "0s"
+    assert lines[5].split()[20] == "0s"
     with pytest.raises(MeasureError):
         model.control_lines([(1e-9, 4, 1)])
     with pytest.raises(MeasureError):
         model.control_lines([(100e-9, 4, 1), (105e-9, 6, 1)])
+
+
+def test_warm_start_writes_trust_warm_on_the_third_edge():
+    lines = model.control_lines([], {"coarse": 54, "fine": 56, "ilfd": 3}).splitlines()
+    assert len(lines) == 4
+    time, *states = lines[2].split()
+    assert float(time) == pytest.approx(model.RESET_RELEASE + 2 * plan.REF_PERIOD)
+    assert "".join(state[0] for state in states[19:40]) == "1" + "0000" + format(0x20, "016b")
+    assert float(lines[3].split()[0]) == pytest.approx(model.RESET_RELEASE + 3 * plan.REF_PERIOD)
+    assert lines[3].split()[20] == "0s"
+    assert len(model.control_lines([]).splitlines()) == 2
 
 
 def test_control_lines_join_back_to_back_writes():

@@ -159,12 +159,15 @@ def test_register_writes_one_a_cycle(tmp_path):
     lines = path.read_text().splitlines()
     times = [float(line.split()[0]) for line in lines]
     early = plan.EARLY_PERIOD
-    assert times == pytest.approx([0.0, settle.WRITE_FROM, settle.WRITE_FROM + early, settle.WRITE_FROM + 2 * early])
+    assert times == pytest.approx([0.0] + [settle.WRITE_FROM + early * index for index in range(4)])
     edges = plan.REF_START + early * np.arange(plan.RESTART_INDEX + 1)
     released = edges[edges > plan.RESET_RELEASE]
     assert released[1] < settle.WRITE_FROM < released[2] < settle.WRITE_FROM + early < released[3]
-    assert settle.WRITE_FROM + 2 * early < edges[-1]
-    assert [line.split()[19] for line in lines] == ["0s", "1s", "1s", "0s"]
+    assert settle.WRITE_FROM + 3 * early < edges[-1]
+    assert [line.split()[19] for line in lines] == ["0s", "1s", "1s", "1s", "0s"]
+    # trust_warm first, taken on the third edge, two edges before the restart ends
+    assert "".join(state[0] for state in lines[1].split()[20:40]) == "0000" + format(0x20, "016b")
+    assert "".join(state[0] for state in lines[2].split()[20:24]) == "0100"
 
 
 @pytest.mark.parametrize("codes", [{"ilfd": 8, "coarse": 16, "fine": 32}, {"ilfd": 1, "coarse": 128, "fine": 32},
