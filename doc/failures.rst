@@ -21,6 +21,18 @@ Unsigned arithmetic in the bench model
 Parameters inside .control
    ``{vdd}`` is not substituted inside ``.control`` and only worked because a node is named vdd. The smoke deck uses ``v(vdd)``, and every ``.meas`` starts at -1 and is checked, so a measurement that did not run fails the deck.
 
+Stored codes rechecked in every bench
+   With the recheck of stored codes after a warm start, the model's warm start at its nominal parameters stayed in the recheck for all of its 200 cycles and never reached acquisition (product RTL through d_cosim, commit 69883c2 with the earlier control lines, model). The loop, step and model benches start the loop from preset codes through the warm-start straps, and each of them expects acquisition on the sixth edge. Control bit 5, ``trust_warm``, now lets a register master keep the stored codes when it writes the bit on the third to fifth edge, and those benches and the smoke deck write it on the third. The same run with the bit written reached acquisition on trace row 8 and the lock flag on row 106, as the RTL before the change did (commit bda263b).
+
+Lower middle code out of the window at slow
+   On the logic bench's slow band table codes 2 and 3 pass at the searched band, and code 2 divides only from 2.953 GHz. The recheck 10 bands either side kept it. At the window's edges it fails and code 3 is kept, which costs two more monitor windows, so the cold start locks 89.3 us after reset release against 73.1 us before (``make logic-bench``, commits 33ce2b9 and bda263b, cycle model). The case's 7000-edge wait for the chain restart was then too short and it read the band of the 2.94 GHz window as the corrected band, so the wait is 9000 edges.
+
+Band step probe of 1024 cycles
+   A 1024-cycle probe (rise read to 5 counts of 0.78 MHz) put the slow cold start at 94.1 us in the logic bench, close to the specification's 100 us, and the model's tt cold start was already 83.8 us before the change. The probe is 512 cycles over 32 bands instead, taken 9 counts low. The slow cold start is then 89.3 us, at the cost of a coarser band count to each edge.
+
+Band counts by one-cycle multipliers
+   The bands to each edge were first computed with two products in one cycle, and the synthesized logic grew from 11,062 to 19,504 generic cells (the stat of ``make logic-synth``, yosys without a liberty). The product is now formed by shift and add over up to 23 cycles, and the logic is 14,968 cells.
+
 Behavioural loop
 ----------------
 

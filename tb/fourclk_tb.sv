@@ -475,9 +475,10 @@ module fourclk_tb;
         check(coarse == 7'd61 && ilfd_code == 3'd3, "band and tank code follow the stored codes in reset");
         wait_edges(2);
         #2 rst_n = 1'b1;
-        wait_edges(2);
+        // the last edge on which trust_warm still counts
+        wait_edges(4);
         write_register(0, 1 << 5);
-        edges = 3;
+        edges = 5;
         while (restart && edges < 20) begin
             wait_edges(1);
             edges++;

@@ -57,7 +57,22 @@ CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dc
 
 ## Logic
 
-The logic (`fourclk_logic`, rtl/) calibrates the DCO and the ILFD from a cold start, closes the PI loop on the TDC, watches the loop with the frequency monitor, and holds the register block. A cold start runs the 2 us bias wait, the binary band search on the tap, the ILFD tank-code search with its recheck, the band correction, the chain restart and acquisition. With `warm_start` high at reset release the stored codes go straight to the banks and acquisition starts from them, the chain restart falling on the sixth reference edge after `rst_n` rises. The first 64 filter updates after every restart or band hop use the acquisition gains (gear shifting), then the register gains.
+The logic (`fourclk_logic`, rtl/) calibrates the DCO and the ILFD from a cold start, closes the PI loop on the TDC, watches the loop with the frequency monitor, and holds the register block. A cold start runs the 2 us bias wait, the binary band search on the tap, the ILFD tank-code search with its recheck at the window's edges, the band correction, the chain restart and acquisition. With `warm_start` high at reset release the stored codes go straight to the banks and the chain restart falls on the sixth reference edge after `rst_n` rises. Acquisition then starts from the stored codes if `trust_warm` was written on the third, fourth or fifth edge. Otherwise the stored codes get the same recheck at the window's edges first, and a stored code that fails it starts a full calibration from the band search. The first 64 filter updates after every restart or band hop use the acquisition gains (gear shifting), then the register gains.
+
+### Tank-code choice and recheck
+
+The tank-code search judges the eight codes one monitor window each with the DCO on the searched band and the fine code at 32. Over the same windows the tap is counted for 4096 reference cycles (`tap_sum`), which gives the searched band's frequency to one count, 0.78 MHz. The passing codes form runs of adjacent codes. The widest run is tried first, and of runs of equal width the one with the lowest codes. An odd run tries its middle code. An even run tries its lower middle code and then its upper middle code. Every run is tried before `cal_error` is set, and no passing code at all sets it at once.
+
+A code is kept only if one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz, raises no ratio flag. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f² is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The rise is taken 9 counts low, its own quantisation, so the rounded-up band count never falls short of the edge, and the recheck lands at or beyond each edge, never inside it by more than the 0.78 MHz of `tap_sum`. Beyond an edge it lands by less than one band step plus the share of the distance that 18 counts of rise make (the rise can also read 9 counts high), which by that arithmetic is at most about 14 MHz with the band search 5 bands off on the logic bench's band tables. In the logic bench's sweep (case recheck_sweep, 15 cold starts over those tables with the band search up to 20 MHz off, `make logic-bench`, commit 33ce2b9, cycle model) it landed at most 5.6 MHz above 3.06 GHz and 8.0 MHz below 2.94 GHz. The probe and the band counts are taken once a calibration and shared by every code tried. An edge the bank cannot reach, or counts outside their plausible range, fail the recheck.
+
+The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 26 to 37 bands on the bench's tables). After a warm start the stored codes get the same sequence, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass.
+
+| cold start, reset release to lock (logic bench, cycle model) | tt | slow | fast |
+|---|---|---|---|
+| recheck 10 bands either side (commit bda263b) | 73.0 us | 73.1 us | 73.0 us |
+| recheck at the window's edges (commit 33ce2b9) | 79.0 us | 89.3 us | 79.0 us |
+
+At slow the lower middle code of the run (code 2, divided from 2.953 GHz) fails its edge recheck and code 3 is kept, which costs two more monitor windows. A warm start that passes its recheck locks 58.1 us after reset release at tt (case warm_recheck). Both rows come from `make logic-bench` on the bench's band tables, not from the model.
 
 ### Ports
 
@@ -93,11 +108,12 @@ Words are 16 bits. Bits not listed read as zero. A w1 bit acts for one cycle whe
 | 0 | manual | 2 | rw | 0 | codes from addresses 2 and 3, loop open; clearing it restarts the chain and acquires from those codes |
 | 0 | relock | 3 | w1 | 0 | chain restart and acquisition at the present codes |
 | 0 | self_test | 4 | rw | 0 | moves the monitor's expected counts by 8, flags to self_test_flag only |
+| 0 | trust_warm | 5 | rw | 0 | acquires on the stored codes after a warm start without their recheck, if written on the third, fourth or fifth reference edge after `rst_n` rises |
 | 1 | locked | 0 | r | 0 | lock flag |
 | 1 | loss_of_lock | 1 | w1c | 0 | a loss of lock (16 saturated cycles, a monitor flag or a band hop) |
 | 1 | monitor_freq | 2 | w1c | 0 | a monitor window with the tap count more than 3 from 480 |
 | 1 | monitor_ratio | 3 | w1c | 0 | a monitor window with the chain count more than 3 from 16/15 of the tap count |
-| 1 | cal_error | 4 | r | 0 | no tank code passed, or the chosen code failed its recheck |
+| 1 | cal_error | 4 | r | 0 | no tank code passed, or none passed its recheck at the window's edges |
 | 1 | self_test_flag | 5 | w1c | 0 | a monitor flag raised during self-test |
 | 1 | state | 11:8 | r | 0 | sequencer state (table below) |
 | 2 | manual_coarse | 6:0 | rw | 64 | band in manual mode |
@@ -118,8 +134,8 @@ Words are 16 bits. Bits not listed read as zero. A w1 bit acts for one cycle whe
 | 11 | chain_count | 10:0 | r | 0 | chain count of the last monitor window |
 | 12 | error_half | 5:0 | r | | TDC error in half steps, two's complement |
 | 13 | pass_map | 7:0 | r | 0 | tank codes that passed the search |
-| 14 | tap_sum | 12:0 | r | 0 | tap count over 4096 reference cycles of the tank-code search (3840 at 3.0 GHz) |
-| 15 | band_counts | 10:0 | r | 0 | tap count difference of the two recheck windows, the measured band step |
+| 14 | tap_sum | 12:0 | r | 0 | tap count over 4096 reference cycles of the tank-code search, or of a warm start's recheck (3840 at 3.0 GHz) |
+| 15 | band_counts | 10:0 | r | 0 | tap count difference of the recheck windows at 3.06 and 2.94 GHz |
 
 The reset values of addresses 8 and 9 are those of a cold start. A warm start shows the stored codes.
 
@@ -131,10 +147,10 @@ The reset values of addresses 8 and 9 are those of a cold start. A warm start sh
 | 1 | bias wait, 2 us | held |
 | 2 | band search, 7 windows of 256 cycles | held |
 | 3 | tank-code search, 8 windows of 512 cycles | running |
-| 4 | recheck with the DCO 10 bands (about 1.5 %) high | running |
-| 5 | recheck with the DCO 10 bands low | running |
+| 4 | recheck: the warm start's 4096-cycle count, the probe 32 bands up, the bands to each edge, and the window at 3.06 GHz | running |
+| 5 | recheck window at 2.94 GHz | running |
 | 6 | band correction and fine preset | held |
-| 7 | chain restart, 4 cycles | held |
+| 7 | chain restart, 4 cycles, also the first cycles of a warm start | held |
 | 8 | acquisition at the gear gains | running |
 | 9 | tracking at the register gains | running |
 | 10 | manual codes | running |
@@ -148,6 +164,8 @@ The reset values of addresses 8 and 9 are those of a cold start. A warm start sh
     loop_trace CYCLE RST_N ERROR_HALF FINE_CODE LOCKED COARSE ILFD_CODE STATE LOSS MON_FREQ MON_RATIO CAL_ERROR HOPS TAP_COUNT CHAIN_COUNT
 
 in decimal, where LOSS is the sticky loss-of-lock bit and the monitor fields are those of the last window. ngspice can print its own progress text in front of the trace on the same line, so a reader must search for `loop_trace` within the line.
+
+The benches that start the loop from preset codes (the model's warm starts, the loop and step decks and tb/cosim_smoke.cir) write `trust_warm` on the third reference edge after `rst_n` rises, ahead of their own register writes, to keep acquisition starting on the sixth edge from their codes.
 
 ## Model
 
