@@ -163,12 +163,10 @@ module fourclk_sequencer #(
     assign left_after  = remaining & ~run_mask;
 
     // bands to each window edge
-    // The band step comes from the long count at the searched band and the
-    // probe count PROBE_BANDS higher. Because 1/f squared is linear in the band,
-    // the bands to an edge are the linear estimate scaled by 1 + 1.5 x (probe
-    // minus edge) / f, CURVE being f / 1.5 in sum units. The rise is taken
-    // PROBE_SLACK counts low, its quantisation, so that an edge is never fallen
-    // short of.
+    // 1/f squared is linear in the band, so the linear estimate from the probe's
+    // rise is scaled by 1 + 1.5 (f_probe - f_edge) / f, CURVE being f / 1.5 in
+    // sum units. the rise is taken PROBE_SLACK counts low so that no edge is
+    // fallen short of.
     assign probe_bands   = (band_result < 7'(PROBE_BANDS)) ? 6'(band_result) : 6'(PROBE_BANDS);
     assign rise          = 15'($signed({1'b0, probe_count, 3'd0}) - $signed({2'd0, tap_sum}));
     assign distance_high = 15'(HIGH_SUM) - $signed({2'd0, tap_sum});
@@ -196,10 +194,8 @@ module fourclk_sequencer #(
     end
 
     // long tap counts
-    // The tank-code search counts over 4096 cycles from its first window
-    // instead of adding the eight window counts, because windows a few cycles
-    // apart round their counts alike. The warm check takes the same count at
-    // the stored codes, and the probe a shorter one.
+    // One long count is taken instead of adding the eight window counts,
+    // because windows a few cycles apart round their counts alike.
     assign counting   = (current == TANK_SEARCH)
                         || (current == RECHECK_HIGH && measuring && (check_step == CHECK_SUM || check_step == CHECK_PROBE));
     assign count_last = (current == RECHECK_HIGH && check_step == CHECK_PROBE) ? 13'(PROBE_CYCLES - 1)
@@ -401,17 +397,13 @@ module fourclk_sequencer #(
                     end
 
                     // recheck at the window edges
-                    // A code is kept only if it divides with the DCO at 3.06 and
-                    // at 2.94 GHz, which a code that barely passed at the searched
-                    // band or a free-running tank cannot.
                     RECHECK_HIGH, RECHECK_LOW: begin
                         if (!warm_check && remaining == '0) begin
                             current     <= CAL_ERROR;
                             cal_error   <= 1'b1;
                             coarse_code <= band_result;
                         end else if (check_step == CHECK_DIVIDE) begin
-                            // probe bands x distance x (CURVE + bend) by shift and add,
-                            // then whole divisor steps counted up to the quotient
+                            // product by shift and add, quotient by subtraction
                             if (wait_count == 8'd0) begin
                                 if (!recheck_valid) begin
                                     wait_count <= 8'd4;
@@ -561,9 +553,7 @@ module fourclk_sequencer #(
                         end
                     end
 
-                    // The stored codes are trusted only when the register says so
-                    // by the last restart cycle, otherwise they are rechecked with
-                    // the chain running from this restart.
+                    // stored codes are rechecked unless trust_warm is set by the last restart cycle
                     RESTART: begin
                         if (wait_count == 8'(RESTART_CYCLES - 1)) begin
                             wait_count     <= '0;
