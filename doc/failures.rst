@@ -33,6 +33,9 @@ Band step probe of 1024 cycles
 Band counts by one-cycle multipliers
    The bands to each edge were first computed with two products in one cycle, and the synthesized logic grew from 11,062 to 19,504 generic cells (the stat of ``make logic-synth``, yosys without a liberty). The product is now formed by shift and add over up to 23 cycles, and the logic is 14,968 cells.
 
+Model cold start at tt ends in cal_error
+   In the model bench at tt (``signoff sim signoff/fourclk.toml model --corner tt``, commit 52b2925, model fitted to the schematic benches) codes 2 and 3 pass at the searched band 51. Code 2 divides only from 3.000 GHz and fails at 2.94 GHz. Code 3 is fitted to divide from 2.919 to 3.063 GHz, and the recheck at 3.06 GHz lands on band 38 at 3.065 GHz, so it fails too and the cold start ends in cal_error (lock_time 140 us, the run's length, against 83.8 us before). Band 39 would have given 3.0605 GHz. The probe's rise is taken 9 counts low, and its share of the 50 MHz distance is more than the 0.4 band by which band 39 lies beyond the edge. Not fixed in the logic, because a recheck that must never land inside the window cannot certify a code with less margin than the probe's quantisation (about 2.5 MHz at this distance) plus up to one band of grid. A fine-code landing was tried and took back only 0.25 MHz on the logic bench's tt table. The fix is the ILFD's lock width of the window plus one code step (design review, R18 and R27), which at tt in the transistor bench is 2.940 to 3.060 GHz on code 3 with no margin.
+
 Behavioural loop
 ----------------
 

@@ -63,7 +63,7 @@ The logic (`fourclk_logic`, rtl/) calibrates the DCO and the ILFD from a cold st
 
 The tank-code search judges the eight codes one monitor window each with the DCO on the searched band and the fine code at 32. Over the same windows the tap is counted for 4096 reference cycles (`tap_sum`), which gives the searched band's frequency to one count, 0.78 MHz. The passing codes form runs of adjacent codes. The widest run is tried first, and of runs of equal width the one with the lowest codes. An odd run tries its middle code. An even run tries its lower middle code and then its upper middle code. Every run is tried before `cal_error` is set, and no passing code at all sets it at once.
 
-A code is kept only if one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz, raises no ratio flag. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f² is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The rise is taken 9 counts low, its own quantisation, so the rounded-up band count never falls short of the edge, and the recheck lands at or beyond each edge, never inside it by more than the 0.78 MHz of `tap_sum`. Beyond an edge it lands by less than one band step plus the share of the distance that 18 counts of rise make (the rise can also read 9 counts high), which by that arithmetic is at most about 14 MHz with the band search 5 bands off on the logic bench's band tables. In the logic bench's sweep (case recheck_sweep, 15 cold starts over those tables with the band search up to 20 MHz off, `make logic-bench`, commit 33ce2b9, cycle model) it landed at most 5.6 MHz above 3.06 GHz and 8.0 MHz below 2.94 GHz. The probe and the band counts are taken once a calibration and shared by every code tried. An edge the bank cannot reach, or counts outside their plausible range, fail the recheck.
+A code is kept only if one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz, raises no ratio flag. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f squared is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The rise is taken 9 counts low, its own quantisation, so the rounded-up band count never falls short of the edge, and the recheck lands at or beyond each edge, never inside it by more than the 0.78 MHz of `tap_sum`. This holds as far as 1/f squared is linear in the band code, so a bank whose bits are not exactly binary moves the landing by its own error. By the same arithmetic the recheck can land up to about 14 MHz beyond an edge on the logic bench's band tables, with the band search 5 bands off and both counts at the ends of their quantisation. In the logic bench's sweep (case recheck_sweep, 15 cold starts over those tables with the band search up to 20 MHz off, `make logic-bench`, commit 33ce2b9, cycle model) it landed at most 5.6 MHz above 3.06 GHz and 8.0 MHz below 2.94 GHz. The probe and the band counts are taken once a calibration and shared by every code tried. An edge the bank cannot reach, or counts outside their plausible range, fail the recheck. In the model at tt the recheck landed 4.9 MHz above 3.06 GHz, beyond the fitted edge of code 3 (Design failures, Model cold start at tt ends in cal_error).
 
 The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 26 to 37 bands on the bench's tables). After a warm start the stored codes get the same sequence, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass.
 
