@@ -9,7 +9,7 @@ module fourclk_sequencer #(
     parameter int PROBE_BANDS = 32,
     parameter int HIGH_SUM = 3917,
     parameter int LOW_SUM = 3763,
-    parameter int PROBE_SLACK = 9,
+    parameter int PROBE_SLACK = 0,
     parameter int CURVE = 2400,
     parameter int FINE_MIDDLE = 32,
     parameter int FINE_MAX = 64
@@ -165,8 +165,8 @@ module fourclk_sequencer #(
     // bands to each window edge
     // 1/f squared is linear in the band, so the linear estimate from the probe's
     // rise is scaled by 1 + 1.5 (f_probe - f_edge) / f, CURVE being f / 1.5 in
-    // sum units. the rise is taken PROBE_SLACK counts low so that no edge is
-    // fallen short of.
+    // sum units. a PROBE_SLACK of 9 counts would cover the probe's quantisation
+    // and never fall short of an edge, but then lands a band further out.
     assign probe_bands   = (band_result < 7'(PROBE_BANDS)) ? 6'(band_result) : 6'(PROBE_BANDS);
     assign rise          = 15'($signed({1'b0, probe_count, 3'd0}) - $signed({2'd0, tap_sum}));
     assign distance_high = 15'(HIGH_SUM) - $signed({2'd0, tap_sum});

@@ -668,15 +668,16 @@ module fourclk_tb;
     endtask
 
     // the recheck bands against the window edges, read as the sequencer leaves
-    // the recheck, with the fine code at mid-range as in the searches
+    // the recheck, inside by less than one tap count of a monitor window
     task automatic check_recheck_edges(input string what);
         int  band = dut.sequencer.band_result;
-        real high_hz = dco_hz(band - dut.sequencer.bands_high, FINE_MIDDLE);
-        real low_hz = dco_hz(band + dut.sequencer.bands_low, FINE_MIDDLE);
-        $display("  %s: recheck at bands %0d and %0d, %0.2f MHz above 3.06 GHz and %0.2f MHz below 2.94 GHz",
+        int  fine_units = warm_start ? warm_fine : FINE_MIDDLE;
+        real high_hz = dco_hz(band - dut.sequencer.bands_high, fine_units);
+        real low_hz = dco_hz(band + dut.sequencer.bands_low, fine_units);
+        $display("  %s: recheck at bands %0d and %0d, %0.2f MHz beyond 3.06 GHz and %0.2f MHz beyond 2.94 GHz",
                  what, band - dut.sequencer.bands_high, band + dut.sequencer.bands_low,
                  (high_hz - 3.06e9) * 1e-6, (2.94e9 - low_hz) * 1e-6);
-        check(high_hz >= 3.06e9 - 0.78125e6 && low_hz <= 2.94e9 + 0.78125e6,
+        check(high_hz >= 3.06e9 - 6.25e6 && low_hz <= 2.94e9 + 6.25e6,
               $sformatf("%s: recheck inside the window, %0.3f and %0.3f GHz", what, high_hz * 1e-9, low_hz * 1e-9));
     endtask
 
@@ -685,8 +686,10 @@ module fourclk_tb;
         string corners[3] = '{"tt", "slow", "fast"};
         real   offsets[5] = '{-20.0e6, -10.0e6, 0.0, 10.0e6, 20.0e6};
         int    edges;
-        real   worst_high = 0.0;
-        real   worst_low = 0.0;
+        real   worst_high = -1.0e9;
+        real   worst_low = -1.0e9;
+        real   least_high = 1.0e9;
+        real   least_low = 1.0e9;
         real   high_hz;
         real   low_hz;
         begin_case("recheck_sweep");
@@ -704,12 +707,16 @@ module fourclk_tb;
                 low_hz = dco_hz(dut.sequencer.band_result + dut.sequencer.bands_low, FINE_MIDDLE);
                 if (high_hz - 3.06e9 > worst_high)
                     worst_high = high_hz - 3.06e9;
+                if (high_hz - 3.06e9 < least_high)
+                    least_high = high_hz - 3.06e9;
                 if (2.94e9 - low_hz > worst_low)
                     worst_low = 2.94e9 - low_hz;
+                if (2.94e9 - low_hz < least_low)
+                    least_low = 2.94e9 - low_hz;
             end
         end
-        $display("  recheck sweep: at most %0.2f MHz above 3.06 GHz and %0.2f MHz below 2.94 GHz",
-                 worst_high * 1e-6, worst_low * 1e-6);
+        $display("  recheck sweep: from %0.2f to %0.2f MHz beyond 3.06 GHz and from %0.2f to %0.2f MHz beyond 2.94 GHz",
+                 least_high * 1e-6, worst_high * 1e-6, least_low * 1e-6, worst_low * 1e-6);
         end_case();
     endtask
 
