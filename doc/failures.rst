@@ -25,16 +25,16 @@ Stored codes rechecked in every bench
    With the recheck of stored codes after a warm start, the model's warm start at its nominal parameters stayed in the recheck for all of its 200 cycles and never reached acquisition (product RTL through d_cosim, commit 69883c2 with the earlier control lines, model). The loop, step and model benches start the loop from preset codes through the warm-start straps, and each of them expects acquisition on the sixth edge. Control bit 5, ``trust_warm``, now lets a register master keep the stored codes when it writes the bit on the third to fifth edge, and those benches and the smoke deck write it on the third. The same run with the bit written reached acquisition on trace row 8 and the lock flag on row 106, as the RTL before the change did (commit bda263b).
 
 Lower middle code out of the window at slow
-   On the logic bench's slow band table codes 2 and 3 pass at the searched band, and code 2 divides only from 2.953 GHz. The recheck 10 bands either side kept it. At the window's edges it fails and code 3 is kept, which costs two more monitor windows, so the cold start locks 89.3 us after reset release against 73.1 us before (``make logic-bench``, commits 33ce2b9 and bda263b, cycle model). The case's 7000-edge wait for the chain restart was then too short and it read the band of the 2.94 GHz window as the corrected band, so the wait is 9000 edges.
+   On the logic bench's slow band table codes 2 and 3 pass at the searched band, and code 2 divides only from 2.953 GHz. The recheck 10 bands either side kept it. At the window's edges it fails and code 3 is kept, which costs two more monitor windows, so the cold start locks 89.3 us after reset release against 73.1 us before (``make logic-bench``, commits 8a3aa24 and bda263b, cycle model). The case's 7000-edge wait for the chain restart was then too short and it read the band of the 2.94 GHz window as the corrected band, so the wait is 9000 edges.
 
 Band step probe of 1024 cycles
-   A 1024-cycle probe (rise read to 5 counts of 0.78 MHz) put the slow cold start at 94.1 us in the logic bench, close to the specification's 100 us, and the model's tt cold start was already 83.8 us before the change. The probe is 512 cycles over 32 bands instead, taken 9 counts low. The slow cold start is then 89.3 us, at the cost of a coarser band count to each edge.
+   A 1024-cycle probe (rise read to 5 counts of 0.78 MHz) put the slow cold start at 94.1 us in the logic bench, close to the specification's 100 us, and the model's tt cold start was already 83.8 us before the change. The probe is 512 cycles over 32 bands instead. The slow cold start is then 89.3 us, at the cost of a coarser band count to each edge.
 
 Band counts by one-cycle multipliers
    The bands to each edge were first computed with two products in one cycle, and the synthesized logic grew from 11,062 to 19,504 generic cells (the stat of ``make logic-synth``, yosys without a liberty). The product is now formed by shift and add over up to 23 cycles, and the logic is 14,968 cells.
 
-Model cold start at tt ends in cal_error
-   In the model bench at tt (``signoff sim signoff/fourclk.toml model --corner tt``, commit 52b2925, model fitted to the schematic benches) codes 2 and 3 pass at the searched band 51. Code 2 divides only from 3.000 GHz and fails at 2.94 GHz. Code 3 is fitted to divide from 2.919 to 3.063 GHz, and the recheck at 3.06 GHz lands on band 38 at 3.065 GHz, so it fails too and the cold start ends in cal_error (lock_time 140 us, the run's length, against 83.8 us before). Band 39 would have given 3.0605 GHz. The probe's rise is taken 9 counts low, and its share of the 50 MHz distance is more than the 0.4 band by which band 39 lies beyond the edge. Not fixed in the logic, because a recheck that must never land inside the window cannot certify a code with less margin than the probe's quantisation (about 2.5 MHz at this distance) plus up to one band of grid. A fine-code landing was tried and took back only 0.25 MHz on the logic bench's tt table. The fix is the ILFD's lock width of the window plus one code step (design review, R18 and R27), which at tt in the transistor bench is 2.940 to 3.060 GHz on code 3 with no margin.
+Recheck a band beyond the edge
+   With the probe's rise taken 9 counts low, so that the recheck could never land inside the window by more than one count of ``tap_sum``, the model bench ended its cold start in cal_error at tt and fast (``signoff sim signoff/fourclk.toml model``, commit 52b2925, model fitted to the schematic benches), against 83.8 and 73.3 us of lock time before. At tt codes 2 and 3 pass at the searched band 51. Code 2 divides only from 3.000 GHz, and code 3 is fitted to divide from 2.919 to 3.063 GHz, but the recheck at 3.06 GHz landed on band 38 at 3.065 GHz where band 39 gives 3.0605 GHz. At fast the lowest band reaches only 2.9399 GHz at mid-range fine code, and the recheck at 2.94 GHz asked for a band beyond the bank. The 9 counts are about 5 % of the rise, which over 50 to 65 MHz is more than the fraction of a band by which the nearer band lies beyond the edge. A fine-code landing was tried and took back only 0.25 MHz on the logic bench's tt table. The rise is now taken as measured and the band count rounded up, so the recheck lands just beyond an edge and can fall inside by up to about 5 MHz. With that, the same fits locked from cold start in 89.7 us at tt and 79.5 us at fast (``python3 -m measure.model --nominal --params`` on each bench's fit, product RTL with PROBE_SLACK 0, model). The ILFD at tt holds the window with no margin on the transistor bench (2.940 to 3.060 GHz on code 3), so a code's pass at the edges there rests on the recheck's landing, and the lasting fix is the lock width of the window plus one code step (design review, R18 and R27).
 
 Behavioural loop
 ----------------

@@ -63,14 +63,14 @@ The logic (`fourclk_logic`, rtl/) calibrates the DCO and the ILFD from a cold st
 
 The tank-code search judges the eight codes one monitor window each with the DCO on the searched band and the fine code at 32. Over the same windows the tap is counted for 4096 reference cycles (`tap_sum`), which gives the searched band's frequency to one count, 0.78 MHz. The passing codes form runs of adjacent codes. The widest run is tried first, and of runs of equal width the one with the lowest codes. An odd run tries its middle code. An even run tries its lower middle code and then its upper middle code. Every run is tried before `cal_error` is set, and no passing code at all sets it at once.
 
-A code is kept only if one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz, raises no ratio flag. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f squared is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The rise is taken 9 counts low, its own quantisation, so the rounded-up band count never falls short of the edge, and the recheck lands at or beyond each edge, never inside it by more than the 0.78 MHz of `tap_sum`. This holds as far as 1/f squared is linear in the band code, so a bank whose bits are not exactly binary moves the landing by its own error. By the same arithmetic the recheck can land up to about 14 MHz beyond an edge on the logic bench's band tables, with the band search 5 bands off and both counts at the ends of their quantisation. In the logic bench's sweep (case recheck_sweep, 15 cold starts over those tables with the band search up to 20 MHz off, `make logic-bench`, commit 33ce2b9, cycle model) it landed at most 5.6 MHz above 3.06 GHz and 8.0 MHz below 2.94 GHz. The probe and the band counts are taken once a calibration and shared by every code tried. An edge the bank cannot reach, or counts outside their plausible range, fail the recheck. In the model at tt the recheck landed 4.9 MHz above 3.06 GHz, beyond the fitted edge of code 3 (Design failures, Model cold start at tt ends in cal_error).
+A code is kept only if one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz, raises no ratio flag. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f squared is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The band count is rounded up, so the recheck lands at or just beyond each edge. The quantisation of the two counts moves the landing either way by at most one count of `tap_sum` plus the share of the distance that 9 counts of rise make, at most about 6 MHz with the searched band 5 bands off on the bench's tables. The recheck can therefore fall inside an edge by up to that, less than one tap count of a monitor window (6.25 MHz), and lie beyond it by up to that plus one band step. This holds as far as 1/f squared is linear in the band code, so a bank whose bits are not exactly binary moves the landing by its own error. In the logic bench's sweep (case recheck_sweep, 15 cold starts over its tt, slow and fast band tables with the band search up to 20 MHz off, `make logic-bench`, commit 8a3aa24, cycle model) the recheck landed from 0.24 to 5.64 MHz beyond 3.06 GHz and from 0.06 MHz inside to 6.10 MHz beyond 2.94 GHz. Taking the rise 9 counts low (parameter PROBE_SLACK) would never land inside by more than one count of `tap_sum`, but lands about a band further out, and then the model's cold start ended in cal_error at tt and fast (Design failures, Recheck a band beyond the edge). The probe and the band counts are taken once a calibration and shared by every code tried. An edge the bank cannot reach, or counts outside their plausible range, fail the recheck.
 
-The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 26 to 37 bands on the bench's tables). After a warm start the stored codes get the same sequence, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass.
+The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 24 to 35 bands on the bench's tables). After a warm start the stored codes get the same sequence, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass.
 
 | cold start, reset release to lock (logic bench, cycle model) | tt | slow | fast |
 |---|---|---|---|
 | recheck 10 bands either side (commit bda263b) | 73.0 us | 73.1 us | 73.0 us |
-| recheck at the window's edges (commit 33ce2b9) | 79.0 us | 89.3 us | 79.0 us |
+| recheck at the window's edges (commit 8a3aa24) | 79.0 us | 89.3 us | 78.9 us |
 
 At slow the lower middle code of the run (code 2, divided from 2.953 GHz) fails its edge recheck and code 3 is kept, which costs two more monitor windows. A warm start that passes its recheck locks 58.1 us after reset release at tt (case warm_recheck). Both rows come from `make logic-bench` on the bench's band tables, not from the model.
 
