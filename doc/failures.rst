@@ -28,13 +28,13 @@ Lower middle code out of the window at slow
    On the logic bench's slow band table codes 2 and 3 pass at the searched band, and code 2 divides only from 2.953 GHz. The recheck 10 bands either side kept it. At the window's edges it fails and code 3 is kept, which costs two more monitor windows, so the cold start locks 89.3 us after reset release against 73.1 us before (``make logic-bench``, commits 8a3aa24 and bda263b, cycle model). The case's 7000-edge wait for the chain restart was then too short and it read the band of the 2.94 GHz window as the corrected band, so the wait is 9000 edges.
 
 Band step probe of 1024 cycles
-   A 1024-cycle probe (rise read to 5 counts of 0.78 MHz) put the slow cold start at 94.1 us in the logic bench, close to the specification's 100 us, and the model's tt cold start was already 83.8 us before the change. The probe is 512 cycles over 32 bands instead. The slow cold start is then 89.3 us, at the cost of a coarser band count to each edge.
+   A first, uncommitted probe of 1024 cycles over 24 bands (rise read to 5 counts of 0.78 MHz) put the slow cold start at 94.1 us in the logic bench (``make logic-bench``, cycle model), close to the specification's 100 us, and the model's tt cold start was already 83.8 us before the change (README, Results). The probe is 512 cycles over 32 bands instead. The slow cold start is then 89.3 us, at the cost of a coarser band count to each edge.
 
 Band counts by one-cycle multipliers
-   The bands to each edge were first computed with two products in one cycle, and the synthesized logic grew from 11,062 to 19,504 generic cells (the stat of ``make logic-synth``, yosys without a liberty). The product is now formed by shift and add over up to 23 cycles, and the logic is 14,968 cells.
+   The bands to each edge were first computed with two products in one cycle, and the synthesized logic grew from 11,062 generic cells (commit bda263b) to 19,504 (an uncommitted first version), counted from the stat of ``make logic-synth`` (yosys without a liberty). The product is now formed by shift and add over up to 23 cycles, and the logic is 14,814 cells (commit 8a3aa24).
 
 Recheck a band beyond the edge
-   With the probe's rise taken 9 counts low, so that the recheck could never land inside the window by more than one count of ``tap_sum``, the model bench ended its cold start in cal_error at tt and fast (``signoff sim signoff/fourclk.toml model``, commit 52b2925, model fitted to the schematic benches), against 83.8 and 73.3 us of lock time before. At tt codes 2 and 3 pass at the searched band 51. Code 2 divides only from 3.000 GHz, and code 3 is fitted to divide from 2.919 to 3.063 GHz, but the recheck at 3.06 GHz landed on band 38 at 3.065 GHz where band 39 gives 3.0605 GHz. At fast the lowest band reaches only 2.9399 GHz at mid-range fine code, and the recheck at 2.94 GHz asked for a band beyond the bank. The 9 counts are about 5 % of the rise, which over 50 to 65 MHz is more than the fraction of a band by which the nearer band lies beyond the edge. A fine-code landing was tried and took back only 0.25 MHz on the logic bench's tt table. The rise is now taken as measured and the band count rounded up, so the recheck lands just beyond an edge and can fall inside by up to about 5 MHz. With that, the same fits locked from cold start in 89.7 us at tt and 79.5 us at fast (``python3 -m measure.model --nominal --params`` on each bench's fit, product RTL with PROBE_SLACK 0, model). The ILFD at tt holds the window with no margin on the transistor bench (2.940 to 3.060 GHz on code 3), so a code's pass at the edges there rests on the recheck's landing, and the lasting fix is the lock width of the window plus one code step (design review, R18 and R27).
+   With the probe's rise taken 9 counts low, so that the recheck could never land inside the window by more than one count of ``tap_sum``, the model bench ended its cold start in cal_error at tt and fast (``signoff sim signoff/fourclk.toml model``, commit 52b2925, model fitted to the schematic benches), against 83.8 and 73.3 us of lock time before. At tt codes 2 and 3 pass at the searched band 51. Code 2 divides only from 3.000 GHz, and code 3 is fitted to divide from 2.919 to 3.063 GHz, but the recheck at 3.06 GHz landed on band 38 at 3.065 GHz where band 39 gives 3.0605 GHz. At fast the lowest band reaches only 2.9399 GHz at mid-range fine code, and the recheck at 2.94 GHz asked for a band beyond the bank. The 9 counts are about 5 % of the rise, which over 50 to 65 MHz is more than the fraction of a band by which the nearer band lies beyond the edge. A fine-code landing was tried and took back only 0.25 MHz on the logic bench's tt table. The rise is now taken as measured and the band count rounded up, so the recheck lands just beyond an edge and can fall inside by up to about 5 MHz. With that the model bench locks from cold start in 89.7 us at tt and 79.5 us at fast (``signoff sim signoff/fourclk.toml model``, commit 8a3aa24, model fitted to the schematic benches). At slow it still ends in cal_error, as it did before the change, because the only passing code (1) is fitted to divide from 2.966 to 3.038 GHz and fails at 3.06 GHz. The ILFD at tt holds the window with no margin on the transistor bench (2.940 to 3.060 GHz on code 3), so a code's pass at the edges there rests on the recheck's landing, and the lasting fix is the lock width of the window plus one code step (design review, R18 and R27).
 
 Behavioural loop
 ----------------
