@@ -1,25 +1,27 @@
-model fit, ilfd lock at seven input frequencies
+model fit, ilfd lock at stepped input frequencies
 .include header.spice
 .include cells.spice
 .options method=trap klu
-* the input runs segment by segment at fin - 3 delta up to fin + 3 delta, phase continuous;
+* the input runs segment by segment from fin - half * delta up to fin + half * delta, phase continuous;
 * each segment is long enough for the divider's phase to settle
-.param k0=0 k1=0 k2=0 fin=3e9 delta=36e6 segment=20n amplitude=0.55 common=0.7 source_ohms=200
+.param k0=0 k1=0 k2=0 fin=3e9 delta=20e6 segments=13 segment=20n amplitude=0.55 common=0.7 source_ohms=200
+.param half={(segments - 1) / 2}
 .csparam ceiling=10p
-.csparam stop=140n
+.csparam stop=260n
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias
 
 * dco stand-in with the dco's own swing
-bsourcep sourcep 0 v={common} + {amplitude} * sin(2 * pi * ({fin} * time + {delta} * (-3 * min(time, {segment})
-+ - 2 * min(max(time - {segment}, 0), {segment}) - min(max(time - 2 * {segment}, 0), {segment})
-+ + min(max(time - 4 * {segment}, 0), {segment}) + 2 * min(max(time - 5 * {segment}, 0), {segment})
-+ + 3 * max(time - 6 * {segment}, 0))))
-bsourcen sourcen 0 v={common} - {amplitude} * sin(2 * pi * ({fin} * time + {delta} * (-3 * min(time, {segment})
-+ - 2 * min(max(time - {segment}, 0), {segment}) - min(max(time - 2 * {segment}, 0), {segment})
-+ + min(max(time - 4 * {segment}, 0), {segment}) + 2 * min(max(time - 5 * {segment}, 0), {segment})
-+ + 3 * max(time - 6 * {segment}, 0))))
+* each finished segment adds delta times its index less half to the phase offset
+bsourcep sourcep 0 v={common} + {amplitude} * sin(2 * pi * ({fin} * time + {delta} * (
++ {segment} * (min(floor(time / {segment}), {segments} - 1) * (min(floor(time / {segment}), {segments} - 1) - 1) / 2
++ - {half} * min(floor(time / {segment}), {segments} - 1))
++ + (min(floor(time / {segment}), {segments} - 1) - {half}) * (time - {segment} * min(floor(time / {segment}), {segments} - 1)))))
+bsourcen sourcen 0 v={common} - {amplitude} * sin(2 * pi * ({fin} * time + {delta} * (
++ {segment} * (min(floor(time / {segment}), {segments} - 1) * (min(floor(time / {segment}), {segments} - 1) - 1) / 2
++ - {half} * min(floor(time / {segment}), {segments} - 1))
++ + (min(floor(time / {segment}), {segments} - 1) - {half}) * (time - {segment} * min(floor(time / {segment}), {segments} - 1)))))
 rsourcep sourcep inp {source_ohms}
 rsourcen sourcen inn {source_ohms}
 cdco_p inp 0 10f

@@ -31,8 +31,9 @@ CODE_EDGE = 100e-12
 # ilfd fitting runs
 ILFD_FREE_WINDOW = (4e-9, 11e-9)
 ILFD_SEGMENT = 20e-9
-ILFD_DELTA = 36e6
-ILFD_STEPS = (-3, -2, -1, 0, 1, 2, 3)
+# 20 MHz steps centred on 3.0 GHz put two segments exactly on the window's edges
+ILFD_DELTA = 20e6
+ILFD_STEPS = tuple(range(-6, 7))
 ILFD_SETTLED = 8e-9
 # a segment counts as locked when its phase moves less than this over the settled window, in output cycles
 # (about 3 MHz of slip)
@@ -225,13 +226,11 @@ def free_frequencies(folder):
     return found
 
 
-def input_phase(time, fin, delta=ILFD_DELTA, segment=ILFD_SEGMENT):
+def input_phase(time, fin, delta=ILFD_DELTA, segment=ILFD_SEGMENT, segments=len(ILFD_STEPS)):
     """Input phase in cycles of the stepped source in bench/model_ilfd_lock.sp."""
-    def held(begin):
-        return np.minimum(np.maximum(time - begin, 0), segment)
-
-    offset = (-3 * np.minimum(time, segment) - 2 * held(segment) - held(2 * segment) + held(4 * segment)
-              + 2 * held(5 * segment) + 3 * np.maximum(time - 6 * segment, 0))
+    half = (segments - 1) / 2
+    index = np.minimum(np.floor(np.asarray(time) / segment), segments - 1)
+    offset = segment * (index * (index - 1) / 2 - half * index) + (index - half) * (time - segment * index)
     return fin * time + delta * offset
 
 
@@ -278,34 +277,65 @@ def lock_window(outputs, stills):
     return (outputs[low] + outputs[high]) / 2, (outputs[high] - outputs[low]) / 2 + half
 
 
-def ilfd_parameters(free, chosen, centre, lock):
-    """Every code's table entries, scaled from the chosen code's fit."""
-    shift = centre / free[chosen]
-    fraction = lock / centre
+def ilfd_parameters(free, fits):
+    """Every code's table entries, scaled from the fit of the nearest fitted code; fits maps a code to its
+    (centre, lock) at the output."""
     table = {}
     for code, frequency in enumerate(free):
+        nearest = min(fits, key=lambda fitted: (abs(fitted - code), fitted))
+        centre, lock = fits[nearest]
+        shift = centre / free[nearest]
         table[f"ilfd_free{code}"] = frequency * shift
-        table[f"ilfd_lock{code}"] = frequency * shift * fraction
+        table[f"ilfd_lock{code}"] = frequency * shift * lock / centre
     return table
 
 
+def second_code(free, first, centre, target):
+    """The code to fit after the first: the one whose centre, scaled from the first fit, lies nearest target,
+    or where that is the first again, its neighbour on the side of target. A higher code runs slower."""
+    if np.any(np.diff(free) >= 0):
+        raise MeasureError("the tank codes' free-running frequencies do not fall with the code")
+    shift = centre / free[first]
+    nearest = min(range(len(free)), key=lambda code: (abs(free[code] * shift - target), code))
+    if nearest != first:
+        return nearest
+    step = 1 if centre > target else -1
+    return first + step if 0 <= first + step < len(free) else first - step
+
+
 def fit_ilfd(folder, vdd, amplitude, common, target_hz=plan.DCO_HZ):
+    """Free-running frequency of every code, and the lock window of two codes from a stepped input centred on
+    target_hz: the code that runs free nearest a third of target_hz, and the code whose window that fit puts
+    nearest it, because injection pulls the window's centre well away from the free-running frequency."""
+    folder = Path(folder)
     run_deck(folder, "model_ilfd_free", {"common": common})
     free = free_frequencies(folder)
-    chosen = int(np.argmin([abs(frequency - target_hz / plan.ILFD_RATIO) for frequency in free]))
-    fin = plan.ILFD_RATIO * free[chosen]
-    bits = {f"k{bit}": chosen >> bit & 1 for bit in range(3)}
-    run_deck(folder, "model_ilfd_lock", {**bits, "fin": fin, "delta": ILFD_DELTA, "segment": ILFD_SEGMENT,
-                                         "amplitude": amplitude, "common": common,
-                                         "stop": len(ILFD_STEPS) * ILFD_SEGMENT})
-    data = read_wrdata(Path(folder) / "model_ilfd_lock.dat", ["vd"])
-    phases = segment_phases(data["time"], data["vd"], fin)
-    outputs = [(fin + step * ILFD_DELTA) / plan.ILFD_RATIO for step in ILFD_STEPS]
-    stills = [still for _, still, _ in phases]
-    centre, lock = lock_window(outputs, stills)
-    method = sum(stills)
-    table = ilfd_parameters(free, chosen, centre, lock)
-    table.update({"ilfd_fit_code": chosen, "ilfd_locked_segments": method})
+    output = target_hz / plan.ILFD_RATIO
+    outputs = [(target_hz + step * ILFD_DELTA) / plan.ILFD_RATIO for step in ILFD_STEPS]
+    fits, locked = {}, {}
+
+    def fit_code(code):
+        bits = {f"k{bit}": code >> bit & 1 for bit in range(3)}
+        run = folder / f"lock{code}"
+        run.mkdir(exist_ok=True)
+        for name in ("header.spice", "cells.spice", "levels.spice"):
+            link(folder / name, run / name)
+        run_deck(run, "model_ilfd_lock", {**bits, "fin": target_hz, "delta": ILFD_DELTA, "segment": ILFD_SEGMENT,
+                                          "segments": len(ILFD_STEPS), "amplitude": amplitude, "common": common,
+                                          "stop": len(ILFD_STEPS) * ILFD_SEGMENT})
+        data = read_wrdata(run / "model_ilfd_lock.dat", ["vd"])
+        stills = [still for _, still, _ in segment_phases(data["time"], data["vd"], target_hz)]
+        fits[code] = lock_window(outputs, stills)
+        locked[code] = sum(stills)
+
+    first = min(range(len(free)), key=lambda code: abs(free[code] - output))
+    fit_code(first)
+    fit_code(second_code(free, first, fits[first][0], output))
+    table = ilfd_parameters(free, fits)
+    for code, (centre, lock) in fits.items():
+        table[f"ilfd_fit{code}_low_ghz"] = (centre - lock) * plan.ILFD_RATIO / 1e9
+        table[f"ilfd_fit{code}_high_ghz"] = (centre + lock) * plan.ILFD_RATIO / 1e9
+        table[f"ilfd_fit{code}_locked_segments"] = locked[code]
     return table
 
 

@@ -87,18 +87,40 @@ def stepped_divider(offsets, fin=3.0e9, slip=None):
 
 
 def test_segment_phases_follow_the_stepped_input():
-    offsets = [0.15, 0.1, 0.05, 0.0, -0.05, -0.1, -0.15]
+    offsets = [0.15 - 0.025 * index for index in range(len(model.ILFD_STEPS))]
     phases = model.segment_phases(*stepped_divider(offsets), 3.0e9)
-    assert len(phases) == 7
+    assert len(phases) == len(model.ILFD_STEPS)
     for (found, still, _), offset in zip(phases, offsets):
         assert still
         assert abs((found - offset + 0.5) % 1 - 0.5) < 1e-3
 
 
 def test_segment_phases_see_a_slipping_segment():
-    phases = model.segment_phases(*stepped_divider([0.0] * 7, slip=4), 3.0e9)
-    assert [still for _, still, _ in phases] == [True, True, True, True, False, True, True]
+    phases = model.segment_phases(*stepped_divider([0.0] * len(model.ILFD_STEPS), slip=4), 3.0e9)
+    assert [still for _, still, _ in phases] == [index != 4 for index in range(len(model.ILFD_STEPS))]
     assert phases[4][2] == pytest.approx(5e6, rel=0.01)
+
+
+def test_input_phase_steps_by_delta_each_segment():
+    segment = model.ILFD_SEGMENT
+    middles = (np.arange(len(model.ILFD_STEPS)) + 0.5) * segment
+    rates = (model.input_phase(middles + 1e-9, 3.0e9) - model.input_phase(middles - 1e-9, 3.0e9)) / 2e-9
+    assert rates == pytest.approx([3.0e9 + step * model.ILFD_DELTA for step in model.ILFD_STEPS], rel=1e-9)
+    ends = np.arange(1, len(model.ILFD_STEPS)) * segment
+    assert model.input_phase(ends + 1e-15, 3.0e9) == pytest.approx(model.input_phase(ends - 1e-15, 3.0e9),
+                                                                     abs=1e-4)
+
+
+def test_sweep_meets_the_window_edges():
+    inputs = [3.0e9 + step * model.ILFD_DELTA for step in model.ILFD_STEPS]
+    assert 2.94e9 in inputs and 3.06e9 in inputs
+    assert min(inputs) < 2.94e9 - 2 * model.ILFD_DELTA and max(inputs) > 3.06e9 + 2 * model.ILFD_DELTA
+
+
+def test_deck_source_matches_the_input_phase():
+    deck = (model.ROOT / "bench" / "model_ilfd_lock.sp").read_text()
+    assert re.search(r"^\.param .*\bdelta=20e6\b.*\bsegments=13\b", deck, re.M)
+    assert deck.count("min(floor(time / {segment}), {segments} - 1)") == 10
 
 
 OUTPUTS = [0.976e9, 0.988e9, 1.0e9, 1.012e9, 1.024e9]
@@ -123,13 +145,47 @@ def test_lock_window_refuses_garbled_input():
         model.lock_window(OUTPUTS, [True] * 4)
 
 
+FREE = [1.10e9, 1.05e9, 1.0e9, 0.95e9, 0.9e9, 0.88e9, 0.86e9, 0.84e9]
+
+
 def test_ilfd_parameters_scale_every_code_from_the_fitted_one():
-    free = [1.10e9, 1.05e9, 1.0e9, 0.95e9, 0.9e9, 0.88e9, 0.86e9, 0.84e9]
-    table = model.ilfd_parameters(free, 2, 1.01e9, 30e6)
+    table = model.ilfd_parameters(FREE, {2: (1.01e9, 30e6)})
     assert table["ilfd_free2"] == pytest.approx(1.01e9)
     assert table["ilfd_free0"] == pytest.approx(1.111e9)
     assert table["ilfd_lock2"] == pytest.approx(30e6)
     assert table["ilfd_lock4"] == pytest.approx(30e6 * 0.9)
+
+
+def test_ilfd_parameters_take_the_nearest_fitted_code_in_both_orders():
+    fits = {2: (1.01e9, 30e6), 3: (0.94e9, 40e6)}
+    for order in (fits, dict(reversed(list(fits.items())))):
+        table = model.ilfd_parameters(FREE, order)
+        assert table["ilfd_free2"] == pytest.approx(1.01e9)
+        assert table["ilfd_free3"] == pytest.approx(0.94e9)
+        assert table["ilfd_lock1"] == pytest.approx(30e6 * 1.05 / 1.0)
+        assert table["ilfd_lock6"] == pytest.approx(40e6 * 0.86 / 0.95)
+
+
+@pytest.mark.parametrize("first, centre, target, code", [
+    (2, 1.03e9, 1.0e9, 3),
+    (2, 0.97e9, 1.0e9, 1),
+    (2, 1.06e9, 1.0e9, 3),
+    (2, 1.003e9, 1.0e9, 3),
+    (2, 0.997e9, 1.0e9, 1),
+    (0, 1.2e9, 1.0e9, 4),
+    (7, 0.8e9, 1.0e9, 1),
+    (0, 1.102e9, 1.1e9, 1),
+    (0, 1.098e9, 1.1e9, 1),
+    (7, 0.838e9, 0.84e9, 6),
+    (7, 0.842e9, 0.84e9, 6),
+])
+def test_second_code(first, centre, target, code):
+    assert model.second_code(FREE, first, centre, target) == code
+
+
+def test_second_code_refuses_a_bank_out_of_order():
+    with pytest.raises(MeasureError):
+        model.second_code(FREE[:3] + FREE[4:5] + FREE[3:4] + FREE[5:], 2, 1.0e9, 1.0e9)
 
 
 # chain and tdc
