@@ -61,15 +61,15 @@ xsecond2d second on2 off2 vss ilfd_load_unit
 * The t-network node reaches the gate through a capacitor, and the load on ind_05_125 is the core supply, so the
 * converter's own second harmonic is amplified and injected back through the pair. The capacitor's plate on common
 * is grounded for the record with self-injection off (measure/ilfd.py).
-xfeed amp feedgate feedsource vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=97 ps=97
+xfeed amp feedgate feedsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34 ps=34
 xfeedcouple common feedgate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xfeedbias feedgate feedref vss sky130_fd_pr__res_high_po_0p35 l=100
 * gate near 1.4 V, which leaves the tail about 0.55 V at tt
 xfeedtop vdd feedref vss sky130_fd_pr__res_high_po_0p35 l=16
 xfeedbottom feedref vss vss sky130_fd_pr__res_high_po_0p35 l=56
 xfeedrefcap feedref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 72 times the reference
-xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=24 ad=41.76 as=41.76 pd=291 ps=291
+* 24 times the reference
+xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=97 ps=97
 xfeeddecap feedsource vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoil3 amp vdd tap3 vss sky130_fd_pr__ind_05_125
 * 0.8 pF gave the widest range at tt on the middle code of 0.4, 0.6 and 0.8 pF, tried on one tank coil
