@@ -47,10 +47,9 @@ EDGE_RESOLUTION = 15e6
 # the search stops at the architecture's 4 % and reports that frequency as a bound
 EDGE_REACH = 0.04
 
-# the capacitor from the t-network node to the feedback amplifier's gate, grounded for the run with the path off
-FEEDBACK_DEVICES = ("xfeedcouple",)
+# the feedback amplifier's input device and the t-network node on its gate, cut for the run with the path off
+FEEDBACK_DEVICES = ("xfeed",)
 FEEDBACK_INPUT = "common"
-FEEDBACK_GROUND = "vss"
 
 WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)"]
 
@@ -182,8 +181,8 @@ def dco_swing(folder, header, netlist):
 
 
 def cut_feedback(netlist, folder):
-    """A copy of the netlist with the coupling capacitor's plate moved from the t-network node to ground,
-    so the amplifier's input is tied off, its bias is kept and the rest of the netlist is unchanged."""
+    """A copy of the netlist with the feedback amplifier's gate moved from the t-network node to its own source,
+    so the amplifier's input is cut and the rest of the netlist is unchanged."""
     try:
         lines = pathlib.Path(netlist).read_text().splitlines()
     except OSError as error:
@@ -192,9 +191,9 @@ def cut_feedback(netlist, folder):
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() in FEEDBACK_DEVICES:
-            if len(words) < 4 or words[1].lower() != FEEDBACK_INPUT:
-                raise MeasureError(f"{words[0]} in {netlist} is not fed from {FEEDBACK_INPUT}: {line.strip()}")
-            words[1] = FEEDBACK_GROUND
+            if len(words) < 5 or words[2].lower() != FEEDBACK_INPUT:
+                raise MeasureError(f"{words[0]} in {netlist} has no gate on {FEEDBACK_INPUT}: {line.strip()}")
+            words[2] = words[3]
             lines[index] = " ".join(words)
             cut += 1
     if cut != len(FEEDBACK_DEVICES):

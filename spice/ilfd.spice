@@ -58,16 +58,10 @@ xsecond2c second on2 off2 vss ilfd_load_unit
 xsecond2d second on2 off2 vss ilfd_load_unit
 
 * feedback amplifier
-* The t-network node reaches the gate through a capacitor, and the load on ind_05_125 is the core supply, so the
-* converter's own second harmonic is amplified and injected back through the pair. The capacitor's plate on common
-* is grounded for the record with self-injection off (measure/ilfd.py).
-xfeed amp feedgate feedsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34 ps=34
-xfeedcouple common feedgate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xfeedbias feedgate feedref vss sky130_fd_pr__res_high_po_0p35 l=100
-* gate near 1.4 V, which leaves the tail about 0.55 V at tt
-xfeedtop vdd feedref vss sky130_fd_pr__res_high_po_0p35 l=16
-xfeedbottom feedref vss vss sky130_fd_pr__res_high_po_0p35 l=56
-xfeedrefcap feedref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The t-network node drives the gate, and the load on ind_05_125 is the core supply, so the converter's
+* own second harmonic is amplified and injected back through the pair. Its input is cut for the record
+* with self-injection off (measure/ilfd.py), which expects exactly this device with its gate on common.
+xfeed amp common feedsource vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34 ps=34
 * 24 times the reference
 xfeedtail feedsource ref vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=97 ps=97
 xfeeddecap feedsource vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -93,7 +87,7 @@ xinjp outp injp common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as
 xinjn outn injn common vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=129 ps=129
 
 * wire loads
-* tank nodes 80 um, coil joints 20 um, common 40 um, second and amp 60 um, feedsource and feedgate 20 um, reference 30 um, code lines 50 um
+* tank nodes 80 um, coil joints 20 um, common 40 um, second and amp 60 um, feedsource 20 um, reference 30 um, code lines 50 um
 cwiremiddle middle vss 4f
 cwiremiddle2 middle2 vss 4f
 cwirep outp vss 16f
@@ -102,7 +96,6 @@ cwirecommon common vss 8f
 cwiresecond second vss 12f
 cwireamp amp vss 12f
 cwirefeedsource feedsource vss 4f
-cwirefeedgate feedgate vss 4f
 cwireref ref vss 6f
 cwireon0 on0 vss 10f
 cwireon1 on1 vss 10f

@@ -237,25 +237,13 @@ def test_fill_refuses_a_deck_without_the_netlist():
 
 
 def test_feedback_cut(tmp_path):
-    copy = ilfd.cut_feedback(CASES / "ilfd_feedback_coupled.spice", tmp_path)
+    copy = ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)
     lines = {line.split()[0]: line.split() for line in pathlib.Path(copy).read_text().splitlines() if line.strip()}
-    assert lines["xfeedcouple"][1:3] == ["vss", "feedgate"]
-    assert lines["xfeed"][1:5] == ["amp", "feedgate", "feedsource", "vss"]
-    assert lines["xfeedbias"][1:3] == ["feedgate", "feedref"]
+    assert lines["xfeed"][1:5] == ["amp", "feedsource", "feedsource", "vss"]
     assert lines["xfeedtail"][1:4] == ["feedsource", "ref", "vss"]
     assert lines["xinjp"][1:4] == ["outp", "injp", "common"]
     assert lines["xpp"][3] == "amp"
     assert lines["xnp"][2] == "outn"
-
-
-def test_feedback_cut_refuses_the_gate_wired_to_the_t_network(tmp_path):
-    with pytest.raises(MeasureError):
-        ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)
-
-
-def test_feedback_cut_refuses_a_coupling_from_the_tank(tmp_path):
-    with pytest.raises(MeasureError):
-        ilfd.cut_feedback(CASES / "ilfd_feedback_coupled_tank.spice", tmp_path)
 
 
 def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path):
