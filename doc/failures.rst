@@ -419,6 +419,30 @@ Slow range, attempt 6: three coils in series
 Slow-cold short of the window plus a step
    In the crossings on commit 80e537b (``python3 -m measure.crossings --bench ilfd --bench duty``, schematic) fast-hot locked on code 5 from 2.925 to past 3.120 GHz, tt with passives high on code 2 from 2.895 to past 3.120 GHz and with passives low on code 6 from 2.895 to past 3.120 GHz, and duty read 50.25 % at slow-cold, 49.76 % at fast-hot, 50.31 % with passives high and 50.32 % with passives low. At slow-cold codes 1 and 2 divide 3.0 GHz, the middle-of-run rule takes code 1, and code 1 locks only from 3.000 to past 3.120 GHz, so ilfd_low fails there. The same bench held on code 2 (``--arguments '--code 2'``) locks from 2.910 to 3.060 GHz, which holds the window but is only 150 MHz wide against the 195 to 210 MHz that the window and a code step need. The core current is lowest at slow-cold (about 1.5 mA on the two-coil core), because the tail is in triode and the pair sets the current. Not fixed. A flat core current is the lever left (Tail in triode, so the core current follows the devices), and the calibration's rule that rechecks a code at 2.94 and 3.06 GHz would take code 2 here.
 
+Slow range, attempt 7: self-injection through a coupling capacitor
+   The feedback amplifier's gate was fed from the T-network node through a 0.51 pF MIM capacitor (w=l=16) and biased through a high_po resistor (l=100) from a high_po divider of its own (l=16 over l=56), which put the gate at 1.39 V and the amplifier's tail at 0.56 V at tt in the operating point (0.44 V at slow-cold), out of triode. The cut for the record without self-injection grounds the capacitor's plate on the T-network node, so the amplifier keeps its bias. Scratch runs used the bench's deck through measure/ilfd.py with headers from measure/crossings.py and a stand-in swing of 0.63 V a side at tt, 0.615 V at slow and 0.6 V at slow-cold. The 2 GHz amplitudes below are the peak of the 2.0 GHz component from 20 to 32 ns, schematic throughout.
+
+   With a 48 um amplifier on 72 times the reference (commit bd19707) the path works. At tt, code 4 and 3.0 GHz, the 2 GHz amplitude at the supply node amp was 0.125 V against 0.021 V with the cut, and at the T-network node 0.141 V against 0.136 V. The divider drew 5.18 mA (9.3 mW). At slow ``signoff sim signoff/fourclk.toml ilfd --corner slow`` found codes 1 and 2 dividing 3.0 GHz, neither held 2.94 and 3.06 GHz, and code 1 locked from 2.955 to 3.090 GHz (6.55 mW, 292 CPU seconds), so ilfd_low failed. At slow-cold code 2 locked at 2.910 GHz and not at 2.895 or 3.060 GHz, and its free-running output sat near 985 MHz.
+
+   With the amplifier back to 16 um on 24 times the reference (commit eee40fa) the supply node's 2 GHz amplitude was 0.044 V against 0.026 V cut at tt (code 4, 3.0 GHz) and the divider drew 3.27 mA. The bench at tt calibrated on code 4 from past 2.880 to past 3.120 GHz both with the path (``signoff sim``, 5.79 mW, 227 CPU seconds) and with the cut (``make ilfd-cut CORNER=tt``, 5.86 mW, 293 CPU seconds). At slow ``signoff sim`` again found only codes 1 and 2 at 3.0 GHz, neither held both window edges, and code 1 locked from 2.955 to past 3.120 GHz (4.16 mW, 309 CPU seconds), so ilfd_low failed. The same commit with the cut (``make ilfd-cut CORNER=slow``) calibrated on code 2 from past 2.880 to 3.075 GHz (4.07 mW, 219 CPU seconds), exactly as the first-round netlist does on the same bench (code 2 from past 2.880 to 3.075 GHz, 2.88 mW, 230 CPU seconds, ``signoff sim`` on commit ce7b1ea). At slow-cold code 2 locked at 2.910 GHz either way, and at 3.060 GHz it locked with the cut (beat 0.015 of the limit) and not with the path (15.9 times the limit). A 0.4 pF or a 1.2 pF load capacitor in place of 0.8 pF left 3.060 GHz unlocked at slow-cold (41 and 12.6 times the limit).
+
+   So once the amplifier carries its current, the path narrows the range at slow and slow-cold instead of widening it. The amplified second harmonic at the supply works against the one at the T-network node (at slow, code 2 and 3.0 GHz, 0.077 V there with the path against 0.089 V cut), and the larger amplifier also pulls the tank down. Not kept. The netlist stays at its first-round devices.
+
+Slow range, attempt 8: tail scaled down to set the core current
+   The tail was cut from 200 to 100 units in the same split (30 on the shared bias, 70 on the divider's resistor reference), so that it sets the current instead of acting as a resistor. Scratch runs as in attempt 7, each corner on its slow-range code at 3.0 GHz (4 at tt, 2 at slow and slow-cold, 6 at fast, 5 at fast-hot, fast and fast-hot with a stand-in swing of 0.595 and 0.6 V), gave the following whole-divider supply currents and mean tail drain voltages.
+
+   ==========  ====================  ====================
+   corner      first round           100-unit tail
+   ==========  ====================  ====================
+   tt          2.56 mA, 0.166 V      1.91 mA, 0.319 V
+   slow        1.70 mA, 0.144 V      1.33 mA, 0.259 V
+   fast        3.85 mA, 0.191 V      2.76 mA, 0.404 V
+   slow-cold   1.34 mA, 0.073 V      1.10 mA, 0.141 V
+   fast-hot    2.58 mA, 0.195 V      2.02 mA, 0.357 V
+   ==========  ====================  ====================
+
+   The spread over the corners fell only from 0.52 to 1.51 of tt to 0.58 to 1.45, at a quarter less current at tt. At slow-cold the tail still sits in triode, because the pair's own gate drive there is what limits the current, and the tail on the resistor reference alone (60 units, every corner on code 4, so slow-cold and fast ran unlocked) gave 0.95 mA at slow-cold and 2.37 mA at fast against 1.57 mA at tt. Not kept, because the range followed the current at slow and the change lowers it everywhere. A flat current at the tt figure still needs a pair that passes it at slow-cold (Tail in triode, so the core current follows the devices).
+
 Output buffer and duty bench
 ----------------------------
 
