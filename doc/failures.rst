@@ -424,7 +424,7 @@ Slow range, attempt 7: self-injection through a coupling capacitor
 
    With a 48 um amplifier on 72 times the reference (commit bd19707) the path works. At tt, code 4 and 3.0 GHz, the 2 GHz amplitude at the supply node amp was 0.125 V against 0.021 V with the cut, and at the T-network node 0.141 V against 0.136 V. The divider drew 5.18 mA (9.3 mW). At slow ``signoff sim signoff/fourclk.toml ilfd --corner slow`` found codes 1 and 2 dividing 3.0 GHz, neither held 2.94 and 3.06 GHz, and code 1 locked from 2.955 to 3.090 GHz (6.55 mW, 292 CPU seconds), so ilfd_low failed. At slow-cold code 2 locked at 2.910 GHz and not at 2.895 or 3.060 GHz, and its free-running output sat near 985 MHz.
 
-   With the amplifier back to 16 um on 24 times the reference (commit eee40fa) the supply node's 2 GHz amplitude was 0.044 V against 0.026 V cut at tt (code 4, 3.0 GHz) and the divider drew 3.27 mA. The bench at tt calibrated on code 4 from past 2.880 to past 3.120 GHz both with the path (``signoff sim``, 5.79 mW, 227 CPU seconds) and with the cut (``make ilfd-cut CORNER=tt``, 5.86 mW, 293 CPU seconds). At slow ``signoff sim`` again found only codes 1 and 2 at 3.0 GHz, neither held both window edges, and code 1 locked from 2.955 to past 3.120 GHz (4.16 mW, 309 CPU seconds), so ilfd_low failed. The same commit with the cut (``make ilfd-cut CORNER=slow``) calibrated on code 2 from past 2.880 to 3.075 GHz (4.07 mW, 219 CPU seconds), exactly as the first-round netlist does on the same bench (code 2 from past 2.880 to 3.075 GHz, 2.88 mW, 230 CPU seconds, ``signoff sim`` on commit ce7b1ea). At slow-cold code 2 locked at 2.910 GHz either way, and at 3.060 GHz it locked with the cut (beat 0.015 of the limit) and not with the path (15.9 times the limit). A 0.4 pF or a 1.2 pF load capacitor in place of 0.8 pF left 3.060 GHz unlocked at slow-cold (41 and 12.6 times the limit).
+   With the amplifier back to 16 um on 24 times the reference (commit eee40fa) the supply node's 2 GHz amplitude was 0.044 V against 0.026 V cut at tt (code 4, 3.0 GHz) and the divider drew 3.27 mA. The bench at tt calibrated on code 4 from past 2.880 to past 3.120 GHz both with the path (``signoff sim``, 5.79 mW, 227 CPU seconds) and with the cut (``make ilfd-cut CORNER=tt``, 5.86 mW, 293 CPU seconds). At slow ``signoff sim`` again found only codes 1 and 2 at 3.0 GHz, neither held both window edges, and code 1 locked from 2.955 to past 3.120 GHz (4.16 mW, 309 CPU seconds), so ilfd_low failed. The same commit with the cut (``make ilfd-cut CORNER=slow``) calibrated on code 2 from past 2.880 to 3.075 GHz (4.07 mW, 219 CPU seconds), exactly as the first-round netlist does on the same bench (code 2 from past 2.880 to 3.075 GHz, 2.88 mW, 230 CPU seconds, ``signoff sim`` on commit ce7b1ea). At slow-cold code 2 locked at 2.910 GHz either way, and at 3.060 GHz it locked with the cut (beat 0.015 of the limit) and not with the path (15.9 times the limit). In place of the 0.8 pF load capacitor, 0.2, 0.4, 1.2 and 1.6 pF left 3.060 GHz unlocked at slow-cold (47, 41, 12.6 and 1.35 times the limit). The nearest miss came with the load furthest below 2 GHz, where the supply node's 2 GHz amplitude fell to 0.016 V and the path did least.
 
    So once the amplifier carries its current, the path narrows the range at slow and slow-cold instead of widening it. The amplified second harmonic at the supply works against the one at the T-network node (at slow, code 2 and 3.0 GHz, 0.077 V there with the path against 0.089 V cut), and the larger amplifier also pulls the tank down. Not kept. The netlist stays at its first-round devices.
 
