@@ -422,11 +422,11 @@ Slow-cold short of the window plus a step
 Slow range, attempt 7: self-injection through a coupling capacitor
    The feedback amplifier's gate was fed from the T-network node through a 0.51 pF MIM capacitor (w=l=16) and biased through a high_po resistor (l=100) from a high_po divider of its own (l=16 over l=56), which put the gate at 1.39 V and the amplifier's tail at 0.56 V at tt in the operating point (0.44 V at slow-cold), out of triode. The cut for the record without self-injection grounds the capacitor's plate on the T-network node, so the amplifier keeps its bias. Scratch runs used the bench's deck through measure/ilfd.py with headers from measure/crossings.py and a stand-in swing of 0.63 V a side at tt, 0.615 V at slow and 0.6 V at slow-cold. The 2 GHz amplitudes below are the peak of the 2.0 GHz component from 20 to 32 ns, schematic throughout.
 
-   With a 48 um amplifier on 72 times the reference (commit bd19707) the path works. At tt, code 4 and 3.0 GHz, the 2 GHz amplitude at the supply node amp was 0.125 V against 0.021 V with the cut, and at the T-network node 0.141 V against 0.136 V. The divider drew 5.18 mA (9.3 mW). At slow ``signoff sim signoff/fourclk.toml ilfd --corner slow`` found codes 1 and 2 dividing 3.0 GHz, neither held 2.94 and 3.06 GHz, and code 1 locked from 2.955 to 3.090 GHz (6.55 mW, 292 CPU seconds), so ilfd_low failed. At slow-cold code 2 locked at 2.910 GHz and not at 2.895 or 3.060 GHz, and its free-running output sat near 985 MHz.
+   With a 48 um amplifier on 72 times the reference (commit bd19707) the path works. At tt, code 4 and 3.0 GHz, the 2 GHz amplitude at the supply node amp was 0.125 V against 0.021 V with the cut, and at the T-network node 0.141 V against 0.136 V. The divider drew 5.18 mA (9.3 mW). At slow ``signoff sim signoff/fourclk.toml ilfd --corner slow`` found codes 1 and 2 dividing 3.0 GHz, neither held 2.94 and 3.06 GHz, and code 1 locked from 2.955 to 3.090 GHz (6.55 mW, 292 CPU seconds), so ilfd_low failed. At slow-cold code 2 locked at 2.910 GHz and not at 2.895 or 3.060 GHz, and its free-running output sat near 985 MHz (scratch netlist of the same devices without the 4 fF wire load on feedgate).
 
    With the amplifier back to 16 um on 24 times the reference (commit eee40fa) the supply node's 2 GHz amplitude was 0.044 V against 0.026 V cut at tt (code 4, 3.0 GHz) and the divider drew 3.27 mA. The bench at tt calibrated on code 4 from past 2.880 to past 3.120 GHz both with the path (``signoff sim``, 5.79 mW, 227 CPU seconds) and with the cut (``make ilfd-cut CORNER=tt``, 5.86 mW, 293 CPU seconds). At slow ``signoff sim`` again found only codes 1 and 2 at 3.0 GHz, neither held both window edges, and code 1 locked from 2.955 to past 3.120 GHz (4.16 mW, 309 CPU seconds), so ilfd_low failed. The same commit with the cut (``make ilfd-cut CORNER=slow``) calibrated on code 2 from past 2.880 to 3.075 GHz (4.07 mW, 219 CPU seconds), exactly as the first-round netlist does on the same bench (code 2 from past 2.880 to 3.075 GHz, 2.88 mW, 230 CPU seconds, ``signoff sim`` on commit ce7b1ea). At slow-cold code 2 locked at 2.910 GHz either way, and at 3.060 GHz it locked with the cut (beat 0.015 of the limit) and not with the path (15.9 times the limit). In place of the 0.8 pF load capacitor, 0.2, 0.4, 1.2 and 1.6 pF left 3.060 GHz unlocked at slow-cold (47, 41, 12.6 and 1.35 times the limit). The nearest miss came with the load furthest below 2 GHz, where the supply node's 2 GHz amplitude fell to 0.016 V and the path did least.
 
-   So once the amplifier carries its current, the path narrows the range at slow and slow-cold instead of widening it. The amplified second harmonic at the supply works against the one at the T-network node (at slow, code 2 and 3.0 GHz, 0.077 V there with the path against 0.089 V cut), and the larger amplifier also pulls the tank down. Not kept. The netlist stays at its first-round devices.
+   So once the amplifier carries its current, the path narrows the range at slow and slow-cold instead of widening it. The amplified second harmonic at the supply works against the one at the T-network node (with the 16 um amplifier at slow, code 2 and 3.0 GHz, 0.077 V there with the path against 0.089 V cut), and the larger amplifier also pulls the tank down. Not kept. The netlist stays at its first-round devices.
 
 Slow range, attempt 8: tail scaled down to set the core current
    The tail was cut from 200 to 100 units in the same split (30 on the shared bias, 70 on the divider's resistor reference), so that it sets the current instead of acting as a resistor. Scratch runs as in attempt 7, each corner on its slow-range code at 3.0 GHz (4 at tt, 2 at slow and slow-cold, 6 at fast, 5 at fast-hot, fast and fast-hot with a stand-in swing of 0.595 and 0.6 V), gave the following whole-divider supply currents and mean tail drain voltages.
