@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, and a review of the plan as revised after the first loop added R11 to R15. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
+The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, a review of the plan as revised after the first loop added R11 to R15, and a review of the corners added R16 to R29. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,76 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - loop_lock claimed on evidence the specification does not accept
      - The settling run keeps the transistor reference buffer and TDC, driven by the phase-domain model's chain clock.
      - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. In the clean-clone run (README) the settling runs locked at cycle 79 at tt, 81 at slow and 76 at fast from a 60 ps start, each with equal feedback and reference counts over its last 50 cycles. The whole transistor loop of ``make sim`` at tt (120 cycles from 60 ps, schematic) raised its lock flag at cycle 77 and ended at -1.0 ps (doc/plots/lock_transient.png).
+   * - R16
+     - The self-injection path ran opposite to the reference paper's: a push-push pair on the tank nodes drove the T-network node, turned its second harmonic by 72 to 96 degrees and raised the low lock edge by 15 MHz.
+     - fails ilfd_low, ilfd_high at slow
+     - The T-network node drives the feedback amplifier's gate, and the amplifier's load on ind_05_125 is the supply of the pair's PMOS sources (node amp), as in the reference paper's Fig. 8. The push-push pair is gone.
+     - ilfd bench (``signoff sim``) against the same bench with the amplifier's input cut (``make ilfd-cut``), schematic. One-coil core (commit 6f76921): tt 2.955 to 3.060 GHz against 2.955 to 3.075 cut, slow 2.985 to 3.030 either way, fast code 5 from 2.955 to past 3.120 against code 6 from 2.910 to 3.090. Three-coil core as kept (commit 80e537b): tt code 4 and slow code 2 read the same edges either way (past 2.880 to past 3.120, and past 2.880 to 3.075 GHz), fast code 6 from past 2.880 to past 3.120 against code 5 from 2.910 to past 3.120 cut. The path as built adds no range that the bench can see, because its amplifier runs starved (0.2 mA). Given its bias and current through a coupling capacitor (Design failures, Slow range, attempt 7) it raised the 2 GHz at the supply node from 0.021 to 0.125 V at tt but narrowed slow to code 1 from 2.955 GHz, with no code holding the window, while the same commit with the input cut held it on code 2. Not kept.
+   * - R17
+     - The ILFD's oscillation current follows the bias, and the slow range halves.
+     - fails ilfd_low, ilfd_high, lock_time at slow
+     - Hold the core's oscillation current flat over the corners and crossings.
+     - Not met. The tail sits in triode (drain 0.016 V at slow-cold to 0.219 V at fast-hot on the one-coil core), so the pair sets the current, and the three-coil divider drew 1.34 mA at slow-cold, 2.56 mA at tt and 3.85 mA at fast (scratch runs of the ilfd deck at 3.0 GHz). A 100-unit tail narrowed the spread only from 0.52 to 1.51 of tt to 0.58 to 1.45 and lowered the current everywhere (Design failures, Slow range, attempt 8). The slow range came from the tank instead (R27). Listed as ilfd_current in signoff/pending.
+   * - R18
+     - One code must hold the window plus a code step, about 7 % of input.
+     - fails ilfd rows at slow
+     - Lock width of the window plus one step at every corner and crossing, and the recheck at the window's edges (R28).
+     - ilfd bench, three-coil core (commit 80e537b, ``signoff sim``, schematic): tt code 4 from past 2.880 to past 3.120 GHz (at least 240 MHz), slow code 2 from past 2.880 to 3.075 GHz (at least 195 MHz), fast code 6 from past 2.880 to past 3.120 GHz. The README's results give the clean-clone run on the calibration's rule, and its crossings paragraph the make crossings run. At slow-cold code 2 holds 2.910 to 3.060 GHz, which covers the window but is 150 MHz wide, short of the window and a step.
+   * - R19
+     - The spur bench measured its own floor: a 50 MHz code pattern over 40 ns on ideal supplies.
+     - spur claimed met without a measurement
+     - Fine code through the bank drivers at every reference edge, the DCO, drivers, replayed current of the reference buffer, chain and TDC and the logic's 5 mW on one supply with a package model (1 nH and 0.3 ohm a pin) and 182 pF of MIM decoupling, 200 ns with the code changing and 200 ns held in one session, every tone against the held record's floor.
+     - spur bench (``signoff sim``, commit f174954, schematic): 100 MHz spur -61.15, -54.21 and -67.67 dBc at tt, slow and fast against floors of -118.56, -128.92 and -135.96 dBc, 50 MHz line -71.03, -71.38 and -71.59 dBc, the 200 and 300 MHz lines up to -47.03 dBc at slow (package and decoupling resonance near 260 MHz), 480 to 579 CPU seconds. tests/test_spur.py reads a known 100 MHz sideband within 1 dB and reports one buried under the floor as below it. The README gives the clean-clone run.
+   * - R20
+     - The TDC's 2.8 ps memory of its last decision sets most of the jitter estimate.
+     - costs jitter margin, an in-band tone
+     - Clear the arbiter and sampling flops every cycle once the specification stands.
+     - Not built. The jitter row is met with the memory counted in the budget (model bench, README).
+   * - R21
+     - A warm start claimed lock on a stale tank code, and the recheck gave up after one code of a split map.
+     - false lock, false cal_error
+     - The stored code is rechecked at the window's edges before acquisition, and every run of passing codes is tried, widest first.
+     - Logic bench (commit dc3d490, cycle model): case warm_stale_code claims no lock on the stale code and locks on code 4 after a full calibration, case split_runs (map 00010100) ends on code 4, and case warm_recheck locks 58.1 us after reset release at tt.
+   * - R22
+     - Every band hop in lock sets loss_of_lock.
+     - false alarms to the register master
+     - A hop in lock drops the lock flag and sets a sticky bit of its own.
+     - Not built yet.
+   * - R23
+     - agree_frequency is not judged by signoff run.
+     - binding row unjudged in CI
+     - Step at Kp 4 and Ki 1/2, 800 ppm, 15 cycles, in the sign-off configuration.
+     - Not built yet; agree_frequency and bench_step stand in signoff/pending.
+   * - R24
+     - Bad input is found late or not at all.
+     - wrong figures, lost hours
+     - Arguments checked before any run, parsers that check span, count and order, a verdict line from every make target.
+     - Not built yet, apart from ``make ilfd-cut`` and ``measure.crossings``, which end with a verdict line and a matching exit code (tests/test_crossings.py).
+   * - R25
+     - CI cannot hold 300 CPU minutes with what remains.
+     - landing by time-out
+     - Budget of 400 CPU minutes and 80 minutes of wall time on 8 cores; records such as the cut self-injection and the crossings are make targets.
+     - ``make ilfd-cut`` and ``make crossings`` run outside CI. The CPU minutes of the clean-clone run are in the README.
+   * - R26
+     - The frequency step drives the fine code onto its rail.
+     - agree_frequency passes a model without its integral
+     - Preset near fine code 24 and fail the bench on a rail.
+     - Not built yet.
+   * - R27
+     - The listed means cannot give the slow corner its lock width.
+     - blocks ilfd rows, ilfd_core_window and lock_time at slow
+     - A tank of higher impedance for the same injection switch.
+     - Three ind_05_220 in series (29.8 nH, three times one coil's area), T-network 0.85 pF a side, bank unit 0.047 pF (Design failures, Slow range, attempts 5 and 6). By the reference paper's Eq. 12 the slow tank has a loaded Q near 4.1 (8.9 on one coil) and i_inj at least 0.27 of i_osc, so most of the widening comes from the lower loaded Q at about the same tank resistance. Slow went from 3.000 to 3.030 GHz on one coil to past 2.880 to 3.075 GHz.
+   * - R28
+     - The 1.5 % recheck keeps codes that miss the window.
+     - ilfd rows fail on the calibrated code while another would hold
+     - Recheck at 2.94 and 3.06 GHz by the measured band step, lower then upper middle code, every run tried, and the ilfd bench on the same rule.
+     - Logic bench (commit dc3d490): case two_codes_upper_holds keeps the upper code, and case recheck_sweep (15 cold starts over the tt, slow and fast band tables with the search up to 20 MHz off) landed from 0.24 to 5.64 MHz beyond 3.06 GHz and from 0.06 MHz inside to 6.10 MHz beyond 2.94 GHz. tests/test_ilfd.py holds the bench's rule on maps with two codes, split runs and no holding code. The model bench fits the lock windows of two codes with 20 MHz steps centred on 3.0 GHz, and its cold start locks at every corner (README).
+   * - R29
+     - A monitor window after a warm start cannot see a stale code.
+     - false lock
+     - Recheck the stored code at the window's edges after a warm start.
+     - Logic bench cases warm_stale_code and warm_recheck (R21). The benches that start the loop from preset codes write trust_warm (address 0, bit 5) on the third reference edge, so that they keep starting acquisition on the sixth.
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift

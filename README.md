@@ -9,7 +9,7 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
                                                           │            bank drivers ──► dco (3.0 GHz, ind_03_90)
                                               chain (/2, /5) ◄── fb_out                  │
                                                           ▲                              ▼
-                     clk_out_p/n ◄── out_buffer ◄── ilfd (/3, 1.0 GHz, ind_05_220) ◄── dco_buffer ──► tap (/32) ──► tap_clk
+                     clk_out_p/n ◄── out_buffer ◄── ilfd (/3, 1.0 GHz, 3 x ind_05_220) ◄── dco_buffer ──► tap (/32) ──► tap_clk
 ```
 
 ## Results
@@ -54,6 +54,22 @@ The whole transistor loop of `make sim` at tt (`python3 -m measure.loop --whole`
 The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on commit 61d63d5, this netlist before the decks moved to the KLU solver) and with passives high (from 2.970 GHz, on the former ilfd bench), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
 
 CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.2, 3.5, 4.5; ilfd 4.5, 5.8, 8.0; tdc 4.6, 4.5, 5.8; duty 1.6, 1.3, 1.6 and 39.3 for the 30 slow samples (at most 1.55 each); spur 2.2, 2.0, 2.3; model 11.3, 12.1, 11.8 (dividers' fit 2.9 to 3.1, model runs 2.6 to 3.9, noise budget 3.0 to 3.5); loop 30.2, 28.5, 31.6 (model fit 5.3 to 5.7, ten transistor cycles 16.8 to 19.7, settling run 6.2 to 6.8); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (1303 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 274 CPU minutes (user and system) and 67.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench exceeds the 30 minutes that a bench may take at tt and fast (loop_bench_time), and the model bench its 10 minutes a corner (model_bench_time), both in signoff/pending.
+
+## ILFD
+
+The ILFD (spice/ilfd.spice) divides the DCO by 3. A CMOS cross-coupled pair (lvt NMOS 32 um, PMOS 60 um) drives a tank of three ind_05_220 in series, 29.8 nH, with a 3-bit bank of MIM units of 0.047 pF and 8 fF fixed. A capacitive T-network of 0.85 pF a side joins the tank nodes at a common node that carries only even harmonics, and two standard-threshold injection switches of 64 um run from the tank nodes to that node with their gates on opposite DCO buffer phases. The 1 GHz locking current is the product of the switches' 3 GHz conductance and the 2 GHz voltage at the common node, which is the odd-to-even harmonic converter of the reference paper's Section II-C. The pair's common source sees a 2 GHz tank on ind_05_125, and the common node drives the feedback amplifier, whose load on ind_05_125, switched with the tank code, is the supply of the PMOS sources (Fig. 8 of the paper).
+
+The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The self-injection path, as built, adds no range that the bench can see, and with its amplifier given the bias and current to work it narrowed the slow range (attempt 7). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
+
+The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.94 and 3.06 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. `make ilfd-cut CORNER=tt` runs the same bench with the amplifier's input cut.
+
+| ilfd bench, schematic (commit 80e537b) | tt | slow | fast |
+|---|---|---|---|
+| amplifier working (`signoff sim`) | code 4, 2.880 or less to 3.120 or more | code 2, 2.880 or less to 3.075 | code 6, 2.880 or less to 3.120 or more |
+| amplifier input cut (`make ilfd-cut`) | code 4, 2.880 or less to 3.120 or more | code 2, 2.880 or less to 3.075 | code 5, 2.910 to 3.120 or more |
+| divider power | 4.49 mW | 2.88 mW | 6.94 mW |
+
+Frequencies are of the input in GHz, and 2.880 and 3.120 GHz are the search's 4 % bounds. The slow figures of this table come from the bench's former code choice (the middle of the longest run), which also took code 2. The clean-clone run on the calibration's rule is in the results above.
 
 ## Logic
 
@@ -244,6 +260,7 @@ Every tone stands above its floor, so ref_spur_below_floor is 0 at every corner.
 | `make sim-model` | runs the model from a cold start at its nominal parameters with the product RTL and prints the lock time |
 | `make model-unlockable` | the model's cold start with every tank code 10 % high, which must end in cal_error with no lock claimed |
 | `make crossings` | runs each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings |
+| `make ilfd-cut CORNER=tt` | the ilfd bench with the feedback amplifier's input cut, at tt, slow or fast, into build/ilfd_cut; ends with a verdict line |
 | `make logic-synth` | synthesises the logic with Yosys and fails on any latch |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
@@ -269,7 +286,7 @@ One bench at one corner runs with `signoff sim signoff/fourclk.toml BENCH --corn
 
 ## Floorplan sketch and wire loads
 
-Every schematic carries 0.2 fF/um on its routed nets, with lengths from this sketch. The DCO coil (ind_03_90) sits at the left edge with the DCO core and banks beside it. The DCO buffer is placed between the DCO and the ILFD, whose coils (ind_05_220 for the tank, ind_05_125 for the feedback amplifier) take the middle. The output buffer sits at the ILFD's right edge next to the serializer, and the chain, tap, reference buffer and TDC form a digital strip along the bottom beside the logic.
+Every schematic carries 0.2 fF/um on its routed nets, with lengths from this sketch. The DCO coil (ind_03_90) sits at the left edge with the DCO core and banks beside it. The DCO buffer is placed between the DCO and the ILFD, whose coils (three ind_05_220 in series for the tank, one ind_05_125 for the common-source tank and one for the feedback amplifier's load) take the middle, the three tank coils in a row along the differential axis. The output buffer sits at the ILFD's right edge next to the serializer, and the chain, tap, reference buffer and TDC form a digital strip along the bottom beside the logic.
 
 | net | length | load |
 |---|---|---|
