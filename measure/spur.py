@@ -44,7 +44,7 @@ BLOCKS_SETTLE = 20e-9
 BLOCKS_REF_DELAY = 2e-9
 ALIGN_LIMIT = 0.1e-9
 # each period is taken from a little before the reference edge, so the edge's own kick is whole
-LEAD = 1e-9
+ADVANCE = 1e-9
 # the bank drivers follow the logic's flops about 0.3 ns after the buffered reference edge
 CLOCK_TO_CODE = 0.3e-9
 LOGIC_WATTS = 5e-3
@@ -171,18 +171,18 @@ def alignment(data, vdd, start=BLOCKS_SETTLE, period=REF_PERIOD):
     return float((feedback[-1] - reference[-1]) % period)
 
 
-def blocks_period(data, vdd, start=BLOCKS_SETTLE, lead=LEAD, period=REF_PERIOD, step=STEP):
-    """Supply current of the blocks over the last whole reference period, from lead before its edge."""
+def blocks_period(data, vdd, start=BLOCKS_SETTLE, advance=ADVANCE, period=REF_PERIOD, step=STEP):
+    """Supply current of the blocks over the last whole reference period, starting that far ahead of its edge."""
     time = data["time"]
     current = data["current"]
     if time.size < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
         raise MeasureError("the blocks' record is empty, out of order or not finite")
     edges = crossings(time, data["reference"], vdd / 2)
-    edges = edges[(edges - lead >= start) & (edges - lead + period <= time[-1])]
+    edges = edges[(edges - advance >= start) & (edges - advance + period <= time[-1])]
     if edges.size == 0:
         raise MeasureError(f"no whole reference period after {start:g} s in the blocks' record")
     phase = np.arange(round(period / step)) * step
-    return phase, np.interp(edges[-1] - lead + phase, time, current)
+    return phase, np.interp(edges[-1] - advance + phase, time, current)
 
 
 def logic_current(phase, vdd, watts=LOGIC_WATTS, rise=LOGIC_RISE, fall=LOGIC_FALL, period=REF_PERIOD):
@@ -194,17 +194,17 @@ def logic_current(phase, vdd, watts=LOGIC_WATTS, rise=LOGIC_RISE, fall=LOGIC_FAL
     return peak * np.where(phase < rise, rising, falling) * (phase >= 0)
 
 
-def replay(phase, current, first_edge, cycles, stop, vdd, lead=LEAD, period=REF_PERIOD, step=STEP):
-    """Supply current of the blocks and the logic on a time grid, repeated each cycle from lead before
+def replay(phase, current, first_edge, cycles, stop, vdd, advance=ADVANCE, period=REF_PERIOD, step=STEP):
+    """Supply current of the blocks and the logic on a time grid, repeated each cycle from that far ahead of
     first_edge for cycles periods and held at its mean elsewhere."""
     phase = np.asarray(phase, dtype=float)
     current = np.asarray(current, dtype=float)
     if phase.size < 10 or phase.shape != current.shape or not np.all(np.isfinite(current)):
         raise MeasureError("the blocks' period is empty or not finite")
-    wave = current + logic_current(phase - lead, vdd)
+    wave = current + logic_current(phase - advance, vdd)
     mean = float(np.mean(wave))
     time = np.arange(0.0, stop + step / 2, step)
-    begin = first_edge - lead
+    begin = first_edge - advance
     active = (time >= begin) & (time < begin + cycles * period)
     repeated = np.interp((time - begin) % period, phase, wave, period=period)
     return time, np.where(active, repeated, mean), mean
@@ -265,7 +265,7 @@ def run_bench(workdir, header, netlist):
     # two surveys, the code changing from the jump to the chosen band, then held
     jump = SURVEY_LENGTH + SECOND_LENGTH
     first_edge = jump - CLOCK_TO_CODE
-    changing_start = first_edge - LEAD + SETTLE_CYCLES * REF_PERIOD
+    changing_start = first_edge - ADVANCE + SETTLE_CYCLES * REF_PERIOD
     hold_at = jump + (SETTLE_CYCLES + RECORD_CYCLES) * REF_PERIOD
     held_start = hold_at + HELD_SETTLE_CYCLES * REF_PERIOD
     length = RECORD_CYCLES * REF_PERIOD

@@ -167,11 +167,11 @@ def test_alignment_reads_the_feedback_edge_either_side(offset):
     assert found == pytest.approx(offset % spur.REF_PERIOD, abs=1e-12)
 
 
-def test_blocks_period_starts_lead_before_the_edge():
+def test_blocks_period_starts_ahead_of_the_edge():
     phase, current = spur.blocks_period(blocks(), VDD)
     assert phase.size == round(spur.REF_PERIOD / spur.STEP) and phase[-1] < spur.REF_PERIOD
     peak = phase[np.argmax(current)]
-    assert peak - spur.LEAD == pytest.approx(0.2e-9, abs=0.06e-9)
+    assert peak - spur.ADVANCE == pytest.approx(0.2e-9, abs=0.06e-9)
     assert np.mean(current) == pytest.approx(1e-4 + 1e-3 * 0.1e-9 / spur.REF_PERIOD, rel=0.1)
 
 
@@ -222,7 +222,7 @@ def test_replay_repeats_only_while_the_code_changes():
     phase = np.arange(round(spur.REF_PERIOD / spur.STEP)) * spur.STEP
     current = np.where(phase < 2e-9, 2e-3, 0.0)
     time, wave, mean = spur.replay(phase, current, 20e-9, 3, 80e-9, VDD)
-    expected = np.mean(current + spur.logic_current(phase - spur.LEAD, VDD))
+    expected = np.mean(current + spur.logic_current(phase - spur.ADVANCE, VDD))
     assert mean == pytest.approx(expected, rel=1e-9)
     quiet = (time < 19e-9 - spur.STEP) | (time > 49e-9 + spur.STEP)
     assert np.allclose(wave[quiet], mean)
