@@ -63,6 +63,9 @@ Trapezoidal integration lowers the DCO
 Slow pull-in from a 2.4 MHz preset error
    With the TDC saturated the proportional path reaches only about 12 codes (1.4 MHz) and the integral adds 0.15 code a cycle, so a 2.4 MHz preset error had not locked after 150 cycles. The preset must be within about 150 kHz for the default gains to lock in 120 cycles.
 
+Fitted lock window too narrow for the recheck at the window's edges
+   The model's ILFD took one code's lock window from seven input steps of 36 MHz around that code's free-running frequency and scaled every other code from it. On the three-coil ILFD the model's cold start then ended in cal_error at slow (``signoff sim signoff/fourclk.toml model --corner slow``, schematic fit): code 1 was fitted from 2.950 to 3.130 GHz and the scaled code 2 from 2.866 to 3.041 GHz, so no code held both 2.94 and 3.06 GHz, while the ilfd bench calibrated on code 2 from 2.880 GHz or less to 3.075 GHz. The fit now steps the input 13 times by 20 MHz centred on 3.0 GHz, so that two steps fall on the window's edges. With two codes fitted by free-running frequency alone, one either side of 1 GHz, tt still ended in cal_error (codes 2 and 3 fitted from 3.01 and 2.95 GHz up), because injection pulls each window's centre well above the free-running frequency and the code that holds the window at tt is code 4. The second fitted code is now the one whose centre the first fit puts nearest 1 GHz. The cold start then locked at 79.0, 79.3 and 79.3 us at tt, slow and fast (model bench, commit 184361a), with the fitted windows of codes 3 and 4 at tt from 2.95 and 2.87 GHz to the sweep's end at 3.13 GHz.
+
 DCO
 ---
 
