@@ -394,9 +394,9 @@ class Transient:
         held = self.segments + [Segment(self.segments[-1].coarse, self.segments[-1].fine, 1e-6, measured=False)]
         load_codes(self.session, held, self.vdd)
         if self.started:
-            self.session.run("delete all", f"stop when time > {until:g}", "resume")
+            self.session.run("delete all", f"stop when time > {until:.12g}", "resume")
         else:
-            self.session.run(f"stop when time > {until:g}", f"tran {STEP:g} {until + 1e-6:g} 0 {STEP:g}")
+            self.session.run(f"stop when time > {until:.12g}", f"tran {STEP:g} {until + 1e-6:g} 0 {STEP:g}")
             self.started = True
         self.data = save_waves(self.session, self.workdir / "dco.dat", until)
         self.now = float(self.data["time"][-1])

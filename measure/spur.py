@@ -292,14 +292,14 @@ def run_bench(workdir, header, netlist):
         # two bands measured, then the band nearest 3.0 GHz
         survey = [dco.Segment(SURVEY_CODE, FINE_MEAN, SURVEY_LENGTH, settle=SURVEY_SETTLE, measured=False)]
         dco.load_codes(session, survey + [dco.Segment(SURVEY_CODE, FINE_MEAN, 1e-9, measured=False)], vdd)
-        session.run(f"stop when time > {SURVEY_LENGTH:g}", f"tran {STEP:g} {total + 1e-9:g} 0 {STEP:g}")
+        session.run(f"stop when time > {SURVEY_LENGTH:.12g}", f"tran {STEP:g} {total + 1e-9:g} 0 {STEP:g}")
         data = save(session, workdir / "survey.dat", SURVEY_LENGTH)
         survey_hz = carrier_hz(data["time"], data["vd"], SURVEY_SETTLE, SURVEY_LENGTH - 0.5e-9)
         first_band = predict_band(survey_hz)
 
         survey.append(dco.Segment(first_band, FINE_MEAN, SECOND_LENGTH, settle=SECOND_SETTLE, measured=False))
         dco.load_codes(session, survey + [dco.Segment(first_band, FINE_MEAN, 1e-9, measured=False)], vdd)
-        session.run("delete all", f"stop when time > {jump:g}", "resume")
+        session.run("delete all", f"stop when time > {jump:.12g}", "resume")
         data = save(session, workdir / "second.dat", jump)
         second_hz = carrier_hz(data["time"], data["vd"], SURVEY_LENGTH + SECOND_SETTLE, jump - 0.5e-9)
         band = refine_band(survey_hz, second_hz, first_band)
@@ -307,7 +307,7 @@ def run_bench(workdir, header, netlist):
         changing = dither(band, SETTLE_CYCLES + RECORD_CYCLES)
         held = [dco.Segment(band, FINE_MEAN, total + 1e-9 - hold_at, settle=0.0, measured=False)]
         dco.load_codes(session, survey + changing + held, vdd)
-        session.run("delete all", f"stop when time > {total:g}", "resume")
+        session.run("delete all", f"stop when time > {total:.12g}", "resume")
         data = save(session, workdir / "record.dat", total)
     finally:
         session.close()

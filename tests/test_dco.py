@@ -272,3 +272,34 @@ def test_failing_simulation_is_an_error(tmp_path):
     with pytest.raises(MeasureError):
         session = Pipe(CASES / "dco_bad_deck.spice", tmp_path / "log")
         session.run("op")
+
+
+class RecordingSession:
+    """Stands in for ngspice: keeps the commands and writes a record that ends where the stop command says."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands.extend(commands)
+        for command in commands:
+            if command.startswith("stop when time > "):
+                self.stop = float(command.split(">")[1])
+            if command.startswith("wrdata "):
+                path = command.split()[1]
+                stop = self.stop * (1 + 1e-12)
+                lines = ["time vd bp tap idco"] + [f"{time:.15e} 0 0 0 0" for time in (0.0, 0.5 * stop, stop)]
+                with open(path, "w") as handle:
+                    handle.write("\n".join(lines) + "\n")
+        return ""
+
+
+def test_pause_is_asked_at_the_full_time(tmp_path):
+    until = 1.0442712e-07
+    session = RecordingSession(tmp_path)
+    run = dco.Transient(session, tmp_path, 1.8)
+    run.segments = [dco.Segment(64, 32, 5e-9, measured=False)]
+    run.advance(until)
+    assert run.now >= until
+    assert any(command == f"stop when time > {until:.12g}" for command in session.commands)
