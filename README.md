@@ -14,46 +14,50 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, started 12:47 UTC on 2026-12-21, commit 0aaacbb; a first clean-clone run of the same commit from 11:31 UTC, beside three step-bench runs, gave the same figures). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Everything that is not met stands in signoff/pending, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, commit 711091d, started 19:04 UTC on 2026-12-21). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except agree_frequency, which signoff run does not judge yet, and the flow rows, whose flow is not built. Both stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | dco_low, lowest DCO frequency | at most 2.94 GHz | 2.731 | 2.556 | 2.930 | dco bench, schematic | met |
 | dco_high, highest DCO frequency | at least 3.06 GHz | 3.246 | 3.083 | 3.444 | dco bench, schematic | met |
-| dco_overlap, smallest band overlap | at least 20 % | 45.2 | 37.1 | 55.7 | dco bench, schematic | met |
-| dco_fine_step, largest fine step | at most 150 kHz | 134.6 | 134.0 | 134.2 | dco bench, schematic | met |
+| dco_overlap, smallest band overlap | at least 20 % | 44.8 | 36.4 | 56.0 | dco bench, schematic | met |
+| dco_fine_step, largest fine step | at most 150 kHz | 134.7 | 133.9 | 134.2 | dco bench, schematic | met |
 | tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, schematic | met |
-| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.940 (code 3) | 3.000 (code 1) | 2.925 (code 5) | ilfd bench, schematic | pending (slow; no layout yet) |
-| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.060 | 3.030 | 3.120 or more | ilfd bench, schematic | pending (slow; no layout yet) |
-| duty, output duty cycle | 48 to 52 % | 50.41 | 50.01 | 50.19 | duty bench, schematic | met |
-| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.59 to 51.76 (30 samples) | | duty bench, schematic | met |
+| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.880 or less ¹ (code 4) | 2.880 or less ¹ (code 2) | 2.880 or less ¹ (code 6) | ilfd bench on the calibrated code, schematic | met (no layout yet) |
+| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.120 or more ¹ | 3.075 | 3.120 or more ¹ | ilfd bench on the calibrated code, schematic | met (no layout yet) |
+| duty, output duty cycle | 48 to 52 % | 50.35 | 49.96 | 50.15 | duty bench, schematic | met |
+| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.90 to 51.22 (30 samples) | | duty bench, schematic | met |
 | tdc_step, largest vernier step | at most 15 ps | 8.54 | 9.61 | 6.61 | tdc bench, schematic | met |
 | tdc_steps, monotonic steps | at least 16 | 16 | 16 | 16 | tdc bench, schematic | met |
 | tdc_sign, wrong saturated signs | 0 | 0 | 0 | 0 | tdc bench, schematic | met |
-| spur, reference spur at the output | at most -40 dBc | -95.6 | -107.2 | -120.2 | spur bench, schematic | met (stretch -45 dBc met) |
+| spur, reference spur at the output | at most -40 dBc | -61.2 | -54.2 | -67.5 | spur bench, schematic | met (stretch -45 dBc met) |
 | loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles (schematic) | met |
 | loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
-| power, analog blocks in the locked loop | at most 45 mW | 19.3 | 16.5 | 21.5 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
-| agree_phase, model against transistors | at most 20 % | 12.37 | 17.10 | 4.90 | loop bench, model and schematic | met |
+| power, analog blocks in the locked loop | at most 45 mW | 17.4 | 14.7 | 20.1 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
+| agree_phase, model against transistors | at most 20 % | 16.02 | 16.84 | 7.11 | loop bench, model and schematic | met |
 | agree_frequency | at most 20 % | 3.53 ² | 6.42 ² | 14.73 ² | step bench outside the configuration, model and schematic | pending (not judged by signoff run) |
-| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.25 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
-| lock_time, cold start to lock | at most 100 us | 83.8 | no lock (140, cal_error) | 73.3 | model bench, model | pending (slow) |
+| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
+| lock_time, cold start to lock | at most 100 us | 79.0 | 79.3 | 79.3 | model bench, model | met |
 | monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
 | monitor_quiet, flags in lock | 0 | 0 | 0 | 0 | model bench, model | met |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 48, 0 | | | logic bench (no corners) | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 53, 0 | | | logic bench (no corners) | met |
 | flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
 
-² `signoff sim signoff/step.toml step` (what `make step` runs) on commit 0aaacbb at tt, slow and fast, run beside the clean-clone CI: 3.53, 6.42 and 14.73 % (model and schematic), outside the sign-off configuration because the bench takes 38 to 45 CPU minutes a corner there (2436, 2281 and 2688 s). The model with its integral path removed reads 65.97, 68.57 and 56.77 % in the same runs.
+¹ The ilfd bench searches each edge from 3.0 GHz up to 4 % out (2.880 and 3.120 GHz) and reports a bound where the divider still locks there.
 
-The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.81 and 7.37 ps, over 2.0 ps at tt and fast.
+² `signoff sim signoff/step.toml step` (what `make step` runs) on commit 0aaacbb, with the one-coil ILFD and the former calibration, at tt, slow and fast: 3.53, 6.42 and 14.73 % (model and schematic), outside the sign-off configuration because the bench took 38 to 45 CPU minutes a corner (2436, 2281 and 2688 s). The model with its integral path removed read 65.97, 68.57 and 56.77 %. Not rerun on this tree.
 
-Other figures of the same run: the ILFD draws 6.26 mW and the DCO buffer 3.39 mW at tt, and the ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The duty bench's DCO sits on band 53 at tt, 13 at slow and 99 at fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 1 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10, the mean feedback period was within 0.04 % of thirty DCO periods, and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 79 at tt (final error 9.1 ps), 81 at slow (13.0 ps) and 76 at fast (6.9 ps) from a 60 ps start. The model's TDC takes its step from a rising sweep of 8 ps slides and its offset from the sign tap's threshold in a falling sweep of 2 ps slides (step 6.26, 8.00 and 5.17 ps, offset +0.10, -2.45 and +0.52 ps at tt, slow and fast), which brought agree_phase from 20.47, 18.27 and 12.39 % in the former run to 12.37, 17.10 and 4.90 %.
+The spur bench's floor, from the record with the fine code held, is -120.3, -124.4 and -94.3 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 50 MHz line reads -71.0 to -71.4 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.1 dBc (worst of the three corners).
 
-The whole transistor loop of `make sim` at tt (`python3 -m measure.loop --whole` on the loop bench's tt header and this netlist, 120 cycles from a 60 ps error, schematic) raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64 and 50 feedback edges in the last 50 cycles, drawing 19.4 mW. Under the acquisition gains (Kp 4, Ki 1/4) the fine code reached 63 for one cycle and the error overshot to -17 ps before it settled. The run took 7000 CPU seconds (doc/plots/lock_transient.png).
+The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.80 and 7.36 ps, over 2.0 ps at tt and fast.
 
-The ILFD with its amplifier input cut in a copy of the netlist locks from 2.9175 to 3.060 GHz at tt on code 3, against 2.940 to 3.060 GHz with the amplifier working, so the self-injection as built narrows the range (Design failures, ILFD feedback amplifier and range). The crossings (`make crossings`, each block's bench once outside CI, schematic) gave a bias current 0.77 to 1.23 times typical and no miscount of the tap, chain and reference buffer. The dco bench met every row at all four crossings (overlap at least 30.1 % at slow-cold, fine step at most 139.8 kHz with passives high), and so did the tdc bench (largest step 9.80 ps at slow-cold). The ILFD misses at slow-cold (no code divides 3.0 GHz), at fast-hot (2.970 to 3.030 GHz on code 5, make crossings on commit 61d63d5, this netlist before the decks moved to the KLU solver) and with passives high (from 2.970 GHz, on the former ilfd bench), so the duty bench gives no figure at slow-cold and fast-hot. With passives high and low it reads 50.42 and 50.38 %, and the output buffer's own bench reads 49.79 to 50.34 % at the four crossings.
+Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.49, 2.88 and 6.94 mW, and the DCO buffer 3.41, 2.87 and 3.89 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 6 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 77 at tt (final error 9.2 ps), 70 at slow (13.3 ps) and 76 at fast (6.2 ps) from a 60 ps start.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 4.2, 3.5, 4.5; ilfd 4.5, 5.8, 8.0; tdc 4.6, 4.5, 5.8; duty 1.6, 1.3, 1.6 and 39.3 for the 30 slow samples (at most 1.55 each); spur 2.2, 2.0, 2.3; model 11.3, 12.1, 11.8 (dividers' fit 2.9 to 3.1, model runs 2.6 to 3.9, noise budget 3.0 to 3.5); loop 30.2, 28.5, 31.6 (model fit 5.3 to 5.7, ten transistor cycles 16.8 to 19.7, settling run 6.2 to 6.8); logic 1.3. The faults rerun the tdc, model and logic benches at their rows' corners (1303 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 274 CPU minutes (user and system) and 67.5 minutes of wall time on 8 cores, against the budget of 300 CPU minutes. The loop bench exceeds the 30 minutes that a bench may take at tt and fast (loop_bench_time), and the model bench its 10 minutes a corner (model_bench_time), both in signoff/pending.
+The whole transistor loop of `make sim` at tt ran on the one-coil ILFD of commit 0aaacbb (`python3 -m measure.loop --whole`, 120 cycles from a 60 ps error, schematic). It raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64, drawing 19.4 mW, in 7000 CPU seconds (doc/plots/lock_transient.png). It has not been rerun on the three-coil ILFD.
+
+The crossings (`python3 -m measure.crossings --bench ilfd --bench duty`, what `make crossings` runs for those two benches, commit 184361a, schematic) meet both ILFD rows and the duty row at all four crossings on the calibrated code. Slow-cold divides on code 2 from 2.910 to 3.060 GHz, with no margin at 3.06 GHz and 150 MHz wide, fast-hot on code 5 from 2.925 GHz, and tt with passives high and low on codes 2 and 6 from 2.895 GHz, all three up to 3.120 GHz or more. Duty reads 50.25, 49.76, 50.31 and 50.32 %. The dco, tdc, bias, tap, chain, reference buffer and output buffer benches met their rows at all four crossings in the former make crossings run (commit 61d63d5, one-coil ILFD as the DCO buffer's load), and have not been rerun.
+
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 2.3, 2.0, 2.6; ilfd 4.5, 4.4, 4.6; tdc 2.1, 1.9, 2.7; duty 0.7, 0.7, 0.8 and 22.2 for the 30 slow samples (at most 0.9 each); spur 8.1, 7.4, 8.2; model 6.1, 6.1, 6.4 (ILFD fit 1.1 to 1.3, dividers' fit 1.5 to 1.6, noise budget 1.6 to 1.8); loop 18.5, 16.4, 19.8 (model fit 3.1 to 3.9, ten transistor cycles 10.3 to 11.8, settling run 2.9 to 4.1); logic 1.0. The faults rerun the tdc, model and logic benches at their rows' corners (734 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 177 CPU minutes (user and system) and 40.6 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes.
 
 ## ILFD
 
@@ -69,7 +73,7 @@ The ilfd bench chooses its tank code by the calibration's rule (every code judge
 | amplifier input cut (`make ilfd-cut`) | code 4, 2.880 or less to 3.120 or more | code 2, 2.880 or less to 3.075 | code 5, 2.910 to 3.120 or more |
 | divider power | 4.49 mW | 2.88 mW | 6.94 mW |
 
-Frequencies are of the input in GHz, and 2.880 and 3.120 GHz are the search's 4 % bounds. The slow figures of this table come from the bench's former code choice (the middle of the longest run), which also took code 2. The clean-clone run on the calibration's rule is in the results above.
+Frequencies are of the input in GHz, and 2.880 and 3.120 GHz are the search's 4 % bounds. The slow figures of this table come from the bench's former code choice (the middle of the longest run), which also took code 2. The clean-clone run on the calibration's rule (results above) read the same codes and edges with the amplifier working.
 
 ## Logic
 
