@@ -99,6 +99,9 @@ ILFD pulled the shared bias
 Tap runt pulse at fast
    One tap period was counted as 31 right after every coarse bit switched at once, because the swing dips and the buffer gives a runt pulse. The dco bench now measures the bottom end first from the operating point and then the top end, where the tap divides cleanly from the first edge (see Bands read low after units switch off).
 
+Pause landed short of the checked time
+   In the first clean-clone run on the three-coil ILFD the dco bench failed at slow with "run ended at 1.04427e-07 s, before 1.04427e-07 s". Each pause of the segmented transient was passed to ngspice's stop command with six significant digits, so it could fall up to half a digit before the time that the record is then checked against, and the new load's time steps put the last point there. The pause is now given to twelve digits in the dco and spur benches (tests/test_dco.py holds the case), and the dco bench then met every row at slow (commit 711091d).
+
 Bias, dividers and buffers
 --------------------------
 
