@@ -760,8 +760,6 @@ module fourclk_tb;
     // two codes pass at 3.0 GHz, and only the upper middle of the run holds
     // the chain over the recheck
     task automatic test_even_run();
-        int lock_cycle;
-        int edges;
         begin_case("even_run");
         set_corner("tt");
         for (int code = 0; code < 8; code++) begin
@@ -771,15 +769,7 @@ module fourclk_tb;
         ilfd_free_hz[3]  = 1.012e9;
         ilfd_free_hz[4]  = 0.999e9;
         ilfd_range_hz[4] = 25.0e6;
-        phase_start = 0.0;
-        reset_logic(1'b0, 64, 32, 4);
-        wait_state(STATE_RESTART, 10000, edges);
-        $display("  even run: passing %b, tank %0d, cal_error %0d", dut.pass_map, ilfd_code, cal_error);
-        check(dut.pass_map == 8'b0001_1000, $sformatf("codes 3 and 4 pass, map %b", dut.pass_map));
-        check(ilfd_code == 3'd4 && !cal_error, "the upper middle code is kept after the lower fails its recheck");
-        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
-        check(locked, "locks on the upper middle code");
-        end_case();
+        run_to_code(4, 8'b0001_1000);
     endtask
 
     // tank codes for the window cases: every code far off the target unless set
@@ -808,27 +798,27 @@ module fourclk_tb;
         end_case();
     endtask
 
+    // code 4 holds the window, and a lower code passes at 3.0 GHz alone
+    task automatic lower_code_misses(input string name, input int lower, input real lower_hz, input real lower_range,
+                                     input bit [7:0] map);
+        begin_case(name);
+        far_tanks();
+        ilfd_free_hz[lower]  = lower_hz;
+        ilfd_range_hz[lower] = lower_range;
+        ilfd_free_hz[4]      = 1.0e9;
+        ilfd_range_hz[4]     = 30.0e6;
+        run_to_code(4, map);
+    endtask
+
     // codes 3 and 4 pass at 3.0 GHz and would both hold 1.5 % either side,
     // but code 3 divides only from 2.95 GHz
     task automatic test_lower_misses_window();
-        begin_case("two_codes_upper_holds");
-        far_tanks();
-        ilfd_free_hz[3]  = 3.01e9 / 3.0;
-        ilfd_range_hz[3] = 20.0e6;
-        ilfd_free_hz[4]  = 1.0e9;
-        ilfd_range_hz[4] = 30.0e6;
-        run_to_code(4, 8'b0001_1000);
+        lower_code_misses("two_codes_upper_holds", 3, 3.01e9 / 3.0, 20.0e6, 8'b0001_1000);
     endtask
 
     // codes 2 and 4 pass with 3 failing between them, and only 4 holds the window
     task automatic test_split_runs();
-        begin_case("split_runs");
-        far_tanks();
-        ilfd_free_hz[2]  = 3.006e9 / 3.0;
-        ilfd_range_hz[2] = 14.0e6;
-        ilfd_free_hz[4]  = 1.0e9;
-        ilfd_range_hz[4] = 30.0e6;
-        run_to_code(4, 8'b0001_0100);
+        lower_code_misses("split_runs", 2, 3.006e9 / 3.0, 14.0e6, 8'b0001_0100);
     endtask
 
     // the stored codes rechecked at the window edges and kept

@@ -246,24 +246,11 @@ def test_feedback_cut(tmp_path):
     assert lines["xnp"][2] == "outn"
 
 
-def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path):
+@pytest.mark.parametrize("netlist", ["ilfd_garbled.dat", "ilfd_feedback_push_push.spice",
+                                     "ilfd_feedback_tank_gate.spice", "absent.spice"])
+def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path, netlist):
     with pytest.raises(MeasureError):
-        ilfd.cut_feedback(CASES / "ilfd_garbled.dat", tmp_path)
-
-
-def test_feedback_cut_refuses_the_push_push_amplifier(tmp_path):
-    with pytest.raises(MeasureError):
-        ilfd.cut_feedback(CASES / "ilfd_feedback_push_push.spice", tmp_path)
-
-
-def test_feedback_cut_refuses_an_amplifier_on_the_tank(tmp_path):
-    with pytest.raises(MeasureError):
-        ilfd.cut_feedback(CASES / "ilfd_feedback_tank_gate.spice", tmp_path)
-
-
-def test_feedback_cut_refuses_a_missing_netlist(tmp_path):
-    with pytest.raises(MeasureError):
-        ilfd.cut_feedback(tmp_path / "absent.spice", tmp_path)
+        ilfd.cut_feedback(CASES / netlist, tmp_path)
 
 
 def test_deck_holds_every_parameter_the_bench_sets():
