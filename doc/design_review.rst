@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The transistor loop cannot finish in its 30 minutes.
      - fails five rows by time-out
      - The specification's pair of runs: a settling run on the fitted model and ten transistor cycles from lock. The preset codes come from the model fitted at the corner, and the reference after the alignment pause runs at a thirtieth of the DCO frequency measured in the same run, so no trim runs of the whole loop are needed.
-     - Loop bench in the clean-clone run of commit 711091d (README): 18.5 CPU minutes at tt, 16.4 at slow and 19.8 at fast (model fit 3.1 to 3.9, ten transistor cycles 10.3 to 11.8, settling run 2.9 to 4.1), within the 30 minutes a bench may take and the architecture's 20. The former run on the one-coil ILFD took 30.2, 28.5 and 31.6 minutes. The transistor decks run on the KLU solver and the whole-loop deck with trtol 7. The runs end 2 ns after the last compared edge and the settling run 16 cycles after its lock flag. The step bench took 38 to 45 CPU minutes a corner beside a CI run on commit 0aaacbb, so it runs outside the configuration (make step).
+     - Loop bench in the clean-clone run of commit 28d7602 (README): 16.2 CPU minutes at tt, 15.6 at slow and 16.9 at fast (model fit 3.5 to 3.8, ten transistor cycles 9.8 to 11.3, settling run 1.9 to 2.4), within the 30 minutes a bench may take and the architecture's 20. The former run on the one-coil ILFD took 30.2, 28.5 and 31.6 minutes. The transistor decks run on the KLU solver and the whole-loop deck with trtol 7. The runs end 2 ns after the last compared edge and the settling run 16 cycles after its lock flag. The step bench took 38 to 45 CPU minutes a corner beside a CI run on commit 0aaacbb, so it runs outside the configuration (make step).
    * - R8
      - The 2 GHz feedback amplifier does not follow the ILFD code, which costs range at slow and fast.
      - costs ILFD range
@@ -71,7 +71,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
      - Budget of 300 CPU-minutes with faults and both configurations, faults aimed at short benches.
-     - The clean-clone run of commit 711091d (README) took 177 CPU minutes and 40.6 minutes of wall time on 8 cores, faults included, against the 400 and 80 of R25. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, 1.9 to 2.7 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, 6.1 to 6.4 minutes a corner, within its 10). The dco bench measures only the bands that its rows judge (2.0 to 2.6 minutes a corner). The step bench runs outside the configuration (make step).
+     - The clean-clone run of commit 28d7602 (README) took 175 CPU minutes and 40.9 minutes of wall time on 8 cores, faults included, against the 400 and 80 of R25. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, 2.3 to 2.7 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, 5.1 to 6.6 minutes a corner, within its 10). The dco bench measures only the bands that its rows judge (1.9 to 2.3 minutes a corner). The step bench runs outside the configuration (make step).
    * - R13
      - In the model an ILFD slip never reaches the chain.
      - fails logic_cases, hides cal_error

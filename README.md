@@ -14,7 +14,7 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, commit 711091d, started 19:04 UTC on 2026-12-21). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except agree_frequency, which signoff run does not judge yet, and the flow rows, whose flow is not built. Both stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, commit 28d7602, started 19:52 UTC on 2026-12-21; a run of commit 711091d at 19:04 UTC, before the logic bench's window cases were folded into one task, gave the same figures). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except agree_frequency, which signoff run does not judge yet, and the flow rows, whose flow is not built. Both stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The whole transistor loop of `make sim` at tt ran on the one-coil ILFD of commit
 
 The crossings (`python3 -m measure.crossings --bench ilfd --bench duty`, what `make crossings` runs for those two benches, commit 184361a, schematic) meet both ILFD rows and the duty row at all four crossings on the calibrated code. Slow-cold divides on code 2 from 2.910 to 3.060 GHz, with no margin at 3.06 GHz and 150 MHz wide, fast-hot on code 5 from 2.925 GHz, and tt with passives high and low on codes 2 and 6 from 2.895 GHz, all three up to 3.120 GHz or more. Duty reads 50.25, 49.76, 50.31 and 50.32 %. The dco, tdc, bias, tap, chain, reference buffer and output buffer benches met their rows at all four crossings in the former make crossings run (commit 61d63d5, one-coil ILFD as the DCO buffer's load), and have not been rerun.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 2.3, 2.0, 2.6; ilfd 4.5, 4.4, 4.6; tdc 2.1, 1.9, 2.7; duty 0.7, 0.7, 0.8 and 22.2 for the 30 slow samples (at most 0.9 each); spur 8.1, 7.4, 8.2; model 6.1, 6.1, 6.4 (ILFD fit 1.1 to 1.3, dividers' fit 1.5 to 1.6, noise budget 1.6 to 1.8); loop 18.5, 16.4, 19.8 (model fit 3.1 to 3.9, ten transistor cycles 10.3 to 11.8, settling run 2.9 to 4.1); logic 1.0. The faults rerun the tdc, model and logic benches at their rows' corners (734 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 177 CPU minutes (user and system) and 40.6 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes.
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 2.0, 1.9, 2.3; ilfd 4.0, 3.8, 4.1; tdc 2.4, 2.3, 2.7; duty 0.7, 0.5, 0.6 and 22.0 for the 30 slow samples (at most 0.9 each); spur 8.2, 7.6, 8.5; model 6.6, 6.6, 5.1 (ILFD fit 1.0 to 1.5); loop 16.2, 15.6, 16.9 (model fit 3.5 to 3.8, ten transistor cycles 9.8 to 11.3, settling run 1.9 to 2.4); logic 1.0. The faults rerun the tdc, model and logic benches at their rows' corners (918 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 175 CPU minutes (user and system) and 40.9 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes.
 
 ## ILFD
 
