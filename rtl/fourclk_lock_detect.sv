@@ -12,6 +12,7 @@ module fourclk_lock_detect #(
     input  logic              monitor_flag,
     output logic              locked,
     output logic              loss,
+    output logic              hop_in_lock,
     output logic              relock
 );
 
@@ -21,6 +22,8 @@ module fourclk_lock_detect #(
     logic        settled;
     logic        saturation_loss;
     logic        timed_out;
+    logic        recovering;
+    logic        held;
 
     // within 1.5 steps
     assign settled = (error_half >= -6'sd3) && (error_half <= 6'sd3);
@@ -31,21 +34,29 @@ module fourclk_lock_detect #(
     // because a band left far off makes the wrapped TDC sign average out.
     assign timed_out = unlocked_count == 13'(ACQUIRE_LIMIT - 1);
 
+    // A band hop in lock drops the flag until the error settles again, but the
+    // loss terms stay armed over that time, so that a real loss right after a
+    // hop is still reported.
+    assign held = locked || recovering;
+
     // loss terms, masked in hold and self-test
-    assign relock = tracking && !mask
-                    && ((locked && (saturation_loss || monitor_flag)) || (!locked && timed_out));
-    assign loss   = (relock && locked) || (tracking && locked && !mask && hop);
+    assign relock      = tracking && !mask
+                         && ((held && (saturation_loss || monitor_flag)) || (!locked && timed_out));
+    assign loss        = relock && held;
+    assign hop_in_lock = tracking && !mask && held && hop;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             settled_count   <= '0;
             saturated_count <= '0;
             locked          <= 1'b0;
+            recovering      <= 1'b0;
             unlocked_count  <= '0;
         end else if (load) begin
             settled_count   <= '0;
             saturated_count <= '0;
             locked          <= 1'b0;
+            recovering      <= 1'b0;
             unlocked_count  <= '0;
         end else if (tracking) begin
             if (locked || mask || timed_out)
@@ -56,11 +67,13 @@ module fourclk_lock_detect #(
             if (hop || loss) begin
                 settled_count <= '0;
                 locked        <= 1'b0;
+                recovering    <= hop_in_lock && !loss;
             end else if (!settled)
                 settled_count <= '0;
-            else if (settled_count == 6'd63)
-                locked <= 1'b1;
-            else
+            else if (settled_count == 6'd63) begin
+                locked     <= 1'b1;
+                recovering <= 1'b0;
+            end else
                 settled_count <= settled_count + 6'd1;
 
             if (!saturated || mask || saturation_loss)

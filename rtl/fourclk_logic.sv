@@ -72,6 +72,7 @@ module fourclk_logic (
     logic        hop_down;
     logic        relock;
     logic        loss;
+    logic        hop_in_lock;
     logic        monitor_state;
     logic        flag_window;
 
@@ -136,6 +137,7 @@ module fourclk_logic (
         .freq_event     (flag_window && !self_test_active && monitor_freq),
         .ratio_event    (flag_window && !self_test_active && monitor_ratio),
         .self_test_event(flag_window && self_test_active && (monitor_freq || monitor_ratio)),
+        .hop_event      (hop_in_lock),
         .cal_error      (cal_error),
         .state          (state),
         .coarse         (coarse),
@@ -274,6 +276,7 @@ module fourclk_logic (
         .monitor_flag(window_done && (monitor_freq || monitor_ratio)),
         .locked      (locked),
         .loss        (loss),
+        .hop_in_lock (hop_in_lock),
         .relock      (relock)
     );
 

@@ -14,6 +14,7 @@
 // |      |             | 3     | monitor_ratio  | r w1c  | 0     |
 // |      |             | 4     | cal_error      | r      | 0     |
 // |      |             | 5     | self_test_flag | r w1c  | 0     |
+// |      |             | 6     | hop_in_lock    | r w1c  | 0     |
 // |      |             | 11:8  | state          | r      | 0     |
 // | 2    | manual      | 6:0   | manual_coarse  | rw     | 64    |
 // |      |             | 10:8  | manual_ilfd    | rw     | 4     |
@@ -68,6 +69,7 @@ module fourclk_registers (
     input  logic        freq_event,
     input  logic        ratio_event,
     input  logic        self_test_event,
+    input  logic        hop_event,
     input  logic        cal_error,
     input  logic [3:0]  state,
     input  logic [6:0]  coarse,
@@ -85,6 +87,7 @@ module fourclk_registers (
     logic monitor_freq;
     logic monitor_ratio;
     logic self_test_flag;
+    logic hop_in_lock;
     logic write_control;
     logic write_status;
 
@@ -144,18 +147,20 @@ module fourclk_registers (
             monitor_freq   <= 1'b0;
             monitor_ratio  <= 1'b0;
             self_test_flag <= 1'b0;
+            hop_in_lock    <= 1'b0;
         end else begin
             loss_of_lock   <= loss_event      || (loss_of_lock   && !(write_status && reg_wdata[1]));
             monitor_freq   <= freq_event      || (monitor_freq   && !(write_status && reg_wdata[2]));
             monitor_ratio  <= ratio_event     || (monitor_ratio  && !(write_status && reg_wdata[3]));
             self_test_flag <= self_test_event || (self_test_flag && !(write_status && reg_wdata[5]));
+            hop_in_lock    <= hop_event       || (hop_in_lock    && !(write_status && reg_wdata[6]));
         end
 
     // read
     always_comb
         case (reg_addr)
             4'd0:    reg_rdata = {10'd0, trust_warm, self_test, 1'b0, manual, hold, 1'b0};
-            4'd1:    reg_rdata = {4'd0, state, 2'd0, self_test_flag, cal_error,
+            4'd1:    reg_rdata = {4'd0, state, 1'b0, hop_in_lock, self_test_flag, cal_error,
                                   monitor_ratio, monitor_freq, loss_of_lock, locked};
             4'd2:    reg_rdata = {5'd0, manual_ilfd, 1'b0, manual_coarse};
             4'd3:    reg_rdata = {9'd0, manual_fine};

@@ -974,6 +974,7 @@ module fourclk_tb;
         int  hop_edge = -1;
         int  band_before;
         int  relocks = 0;
+        int  status;
         real frequency_before;
         real frequency_after;
         begin_case("rail_short_of_target");
@@ -1008,10 +1009,157 @@ module fourclk_tb;
         check(relocks == 0, "no relock through the searches");
         run_to_lock(400, lock_cycle);
         check(locked, $sformatf("locked again after the hop (%0d edges)", lock_cycle));
-        check(loss_of_lock, "the hop shows as a loss of lock in status");
-        write_register(1, 16'h0002);
-        check(!loss_of_lock, "loss of lock cleared by writing one");
+        read_register(1, status);
+        check((status & 16'h0042) == 16'h0040, $sformatf("the hop shows as hop_in_lock, not loss of lock, status %h",
+                                                         status));
+        write_register(1, 16'h0040);
+        read_register(1, status);
+        check((status & 16'h0040) == 0, "hop_in_lock cleared by writing one");
         check_lock_held(600, "after the hop");
+        end_case();
+    endtask
+
+    // 2 MHz per 10 us for 100 us in lock, the DCO falling and then rising
+    // again, so that the bands hop both ways
+    task automatic test_slow_drift();
+        int lock_cycle;
+        int coarse_code;
+        int preset;
+        int status;
+        int hops_before;
+        int last_coarse;
+        int hops_up = 0;
+        int hops_down = 0;
+        int hops_in_lock = 0;
+        int steps_wrong = 0;
+        int drops = 0;
+        int returns = 0;
+        int unlocked = 0;
+        int longest = 0;
+        int lost = 0;
+        int searched = 0;
+        bit was_locked;
+        begin_case("slow_drift_hops");
+        set_corner("tt");
+        coarse_code = band_for(DCO_TARGET);
+        preset = FINE_MIDDLE + int'((DCO_TARGET - band_hz(coarse_code)) / corner_fine_hz);
+        drift_hz = DCO_TARGET - dco_hz(coarse_code, preset);
+        phase_start = 0.0;
+        reset_logic(1'b1, coarse_code, preset, 3);
+        run_to_lock(400, lock_cycle);
+        wait_edges(200);
+        check(locked, "locked before the drift");
+        write_register(1, 16'h006e);
+        hops_before = hops;
+        last_coarse = coarse;
+        was_locked = locked;
+        for (int tick = 0; tick < 10000; tick++) begin
+            drift_hz += (tick < 5000) ? -2.0e3 : 2.0e3;
+            if ((dut.hop_up || dut.hop_down) && locked)
+                hops_in_lock++;
+            wait_edges(1);
+            if (coarse != 7'(last_coarse)) begin
+                if (coarse == 7'(last_coarse - 1))
+                    hops_up++;
+                else if (coarse == 7'(last_coarse + 1))
+                    hops_down++;
+                else
+                    steps_wrong++;
+                if ((tick < 5000) != (coarse < 7'(last_coarse)))
+                    steps_wrong++;
+                last_coarse = coarse;
+            end
+            if (was_locked && !locked)
+                drops++;
+            if (!was_locked && locked)
+                returns++;
+            was_locked = locked;
+            unlocked = locked ? 0 : unlocked + 1;
+            if (unlocked > longest)
+                longest = unlocked;
+            if (loss_of_lock)
+                lost++;
+            if (state != 4'(STATE_ACQUIRE) && state != 4'(STATE_TRACK))
+                searched++;
+        end
+        read_register(1, status);
+        $display("  slow drift: %0d hops up and %0d down, %0d in lock, %0d lock drops and %0d returns, longest %0d edges unlocked, status %h",
+                 hops_up, hops_down, hops_in_lock, drops, returns, longest, status);
+        check(hops_up > 0 && hops_down > 0, "the drift hops the band both ways");
+        check(steps_wrong == 0, "every hop moves one band toward the drift");
+        check(hops_in_lock == hops_up + hops_down, "every hop comes in lock");
+        check(hops == 8'(hops_before + hops_up + hops_down), $sformatf("hop count %0d against %0d hops seen",
+                                                                      hops - hops_before, hops_up + hops_down));
+        check(drops == hops_up + hops_down && returns == drops, "the lock flag drops at each hop and comes back");
+        check(longest <= 200, $sformatf("lock back within 200 edges of a hop, longest %0d", longest));
+        check(locked, "locked at the end of the drift");
+        check(lost == 0 && (status & 16'h0002) == 0, "no loss of lock through the drift");
+        check(searched == 0, "no relock through the searches");
+        check((status & 16'h0040) != 0, "hop_in_lock set");
+        read_register(9, status);
+        check(status[15:8] == hops, "hops register reads the hop count");
+        write_register(1, 16'h0040);
+        read_register(1, status);
+        check((status & 16'h0042) == 0, "hop_in_lock cleared by writing one");
+        end_case();
+    endtask
+
+    // A hop in lock with the error held by the bench, then a second hop on
+    // the edge that clears hop_in_lock, then saturation before the lock is back.
+    // The model is off, so the reference gains a cycle on every edge and the
+    // slip rule hops as soon as the code reaches its top rail.
+    task automatic test_hop_then_loss();
+        int settled_pattern[4] = '{1, -1, 3, -3};
+        int status;
+        int edges;
+        begin_case("hop_then_loss");
+        reset_logic(1'b1, 61, 32, 3);
+        model_on = 1'b0;
+        wait_edges(1);
+        write_register(4, (64 << 8) | 20);
+        while (restart)
+            wait_edges(1);
+        wait_edges(1);
+        for (int cycle = 0; cycle < 64 && !locked; cycle++) begin
+            set_taps(taps_for_error(settled_pattern[cycle % 4]));
+            wait_edges(1);
+        end
+        check(locked, "locked on the settled pattern");
+        set_taps(taps_for_error(3));
+        edges = 0;
+        while (hops == 8'd0 && edges < 200) begin
+            wait_edges(1);
+            edges++;
+        end
+        read_register(1, status);
+        check(hops == 8'd1 && coarse == 7'd60, $sformatf("one hop up in lock, %0d hops, band %0d", hops, coarse));
+        check(!locked, "the hop drops the lock flag");
+        check((status & 16'h0042) == 16'h0040, $sformatf("hop_in_lock without loss of lock, status %h", status));
+        for (int cycle = 0; cycle < 80 && !locked; cycle++) begin
+            set_taps(taps_for_error(settled_pattern[cycle % 4]));
+            wait_edges(1);
+        end
+        check(locked && (state == 4'(STATE_ACQUIRE) || state == 4'(STATE_TRACK)), "lock back after the hop with no relock");
+        write_register(1, 16'h0040);
+        read_register(1, status);
+        check((status & 16'h0040) == 0, "hop_in_lock cleared by writing one");
+        set_taps(taps_for_error(3));
+        edges = 0;
+        while (!(dut.hop_up || dut.hop_down) && edges < 200) begin
+            wait_edges(1);
+            edges++;
+        end
+        write_register(1, 16'h0040);
+        read_register(1, status);
+        check(hops == 8'd2 && (status & 16'h0042) == 16'h0040, $sformatf("a hop wins over a clear on its edge, status %h",
+                                                                         status));
+        set_taps(taps_for_error(-19));
+        wait_edges(15);
+        check(!loss_of_lock && state == 4'(STATE_ACQUIRE), "15 saturated cycles after the hop keep the loop");
+        wait_edges(1);
+        read_register(1, status);
+        check(loss_of_lock && state == 4'(STATE_VERDICT),
+              $sformatf("16 saturated cycles before the lock is back give a loss of lock, status %h", status));
         end_case();
     endtask
 
@@ -1433,6 +1581,8 @@ module fourclk_tb;
         test_no_tank();
         test_free_running_tank();
         test_rail_drift();
+        test_slow_drift();
+        test_hop_then_loss();
         test_cycle_slip();
         test_hold();
         test_hold_on_rail();
