@@ -256,6 +256,12 @@ Monitor window lost at a loss of lock
 Even run of passing tank codes
    In the model at tt codes 2 and 3 passed the tank-code search, and the middle-of-run rule kept code 2, whose lock edge lay 2 MHz from the searched frequency, so the recheck 1.5 % low failed and the cold start ended in cal_error although code 3 held both rechecks. For an even run the recheck now tries the lower middle code and then the upper one before cal_error. The logic bench's case even_run keeps code 4 after code 3 fails its recheck.
 
+Band hop in lock read as a loss of lock
+   Every band hop in lock also set ``loss_of_lock``, so a DCO drifting 2 MHz per 10 us gave a sticky loss of lock at each hop, a false alarm to the register master, although the loop never went back to the searches or lost its phase. A hop in lock now sets ``hop_in_lock`` (status bit 6) and drops the lock flag as before. On the former rule the logic bench's cases slow_drift_hops, hop_then_loss and rail_short_of_target failed 3, 4 and 1 checks.
+
+Loss hidden behind a hop
+   With the hop taken out of the loss terms, 16 saturated cycles or a monitor flag right after a hop would have gone unreported, because those terms were gated by the lock flag that the hop had just dropped, and the loop would have acquired on until the 4096-cycle limit. The terms now stay armed from a hop in lock until the lock flag is back. The case hop_then_loss saturates the TDC after a hop and fails on the rule gated by the lock flag alone.
+
 Phase-domain model
 ------------------
 

@@ -94,6 +94,14 @@ The band correction and fine preset that follow use `band_counts`, the tap count
 
 At slow the lower middle code of the run (code 2, divided from 2.953 GHz) fails its edge recheck and code 3 is kept, which costs two more monitor windows. A warm start that passes its recheck locks 58.1 us after reset release at tt (case warm_recheck). Both rows come from `make logic-bench` on the bench's band tables, not from the model.
 
+### Lock detection and band hops
+
+The lock flag rises after 64 consecutive filter updates with the error within 1.5 TDC steps. A loss of lock is 16 consecutive saturated TDC words or a monitor window that raises a flag while the loop is locked. It sets `loss_of_lock` and sends the sequencer to the monitor verdict (state 12).
+
+A band hop moves the band by one and the fine code by `band_units` the other way, so that the DCO frequency stays where it was, and restarts the gear shift and the monitor window. A hop in lock drops the lock flag until the error has again been within 1.5 steps for 64 updates. It is counted in `hops` and sets `hop_in_lock`, not `loss_of_lock`, because a slow drift of the DCO hops the band with the loop still in lock. A second hop before the lock flag is back sets it as well. Until the lock flag is back, 16 saturated words or a monitor flag are still a loss of lock, and so is a relock because no lock came within 4096 cycles. In hold and self-test these terms are masked and no hop is made, and with manual codes the loop is open.
+
+In the logic bench's case slow_drift_hops (tt band table, the DCO falling at 2 MHz per 10 us for 50 us and rising at the same rate for 50 us, `make logic-bench`, commit e3d8ba4, cycle model) the band hopped twice up and once down. The lock flag dropped at each hop and came back within 68 reference cycles, `hop_in_lock` was set and `loss_of_lock` stayed clear.
+
 ### Ports
 
 | port | direction | meaning |
@@ -130,11 +138,12 @@ Words are 16 bits. Bits not listed read as zero. A w1 bit acts for one cycle whe
 | 0 | self_test | 4 | rw | 0 | moves the monitor's expected counts by 8, flags to self_test_flag only |
 | 0 | trust_warm | 5 | rw | 0 | acquires on the stored codes after a warm start without their recheck, if written on the third, fourth or fifth reference edge after `rst_n` rises |
 | 1 | locked | 0 | r | 0 | lock flag |
-| 1 | loss_of_lock | 1 | w1c | 0 | a loss of lock (16 saturated cycles, a monitor flag or a band hop) |
+| 1 | loss_of_lock | 1 | w1c | 0 | a loss of lock (16 saturated cycles or a monitor flag, in lock or after a band hop in lock until the lock flag is back) |
 | 1 | monitor_freq | 2 | w1c | 0 | a monitor window with the tap count more than 3 from 480 |
 | 1 | monitor_ratio | 3 | w1c | 0 | a monitor window with the chain count more than 3 from 16/15 of the tap count |
 | 1 | cal_error | 4 | r | 0 | no tank code passed, or none passed its recheck at the window's edges |
 | 1 | self_test_flag | 5 | w1c | 0 | a monitor flag raised during self-test |
+| 1 | hop_in_lock | 6 | w1c | 0 | a band hop in lock |
 | 1 | state | 11:8 | r | 0 | sequencer state (table below) |
 | 2 | manual_coarse | 6:0 | rw | 64 | band in manual mode |
 | 2 | manual_ilfd | 10:8 | rw | 4 | tank code in manual mode |
