@@ -34,9 +34,8 @@ module fourclk_lock_detect #(
     // because a band left far off makes the wrapped TDC sign average out.
     assign timed_out = unlocked_count == 13'(ACQUIRE_LIMIT - 1);
 
-    // A band hop in lock drops the flag until the error settles again, but the
-    // loss terms stay armed over that time, so that a real loss right after a
-    // hop is still reported.
+    // The loss terms stay armed from a hop in lock until the flag is back,
+    // because the hop drops the flag and a real loss may follow it at once.
     assign held = locked || recovering;
 
     // loss terms, masked in hold and self-test
