@@ -84,6 +84,11 @@ def cycle_periods(count, held=0):
     return np.array([PERIOD] * (count - held) + [HOLD_PERIOD] * held)
 
 
+def record_stop(cycles, held=0):
+    """End of a run of the given measurement cycles after the warm-up cycle, with the tail for leakage."""
+    return START + PERIOD + float(np.sum(cycle_periods(cycles, held))) + TAIL
+
+
 def deck(header, netlist, vdd, delays, data_path, step_ceiling, held=0):
     """Commands for bench/tdc.sp: a warm-up cycle at zero skew, then one cycle per source delay.
 
@@ -96,7 +101,7 @@ def deck(header, netlist, vdd, delays, data_path, step_ceiling, held=0):
     fb_edges = [edge + delay for edge, delay in zip(ref_edges, delays)]
     ref_highs = periods / 2
     fb_highs = np.where(periods > PERIOD, FB_DUTY * periods, periods / 2)
-    stop = START + np.sum(periods) + TAIL
+    stop = record_stop(len(delays) - 1, held)
     vectors = " ".join(["v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
     return "\n".join([
         "set num_threads=1",
@@ -175,7 +180,9 @@ def sample(time, value, at):
 def read_sweep(path, vdd, cycles, held=0):
     """Per cycle: pin time difference, the tap bits read before the next edge, and whether they held from 2 ns."""
     periods = cycle_periods(cycles, held)
-    columns = read_wrdata(path, ["time", "v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS])
+    stop = record_stop(cycles, held)
+    columns = read_wrdata(path, ["time", "v(ref_clk)", "v(fb_clk)", "i(vtdc)"] + [f"v({name})" for name in OUTPUTS],
+                          span=(0.0, stop))
     time = columns["time"]
     ref_edges, fb_edges = edge_pairs(time, columns["v(ref_clk)"], columns["v(fb_clk)"], vdd / 2, cycles)
     later = np.maximum(ref_edges, fb_edges)
@@ -190,11 +197,16 @@ def read_sweep(path, vdd, cycles, held=0):
     undecided = np.sum((levels > 0.2 * vdd) & (levels < 0.8 * vdd), axis=1)
     late = np.any(bits != (early > vdd / 2), axis=1)
 
+    # leakage over the tail's last nanosecond and the mean over the short cycles, both on the run's own
+    # schedule, so that a record cut short fails instead of averaging the wrong stretch
     current = columns["i(vtdc)"]
-    quiet = time > time[-1] - QUIET
-    busy = (time >= START) & (time <= START + (cycles - held + 1) * PERIOD)
+    quiet = (time >= stop - QUIET) & (time <= stop)
+    busy_end = START + (cycles - held + 1) * PERIOD
+    busy = (time >= START) & (time <= busy_end)
     if np.count_nonzero(quiet) < 2 or np.count_nonzero(busy) < 2:
         raise MeasureError("too few points to average the supply current")
+    if time[quiet][0] - (stop - QUIET) > QUIET / 4 or time[busy][-1] < busy_end - PERIOD / 4:
+        raise MeasureError("the record leaves part of a current window empty")
     leakage = float(np.mean(current[quiet]))
     average = float(np.trapezoid(current[busy], time[busy]) / (time[busy][-1] - time[busy][0]))
     return {

@@ -3,15 +3,17 @@ import math
 
 import numpy as np
 
+from measure.checks import MeasureError
 
-class MeasureError(RuntimeError):
-    pass
+# stop times reach ngspice rounded to six or seven digits, so a whole record can end that much short
+SPAN_TOLERANCE = 1e-5
 
 
-def read_wrdata(path, names=None):
+def read_wrdata(path, names=None, span=None):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by the header names (the first is the scale).
+    Returns a dict of numpy arrays keyed by the header names (the first is the scale). The scale must rise
+    strictly, and with span given as (begin, end) the record must cover it.
     """
     try:
         with open(path) as handle:
@@ -21,6 +23,8 @@ def read_wrdata(path, names=None):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if not header or not rows:
         raise MeasureError(f"{path} holds no data")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: a column name repeats in {' '.join(header)}")
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
@@ -29,6 +33,14 @@ def read_wrdata(path, names=None):
         raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else '?'} columns against {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    scale = data[:, 0]
+    if scale.size < 2 or np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: {header[0]} does not rise strictly over two or more rows")
+    if span is not None:
+        begin, end = span
+        if scale[0] > begin + SPAN_TOLERANCE * abs(begin) or scale[-1] < end - SPAN_TOLERANCE * abs(end):
+            raise MeasureError(f"{path}: {header[0]} runs from {scale[0]:g} to {scale[-1]:g}, "
+                               f"short of {begin:g} to {end:g}")
     columns = {name: data[:, index] for index, name in enumerate(header)}
     for name in names or []:
         if name not in columns:

@@ -154,6 +154,7 @@ module fourclk_tb;
     task automatic begin_case(input string name);
         cases++;
         case_name = name;
+        $display("case %s: begin", name);
         case_failed_start = failed;
         wrapper_mismatches = 0;
     endtask

@@ -155,13 +155,14 @@ def test_power_scales_to_the_reference_period():
     assert tdc.power_at_reference(leakage, average, vdd) == pytest.approx(expected)
 
 
-def write_sweep(path, vdd, skews, flip_tap=None, drop=None, held=0, droop_at=None):
-    """Two inputs with 20 ps edges, one cycle per skew after a warm-up, and tap outputs for a 7 ps vernier."""
+def write_sweep(path, vdd, skews, flip_tap=None, drop=None, held=0, droop_at=None, cut=0.0, swap=None):
+    """Two inputs with 20 ps edges, one cycle per skew after a warm-up, and tap outputs for a 7 ps vernier,
+    up to the run's stop time less cut."""
     step = 1e-12
     periods = np.concatenate([[tdc.PERIOD], tdc.cycle_periods(len(skews), held)])
     starts = tdc.START + np.concatenate([[0.0], np.cumsum(periods[:-1])])
     stop = tdc.START + np.sum(periods) + tdc.TAIL
-    time = np.arange(0.0, stop, step)
+    time = np.arange(0.0, stop + step / 2, step)
     skews = [0.0] + list(skews)
     ref = np.zeros_like(time)
     fb = np.zeros_like(time)
@@ -184,6 +185,10 @@ def write_sweep(path, vdd, skews, flip_tap=None, drop=None, held=0, droop_at=Non
         columns[f"v({name})"] = outputs[:, tap] * vdd
     if drop:
         del columns[drop]
+    keep = time <= stop - cut + step / 2
+    columns = {name: values[keep] for name, values in columns.items()}
+    if swap is not None:
+        columns["time"][[swap, swap + 1]] = columns["time"][[swap + 1, swap]]
     names = list(columns)
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -227,6 +232,30 @@ def test_read_sweep_output_lost_in_a_held_cycle(tmp_path):
     assert list(tdc.codes(sweep["bits"])) == [4, 0]
     assert sweep["late"] == 1
     assert list(sweep["late_cycles"]) == [False, True]
+
+
+def test_read_sweep_cut_short_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    skews = [-30e-12, 3e-12, 30e-12]
+    write_sweep(path, 1.8, skews, cut=2.5e-9)
+    with pytest.raises(MeasureError, match="short of"):
+        tdc.read_sweep(path, 1.8, len(skews))
+
+
+def test_read_sweep_power_windows_follow_the_schedule(tmp_path):
+    path = tmp_path / "sweep.txt"
+    skews = [-30e-12, 3e-12, 30e-12]
+    write_sweep(path, 1.8, skews)
+    assert tdc.record_stop(len(skews)) == pytest.approx(tdc.START + 4 * tdc.PERIOD + tdc.TAIL)
+    with pytest.raises(MeasureError):
+        tdc.read_sweep(path, 1.8, len(skews) + 1)
+
+
+def test_read_sweep_time_out_of_order_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    write_sweep(path, 1.8, [3e-12], swap=4000)
+    with pytest.raises(MeasureError, match="rise strictly"):
+        tdc.read_sweep(path, 1.8, 1)
 
 
 def test_read_sweep_missing_column_fails(tmp_path):
@@ -302,3 +331,4 @@ def test_second_stall_fails(monkeypatch):
     monkeypatch.setattr(tdc, "simulate", fake)
     with pytest.raises(MeasureError):
         tdc.simulate_sweep(None, "sweep", lambda limit: limit, 7e-12)
+
