@@ -1,9 +1,17 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fourclk.toml
+CORNER ?= tt
 
-.PHONY: all setup sim step ilfd-cut test pytest signoff pending clean
+.PHONY: all setup need-ngspice need-pdk sim-codes sim sim-whole step ilfd-cut test pytest signoff pending clean
+
+comma := ,
+
+# last line of a recipe: the target's verdict, with the recipe's own exit status kept
+verdict = status=$$?; if [ $$status -eq 0 ]; then echo "$@: PASS$(1)"; else echo "$@: FAIL$(2) (exit $$status)"; fi; \
+	exit $$status
 
 all: cosim osdi
+	@echo "all: PASS, $(COSIM_LIBRARY) and $(MODEL_OSDI) built"
 
 include rtl/logic.mk
 include model/model.mk
@@ -11,50 +19,86 @@ include model/model.mk
 
 # python packages of requirements.txt, installed where they are missing
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt; \
+	$(call verdict,$(comma) Python packages of requirements.txt installed)
+
+need-ngspice:
+	@command -v ngspice > /dev/null || { echo "ngspice not found on PATH"; exit 1; }
+
+need-pdk:
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT is not set or has no sky130A"; exit 1; }
 
 LOOP_TT := build/signoff/fourclk.sim.loop/spec/loop/tt
 SIM_DIR := build/sim
 # preset codes for the whole loop as "COARSE FINE ILFD"; empty takes them from the model fitted at tt
 SIM_CODES :=
 
-# typical closed loop: the loop bench, then the whole transistor loop for 120 cycles from a 60 ps error.
-# The whole loop runs on copies of the loop bench's header and cells, so that a later signoff run
-# cannot empty them under it, and it runs even when the loop bench fails.
-sim: setup all
-	status=0; signoff sim $(SIGNOFF_CONFIG) loop --corner tt || status=1; \
-	mkdir -p $(SIM_DIR) && cp $(LOOP_TT)/header.spice $(LOOP_TT)/cells.spice $(SIM_DIR)/ || exit 1; \
-	$(PYTHON) -u -m measure.loop --whole $(SIM_DIR) $(SIM_DIR)/header.spice $(SIM_DIR)/cells.spice tt $(SIM_CODES) \
-		> $(SIM_DIR)/whole.log 2>&1 || status=1; \
-	grep -E '^(whole_|loop bench failed)' $(SIM_DIR)/whole.log; \
-	cp $(SIM_DIR)/lock_transient.png build/lock_transient.png && echo "lock transient: build/lock_transient.png"; \
-	exit $$status
+# refused before anything runs: three integers within the coarse, fine (0 to 64) and ilfd (0 to 7) banks
+sim-codes:
+	@refused=$$($(PYTHON) -m measure.checks --codes "$(SIM_CODES)" 2>&1) \
+		|| { echo "$(MAKECMDGOALS): FAIL, SIM_CODES=\"$(SIM_CODES)\" refused: $$refused"; exit 1; }
 
-# frequency-step bench (agree_frequency), about 36 CPU minutes a corner, outside the sign-off configuration
-STEP_CORNER := tt
-step: setup all
-	signoff sim signoff/step.toml step --corner $(STEP_CORNER)
+# typical closed loop within 30 minutes: the loop bench at tt (model fit, ten transistor cycles, settling run,
+# phase-step agreement) and the cold start of the model fitted there, with their plots under build/sim
+sim: sim-codes need-ngspice need-pdk setup all
+	@mkdir -p $(SIM_DIR); \
+	echo "sim: loop bench at tt (signoff sim, about 16 CPU minutes, stages logged in $(LOOP_TT)/command.log)"; \
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt > $(SIM_DIR)/loop.log 2>&1; loop=$$?; \
+	grep -E '^(loop|row) ' $(SIM_DIR)/loop.log; \
+	locked=$$(grep -Eo '\blocked=[0-9]+' $(SIM_DIR)/loop.log | head -1 | cut -d= -f2); \
+	for plot in settle.png lock_transient.png; do \
+		test -f $(LOOP_TT)/$$plot && cp $(LOOP_TT)/$$plot $(SIM_DIR)/loop_$$plot; done; \
+	echo "sim: cold start of the model fitted at tt"; \
+	test -f $(LOOP_TT)/model_fit.param || { echo "sim: FAIL, the loop bench wrote no model fit"; exit 1; }; \
+	$(PYTHON) -m measure.model --nominal --params $(LOOP_TT)/model_fit.param --folder $(SIM_DIR)/cold \
+		--plot $(SIM_DIR)/cold_start.png > $(SIM_DIR)/cold.log; cold=$$?; \
+	grep -E '^cold start' $(SIM_DIR)/cold.log; \
+	echo "sim: plots $(SIM_DIR)/loop_settle.png $(SIM_DIR)/loop_lock_transient.png $(SIM_DIR)/cold_start.png"; \
+	if [ $$loop -eq 0 ] && [ "$$locked" = 1 ] && [ $$cold -eq 0 ]; then \
+		echo "sim: PASS, loop bench locked at tt and the model's cold start locked"; \
+	else \
+		echo "sim: FAIL, loop bench exit $$loop with locked=$${locked:-none}, model cold start exit $$cold"; exit 1; fi
+
+# the whole transistor loop at tt for 120 cycles from a 60 ps error, over two CPU hours. It runs on copies
+# of the loop bench's header and cells, so that a later signoff run cannot empty them under it, and the
+# loop bench runs first where they are missing.
+sim-whole: sim-codes need-ngspice need-pdk setup all
+	@mkdir -p $(SIM_DIR)/whole; \
+	if [ ! -f $(LOOP_TT)/header.spice ] || [ ! -f $(LOOP_TT)/cells.spice ]; then \
+		echo "sim-whole: loop bench at tt for its header and cells (signoff sim, about 16 CPU minutes)"; \
+		signoff sim $(SIGNOFF_CONFIG) loop --corner tt > $(SIM_DIR)/whole/loop.log 2>&1; fi; \
+	cp $(LOOP_TT)/header.spice $(LOOP_TT)/cells.spice $(SIM_DIR)/whole/ \
+		|| { echo "sim-whole: FAIL, no header and cells from the loop bench"; exit 1; }; \
+	echo "sim-whole: whole transistor loop at tt, 120 cycles (about two CPU hours)"; \
+	$(PYTHON) -u -m measure.loop --whole $(SIM_DIR)/whole $(SIM_DIR)/whole/header.spice \
+		$(SIM_DIR)/whole/cells.spice tt $(SIM_CODES) > $(SIM_DIR)/whole/whole.log; status=$$?; \
+	grep -E '^(whole_|whole loop)' $(SIM_DIR)/whole/whole.log; \
+	test -f $(SIM_DIR)/whole/lock_transient.png && cp $(SIM_DIR)/whole/lock_transient.png build/lock_transient.png; \
+	(exit $$status); $(call verdict,$(comma) whole loop locked,$(comma) whole loop not locked or not run)
+
+# frequency-step bench (agree_frequency), about 36 CPU minutes a corner
+step: need-ngspice need-pdk setup all
+	@signoff sim $(SIGNOFF_CONFIG) step --corner $(CORNER); $(call verdict,$(comma) step bench at $(CORNER))
 
 # the ilfd bench with the feedback amplifier's input cut, at one corner (CORNER=tt, slow, fast or a crossing),
 # outside CI, under build/ilfd_cut
-CORNER ?= tt
 ilfd-cut: setup
 	$(PYTHON) -m measure.crossings --folder build/ilfd_cut --corner $(CORNER) --bench ilfd --arguments "--feedback off"
 
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q tests; $(call verdict)
 
-signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+signoff: need-ngspice need-pdk all
+	@signoff run $(SIGNOFF_CONFIG); $(call verdict)
 
 pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending; \
+	echo "pending: $$(grep -c '^[^#[:space:]]' signoff/pending) rows open"
 
 # pending rows are printed whatever the verdict
-test: setup all logic-test cosim-smoke pytest
-	signoff run $(SIGNOFF_CONFIG); status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+test: need-ngspice need-pdk setup all logic-test cosim-smoke pytest
+	@signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; (exit $$status); $(call verdict)
 
 clean:
-	rm -rf build
+	@rm -rf build; $(call verdict,$(comma) build removed)

@@ -202,6 +202,7 @@ wrdata loop_edges.dat v(ref_clk) v(fb_clk) v(locked)
 let supply_current = 1
 meas tran supply_current avg i(vdd) from=$&power_from to=$&run_end
 echo "supply_current = $&supply_current"
+echo "run_end = $&run_end"
 rusage totaltime
 .endc
 .end

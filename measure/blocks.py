@@ -3,11 +3,11 @@ import re
 import resource
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from measure.checks import require_tools
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,7 +121,25 @@ def simulate(block, corner, folder, params=None):
             raise MeasureError(f"{block} at {corner}: ngspice: {line.strip()}")
     if result.returncode != 0:
         raise MeasureError(f"{block} at {corner}: ngspice exit {result.returncode}")
-    return read_wrdata(wave), log, cpu
+    return read_wrdata(wave, span=(0.0, tran_stop(text))), log, cpu
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not match:
+        raise MeasureError(f"{word} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def tran_stop(text):
+    """Stop time of the one transient of a deck's control section."""
+    found = re.findall(r"^\s*tran\s+(\S+)\s+(\S+)", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError(f"the deck holds {len(found)} tran lines, expected one")
+    return spice_number(found[0][1])
 
 
 def after(edges, start):
@@ -339,9 +357,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.blocks")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--block", action="append", choices=BLOCKS)
-    parser.add_argument("--folder", help="run folder (a new one under /tmp by default)")
+    parser.add_argument("--folder", help="run folder (build/blocks by default)")
     args = parser.parse_args(argv)
-    folder = Path(args.folder or tempfile.mkdtemp(prefix="blocks_"))
+    folder = Path(args.folder or ROOT / "build" / "blocks").resolve()
+    try:
+        require_tools()
+    except MeasureError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
     failed = False
     for block in args.block or BLOCKS:
         try:

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from measure import blocks
 from measure.plan import ROOT
+from measure.checks import require_tools
 from measure.waves import MeasureError
 
 CONFIGURATION = ROOT / "signoff" / "fourclk.toml"
@@ -18,6 +19,7 @@ CROSSINGS = ("slow_cold", "fast_hot", "tt_passives_high", "tt_passives_low")
 BLOCKS = ("bias", "tap", "chain", "out_buffer", "ref_buffer")
 BENCHES = ("dco", "tdc", "ilfd", "duty")
 SEED = 1
+RESULT_KEYS = {"bench", "corner", "exit", "figures", "cpu"}
 
 
 def configuration(path=CONFIGURATION):
@@ -121,9 +123,13 @@ def collected(folder):
     results = []
     for path in sorted(Path(folder).glob("*/*/result.json")):
         try:
-            results.append(json.loads(path.read_text()))
+            result = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise MeasureError(f"cannot read {path}: {error}") from error
+        if not isinstance(result, dict) or set(result) != RESULT_KEYS or not isinstance(result["figures"], dict) \
+                or not isinstance(result["exit"], int):
+            raise MeasureError(f"{path} is not a result of one bench run")
+        results.append(result)
     return results
 
 
@@ -188,6 +194,8 @@ def main(argv=None):
     corners = args.corner or list(CROSSINGS)
     chosen = args.bench or [f"blocks_{block}" for block in BLOCKS] + list(BENCHES)
     try:
+        if not args.collect:
+            require_tools()
         setup = configuration()
         rows = [row for row in limit_rows() if row["figure"].split(".")[0] in chosen]
     except MeasureError as error:

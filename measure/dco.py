@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.plan import BENCH, COARSE_BITS, COARSE_TOP, FINE_UNITS, ROOT, TAP_RATIO, WINDOW_HZ
+from measure.checks import require_tools
 from measure.session import Pipe
 from measure.waves import MeasureError, crossings, read_wrdata
 
@@ -602,6 +603,7 @@ def main():
         return 2
     wall = time.time()
     try:
+        require_tools()
         summary = run_bench(workdir, header, netlist)
         figures = band_figures(summary)
         ends = summary["found"]

@@ -5,13 +5,13 @@ import re
 import resource
 import subprocess
 import sys
-import tempfile
 
 import numpy as np
 
 from measure.blocks import CORNERS, models, worst_from_half
 from measure.ilfd import dco_swing, fill
-from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, SPICE
+from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, ROOT, SPICE
+from measure.checks import require_tools
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
 DECK = BENCH / "duty.sp"
@@ -75,7 +75,7 @@ def simulate(folder, name, header, netlist, params):
             raise MeasureError(f"ngspice failed on {path}: {line.strip()}")
     if result.returncode != 0 or not data.exists():
         raise MeasureError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-    return read_wrdata(data, WAVES)
+    return read_wrdata(data, WAVES, span=(0.0, params["stop"]))
 
 
 def divides(columns, start, stop, limit=PHASE_LIMIT):
@@ -210,12 +210,13 @@ def corner_files(corner, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.duty")
     parser.add_argument("--corner", choices=sorted(CORNERS), help="run outside signoff at this corner")
-    parser.add_argument("--folder", help="run folder outside signoff (a new one under /tmp by default)")
+    parser.add_argument("--folder", help="run folder outside signoff (build/duty_CORNER by default)")
     arguments = parser.parse_args(argv)
     try:
+        require_tools()
         if arguments.corner:
             corner = arguments.corner
-            folder = pathlib.Path(arguments.folder or tempfile.mkdtemp(prefix="duty_"))
+            folder = pathlib.Path(arguments.folder or ROOT / "build" / f"duty_{corner}").resolve()
             folder.mkdir(parents=True, exist_ok=True)
             header, netlist, vdd = corner_files(corner, folder)
         else:

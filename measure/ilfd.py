@@ -12,6 +12,7 @@ import numpy as np
 
 from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, WINDOW_HZ
 from measure.session import Pipe
+from measure.checks import require_tools
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "ilfd.sp"
@@ -428,6 +429,7 @@ def main(argv=None):
         print(f"missing environment {missing}", file=sys.stderr)
         return 2
     try:
+        require_tools()
         swing, band, dco_hz = dco_swing(folder / "dco", header, netlist)
         print(f"dco_swing_v = {swing:.3f}")
         print(f"dco band {band} at {dco_hz / 1e9:.4f} GHz", file=sys.stderr)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import model, plan, settle
+from measure import checks, model, plan, settle
+from measure.model import progress
 from measure.settle import cpu_seconds
 from measure.waves import MeasureError
 
@@ -130,6 +131,8 @@ def starting_voltages(path, tanks=TANKS, open_taps=OPEN_TAPS):
             voltages[name] = float(value)
         except ValueError as error:
             raise MeasureError(f"{path}: unparsed line {line!r}") from error
+        if not np.isfinite(voltages[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
     for tap in open_taps:
         if voltages.pop(tap, None) is None:
             raise MeasureError(f"{path}: no operating point for the open centre tap {tap}")
@@ -160,6 +163,7 @@ def run_loop(folder, header, netlist, vdd, codes, cycles, phase_error, writes=()
     settle.link(folder, "fourclk_cosim.so", check_built(root), copy=True)
 
     # starting voltages
+    progress(f"loop: operating point at band {codes['coarse']}, fine {codes['fine']}, tank code {codes['ilfd']}")
     settle.write_parameters(folder / "loop_codes.param",
                             {f"preset_{name}": codes[name] for name in ("coarse", "fine", "ilfd")}, control=False)
     settle.run_deck(OP_DECK, folder, "loop_op.log")
@@ -168,10 +172,11 @@ def run_loop(folder, header, netlist, vdd, codes, cycles, phase_error, writes=()
     # whole loop
     settle.write_straps(folder / "loop_straps.txt", codes, writes)
     settle.write_parameters(folder / "loop_run.param", settle.run_parameters(vdd, cycles, phase_error, frequency_scale))
+    progress(f"loop: whole transistor loop, {cycles} compared cycles")
     text = settle.run_deck(WHOLE_DECK, folder, "loop_whole.log")
     if settle.echoed(text, "alignment_start") <= settle.PAUSE:
         raise MeasureError("the first feedback edge after the restart was not found before the pause")
-    ref_rises, fb_rises = settle.edges_of(folder / "loop_edges.dat", vdd)
+    ref_rises, fb_rises = settle.edges_of(folder / "loop_edges.dat", vdd, stop=settle.echoed(text, "run_end"))
     trace, ref_rises, errors = settle.compared(settle.read_trace(text), ref_rises, fb_rises)
     current = settle.echoed(text, "supply_current")
     if not current < 0:
@@ -268,7 +273,9 @@ def agree_phase(folder, result, codes, fitted, cycles=plan.CHECK_CYCLES):
 def main():
     folder, header, netlist, vdd, corner = environment()
     root = plan.ROOT
+    checks.require_tools()
     check_built(root)
+    progress("loop: model fit for the preset")
     codes, fitted = preset(folder, header, netlist, vdd)
 
     # ten reference cycles on transistors, started in lock
@@ -286,6 +293,7 @@ def main():
     print(f"power_mw = {result['power_mw']:.3f}")
 
     # settling run on the fitted model around the transistor tdc, then the model against the transistor cycles
+    progress("loop: settling run")
     run = settle.run(folder / "settle", codes, fitted, header, netlist, vdd, root=root)
     print(f"settle_locked = {run['locked']}")
     print(f"settle_lock_cycle = {run['lock_cycle']}")
@@ -297,6 +305,7 @@ def main():
          f"settling run, {corner}: model oscillator and dividers, transistor tdc: lock flag at cycle "
          f"{run['lock_cycle']}")
 
+    progress("loop: model runs for the phase-step agreement")
     model_errors, figure = agree_phase(folder, result, codes, fitted)
     plot(folder / "lock_transient.png", result["trace"][1:], result["errors"][1:plan.CHECK_CYCLES + 1],
          f"loop bench, {corner}: transistor cycles from lock (schematic) and model", model_errors)
@@ -316,9 +325,10 @@ def whole(folder, header, netlist, corner, preset_codes=None, root=plan.ROOT):
         raise MeasureError(f"{header} names no supply")
     vdd = float(supply.group(1))
     if preset_codes is None:
+        progress("whole loop: model fit for the preset")
         codes, _ = preset(folder, header, netlist, vdd)
     else:
-        codes = dict(zip(("coarse", "fine", "ilfd"), preset_codes))
+        codes = checks.preset_codes([str(code) for code in preset_codes])
         settle.strap_states(codes)
         print(f"coarse_code = {codes['coarse']}")
         print(f"fine_preset = {codes['fine']}")
@@ -340,17 +350,36 @@ def whole(folder, header, netlist, corner, preset_codes=None, root=plan.ROOT):
     print(f"whole_cpu_s = {cpu_seconds():.0f}")
     print(f"whole_plot = {folder / 'lock_transient.png'}")
     print(f"whole_locked = {verdict['locked']}")
+    if verdict["locked"]:
+        print(f"whole loop: locked, lock flag at cycle {cycle}, final error {result['errors'][-1] * 1e12:.1f} ps")
+    else:
+        print(f"whole loop: not locked (lock flag at cycle {cycle}, error held {int(verdict['error_held'])}, "
+              f"{verdict['feedback_count']} feedback edges in the last {verdict['reference_count']} cycles)")
     return verdict["locked"]
+
+
+def whole_arguments(arguments):
+    """Folder, header, netlist, corner and the preset codes if given, all checked before any run."""
+    if len(arguments) not in (4, 7):
+        raise MeasureError("usage: python3 -m measure.loop [--whole FOLDER HEADER NETLIST CORNER [COARSE FINE ILFD]]")
+    folder, header, netlist, corner = arguments[:4]
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path} is missing")
+    if not corner:
+        raise MeasureError("no corner named")
+    codes = checks.preset_codes(arguments[4:]) if len(arguments) == 7 else None
+    checks.require_tools()
+    return folder, header, netlist, corner, codes
 
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) in (6, 9) and sys.argv[1] == "--whole":
-            try:
-                given = [int(word) for word in sys.argv[6:9]] or None
-            except ValueError as error:
-                raise MeasureError(f"codes must be integers: {error}") from error
-            sys.exit(0 if whole(*sys.argv[2:6], preset_codes=given) else 3)
+        if len(sys.argv) > 1 and sys.argv[1] == "--whole":
+            folder, header, netlist, corner, given = whole_arguments(sys.argv[2:])
+            if given is not None:
+                given = [given[name] for name in ("coarse", "fine", "ilfd")]
+            sys.exit(0 if whole(folder, header, netlist, corner, preset_codes=given) else 3)
         elif len(sys.argv) == 1:
             main()
         else:

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import plan
+from measure.checks import require_tools
 from measure.waves import MeasureError, crossings, read_wrdata
 
 ROOT = plan.ROOT
@@ -30,6 +31,7 @@ CODE_EDGE = 100e-12
 
 # ilfd fitting runs
 ILFD_FREE_WINDOW = (4e-9, 11e-9)
+ILFD_FREE_STOP = 11e-9
 ILFD_SEGMENT = 20e-9
 # 20 MHz steps centred on 3.0 GHz put two segments exactly on the window's edges
 ILFD_DELTA = 20e6
@@ -41,6 +43,7 @@ ILFD_STILL = 0.025
 
 # divider and tdc fitting run
 TANK_HZ = 1e9
+DIVIDERS_STOP = 79e-9
 TDC_PERIOD = 2.5e-9
 TDC_READ = 2e-9
 TDC_TAPS = [f"q{index}" for index in range(8)] + ["sign"] + [f"q{index}" for index in range(8, 16)]
@@ -81,6 +84,11 @@ BAND_UNITS = 36
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def progress(stage):
+    """A stage line on stderr, so that the figures on stdout stay as they are."""
+    print(f"{stage} ({cpu_seconds():.0f} CPU s so far)", file=sys.stderr, flush=True)
 
 
 def fill(text, params):
@@ -212,7 +220,7 @@ def dco_figures(data, segments=DCO_SEGMENTS, stop=DCO_STOP, window=DCO_WINDOW):
 def fit_dco(folder, vdd):
     (Path(folder) / "codes.spice").write_text(code_sources(DCO_SEGMENTS, vdd))
     run_deck(folder, "model_dco", {"stop": DCO_STOP})
-    return dco_figures(read_wrdata(Path(folder) / "model_dco.dat", ["vd", "vc"]))
+    return dco_figures(read_wrdata(Path(folder) / "model_dco.dat", ["vd", "vc"], span=(0.0, DCO_STOP)))
 
 
 # ilfd
@@ -221,7 +229,7 @@ def fit_dco(folder, vdd):
 def free_frequencies(folder):
     found = []
     for code in range(plan.ILFD_CODES):
-        data = read_wrdata(Path(folder) / f"model_ilfd_free{code}.dat", ["vd"])
+        data = read_wrdata(Path(folder) / f"model_ilfd_free{code}.dat", ["vd"], span=(0.0, ILFD_FREE_STOP))
         found.append(warped_frequency(data["time"], data["vd"], *ILFD_FREE_WINDOW, minimum_cycles=4))
     return found
 
@@ -308,7 +316,7 @@ def fit_ilfd(folder, vdd, amplitude, common, target_hz=plan.DCO_HZ):
     target_hz: the code that runs free nearest a third of target_hz, and the code whose window that fit puts
     nearest it, because injection pulls the window's centre well away from the free-running frequency."""
     folder = Path(folder)
-    run_deck(folder, "model_ilfd_free", {"common": common})
+    run_deck(folder, "model_ilfd_free", {"common": common, "stop": ILFD_FREE_STOP})
     free = free_frequencies(folder)
     output = target_hz / plan.ILFD_RATIO
     outputs = [(target_hz + step * ILFD_DELTA) / plan.ILFD_RATIO for step in ILFD_STEPS]
@@ -323,7 +331,7 @@ def fit_ilfd(folder, vdd, amplitude, common, target_hz=plan.DCO_HZ):
         run_deck(run, "model_ilfd_lock", {**bits, "fin": target_hz, "delta": ILFD_DELTA, "segment": ILFD_SEGMENT,
                                           "segments": len(ILFD_STEPS), "amplitude": amplitude, "common": common,
                                           "stop": len(ILFD_STEPS) * ILFD_SEGMENT})
-        data = read_wrdata(run / "model_ilfd_lock.dat", ["vd"])
+        data = read_wrdata(run / "model_ilfd_lock.dat", ["vd"], span=(0.0, len(ILFD_STEPS) * ILFD_SEGMENT))
         stills = [still for _, still, _ in segment_phases(data["time"], data["vd"], target_hz)]
         fits[code] = lock_window(outputs, stills)
         locked[code] = sum(stills)
@@ -461,9 +469,9 @@ def divider_figures(data, vdd, period=TDC_PERIOD, read=TDC_READ):
 
 
 def fit_dividers(folder, vdd):
-    run_deck(folder, "model_dividers")
+    run_deck(folder, "model_dividers", {"stop": DIVIDERS_STOP})
     names = ["tank", "v(restart)", "v(fb_clk)", "v(ref_clk)", "v(fb_tdc)"] + [f"v({tap})" for tap in set(TDC_TAPS)]
-    return divider_figures(read_wrdata(Path(folder) / "model_dividers.dat", names), vdd)
+    return divider_figures(read_wrdata(Path(folder) / "model_dividers.dat", names, span=(0.0, DIVIDERS_STOP)), vdd)
 
 
 def fit(folder, header, netlist, vdd=None):
@@ -474,10 +482,12 @@ def fit(folder, header, netlist, vdd=None):
     spent = {}
     for name, step in (("dco", lambda: fit_dco(folder / "dco", vdd)),
                        ("dividers", lambda: fit_dividers(folder / "dividers", vdd))):
+        progress(f"model fit: {name} run")
         prepare(folder / name, header, netlist)
         started = cpu_seconds()
         params.update(step())
         spent[name] = cpu_seconds() - started
+    progress("model fit: ilfd runs")
     prepare(folder / "ilfd", header, netlist)
     started = cpu_seconds()
     params.update(fit_ilfd(folder / "ilfd", vdd, params["dco_amplitude"], params["dco_common"]))
@@ -500,10 +510,16 @@ def read_params(path, vdd=None):
         raise MeasureError(f"cannot read {path}: {error}") from error
     params = {}
     for name, value in re.findall(r"(\w+)=(\S+)", text):
+        if name in params:
+            raise MeasureError(f"{path}: {name} is given twice")
         try:
             params[name] = float(value)
         except ValueError:
             raise MeasureError(f"{path}: {name} = {value} is not a number") from None
+        if not math.isfinite(params[name]):
+            raise MeasureError(f"{path}: {name} = {value} is not finite")
+    if not params:
+        raise MeasureError(f"{path} holds no parameter")
     if vdd is not None:
         params["vdd"] = vdd
     return params
@@ -558,10 +574,14 @@ def control_lines(events, warm=None):
 
 
 def read_trace(log):
+    """One row a reference edge, with consecutive cycle numbers."""
     rows = [[int(value) for value in match.group(1).split()] for match in TRACE.finditer(log)]
     if not rows:
         raise MeasureError("the logic printed no loop_trace line")
-    return np.array(rows, dtype=int)
+    trace = np.array(rows, dtype=int)
+    if not np.array_equal(trace[:, 0], np.arange(trace[0, 0], trace[0, 0] + trace.shape[0])):
+        raise MeasureError("loop_trace cycles are not consecutive")
+    return trace
 
 
 def reference_edges(data, period=plan.REF_PERIOD):
@@ -597,7 +617,9 @@ def run_model(folder, params, stop, warm=None, writes=(), detune=0.0, detune_at=
                                           "detune_until": detune_until, "shift": shift,
                                           "shift_at": shift_at, "ref_start": ref_start,
                                           "until_lock": int(until_lock), "move": move, "move_at": move_at})
-    data = read_wrdata(data_path, ["v(ref_phase)", "v(fb_phase)", "v(locked_a)"])
+    # a run that stops on the lock flag ends early, every other run reaches its stop time
+    stopped = until_lock and "condition met: stop" in log
+    data = read_wrdata(data_path, ["v(ref_phase)", "v(fb_phase)", "v(locked_a)"], span=None if stopped else (0.0, stop))
     edges, errors = reference_edges(data)
     trace = read_trace(log)
     # a reference that starts high gives the logic a rising edge at time zero, which has no
@@ -625,7 +647,7 @@ def edge_time(edges, cycle):
     return float(edges[cycle])
 
 
-def cold_start(folder, params, stop=COLD_STOP, band_offset=0.0):
+def cold_start(folder, params, stop=COLD_STOP, band_offset=0.0, plot=None):
     """Reset to the lock flag. A run that ends without it gives its own length, a lower bound.
 
     band_offset moves the dco by that relative amount until the band search ends, so the search
@@ -634,6 +656,9 @@ def cold_start(folder, params, stop=COLD_STOP, band_offset=0.0):
     trace, edges, _ = run_model(folder, params, stop, until_lock=True, detune=band_offset, detune_at=1e-12,
                                 detune_until=until)
     cycle = first_cycle(trace, "locked")
+    if plot:
+        plot_cold_start(plot, trace, edges, "model cold start: " + ("no lock flag" if cycle is None else
+                        f"lock flag {(edge_time(edges, cycle) - RESET_RELEASE) * 1e6:.1f} us after reset release"))
     last = trace.shape[0] - 1 if cycle is None else cycle
     if cycle is not None and field(trace, "cal_error")[cycle]:
         raise MeasureError("lock claimed with cal_error set")
@@ -642,6 +667,30 @@ def cold_start(folder, params, stop=COLD_STOP, band_offset=0.0):
             "state": int(field(trace, "state")[last]), "hops": int(field(trace, "hops")[last]),
             "coarse": int(field(trace, "coarse")[last]), "fine": int(field(trace, "fine")[last]),
             "ilfd_code": int(field(trace, "ilfd")[last])}
+
+
+def plot_cold_start(path, trace, edges, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = min(trace.shape[0], edges.size)
+    time = (edges[:rows] - RESET_RELEASE) * 1e6
+    figure, axes = plt.subplots(4, 1, figsize=(6, 6), sharex=True, dpi=100)
+    for axis, name, label in zip(axes, ("state", "coarse", "fine", "ilfd"),
+                                 ("sequencer state", "band", "fine code", "tank code")):
+        axis.step(time, field(trace, name)[:rows], where="post")
+        axis.set_ylabel(label, fontsize=8)
+        axis.grid(True, alpha=0.3)
+    locked = first_cycle(trace[:rows], "locked")
+    if locked is not None:
+        for axis in axes:
+            axis.axvline(time[locked], color="k", lw=0.8, ls="--")
+    axes[0].set_title(title, fontsize=9)
+    axes[-1].set_xlabel("time after reset release (us)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def warm_codes(params, target_hz=plan.DCO_HZ):
@@ -861,6 +910,7 @@ def bench(folder, header, netlist, vdd):
         print(f"fit_{name}_cpu_s = {seconds:.1f}")
 
     model_started = cpu_seconds()
+    progress("model: cold start")
     cold = cold_start(folder / "cold", params)
     print(f"lock_time_us = {cold['lock_time_us']:.3f}")
     print_figures({name: value for name, value in cold.items() if name != "lock_time_us"}, "lock_")
@@ -869,6 +919,7 @@ def bench(folder, header, netlist, vdd):
 
     warm = warm_codes(params)
     print_figures(warm, "warm_")
+    progress("model: monitor runs")
     up = monitor_run(folder / "monitor_up", params, warm, DETUNE, quiet=QUIET)
     down = monitor_run(folder / "monitor_down", params, warm, -DETUNE)
     for name, run in (("up", up), ("down", down)):
@@ -889,6 +940,7 @@ def bench(folder, header, netlist, vdd):
     print(f"model_runs_cpu_s = {cpu_seconds() - model_started:.1f}")
 
     noise_started = cpu_seconds()
+    progress("model: jitter budget")
     # an even count of cycles, because the budget's spectrum of an odd count stops short of 50 MHz
     figures = jitter(header, netlist, folder / "noise", params, warm, errors[errors.size % 2:])
     print(f"jitter_ps = {figures['jitter_ps']:.3f}")
@@ -906,20 +958,40 @@ def main(argv=None):
     parser.add_argument("--residual", action="store_true",
                         help="with --nominal, the locked error with the fine residual swept over a step")
     parser.add_argument("--folder", help="run folder for --nominal")
+    parser.add_argument("--plot", help="with --nominal, a plot of the cold start")
     args = parser.parse_args(argv)
     try:
+        require_tools(pdk=not args.nominal)
         if args.nominal:
-            folder = Path(args.folder or "/tmp/run_model/loop")
+            folder = Path(args.folder or ROOT / "build" / "model_nominal")
             params = read_params(args.params) if args.params else nominal()
+            source = args.params or "the nominal parameters"
             if args.unlockable:
-                print_figures(unlockable(folder, params))
-            elif args.residual:
+                progress(f"model: cold start with every tank code 10 % high, on {source}")
+                result = unlockable(folder, params)
+                print_figures(result)
+                if result["cal_error"] and not result["lock_claimed"]:
+                    print(f"unlockable: cal_error at {result['cal_error_us']:.1f} us with no lock claimed")
+                    return 0
+                print(f"unlockable: cal_error {result['cal_error']}, lock claimed {result['lock_claimed']}, "
+                      "so the unlockable tank was not refused")
+                return 1
+            if args.residual:
                 for fraction, rms, spread, cycles in residual_sweep(folder, params):
                     print(f"residual {fraction:.2f} step: locked error {rms:.2f} ps rms, {spread:.1f} ps peak to peak, "
                           f"{cycles} cycles")
-            else:
-                print_figures(cold_start(folder, params, band_offset=args.band_offset_mhz * 1e6 / plan.DCO_HZ))
-            return 0
+                return 0
+            progress(f"model: cold start on {source}")
+            result = cold_start(folder, params, band_offset=args.band_offset_mhz * 1e6 / plan.DCO_HZ,
+                                plot=args.plot)
+            print_figures(result)
+            if result["reached"]:
+                print(f"cold start: lock flag {result['lock_time_us']:.1f} us after reset release, band "
+                      f"{result['coarse']}, fine {result['fine']}, tank code {result['ilfd_code']}")
+                return 0
+            print(f"cold start: no lock flag within {COLD_STOP * 1e6:g} us (state {result['state']}, "
+                  f"cal_error {result['cal_error']})")
+            return 1
         folder, header, netlist, vdd = environment()
         bench(folder, header, netlist, vdd)
     except MeasureError as error:

@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.plan import BENCH, DCO_HZ, FINE_UNITS, ILFD_RATIO, OUT_HZ, REF_HZ, WINDOW_HZ
+from measure.checks import require_tools
 from measure.waves import MeasureError, read_wrdata
 
 BAND_HZ = (10e3, 50e6)
@@ -738,11 +739,14 @@ def main(argv=None):
     folder = Path(args.folder or Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise")
     fine_hz, tdc_step_ps = STAND_IN.get(corner, STAND_IN["tt"])
     try:
+        require_tools()
         if args.errors:
             try:
                 errors = np.loadtxt(args.errors, ndmin=1)
             except (OSError, ValueError) as error:
                 raise MeasureError(f"cannot read {args.errors}: {error}") from error
+            if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+                raise MeasureError(f"{args.errors} holds no single column of finite values")
         else:
             errors = locked_loop(5000, fine_hz, tdc_step_ps, residual=0.37)
             print("noise: STAND-IN phase-error sequence from the discrete-time loop, not from the model",

@@ -198,8 +198,9 @@ def lock_cycle(trace):
     return int(high[0]) if high.size else -1
 
 
-def edges_of(path, vdd, names=("v(ref_clk)", "v(fb_clk)")):
-    data = read_wrdata(path, list(names))
+def edges_of(path, vdd, names=("v(ref_clk)", "v(fb_clk)"), stop=None):
+    """Rising edges of each named clock, from a record that reaches stop where it is given."""
+    data = read_wrdata(path, list(names), span=None if stop is None else (0.0, stop))
     return tuple(crossings(data["time"], data[name], vdd / 2, True) for name in names)
 
 
@@ -300,7 +301,7 @@ def run(folder, codes, model_parameters, header, netlist, vdd, root=plan.ROOT,
     if echoed(text, "alignment_start") <= PAUSE:
         raise MeasureError("the settling run found no feedback edge after the restart before the pause")
 
-    ref_rises, fb_rises = edges_of(folder / "loop_edges.dat", vdd)
+    ref_rises, fb_rises = edges_of(folder / "loop_edges.dat", vdd, stop=echoed(text, "run_end"))
     trace, ref_rises, errors = compared(read_trace(text), ref_rises, fb_rises)
     verdict = judge(trace, ref_rises, fb_rises)
     save_errors(folder / "settle_phase_error.txt", trace, errors)

@@ -10,6 +10,7 @@ import numpy as np
 from measure import dco
 from measure.plan import BENCH, DCO_HZ, FINE_UNITS, ILFD_RATIO, REF_HZ, REF_PERIOD
 from measure.session import Pipe
+from measure.checks import require_tools
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "spur.sp"
@@ -327,6 +328,7 @@ def run_bench(workdir, header, netlist):
 
 def main():
     try:
+        require_tools()
         workdir, header, netlist, corner = environment()
         result = run_bench(workdir, header, netlist)
     except MeasureError as error:

@@ -8,6 +8,7 @@ import numpy as np
 
 from measure import dco
 from measure.plan import BENCH, TDC_STAGES
+from measure.checks import require_tools
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "tdc.sp"
@@ -346,6 +347,7 @@ def power_at_reference(leakage, average, vdd, period=10e-9):
 
 
 def main():
+    require_tools()
     workdir, header, netlist, vdd = environment()
     workdir.mkdir(parents=True, exist_ok=True)
     cpu_total = 0.0

@@ -38,7 +38,8 @@ def read_wrdata(path, names=None, span=None):
         raise MeasureError(f"{path}: {header[0]} does not rise strictly over two or more rows")
     if span is not None:
         begin, end = span
-        if scale[0] > begin + SPAN_TOLERANCE * abs(begin) or scale[-1] < end - SPAN_TOLERANCE * abs(end):
+        slack = SPAN_TOLERANCE * max(abs(begin), abs(end))
+        if scale[0] > begin + slack or scale[-1] < end - slack:
             raise MeasureError(f"{path}: {header[0]} runs from {scale[0]:g} to {scale[-1]:g}, "
                                f"short of {begin:g} to {end:g}")
     columns = {name: data[:, index] for index, name in enumerate(header)}

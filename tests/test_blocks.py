@@ -241,3 +241,17 @@ def test_prepare_refuses_bad_input(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(MeasureError):
         blocks.simulate("no_such_block", "tt", tmp_path)
+
+
+def test_tran_stop_reads_spice_suffixes():
+    assert blocks.tran_stop("* deck\n.control\ntran 5p 40n\n.endc\n") == pytest.approx(40e-9)
+    assert blocks.tran_stop("tran 5n 4u uic\n") == pytest.approx(4e-6)
+    assert blocks.tran_stop("  TRAN 1p 2.5e-8\n") == pytest.approx(25e-9)
+    for text in ("* no run\n", "tran 5p 40n\ntran 5p 80n\n", "tran 5p forty\n"):
+        with pytest.raises(MeasureError):
+            blocks.tran_stop(text)
+
+
+def test_every_block_deck_has_one_run_length():
+    for deck in sorted((blocks.ROOT / "bench").glob("blocks_*.sp")):
+        assert blocks.tran_stop(deck.read_text()) > 0

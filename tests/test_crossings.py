@@ -107,6 +107,15 @@ def test_garbled_collected_result_fails(tmp_path):
         crossings.collected(tmp_path)
 
 
+def test_collected_result_without_its_exit_fails(tmp_path):
+    (tmp_path / "slow_cold" / "dco").mkdir(parents=True)
+    kept = result("dco", dict(fmin_ghz=2.7))
+    del kept["exit"]
+    crossings.keep(tmp_path / "slow_cold" / "dco", kept)
+    with pytest.raises(MeasureError):
+        crossings.collected(tmp_path)
+
+
 def collect_ilfd(tmp_path, capsys, low, high):
     (tmp_path / "tt" / "ilfd").mkdir(parents=True)
     crossings.keep(tmp_path / "tt" / "ilfd", result("ilfd", dict(lock_low_ghz=low, lock_high_ghz=high), corner="tt"))

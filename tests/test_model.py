@@ -507,3 +507,45 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_read_trace_refuses_a_missing_cycle():
+    line = "loop_trace {} 1 0 32 0 64 4 9 0 0 0 0 0 0 0\n"
+    assert model.read_trace(line.format(5) + line.format(6)).shape == (2, 15)
+    with pytest.raises(MeasureError, match="consecutive"):
+        model.read_trace(line.format(5) + line.format(7))
+
+
+def test_read_params_refuses_repeated_missing_or_non_finite_values(tmp_path):
+    path = tmp_path / "fit.param"
+    path.write_text(".param tdc_step=8e-12\n.param tdc_offset=1e-12\n")
+    assert model.read_params(path) == {"tdc_step": 8e-12, "tdc_offset": 1e-12}
+    for text in (".param tdc_step=8e-12\n.param tdc_step=9e-12\n", ".param tdc_step=nan\n",
+                 ".param tdc_step=inf\n", ".param tdc_step=eight\n", "\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            model.read_params(path)
+    with pytest.raises(MeasureError):
+        model.read_params(tmp_path / "none.param")
+
+
+def test_nominal_cold_start_verdict_follows_the_lock_flag(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(model, "require_tools", lambda pdk=True: None)
+    result = {"lock_time_us": 79.0, "reached": 1, "cal_error": 0, "state": 9, "hops": 0, "coarse": 53, "fine": 20,
+              "ilfd_code": 4}
+    monkeypatch.setattr(model, "cold_start", lambda *args, **kwargs: dict(result))
+    assert model.main(["--nominal", "--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("cold start: lock flag 79.0 us")
+    result.update(reached=0, lock_time_us=140.0, state=11, cal_error=1)
+    assert model.main(["--nominal", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("cold start: no lock flag")
+
+
+@pytest.mark.parametrize("cal_error, claimed, status", [(1, 0, 0), (0, 0, 1), (1, 1, 1), (0, 1, 1)])
+def test_unlockable_verdict_needs_cal_error_and_no_lock(monkeypatch, tmp_path, capsys, cal_error, claimed, status):
+    monkeypatch.setattr(model, "require_tools", lambda pdk=True: None)
+    monkeypatch.setattr(model, "unlockable", lambda *args: {
+        "cal_error": cal_error, "state": 11, "lock_claimed": claimed, "cal_error_us": 60.0, "ilfd_codes_tried": 8,
+        "run_us": 80.0})
+    assert model.main(["--nominal", "--unlockable", "--folder", str(tmp_path)]) == status
+    assert capsys.readouterr().out.splitlines()[-1].startswith("unlockable: cal_error")

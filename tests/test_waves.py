@@ -56,3 +56,33 @@ def test_missing_file_and_column_fail(tmp_path):
     path.write_text(" time v(a)\n 0 0\n")
     with pytest.raises(waves.MeasureError):
         waves.read_wrdata(path, ["v(b)"])
+
+
+def test_wrdata_time_must_rise_strictly(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a)\n 0 0\n 2e-9 1.8\n 1e-9 0.9\n")
+    with pytest.raises(waves.MeasureError, match="rise strictly"):
+        waves.read_wrdata(path)
+    path.write_text(" time v(a)\n 0 0\n 1e-9 1.8\n 1e-9 0.9\n")
+    with pytest.raises(waves.MeasureError, match="rise strictly"):
+        waves.read_wrdata(path)
+    path.write_text(" time v(a)\n 0 0\n")
+    with pytest.raises(waves.MeasureError):
+        waves.read_wrdata(path)
+
+
+def test_wrdata_must_cover_its_span(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a)\n 1e-14 0\n 1e-9 1.8\n 20e-9 0\n")
+    assert waves.read_wrdata(path, span=(0.0, 20e-9))["v(a)"].size == 3
+    with pytest.raises(waves.MeasureError, match="short of"):
+        waves.read_wrdata(path, span=(0.0, 22.5e-9))
+    with pytest.raises(waves.MeasureError, match="short of"):
+        waves.read_wrdata(path, span=(-1e-9, 20e-9))
+
+
+def test_wrdata_repeated_column_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(a)\n 0 0 0\n 1e-9 1.8 1.8\n")
+    with pytest.raises(waves.MeasureError, match="repeats"):
+        waves.read_wrdata(path)
