@@ -7,6 +7,8 @@ from measure.checks import MeasureError
 
 # stop times reach ngspice rounded to six or seven digits, so a whole record can end that much short
 SPAN_TOLERANCE = 1e-5
+# a run started with uic can leave out time zero and begin at its first step
+START_SLACK = 1e-3
 
 
 def read_wrdata(path, names=None, span=None):
@@ -38,8 +40,7 @@ def read_wrdata(path, names=None, span=None):
         raise MeasureError(f"{path}: {header[0]} does not rise strictly over two or more rows")
     if span is not None:
         begin, end = span
-        slack = SPAN_TOLERANCE * max(abs(begin), abs(end))
-        if scale[0] > begin + slack or scale[-1] < end - slack:
+        if scale[0] > begin + START_SLACK * (end - begin) or scale[-1] < end - SPAN_TOLERANCE * abs(end):
             raise MeasureError(f"{path}: {header[0]} runs from {scale[0]:g} to {scale[-1]:g}, "
                                f"short of {begin:g} to {end:g}")
     columns = {name: data[:, index] for index, name in enumerate(header)}
