@@ -253,27 +253,47 @@ The figures below come from `signoff sim signoff/fourclk.toml spur --corner CORN
 
 Every tone stands above its floor, so ref_spur_below_floor is 0 at every corner. The lower 100 MHz sideband at the DCO lies 6 to 18 dB above the upper one (-51.60 against -68.80 dBc at tt), so part of the line is amplitude modulation, and the figure takes the worse sideband all the same.
 
+## Analog pins
+
+The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C, as the specification sets. The reference input is a CMOS inverter with no termination on chip, and the output drives the serializer's clock input directly.
+
+| pin | direction | level and load | source |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 17.4 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, commit 28d7602, schematic (Results) |
+| ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges in every bench. The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; spice/ref_buffer.spice; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
+| clk_out_p, clk_out_n | output | 1.0 GHz differential, CMOS levels from -0.02 to 1.84 V at tt into 50 fF a side, duty 50.36 %, 3.5 ps from the rising edge of clk_out_p to the falling edge of clk_out_n | specification (50 fF a side); bench/blocks_out_buffer.sp, same run, driven by a 1.2 V peak differential 1 GHz source through 300 ohm a side in place of the ILFD tank |
+
 ## Commands
 
-| command | what it does |
-|---|---|
-| `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi |
-| `make test` | installs the Python packages of requirements.txt, runs the logic bench, the reset test, the co-simulation smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending |
-| `make sim` | installs the Python packages, runs the loop bench at tt, then the whole transistor loop at tt for 120 cycles from a 60 ps error (over two CPU hours), prints whether it locked and writes build/lock_transient.png |
-| `make step` | runs the frequency-step bench at tt (STEP_CORNER=slow for another corner), about 36 CPU minutes, outside the sign-off configuration |
-| `make sim-model` | runs the model from a cold start at its nominal parameters with the product RTL and prints the lock time |
-| `make model-unlockable` | the model's cold start with every tank code 10 % high, which must end in cal_error with no lock claimed |
-| `make crossings` | runs each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings |
-| `make ilfd-cut CORNER=tt` | the ilfd bench with the feedback amplifier's input cut, at tt, slow or fast, into build/ilfd_cut; ends with a verdict line |
-| `make logic-synth` | synthesises the logic with Yosys and fails on any latch |
+Every target writes under build/ and ends with a line `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line (ngspice not found on PATH, or PDK_ROOT is not set or has no sky130A).
+
+| command | what it does | passes when |
+|---|---|---|
+| `make setup` | installs the Python packages of requirements.txt (numpy, matplotlib, pytest), which pytest and the bench commands of `signoff sim` import | pip succeeds |
+| `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi | both are built and the library's port order matches the d_cosim vectors |
+| `make sim` | checks SIM_CODES, runs the loop bench at tt (`signoff sim`), then the cold start of the model fitted there, and writes build/sim/loop_settle.png, loop_lock_transient.png and cold_start.png | `signoff sim` meets every row of the loop bench with locked = 1, and the model's cold start raises its lock flag |
+| `make sim-whole` | checks SIM_CODES, then runs the whole transistor loop at tt for 120 cycles from a 60 ps error (`python3 -m measure.loop --whole`, over two CPU hours) into build/sim/whole, and copies its plot to build/lock_transient.png. It takes the loop bench's header and cells at tt, and runs that bench first where they are missing. | the whole loop holds lock over its last 50 cycles |
+| `make step` | `signoff sim signoff/fourclk.toml step --corner $(CORNER)`, the frequency-step bench, about 36 CPU minutes a corner (CORNER defaults to tt) | `signoff sim` meets every row of the step bench |
+| `make sim-model` | the model's cold start at its nominal parameters with the product RTL, into build/model_run, and prints the lock time | the lock flag rises within 140 us |
+| `make model-unlockable` | the model's cold start with every tank code 10 % high | cal_error rises and no lock is claimed |
+| `make pytest` | pytest of measure | every test passes |
+| `make logic-test` | the logic bench (`make logic-bench`, Verilator) and the reset test (`make logic-reset`, Icarus) | the bench's log counts no failed check and the reset test finds no unknown output |
+| `make cosim-smoke` | the co-simulation smoke deck, tb/cosim_smoke.cir | the deck prints smoke passed |
+| `make logic-synth` | synthesises the logic with Yosys | no latch is found |
+| `make test` | set-up, build, logic bench, reset test, smoke deck and pytest, then `signoff run signoff/fourclk.toml`, and prints signoff/pending | `signoff run` ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make crossings` | each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings | every bench run exits 0 and no row fails at any crossing |
+| `make ilfd-cut CORNER=tt` | the ilfd bench with the feedback amplifier's input cut, at tt, slow or fast, into build/ilfd_cut | the bench exits 0 and both ILFD rows are met |
+| `make pending` | prints signoff/pending and the number of open rows | always |
+
+SIM_CODES presets the whole loop as `SIM_CODES="COARSE FINE ILFD"`, three integers with the band from 0 to 127, the fine code from 0 to 64 (the thermometer's end codes in the RTL) and the ILFD code from 0 to 7. Anything else is refused in one line before anything is simulated. Left empty, the codes come from the model fitted at tt.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. `signoff run` compares the project with its locked limits, runs every bench at every corner and the planted faults, and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. In a fresh clone run `make setup` before `signoff sim` or pytest. `signoff run` compares the project with its locked limits, runs every bench at every corner and the planted faults, and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-One bench at one corner runs with `signoff sim signoff/fourclk.toml BENCH --corner CORNER`. For the duty bench add `--samples 0` at tt and fast, because `signoff sim` otherwise runs the 30 mismatch samples at that corner as well, although the sampled row is set at slow alone (`signoff run` samples only at slow).
+One bench at one corner runs with `signoff sim signoff/fourclk.toml BENCH --corner CORNER`. For the duty bench add `--samples 0` at tt and fast, because `signoff sim` otherwise runs the 30 mismatch samples at that corner as well, although the sampled row is set at slow alone (`signoff run` samples only at slow). The bench commands print their figures as `name = value` lines on stdout and their progress on stderr, which `signoff sim` keeps in the run folder's command.log.
 
 ## Repository
 
