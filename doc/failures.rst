@@ -639,3 +639,24 @@ Replay source cut trtol to 1
 One survey missed 3.0 GHz at slow and fast
    The band predicted from band 63 alone with the nominal band step of 4.3 MHz put the carrier at 3.0406 GHz at slow (band 6 from 2.7817 GHz on band 63) and at 3.0326 GHz at fast (band 95 from 3.1490 GHz), in signoff sim on commit d2bf463 (schematic), because the band step is larger at slow and smaller at fast than the nominal one (4.5 and 3.7 MHz on average between the two bands measured). The bench now measures the predicted band as well and takes the slope of 1 / f squared against the code from the two, which gave band 14 at 3.0007 GHz at slow and band 104 at 3.0014 GHz at fast on commit f174954. The 100 MHz figure stayed at -54.21 dBc at slow and moved from -66.94 to -67.67 dBc at fast.
 
+
+Input checks and make targets
+-----------------------------
+
+TDC power from a record cut short
+   The tdc bench took its leakage over the last nanosecond of whatever its record held, and its mean current over a window that could run past the record's end. Its sweep record at tt (``signoff sim signoff/fourclk.toml tdc --corner tt`` on the cells of commit d43391d, schematic) gives 0.275 mW, and the same record cut 2.5 ns short gave 0.669 mW with no error. Both windows now come from the run's own schedule, and a record that does not reach its stop time fails. Every waveform reader also fails on a time scale that does not rise strictly.
+
+Logic log read from its own counts
+   The logic bench's parser took the cases and failures that the bench prints and the tally line, so a log missing half its pass lines still read 48 cases and no failure. The bench now prints a begin line for every case, and the parser counts the begin and end lines of each case, its FAIL lines and the listed misses, and checks them against the printed counts. The reset test must make its 2404 checks, with one FAIL line for each failed check.
+
+Preset codes refused late
+   ``make sim`` with codes 999 0 9 failed only after the 26-minute loop bench, and a fine code of 100 was taken, because the warm-start strap is 7 bits wide and the RTL clamps the preset at 64. SIM_CODES is now checked before anything runs (band 0 to 127, fine 0 to 64, ILFD code 0 to 7), and so are the arguments of ``python3 -m measure.loop --whole``.
+
+Model targets without a verdict
+   ``make sim-model`` and ``make model-unlockable`` exited 0 whatever the model did, and wrote under /tmp. The cold start now exits non-zero without its lock flag, the unlockable run without cal_error or with a lock claimed, and both write under build/model_run.
+
+Block benches in a relative folder
+   ``python3 -m measure.blocks --folder build/scratch/blocks`` failed on every block (ngspice exit 1, "No such file or directory"), because ngspice was given the deck's relative path from inside the run folder. The folder is now made absolute. make crossings gives absolute folders and was not affected.
+
+Records that leave out time zero
+   A run started with ``uic`` can begin its record at the first step: blocks_bias.dat starts at 50 ps and the model's loop record at 10 fs. The span check gives a record's start a thousandth of the span and its end a hundred-thousandth, because stop times reach ngspice with six or seven digits.

@@ -246,3 +246,27 @@ def test_trace_line_split_by_a_breakpoint_note():
     with pytest.raises(MeasureError):
         settle.read_trace(line + "loop_trac9 : something else\ne 97 1 -1 24 1 108 5 9 0 0 0 0 0 0 0\n"
                           + "loop_trace 98 1 -1 24 1 108 5 9 0 0 0 0 0 0 0\n")
+
+
+def edge_record(path, stop, ref_delay=0.0, fb_delay=3e-9):
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    ref = np.where(((time - ref_delay) % 10e-9) < 5e-9, 1.8, 0.0)
+    fb = np.where(((time - fb_delay) % 10e-9) < 5e-9, 1.8, 0.0)
+    np.savetxt(path, np.column_stack([time, ref, fb]), header="time v(ref_clk) v(fb_clk)", comments="", fmt="%.12e")
+    return path
+
+
+def test_edges_of_a_record_that_reaches_its_end(tmp_path):
+    ref, fb = settle.edges_of(edge_record(tmp_path / "edges.dat", 40e-9), 1.8, stop=40e-9)
+    assert ref == pytest.approx([10e-9, 20e-9, 30e-9, 40e-9], abs=1e-12)
+    assert fb == pytest.approx([3e-9, 13e-9, 23e-9, 33e-9], abs=1e-12)
+
+
+def test_edges_of_a_record_cut_short_fail(tmp_path):
+    with pytest.raises(MeasureError, match="short of"):
+        settle.edges_of(edge_record(tmp_path / "edges.dat", 37.5e-9), 1.8, stop=40e-9)
+
+
+def test_run_end_is_echoed_by_both_loop_decks():
+    for deck in (settle.SETTLE_DECK, plan.BENCH / "loop_whole.sp"):
+        assert 'echo "run_end = $&run_end"' in deck.read_text()

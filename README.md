@@ -270,7 +270,7 @@ Every target writes under build/ and ends with a line `TARGET: PASS` or `TARGET:
 | command | what it does | passes when |
 |---|---|---|
 | `make setup` | installs the Python packages of requirements.txt (numpy, matplotlib, pytest), which pytest and the bench commands of `signoff sim` import | pip succeeds |
-| `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim and the Verilog-A models (OpenVAF) into build/osdi | both are built and the library's port order matches the d_cosim vectors |
+| `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim (`make cosim`) and the Verilog-A models (OpenVAF) into build/osdi (`make osdi`) | both are built and the library's port order matches the d_cosim vectors |
 | `make sim` | checks SIM_CODES, runs the loop bench at tt (`signoff sim`), then the cold start of the model fitted there, and writes build/sim/loop_settle.png, loop_lock_transient.png and cold_start.png | `signoff sim` meets every row of the loop bench with locked = 1, and the model's cold start raises its lock flag |
 | `make sim-whole` | checks SIM_CODES, then runs the whole transistor loop at tt for 120 cycles from a 60 ps error (`python3 -m measure.loop --whole`, over two CPU hours) into build/sim/whole, and copies its plot to build/lock_transient.png. It takes the loop bench's header and cells at tt, and runs that bench first where they are missing. | the whole loop holds lock over its last 50 cycles |
 | `make step` | `signoff sim signoff/fourclk.toml step --corner $(CORNER)`, the frequency-step bench, about 36 CPU minutes a corner (CORNER defaults to tt) | `signoff sim` meets every row of the step bench |
@@ -284,6 +284,8 @@ Every target writes under build/ and ends with a line `TARGET: PASS` or `TARGET:
 | `make crossings` | each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings | every bench run exits 0 and no row fails at any crossing |
 | `make ilfd-cut CORNER=tt` | the ilfd bench with the feedback amplifier's input cut, at tt, slow or fast, into build/ilfd_cut | the bench exits 0 and both ILFD rows are met |
 | `make pending` | prints signoff/pending and the number of open rows | always |
+| `make signoff` | `signoff run signoff/fourclk.toml` alone, after the build | `signoff run` ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make clean` | removes build/ | always |
 
 SIM_CODES presets the whole loop as `SIM_CODES="COARSE FINE ILFD"`, three integers with the band from 0 to 127, the fine code from 0 to 64 (the thermometer's end codes in the RTL) and the ILFD code from 0 to 7. Anything else is refused in one line before anything is simulated. Left empty, the codes come from the model fitted at tt.
 
