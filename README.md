@@ -260,12 +260,12 @@ The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C,
 | pin | direction | level and load | source |
 |---|---|---|---|
 | vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 17.4 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, commit 28d7602, schematic (Results) |
-| ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges in every bench. The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; spice/ref_buffer.spice; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
+| ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges (250 ps in the loop benches). The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; spice/ref_buffer.spice; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
 | clk_out_p, clk_out_n | output | 1.0 GHz differential, CMOS levels from -0.02 to 1.84 V at tt into 50 fF a side, duty 50.36 %, 3.5 ps from the rising edge of clk_out_p to the falling edge of clk_out_n | specification (50 fF a side); bench/blocks_out_buffer.sp, same run, driven by a 1.2 V peak differential 1 GHz source through 300 ohm a side in place of the ILFD tank |
 
 ## Commands
 
-Every target writes under build/ and ends with a line `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line (ngspice not found on PATH, or PDK_ROOT is not set or has no sky130A).
+Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status. `make crossings` and `make ilfd-cut` end with the `crossings:` line of measure.crossings instead, and `make pending` with its count of open rows. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line (ngspice not found on PATH, or PDK_ROOT is not set or has no sky130A).
 
 | command | what it does | passes when |
 |---|---|---|
