@@ -39,12 +39,16 @@ sim-codes:
 		|| { echo "$(MAKECMDGOALS): FAIL, SIM_CODES=\"$(SIM_CODES)\" refused: $$refused"; exit 1; }
 
 # typical closed loop within 30 minutes: the loop bench at tt (model fit, ten transistor cycles, settling run,
-# phase-step agreement) and the cold start of the model fitted there, with their plots under build/sim
+# phase-step agreement) and the cold start of the model fitted there, with their plots under build/sim.
+# The bench's stage lines are followed in its log, because signoff sim prints only at the end.
 sim: sim-codes need-ngspice need-pdk setup all
 	@mkdir -p $(SIM_DIR); \
-	echo "sim: loop bench at tt (signoff sim, about 16 CPU minutes, stages logged in $(LOOP_TT)/command.log)"; \
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt > $(SIM_DIR)/loop.log 2>&1; loop=$$?; \
-	grep -E '^(loop|row) ' $(SIM_DIR)/loop.log; \
+	echo "sim: loop bench at tt (signoff sim, about 16 CPU minutes)"; \
+	rm -f $(LOOP_TT)/command.log; \
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt > $(SIM_DIR)/loop.log 2>&1 & bench=$$!; \
+	tail -n +1 -F --pid=$$bench $(LOOP_TT)/command.log 2> /dev/null | grep --line-buffered 'CPU s so far'; \
+	wait $$bench; loop=$$?; \
+	grep -E '^(loop|row) ' $(SIM_DIR)/loop.log || tail -5 $(SIM_DIR)/loop.log; \
 	locked=$$(grep -Eo '\blocked=[0-9]+' $(SIM_DIR)/loop.log | head -1 | cut -d= -f2); \
 	for plot in settle.png lock_transient.png; do \
 		test -f $(LOOP_TT)/$$plot && cp $(LOOP_TT)/$$plot $(SIM_DIR)/loop_$$plot; done; \
