@@ -77,9 +77,11 @@ def on_frequency(fitted, codes, target_hz=plan.DCO_HZ):
     return scaled
 
 
-def codes_from_model(fitted, target_hz=plan.DCO_HZ):
-    """Band whose fine code for target_hz lies nearest mid-range, and the middle of the longest run of
-    ilfd codes whose fitted lock range holds a third of target_hz, from the model fitted at the corner."""
+def codes_from_model(fitted, target_hz=plan.DCO_HZ, fine_target=None):
+    """Band whose fine code for target_hz lies nearest mid-range, and the ilfd code whose fitted lock range
+    is most nearly centred on a third of target_hz, from the model fitted at the corner. With fine_target
+    the fine code is fine_target and the band is the one whose frequency there lies nearest target_hz,
+    and the ilfd code is chosen for that frequency."""
     names = ["dco_band0", "dco_band1", "dco_band2", "dco_fine_gain", "dco_fine_reference"]
     names += [f"ilfd_free{code}" for code in range(plan.ILFD_CODES)]
     names += [f"ilfd_lock{code}" for code in range(plan.ILFD_CODES)]
@@ -89,6 +91,25 @@ def codes_from_model(fitted, target_hz=plan.DCO_HZ):
         raise MeasureError(f"the model fit lacks {error}") from error
     if not fitted["dco_fine_gain"] > 0 or not fitted["dco_fine_reference"] > 0:
         raise MeasureError("the fitted fine gain is not positive")
+    if fine_target is None:
+        best = nearest_middle(fitted, target_hz)
+        output_hz = target_hz / plan.ILFD_RATIO
+    else:
+        best = nearest_at(fitted, target_hz, fine_target)
+        output_hz = best[2] / plan.ILFD_RATIO
+    reach = [abs(output_hz - fitted[f"ilfd_free{code}"]) / fitted[f"ilfd_lock{code}"]
+             if fitted[f"ilfd_lock{code}"] > 0 else np.inf for code in range(plan.ILFD_CODES)]
+    passing = [value < 1 for value in reach]
+    if not any(passing):
+        raise MeasureError("no ilfd code divides by exactly 3 on the fitted model")
+    # the code whose fitted lock range is most nearly centred, because a code near the edge of its
+    # range lets the transistor divider slip where the fit is a little wide
+    ilfd = min(range(plan.ILFD_CODES), key=lambda code: reach[code])
+    return {"coarse": best[0], "fine": best[1], "ilfd": ilfd, "model_hz": best[2],
+            "fine_step_hz": best[3], "passing": "".join(str(int(ok)) for ok in passing)}
+
+
+def nearest_middle(fitted, target_hz):
     middle = plan.FINE_UNITS // 2
     best = None
     for coarse in range(plan.COARSE_TOP + 1):
@@ -101,17 +122,24 @@ def codes_from_model(fitted, target_hz=plan.DCO_HZ):
             best = (coarse, fine, model_frequency(fitted, coarse, fine), step)
     if best is None:
         raise MeasureError(f"no fitted band reaches {target_hz / 1e9:.3f} GHz")
-    output_hz = target_hz / plan.ILFD_RATIO
-    reach = [abs(output_hz - fitted[f"ilfd_free{code}"]) / fitted[f"ilfd_lock{code}"]
-             if fitted[f"ilfd_lock{code}"] > 0 else np.inf for code in range(plan.ILFD_CODES)]
-    passing = [value < 1 for value in reach]
-    if not any(passing):
-        raise MeasureError("no ilfd code divides by exactly 3 on the fitted model")
-    # the code whose fitted lock range is most nearly centred, because a code near the edge of its
-    # range lets the transistor divider slip where the fit is a little wide
-    ilfd = min(range(plan.ILFD_CODES), key=lambda code: reach[code])
-    return {"coarse": best[0], "fine": best[1], "ilfd": ilfd, "model_hz": best[2],
-            "fine_step_hz": best[3], "passing": "".join(str(int(ok)) for ok in passing)}
+    return best
+
+
+def nearest_at(fitted, target_hz, fine):
+    """The band whose frequency at the given fine code lies nearest target_hz. Bands above and below
+    target_hz must both exist there, so that the nearest is at most a band step away."""
+    fine = int(fine)
+    if not 0 <= fine <= plan.FINE_UNITS:
+        raise MeasureError(f"fine code {fine} lies outside the bank")
+    at = {}
+    for coarse in range(plan.COARSE_TOP + 1):
+        frequency = model_frequency(fitted, coarse, fine)
+        if frequency is not None and np.isfinite(frequency):
+            at[coarse] = frequency
+    if not at or max(at.values()) < target_hz or min(at.values()) > target_hz:
+        raise MeasureError(f"no fitted band reaches {target_hz / 1e9:.3f} GHz at fine code {fine}")
+    coarse = min(at, key=lambda code: abs(at[code] - target_hz))
+    return coarse, fine, at[coarse], model_frequency(fitted, coarse, 1) - model_frequency(fitted, coarse, 0)
 
 
 def starting_voltages(path, tanks=TANKS, open_taps=OPEN_TAPS):
@@ -240,12 +268,12 @@ def plot(path, trace, errors, title, model_errors=None):
     plt.close(figure)
 
 
-def preset(folder, header, netlist, vdd):
+def preset(folder, header, netlist, vdd, fine_target=None):
     """The model fitted at the corner, and the preset codes chosen on it."""
     started = cpu_seconds()
     fitted, _ = model.fit(folder / "model_fit", header, netlist, vdd)
     (Path(folder) / "model_fit.param").write_text(model.param_lines(fitted))
-    codes = codes_from_model(fitted)
+    codes = codes_from_model(fitted, fine_target=fine_target)
     print(f"coarse_code = {codes['coarse']}")
     print(f"fine_preset = {codes['fine']}")
     print(f"ilfd_code = {codes['ilfd']}")

@@ -1,5 +1,6 @@
 import re
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -8,10 +9,15 @@ from measure import loop, model, plan
 from measure.settle import cpu_seconds
 from measure.waves import MeasureError
 
-STEP_PPM = 400.0
-STEP_CYCLES = 30
-KP = 1.25
-KI = 1 / 8
+STEP_PPM = 800.0
+STEP_CYCLES = 15
+KP = 4.0
+KI = 1 / 2
+
+# The fine code climbs 27 to 29 units after the upward step, so the preset starts it low. On a rail
+# a model without its integral path would agree with the transistors, so the bench fails there.
+FINE_PRESET = 24
+FINE_COLUMN = 3
 
 # the step seen in the first transistor cycle may differ from the set step by this fraction
 STEP_TOLERANCE = 0.25
@@ -51,6 +57,22 @@ def seen_step(errors, period):
     if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors[:2])) or not period > 0:
         raise MeasureError("the step needs two finite errors and a reference period")
     return float((errors[1] - errors[0]) / period)
+
+
+def fine_range(trace, cycles=STEP_CYCLES):
+    """Lowest and highest fine code of rows 1 to cycles."""
+    trace = np.asarray(trace)
+    if trace.ndim != 2 or trace.shape[0] < cycles + 1 or trace.shape[1] <= FINE_COLUMN:
+        raise MeasureError(f"the fine code needs trace rows 0 to {cycles}")
+    fine = trace[1:cycles + 1, FINE_COLUMN]
+    return int(np.min(fine)), int(np.max(fine))
+
+
+def check_rails(low, high):
+    """A code at either end of the bank (0 or 64, as the loop filter clamps it) fails the bench."""
+    if low <= 0 or high >= plan.FINE_UNITS:
+        raise MeasureError(f"the fine code ran from {low} to {high} in the compared cycles and met the end of "
+                           f"the bank (0 or {plan.FINE_UNITS})")
 
 
 def transistor_step(folder, header, netlist, vdd, codes, root=plan.ROOT):
@@ -104,11 +126,17 @@ def agreement(model_errors, transistor_errors, cycles=STEP_CYCLES):
     return float(figure), float(rms), float(rate)
 
 
+def gains_text(kp=KP, ki=KI):
+    """Gains as written in records and titles (kp 4, ki 1/2)."""
+    fraction = Fraction(ki).limit_denominator(128)
+    return f"kp {kp:g}, ki {fraction}"
+
+
 def write_errors(path, corner, codes, step_ppm, transistor, model_errors, proportional, cycles=STEP_CYCLES):
     columns = [np.arange(cycles + 1)] + [np.asarray(values)[:cycles + 1] * 1e12
                                          for values in (transistor, model_errors, proportional)]
     np.savetxt(path, np.column_stack(columns), fmt=["%d", "%.3f", "%.3f", "%.3f"],
-               header=f"written by measure.step (write_errors) at {corner}: reference step at row 0, kp 1.25, ki 1/8\n"
+               header=f"written by measure.step (write_errors) at {corner}: reference step at row 0, {gains_text()}\n"
                       f"step_ppm={step_ppm:.2f} coarse={codes['coarse']} fine={codes['fine']} ilfd={codes['ilfd']}\n"
                       "row transistor_ps (schematic) model_ps model_ki0_ps")
 
@@ -136,7 +164,7 @@ def read_errors(path, cycles=STEP_CYCLES):
 def main():
     folder, header, netlist, vdd, corner = loop.environment()
     loop.check_built(plan.ROOT)
-    codes, fitted = loop.preset(folder, header, netlist, vdd)
+    codes, fitted = loop.preset(folder, header, netlist, vdd, fine_target=FINE_PRESET)
 
     # transistor loop from lock, reference stepped at row 0
     result = transistor_step(folder / "transistor", header, netlist, vdd, codes)
@@ -151,8 +179,11 @@ def main():
     print(f"transistor_peak_ps = {shape['peak_s'] * 1e12:.1f}")
     print(f"transistor_peak_cycle = {shape['peak_cycle']}")
     print(f"transistor_half_back_cycle = {shape['half_back_cycle']}")
-    print(f"transistor_final_fine_code = {result['trace'][STEP_CYCLES, 3]}")
+    print(f"transistor_final_fine_code = {result['trace'][STEP_CYCLES, FINE_COLUMN]}")
     print(f"transistor_cpu_s = {result['cpu_s']:.0f}")
+    low, high = fine_range(result["trace"])
+    print(f"fine_low = {low}")
+    print(f"fine_high = {high}")
     check = loop.check_in_lock(result, codes["fine"], cycles=STEP_CYCLES)
     print(f"transistor_feedback_count = {check['feedback_count']}")
     print(f"transistor_feedback_ratio = {check['feedback_ratio']:.5f}")
@@ -162,6 +193,7 @@ def main():
     if abs(seen / set_step - 1) > STEP_TOLERANCE:
         raise MeasureError(f"the transistor loop saw a step of {seen * 1e6:.0f} ppm against the {set_step * 1e6:.0f} "
                            "ppm set, so the DCO was not on the reference before the step")
+    check_rails(low, high)
 
     # the model with the step that the transistor loop saw, with and without its integral path
     started = cpu_seconds()
@@ -183,7 +215,7 @@ def main():
 
     write_errors(folder / "step_errors.txt", corner, codes, seen * 1e6, transistor, model_errors, proportional)
     loop.plot(folder / "step_response.png", result["trace"], transistor,
-              f"step bench, {corner}: {seen * 1e6:.0f} ppm reference step, Ki = 1/8 (schematic) and model",
+              f"step bench, {corner}: {seen * 1e6:.0f} ppm reference step, {gains_text()} (schematic) and model",
               model_errors)
     print(f"bench_cpu_s = {cpu_seconds():.0f}")
     print(f"freq_step_error_pct = {figure:.2f}")
