@@ -204,7 +204,20 @@ The whole PLL on transistors runs at about 4.5 to 6 s of CPU a nanosecond of sim
 
 loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error within 1.5 steps over the last 50 cycles and equal feedback and reference counts over them) and the ten transistor cycles show the right count and a correction of the right sign.
 
-The step bench (`make step`, python3 -m measure.step) runs the whole transistor loop from the preset with Ki = 1/8 and no gear shift by register writes, steps the reference by about 400 ppm at row 0, and runs the 30 cycles after it. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers, and step.freq_step_error_pct compares rows 1 to 30. The same figure for the model with its integral path removed is printed beside it (design review R14). The bench takes about 36 CPU minutes a corner, of which about 30 are the 31 cycles of the whole transistor loop and its start, over the 30 minutes that a bench of the sign-off configuration may take, so it runs from signoff/step.toml through `make step` and stands in signoff/pending.
+The step bench (python3 -m measure.step, bench step of the sign-off configuration) judges agree_frequency. Its preset puts the fine code at 24 on the band whose fitted frequency there lies nearest 3.0 GHz, and takes the ILFD code as above for that frequency, because the fine code climbs 27 to 29 units after the step. The whole transistor loop runs from that preset with Kp = 4 and Ki = 1/2 in the gains register and gear_cycles = 0, the reference is stepped by about +800 ppm at row 0, and the 15 cycles after it are run. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers. step.freq_step_error_pct compares rows 1 to 15 as the phase step compares its rows, and the same figure for the model with its integral path removed is printed beside it (design review R14). The bench fails if the transistor run's fine code reaches either end of the bank (0 or 64) in the compared cycles, because on a rail a model without its integral would agree with the transistors (design review R26).
+
+| step bench, `signoff sim signoff/fourclk.toml step`, commit 4b4c3d1, model and schematic | tt | slow | fast |
+|---|---|---|---|
+| preset band, fine code, ILFD code | 53, 24, 4 | 15, 24, 2 | 108, 24, 6 |
+| step seen in the first cycle | 816 ppm | 813 ppm | 817 ppm |
+| transistor peak, its cycle, half back by cycle | 25.7 ps, 5, 11 | 28.0 ps, 6, 12 | 26.3 ps, 4, 10 |
+| model peak, its cycle, half back by cycle | 21.3 ps, 5, 13 | 23.5 ps, 6, 14 | 19.2 ps, 4, 10 |
+| fine code in rows 1 to 15 | 24 to 52 | 24 to 54 | 22 to 53 |
+| model with its integral removed | 61.17 % | 58.19 % | 38.92 % |
+| CPU (fit, transistor run) | 1029 s (178, 850) | 715 s (113, 601) | 795 s (128, 666) |
+| wall time | 17.2 min | 12.0 min | 13.3 min |
+
+The tt run was made alone and the slow and fast runs side by side, one thread each, on a machine shared with other runs but not under a full CI load. The two model runs take under a second together.
 
 ## Spur bench
 
