@@ -601,7 +601,7 @@ TDC offset fitted on a sharp stop edge
    The dividers' fitting run drove the TDC's stop input from a pulse through two bank drivers (a 57 ps edge at tt, 20 to 80 %), while in the loop the divide-by-5's output stage drives fb_clk with 30 fF (107 ps at tt). The TDC's first stages do not switch at half the supply, so the fit put the sign threshold at +9.6 ps at tt while the transistor loop's own words placed it between -2.2 and +0.4 ps, and agree_phase and agree_frequency read 54 % and 35 %. The fitting run now drives the stop input through a copy of the divider output stage loaded with 30 fF, as the tdc bench does. In the same fitting run at tt the stop edge is 94 ps and the fitted offset 2.5 ps (step 5.96 ps).
 
 Step bench over its time at Ki = 1/8
-   At Ki = 1/8 and 400 ppm the step response peaked after 12 to 15 cycles and needed 30 compared cycles, so the bench took 38 to 45 CPU minutes a corner and ran outside the sign-off configuration. The bench now writes Kp = 4 and Ki = 1/2 with no gear shift, steps the reference by about +800 ppm and compares 15 cycles. The fine code climbs 27 to 29 units after such a step, and the loop bench's preset may lie anywhere within 17 units of mid-range, so from its upper part the code would reach the bank's top, where a model without its integral agrees with the transistors (design review R26). The step bench therefore starts from fine code 24 on its own band and fails on either end of the bank. In ``signoff sim signoff/fourclk.toml step`` (commit 4b4c3d1, model against schematic) the bench took 1029, 715 and 795 CPU s at tt, slow and fast, and the fine code stayed between 22 and 54.
+   At Ki = 1/8 and 400 ppm the step response peaked after 12 to 15 cycles and needed 30 compared cycles, so the bench took 38 to 45 CPU minutes a corner and ran outside the sign-off configuration. The bench now writes Kp = 4 and Ki = 1/2 with no gear shift, steps the reference by about +800 ppm and compares 15 cycles. The fine code climbs 27 to 29 units after such a step, and the loop bench's preset may lie anywhere within 17 units of mid-range, so from its upper part the code would reach the bank's top, where a model without its integral agrees with the transistors (design review R26). The step bench therefore starts from fine code 24 on its own band and fails on either end of the bank. In ``signoff sim signoff/fourclk.toml step`` (commit 4b4c3d1, model against schematic) the bench took 1029, 715 and 795 CPU s at tt, slow and fast (1144 s in a second tt run on commit 3d676cb with the same figures), and the fine code stayed between 22 and 54.
 
 Solver, tolerances and bench time
 ---------------------------------

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import loop, model, plan
+from measure import loop, model, plan, settle
 from measure.settle import cpu_seconds
 from measure.waves import MeasureError
 
@@ -17,7 +17,8 @@ KI = 1 / 2
 # The fine code climbs 27 to 29 units after the upward step, so the preset starts it low. On a rail
 # a model without its integral path would agree with the transistors, so the bench fails there.
 FINE_PRESET = 24
-FINE_COLUMN = 3
+
+FINE_COLUMN = settle.TRACE_FIELDS.index("fine")
 
 # the step seen in the first transistor cycle may differ from the set step by this fraction
 STEP_TOLERANCE = 0.25

@@ -214,10 +214,10 @@ The step bench (python3 -m measure.step, bench step of the sign-off configuratio
 | model peak, its cycle, half back by cycle | 21.3 ps, 5, 13 | 23.5 ps, 6, 14 | 19.2 ps, 4, 10 |
 | fine code in rows 1 to 15 | 24 to 52 | 24 to 54 | 22 to 53 |
 | model with its integral removed | 61.17 % | 58.19 % | 38.92 % |
-| CPU (fit, transistor run) | 1029 s (178, 850) | 715 s (113, 601) | 795 s (128, 666) |
-| wall time | 17.2 min | 12.0 min | 13.3 min |
+| CPU (fit, transistor run) | 1029 s (178, 850) and 1144 s (233, 910) | 715 s (113, 601) | 795 s (128, 666) |
+| wall time | 17.2 and 19.2 min | 12.0 min | 13.3 min |
 
-The tt run was made alone and the slow and fast runs side by side, one thread each, on a machine shared with other runs but not under a full CI load. The two model runs take under a second together.
+The first tt run was made alone and the slow and fast runs side by side, one thread each, on a machine shared with other runs but not under a full CI load. A second tt run on commit 3d676cb gave the same figures in more CPU time, which follows the machine's load. The two model runs take under a second together.
 
 ## Spur bench
 
