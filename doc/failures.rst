@@ -603,6 +603,8 @@ TDC offset fitted on a sharp stop edge
 Step bench over its time at Ki = 1/8
    At Ki = 1/8 and 400 ppm the step response peaked after 12 to 15 cycles and needed 30 compared cycles, so the bench took 38 to 45 CPU minutes a corner and ran outside the sign-off configuration. The bench now writes Kp = 4 and Ki = 1/2 with no gear shift, steps the reference by about +800 ppm and compares 15 cycles. The fine code climbs 27 to 29 units after such a step, and the loop bench's preset may lie anywhere within 17 units of mid-range, so from its upper part the code would reach the bank's top, where a model without its integral agrees with the transistors (design review R26). The step bench therefore starts from fine code 24 on its own band and fails on either end of the bank. In ``signoff sim signoff/fourclk.toml step`` (commit 4b4c3d1, model against schematic) the bench took 1029, 715 and 795 CPU s at tt, slow and fast (1144 s in a second tt run on commit 3d676cb with the same figures), and the fine code stayed between 22 and 54.
 
+   A scratch run of the bench at tt (commit b02c54f, the fit of that second run, schematic) with the preset forced to fine code 46 on band 54 showed why. The code reached 64 at row 5 and stayed there, the error kept rising to 31.4 ps at row 15, and the bench stopped on the rail check with exit code 1. The bench's two model runs, made afterwards from that run's saved errors, gave 8.66 % for the model and 5.10 % for the model with its integral removed, so on a rail the figure cannot tell the two apart.
+
 Solver, tolerances and bench time
 ---------------------------------
 
