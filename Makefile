@@ -80,7 +80,7 @@ sim-whole: sim-codes need-ngspice need-pdk setup all
 	test -f $(SIM_DIR)/whole/lock_transient.png && cp $(SIM_DIR)/whole/lock_transient.png build/lock_transient.png; \
 	(exit $$status); $(call verdict,$(comma) whole loop locked,$(comma) whole loop not locked or not run)
 
-# frequency-step bench (agree_frequency), about 36 CPU minutes a corner
+# frequency-step bench (agree_frequency), one corner of the sign-off configuration
 step: need-ngspice need-pdk setup all
 	@signoff sim $(SIGNOFF_CONFIG) step --corner $(CORNER); $(call verdict,$(comma) step bench at $(CORNER))
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import loop, model, plan, settle
+from measure import checks, loop, model, plan, settle
 from measure.settle import cpu_seconds
 from measure.waves import MeasureError
 
@@ -151,6 +151,8 @@ def read_errors(path, cycles=STEP_CYCLES):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if data.shape[1] != 4 or data.shape[0] != cycles + 1 or not np.array_equal(data[:, 0], np.arange(cycles + 1)):
         raise MeasureError(f"{path} is not a step record of rows 0 to {cycles}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
     state = re.search(r"^# step_ppm=(\S+) coarse=(\d+) fine=(\d+) ilfd=(\d+)$", text, re.M)
     if not state:
         raise MeasureError(f"{path} names no step and codes")
@@ -158,12 +160,15 @@ def read_errors(path, cycles=STEP_CYCLES):
         step_ppm = float(state.group(1))
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed step {state.group(1)}") from error
-    codes = {name: int(state.group(index)) for index, name in enumerate(("coarse", "fine", "ilfd"), start=2)}
+    if not np.isfinite(step_ppm):
+        raise MeasureError(f"{path}: step {state.group(1)} is not finite")
+    codes = checks.preset_codes([state.group(index) for index in (2, 3, 4)])
     return data[:, 1] * 1e-12, data[:, 2] * 1e-12, data[:, 3] * 1e-12, step_ppm, codes
 
 
 def main():
     folder, header, netlist, vdd, corner = loop.environment()
+    checks.require_tools()
     loop.check_built(plan.ROOT)
     codes, fitted = loop.preset(folder, header, netlist, vdd, fine_target=FINE_PRESET)
 

@@ -220,7 +220,9 @@ def test_step_record_round_trip_and_garbled(tmp_path):
     (tmp_path / "short.txt").write_text("\n".join(lines[:-3]) + "\n")
     (tmp_path / "garbled.txt").write_text("\n".join(lines[:10] + ["7 4.2 x 3.1"] + lines[11:]) + "\n")
     (tmp_path / "no_state.txt").write_text("\n".join(line for line in lines if "step_ppm" not in line) + "\n")
-    for name in ("short.txt", "garbled.txt", "no_state.txt", "absent.txt"):
+    (tmp_path / "not_finite.txt").write_text("\n".join(lines[:10] + ["7 4.2 nan 3.1"] + lines[11:]) + "\n")
+    (tmp_path / "fine_off_bank.txt").write_text(path.read_text().replace("fine=24", "fine=100"))
+    for name in ("short.txt", "garbled.txt", "no_state.txt", "absent.txt", "not_finite.txt", "fine_off_bank.txt"):
         with pytest.raises(MeasureError):
             step.read_errors(tmp_path / name)
 

@@ -53,7 +53,7 @@ The three planted faults ran after the benches and were caught: logic_monitor_wr
 
 Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.49, 2.88 and 6.94 mW, and the DCO buffer 3.41, 2.87 and 3.89 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 6 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 77 at tt (final error 9.2 ps), 70 at slow (13.3 ps) and 76 at fast (6.2 ps) from a 60 ps start.
 
-The whole transistor loop of `make sim` at tt ran on the one-coil ILFD of commit 0aaacbb (`python3 -m measure.loop --whole`, 120 cycles from a 60 ps error, schematic). It raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64, drawing 19.4 mW, in 7000 CPU seconds (doc/plots/lock_transient.png). It has not been rerun on the three-coil ILFD.
+The whole transistor loop at tt (now `make sim-whole`) ran on the one-coil ILFD of commit 0aaacbb (`python3 -m measure.loop --whole`, 120 cycles from a 60 ps error, schematic). It raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64, drawing 19.4 mW, in 7000 CPU seconds (doc/plots/lock_transient.png). It has not been rerun on the three-coil ILFD.
 
 The crossings (`python3 -m measure.crossings --bench ilfd --bench duty`, what `make crossings` runs for those two benches, commit 184361a, schematic) meet both ILFD rows and the duty row at all four crossings on the calibrated code. Slow-cold divides on code 2 from 2.910 to 3.060 GHz, with no margin at 3.06 GHz and 150 MHz wide, fast-hot on code 5 from 2.925 GHz, and tt with passives high and low on codes 2 and 6 from 2.895 GHz, all three up to 3.120 GHz or more. Duty reads 50.25, 49.76, 50.31 and 50.32 %. The dco, tdc, bias, tap, chain, reference buffer and output buffer benches met their rows at all four crossings in the former make crossings run (commit 61d63d5, one-coil ILFD as the DCO buffer's load), and have not been rerun.
 
@@ -204,7 +204,7 @@ The jitter budget (measure/noise.py) is an estimate from simulated sensitivities
 
 ## Loop bench
 
-The whole PLL on transistors runs at about 4.5 to 6 s of CPU a nanosecond of simulated time on this netlist (the more under a full CI load) (KLU solver, the time step near 6.5 ps under its ceiling of 50 steps a DCO cycle, about 3.9 Newton iterations and 30 ms a point, three quarters of it device load), so a run of 120 reference cycles takes about an hour and a half. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim`).
+The whole PLL on transistors runs at about 4.5 to 6 s of CPU a nanosecond of simulated time on this netlist (the more under a full CI load) (KLU solver, the time step near 6.5 ps under its ceiling of 50 steps a DCO cycle, about 3.9 Newton iterations and 30 ms a point, three quarters of it device load), so a run of 120 reference cycles takes about an hour and a half. The loop bench therefore makes the specification's pair of runs at each corner, and the whole transistor loop is a make target (`make sim-whole`).
 
 1. Preset. The model is fitted at the corner. The band whose fine code for 3.0 GHz lies nearest mid-range, that fine code, and the passing ILFD code whose fitted lock range is most nearly centred on 1.0 GHz are the preset codes. They reach the logic as its warm-start straps.
 2. Ten cycles on transistors (bench/loop_whole.sp). The analog part starts from its operating point at the preset codes (found with a 1 Gohm shunt on every node, because the held TSPC stages have dynamic nodes with no dc path) with both tanks moved apart. Reset is released at 41 ns and the chain restarts at 67 ns. The DCO frequency is timed over 81 of its cycles from 48 ns, before any compared edge, and after the alignment pause the reference runs at exactly a thirtieth of it, its first compared edge 20 ps ahead of the feedback edge. The run ends 2 ns after the last compared edge. The bench checks the feedback count over ten cycles, the mean feedback period against thirty DCO periods within 0.5 %, and that the fine code moves the way the first TDC word asks (transistor_count_ok, transistor_sign_ok). Power is taken over these cycles.
@@ -295,7 +295,7 @@ Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or
 | `make` | builds the d_cosim library of the logic (Verilator through ngspice's vlnggen) into build/cosim (`make cosim`) and the Verilog-A models (OpenVAF) into build/osdi (`make osdi`) | both are built and the library's port order matches the d_cosim vectors |
 | `make sim` | checks SIM_CODES, runs the loop bench at tt (`signoff sim`), then the cold start of the model fitted there, and writes build/sim/loop_settle.png, loop_lock_transient.png and cold_start.png | `signoff sim` meets every row of the loop bench with locked = 1, and the model's cold start raises its lock flag |
 | `make sim-whole` | checks SIM_CODES, then runs the whole transistor loop at tt for 120 cycles from a 60 ps error (`python3 -m measure.loop --whole`, over two CPU hours) into build/sim/whole, and copies its plot to build/lock_transient.png. It takes the loop bench's header and cells at tt, and runs that bench first where they are missing. | the whole loop holds lock over its last 50 cycles |
-| `make step` | `signoff sim signoff/fourclk.toml step --corner $(CORNER)`, the frequency-step bench, about 36 CPU minutes a corner (CORNER defaults to tt) | `signoff sim` meets every row of the step bench |
+| `make step` | `signoff sim signoff/fourclk.toml step --corner $(CORNER)`, the frequency-step bench, 12 to 19 CPU minutes a corner when run alone (CORNER defaults to tt) | `signoff sim` meets every row of the step bench |
 | `make sim-model` | the model's cold start at its nominal parameters with the product RTL, into build/model_run, and prints the lock time | the lock flag rises within 140 us |
 | `make model-unlockable` | the model's cold start with every tank code 10 % high | cal_error rises and no lock is claimed |
 | `make pytest` | pytest of measure | every test passes |
