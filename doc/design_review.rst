@@ -71,7 +71,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
      - Budget of 300 CPU-minutes with faults and both configurations, faults aimed at short benches.
-     - The clean-clone run of commit 28d7602 (README) took 175 CPU minutes and 40.9 minutes of wall time on 8 cores, faults included, against the 400 and 80 of R25. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, 2.3 to 2.7 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, 5.1 to 6.6 minutes a corner, within its 10). The dco bench measures only the bands that its rows judge (1.9 to 2.3 minutes a corner). The step bench runs outside the configuration (make step).
+     - The clean-clone run of commit 0675d4d (README), with the step bench in the configuration, took 254 CPU minutes and 48.8 minutes of wall time on 8 cores, faults included, against the 400 and 80 of R25. The faults are aimed at the tdc bench (circuit_tdc_sign_swapped, 1.9 to 2.8 minutes a corner), the logic bench (logic_monitor_wrong_count) and the model bench (model_bias_filter_bypassed, 6.9 to 7.7 minutes a corner, at most 8 minutes of wall time against its 10). The dco bench measures only the bands that its rows judge (2.2 to 2.6 minutes a corner).
    * - R13
      - In the model an ILFD slip never reaches the chain.
      - fails logic_cases, hides cal_error
@@ -80,13 +80,13 @@ The plan was reviewed before design work began, by reviewers who saw only the re
    * - R14
      - A 25-cycle frequency step at the default Ki cannot see the integral path.
      - agree_frequency passes a wrong model
-     - Step bench at Ki = 1/8 by register with no gear shift, 400 ppm, 30 cycles.
-     - measure/step.py writes Ki = 1/8 and gear_cycles = 0 and runs the model with the integral removed beside the real one. ``signoff sim signoff/step.toml step`` (what ``make step`` runs) at each corner on commit 0aaacbb, with the model's TDC offset from the fine falling sweep: at tt the transistors peak at 29.8 ps after 14 cycles and are half back by cycle 26 (step seen 418 ppm against 400 ppm set), the model peaks at 28.4 ps after 13 cycles, and step.freq_step_error_pct is 3.53 %; at slow 33.1 ps after 14 cycles against the model's 33.5 ps after 15, 6.42 %; at fast 27.3 ps after 12 against 22.2 ps after 11, 14.73 %, all against 20 %. The model with its integral removed reads 65.97, 68.57 and 56.77 %. tests/test_step.py holds the R14 cases on a recorded tt transistor sequence (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0. The bench took 2436, 2281 and 2688 CPU s (of which the whole transistor loop 2129, 1990 and 2364 s), run beside the clean-clone CI on the same 8 cores, so it is over the 30 minutes a bench may take and runs outside the sign-off configuration; agree_frequency stands in signoff/pending.
+     - Step bench with raised gains by register and no gear shift, so that the integral path shows within the compared cycles: first Ki = 1/8, 400 ppm and 30 cycles, now Kp = 4, Ki = 1/2, about 800 ppm and 15 cycles (R23).
+     - measure/step.py writes Kp = 4, Ki = 1/2 and gear_cycles = 0 and runs the model with the integral removed beside the real one. In the clean-clone run of commit 0675d4d (README) step.freq_step_error_pct reads 13.27, 13.53 and 15.28 % at tt, slow and fast, and the model with its integral removed 61.17, 58.19 and 38.92 %, against 20 %. tests/test_step.py holds the R14 cases on the tt transistor sequence of that bench, recorded at the new gains (tests/cases/step_tt.txt): the integral-free model must fail the row, from the record and from a fresh model run with Ki = 0, and the model with its integral must meet it. The former bench at Ki = 1/8 read 3.53, 6.42 and 14.73 % on commit 0aaacbb (integral removed 65.97, 68.57 and 56.77 %).
    * - R15
      - The settling run replaced the TDC, which the specification's substitute run does not allow.
      - loop_lock claimed on evidence the specification does not accept
      - The settling run keeps the transistor reference buffer and TDC, driven by the phase-domain model's chain clock.
-     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. In the clean-clone run (README) the settling runs locked at cycle 79 at tt, 81 at slow and 76 at fast from a 60 ps start, each with equal feedback and reference counts over its last 50 cycles. The whole transistor loop of ``make sim`` at tt (120 cycles from 60 ps, schematic) raised its lock flag at cycle 77 and ended at -1.0 ps (doc/plots/lock_transient.png).
+     - bench/loop_settle.sp holds xref and xtdc, checked by tests/test_loop.py. In the clean-clone run (README) the settling runs locked at cycle 79 at tt, 81 at slow and 76 at fast from a 60 ps start, each with equal feedback and reference counts over its last 50 cycles. The whole transistor loop at tt (now ``make sim-whole``) (120 cycles from 60 ps, schematic) raised its lock flag at cycle 77 and ended at -1.0 ps (doc/plots/lock_transient.png).
    * - R16
      - The self-injection path ran opposite to the reference paper's: a push-push pair on the tank nodes drove the T-network node, turned its second harmonic by 72 to 96 degrees and raised the low lock edge by 15 MHz.
      - fails ilfd_low, ilfd_high at slow
@@ -121,27 +121,27 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - Every band hop in lock sets loss_of_lock.
      - false alarms to the register master
      - A hop in lock drops the lock flag and sets a sticky bit of its own.
-     - Not built yet.
+     - A hop in lock sets hop_in_lock (status register bit 6, write 1 to clear) and no longer loss_of_lock, which is kept for 16 saturated cycles and monitor flags. The loss terms stay armed from the hop until the lock flag is back, so that a real loss right after a hop is still flagged. Logic bench (cycle model) case slow_drift_hops: the DCO falls 2 MHz per 10 us for 50 us and rises as fast for 50 us at the tt table, which makes 2 hops up and 1 down in lock. The lock flag drops and is back within 68 edges each time, loss_of_lock stays 0, hop_in_lock is set and cleared by a write of 1, and the hop count reads 3. In case hop_then_loss the 16th saturated cycle after a hop in lock still sets loss_of_lock. With the new bench on the former logic 8 checks fail. The register table is in the README. The model's cold start in the clean-clone run of commit 0675d4d locks at 79.0, 79.3 and 79.3 us at tt, slow and fast, as before.
    * - R23
      - agree_frequency is not judged by signoff run.
      - binding row unjudged in CI
      - Step at Kp 4 and Ki 1/2, 800 ppm, 15 cycles, in the sign-off configuration.
-     - Not built yet; agree_frequency and bench_step stand in signoff/pending.
+     - Bench step in signoff/fourclk.toml. In the clean-clone run of commit 0675d4d (README) signoff run judged agree_frequency at 13.27, 13.53 and 15.28 % at tt, slow and fast. Under the full CI load the step bench took 21.0, 19.4 and 19.7 CPU minutes and at most 22 minutes of wall time a corner, the loop bench at most 23 and the model bench at most 8.
    * - R24
      - Bad input is found late or not at all.
      - wrong figures, lost hours
      - Arguments checked before any run, parsers that check span, count and order, a verdict line from every make target.
-     - Not built yet, apart from ``make ilfd-cut`` and ``measure.crossings``, which end with a verdict line and a matching exit code (tests/test_crossings.py).
+     - SIM_CODES and the arguments of ``python3 -m measure.loop --whole`` are checked before any run (tests/test_checks.py, codes within and outside their banks). The waveform readers fail on time that does not rise strictly or a record short of its span, and the tdc bench takes its power windows from the run's schedule (tests/test_waves.py, and test_read_sweep_cut_short_fails in tests/test_tdc.py). The logic log is counted from each case's begin and end lines against the printed counts (test_half_the_pass_lines_missing_fails in tests/test_logic.py). Every make target ends with a verdict line and its exit status, and the model targets write under build/model_run. A missing ngspice or PDK gives one line (test_missing_ngspice_fails, test_pdk_root_without_the_kit_fails). The make targets ran once each (Design failures, Input checks and make targets), and make sim at tt took 861 and 940 s of wall time.
    * - R25
      - CI cannot hold 300 CPU minutes with what remains.
      - landing by time-out
      - Budget of 400 CPU minutes and 80 minutes of wall time on 8 cores; records such as the cut self-injection and the crossings are make targets.
-     - ``make ilfd-cut`` and ``make crossings`` run outside CI. The CPU minutes of the clean-clone run are in the README.
+     - ``make ilfd-cut`` and ``make crossings`` run outside CI. The clean-clone run of commit 0675d4d took 254 CPU minutes and 48.8 minutes of wall time with the step bench in the configuration. The CPU minutes of every bench are in the README.
    * - R26
      - The frequency step drives the fine code onto its rail.
      - agree_frequency passes a model without its integral
      - Preset near fine code 24 and fail the bench on a rail.
-     - Not built yet.
+     - The step bench presets fine code 24 on the band whose fitted frequency there lies nearest 3.0 GHz and fails if the code reaches 0 or 64 in the compared cycles (tests/test_step.py). In the clean-clone run of commit 0675d4d the code stayed between 22 and 54. A scratch run at tt from fine code 46 on band 54 (commit b02c54f, schematic) reached 64 at row 5 and the bench exited 1. The model read 8.66 % against that run and the model without its integral 5.10 %, as the finding predicts.
    * - R27
      - The listed means cannot give the slow corner its lock width.
      - blocks ilfd rows, ilfd_core_window and lock_time at slow

@@ -214,7 +214,7 @@ Operating point of the whole loop
    The operating point of the loop with its d_cosim logic did not converge (gmin and source stepping failed) and the transient operating point ran for minutes. The loop bench takes the operating point of the analog part alone at its preset codes and starts the transient from it with uic, with the two tanks moved apart about their common mode.
 
 Transistor loop run time
-   The whole loop is about 1,500 transistors and runs at 14 to 20 ms a time point (3.5 Newton iterations, about 3 us a device evaluation), so 120 reference cycles at a 5 ps step take about 85 minutes of one CPU, far over the 30 minutes a corner. Device bypass, KLU and looser tolerances did not help (KLU aborted with the XSPICE parts). The loop bench therefore runs the specification's pair of runs: the settling run on fitted behavioural oscillators and dividers, and ten reference cycles on transistors from lock. The whole transistor loop stays a make target (make sim).
+   The whole loop is about 1,500 transistors and runs at 14 to 20 ms a time point (3.5 Newton iterations, about 3 us a device evaluation), so 120 reference cycles at a 5 ps step take about 85 minutes of one CPU, far over the 30 minutes a corner. Device bypass, KLU and looser tolerances did not help (KLU aborted with the XSPICE parts). The loop bench therefore runs the specification's pair of runs: the settling run on fitted behavioural oscillators and dividers, and ten reference cycles on transistors from lock. The whole transistor loop stays a make target (make sim-whole).
 
 DCO preset off in the loop
    The preset found by the DCO bench ran 6.2 MHz low in the whole loop (feedback period 10.021 ns), far outside the 150 kHz that the loop pulls in over 120 cycles, so the TDC stayed saturated while the fine code climbed. The DCO shared its bias with the ILFD there, and its loads differ from the bench's. The DCO has its own bias generator in the top level, and the loop bench trims the fine preset with short runs of the whole loop deck before the measured run.

@@ -14,7 +14,7 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, commit 28d7602, started 19:52 UTC on 2026-12-21; a run of commit 711091d at 19:04 UTC, before the logic bench's window cases were folded into one task, gave the same figures). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except agree_frequency, which signoff run does not judge yet, and the flow rows, whose flow is not built. Both stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, commit 0675d4d, started 22:25 UTC on 2026-12-21). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -35,21 +35,21 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 | loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
 | power, analog blocks in the locked loop | at most 45 mW | 17.4 | 14.7 | 20.1 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
 | agree_phase, model against transistors | at most 20 % | 16.02 | 16.84 | 7.11 | loop bench, model and schematic | met |
-| agree_frequency | at most 20 % | 3.53 ² | 6.42 ² | 14.73 ² | step bench outside the configuration, model and schematic | pending (not judged by signoff run) |
+| agree_frequency, frequency-step agreement | at most 20 % | 13.27 ² | 13.53 ² | 15.28 ² | step bench, model and schematic | met |
 | jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
 | lock_time, cold start to lock | at most 100 us | 79.0 | 79.3 | 79.3 | model bench, model | met |
 | monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
 | monitor_quiet, flags in lock | 0 | 0 | 0 | 0 | model bench, model | met |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 53, 0 | | | logic bench (no corners) | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 55, 0 | | | logic bench (no corners) | met |
 | flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
 
 ¹ The ilfd bench searches each edge from 3.0 GHz up to 4 % out (2.880 and 3.120 GHz) and reports a bound where the divider still locks there.
 
-² `signoff sim signoff/step.toml step` (what `make step` runs) on commit 0aaacbb, with the one-coil ILFD and the former calibration, at tt, slow and fast: 3.53, 6.42 and 14.73 % (model and schematic), outside the sign-off configuration because the bench took 38 to 45 CPU minutes a corner (2436, 2281 and 2688 s). The model with its integral path removed read 65.97, 68.57 and 56.77 %. Not rerun on this tree.
+² Kp = 4 and Ki = 1/2 by register, a step of about +800 ppm and 15 compared cycles from fine code 24. The model with its integral path removed reads 61.17, 58.19 and 38.92 %, so the row tells it from the transistors at every corner. The fine code stayed between 22 and 54 in the compared cycles.
 
 The spur bench's floor, from the record with the fine code held, is -120.3, -124.4 and -94.3 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 50 MHz line reads -71.0 to -71.4 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.1 dBc (worst of the three corners).
 
-The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 85 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.80 and 7.36 ps, over 2.0 ps at tt and fast.
+The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 96 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.80 and 7.36 ps, over 2.0 ps at tt and fast.
 
 Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.49, 2.88 and 6.94 mW, and the DCO buffer 3.41, 2.87 and 3.89 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 6 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 77 at tt (final error 9.2 ps), 70 at slow (13.3 ps) and 76 at fast (6.2 ps) from a 60 ps start.
 
@@ -57,7 +57,7 @@ The whole transistor loop at tt (now `make sim-whole`) ran on the one-coil ILFD 
 
 The crossings (`python3 -m measure.crossings --bench ilfd --bench duty`, what `make crossings` runs for those two benches, commit 184361a, schematic) meet both ILFD rows and the duty row at all four crossings on the calibrated code. Slow-cold divides on code 2 from 2.910 to 3.060 GHz, with no margin at 3.06 GHz and 150 MHz wide, fast-hot on code 5 from 2.925 GHz, and tt with passives high and low on codes 2 and 6 from 2.895 GHz, all three up to 3.120 GHz or more. Duty reads 50.25, 49.76, 50.31 and 50.32 %. The dco, tdc, bias, tap, chain, reference buffer and output buffer benches met their rows at all four crossings in the former make crossings run (commit 61d63d5, one-coil ILFD as the DCO buffer's load), and have not been rerun.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 2.0, 1.9, 2.3; ilfd 4.0, 3.8, 4.1; tdc 2.4, 2.3, 2.7; duty 0.7, 0.5, 0.6 and 22.0 for the 30 slow samples (at most 0.9 each); spur 8.2, 7.6, 8.5; model 6.6, 6.6, 5.1 (ILFD fit 1.0 to 1.5); loop 16.2, 15.6, 16.9 (model fit 3.5 to 3.8, ten transistor cycles 9.8 to 11.3, settling run 1.9 to 2.4); logic 1.0. The faults rerun the tdc, model and logic benches at their rows' corners (918 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 175 CPU minutes (user and system) and 40.9 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes.
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 2.6, 2.2, 2.6; ilfd 4.3, 4.0, 4.5; tdc 2.3, 1.9, 2.8; duty 0.7, 0.7, 0.8 and 19.0 for the 30 slow samples (at most 0.7 each); spur 9.9, 9.1, 11.1; model 7.2, 6.9, 7.7 (ILFD fit 1.0 to 1.5); loop 21.7, 20.0, 22.6 (model fit 3.7 to 4.8, ten transistor cycles 13.0 to 14.1, settling run 3.3 to 3.7); step 21.0, 19.4, 19.7 (model fit 4.2 to 4.8, fifteen transistor cycles 14.9 to 16.4); logic 1.2. The longest wall times of a bench under the full load were 23 minutes (loop at fast), 22 (step at tt) and 8 (model at fast), within the 30 and 10 minutes allowed. The faults rerun the tdc, model and logic benches at their rows' corners (745 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 254 CPU minutes (15070 s user, 144 s system) and 48.8 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes.
 
 ## ILFD
 
@@ -215,18 +215,19 @@ loop.locked is 1 when the settling run holds lock (lock flag high, the TDC error
 
 The step bench (python3 -m measure.step, bench step of the sign-off configuration) judges agree_frequency. Its preset puts the fine code at 24 on the band whose fitted frequency there lies nearest 3.0 GHz, and takes the ILFD code as above for that frequency, because the fine code climbs 27 to 29 units after the step. The whole transistor loop runs from that preset with Kp = 4 and Ki = 1/2 in the gains register and gear_cycles = 0, the reference is stepped by about +800 ppm at row 0, and the 15 cycles after it are run. The model gets the step that the loop saw in the first cycle, where the fine code is still the preset's, and the same registers. step.freq_step_error_pct compares rows 1 to 15 as the phase step compares its rows, and the same figure for the model with its integral path removed is printed beside it (design review R14). The bench fails if the transistor run's fine code reaches either end of the bank (0 or 64) in the compared cycles, because on a rail a model without its integral would agree with the transistors (design review R26).
 
-| step bench, `signoff sim signoff/fourclk.toml step`, commit 4b4c3d1, model and schematic | tt | slow | fast |
+| step bench in the clean-clone run of commit 0675d4d, model and schematic | tt | slow | fast |
 |---|---|---|---|
+| step.freq_step_error_pct (RMS part, decay-rate part) | 13.27 % (13.27, 1.32) | 13.53 % (13.53, 1.49) | 15.28 % (15.28, 0.28) |
+| model with its integral removed | 61.17 % | 58.19 % | 38.92 % |
 | preset band, fine code, ILFD code | 53, 24, 4 | 15, 24, 2 | 108, 24, 6 |
-| step seen in the first cycle | 816 ppm | 813 ppm | 817 ppm |
+| step set and seen in the first cycle | 801 and 816 ppm | 800 and 813 ppm | 799 and 817 ppm |
 | transistor peak, its cycle, half back by cycle | 25.7 ps, 5, 11 | 28.0 ps, 6, 12 | 26.3 ps, 4, 10 |
 | model peak, its cycle, half back by cycle | 21.3 ps, 5, 13 | 23.5 ps, 6, 14 | 19.2 ps, 4, 10 |
 | fine code in rows 1 to 15 | 24 to 52 | 24 to 54 | 22 to 53 |
-| model with its integral removed | 61.17 % | 58.19 % | 38.92 % |
-| CPU (fit, transistor run) | 1029 s (178, 850) and 1144 s (233, 910) | 715 s (113, 601) | 795 s (128, 666) |
-| wall time | 17.2 and 19.2 min | 12.0 min | 13.3 min |
+| CPU (model fit, transistor run) | 1260 s (273, 986) | 1163 s (249, 914) | 1181 s (285, 896) |
+| wall time under the full CI load | 22 min | 20 min | 20 min |
 
-The first tt run was made alone and the slow and fast runs side by side, one thread each, on a machine shared with other runs but not under a full CI load. A second tt run on commit 3d676cb gave the same figures in more CPU time, which follows the machine's load. The two model runs take under a second together.
+The model's peak lies 4.5 to 7.1 ps below the transistors' at every corner, which makes most of the RMS part. Run alone (`signoff sim` on commit 4b4c3d1) the bench gave the same figures in 715 to 1029 CPU s. The two model runs take about a second together.
 
 ## Spur bench
 
