@@ -16,6 +16,7 @@ all: cosim osdi
 include rtl/logic.mk
 include model/model.mk
 -include bench/crossings.mk
+include xschem/xschem.mk
 
 # python packages of requirements.txt, installed where they are missing
 setup:

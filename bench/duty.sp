@@ -2,6 +2,7 @@ duty cycle of the divider and output buffer at 3.0 GHz input
 .include header.spice
 .include netlist.spice
 .include ../spice/chain.spice
+.include ../spice/ilfd.spice
 
 .param fin=3e9 swing=1.09 source_ohms=200 code=3 stop=30n step=8p
 .param k0={vdd * (code - 2 * floor(code / 2))} k1={vdd * (floor(code / 2) - 2 * floor(code / 4))} k2={vdd * floor(code / 4)}

@@ -2,6 +2,7 @@ ilfd bench
 .include header.spice
 .include netlist.spice
 .include ../spice/chain.spice
+.include ../spice/ilfd.spice
 
 .param fin=3e9 amplitude=0.45 source_ohms=200 k0=0 k1=0 k2=0 stop=32.5n step=8p
 .csparam tstep={step} tstop={stop}

@@ -5,6 +5,7 @@ fourclk analog part at its preset codes
 .include ../spice/chain.spice
 .include ../spice/tap.spice
 .include ../spice/fourclk_analog.spice
+.include ../spice/ilfd.spice
 .include loop_codes.param
 
 vdd vdd 0 {vdd}

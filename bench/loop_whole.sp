@@ -5,6 +5,7 @@ fourclk whole transistor loop
 .include ../spice/chain.spice
 .include ../spice/tap.spice
 .include ../spice/fourclk_analog.spice
+.include ../spice/ilfd.spice
 .include loop_run.param
 .include loop_start.ic
 

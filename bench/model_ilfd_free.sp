@@ -1,6 +1,7 @@
 model fit, free-running ilfd on every tank code
 .include header.spice
 .include cells.spice
+.include levels.spice
 .options method=trap klu
 * one run a code, each from its own operating point so that no bank has to settle;
 * the buffer input rests at the dco common mode and the switches see its static output

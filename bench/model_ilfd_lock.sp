@@ -1,6 +1,7 @@
 model fit, ilfd lock at stepped input frequencies
 .include header.spice
 .include cells.spice
+.include levels.spice
 .options method=trap klu
 * the input runs segment by segment from fin - half * delta up to fin + half * delta, phase continuous;
 * each segment is long enough for the divider's phase to settle

@@ -42,7 +42,7 @@ MARGIN = 4
 FIT_LIMIT = 200e-6
 
 CELLS = ("dco", "bias", "dco_buffer", "ilfd", "tap")
-ABOVE = ("tap",)
+ABOVE = ("tap", "ilfd")
 SIGNALS = ("vd", "bp", "tap", "idco")
 
 

@@ -18,7 +18,7 @@ DECK = BENCH / "duty.sp"
 WAVES = ["v(sourcep)", "v(sourcen)", "v(ilfd_p)", "v(ilfd_n)", "v(clk_out_p)", "v(clk_out_n)", "i(vout)"]
 
 COILS = ("03_90", "05_125", "05_220")
-CELLS = ("ilfd", "out_buffer", "dco_buffer", "bank_driver", "tspc_div2", "tspc_div2_flop", "tspc_div5",
+CELLS = ("ilfd_core", "out_buffer", "dco_buffer", "bank_driver", "tspc_div2", "tspc_div2_flop", "tspc_div5",
          "chain_sync", "bias")
 SWING_CELLS = ("dco",)
 

@@ -48,6 +48,9 @@ EDGE_RESOLUTION = 15e6
 # the search stops at the architecture's 4 % and reports that frequency as a bound
 EDGE_REACH = 0.04
 
+# inner points of the window tried for ilfd_core_window, besides its ends and the centre, which every code divides
+WINDOW_INNER_HZ = (2.97e9, 3.03e9)
+
 # the feedback amplifier's input device and the t-network node on its gate, cut for the run with the path off
 FEEDBACK_DEVICES = ("xfeed",)
 FEEDBACK_INPUT = "common"
@@ -294,6 +297,24 @@ def calibrate(divides, codes=CODES, centre=DCO_HZ, window=WINDOW_HZ):
     return passing, tried, None
 
 
+def uncovered_hz(low, high, failing, window=WINDOW_HZ, inner=WINDOW_INNER_HZ, centre=DCO_HZ):
+    """Part of the window that the code does not divide: what lies outside the lock edges, and for each inner
+    point that fails, the span out to its neighbouring points of the window's grid."""
+    start, stop = window
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} Hz is empty")
+    if low > high:
+        raise MeasureError(f"lock edges {low:g} and {high:g} Hz are swapped")
+    grid = sorted({start, stop, centre, *inner})
+    outside = max(0.0, min(low, stop) - start) + max(0.0, stop - max(high, start))
+    for frequency in failing:
+        if frequency not in inner or frequency in (start, stop):
+            raise MeasureError(f"{frequency:g} Hz is not an inner point of the window")
+        index = grid.index(frequency)
+        outside += 0.5 * (grid[index + 1] - grid[index - 1])
+    return min(outside, stop - start)
+
+
 def find_edge(locks, centre, limit, direction, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):
     """Last locking frequency from centre outward, and whether the search stopped at its reach while still
     locked; locks(frequency) -> bool, and centre is known to lock.
@@ -367,7 +388,7 @@ def centre_runs(benches, codes=CODES):
     return {code: columns for result in results for code, columns in result.items()}
 
 
-def measure_bench(benches, chosen, vdd):
+def measure_bench(benches, chosen, vdd, window=False):
     bench = benches[0]
     verdicts, records = {}, {}
 
@@ -404,12 +425,20 @@ def measure_bench(benches, chosen, vdd):
     print(f"ilfd_power_mw = {ilfd_watts * 1e3:.2f}")
     print(f"buffer_power_mw = {buffer_watts * 1e3:.2f}")
 
+    edges = {}
     for name, direction, limit in (("low", -1, WINDOW_HZ[0]), ("high", +1, WINDOW_HZ[1])):
         edge, bound = find_edge(lambda frequency: divides(code, frequency), DCO_HZ, limit, direction)
+        edges[name] = edge
         print(f"lock_{name}_ghz = {edge / 1e9:.4f}")
         if bound:
             print(f"lock_{name}_ghz is a bound: still locked there, the search stops {EDGE_REACH:.0%} out",
                   file=sys.stderr)
+
+    if window:
+        failing = [frequency for frequency in WINDOW_INNER_HZ if not divides(code, frequency)]
+        for frequency in failing:
+            print(f"code {code} does not divide {frequency / 1e9:.3f} GHz by exactly 3", file=sys.stderr)
+        print(f"uncovered_mhz = {uncovered_hz(edges['low'], edges['high'], failing) / 1e6:.1f}")
 
 
 def main(argv=None):
@@ -418,6 +447,8 @@ def main(argv=None):
                         help="1 puts both injection switches on one buffer phase")
     parser.add_argument("--feedback", choices=("on", "off"), default="on",
                         help="off runs a copy of the netlist with the feedback amplifier's input cut")
+    parser.add_argument("--window", action="store_true",
+                        help="also print the part of the 2.94 to 3.06 GHz window that the code does not divide")
     parser.add_argument("--code", type=int, choices=CODES, help="this tank code in place of the search")
     arguments = parser.parse_args(argv)
     try:
@@ -438,7 +469,7 @@ def main(argv=None):
         with ExitStack() as stack:
             benches = [stack.enter_context(Bench(folder / f"runs{index}", header, netlist, 0.5 * swing, vdd,
                                                  arguments.phases)) for index in range(SESSIONS)]
-            measure_bench(benches, arguments.code, vdd)
+            measure_bench(benches, arguments.code, vdd, arguments.window)
     except MeasureError as error:
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ ROOT = plan.ROOT
 MODEL = ROOT / "model"
 OSDI = ROOT / "build" / "osdi" / "phase.osdi"
 COSIM = ROOT / "build" / "cosim" / "fourclk_cosim.so"
-LEVELS = ("chain", "tap")
+LEVELS = ("chain", "tap", "ilfd")
 
 FAILURE = re.compile(r"\berror\b|fatal|timestep too small|singular matrix|failed to load|cannot open"
                      r"|aborted|no such vector|simulation interrupted", re.I)

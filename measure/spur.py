@@ -17,7 +17,7 @@ DECK = BENCH / "spur.sp"
 BLOCKS_DECK = BENCH / "spur_blocks.sp"
 CELLS = ("dco", "bias", "dco_buffer", "ilfd", "tap_input",
          "ref_buffer", "tdc", "chain_sync", "tspc_div2", "tspc_div2_flop", "tspc_div5")
-LEVELS = ("chain",)
+LEVELS = ("chain", "ilfd")
 REPLAY_FILE = "spur_blocks.txt"
 
 # the step is fixed, so the trapezoidal warp only scales the carrier and its sidebands alike

@@ -339,3 +339,26 @@ def test_header_vdd_refuses_a_bad_header(tmp_path, text):
     (tmp_path / "header.spice").write_text(text)
     with pytest.raises(MeasureError):
         ilfd.header_vdd(tmp_path / "header.spice")
+
+
+def test_window_inside_the_edges_is_covered():
+    assert ilfd.uncovered_hz(2.90e9, 3.10e9, []) == 0.0
+
+
+@pytest.mark.parametrize("low, high, expected", [(2.95e9, 3.10e9, 10e6), (2.90e9, 3.04e9, 20e6),
+                                                 (2.96e9, 3.05e9, 30e6)])
+def test_window_outside_the_edges(low, high, expected):
+    assert ilfd.uncovered_hz(low, high, []) == pytest.approx(expected)
+
+
+def test_window_inner_failures_count_their_span():
+    assert ilfd.uncovered_hz(2.90e9, 3.10e9, [2.97e9]) == pytest.approx(30e6)
+    assert ilfd.uncovered_hz(2.90e9, 3.10e9, [2.97e9, 3.03e9]) == pytest.approx(60e6)
+    assert ilfd.uncovered_hz(3.10e9, 3.20e9, [2.97e9, 3.03e9]) == pytest.approx(120e6)
+
+
+@pytest.mark.parametrize("low, high, failing", [(3.0e9, 2.95e9, []), (2.9e9, 3.1e9, [3.0e9]),
+                                                (2.9e9, 3.1e9, [2.94e9])])
+def test_window_refuses_swapped_edges_and_strange_points(low, high, failing):
+    with pytest.raises(MeasureError):
+        ilfd.uncovered_hz(low, high, failing)
