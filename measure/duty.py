@@ -10,17 +10,15 @@ import numpy as np
 
 from measure.blocks import CORNERS, models, worst_from_half
 from measure.ilfd import dco_swing, fill
-from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, ROOT, SPICE
+from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, ROOT
 from measure.checks import require_tools
+from measure.crossings import configuration, netlist_text
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
 DECK = BENCH / "duty.sp"
 WAVES = ["v(sourcep)", "v(sourcen)", "v(ilfd_p)", "v(ilfd_n)", "v(clk_out_p)", "v(clk_out_n)", "i(vout)"]
 
 COILS = ("03_90", "05_125", "05_220")
-CELLS = ("ilfd_core", "out_buffer", "dco_buffer", "bank_driver", "tspc_div2", "tspc_div2_flop", "tspc_div5",
-         "chain_sync", "bias")
-SWING_CELLS = ("dco",)
 
 MIDDLE_CODE = 3
 # the tank bank's step is 2.5 to 3 % of frequency a code
@@ -197,13 +195,8 @@ def corner_files(corner, folder):
     header = pathlib.Path(folder) / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     netlist = pathlib.Path(folder) / "cells.spice"
-    parts = []
-    for cell in CELLS + SWING_CELLS:
-        try:
-            parts.append((SPICE / f"{cell}.spice").read_text())
-        except OSError as error:
-            raise MeasureError(f"cannot read the {cell} schematic: {error}") from error
-    netlist.write_text("\n".join(parts))
+    cells, _ = netlist_text("duty", configuration())
+    netlist.write_text(cells)
     return str(header), str(netlist), vdd
 
 
