@@ -51,8 +51,9 @@ EDGE_REACH = 0.04
 # inner points of the window tried for ilfd_core_window, besides its ends and the centre, which every code divides
 WINDOW_INNER_HZ = (2.97e9, 3.03e9)
 
-# the feedback amplifier's input device and the t-network node on its gate, cut for the run with the path off
-FEEDBACK_DEVICES = ("xfeed",)
+# the feedback amplifier's input device as the schematic's netlist names it (instance Mfeed, kit prefix X), and the
+# t-network node on its gate, cut for the run with the path off
+FEEDBACK_DEVICES = ("xmfeed",)
 FEEDBACK_INPUT = "common"
 
 WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)"]

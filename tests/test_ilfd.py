@@ -237,17 +237,24 @@ def test_fill_refuses_a_deck_without_the_netlist():
 
 
 def test_feedback_cut(tmp_path):
-    copy = ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)
-    lines = {line.split()[0]: line.split() for line in pathlib.Path(copy).read_text().splitlines() if line.strip()}
-    assert lines["xfeed"][1:5] == ["amp", "feedsource", "feedsource", "vss"]
-    assert lines["xfeedtail"][1:4] == ["feedsource", "ref", "vss"]
-    assert lines["xinjp"][1:4] == ["outp", "injp", "common"]
-    assert lines["xpp"][3] == "amp"
-    assert lines["xnp"][2] == "outn"
+    original = (CASES / "ilfd_feedback.spice").read_text().splitlines()
+    copy = pathlib.Path(ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)).read_text().splitlines()
+    lines = {line.split()[0]: line.split() for line in copy if line.strip()}
+    assert lines["XMfeed"][1:5] == ["amp", "feedsource", "feedsource", "vss"]
+    assert lines["XMfeedtail"][1:4] == ["feedsource", "ref", "vss"]
+    assert lines["XMinjp"][1:4] == ["outp", "injp", "common"]
+    assert lines["XMpp"][3] == "amp"
+    assert lines["XMnp"][2] == "outn"
+    assert lines["xfeed0"][1] == "amp"
+
+    changed = [index for index, (before, after) in enumerate(zip(original, copy)) if before.split() != after.split()]
+    assert len(copy) == len(original)
+    assert [original[index].split()[0] for index in changed] == ["XMfeed"]
 
 
 @pytest.mark.parametrize("netlist", ["ilfd_garbled.dat", "ilfd_feedback_push_push.spice",
-                                     "ilfd_feedback_tank_gate.spice", "absent.spice"])
+                                     "ilfd_feedback_tank_gate.spice", "ilfd_feedback_hand_written.spice",
+                                     "absent.spice"])
 def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path, netlist):
     with pytest.raises(MeasureError):
         ilfd.cut_feedback(CASES / netlist, tmp_path)
