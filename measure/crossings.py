@@ -55,12 +55,14 @@ def header_text(corner, spice):
 
 def netlist_text(bench, setup):
     pattern = setup["library"]["schematic"]
+    # a cell's own schematic entry wins over the library's pattern, as in signoff
+    own = {entry.get("name"): entry["schematic"] for entry in setup.get("cell", []) if "schematic" in entry}
     stanza = next((entry for entry in setup.get("bench", []) if entry.get("name") == bench), None)
     if stanza is None:
         raise MeasureError(f"the configuration has no bench {bench}")
     parts = [f"* the cells of bench {bench}"]
     for cell in stanza.get("cell", []):
-        path = ROOT / pattern.format(cell=cell)
+        path = ROOT / own.get(cell, pattern.format(cell=cell))
         try:
             parts.append(f"* {cell}\n" + path.read_text())
         except OSError as error:

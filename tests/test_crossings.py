@@ -144,3 +144,31 @@ def test_arguments_reach_the_bench_command(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "run", record)
     crossings.bench_job("ilfd", "tt", tmp_path, crossings.configuration(), "--feedback off")
     assert commands == ["python3 -m measure.ilfd --feedback off"]
+
+
+def cell_setup(folder, own=None):
+    for name, text in (("spice/ilfd_core.spice", "hand ilfd_core"), ("spice/bias.spice", "hand bias"),
+                       ("xschem/ilfd_core.spice", "drawn ilfd_core")):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text + "\n")
+    setup = {"library": {"schematic": str(folder / "spice/{cell}.spice")},
+             "bench": [{"name": "ilfd", "cell": ["ilfd_core", "bias"], "command": "python3 -m measure.ilfd"}]}
+    if own:
+        setup["cell"] = [{"name": "ilfd_core", "schematic": str(folder / own)}]
+    return setup
+
+
+def test_cells_come_from_the_library_pattern(tmp_path):
+    text, command = crossings.netlist_text("ilfd", cell_setup(tmp_path))
+    assert "hand ilfd_core" in text and "hand bias" in text and "drawn" not in text
+    assert command == "python3 -m measure.ilfd"
+
+
+def test_a_cell_entry_with_its_own_schematic_wins(tmp_path):
+    text, _ = crossings.netlist_text("ilfd", cell_setup(tmp_path, "xschem/ilfd_core.spice"))
+    assert "drawn ilfd_core" in text and "hand bias" in text and "hand ilfd_core" not in text
+
+
+def test_a_missing_own_schematic_fails_rather_than_falling_back(tmp_path):
+    with pytest.raises(MeasureError):
+        crossings.netlist_text("ilfd", cell_setup(tmp_path, "xschem/absent.spice"))
