@@ -47,16 +47,16 @@ C {devices/lab_pin.sym} 280 -960 0 0 {name=l5 lab=vbl}
 C {devices/lab_pin.sym} 320 -990 0 1 {name=l6 lab=vbl}
 C {devices/lab_pin.sym} 320 -960 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -930 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -1080 0 0 {name=mgate W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd="'0.14/40'" nrs="'0.14/40'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 -1080 0 0 {name=l9 lab=vtg}
-C {devices/lab_pin.sym} 480 -1110 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 480 -1080 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 480 -1050 0 1 {name=l12 lab=vtg}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -960 0 0 {name=mgaten W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd="'0.14/80'" nrs="'0.14/80'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -960 0 0 {name=l13 lab=vbg}
 C {devices/lab_pin.sym} 480 -990 0 1 {name=l14 lab=vtg}
 C {devices/lab_pin.sym} 480 -960 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 480 -930 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1080 0 0 {name=mgate W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd="'0.14/40'" nrs="'0.14/40'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -1080 0 0 {name=l9 lab=vtg}
+C {devices/lab_pin.sym} 480 -1110 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 480 -1080 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 480 -1050 0 1 {name=l12 lab=vtg}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 -1040 2 0 {name=rfilt L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 660 -1070 0 1 {name=l17 lab=vbl}
 C {devices/lab_pin.sym} 660 -1010 0 1 {name=l18 lab=vbg}
