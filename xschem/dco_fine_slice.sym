@@ -16,15 +16,18 @@ L 7 -20 40 -20 60 {}
 L 7 40 -20 60 -20 {}
 L 7 40 20 60 20 {}
 L 7 -60 0 -40 0 {}
+L 7 20 40 20 60 {}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=vdd dir=inout}
 B 5 -22.5 57.5 -17.5 62.5 {name=vss dir=inout}
 B 5 57.5 -22.5 62.5 -17.5 {name=outp dir=inout}
 B 5 57.5 17.5 62.5 22.5 {name=outn dir=inout}
 B 5 -62.5 -2.5 -57.5 2.5 {name=f dir=in}
+B 5 17.5 57.5 22.5 62.5 {name=t dir=out}
 T {vdd} -15 -38 0 0 0.2 0.2 {}
 T {vss} -15 26 0 0 0.2 0.2 {}
 T {outp} 35 -27 0 1 0.2 0.2 {}
 T {outn} 35 13 0 1 0.2 0.2 {}
 T {f} -35 -7 0 0 0.2 0.2 {}
+T {t} 25 26 0 0 0.2 0.2 {}
 T {@name} 45 -55 0 0 0.2 0.2 {}
 T {@symname} -40 45 0 0 0.2 0.2 {}
