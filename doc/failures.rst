@@ -103,7 +103,7 @@ Pause landed short of the checked time
    In the first clean-clone run on the three-coil ILFD the dco bench failed at slow with "run ended at 1.04427e-07 s, before 1.04427e-07 s". Each pause of the segmented transient was passed to ngspice's stop command with six significant digits, so it could fall up to half a digit before the time that the record is then checked against, and the new load's time steps put the last point there. The pause is now given to twelve digits in the dco and spur benches (tests/test_dco.py holds the case), and the dco bench then met every row at slow (commit 711091d).
 
 Mismatch samples moved with the schematics' device order
-   The first xschem schematics of the DCO, its bank drivers and the DCO buffer (commit 28827cf) held exactly the devices of the SPICE netlists, but listed some in another order (a PMOS ahead of its NMOS, and the fine bank as one array of 64 drivers followed by one of 64 units). ngspice draws each device's mismatch in netlist order, so an operating point of the DCO, buffer and tap input with the kit's mismatch at slow (the header of the duty bench's sample 12, schematic) put the buffer outputs 75 mV away from the same point on the SPICE netlists. The schematics now list their devices in the SPICE netlists' order, and the fine bank is one array of 64 slices, each a bank driver followed by its unit. The same operating point then agreed to the last printed digit on all 2086 nodes, and ``signoff sim signoff/fourclk.toml duty --corner slow --samples 2`` gave the same figures on either netlist (commit 23e992c).
+   The first xschem schematics of the DCO, its bank drivers and the DCO buffer (commit 28827cf) held exactly the devices of the SPICE netlists, but listed some in another order (a PMOS ahead of its NMOS, and the fine bank as one array of 64 drivers followed by one of 64 units). ngspice draws each device's mismatch in netlist order, so an operating point of the DCO, buffer and tap input with the kit's mismatch at slow (the header of the duty bench's sample 12, schematic) put the buffer outputs 75 mV away from the same point on the SPICE netlists. The schematics now list their devices in the SPICE netlists' order, and the fine bank is one array of 64 slices, each a bank driver followed by its unit. The same operating point then agreed to the last printed digit on all 2086 nodes, and ``signoff sim signoff/fourclk.toml duty --corner slow --samples 2`` gave the same figures on either netlist (commit 23e992c). With the fine control nets' wire loads inside the slices the spur bench at tt still read 0.01 dB apart (ref_spur_dbc -61.14 against -61.15), because ngspice sums each node's stamps in device order and that bench's vss is not ground. Those loads are now placed in the DCO after the tank's, and the dco and spur benches at tt then wrote the same records to every printed digit on either netlist (commit aade615).
 
 Bias, dividers and buffers
 --------------------------
