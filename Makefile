@@ -17,6 +17,7 @@ include rtl/logic.mk
 include model/model.mk
 -include bench/crossings.mk
 include xschem/xschem.mk
+include layout/layout.mk
 
 # python packages of requirements.txt, installed where they are missing
 setup:
@@ -93,7 +94,7 @@ ilfd-cut: setup
 pytest: setup
 	@$(PYTHON) -m pytest -q tests; $(call verdict)
 
-signoff: need-ngspice need-pdk all
+signoff: need-ngspice need-pdk all layout
 	@signoff run $(SIGNOFF_CONFIG); $(call verdict)
 
 pending:
@@ -101,7 +102,7 @@ pending:
 	echo "pending: $$(grep -c '^[^#[:space:]]' signoff/pending) rows open"
 
 # pending rows are printed whatever the verdict
-test: need-ngspice need-pdk setup all logic-test cosim-smoke pytest
+test: need-ngspice need-pdk setup all layout logic-test cosim-smoke pytest
 	@signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; (exit $$status); $(call verdict)
 

@@ -215,6 +215,7 @@ proc inverter {x bit} {
     stack $output [lindex $::bus_off $bit] 2 3
 }
 
+cellname create ilfd_core
 load ilfd_core
 
 # injection switches and t-network
