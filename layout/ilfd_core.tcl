@@ -123,7 +123,7 @@ proc capacitor {x y size {orientation {}}} {
 }
 
 # centre of a capacitor's top plate, in the cell's own orientation
-proc plate {x size} {
+proc plate {x} {
     return [expr {$x - 0.73}]
 }
 
@@ -264,9 +264,9 @@ for {set k 0} {$k < 7} {incr k} {
 
 # fixed tank capacitor
 capacitor 152.4 6.1 2
-vwire m4 [plate 152.4 2] 6.5 9.6 0.8
-stack [plate 152.4 2] 9.0 4 5
-vwire m5 [plate 152.4 2] 9.0 6.1 1.7
+vwire m4 [plate 152.4] 6.5 9.6 0.8
+stack [plate 152.4] 9.0 4 5
+vwire m5 [plate 152.4] 9.0 6.1 1.7
 vwire m3 153.8 6.1 -6.1 0.8
 stack 153.8 -6.1 3 5
 
