@@ -271,9 +271,9 @@ vwire m3 153.8 6.1 -6.1 0.8
 stack 153.8 -6.1 3 5
 
 # cross-coupled pair
-set np [mos nfet_01v8_lvt 163.0 3.5 4 0.15 8]
+set np [mos nfet_01v8_lvt 163.0 3.5 4 0.15 8 {viagr 100}]
 set pp [mos pfet_01v8 163.0 10.3 4 0.15 15 {viagt 100}]
-set nn [mos nfet_01v8_lvt 163.0 -3.5 4 0.15 8]
+set nn [mos nfet_01v8_lvt 163.0 -3.5 4 0.15 8 {viagr 100}]
 set pn [mos pfet_01v8 163.0 -10.3 4 0.15 15 {viagb 100}]
 foreach device [list $np $pp] { buses $device 1 }
 foreach device [list $nn $pn] { buses $device -1 }
@@ -298,16 +298,18 @@ vwire m3 157.4 -9.3 12.6 0.4
 stack 156.4 6.1 3 5
 stack 157.4 -6.1 3 5
 foreach sign {1 -1} {
-    hwire m2 164.92 169.6 [expr {$sign * 2.5}] 0.6
-    stack 169.6 [expr {$sign * 2.5}] 2 3
+    hwire m2 164.92 169.2 [expr {$sign * 2.5}] 0.6
+    stack 169.2 [expr {$sign * 2.5}] 2 3
+    hwire m1 165.4 173.6 [expr {$sign * 3.5}] 0.3
+    stack 173.6 [expr {$sign * 3.5}] 1 3
     hwire m2 166.6 170.8 [expr {$sign * 11.3}] 0.6
     stack 170.8 [expr {$sign * 11.3}] 2 3
     hwire m1 166.0 172.0 [expr {$sign * 13.13}] 0.3
     stack 172.0 [expr {$sign * 13.13}] 1 3
 }
-vwire m3 169.6 2.5 -13.7 0.4
-stack 169.6 -13.7 3 5
-vwire m3 170.8 -11.3 13.7 0.4
+vwire m3 169.2 2.5 -13.7 1.0
+stack 169.2 -13.7 3 5
+vwire m3 170.8 -11.3 13.7 1.0
 stack 170.8 13.7 3 5
 vwire m3 172.0 13.13 -44.6 0.4
 stack 172.0 -44.6 2 3
@@ -316,13 +318,13 @@ stack 172.0 -44.6 2 3
 hwire m5 34.4 173.2 6.1 1.7
 hwire m5 34.4 173.2 -6.1 1.7
 hwire m5 41.3 171.6 13.7 1.7
-hwire m5 41.3 170.4 -13.7 1.7
+hwire m5 41.3 170.0 -13.7 1.7
 vwire m5 170.8 13.7 63.6 1.6
-vwire m5 169.6 -13.7 -78.5 1.6
+vwire m5 169.2 -13.7 -78.5 1.6
 pin outp m5 172.8 6.1
 pin outn m5 172.8 -6.1
 pin amp m5 170.8 63.2
-pin second m5 169.6 -78.1
+pin second m5 169.2 -78.1
 
 # feedback amplifier's tail and capacitors
 hwire m2 0.3 175.2 28.0 1.0
@@ -372,7 +374,7 @@ for {set bit 0} {$bit < 3} {incr bit} {
 }
 hwire m2 0.3 50.0 -35.0 0.6
 hwire m2 1.0 172.3 -44.6 0.6
-hwire m2 0.3 176.0 -77.0 0.6
+hwire m2 0.3 176.0 -77.0 1.6
 pin vdd m2 1.5 -44.6
 pin vss m2 1.5 -77.0
 
@@ -417,7 +419,7 @@ hwire m4 120.0 192.0 -55.5 1.0
 vwire m4 192.0 -55.5 -44.5 1.0
 pin sink m4 192.0 -50.0
 hwire m2 78.0 115.2 -60.5 0.6
-vwire m2 91.5 -60.5 -77.0 0.6
+vwire m2 91.5 -60.5 -77.0 1.2
 
 # second's fixed and link capacitors
 capacitor 27.0 -64.0 22.21
@@ -426,7 +428,7 @@ hwire m4 13.9 16.0 -64.0 0.8
 stack 13.9 -64.0 4 5
 hwire m4 40.2 42.0 -64.0 0.8
 stack 40.2 -64.0 4 5
-hwire m5 13.9 170.4 -64.0 1.7
+hwire m5 13.9 170.0 -64.0 1.7
 vwire m3 27.0 -75.0 -77.0 0.8
 stack 27.0 -77.0 2 3
 vwire m3 48.0 -70.0 -77.0 0.8
