@@ -671,3 +671,13 @@ Block benches in a relative folder
 
 Records that leave out time zero
    A run started with ``uic`` can begin its record at the first step: blocks_bias.dat starts at 50 ps and the model's loop record at 10 fs. The span check gives a record's start a thousandth of the span and its end a hundred-thousandth, because stop times reach ngspice with six or seven digits.
+
+
+ILFD core layout
+----------------
+
+Via4 on a capacitor's top plate
+   A first draft of layout/ilfd_core.tcl, not committed, put the via4 of each met5 band straight onto the top plate of the cap_mim_m3_1 cells drawn by the PDK's generator, and Magic's full rules flagged all 33 of them (checked on that draft's GDS with Magic's drc(full) style), because the top plate is already a contact of the generated cell and contacts of two cells may not overlap. Each top plate that meets a band is now carried out on met4 to a via4 beside the capacitor.
+
+Load capacitor too close to the tank capacitor
+   The same draft placed the load capacitors of each bank column 0.96 um from the MIM of the tank capacitor beside them, and Magic reported capm.11, which asks 1.34 um between a MIM and any met3 that is not its own plate. The load capacitors, and the amp and second bands over them, moved out to 13.7 um from the axis.
