@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd_core.tcl
-# Lengths are in um. The differential axis is y = 0, with outp above it and outn mirrored below.
+# lengths in um, with the differential axis at y = 0, outp above it and outn mirrored below
 
 set kit sky130::sky130_fd_pr__
 set cuts {}
