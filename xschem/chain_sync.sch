@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {flops run on the falling clk edge, so hold changes
-in the low phase, clear of the evaluate edge of tspc_div2} 200 -560 0 0 0.3 0.3 {}
+in the low phase, clear of the evaluate edge of tspc_div2} 200 -640 0 0 0.3 0.3 {}
 T {five flops, the first two against metastability,
 the rest set the restart latency near one reference period} 560 -560 0 0 0.3 0.3 {}
 T {hold is restart delayed,
-the odd count of flops inverts it once more} 960 -560 0 0 0.3 0.3 {}
+the odd count of flops inverts it once more} 1000 -640 0 0 0.3 0.3 {}
 T {wiring, 5 um a net and 30 um of clkb} 1300 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 60 -460 0 0 {name=port1 lab=vdd}
 C {devices/iopin.sym} 60 -430 0 0 {name=port2 lab=vss}
@@ -46,6 +46,6 @@ C {devices/lab_pin.sym} 1080 -290 0 1 {name=l22 lab=vss}
 C {devices/capa.sym} 1340 -420 0 0 {name=Cclkb m=1 value=6f}
 C {devices/lab_pin.sym} 1340 -450 0 0 {name=l23 lab=clkb}
 C {devices/lab_pin.sym} 1340 -390 0 0 {name=l24 lab=vss}
-C {devices/capa.sym} 1480 -420 0 0 {name=Chold[1:5] m=1 value=1f}
-C {devices/lab_pin.sym} 1480 -450 0 0 {name=l25 lab=hold1,hold2,hold3,hold4,hold_b}
-C {devices/lab_pin.sym} 1480 -390 0 0 {name=l26 lab=vss}
+C {devices/capa.sym} 1700 -420 0 0 {name=Chold[1:5] m=1 value=1f}
+C {devices/lab_pin.sym} 1700 -450 0 0 {name=l25 lab=hold1,hold2,hold3,hold4,hold_b}
+C {devices/lab_pin.sym} 1700 -390 0 0 {name=l26 lab=vss}

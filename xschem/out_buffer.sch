@@ -32,7 +32,7 @@ T {reference, 56 k a leg for 15 uA,
 long enough to match within 0.5 %} 200 -160 0 0 0.3 0.3 {}
 T {averaging, 30 k into the amplifier's gate for about 2 ns
 The resistor is long so that its current drops the driver only
-about 10 mV off either rail, which the loop would otherwise read as duty.} 560 220 0 0 0.3 0.3 {}
+about 10 mV off either rail, which the loop would otherwise read as duty.} 560 420 0 0 0.3 0.3 {}
 T {error amplifiers
 The 20 k between the sources keeps the pair linear over the 0.4 V ripple of the average, so that the
 mirror's mismatch does not turn into a duty error. Split 4 um by 2 um tails of 20 uA match within 1 %,
@@ -42,7 +42,7 @@ The output falls as the sensed average rises.} 900 -180 0 0 0.3 0.3 {}
 T {0.2 pF integrators put the crossover near 40 MHz, half the averaging pole,
 so the loop settles within about 20 ns without ringing at slow and cold} 2240 180 0 0 0.3 0.3 {}
 T {wiring, 10 um a net, mim bottom plates as 10 % of each cap on the driven side
-duty loops, 20 um a net} 2720 -180 0 0 0.3 0.3 {}
+duty loops, 20 um a net} 2900 -180 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 60 -1560 0 0 {name=port1 lab=vdd}
 C {devices/iopin.sym} 60 -1530 0 0 {name=port2 lab=vss}
 C {devices/ipin.sym} 80 -1500 0 0 {name=port3 lab=vbn}
@@ -290,10 +290,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 660 340 2 1 {name=rsp L=32 model=res_high_
 C {devices/lab_pin.sym} 660 310 0 0 {name=l183 lab=clk_out_p}
 C {devices/lab_pin.sym} 660 370 0 0 {name=l184 lab=sp}
 C {devices/lab_pin.sym} 640 340 0 0 {name=l185 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 340 2 1 {name=rsn L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 820 310 0 0 {name=l186 lab=clk_out_n}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l187 lab=sn}
-C {devices/lab_pin.sym} 800 340 0 0 {name=l188 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 340 2 1 {name=rsn L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 880 310 0 0 {name=l186 lab=clk_out_n}
+C {devices/lab_pin.sym} 880 370 0 0 {name=l187 lab=sn}
+C {devices/lab_pin.sym} 860 340 0 0 {name=l188 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=mp1 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 40 0 0 {name=l189 lab=mp}
 C {devices/lab_pin.sym} 1020 10 0 1 {name=l190 lab=vdd}
@@ -365,21 +365,21 @@ C {devices/lab_pin.sym} 2060 220 0 0 {name=l242 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 40 0 0 {name=intp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 10 0 0 {name=l243 lab=vcp}
 C {devices/lab_pin.sym} 2300 70 0 0 {name=l244 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 40 0 0 {name=intn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 10 0 0 {name=l245 lab=vcn}
-C {devices/lab_pin.sym} 2420 70 0 0 {name=l246 lab=vss}
-C {devices/capa.sym} 2760 0 0 0 {name=Cb[0:1] m=1 value=16f}
-C {devices/lab_pin.sym} 2760 -30 0 0 {name=l247 lab=inp,inn}
-C {devices/lab_pin.sym} 2760 30 0 0 {name=l248 lab=vss}
-C {devices/capa.sym} 2860 0 0 0 {name=Cc[0:1] m=1 value=12f}
-C {devices/lab_pin.sym} 2860 -30 0 0 {name=l249 lab=cp,cn}
-C {devices/lab_pin.sym} 2860 30 0 0 {name=l250 lab=vss}
-C {devices/capa.sym} 2960 0 0 0 {name=Ctail m=1 value=4f}
-C {devices/lab_pin.sym} 2960 -30 0 0 {name=l251 lab=tail}
-C {devices/lab_pin.sym} 2960 30 0 0 {name=l252 lab=vss}
-C {devices/capa.sym} 2760 140 0 0 {name=Cw[0:16] m=1 value=2f}
-C {devices/lab_pin.sym} 2760 110 0 0 {name=l253 lab=vcm,gp,gn,ip,in,xp,xn,yp,yn,zp,zn,fa,fp,fq,da,dp,dq}
-C {devices/lab_pin.sym} 2760 170 0 0 {name=l254 lab=vss}
-C {devices/capa.sym} 2760 280 0 0 {name=Cd[0:10] m=1 value=4f}
-C {devices/lab_pin.sym} 2760 250 0 0 {name=l255 lab=vref,sp,sn,vcp,vcn,mp,mn,sp1,sp2,sn1,sn2}
-C {devices/lab_pin.sym} 2760 310 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 40 0 0 {name=intn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 10 0 0 {name=l245 lab=vcn}
+C {devices/lab_pin.sym} 2500 70 0 0 {name=l246 lab=vss}
+C {devices/capa.sym} 3100 0 0 0 {name=Cb[0:1] m=1 value=16f}
+C {devices/lab_pin.sym} 3100 -30 0 0 {name=l247 lab=inp,inn}
+C {devices/lab_pin.sym} 3100 30 0 0 {name=l248 lab=vss}
+C {devices/capa.sym} 3240 0 0 0 {name=Cc[0:1] m=1 value=12f}
+C {devices/lab_pin.sym} 3240 -30 0 0 {name=l249 lab=cp,cn}
+C {devices/lab_pin.sym} 3240 30 0 0 {name=l250 lab=vss}
+C {devices/capa.sym} 3380 0 0 0 {name=Ctail m=1 value=4f}
+C {devices/lab_pin.sym} 3380 -30 0 0 {name=l251 lab=tail}
+C {devices/lab_pin.sym} 3380 30 0 0 {name=l252 lab=vss}
+C {devices/capa.sym} 3100 140 0 0 {name=Cw[0:16] m=1 value=2f}
+C {devices/lab_pin.sym} 3100 110 0 0 {name=l253 lab=vcm,gp,gn,ip,in,xp,xn,yp,yn,zp,zn,fa,fp,fq,da,dp,dq}
+C {devices/lab_pin.sym} 3100 170 0 0 {name=l254 lab=vss}
+C {devices/capa.sym} 3100 280 0 0 {name=Cd[0:10] m=1 value=4f}
+C {devices/lab_pin.sym} 3100 250 0 0 {name=l255 lab=vref,sp,sn,vcp,vcn,mp,mn,sp1,sp2,sn1,sn2}
+C {devices/lab_pin.sym} 3100 310 0 0 {name=l256 lab=vss}

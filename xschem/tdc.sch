@@ -14,8 +14,8 @@ T {stop line, fast} 240 -580 0 0 0.35 0.35 {}
 T {tap flops, clk from the start line and d from the stop line
 tap 8 gives sign, so taps 9 to 16 give q8 to q15} 240 -380 0 0 0.35 0.35 {}
 T {wire, 20 um from each pin and 8 um for each input stage} 1500 -1160 0 0 0.3 0.3 {}
-T {wire, 8 um a tap on both lines} 1500 -780 0 0 0.3 0.3 {}
-T {wire, 50 um from each flop to the logic} 1500 -380 0 0 0.3 0.3 {}
+T {wire, 8 um a tap on both lines} 1900 -780 0 0 0.3 0.3 {}
+T {wire, 50 um from each flop to the logic} 1900 -380 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 60 -1000 0 0 {name=port1 lab=vdd}
 C {devices/iopin.sym} 60 -970 0 0 {name=port2 lab=vss}
 C {devices/ipin.sym} 80 -940 0 0 {name=port3 lab=ref}
@@ -52,21 +52,21 @@ C {devices/lab_pin.sym} 600 -740 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 600 -660 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 560 -700 0 0 {name=l23 lab=rin,s0,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15}
 C {devices/lab_pin.sym} 640 -700 0 1 {name=l24 lab=s0,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15,s16}
-C {tdc_slow.sym} 1180 -700 0 0 {name=xsend}
-C {devices/lab_pin.sym} 1180 -740 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1180 -660 0 1 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 1140 -700 0 0 {name=l27 lab=s16}
-C {devices/lab_pin.sym} 1220 -700 0 1 {name=l28 lab=send}
+C {tdc_slow.sym} 1420 -700 0 0 {name=xsend}
+C {devices/lab_pin.sym} 1420 -740 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1420 -660 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1380 -700 0 0 {name=l27 lab=s16}
+C {devices/lab_pin.sym} 1460 -700 0 1 {name=l28 lab=send}
 C {tdc_fast.sym} 600 -500 0 0 {name=xt[0:16]}
 C {devices/lab_pin.sym} 600 -540 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 600 -460 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 560 -500 0 0 {name=l31 lab=fin,t0,t1,t2,t3,t4,t5,t6,t7,t8,t9,t10,t11,t12,t13,t14,t15}
 C {devices/lab_pin.sym} 640 -500 0 1 {name=l32 lab=t0,t1,t2,t3,t4,t5,t6,t7,t8,t9,t10,t11,t12,t13,t14,t15,t16}
-C {tdc_fast.sym} 1180 -500 0 0 {name=xtend}
-C {devices/lab_pin.sym} 1180 -540 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 1180 -460 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 1140 -500 0 0 {name=l35 lab=t16}
-C {devices/lab_pin.sym} 1220 -500 0 1 {name=l36 lab=tend}
+C {tdc_fast.sym} 1420 -500 0 0 {name=xtend}
+C {devices/lab_pin.sym} 1420 -540 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1420 -460 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l35 lab=t16}
+C {devices/lab_pin.sym} 1460 -500 0 1 {name=l36 lab=tend}
 C {tdc_flop.sym} 600 -260 0 0 {name=xf[0:16:2]}
 C {devices/lab_pin.sym} 600 -320 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 600 -200 0 1 {name=l38 lab=vss}
@@ -97,15 +97,15 @@ C {devices/lab_pin.sym} 1940 -970 0 0 {name=l56 lab=vss}
 C {devices/capa.sym} 2040 -1000 0 0 {name=cfin m=1 value=1.6f}
 C {devices/lab_pin.sym} 2040 -1030 0 0 {name=l57 lab=fin}
 C {devices/lab_pin.sym} 2040 -970 0 0 {name=l58 lab=vss}
-C {devices/capa.sym} 1540 -680 0 0 {name=cs[0:17] m=1 value=1.6f}
-C {devices/lab_pin.sym} 1540 -710 0 0 {name=l59 lab=s0,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15,s16,send}
-C {devices/lab_pin.sym} 1540 -650 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} 1540 -520 0 0 {name=ct[0:17] m=1 value=1.6f}
-C {devices/lab_pin.sym} 1540 -550 0 0 {name=l61 lab=t0,t1,t2,t3,t4,t5,t6,t7,t8,t9,t10,t11,t12,t13,t14,t15,t16,tend}
-C {devices/lab_pin.sym} 1540 -490 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} 1540 -260 0 0 {name=cq[0:15] m=1 value=10f}
-C {devices/lab_pin.sym} 1540 -290 0 0 {name=l63 lab=q0,q1,q2,q3,q4,q5,q6,q7,q8,q9,q10,q11,q12,q13,q14,q15}
-C {devices/lab_pin.sym} 1540 -230 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 1640 -160 0 0 {name=csign m=1 value=10f}
-C {devices/lab_pin.sym} 1640 -190 0 0 {name=l65 lab=sign}
-C {devices/lab_pin.sym} 1640 -130 0 0 {name=l66 lab=vss}
+C {devices/capa.sym} 2300 -680 0 0 {name=cs[0:17] m=1 value=1.6f}
+C {devices/lab_pin.sym} 2300 -710 0 0 {name=l59 lab=s0,s1,s2,s3,s4,s5,s6,s7,s8,s9,s10,s11,s12,s13,s14,s15,s16,send}
+C {devices/lab_pin.sym} 2300 -650 0 0 {name=l60 lab=vss}
+C {devices/capa.sym} 2300 -520 0 0 {name=ct[0:17] m=1 value=1.6f}
+C {devices/lab_pin.sym} 2300 -550 0 0 {name=l61 lab=t0,t1,t2,t3,t4,t5,t6,t7,t8,t9,t10,t11,t12,t13,t14,t15,t16,tend}
+C {devices/lab_pin.sym} 2300 -490 0 0 {name=l62 lab=vss}
+C {devices/capa.sym} 2300 -260 0 0 {name=cq[0:15] m=1 value=10f}
+C {devices/lab_pin.sym} 2300 -290 0 0 {name=l63 lab=q0,q1,q2,q3,q4,q5,q6,q7,q8,q9,q10,q11,q12,q13,q14,q15}
+C {devices/lab_pin.sym} 2300 -230 0 0 {name=l64 lab=vss}
+C {devices/capa.sym} 2300 -120 0 0 {name=csign m=1 value=10f}
+C {devices/lab_pin.sym} 2300 -150 0 0 {name=l65 lab=sign}
+C {devices/lab_pin.sym} 2300 -90 0 0 {name=l66 lab=vss}

@@ -19,5 +19,5 @@ B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
 B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=in}
 B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
-T {@name} 10 -35 0 0 0.2 0.2 {}
+T {@name} -5 -38 0 1 0.2 0.2 {}
 T {@symname} -20 25 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {precharged p stage, wide because it must settle
-in one low phase at 3.3 GHz slow-cold} 200 -660 0 0 0.3 0.3 {}
+in one low phase at 3.3 GHz slow-cold} 200 -740 0 0 0.3 0.3 {}
 T {evaluate stage
 rst discharges b in the high phase, so the reset
 is synchronous and sets qb high} 600 -660 0 0 0.3 0.3 {}
