@@ -294,26 +294,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 880 340 2 1 {name=rsn L=32 model=res_high_
 C {devices/lab_pin.sym} 880 310 0 0 {name=l186 lab=clk_out_n}
 C {devices/lab_pin.sym} 880 370 0 0 {name=l187 lab=sn}
 C {devices/lab_pin.sym} 860 340 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=mp1 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 40 0 0 {name=l189 lab=mp}
-C {devices/lab_pin.sym} 1020 10 0 1 {name=l190 lab=vdd}
-C {devices/lab_pin.sym} 1020 40 0 1 {name=l191 lab=vdd}
-C {devices/lab_pin.sym} 1020 70 0 1 {name=l192 lab=mp}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 40 0 0 {name=mp2 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 40 0 0 {name=l193 lab=mp}
-C {devices/lab_pin.sym} 1260 10 0 1 {name=l194 lab=vdd}
-C {devices/lab_pin.sym} 1260 40 0 1 {name=l195 lab=vdd}
-C {devices/lab_pin.sym} 1260 70 0 1 {name=l196 lab=vcp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 160 0 0 {name=ap1 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 160 0 0 {name=l197 lab=vref}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l198 lab=mp}
-C {devices/lab_pin.sym} 1020 160 0 1 {name=l199 lab=vss}
-C {devices/lab_pin.sym} 1020 190 0 1 {name=l200 lab=sp1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 160 0 0 {name=ap2 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 160 0 0 {name=l201 lab=sp}
-C {devices/lab_pin.sym} 1260 130 0 1 {name=l202 lab=vcp}
-C {devices/lab_pin.sym} 1260 160 0 1 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 1260 190 0 1 {name=l204 lab=sp2}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 280 0 0 {name=tp1 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14/4'" nrs="'0.14/4'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 280 0 0 {name=l205 lab=vbn}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l206 lab=sp1}
@@ -328,26 +308,26 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1440 220 2 1 {name=degp L=21.5 model=res_h
 C {devices/lab_pin.sym} 1440 190 0 0 {name=l213 lab=sp1}
 C {devices/lab_pin.sym} 1440 250 0 0 {name=l214 lab=sp2}
 C {devices/lab_pin.sym} 1420 220 0 0 {name=l215 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 40 0 0 {name=mn1 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 40 0 0 {name=l216 lab=mn}
-C {devices/lab_pin.sym} 1660 10 0 1 {name=l217 lab=vdd}
-C {devices/lab_pin.sym} 1660 40 0 1 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 1660 70 0 1 {name=l219 lab=mn}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 40 0 0 {name=mn2 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1860 40 0 0 {name=l220 lab=mn}
-C {devices/lab_pin.sym} 1900 10 0 1 {name=l221 lab=vdd}
-C {devices/lab_pin.sym} 1900 40 0 1 {name=l222 lab=vdd}
-C {devices/lab_pin.sym} 1900 70 0 1 {name=l223 lab=vcn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 160 0 0 {name=an1 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 160 0 0 {name=l224 lab=vref}
-C {devices/lab_pin.sym} 1660 130 0 1 {name=l225 lab=mn}
-C {devices/lab_pin.sym} 1660 160 0 1 {name=l226 lab=vss}
-C {devices/lab_pin.sym} 1660 190 0 1 {name=l227 lab=sn1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 160 0 0 {name=an2 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1860 160 0 0 {name=l228 lab=sn}
-C {devices/lab_pin.sym} 1900 130 0 1 {name=l229 lab=vcn}
-C {devices/lab_pin.sym} 1900 160 0 1 {name=l230 lab=vss}
-C {devices/lab_pin.sym} 1900 190 0 1 {name=l231 lab=sn2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 160 0 0 {name=ap1 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 160 0 0 {name=l197 lab=vref}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l198 lab=mp}
+C {devices/lab_pin.sym} 1020 160 0 1 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 1020 190 0 1 {name=l200 lab=sp1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 160 0 0 {name=ap2 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 160 0 0 {name=l201 lab=sp}
+C {devices/lab_pin.sym} 1260 130 0 1 {name=l202 lab=vcp}
+C {devices/lab_pin.sym} 1260 160 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 1260 190 0 1 {name=l204 lab=sp2}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=mp1 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 40 0 0 {name=l189 lab=mp}
+C {devices/lab_pin.sym} 1020 10 0 1 {name=l190 lab=vdd}
+C {devices/lab_pin.sym} 1020 40 0 1 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l192 lab=mp}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 40 0 0 {name=mp2 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 40 0 0 {name=l193 lab=mp}
+C {devices/lab_pin.sym} 1260 10 0 1 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 1260 40 0 1 {name=l195 lab=vdd}
+C {devices/lab_pin.sym} 1260 70 0 1 {name=l196 lab=vcp}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 280 0 0 {name=tn1 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14/4'" nrs="'0.14/4'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 280 0 0 {name=l232 lab=vbn}
 C {devices/lab_pin.sym} 1660 250 0 1 {name=l233 lab=sn1}
@@ -362,6 +342,26 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2080 220 2 1 {name=degn L=21.5 model=res_h
 C {devices/lab_pin.sym} 2080 190 0 0 {name=l240 lab=sn1}
 C {devices/lab_pin.sym} 2080 250 0 0 {name=l241 lab=sn2}
 C {devices/lab_pin.sym} 2060 220 0 0 {name=l242 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 160 0 0 {name=an1 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 160 0 0 {name=l224 lab=vref}
+C {devices/lab_pin.sym} 1660 130 0 1 {name=l225 lab=mn}
+C {devices/lab_pin.sym} 1660 160 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 1660 190 0 1 {name=l227 lab=sn1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 160 0 0 {name=an2 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1860 160 0 0 {name=l228 lab=sn}
+C {devices/lab_pin.sym} 1900 130 0 1 {name=l229 lab=vcn}
+C {devices/lab_pin.sym} 1900 160 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 1900 190 0 1 {name=l231 lab=sn2}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 40 0 0 {name=mn1 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 40 0 0 {name=l216 lab=mn}
+C {devices/lab_pin.sym} 1660 10 0 1 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 1660 40 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1660 70 0 1 {name=l219 lab=mn}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 40 0 0 {name=mn2 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14/8'" nrs="'0.14/8'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 40 0 0 {name=l220 lab=mn}
+C {devices/lab_pin.sym} 1900 10 0 1 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 1900 40 0 1 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 1900 70 0 1 {name=l223 lab=vcn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 40 0 0 {name=intp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 10 0 0 {name=l243 lab=vcp}
 C {devices/lab_pin.sym} 2300 70 0 0 {name=l244 lab=vss}
@@ -371,15 +371,21 @@ C {devices/lab_pin.sym} 2500 70 0 0 {name=l246 lab=vss}
 C {devices/capa.sym} 3100 0 0 0 {name=Cb[0:1] m=1 value=16f}
 C {devices/lab_pin.sym} 3100 -30 0 0 {name=l247 lab=inp,inn}
 C {devices/lab_pin.sym} 3100 30 0 0 {name=l248 lab=vss}
+C {devices/capa.sym} 3100 140 0 0 {name=Cw[0:2] m=1 value=2f}
+C {devices/lab_pin.sym} 3100 110 0 0 {name=l253 lab=vcm,gp,gn}
+C {devices/lab_pin.sym} 3100 170 0 0 {name=l254 lab=vss}
 C {devices/capa.sym} 3240 0 0 0 {name=Cc[0:1] m=1 value=12f}
 C {devices/lab_pin.sym} 3240 -30 0 0 {name=l249 lab=cp,cn}
 C {devices/lab_pin.sym} 3240 30 0 0 {name=l250 lab=vss}
+C {devices/capa.sym} 3100 280 0 0 {name=Cw[3:10] m=1 value=2f}
+C {devices/lab_pin.sym} 3100 250 0 0 {name=l257 lab=ip,in,xp,xn,yp,yn,zp,zn}
+C {devices/lab_pin.sym} 3100 310 0 0 {name=l258 lab=vss}
 C {devices/capa.sym} 3380 0 0 0 {name=Ctail m=1 value=4f}
 C {devices/lab_pin.sym} 3380 -30 0 0 {name=l251 lab=tail}
 C {devices/lab_pin.sym} 3380 30 0 0 {name=l252 lab=vss}
-C {devices/capa.sym} 3100 140 0 0 {name=Cw[0:16] m=1 value=2f}
-C {devices/lab_pin.sym} 3100 110 0 0 {name=l253 lab=vcm,gp,gn,ip,in,xp,xn,yp,yn,zp,zn,fa,fp,fq,da,dp,dq}
-C {devices/lab_pin.sym} 3100 170 0 0 {name=l254 lab=vss}
-C {devices/capa.sym} 3100 280 0 0 {name=Cd[0:10] m=1 value=4f}
-C {devices/lab_pin.sym} 3100 250 0 0 {name=l255 lab=vref,sp,sn,vcp,vcn,mp,mn,sp1,sp2,sn1,sn2}
-C {devices/lab_pin.sym} 3100 310 0 0 {name=l256 lab=vss}
+C {devices/capa.sym} 3100 420 0 0 {name=Cw[11:16] m=1 value=2f}
+C {devices/lab_pin.sym} 3100 390 0 0 {name=l259 lab=fa,fp,fq,da,dp,dq}
+C {devices/lab_pin.sym} 3100 450 0 0 {name=l260 lab=vss}
+C {devices/capa.sym} 3100 560 0 0 {name=Cd[0:10] m=1 value=4f}
+C {devices/lab_pin.sym} 3100 530 0 0 {name=l255 lab=vref,sp,sn,vcp,vcn,mp,mn,sp1,sp2,sn1,sn2}
+C {devices/lab_pin.sym} 3100 590 0 0 {name=l256 lab=vss}
