@@ -171,6 +171,9 @@ Slim TDC: sweeps from different histories
 PWL breakpoint stall
    ngspice stopped with a time step too small at one PWL breakpoint at a 5 ps ceiling, with either TDC. The bench repeats such a run once at 0.9 times the ceiling before it fails.
 
+Settling run moved with the device order
+   The first xschem TDC listed the PMOS of each line stage and odd-tap inverter ahead of its NMOS, the reverse of the hand-written cells. ngspice then summed the device currents in another order, which moved the edges of the loop bench's settling run by about 0.01 ps at first. The loop's dither turned that into other TDC decisions from cycle 26 on, and the run locked at cycle 76 with a final error of 9.1 ps instead of 77 and 8.7 ps (``signoff sim signoff/fourclk.toml loop --corner tt`` on commit 2cab036, schematic, with the drawn leaves taken from build/xschem by an uncommitted edit of the configuration). The tdc bench read the same figures either way. The devices are now listed in the hand-written order, and the same run on commit 8ecdf93 wrote the settling run's edge record byte for byte as with the hand-written cells, with every figure of the bench the same. Listing the tap flops as two arrays, even taps and then odd, left it unchanged.
+
 ILFD
 ----
 
