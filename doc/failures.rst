@@ -519,7 +519,7 @@ No tank code at the slow-cold and fast-hot crossings
    At the crossings the duty bench gives no figure at slow-cold (codes 1 and 2 read 1.012 and 0.983 of a third of the input) and at fast-hot (code 4 beats at about 1.014, and code 5 locks for 8 ns and then slips to 0.992 by 28 ns), because 3.0 GHz falls between two tank codes of the divider. The output buffer itself holds its duty there: its own bench, driven at 1 GHz, reads 50.28 % at slow-cold and 49.79 % at fast-hot. The divider's range at the crossings stays open.
 
 Resistor ends swapped in the schematic
-   The kit's resistor symbol writes its lower pin first, so the first xschem netlist of the output buffer had the two ends of every res_high_po swapped against spice/out_buffer.spice. netgen matched it all the same, because it permutes resistor ends and treats the kit's transistors as black boxes whose sizes it does not compare. Each resistor is now placed turned and mirrored (rotation 2, flip 1), which puts the first end at the top, and the netlist was also compared with the hand-written file device by device, nets in order and every parameter included.
+   The kit's resistor symbol writes its lower pin first, so the first xschem netlist of the output buffer had the two ends of every res_high_po swapped against spice/out_buffer.spice. netgen reports such a netlist as matching uniquely, because it permutes resistor ends and treats the kit's transistors as black boxes whose sizes it does not compare. Each resistor is now placed turned and mirrored (rotation 2, flip 1), which puts the first end at the top, and the netlist was also compared with the hand-written file device by device, nets in order and every parameter included.
 
 Loop and step benches on the new logic
 --------------------------------------
