@@ -174,6 +174,9 @@ Slim TDC: sweeps from different histories
 PWL breakpoint stall
    ngspice stopped with a time step too small at one PWL breakpoint at a 5 ps ceiling, with either TDC. The bench repeats such a run once at 0.9 times the ceiling before it fails.
 
+Settling run moved with the device order
+   The first xschem TDC listed the PMOS of each line stage and odd-tap inverter ahead of its NMOS, the reverse of the hand-written cells. ngspice then summed the device currents in another order, which moved the edges of the loop bench's settling run by about 0.01 ps at first. The loop's dither turned that into other TDC decisions from cycle 26 on, and the run locked at cycle 76 with a final error of 9.1 ps instead of 77 and 8.7 ps (``signoff sim signoff/fourclk.toml loop --corner tt`` on commit 2cab036, schematic, with the drawn leaves taken from build/xschem by an uncommitted edit of the configuration). The tdc bench read the same figures either way. The devices are now listed in the hand-written order, and the same run on commit 8ecdf93 wrote the settling run's edge record byte for byte as with the hand-written cells, with every figure of the bench the same. Listing the tap flops as two arrays, even taps and then odd, left it unchanged.
+
 ILFD
 ----
 
@@ -517,6 +520,9 @@ Operating point of the analog part at fast
 
 No tank code at the slow-cold and fast-hot crossings
    At the crossings the duty bench gives no figure at slow-cold (codes 1 and 2 read 1.012 and 0.983 of a third of the input) and at fast-hot (code 4 beats at about 1.014, and code 5 locks for 8 ns and then slips to 0.992 by 28 ns), because 3.0 GHz falls between two tank codes of the divider. The output buffer itself holds its duty there: its own bench, driven at 1 GHz, reads 50.28 % at slow-cold and 49.79 % at fast-hot. The divider's range at the crossings stays open.
+
+Resistor ends swapped in the schematic
+   The kit's resistor symbol writes its lower pin first, so the first xschem netlist of the output buffer had the two ends of every res_high_po swapped against spice/out_buffer.spice. netgen reports such a netlist as matching uniquely, because it permutes resistor ends and treats the kit's transistors as black boxes whose sizes it does not compare. Each resistor is now placed turned and mirrored (rotation 2, flip 1), which puts the first end at the top, and the netlist was also compared with the hand-written file device by device, nets in order and every parameter included.
 
 Loop and step benches on the new logic
 --------------------------------------
