@@ -1,5 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fourclk.toml
+# every configuration that CI signs off
+SIGNOFF_CONFIGS := signoff/fourclk.toml signoff/ilfd_core.toml
 CORNER ?= tt
 
 .PHONY: all setup need-ngspice need-pdk sim-codes sim sim-whole step ilfd-cut test pytest signoff pending clean
@@ -10,8 +12,8 @@ comma := ,
 verdict = status=$$?; if [ $$status -eq 0 ]; then echo "$@: PASS$(1)"; else echo "$@: FAIL$(2) (exit $$status)"; fi; \
 	exit $$status
 
-all: cosim osdi
-	@echo "all: PASS, $(COSIM_LIBRARY) and $(MODEL_OSDI) built"
+all: cosim osdi schematics layout
+	@echo "all: PASS, $(COSIM_LIBRARY), $(MODEL_OSDI), the leaf netlists and $(LAYOUT_GDS) built"
 
 include rtl/logic.mk
 include model/model.mk
@@ -88,22 +90,23 @@ step: need-ngspice need-pdk setup all
 
 # the ilfd bench with the feedback amplifier's input cut, at one corner (CORNER=tt, slow, fast or a crossing),
 # outside CI, under build/ilfd_cut
-ilfd-cut: setup
+ilfd-cut: setup schematics
 	$(PYTHON) -m measure.crossings --folder build/ilfd_cut --corner $(CORNER) --bench ilfd --arguments "--feedback off"
 
 pytest: setup
 	@$(PYTHON) -m pytest -q tests; $(call verdict)
 
-signoff: need-ngspice need-pdk all layout
-	@signoff run $(SIGNOFF_CONFIG); $(call verdict)
+signoff: need-ngspice need-pdk all
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	(exit $$status); $(call verdict)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending; \
 	echo "pending: $$(grep -c '^[^#[:space:]]' signoff/pending) rows open"
 
 # pending rows are printed whatever the verdict
-test: need-ngspice need-pdk setup all layout logic-test cosim-smoke pytest
-	@signoff run $(SIGNOFF_CONFIG); status=$$?; \
+test: need-ngspice need-pdk setup all logic-test cosim-smoke pytest
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; (exit $$status); $(call verdict)
 
 clean:

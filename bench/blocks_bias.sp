@@ -2,7 +2,7 @@ bias currents into unit mirrors and start-up
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include ../spice/bias.spice
+.include ../build/xschem/bias.spice
 .options method=trap
 
 vdd vdd 0 {vdd}

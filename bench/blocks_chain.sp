@@ -3,10 +3,10 @@ chain divide by 10 with restart from the logic
 .temp 27
 .param vdd=1.8
 .param fin=1e9
-.include ../spice/tspc_div2_flop.spice
-.include ../spice/tspc_div2.spice
-.include ../spice/tspc_div5.spice
-.include ../spice/chain_sync.spice
+.include ../build/xschem/tspc_div2_flop.spice
+.include ../build/xschem/tspc_div2.spice
+.include ../build/xschem/tspc_div5.spice
+.include ../build/xschem/chain_sync.spice
 .include ../spice/chain.spice
 .options method=trap
 

@@ -3,12 +3,12 @@ output buffer from an ilfd-like tank into the serializer and the chain
 .temp 27
 .param vdd=1.8
 .param fin=1e9 amp=0.6 vcm=1.0
-.include ../spice/bias.spice
-.include ../spice/out_buffer.spice
-.include ../spice/tspc_div2.spice
-.include ../spice/tspc_div2_flop.spice
-.include ../spice/chain_sync.spice
-.include ../spice/tspc_div5.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/out_buffer.spice
+.include ../build/xschem/tspc_div2.spice
+.include ../build/xschem/tspc_div2_flop.spice
+.include ../build/xschem/chain_sync.spice
+.include ../build/xschem/tspc_div5.spice
 .include ../spice/chain.spice
 .options method=trap
 

@@ -2,7 +2,7 @@ reference buffer from a 50 ohm source
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include ../spice/ref_buffer.spice
+.include ../build/xschem/ref_buffer.spice
 .options method=trap
 
 vdd vdd 0 {vdd}

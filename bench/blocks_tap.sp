@@ -3,9 +3,9 @@ tap divide by 32 from an inverter at the top of the dco range
 .temp 27
 .param vdd=1.8
 .param fin=3.3e9
-.include ../spice/tspc_div2_flop.spice
-.include ../spice/tspc_div2.spice
-.include ../spice/tap_input.spice
+.include ../build/xschem/tspc_div2_flop.spice
+.include ../build/xschem/tspc_div2.spice
+.include ../build/xschem/tap_input.spice
 .include ../spice/tap.spice
 .options method=trap
 

@@ -299,21 +299,28 @@ def calibrate(divides, codes=CODES, centre=DCO_HZ, window=WINDOW_HZ):
 
 
 def uncovered_hz(low, high, failing, window=WINDOW_HZ, inner=WINDOW_INNER_HZ, centre=DCO_HZ):
-    """Part of the window that the code does not divide: what lies outside the lock edges, and for each inner
-    point that fails, the span out to its neighbouring points of the window's grid."""
+    """Part of the window that the code does not divide: what lies outside the lock edges, and around each
+    inner point that fails, the span out to halfway to its neighbouring points of the window's grid."""
     start, stop = window
     if not start < stop:
         raise MeasureError(f"window {start:g} to {stop:g} Hz is empty")
     if low > high:
         raise MeasureError(f"lock edges {low:g} and {high:g} Hz are swapped")
     grid = sorted({start, stop, centre, *inner})
-    outside = max(0.0, min(low, stop) - start) + max(0.0, stop - max(high, start))
+    gaps = [(start, max(start, min(low, stop))), (min(stop, max(high, start)), stop)]
     for frequency in failing:
         if frequency not in inner or frequency in (start, stop):
             raise MeasureError(f"{frequency:g} Hz is not an inner point of the window")
         index = grid.index(frequency)
-        outside += 0.5 * (grid[index + 1] - grid[index - 1])
-    return min(outside, stop - start)
+        gaps.append((0.5 * (grid[index - 1] + frequency), 0.5 * (frequency + grid[index + 1])))
+
+    total, reach = 0.0, start
+    for left, right in sorted(gaps):
+        left = max(left, reach)
+        if right > left:
+            total += right - left
+            reach = right
+    return total
 
 
 def find_edge(locks, centre, limit, direction, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):

@@ -369,3 +369,8 @@ def test_window_inner_failures_count_their_span():
 def test_window_refuses_swapped_edges_and_strange_points(low, high, failing):
     with pytest.raises(MeasureError):
         ilfd.uncovered_hz(low, high, failing)
+
+
+def test_window_point_outside_the_edges_is_counted_once():
+    assert ilfd.uncovered_hz(2.985e9, 3.105e9, [2.97e9]) == pytest.approx(45e6)
+    assert ilfd.uncovered_hz(2.90e9, 3.02e9, [3.03e9]) == pytest.approx(45e6)
