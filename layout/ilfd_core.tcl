@@ -232,8 +232,8 @@ foreach sign {1 -1} {
     hwire m2 8.84 12.0 [expr {$sign * 5.6}] 0.6
     stack 12.0 [expr {$sign * 5.6}] 2 3
     hwire m3 11.7 12.6 [expr {$sign * 5.6}] 0.6
-    capacitor 23.5 [expr {$sign * 12.6}] 20.5
-    rect m4 34.18 [expr {$sign * 5.6}] 35.0 [expr {$sign * 6.6}]
+    capacitor 22.5 [expr {$sign * 11.6}] 18.5
+    rect m4 32.18 [expr {$sign * 5.6}] 35.0 [expr {$sign * 6.6}]
     stack 35.25 [expr {$sign * 6.1}] 4 5
 }
 vwire m3 10.4 -3.6 3.6 0.4

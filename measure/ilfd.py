@@ -51,6 +51,10 @@ EDGE_REACH = 0.04
 # inner points of the window tried for ilfd_core_window, besides its ends and the centre, which every code divides
 WINDOW_INNER_HZ = (2.97e9, 3.03e9)
 
+# blocks around the drawn core, from their schematics, where the configuration hands over the core alone
+NEIGHBOURS = ("bank_driver", "dco_buffer", "out_buffer", "tspc_div2", "tspc_div2_flop", "tspc_div5", "chain_sync",
+              "bias", "dco")
+
 # the feedback amplifier's input device as the schematic's netlist names it (instance Mfeed, kit prefix X), and the
 # t-network node on its gate, cut for the run with the path off
 FEEDBACK_DEVICES = ("xmfeed",)
@@ -183,6 +187,21 @@ def dco_swing(folder, header, netlist):
         if code != DCO_FIRST_CODE:
             frequency, swing = run(code)
     return swing, code, frequency
+
+
+def with_neighbours(netlist, folder, source):
+    """A copy of the netlist with the bench's other blocks appended from the schematic netlists in source, for
+    each one that the netlist lacks."""
+    from measure.dco import missing_leaves, read_text
+
+    if not pathlib.Path(source).is_dir():
+        raise MeasureError(f"no schematic netlists in {source}")
+    text = read_text(netlist, "netlist")
+    extra = missing_leaves(netlist, NEIGHBOURS, source)
+    path = pathlib.Path(folder) / "netlist_with_neighbours.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.rstrip("\n") + "\n" + extra + "\n")
+    return str(path)
 
 
 def cut_feedback(netlist, folder):
@@ -457,6 +476,8 @@ def main(argv=None):
                         help="off runs a copy of the netlist with the feedback amplifier's input cut")
     parser.add_argument("--window", action="store_true",
                         help="also print the part of the 2.94 to 3.06 GHz window that the code does not divide")
+    parser.add_argument("--neighbours", metavar="FOLDER",
+                        help="take the blocks that the netlist lacks from the schematic netlists in FOLDER")
     parser.add_argument("--code", type=int, choices=CODES, help="this tank code in place of the search")
     arguments = parser.parse_args(argv)
     try:
@@ -469,6 +490,8 @@ def main(argv=None):
         return 2
     try:
         require_tools()
+        if arguments.neighbours:
+            netlist = with_neighbours(netlist, folder, arguments.neighbours)
         swing, band, dco_hz = dco_swing(folder / "dco", header, netlist)
         print(f"dco_swing_v = {swing:.3f}")
         print(f"dco band {band} at {dco_hz / 1e9:.4f} GHz", file=sys.stderr)

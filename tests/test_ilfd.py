@@ -374,3 +374,41 @@ def test_window_refuses_swapped_edges_and_strange_points(low, high, failing):
 def test_window_point_outside_the_edges_is_counted_once():
     assert ilfd.uncovered_hz(2.985e9, 3.105e9, [2.97e9]) == pytest.approx(45e6)
     assert ilfd.uncovered_hz(2.90e9, 3.02e9, [3.03e9]) == pytest.approx(45e6)
+
+
+NEIGHBOUR_CASE = """.subckt ilfd_core a b
+r1 a b 1k
+.ends ilfd_core
+"""
+
+
+def write_neighbours(folder, names):
+    folder.mkdir()
+    for name in names:
+        (folder / f"{name}.spice").write_text(f".subckt {name} a b\nr1 a b 1k\n.ends {name}\n")
+
+
+def test_neighbours_are_appended_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NEIGHBOUR_CASE + ".subckt dco a b\nr1 a b 2k\n.ends dco\n")
+    write_neighbours(tmp_path / "xschem", ilfd.NEIGHBOURS)
+    text = pathlib.Path(ilfd.with_neighbours(netlist, tmp_path / "run", tmp_path / "xschem")).read_text()
+    for name in ilfd.NEIGHBOURS:
+        assert text.count(f".subckt {name} ") == 1
+    assert "r1 a b 2k" in text
+    assert text.count(".subckt ilfd_core ") == 1
+
+
+def test_neighbour_missing_everywhere_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NEIGHBOUR_CASE)
+    write_neighbours(tmp_path / "xschem", [name for name in ilfd.NEIGHBOURS if name != "dco_buffer"])
+    with pytest.raises(MeasureError):
+        ilfd.with_neighbours(netlist, tmp_path / "run", tmp_path / "xschem")
+
+
+def test_neighbours_without_their_folder_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NEIGHBOUR_CASE)
+    with pytest.raises(MeasureError):
+        ilfd.with_neighbours(netlist, tmp_path / "run", tmp_path / "nothing")

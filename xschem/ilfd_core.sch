@@ -14,8 +14,10 @@ T {cross-coupled pair
 the pmos sources take the core supply from the feedback amplifier's load,
 which the amplifier modulates at 2 GHz} -1150 -780 0 0 0.25 0.25 {}
 T {t-network
-0.85 pF a side, what the three-coil tank leaves once the pair and switches
-are counted. The top plates meet on the common node, so the bottom plates'
+0.70 pF a side. The drawn core's wiring and plate overlaps add about
+80 fF across the tank, two codes' worth, and 18.5 um plates in place of
+20.5 um put the calibrated codes back where the schematic had them.
+The top plates meet on the common node, so the bottom plates'
 substrate capacitance falls on the tank.} -1150 -290 0 0 0.25 0.25 {}
 T {injection switches
 Standard threshold on purpose. The two switches must not conduct together,
@@ -249,10 +251,10 @@ C {lab_pin.sym} 220 -510 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 220 -390 0 1 {name=l14 lab=second}
 C {lab_pin.sym} 140 -450 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 330 -450 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 1 {name=Cteep W=20.5 L=20.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 1 {name=Cteep W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -200 -260 0 0 {name=l17 lab=common}
 C {lab_pin.sym} -200 -140 0 0 {name=l18 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cteen W=20.5 L=20.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cteen W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 -260 0 1 {name=l19 lab=common}
 C {lab_pin.sym} 200 -140 0 1 {name=l20 lab=outn}
 C {sky130_fd_pr/nfet_01v8.sym} -200 50 0 1 {name=Minjp
