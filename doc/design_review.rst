@@ -146,7 +146,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The listed means cannot give the slow corner its lock width.
      - blocks ilfd rows, ilfd_core_window and lock_time at slow
      - A tank of higher impedance for the same injection switch.
-     - Three ind_05_220 in series (29.8 nH, three times one coil's area), T-network 0.85 pF a side, bank unit 0.047 pF (Design failures, Slow range, attempts 5 and 6). By the reference paper's Eq. 12 the slow tank has a loaded Q near 4.1 (8.9 on one coil) and i_inj at least 0.27 of i_osc, so most of the widening comes from the lower loaded Q at about the same tank resistance. Slow went from 3.000 to 3.030 GHz on one coil to past 2.880 to 3.075 GHz.
+     - Three ind_05_220 in series (29.8 nH, three times one coil's area), T-network 0.85 pF a side, bank unit 0.047 pF (Design failures, Slow range, attempts 5 and 6). By the reference paper's Eq. 12 the slow tank has a loaded Q near 4.1 (8.9 on one coil) and i_inj at least 0.27 of i_osc, so most of the widening comes from the lower loaded Q at about the same tank resistance. Slow went from 3.000 to 3.030 GHz on one coil to past 2.880 to 3.075 GHz. The drawn core, extracted and recentred with a 0.70 pF T-network (``signoff run signoff/ilfd_core.toml``, commit 6e62823), divides on code 2 from 2.910 to 3.090 GHz at slow, and at the slow-cold crossing code 2 divides from 2.955 to 3.090 GHz, about 135 MHz, so no code holds the window there (scratch run of the bench's command with the crossing's header). ilfd_core_window is met at tt, slow and fast, and slow-cold stands in signoff/pending.
    * - R28
      - The 1.5 % recheck keeps codes that miss the window.
      - ilfd rows fail on the calibrated code while another would hold
