@@ -98,7 +98,7 @@ The extraction puts about 158 fF on each tank node, 111 fF on the common node, 1
 
 | ilfd bench, input divided by exactly 3 (GHz) | tt | slow | fast |
 |---|---|---|---|
-| schematic, 0.70 pF T-network (`signoff sim signoff/fourclk.toml ilfd --schematic`, commit 6e62823) | SCHEM_TT | SCHEM_SLOW | SCHEM_FAST |
+| schematic, 0.70 pF T-network (`signoff sim signoff/fourclk.toml ilfd --schematic`, commit 6e62823) | code 6, 2.895 to 3.120 or more | code 4, 2.880 or less to 3.060 | code 7, 2.925 to 3.120 or more |
 | extracted, 0.85 pF T-network (commit cc12363) | code 2, 2.895 to 3.120 or more | code 0, 2.910 to 3.105 | code 5, 2.880 or less to 3.120 or more |
 | extracted, 0.70 pF T-network (`signoff run signoff/ilfd_core.toml`, commit 6e62823) | code 4, 2.910 to 3.120 or more | code 2, 2.910 to 3.090 | code 6, 2.880 or less to 3.120 or more |
 
