@@ -102,7 +102,7 @@ The extraction puts about 158 fF on each tank node, 111 fF on the common node, 1
 | extracted, 0.85 pF T-network (commit cc12363) | code 2, 2.895 to 3.120 or more | code 0, 2.910 to 3.105 | code 5, 2.880 or less to 3.120 or more |
 | extracted, 0.70 pF T-network (`signoff run signoff/ilfd_core.toml`, commit 6e62823) | code 4, 2.910 to 3.120 or more | code 2, 2.910 to 3.090 | code 6, 2.880 or less to 3.120 or more |
 
-2.880 and 3.120 GHz are the search's 4 % bounds. At the crossings the extracted core of commit 6e62823 (the ilfd bench's command on the netlist of the slow run, with each crossing's header from measure.crossings) divides on code 5 from 2.940 to 3.120 GHz or more at fast-hot, with no margin at 2.94 GHz, on code 3 from 2.880 or less to 3.120 or more with passives high and on code 6 from 2.910 to 3.120 or more with passives low. At slow-cold codes 2 and 3 pass at 3.0 GHz, but code 2 divides from 2.955 to 3.090 GHz and neither holds both edges of the window, so the calibration there ends in cal_error. That crossing is in signoff/pending.
+2.880 and 3.120 GHz are the search's 4 % bounds. The schematic no longer carries wire loads inside the core, so it calibrates about two codes above the extracted core, and only the extracted core is judged. At the crossings the extracted core of commit 6e62823 (the ilfd bench's command on the netlist of the slow run, with each crossing's header from measure.crossings) divides on code 5 from 2.940 to 3.120 GHz or more at fast-hot, with no margin at 2.94 GHz, on code 3 from 2.880 or less to 3.120 or more with passives high and on code 6 from 2.910 to 3.120 or more with passives low. At slow-cold codes 2 and 3 pass at 3.0 GHz, but code 2 divides from 2.955 to 3.090 GHz and neither holds both edges of the window, so the calibration there ends in cal_error. That crossing is in signoff/pending.
 
 ## Analog pins
 
@@ -149,7 +149,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, Yosys, xschem 3.4.7, Magic 8.3, Netgen 1.5, KLayout 0.30 (with its Python module for the layout plot), Python 3.11 with numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of these machines. In a fresh clone run `make setup` before `signoff sim` or pytest. `signoff run` compares the project with its locked limits, runs every bench at every corner and the planted faults, and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-One bench at one corner runs with `signoff sim signoff/fourclk.toml BENCH --corner CORNER`. For the duty bench add `--samples 0` at tt and fast, because `signoff sim` otherwise runs the 30 mismatch samples at that corner as well, although the sampled row is set at slow alone (`signoff run` samples only at slow). The bench commands print their figures as `name = value` lines on stdout and their progress on stderr, which `signoff sim` keeps in the run folder's command.log.
+One bench at one corner runs with `signoff sim signoff/fourclk.toml BENCH --corner CORNER`, on the extracted ILFD core, or on its schematic with `--schematic`. For the duty bench add `--samples 0` at tt and fast, because `signoff sim` otherwise runs the 30 mismatch samples at that corner as well, although the sampled row is set at slow alone (`signoff run` samples only at slow). The bench commands print their figures as `name = value` lines on stdout and their progress on stderr, which `signoff sim` keeps in the run folder's command.log.
 
 ## Repository
 
