@@ -66,7 +66,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The amplifier alone cannot give the ILFD its range at slow and fast.
      - fails ilfd_low, ilfd_high, ilfd_core_window
      - Hold the core's oscillation current flat over the corners and size the injection for fast and fast-hot.
-     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings on commit 61d63d5 (this netlist, sparse solver) fast-hot code 5 from 2.970 to 3.030, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings.
+     - ilfd bench in the clean-clone run (README, schematic): tt code 3 from 2.940 to 3.060 GHz, slow code 1 from 3.000 to 3.030, fast code 5 from 2.925 to past 3.120, and in make crossings on commit 61d63d5 (this netlist, sparse solver) fast-hot code 5 from 2.970 to 3.030, and no code at slow-cold. With the amplifier's input cut in a copy of the netlist tt locks from 2.9175 to 3.060 GHz, so the amplifier as built narrows the range (Design failures, ILFD feedback amplifier and range). Fast was a third as wide as tt because the lvt injection switches loaded the tank (0.56 V of swing against 1.16 V at tt), and standard-threshold switches restored 1.13 V. The fourth attempt on slow tried both levers in copies. All 200 tail units on the shared bias (0.86 to 1.07 of typical current against 0.84 to 1.18 for the resistor mix) left slow unchanged and narrowed tt and fast. A doubled DCO buffer drive widened every corner by about 7.5 MHz but not by a step of the bench's 15 MHz grid, and drew 4.13 mW against 4 mW. At slow code 1 covers about 1.5 % while the tank codes lie 2.5 to 3 % apart, so neither lever closes the gap. Rows unmet at slow and both crossings. The drawn and extracted core of commit 6e62823 meets ilfd_core_window at tt, slow and fast (``signoff run signoff/ilfd_core.toml``), on codes 4, 2 and 6, and at fast-hot on code 5 from 2.940 GHz (R27).
    * - R12
      - CI exceeds its budget on the plan's own figures.
      - fails landing by time-out
