@@ -14,30 +14,31 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fourclk.toml`, schematic benches and the model at each corner, commit 0675d4d, started 22:25 UTC on 2026-12-21). Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run` on signoff/fourclk.toml and signoff/ilfd_core.toml, commit e164299, started 01:39 UTC on 2026-12-22). The ILFD core is simulated from its extracted layout in every bench that contains it (ilfd, duty, dco, spur, loop, step and model), and every other block from its schematic. signoff's own table calls a row "met on the schematic" unless all of its blocks are drawn. Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off. The fourclk configuration ended SIGNOFF OPEN and the ilfd_core configuration SIGNOFF PASS.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.731 | 2.556 | 2.930 | dco bench, schematic | met |
-| dco_high, highest DCO frequency | at least 3.06 GHz | 3.246 | 3.083 | 3.444 | dco bench, schematic | met |
-| dco_overlap, smallest band overlap | at least 20 % | 44.8 | 36.4 | 56.0 | dco bench, schematic | met |
-| dco_fine_step, largest fine step | at most 150 kHz | 134.7 | 133.9 | 134.2 | dco bench, schematic | met |
-| tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, schematic | met |
-| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.880 or less ¹ (code 4) | 2.880 or less ¹ (code 2) | 2.880 or less ¹ (code 6) | ilfd bench on the calibrated code, schematic | met (no layout yet) |
-| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.120 or more ¹ | 3.075 | 3.120 or more ¹ | ilfd bench on the calibrated code, schematic | met (no layout yet) |
-| duty, output duty cycle | 48 to 52 % | 50.35 | 49.96 | 50.15 | duty bench, schematic | met |
-| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.90 to 51.22 (30 samples) | | duty bench, schematic | met |
+| dco_low, lowest DCO frequency | at most 2.94 GHz | 2.731 | 2.556 | 2.930 | dco bench, schematic (ILFD core extracted as load) | met |
+| dco_high, highest DCO frequency | at least 3.06 GHz | 3.246 | 3.083 | 3.444 | dco bench, as above | met |
+| dco_overlap, smallest band overlap | at least 20 % | 45.5 | 37.4 | 55.7 | dco bench, as above | met |
+| dco_fine_step, largest fine step | at most 150 kHz | 135.5 | 133.9 | 134.0 | dco bench, as above | met |
+| tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, as above | met |
+| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.910 (code 4) | 2.910 (code 2) | 2.880 or less ¹ (code 6) | ilfd bench on the calibrated code, ILFD core extracted | met |
+| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.120 or more ¹ | 3.090 | 3.120 or more ¹ | ilfd bench, as above | met |
+| ilfd_core_window, window not divided by 3 | 0 MHz | 0 | 0 | 0 | ilfd_core bench, extracted layout | met |
+| duty, output duty cycle | 48 to 52 % | 50.34 | 49.95 | 50.14 | duty bench, ILFD core extracted | met |
+| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.51 to 51.17 (30 samples) | | duty bench, as above | met |
 | tdc_step, largest vernier step | at most 15 ps | 8.54 | 9.61 | 6.61 | tdc bench, schematic | met |
 | tdc_steps, monotonic steps | at least 16 | 16 | 16 | 16 | tdc bench, schematic | met |
 | tdc_sign, wrong saturated signs | 0 | 0 | 0 | 0 | tdc bench, schematic | met |
-| spur, reference spur at the output | at most -40 dBc | -61.2 | -54.2 | -67.5 | spur bench, schematic | met (stretch -45 dBc met) |
-| loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles (schematic) | met |
+| spur, reference spur at the output | at most -40 dBc | -61.3 | -54.0 | -67.3 | spur bench, ILFD core extracted | met (stretch -45 dBc met) |
+| loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles, ILFD core extracted | met |
 | loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
-| power, analog blocks in the locked loop | at most 45 mW | 17.4 | 14.7 | 20.1 | loop bench, ten transistor cycles, schematic | met (tt is the row) |
-| agree_phase, model against transistors | at most 20 % | 16.02 | 16.84 | 7.11 | loop bench, model and schematic | met |
-| agree_frequency, frequency-step agreement | at most 20 % | 13.27 ² | 13.53 ² | 15.28 ² | step bench, model and schematic | met |
-| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
-| lock_time, cold start to lock | at most 100 us | 79.0 | 79.3 | 79.3 | model bench, model | met |
+| power, analog blocks in the locked loop | at most 45 mW | 17.4 | 14.7 | 20.2 | loop bench, ten transistor cycles | met (tt is the row) |
+| agree_phase, model against transistors | at most 20 % | 14.97 | 17.48 | 7.12 | loop bench, model and transistors | met |
+| agree_frequency, frequency-step agreement | at most 20 % | 8.99 ² | 10.83 ² | 14.11 ² | step bench, model and transistors | met |
+| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.44 | model bench, estimate | met (stretch 1.5 ps met) |
+| lock_time, cold start to lock | at most 100 us | 79.4 | 79.0 | 79.1 | model bench, model | met |
 | monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
 | monitor_quiet, flags in lock | 0 | 0 | 0 | 0 | model bench, model | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 55, 0 | | | logic bench (no corners) | met |
@@ -45,19 +46,19 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 
 ¹ The ilfd bench searches each edge from 3.0 GHz up to 4 % out (2.880 and 3.120 GHz) and reports a bound where the divider still locks there.
 
-² Kp = 4 and Ki = 1/2 by register, a step of about +800 ppm and 15 compared cycles from fine code 24. The model with its integral path removed reads 61.17, 58.19 and 38.92 %, so the row tells it from the transistors at every corner. The fine code stayed between 22 and 54 in the compared cycles.
+² Kp = 4 and Ki = 1/2 by register, a step of about +800 ppm and 15 compared cycles from fine code 24. The model with its integral path removed reads 60.60, 61.52 and 40.51 %, so the row tells it from the transistors at every corner. The fine code stayed between 22 and 53 in the compared cycles.
 
-The spur bench's floor, from the record with the fine code held, is -120.3, -124.4 and -94.3 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 50 MHz line reads -71.0 to -71.4 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.1 dBc (worst of the three corners).
+The ILFD core passed DRC in both decks with no violation, matched its schematic in LVS (109 devices and 13 ports) and extracted with 1625 fF of wiring. The spur bench's floor, from the record with the fine code held, is -121.0, -83.6 and -85.6 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 50 MHz line reads -71.3 to -71.6 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.2 dBc (worst of the three corners).
 
-The three planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 96 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, and model_bias_filter_bypassed raised the jitter to 4.30, 1.80 and 7.36 ps, over 2.0 ps at tt and fast.
+The four planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 96 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, model_bias_filter_bypassed raised the jitter to 4.30, 1.80 and 7.40 ps, over 2.0 ps at tt and fast, and layout_injection_drain_swapped failed LVS (the two injection switches wired to the wrong tank nodes). The two circuit faults are planted in the xschem schematics and the netlists rebuilt from them.
 
-Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.49, 2.88 and 6.94 mW, and the DCO buffer 3.41, 2.87 and 3.89 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 6 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 77 at tt (final error 9.2 ps), 70 at slow (13.3 ps) and 76 at fast (6.2 ps) from a 60 ps start.
+Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.39, 2.79 and 6.81 mW, and the DCO buffer 3.53, 2.93 and 4.04 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 76 at tt (final error 8.0 ps), 70 at slow (13.0 ps) and 77 at fast (7.1 ps) from a 60 ps start.
 
-The whole transistor loop at tt (now `make sim-whole`) ran on the one-coil ILFD of commit 0aaacbb (`python3 -m measure.loop --whole`, 120 cycles from a 60 ps error, schematic). It raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64, drawing 19.4 mW, in 7000 CPU seconds (doc/plots/lock_transient.png). It has not been rerun on the three-coil ILFD.
+The whole transistor loop at tt (now `make sim-whole`) ran on the one-coil ILFD of commit 0aaacbb (`python3 -m measure.loop --whole`, 120 cycles from a 60 ps error, schematic). It raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64, drawing 19.4 mW, in 7000 CPU seconds (doc/plots/lock_transient.png). It has not been rerun on the three-coil or the drawn ILFD.
 
-The crossings (`python3 -m measure.crossings --bench ilfd --bench duty`, what `make crossings` runs for those two benches, commit 184361a, schematic) meet both ILFD rows and the duty row at all four crossings on the calibrated code. Slow-cold divides on code 2 from 2.910 to 3.060 GHz, with no margin at 3.06 GHz and 150 MHz wide, fast-hot on code 5 from 2.925 GHz, and tt with passives high and low on codes 2 and 6 from 2.895 GHz, all three up to 3.120 GHz or more. Duty reads 50.25, 49.76, 50.31 and 50.32 %. The dco, tdc, bias, tap, chain, reference buffer and output buffer benches met their rows at all four crossings in the former make crossings run (commit 61d63d5, one-coil ILFD as the DCO buffer's load), and have not been rerun.
+The crossings are in the Layout section for the drawn ILFD core. The other blocks met their rows at all four crossings in former make crossings runs on schematics (dco, tdc, bias, tap, chain, reference buffer and output buffer at commit 61d63d5, duty at commit 184361a, 49.76 to 50.32 %), which have not been rerun.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 2.6, 2.2, 2.6; ilfd 4.3, 4.0, 4.5; tdc 2.3, 1.9, 2.8; duty 0.7, 0.7, 0.8 and 19.0 for the 30 slow samples (at most 0.7 each); spur 9.9, 9.1, 11.1; model 7.2, 6.9, 7.7 (ILFD fit 1.0 to 1.5); loop 21.7, 20.0, 22.6 (model fit 3.7 to 4.8, ten transistor cycles 13.0 to 14.1, settling run 3.3 to 3.7); step 21.0, 19.4, 19.7 (model fit 4.2 to 4.8, fifteen transistor cycles 14.9 to 16.4); logic 1.2. The longest wall times of a bench under the full load were 23 minutes (loop at fast), 22 (step at tt) and 8 (model at fast), within the 30 and 10 minutes allowed. The faults rerun the tdc, model and logic benches at their rows' corners (745 s of wall time). The whole `.ci/run`, with its set-up, pytest and the faults, took 254 CPU minutes (15070 s user, 144 s system) and 48.8 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes.
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 1.5, 1.3, 1.5 (its ngspice runs); ilfd 3.5, 3.3, 3.6; ilfd_core 3.4, 3.2, 3.5; tdc 1.1, 1.0, 1.3; duty 0.5, 0.6, 0.5 and 14.7 for the 30 slow samples (at most 0.7 each); spur 5.5, 5.2, 6.0; model 4.4, 4.1, 4.4; loop 12.5, 12.0, 13.1; step 12.7, 11.9, 11.5; logic 0.6. The longest wall times of a bench were 13 minutes (loop at fast) and 4.5 (model at tt). DRC, LVS and extraction of the core took 11 s, and the faults 506 s of wall time (fourclk) and 3 s (ilfd_core). The whole `.ci/run`, with its set-up, builds, pytest and both configurations, took 166 CPU minutes (9871 s user, 88 s system) and 32.6 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes. The same benches took more CPU in the clean-clone run of commit 0675d4d (254 CPU minutes in all), and the cause was not looked into.
 
 ## ILFD
 
@@ -94,7 +95,7 @@ The core is 237.3 by 142.1 um (33,725 um2). The differential axis runs from left
 
 signoff/ilfd_core.toml signs the core off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 109 devices and 13 ports against the schematic, and a capacitance-only extraction, which every bench that lists ilfd_core in signoff/fourclk.toml simulates. Its one row, ilfd_core_window, is the part of 2.94 to 3.06 GHz that the extracted core does not divide by exactly 3 on its calibrated code, driven by the DCO buffer and loaded by the output buffer and chain (`python3 -m measure.ilfd --window`, which also tries 2.97 and 3.03 GHz). The layout fault layout_injection_drain_swapped places the two injection switches on each other's side of the axis, which DRC passes and LVS refuses.
 
-The extraction puts about 158 fF on each tank node, 111 fF on the common node, 144 fF on second and 124 fF on amp. About 49 fF a side lies between the T-network's plates and 37 fF between the bank capacitors' plates, which is Magic's met4 over met3 term across each MIM, and the rest is wiring. On the first drawn core, with the schematic's 0.85 pF T-network, this moved the calibrated code two steps down, to code 0 at slow, the end of the bank. The T-network plates went from 20.5 to 18.5 um (0.70 pF a side), which put the calibrated codes back on those of the schematic before the layout.
+The extraction of commit e164299 puts 148 and 149 fF on the tank nodes, 97 fF on the common node, 144 fF on second and 124 fF on amp, coupling included. Of each tank node's share, 43 fF lies between the T-network's plates and about 37 fF between the bank capacitors' plates, which is Magic's met4 over met3 term across each MIM, and the rest is wiring. On the first drawn core, with the schematic's 0.85 pF T-network and 158 fF on each tank node, this moved the calibrated code two steps down, to code 0 at slow, the end of the bank. The T-network plates went from 20.5 to 18.5 um (0.70 pF a side), which put the calibrated codes back on those of the schematic before the layout.
 
 | ilfd bench, input divided by exactly 3 (GHz) | tt | slow | fast |
 |---|---|---|---|
@@ -111,7 +112,7 @@ The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C,
 | pin | direction | level and load | source |
 |---|---|---|---|
 | vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 17.4 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, commit 28d7602, schematic (Results) |
-| ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges (250 ps in the loop benches). The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; spice/ref_buffer.spice; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
+| ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges (250 ps in the loop benches). The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; xschem/ref_buffer.sch; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
 | clk_out_p, clk_out_n | output | 1.0 GHz differential, CMOS levels from -0.02 to 1.84 V at tt into 50 fF a side, duty 50.36 %, 3.5 ps from the rising edge of clk_out_p to the falling edge of clk_out_n | specification (50 fF a side); bench/blocks_out_buffer.sp, same run, driven by a 1.2 V peak differential 1 GHz source through 300 ohm a side in place of the ILFD tank |
 
 ## Commands
