@@ -693,3 +693,6 @@ Load capacitor too close to the tank capacitor
 
 Extracted core out of trim at slow and cold
    The extracted core of commit cc12363 calibrates two codes below the schematic's, on code 2 at tt, code 0 at slow and code 5 at fast against codes 4, 2 and 6, and it meets ilfd_core_window at all three corners (``signoff sim signoff/ilfd_core.toml ilfd_core --corner CORNER``, extracted layout). At the slow-cold crossing (ss, 1.71 V, -40 C, passives high) codes 0 and 1 pass at 3.0 GHz, but neither holds both edges of the window, and code 0 divides only from 2.970 to 3.090 GHz, so 30 MHz of the window is uncovered. That was a scratch run of ``python3 -m measure.ilfd --window`` on the cells of the slow run with the crossing's header from measure.crossings. The schematic held 2.910 to 3.060 GHz there on code 2 (commit 184361a). The extracted netlist puts 157.7 fF on outp and 158.4 fF on outn. Of that, 49.4 fF a side lies between the T-network's plates and 37 fF between the plates of the bank's capacitors, which is Magic's met4 over met3 term across each MIM, and the rest is wiring. The bank has no code below 0, so the tank was recentred in the circuit. Scratch runs of the same command on that extraction with the T-network's plates and their overlap term scaled to 19.3 and 18.5 um moved the codes up by about one and two steps, and 18.5 um (0.70 pF a side) put them back on the schematic's codes 4, 2 and 6 at tt, slow and fast. Drawn so (commit 6e62823), the extracted core divides on code 4 from 2.910 to 3.120 GHz or more at tt, on code 2 from 2.910 to 3.090 GHz at slow and on code 6 over the whole search at fast (``signoff run signoff/ilfd_core.toml``). At slow-cold it still misses the window, with code 2 dividing from 2.955 to 3.090 GHz, because one code covers only about 135 MHz of input there against the 120 MHz window plus a code step. That crossing stays in signoff/pending.
+
+Window figure counted a point twice
+   The first version of the ilfd_core bench's window figure added the span around a failing inner point (2.97 or 3.03 GHz) on top of the part outside the lock edges, even where that point already lay outside them. A scratch run at slow-cold on the extracted netlist with 19.3 um T-network plates read 75 MHz uncovered for code 1 dividing from 2.985 to 3.105 GHz, where 45 MHz is the true figure. The figure is now the length of the union of the uncovered spans, and a pytest case with a failing point outside the edges holds it (commit 6e62823).
