@@ -48,7 +48,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 
 ² Kp = 4 and Ki = 1/2 by register, a step of about +800 ppm and 15 compared cycles from fine code 24. The model with its integral path removed reads 60.60, 61.52 and 40.51 %, so the row tells it from the transistors at every corner. The fine code stayed between 22 and 53 in the compared cycles.
 
-The ILFD core passed DRC in both decks with no violation, matched its schematic in LVS (109 devices and 13 ports) and extracted with 1625 fF of wiring. The spur bench's floor, from the record with the fine code held, is -121.0, -83.6 and -85.6 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 50 MHz line reads -71.3 to -71.6 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.2 dBc (worst of the three corners).
+The ILFD core passed DRC in both decks with no violation, matched its schematic in LVS (109 devices and 13 ports) and extracted with 1625 fF of wiring. The spur bench's floor is its second record, in which the fine code is held and the 100 MHz blocks' supply current is replaced by its mean, so it is a quiet-supply floor. It reads -121.0, -83.6 and -85.6 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 100 MHz line comes mostly from the blocks' current on the shared supply, not from the fine code. With the code held through both records and the blocks' current still switching, the line read -61.23 dBc at tt, where the bench reads -61.3 with the code changing every cycle (`signoff sim signoff/fourclk.toml spur --corner tt` on a scratch copy of commit 47d0e18 with the dither set to zero, ILFD core extracted), and the supply carried 110 mV of ripple. The 50 MHz line reads -71.3 to -71.6 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.2 dBc (worst of the three corners).
 
 The four planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 96 checks of the logic bench, circuit_tdc_sign_swapped gave 37, 33 and 40 wrong saturated signs at tt, slow and fast, model_bias_filter_bypassed raised the jitter to 4.30, 1.80 and 7.40 ps, over 2.0 ps at tt and fast, and layout_injection_drain_swapped failed LVS (the two injection switches wired to the wrong tank nodes). The two circuit faults are planted in the xschem schematics and the netlists rebuilt from them.
 
