@@ -62,9 +62,12 @@ UNLOCKABLE_SCALE = 1.10
 # the band search ends near 20 us after reset (2 us bias wait and seven 256-cycle windows)
 BAND_SEARCH_END = 21e-6
 UNLOCKABLE_STOP = 80e-6
-TRACE = re.compile(r"loop_trace((?:\s+-?\d+){15})")
+# each narrowed tank code misses its farther window edge by this much at the output (6 MHz of input), beyond
+# the recheck's shortfall of at most one tap count (0.78 MHz of input)
+NARROW_MARGIN = 2e6
+TRACE = re.compile(r"loop_trace((?:\s+-?\d+){16})")
 TRACE_FIELDS = ("cycle", "rst_n", "error_half", "fine", "locked", "coarse", "ilfd", "state", "loss",
-                "monitor_freq", "monitor_ratio", "cal_error", "hops", "tap_count", "chain_count")
+                "monitor_freq", "monitor_ratio", "cal_error", "hops", "tap_count", "chain_count", "ilfd_narrow")
 ALIGN_TOLERANCE = 0.5e-12
 # the reference is moved by a pulse of frequency from 1 to 6 ns after the restart edge, which keeps its
 # phase moving forward and clear of the next edge for moves of -4.5 to +3.5 ns
@@ -666,7 +669,7 @@ def cold_start(folder, params, stop=COLD_STOP, band_offset=0.0, plot=None):
             "reached": int(cycle is not None), "cal_error": int(field(trace, "cal_error")[last]),
             "state": int(field(trace, "state")[last]), "hops": int(field(trace, "hops")[last]),
             "coarse": int(field(trace, "coarse")[last]), "fine": int(field(trace, "fine")[last]),
-            "ilfd_code": int(field(trace, "ilfd")[last])}
+            "ilfd_code": int(field(trace, "ilfd")[last]), "ilfd_narrow": int(field(trace, "ilfd_narrow")[last])}
 
 
 def plot_cold_start(path, trace, edges, title):
@@ -750,9 +753,41 @@ def unlockable(folder, params, stop=UNLOCKABLE_STOP):
     trace, edges, _ = run_model(folder, high, stop)
     flagged = first_cycle(trace, "cal_error")
     return {"cal_error": int(field(trace, "cal_error")[-1]), "state": int(field(trace, "state")[-1]),
-            "lock_claimed": int(np.any(field(trace, "locked"))),
+            "lock_claimed": int(np.any(field(trace, "locked"))), "ilfd_narrow": int(field(trace, "ilfd_narrow")[-1]),
             "cal_error_us": float("nan") if flagged is None else (edge_time(edges, flagged) - RESET_RELEASE) * 1e6,
             "ilfd_codes_tried": int(np.unique(field(trace, "ilfd")).size), "run_us": stop * 1e6}
+
+
+def narrowed(params, margin=NARROW_MARGIN):
+    """Parameters with every tank code's lock range cut to miss its farther window edge by margin, and the
+    codes that still divide 3.0 GHz by margin. A code centred within the window keeps 3.0 GHz, because its
+    farther edge lies at least half the window away."""
+    names = [f"ilfd_{kind}{code}" for code in range(plan.ILFD_CODES) for kind in ("free", "lock")]
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasureError(f"model parameters missing: {', '.join(missing)}")
+    target = plan.DCO_HZ / plan.ILFD_RATIO
+    edges = [edge / plan.ILFD_RATIO for edge in plan.WINDOW_HZ]
+    narrow = dict(params)
+    dividing = []
+    for code in range(plan.ILFD_CODES):
+        free, lock = params[f"ilfd_free{code}"], params[f"ilfd_lock{code}"]
+        farther = max(abs(free - edge) for edge in edges)
+        narrow[f"ilfd_lock{code}"] = max(min(lock, farther - margin), 0.0)
+        if narrow[f"ilfd_lock{code}"] > abs(free - target) + margin:
+            dividing.append(code)
+    if not dividing:
+        raise MeasureError("no tank code divides 3.0 GHz once the ranges are narrowed")
+    return narrow, dividing
+
+
+def narrow_start(folder, params, stop=COLD_STOP):
+    """Cold start with every tank code narrowed to miss one window edge: the lock flag must rise with
+    ilfd_narrow set and cal_error clear."""
+    narrow, dividing = narrowed(params)
+    result = cold_start(folder, narrow, stop)
+    result["codes_dividing"] = len(dividing)
+    return result
 
 
 def residual_sweep(folder, params, fractions=(0.0, 0.25, 0.5, 0.75), length=30e-6):
@@ -953,6 +988,8 @@ def main(argv=None):
     parser.add_argument("--nominal", action="store_true", help="run the model at its nominal parameters, no fit")
     parser.add_argument("--params", help="with --nominal, a .param file to run instead, such as a bench's fit")
     parser.add_argument("--unlockable", action="store_true", help="cold start with every tank code 10 %% high")
+    parser.add_argument("--narrow", action="store_true",
+                        help="cold start with every tank code's lock range narrowed to miss one window edge")
     parser.add_argument("--band-offset-mhz", type=float, default=0.0,
                         help="with --nominal, the dco moved this far until the band search ends")
     parser.add_argument("--residual", action="store_true",
@@ -970,11 +1007,22 @@ def main(argv=None):
                 progress(f"model: cold start with every tank code 10 % high, on {source}")
                 result = unlockable(folder, params)
                 print_figures(result)
-                if result["cal_error"] and not result["lock_claimed"]:
+                if result["cal_error"] and not result["lock_claimed"] and not result["ilfd_narrow"]:
                     print(f"unlockable: cal_error at {result['cal_error_us']:.1f} us with no lock claimed")
                     return 0
                 print(f"unlockable: cal_error {result['cal_error']}, lock claimed {result['lock_claimed']}, "
-                      "so the unlockable tank was not refused")
+                      f"ilfd_narrow {result['ilfd_narrow']}, so the unlockable tank was not refused")
+                return 1
+            if args.narrow:
+                progress(f"model: cold start with every tank code narrowed to miss one window edge, on {source}")
+                result = narrow_start(folder, params)
+                print_figures(result)
+                if result["reached"] and result["ilfd_narrow"] and not result["cal_error"]:
+                    print(f"narrow: lock flag {result['lock_time_us']:.1f} us after reset release on tank code "
+                          f"{result['ilfd_code']} with ilfd_narrow set and cal_error clear")
+                    return 0
+                print(f"narrow: lock flag {result['reached']}, ilfd_narrow {result['ilfd_narrow']}, cal_error "
+                      f"{result['cal_error']} (state {result['state']})")
                 return 1
             if args.residual:
                 for fraction, rms, spread, cycles in residual_sweep(folder, params):

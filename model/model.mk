@@ -3,7 +3,7 @@ COSIM_LIBRARY ?= build/cosim/fourclk_cosim.so
 MODEL_OSDI := build/osdi/phase.osdi
 MODEL_VA := model/phase.va model/dco.va model/ilfd.va model/chain.va model/tdc.va model/levels.vams
 
-.PHONY: osdi sim-model model-unlockable
+.PHONY: osdi sim-model model-unlockable model-narrow
 
 osdi: $(MODEL_OSDI)
 	@echo "osdi: PASS, $(MODEL_OSDI) built"
@@ -20,3 +20,7 @@ sim-model: need-ngspice $(MODEL_OSDI) $(COSIM_LIBRARY)
 # a tank that no code can lock: cal_error must rise and lock must never be claimed
 model-unlockable: need-ngspice $(MODEL_OSDI) $(COSIM_LIBRARY)
 	@$(PYTHON) -m measure.model --nominal --unlockable --folder $(MODEL_RUN)/unlockable; $(call verdict)
+
+# every tank code's lock range cut to miss one window edge: lock with ilfd_narrow set and cal_error clear
+model-narrow: need-ngspice $(MODEL_OSDI) $(COSIM_LIBRARY)
+	@$(PYTHON) -m measure.model --nominal --narrow --folder $(MODEL_RUN)/narrow; $(call verdict)

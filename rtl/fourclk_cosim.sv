@@ -9,13 +9,14 @@
 //
 // loop_trace fields, one line a reference edge
 //   CYCLE RST_N ERROR_HALF FINE_CODE LOCKED COARSE ILFD_CODE STATE LOSS
-//   MON_FREQ MON_RATIO CAL_ERROR HOPS TAP_COUNT CHAIN_COUNT
+//   MON_FREQ MON_RATIO CAL_ERROR HOPS TAP_COUNT CHAIN_COUNT ILFD_NARROW
 // STATE: 0 start, 1 bias wait, 2 band search, 3 tank-code search,
 // 4 recheck high, 5 recheck low, 6 band correction, 7 chain restart,
 // 8 acquisition (gear gains), 9 tracking, 10 manual codes, 11 cal_error,
 // 12 monitor verdict after a loss of lock
 // LOSS is the sticky loss-of-lock bit, MON_FREQ and MON_RATIO the flags of the
-// last monitor window, TAP_COUNT and CHAIN_COUNT its counts.
+// last monitor window, TAP_COUNT and CHAIN_COUNT its counts. ILFD_NARROW comes
+// last so that readers of the first fifteen fields keep their positions.
 module fourclk_cosim #(
     parameter bit TRACE = 1'b1
 ) (
@@ -59,6 +60,7 @@ module fourclk_cosim #(
     logic              monitor_freq;
     logic              monitor_ratio;
     logic              cal_error;
+    logic              ilfd_narrow;
     logic [7:0]        hops;
     logic [10:0]       tap_count;
     logic [10:0]       chain_count;
@@ -96,6 +98,7 @@ module fourclk_cosim #(
         .monitor_freq (monitor_freq),
         .monitor_ratio(monitor_ratio),
         .cal_error    (cal_error),
+        .ilfd_narrow  (ilfd_narrow),
         .hops         (hops),
         .tap_count    (tap_count),
         .chain_count  (chain_count)
@@ -105,9 +108,10 @@ module fourclk_cosim #(
     always_ff @(posedge ref_clk) begin
         cycle <= cycle + 1;
         if (TRACE)
-            $display("loop_trace %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+            $display("loop_trace %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                      cycle, rst_n, error_half, fine_code, locked, coarse, ilfd_code, state,
-                     loss_of_lock, monitor_freq, monitor_ratio, cal_error, hops, tap_count, chain_count);
+                     loss_of_lock, monitor_freq, monitor_ratio, cal_error, hops, tap_count, chain_count,
+                     ilfd_narrow);
         // each line leaves whole: ngspice's own notes reach the same log unbuffered
         if (TRACE)
             $fflush();

@@ -27,6 +27,7 @@ module fourclk_logic (
     output logic              monitor_freq,
     output logic              monitor_ratio,
     output logic              cal_error,
+    output logic              ilfd_narrow,
     output logic [7:0]        hops,
     output logic [10:0]       tap_count,
     output logic [10:0]       chain_count
@@ -75,6 +76,8 @@ module fourclk_logic (
     logic        hop_in_lock;
     logic        monitor_state;
     logic        flag_window;
+    logic        verdict_self_test;
+    logic        verdict_flagged;
 
     // The register block runs on the buffered reference, and its clock leaves
     // the IP so that the register master launches writes from the same net.
@@ -134,11 +137,12 @@ module fourclk_logic (
         .count_units    (count_units),
         .locked         (locked),
         .loss_event     (loss),
-        .freq_event     (flag_window && !self_test_active && monitor_freq),
-        .ratio_event    (flag_window && !self_test_active && monitor_ratio),
-        .self_test_event(flag_window && self_test_active && (monitor_freq || monitor_ratio)),
+        .freq_event     (flag_window && !verdict_self_test && monitor_freq),
+        .ratio_event    (flag_window && !verdict_self_test && monitor_ratio),
+        .self_test_event(flag_window && verdict_self_test && (monitor_freq || monitor_ratio)),
         .hop_event      (hop_in_lock),
         .cal_error      (cal_error),
+        .ilfd_narrow    (ilfd_narrow),
         .state          (state),
         .coarse         (coarse),
         .ilfd_code      (ilfd_code),
@@ -187,6 +191,7 @@ module fourclk_logic (
         .ilfd_code     (ilfd_code),
         .fine_preset   (fine_preset),
         .cal_error     (cal_error),
+        .ilfd_narrow   (ilfd_narrow),
         .pass_map      (pass_map),
         .tap_sum       (tap_sum),
         .band_counts   (band_counts)
@@ -195,9 +200,12 @@ module fourclk_logic (
     // monitor
     // Self-test acts only in closed loop or manual codes, and a change of the
     // bit starts a new window so that no window mixes the two expectations.
+    // A window's flags are routed by the mode they were judged under, because
+    // a write on the window's last edge changes the bit as the verdict leaves.
     assign monitor_state    = (state == 4'd8) || (state == 4'd9) || (state == 4'd10) || (state == 4'd12);
     assign self_test_active = self_test && monitor_state;
     assign flag_window      = window_done && monitor_state;
+    assign verdict_flagged  = window_done && !verdict_self_test && (monitor_freq || monitor_ratio);
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n)
@@ -214,6 +222,7 @@ module fourclk_logic (
         .short_window  (short_window),
         .self_test     (self_test_active),
         .window_done   (window_done),
+        .verdict_self_test(verdict_self_test),
         .tap_count     (tap_count),
         .chain_count   (chain_count),
         .freq_flag     (monitor_freq),
@@ -273,7 +282,7 @@ module fourclk_logic (
         .error_half  (error_half),
         .saturated   (saturated),
         .hop         (hop_up || hop_down),
-        .monitor_flag(window_done && (monitor_freq || monitor_ratio)),
+        .monitor_flag(verdict_flagged),
         .locked      (locked),
         .loss        (loss),
         .hop_in_lock (hop_in_lock),

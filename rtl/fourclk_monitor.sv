@@ -14,6 +14,7 @@ module fourclk_monitor #(
     input  logic             short_window,
     input  logic             self_test,
     output logic             window_done,
+    output logic             verdict_self_test,
     output logic [WIDTH-1:0] tap_count,
     output logic [WIDTH-1:0] chain_count,
     output logic             freq_flag,
@@ -61,6 +62,7 @@ module fourclk_monitor #(
             chain_count <= '0;
             freq_flag   <= 1'b0;
             ratio_flag  <= 1'b0;
+            verdict_self_test <= 1'b0;
         end else begin
             window_done <= 1'b0;
             if (restart_window) begin
@@ -76,6 +78,7 @@ module fourclk_monitor #(
                 chain_count <= chain_window;
                 freq_flag   <= !short_window && freq_error;
                 ratio_flag  <= !short_window && ratio_error;
+                verdict_self_test <= self_test;
             end else
                 cycle_count <= cycle_count + 10'd1;
         end

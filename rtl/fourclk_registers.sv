@@ -15,6 +15,7 @@
 // |      |             | 4     | cal_error      | r      | 0     |
 // |      |             | 5     | self_test_flag | r w1c  | 0     |
 // |      |             | 6     | hop_in_lock    | r w1c  | 0     |
+// |      |             | 7     | ilfd_narrow    | r      | 0     |
 // |      |             | 11:8  | state          | r      | 0     |
 // | 2    | manual      | 6:0   | manual_coarse  | rw     | 64    |
 // |      |             | 10:8  | manual_ilfd    | rw     | 4     |
@@ -71,6 +72,7 @@ module fourclk_registers (
     input  logic        self_test_event,
     input  logic        hop_event,
     input  logic        cal_error,
+    input  logic        ilfd_narrow,
     input  logic [3:0]  state,
     input  logic [6:0]  coarse,
     input  logic [2:0]  ilfd_code,
@@ -160,7 +162,7 @@ module fourclk_registers (
     always_comb
         case (reg_addr)
             4'd0:    reg_rdata = {10'd0, trust_warm, self_test, 1'b0, manual, hold, 1'b0};
-            4'd1:    reg_rdata = {4'd0, state, 1'b0, hop_in_lock, self_test_flag, cal_error,
+            4'd1:    reg_rdata = {4'd0, state, ilfd_narrow, hop_in_lock, self_test_flag, cal_error,
                                   monitor_ratio, monitor_freq, loss_of_lock, locked};
             4'd2:    reg_rdata = {5'd0, manual_ilfd, 1'b0, manual_coarse};
             4'd3:    reg_rdata = {9'd0, manual_fine};

@@ -52,6 +52,7 @@ module fourclk_sequencer #(
     output logic [2:0]  ilfd_code,
     output logic [6:0]  fine_preset,
     output logic        cal_error,
+    output logic        ilfd_narrow,
     output logic [7:0]  pass_map,
     output logic [12:0] tap_sum,
     output logic [10:0] band_counts
@@ -135,6 +136,10 @@ module fourclk_sequencer #(
     logic [3:0]         scan_length;
     logic               closed_loop;
     logic signed [19:0] tap_error;
+    logic [7:0]         edge_map;
+    logic [7:0]         edges_now;
+    logic               held_high;
+    logic               fallback;
 
     assign state = current;
 
@@ -176,6 +181,9 @@ module fourclk_sequencer #(
     assign divisor_step  = 32'(CURVE) * 32'(rise - 15'(PROBE_SLACK));
     assign recheck_valid = rise > 15'(PROBE_SLACK) && rise < 15'd1024
                            && distance_high < 15'd1024 && distance_low < 15'd1024;
+
+    // codes that held exactly one edge, with the verdict of the window just ended
+    assign edges_now = edge_map | ((held_high == ratio_flag) ? 8'(9'(1) << chosen_code) : 8'd0);
 
     // band correction
     // The long tap count's error (0.78 MHz a count) is scaled by the span of
@@ -281,6 +289,7 @@ module fourclk_sequencer #(
             band_counts     <= '0;
             span            <= '0;
             cal_error       <= 1'b0;
+            ilfd_narrow     <= 1'b0;
             pass_map        <= '0;
             upper_middle    <= 1'b0;
             restart_window  <= 1'b0;
@@ -295,6 +304,9 @@ module fourclk_sequencer #(
             bands_high      <= '0;
             bands_low       <= '0;
             dividing_low    <= 1'b0;
+            edge_map        <= '0;
+            held_high       <= 1'b0;
+            fallback        <= 1'b0;
         end else begin
             restart_window <= 1'b0;
 
@@ -388,6 +400,8 @@ module fourclk_sequencer #(
                                 band_result  <= coarse_code;
                                 remaining    <= {!ratio_flag, pass_map[6:0]};
                                 upper_middle <= 1'b0;
+                                edge_map     <= '0;
+                                fallback     <= 1'b0;
                                 warm_check   <= 1'b0;
                                 check_step   <= CHECK_PROBE;
                                 current      <= RECHECK_HIGH;
@@ -398,9 +412,18 @@ module fourclk_sequencer #(
 
                     // recheck at the window edges
                     RECHECK_HIGH, RECHECK_LOW: begin
-                        if (!warm_check && remaining == '0) begin
+                        if (fallback) begin
+                            fallback      <= 1'b0;
+                            ilfd_register <= chosen_code;
+                            coarse_code   <= band_result;
+                            ilfd_narrow   <= 1'b1;
+                            current       <= CORRECT;
+                            dividing      <= 1'b0;
+                            wait_count    <= '0;
+                        end else if (!warm_check && remaining == '0) begin
                             current     <= CAL_ERROR;
                             cal_error   <= 1'b1;
+                            ilfd_narrow <= 1'b0;
                             coarse_code <= band_result;
                         end else if (check_step == CHECK_DIVIDE) begin
                             // product by shift and add, quotient by subtraction
@@ -441,8 +464,10 @@ module fourclk_sequencer #(
                                 bands_low    <= band_count;
                                 dividing_low <= 1'b0;
                                 wait_count   <= '0;
-                                // an edge out of the bank's reach or an unusable
-                                // count fails the recheck
+                                // An edge out of the bank's reach or an unusable count
+                                // leaves no edge to judge, so the widest passing run's
+                                // middle is kept and the probe's rise, where usable,
+                                // stands in for the band step of the correction.
                                 if (bands_high == 6'd63 || band_count == 6'd63
                                     || 7'(bands_high) > band_result || 8'(band_result) + 8'(band_count) > 8'd127)
                                     if (warm_check) begin
@@ -452,9 +477,11 @@ module fourclk_sequencer #(
                                         preset_register <= 7'(FINE_MIDDLE);
                                         warm_check      <= 1'b0;
                                     end else begin
-                                        current     <= CAL_ERROR;
-                                        cal_error   <= 1'b1;
-                                        coarse_code <= band_result;
+                                        fallback     <= 1'b1;
+                                        remaining    <= pass_map;
+                                        upper_middle <= 1'b0;
+                                        span         <= recheck_valid ? 7'(probe_bands) : 7'd0;
+                                        band_counts  <= recheck_valid ? 11'(rise >>> 3) : 11'd0;
                                     end
                                 else
                                     check_step <= CHECK_EDGE;
@@ -485,37 +512,52 @@ module fourclk_sequencer #(
                         end else if (window_done) begin
                             measuring  <= 1'b0;
                             wait_count <= '0;
-                            if (ratio_flag && warm_check) begin
-                                current         <= BAND_SEARCH;
-                                coarse_code     <= 7'd64;
-                                search_bit      <= 3'd6;
-                                preset_register <= 7'(FINE_MIDDLE);
-                                warm_check      <= 1'b0;
-                            end else if (ratio_flag && !run_length[0] && !upper_middle) begin
-                                current      <= RECHECK_HIGH;
-                                upper_middle <= 1'b1;
-                            end else if (ratio_flag) begin
-                                current      <= RECHECK_HIGH;
-                                upper_middle <= 1'b0;
-                                remaining    <= left_after;
-                                if (left_after == '0) begin
-                                    current     <= CAL_ERROR;
-                                    cal_error   <= 1'b1;
+                            if (warm_check) begin
+                                if (ratio_flag) begin
+                                    current         <= BAND_SEARCH;
+                                    coarse_code     <= 7'd64;
+                                    search_bit      <= 3'd6;
+                                    preset_register <= 7'(FINE_MIDDLE);
+                                    warm_check      <= 1'b0;
+                                end else if (current == RECHECK_HIGH) begin
+                                    current  <= RECHECK_LOW;
+                                    tap_high <= tap_count;
+                                end else begin
                                     coarse_code <= band_result;
+                                    band_counts <= tap_high - tap_count;
+                                    span        <= 7'(bands_high) + 7'(bands_low);
+                                    current     <= RESTART;
+                                    warm_check  <= 1'b0;
                                 end
                             end else if (current == RECHECK_HIGH) begin
-                                current  <= RECHECK_LOW;
-                                tap_high <= tap_count;
+                                // the lower edge is judged even after the upper one
+                                // fails, so that a code holding it alone is known
+                                current   <= RECHECK_LOW;
+                                tap_high  <= tap_count;
+                                held_high <= !ratio_flag;
                             end else begin
                                 coarse_code <= band_result;
                                 band_counts <= tap_high - tap_count;
                                 span        <= 7'(bands_high) + 7'(bands_low);
-                                if (warm_check) begin
-                                    current    <= RESTART;
-                                    warm_check <= 1'b0;
+                                if (held_high && !ratio_flag) begin
+                                    current     <= CORRECT;
+                                    dividing    <= 1'b0;
+                                    ilfd_narrow <= 1'b0;
                                 end else begin
-                                    current  <= CORRECT;
-                                    dividing <= 1'b0;
+                                    current  <= RECHECK_HIGH;
+                                    edge_map <= edges_now;
+                                    if (!run_length[0] && !upper_middle)
+                                        upper_middle <= 1'b1;
+                                    else begin
+                                        upper_middle <= 1'b0;
+                                        remaining    <= left_after;
+                                        // no code held both edges: the widest run of
+                                        // one-edge codes, else of passing codes
+                                        if (left_after == '0) begin
+                                            fallback  <= 1'b1;
+                                            remaining <= (edges_now != '0) ? edges_now : pass_map;
+                                        end
+                                    end
                                 end
                             end
                         end

@@ -1,6 +1,6 @@
 module fourclk_reset_tb;
 
-    localparam int OUTPUT_BITS = 1 + 16 + 1 + 3 + 7 + 64 + 1 + 4 + 7 + 6 + 1 + 1 + 1 + 1 + 8 + 11 + 11;
+    localparam int OUTPUT_BITS = 1 + 16 + 1 + 3 + 7 + 64 + 1 + 4 + 7 + 6 + 1 + 1 + 1 + 1 + 1 + 8 + 11 + 11;
     localparam int WRAPPER_BITS = 76;
 
     logic        ref_clk;
@@ -28,6 +28,7 @@ module fourclk_reset_tb;
     logic        monitor_freq;
     logic        monitor_ratio;
     logic        cal_error;
+    logic        ilfd_narrow;
     logic [7:0]  hops;
     logic [10:0] tap_count;
     logic [10:0] chain_count;
@@ -75,6 +76,7 @@ module fourclk_reset_tb;
         .monitor_freq (monitor_freq),
         .monitor_ratio(monitor_ratio),
         .cal_error    (cal_error),
+        .ilfd_narrow  (ilfd_narrow),
         .hops         (hops),
         .tap_count    (tap_count),
         .chain_count  (chain_count)
@@ -96,7 +98,7 @@ module fourclk_reset_tb;
     );
 
     assign outputs = {reg_clk, reg_rdata, restart, ilfd_code, coarse, fine, locked, state, fine_code,
-                      error_half, loss_of_lock, monitor_freq, monitor_ratio, cal_error, hops,
+                      error_half, loss_of_lock, monitor_freq, monitor_ratio, cal_error, ilfd_narrow, hops,
                       tap_count, chain_count};
     assign wrapper_outputs = {dout_3, dout_2, dout_1, dout_0};
 

@@ -47,6 +47,7 @@ module fourclk_tb;
     logic              monitor_freq;
     logic              monitor_ratio;
     logic              cal_error;
+    logic              ilfd_narrow;
     logic [7:0]        hops;
     logic [10:0]       tap_count;
     logic [10:0]       chain_count;
@@ -115,6 +116,7 @@ module fourclk_tb;
         .monitor_freq (monitor_freq),
         .monitor_ratio(monitor_ratio),
         .cal_error    (cal_error),
+        .ilfd_narrow  (ilfd_narrow),
         .hops         (hops),
         .tap_count    (tap_count),
         .chain_count  (chain_count)
@@ -822,6 +824,163 @@ module fourclk_tb;
         lower_code_misses("split_runs", 2, 3.006e9 / 3.0, 14.0e6, 8'b0001_0100);
     endtask
 
+    // one tank code set by its input range in Hz, held inside it
+    task automatic set_tank(input int code, input real low_hz, input real high_hz);
+        ilfd_free_hz[code]  = (low_hz + high_hz) / 6.0;
+        ilfd_range_hz[code] = (high_hz - low_hz) / 6.0;
+    endtask
+
+    // cold start that must keep one code with ilfd_narrow, then lock and hold
+    task automatic run_to_narrow_code(input int code, input bit [7:0] map, input bit [7:0] one_edge);
+        int  lock_cycle;
+        int  edges;
+        int  status;
+        real release_time;
+        real lock_us;
+        phase_start = 0.0;
+        reset_logic(1'b0, 64, 32, 4);
+        release_time = $realtime;
+        wait_state(STATE_RESTART, 12000, edges);
+        $display("  %s: passing %b, one edge %b, tank %0d, ilfd_narrow %0d, cal_error %0d", case_name, dut.pass_map,
+                 dut.sequencer.edge_map, ilfd_code, ilfd_narrow, cal_error);
+        check(dut.pass_map == map, $sformatf("passing codes %b, not %b", dut.pass_map, map));
+        check(dut.sequencer.edge_map == one_edge, $sformatf("codes holding one edge %b, not %b",
+                                                            dut.sequencer.edge_map, one_edge));
+        check(state == 4'(STATE_RESTART) && ilfd_code == 3'(code), $sformatf("tank code %0d kept, not %0d",
+                                                                             ilfd_code, code));
+        check(ilfd_narrow && !cal_error, "ilfd_narrow set and cal_error clear");
+        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
+        lock_us = ($realtime - release_time) / 1000.0;
+        $display("  %s: locked %0.1f us after reset release, band %0d, fine %0d", case_name, lock_us, coarse, fine_code);
+        check(locked && ilfd_code == 3'(code), $sformatf("locks on code %0d", code));
+        check(lock_us < 100.0, $sformatf("cold start took %0.1f us", lock_us));
+        check(hops == 8'd0, $sformatf("%0d band hops in acquisition", hops));
+        check_lock_held(1600, case_name);
+        read_register(1, status);
+        check((status & 16'h00de) == 16'h0080, $sformatf("status shows ilfd_narrow alone, %h", status));
+        end_case();
+    endtask
+
+    // codes 2 and 3 pass at 3.0 GHz, code 2 holding neither edge and code 3
+    // the lower alone, so the one-edge code wins over the passing run's middle
+    task automatic test_narrow_code();
+        begin_case("narrow_code");
+        far_tanks();
+        set_tank(2, 2.97e9, 3.04e9);
+        set_tank(3, 2.91e9, 3.035e9);
+        run_to_narrow_code(3, 8'b0000_1100, 8'b0000_1000);
+    endtask
+
+    // code 2 holds only the upper edge and code 3 only the lower, as the
+    // extracted core at slow-cold, and the run of both gives its lower middle
+    task automatic test_narrow_split_edges();
+        begin_case("narrow_split_edges");
+        far_tanks();
+        set_tank(2, 2.955e9, 3.09e9);
+        set_tank(3, 2.91e9, 3.045e9);
+        run_to_narrow_code(2, 8'b0000_1100, 8'b0000_1100);
+    endtask
+
+    // three codes pass and the middle one, the only one rechecked, holds no
+    // edge, so the passing run's middle is kept
+    task automatic test_narrow_no_edge();
+        begin_case("narrow_no_edge");
+        far_tanks();
+        set_tank(2, 2.975e9, 3.07e9);
+        set_tank(3, 2.955e9, 3.045e9);
+        set_tank(4, 2.93e9, 3.025e9);
+        run_to_narrow_code(3, 8'b0001_1100, 8'b0000_0000);
+    endtask
+
+    // A later calibration that finds a code holding both edges clears
+    // ilfd_narrow: the narrow table locks first, then code 4 is widened and
+    // a start is written.
+    task automatic test_narrow_cleared();
+        int lock_cycle;
+        int edges;
+        begin_case("narrow_cleared");
+        far_tanks();
+        set_tank(2, 2.955e9, 3.09e9);
+        set_tank(3, 2.91e9, 3.045e9);
+        phase_start = 0.0;
+        reset_logic(1'b0, 64, 32, 4);
+        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
+        check(locked && ilfd_narrow && ilfd_code == 3'd2, "locked narrow on code 2");
+        set_tank(3, 2.90e9, 3.10e9);
+        write_register(0, 1);
+        wait_state(STATE_BAND, 4, edges);
+        check(ilfd_narrow, "ilfd_narrow kept while the calibration runs");
+        wait_state(STATE_RESTART, 12000, edges);
+        check(!ilfd_narrow && !cal_error && ilfd_code == 3'd3, $sformatf("code 3 kept with ilfd_narrow %0d", ilfd_narrow));
+        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
+        check(locked && !ilfd_narrow, "locked with ilfd_narrow clear");
+        end_case();
+    endtask
+
+    // The DCO's top band lies below 3.06 GHz, so the upper edge is out of the
+    // bank's reach and no edge is judged. The passing run's middle is kept,
+    // corrected by the probe's band step.
+    task automatic test_recheck_out_of_reach();
+        int  lock_cycle;
+        int  edges;
+        real acquisition_error;
+        begin_case("recheck_out_of_reach");
+        far_tanks();
+        corner_top_hz = 3.05e9;
+        set_tank(3, 2.91e9, 3.09e9);
+        set_tank(4, 2.93e9, 3.07e9);
+        phase_start = 0.0;
+        reset_logic(1'b0, 64, 32, 4);
+        wait_state(STATE_RESTART, 12000, edges);
+        acquisition_error = dco_hz(coarse, fine_code) - DCO_TARGET;
+        $display("  out of reach: band %0d, tank %0d, passing %b, probe bands %0d, span %0d, band counts %0d, %0.2f MHz off",
+                 coarse, ilfd_code, dut.pass_map, dut.sequencer.probe_bands, dut.sequencer.span, dut.band_counts,
+                 acquisition_error * 1e-6);
+        check(state == 4'(STATE_RESTART) && ilfd_code == 3'd3 && ilfd_narrow && !cal_error,
+              $sformatf("code 3 kept narrow, got code %0d, ilfd_narrow %0d, cal_error %0d", ilfd_code, ilfd_narrow,
+                        cal_error));
+        check(acquisition_error < 2.0e6 && acquisition_error > -2.0e6,
+              $sformatf("acquisition starts %0.2f MHz off", acquisition_error * 1e-6));
+        run_to_lock(COLD_LOCK_LIMIT, lock_cycle);
+        check(locked && hops == 8'd0, $sformatf("locks with no hop (%0d edges, %0d hops)", lock_cycle, hops));
+        end_case();
+    endtask
+
+    // The stored code 4 holds the lower edge alone and fails 3.0 GHz. Its
+    // recheck fails, no lock is claimed on it, and the full calibration keeps
+    // code 2 of the narrow table.
+    task automatic test_warm_narrow_code();
+        int coarse_code;
+        int preset;
+        int stored_locked = 0;
+        int searched = 0;
+        begin_case("warm_narrow_code");
+        far_tanks();
+        set_tank(2, 2.955e9, 3.09e9);
+        set_tank(3, 2.91e9, 3.045e9);
+        set_tank(4, 2.88e9, 2.99e9);
+        coarse_code = band_for(DCO_TARGET);
+        preset = FINE_MIDDLE + int'((DCO_TARGET - band_hz(coarse_code)) / corner_fine_hz);
+        phase_start = 0.0;
+        trust_stored = 1'b0;
+        reset_logic(1'b1, coarse_code, preset, 4);
+        trust_stored = 1'b1;
+        for (int tick = 0; tick < 20000 && !(locked && ilfd_code != 3'd4); tick++) begin
+            wait_edges(1);
+            if (locked && ilfd_code == 3'd4)
+                stored_locked++;
+            if (state == 4'(STATE_BAND))
+                searched++;
+        end
+        $display("  warm narrow code: %0d edges locked on code 4, passing %b, tank %0d, ilfd_narrow %0d, locked %0d",
+                 stored_locked, dut.pass_map, ilfd_code, ilfd_narrow, locked);
+        check(stored_locked == 0, $sformatf("lock claimed on the stored code for %0d edges", stored_locked));
+        check(searched > 0, "the failed recheck falls back to the band search");
+        check(locked && ilfd_code == 3'd2 && ilfd_narrow && !cal_error,
+              "the full calibration locks on code 2 with ilfd_narrow");
+        end_case();
+    endtask
+
     // the stored codes rechecked at the window edges and kept
     task automatic test_warm_recheck();
         int  lock_cycle;
@@ -939,13 +1098,19 @@ module fourclk_tb;
                 claimed++;
         end
         check(claimed == 0 && state == 4'(STATE_CAL_ERROR), "lock never claimed after cal_error");
+        check(!ilfd_narrow, "ilfd_narrow clear with cal_error");
         end_case();
     endtask
 
-    // a tank free-running near 1.0 GHz with no injection lock
+    // A tank free-running near 1.0 GHz with no injection lock passes the
+    // one-point check and holds no edge, so it is kept with ilfd_narrow. The
+    // loop must never claim lock on it and returns to the searches once the
+    // acquisition limit runs out.
     task automatic test_free_running_tank();
         int edges;
         int claimed = 0;
+        int searched = 0;
+        int errors = 0;
         begin_case("tank_free_running");
         set_corner("tt");
         for (int code = 0; code < 8; code++) begin
@@ -957,14 +1122,22 @@ module fourclk_tb;
         wait_state(STATE_RECHECK_HIGH, 8000, edges);
         $display("  free-running tank: passing codes %b after the one-point check", dut.pass_map);
         check(dut.pass_map == 8'b0010_0000, "the one-point check passes the free-running code");
-        wait_state(STATE_CAL_ERROR, 4000, edges);
-        check(state == 4'(STATE_CAL_ERROR) && cal_error, "the recheck refuses the free-running code");
-        for (int tick = 0; tick < 2000; tick++) begin
+        wait_state(STATE_RESTART, 4000, edges);
+        check(state == 4'(STATE_RESTART) && ilfd_code == 3'd5 && ilfd_narrow && dut.sequencer.edge_map == 8'd0,
+              "the recheck finds no edge and keeps the code with ilfd_narrow");
+        for (int tick = 0; tick < 14000; tick++) begin
             wait_edges(1);
             if (locked)
                 claimed++;
+            if (cal_error)
+                errors++;
+            if (state == 4'(STATE_BAND))
+                searched++;
         end
+        $display("  free-running tank: %0d edges locked, %0d in the band search, state %0d", claimed, searched, state);
         check(claimed == 0, "lock never claimed");
+        check(errors == 0, "cal_error stays clear while a code passes at 3.0 GHz");
+        check(searched > 0, "the acquisition limit sends the loop back to the searches");
         end_case();
     endtask
 
@@ -1398,6 +1571,97 @@ module fourclk_tb;
         end_case();
     endtask
 
+    // edges until the monitor's next edge judges the given count
+    task automatic wait_count(input int count);
+        int edges = 0;
+        while (dut.monitor.cycle_count != 10'(count) && edges < 2000) begin
+            wait_edges(1);
+            edges++;
+        end
+        check(dut.monitor.cycle_count == 10'(count), $sformatf("monitor count %0d reached", count));
+    endtask
+
+    // Self-test written on the monitor window's last counts and its first.
+    // A clear must leave the status clean and the loop tracking, and the
+    // self-test flag rises only where the window that ended on or before the
+    // write was judged in self-test (counts 511 and 0). A set at the same
+    // counts must raise no loss of lock.
+    task automatic test_self_test_edges();
+        int counts[5] = '{508, 509, 510, 511, 0};
+        int lock_cycle;
+        int coarse_code;
+        int preset;
+        int status;
+        int unlocked;
+        int left;
+        int flagged;
+        bit expected;
+        begin_case("self_test_window_edges");
+        set_corner("tt");
+        coarse_code = band_for(DCO_TARGET);
+        preset = FINE_MIDDLE + int'((DCO_TARGET - band_hz(coarse_code)) / corner_fine_hz);
+        drift_hz = DCO_TARGET - dco_hz(coarse_code, preset);
+        phase_start = 0.0;
+        reset_logic(1'b1, coarse_code, preset, 3);
+        run_to_lock(400, lock_cycle);
+        wait_edges(600);
+        foreach (counts[index]) begin
+            // clear at the count
+            write_register(0, 1 << 4);
+            wait_edges(700);
+            wait_count(100);
+            write_register(1, 16'h006e);
+            wait_count(counts[index]);
+            write_register(0, 0);
+            unlocked = 0;
+            left = 0;
+            for (int tick = 0; tick < 1200; tick++) begin
+                wait_edges(1);
+                if (!locked)
+                    unlocked++;
+                if (state != 4'(STATE_TRACK))
+                    left++;
+            end
+            read_register(1, status);
+            expected = counts[index] == 511 || counts[index] == 0;
+            $display("  self-test cleared at count %0d: status %h", counts[index], status);
+            check((status & 16'h004e) == 0, $sformatf("clear at count %0d: no loss, monitor or hop flag, status %h",
+                                                      counts[index], status));
+            check(unlocked == 0 && left == 0 && hops == 8'd0,
+                  $sformatf("clear at count %0d: lock held on every edge and no recalibration", counts[index]));
+            check(((status & 16'h0020) != 0) == expected,
+                  $sformatf("clear at count %0d: self-test flag %0d, expected %0d", counts[index],
+                            (status & 16'h0020) != 0, expected));
+
+            // set at the count
+            write_register(1, 16'h006e);
+            wait_count(counts[index]);
+            write_register(0, 1 << 4);
+            unlocked = 0;
+            left = 0;
+            flagged = 0;
+            for (int tick = 0; tick < 1200; tick++) begin
+                wait_edges(1);
+                if (!locked)
+                    unlocked++;
+                if (state != 4'(STATE_TRACK))
+                    left++;
+                if (loss_of_lock)
+                    flagged++;
+            end
+            read_register(1, status);
+            $display("  self-test set at count %0d: status %h", counts[index], status);
+            check(flagged == 0 && (status & 16'h004e) == 0,
+                  $sformatf("set at count %0d: no loss, monitor or hop flag, status %h", counts[index], status));
+            check(unlocked == 0 && left == 0, $sformatf("set at count %0d: lock held in self-test", counts[index]));
+            check((status & 16'h0020) != 0, $sformatf("set at count %0d: self-test flag raised", counts[index]));
+            wait_count(100);
+            write_register(0, 0);
+            wait_edges(600);
+        end
+        end_case();
+    endtask
+
     // a 1 % DCO error with the code held, flagged by the monitor alone
     task automatic test_monitor_detect();
         int lock_cycle;
@@ -1518,7 +1782,8 @@ module fourclk_tb;
         read_register(15, value);
         check(value == dut.band_counts, "band step word");
         read_register(1, value);
-        check(value[11:8] == state && value[0] == locked && value[4] == cal_error, "status word");
+        check(value[11:8] == state && value[0] == locked && value[4] == cal_error && value[7] == ilfd_narrow,
+              "status word");
         end_case();
     endtask
 
@@ -1574,8 +1839,14 @@ module fourclk_tb;
         test_recheck_sweep();
         test_lower_misses_window();
         test_split_runs();
+        test_narrow_code();
+        test_narrow_split_edges();
+        test_narrow_no_edge();
+        test_narrow_cleared();
+        test_recheck_out_of_reach();
         test_warm_recheck();
         test_warm_stale_code();
+        test_warm_narrow_code();
         test_band_offset("band_search_3_bands_low", 24.0e6);
         test_band_offset("band_search_4_bands_high", -8.0e6);
         test_band_offset("band_search_5_bands_high", -10.0e6);
@@ -1589,6 +1860,7 @@ module fourclk_tb;
         test_hold_on_rail();
         test_manual();
         test_self_test();
+        test_self_test_edges();
         test_monitor_detect();
         test_monitor_in_lock(1.0);
         test_monitor_in_lock(-1.0);

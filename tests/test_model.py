@@ -311,13 +311,20 @@ def test_control_lines_join_back_to_back_writes():
 
 
 def test_read_trace_takes_lines_behind_progress_text():
-    log = " Reference value :  2.0e-06loop_trace 3 1 -1 55 1 54 3 9 0 0 0 0 2 480 512\nloop_trace 4 1 1 56 1 54 3 9 0 1 0 0 2 480 512\n"
+    log = (" Reference value :  2.0e-06loop_trace 3 1 -1 55 1 54 3 9 0 0 0 0 2 480 512 0\n"
+           "loop_trace 4 1 1 56 1 54 3 9 0 1 0 0 2 480 512 1\n")
     trace = model.read_trace(log)
-    assert trace.shape == (2, 15)
+    assert trace.shape == (2, 16)
     assert model.field(trace, "error_half").tolist() == [-1, 1]
     assert model.field(trace, "monitor_freq").tolist() == [0, 1]
+    assert model.field(trace, "ilfd_narrow").tolist() == [0, 1]
     with pytest.raises(MeasureError):
         model.read_trace("no trace here")
+
+
+def test_read_trace_refuses_lines_without_ilfd_narrow():
+    with pytest.raises(MeasureError):
+        model.read_trace("loop_trace 3 1 -1 55 1 54 3 9 0 0 0 0 2 480 512\n")
 
 
 def phase_data(lag_cycles, cycles=20):
@@ -510,8 +517,8 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 
 
 def test_read_trace_refuses_a_missing_cycle():
-    line = "loop_trace {} 1 0 32 0 64 4 9 0 0 0 0 0 0 0\n"
-    assert model.read_trace(line.format(5) + line.format(6)).shape == (2, 15)
+    line = "loop_trace {} 1 0 32 0 64 4 9 0 0 0 0 0 0 0 0\n"
+    assert model.read_trace(line.format(5) + line.format(6)).shape == (2, 16)
     with pytest.raises(MeasureError, match="consecutive"):
         model.read_trace(line.format(5) + line.format(7))
 
@@ -545,7 +552,70 @@ def test_nominal_cold_start_verdict_follows_the_lock_flag(monkeypatch, tmp_path,
 def test_unlockable_verdict_needs_cal_error_and_no_lock(monkeypatch, tmp_path, capsys, cal_error, claimed, status):
     monkeypatch.setattr(model, "require_tools", lambda pdk=True: None)
     monkeypatch.setattr(model, "unlockable", lambda *args: {
-        "cal_error": cal_error, "state": 11, "lock_claimed": claimed, "cal_error_us": 60.0, "ilfd_codes_tried": 8,
-        "run_us": 80.0})
+        "cal_error": cal_error, "state": 11, "lock_claimed": claimed, "ilfd_narrow": 0, "cal_error_us": 60.0,
+        "ilfd_codes_tried": 8, "run_us": 80.0})
     assert model.main(["--nominal", "--unlockable", "--folder", str(tmp_path)]) == status
     assert capsys.readouterr().out.splitlines()[-1].startswith("unlockable: cal_error")
+
+
+def test_unlockable_refuses_ilfd_narrow(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(model, "require_tools", lambda pdk=True: None)
+    monkeypatch.setattr(model, "unlockable", lambda *args: {
+        "cal_error": 1, "state": 11, "lock_claimed": 0, "ilfd_narrow": 1, "cal_error_us": 60.0,
+        "ilfd_codes_tried": 8, "run_us": 80.0})
+    assert model.main(["--nominal", "--unlockable", "--folder", str(tmp_path)]) == 1
+
+
+def tank_table(free, lock):
+    table = {}
+    for code in range(plan.ILFD_CODES):
+        table[f"ilfd_free{code}"] = free[code] if isinstance(free, (list, tuple)) else free
+        table[f"ilfd_lock{code}"] = lock
+    return table
+
+
+def test_narrowed_nominal_cuts_the_centred_code_alone():
+    params = model.nominal()
+    narrow, dividing = model.narrowed(params)
+    # code 3 runs free at 1.000 GHz, 20 MHz from either edge at the output
+    assert narrow["ilfd_lock3"] == pytest.approx(18e6)
+    for code in (0, 1, 2, 4, 5, 6, 7):
+        assert narrow[f"ilfd_lock{code}"] == params[f"ilfd_lock{code}"]
+    assert dividing == [2, 3, 4]
+    assert params["ilfd_lock3"] == 23e6
+
+
+@pytest.mark.parametrize("free, held, missed", [(1.010e9, 1.02e9, 0.98e9), (0.990e9, 0.98e9, 1.02e9)])
+def test_narrowed_code_misses_its_farther_edge_alone(free, held, missed):
+    narrow, dividing = model.narrowed(tank_table(free, 40e6))
+    lock = narrow["ilfd_lock0"]
+    assert lock == pytest.approx(28e6)
+    assert abs(free - held) < lock and abs(free - missed) > lock
+    assert abs(free - 1.0e9) + model.NARROW_MARGIN < lock
+    assert dividing == list(range(plan.ILFD_CODES))
+
+
+def test_narrowed_keeps_a_range_already_short_of_both_edges():
+    narrow, _ = model.narrowed(tank_table(1.0e9, 5e6))
+    assert narrow["ilfd_lock0"] == 5e6
+
+
+def test_narrowed_refuses_a_tank_that_divides_nothing_or_a_missing_code():
+    with pytest.raises(MeasureError, match="divides 3.0 GHz"):
+        model.narrowed(tank_table(1.1e9, 40e6))
+    params = tank_table(1.0e9, 23e6)
+    del params["ilfd_lock7"]
+    with pytest.raises(MeasureError, match="ilfd_lock7"):
+        model.narrowed(params)
+
+
+@pytest.mark.parametrize("reached, narrow, cal_error, status", [(1, 1, 0, 0), (0, 1, 0, 1), (1, 0, 0, 1),
+                                                                (1, 1, 1, 1)])
+def test_narrow_verdict_needs_lock_ilfd_narrow_and_no_cal_error(monkeypatch, tmp_path, capsys, reached, narrow,
+                                                                cal_error, status):
+    monkeypatch.setattr(model, "require_tools", lambda pdk=True: None)
+    monkeypatch.setattr(model, "narrow_start", lambda *args: {
+        "lock_time_us": 81.3 if reached else 140.0, "reached": reached, "cal_error": cal_error, "state": 9,
+        "hops": 0, "coarse": 53, "fine": 23, "ilfd_code": 3, "ilfd_narrow": narrow, "codes_dividing": 3})
+    assert model.main(["--nominal", "--narrow", "--folder", str(tmp_path)]) == status
+    assert capsys.readouterr().out.splitlines()[-1].startswith("narrow: lock flag")
