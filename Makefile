@@ -4,9 +4,16 @@ SIGNOFF_CONFIG := signoff/fourclk.toml
 SIGNOFF_CONFIGS := signoff/fourclk.toml signoff/ilfd_core.toml
 CORNER ?= tt
 
-.PHONY: all setup need-ngspice need-pdk sim-codes sim sim-whole step ilfd-cut test pytest signoff pending clean
+# Every ngspice started from here reads signoff's start-up lines from this folder. signoff sim and signoff run
+# name their own file for the benches they start.
+export SPICE_USERINIT_DIR := $(CURDIR)/ngspice
+
+.PHONY: all setup need-ngspice need-pdk sim-codes sim-no-codes sim sim-whole step ilfd-cut test pytest signoff \
+	pending clean
 
 comma := ,
+# the target that was asked for, which the verdict of a failed prerequisite names
+GOAL := $(or $(firstword $(MAKECMDGOALS)),all)
 
 # last line of a recipe: the target's verdict, with the recipe's own exit status kept
 verdict = status=$$?; if [ $$status -eq 0 ]; then echo "$@: PASS$(1)"; else echo "$@: FAIL$(2) (exit $$status)"; fi; \
@@ -27,25 +34,33 @@ setup:
 	$(call verdict,$(comma) Python packages of requirements.txt installed)
 
 need-ngspice:
-	@command -v ngspice > /dev/null || { echo "ngspice not found on PATH"; exit 1; }
+	@command -v ngspice > /dev/null || { echo "$(GOAL): FAIL, ngspice not found on PATH"; exit 1; }
 
 need-pdk:
-	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT is not set or has no sky130A"; exit 1; }
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" \
+		|| { echo "$(GOAL): FAIL, PDK_ROOT is not set or has no sky130A"; exit 1; }
 
 LOOP_TT := build/signoff/fourclk.sim.loop/spec/loop/tt
 SIM_DIR := build/sim
-# preset codes for the whole loop as "COARSE FINE ILFD"; empty takes them from the model fitted at tt
-SIM_CODES :=
+# preset codes for the whole loop as "COARSE FINE ILFD", from the command line or the environment; empty takes
+# them from the model fitted at tt. Recipes read them from the shell, so the value is never parsed as a command.
+SIM_CODES ?=
+export SIM_CODES
 
 # refused before anything runs: three integers within the coarse, fine (0 to 64) and ilfd (0 to 7) banks
 sim-codes:
-	@refused=$$($(PYTHON) -m measure.checks --codes "$(SIM_CODES)" 2>&1) \
-		|| { echo "$(MAKECMDGOALS): FAIL, SIM_CODES=\"$(SIM_CODES)\" refused: $$refused"; exit 1; }
+	@refused=$$($(PYTHON) -m measure.checks --codes "$$SIM_CODES" 2>&1) \
+		|| { echo "$(GOAL): FAIL, SIM_CODES=\"$$SIM_CODES\" refused: $$refused"; exit 1; }
+
+# the loop bench under signoff takes its preset codes from its own model fit, so codes given to make sim are refused
+NO_CODES := the loop bench of make sim takes its codes from its own model fit, and make sim-whole runs on given codes
+sim-no-codes:
+	@test -z "$$(echo $$SIM_CODES)" || { echo "$(GOAL): FAIL, SIM_CODES=\"$$SIM_CODES\" refused: $(NO_CODES)"; exit 1; }
 
 # typical closed loop within 30 minutes: the loop bench at tt (model fit, ten transistor cycles, settling run,
 # phase-step agreement) and the cold start of the model fitted there, with their plots under build/sim.
 # The bench's stage lines are followed in its log, because signoff sim prints only at the end.
-sim: sim-codes need-ngspice need-pdk setup all
+sim: sim-no-codes need-ngspice need-pdk setup all
 	@mkdir -p $(SIM_DIR); \
 	echo "sim: loop bench at tt (signoff sim, about 16 CPU minutes)"; \
 	rm -f $(LOOP_TT)/command.log; \
@@ -79,7 +94,7 @@ sim-whole: sim-codes need-ngspice need-pdk setup all
 		|| { echo "sim-whole: FAIL, no header and cells from the loop bench"; exit 1; }; \
 	echo "sim-whole: whole transistor loop at tt, 120 cycles (about two CPU hours)"; \
 	$(PYTHON) -u -m measure.loop --whole $(SIM_DIR)/whole $(SIM_DIR)/whole/header.spice \
-		$(SIM_DIR)/whole/cells.spice tt $(SIM_CODES) > $(SIM_DIR)/whole/whole.log; status=$$?; \
+		$(SIM_DIR)/whole/cells.spice tt $$SIM_CODES > $(SIM_DIR)/whole/whole.log; status=$$?; \
 	grep -E '^(whole_|whole loop)' $(SIM_DIR)/whole/whole.log; \
 	test -f $(SIM_DIR)/whole/lock_transient.png && cp $(SIM_DIR)/whole/lock_transient.png build/lock_transient.png; \
 	(exit $$status); $(call verdict,$(comma) whole loop locked,$(comma) whole loop not locked or not run)
@@ -91,7 +106,8 @@ step: need-ngspice need-pdk setup all
 # the ilfd bench with the feedback amplifier's input cut, at one corner (CORNER=tt, slow, fast or a crossing),
 # outside CI, under build/ilfd_cut
 ilfd-cut: setup schematics
-	$(PYTHON) -m measure.crossings --folder build/ilfd_cut --corner $(CORNER) --bench ilfd --arguments "--feedback off"
+	@$(PYTHON) -m measure.crossings --folder build/ilfd_cut --corner "$(CORNER)" --bench ilfd \
+		--arguments "--feedback off"; $(call verdict,$(comma) both ILFD rows met at $(CORNER),$(comma) see the line above)
 
 pytest: setup
 	@$(PYTHON) -m pytest -q tests; $(call verdict)
@@ -101,8 +117,8 @@ signoff: need-ngspice need-pdk all
 	(exit $$status); $(call verdict)
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending; \
-	echo "pending: $$(grep -c '^[^#[:space:]]' signoff/pending) rows open"
+	@echo "signoff/pending:"; cat signoff/pending && open=$$(grep -c '^[^#[:space:]]' signoff/pending); \
+	$(call verdict,$(comma) $$open rows open)
 
 # pending rows are printed whatever the verdict
 test: need-ngspice need-pdk setup all logic-test cosim-smoke pytest

@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.checks import require_tools
+from measure.checks import ngspice_environment, require_mode, require_pdk, require_tools
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
 
 # name: process, passives, temperature, supply
 CORNERS = {
@@ -32,6 +31,10 @@ HOLD_LATENCY = 8e-9
 SETTLE = 15e-9
 
 
+def kit():
+    return require_pdk() / "libs.tech" / "combined"
+
+
 def models(corner):
     """Model lines for a corner. The kit pairs its passive corners with typical transistors only, so for the
     slow and fast corners the section is written out with the nominal passive files swapped for the corner's."""
@@ -39,10 +42,11 @@ def models(corner):
         process, passives, _, _ = CORNERS[corner]
     except KeyError:
         raise MeasureError(f"unknown corner {corner!r}") from None
+    library = kit()
     if passives == "typ":
-        return [f".lib {KIT}/sky130.lib.spice {process}"]
+        return [f".lib {library}/sky130.lib.spice {process}"]
     try:
-        text = Path(KIT, "sky130.lib.spice").read_text()
+        text = Path(library, "sky130.lib.spice").read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the kit library: {error}") from error
     section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", text, re.M | re.S)
@@ -57,7 +61,7 @@ def models(corner):
     for line in swapped.splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
-            lines.append(f".include {KIT}/{words[1].strip(chr(34) + chr(39))}")
+            lines.append(f".include {library}/{words[1].strip(chr(34) + chr(39))}")
         elif words and words[0].startswith("."):
             lines.append(line)
     return lines
@@ -111,11 +115,13 @@ def simulate(block, corner, folder, params=None):
     local = folder / f"blocks_{block}_{corner}.sp"
     local.write_text(prepare(text, corner, deck.parent, params))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(local)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(local)], cwd=folder, capture_output=True, text=True,
+                            env=ngspice_environment())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / f"blocks_{block}_{corner}.log").write_text(log)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    require_mode(log, f"{block} at {corner}")
     for line in log.splitlines():
         if re.search(r"\berror\b|fatal|timestep too small|singular matrix", line, re.I):
             raise MeasureError(f"{block} at {corner}: ngspice: {line.strip()}")

@@ -10,6 +10,11 @@ from measure import plan
 FINE_TOP = plan.FINE_UNITS
 ILFD_TOP = plan.ILFD_CODES - 1
 
+# start-up file with signoff's lines, for every ngspice run outside signoff
+STARTUP = plan.ROOT / "ngspice"
+MODE = "Compatibility modes selected: hs a"
+MODE_LINE = re.compile(rf"^(Note: )?{MODE}\s*$", re.M)
+
 
 class MeasureError(RuntimeError):
     pass
@@ -21,15 +26,33 @@ def require_ngspice():
 
 
 def require_pdk():
+    """The kit folder, from PDK_ROOT alone."""
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / "sky130A").is_dir():
         raise MeasureError("PDK_ROOT is not set or has no sky130A")
+    return Path(root) / "sky130A"
 
 
 def require_tools(pdk=True):
     require_ngspice()
     if pdk:
         require_pdk()
+
+
+def ngspice_environment(base=None):
+    """Environment of an ngspice process. A bench under signoff keeps the start-up file that signoff names, and
+    every other run takes the project's."""
+    environment = dict(os.environ if base is None else base)
+    if not (environment.get("SIGNOFF_DIR") and environment.get("SPICE_USERINIT_DIR")):
+        environment["SPICE_USERINIT_DIR"] = str(STARTUP)
+    return environment
+
+
+def require_mode(log, name):
+    """Without ngbehavior=hsa the kit bins its multi-finger devices on their total width, so such a run is
+    refused whatever it printed."""
+    if not MODE_LINE.search(log):
+        raise MeasureError(f"{name}: ngspice ran without the kit's compatibility mode, its log lacks \"{MODE}\"")
 
 
 def preset_codes(words):
@@ -47,7 +70,7 @@ def preset_codes(words):
 
 
 def main(argv):
-    """Refuses bad arguments of the loop's make targets before anything runs."""
+    """Refuses bad arguments of the make targets before anything runs, and ngspice logs without the mode."""
     try:
         if argv and argv[0] == "--codes":
             words = argv[1].split() if len(argv) == 2 else argv[1:]
@@ -55,8 +78,14 @@ def main(argv):
                 preset_codes(words)
         elif argv and argv[0] == "--tools":
             require_tools()
+        elif len(argv) == 2 and argv[0] == "--mode":
+            try:
+                log = Path(argv[1]).read_text(errors="replace")
+            except OSError as error:
+                raise MeasureError(f"cannot read {argv[1]}: {error}") from error
+            require_mode(log, argv[1])
         else:
-            raise MeasureError("usage: python3 -m measure.checks --codes \"COARSE FINE ILFD\" | --tools")
+            raise MeasureError("usage: python3 -m measure.checks --codes \"COARSE FINE ILFD\" | --tools | --mode LOG")
     except MeasureError as error:
         print(error)
         return 1

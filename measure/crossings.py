@@ -10,7 +10,7 @@ from pathlib import Path
 
 from measure import blocks
 from measure.plan import ROOT
-from measure.checks import require_tools
+from measure.checks import ngspice_environment, require_tools
 from measure.waves import MeasureError
 
 CONFIGURATION = ROOT / "signoff" / "fourclk.toml"
@@ -100,10 +100,10 @@ def bench_job(bench, corner, folder, setup, arguments=""):
     cells, command = netlist_text(bench, setup)
     command = f"{command} {arguments}".strip()
     (work / "cells.spice").write_text(cells)
-    (work / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}",
-                       SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED=str(SEED), SIGNOFF_DIR=str(work),
-                       SIGNOFF_HEADER=str(work / "header.spice"), SIGNOFF_NETLIST=str(work / "cells.spice"))
+    environment = dict(ngspice_environment(), SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=process,
+                       SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED=str(SEED),
+                       SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
+                       SIGNOFF_NETLIST=str(work / "cells.spice"))
     code, out, cpu = run(["bash", "-e", "-o", "pipefail", "-c", command], work, environment, "command")
     return keep(work, dict(bench=bench, corner=corner, exit=code, figures=printed(out), cpu=cpu))
 
@@ -111,7 +111,7 @@ def bench_job(bench, corner, folder, setup, arguments=""):
 def blocks_job(block, corner, folder):
     work = folder / corner / f"blocks_{block}"
     command = [sys.executable, "-m", "measure.blocks", "--corner", corner, "--block", block, "--folder", str(work)]
-    code, out, cpu = run(command, work, dict(os.environ), "command")
+    code, out, cpu = run(command, work, ngspice_environment(), "command")
     return keep(work, dict(bench=f"blocks_{block}", corner=corner, exit=code, figures=printed(out), cpu=cpu))
 
 
@@ -182,8 +182,18 @@ def table(lines, corners):
     return "\n".join(rows) + "\n"
 
 
+class Arguments(argparse.ArgumentParser):
+    """Bad arguments end in the verdict line too, after argparse's usage text."""
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        sys.stderr.flush()
+        print(f"crossings: FAIL, {message}", flush=True)
+        sys.exit(2)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.crossings")
+    parser = Arguments(prog="python3 -m measure.crossings")
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--corner", action="append", choices=tuple(blocks.CORNERS),
                         help="a crossing, or a sign-off corner for a record outside CI")
@@ -192,6 +202,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--collect", action="store_true", help="judge the results already in the folder, run nothing")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"argument --jobs: {args.jobs} is not a worker count")
     folder = Path(args.folder).resolve()
     corners = args.corner or list(CROSSINGS)
     chosen = args.bench or [f"blocks_{block}" for block in BLOCKS] + list(BENCHES)
@@ -201,14 +213,14 @@ def main(argv=None):
         setup = configuration()
         rows = [row for row in limit_rows() if row["figure"].split(".")[0] in chosen]
     except MeasureError as error:
-        print(f"crossings: {error}", file=sys.stderr)
+        print(f"crossings: FAIL, {error}")
         return 1
 
     if args.collect:
         try:
             results = [result for result in collected(folder) if result["corner"] in corners and result["bench"] in chosen]
         except MeasureError as error:
-            print(f"crossings: {error}", file=sys.stderr)
+            print(f"crossings: FAIL, {error}")
             return 1
         return report(folder, results, rows, corners)
 
@@ -225,7 +237,7 @@ def main(argv=None):
             try:
                 results.append(job.result())
             except MeasureError as error:
-                print(f"crossings: {error}", file=sys.stderr)
+                print(f"crossings: FAIL, {error}")
                 return 1
 
     return report(folder, results, rows, corners)

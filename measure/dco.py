@@ -489,7 +489,6 @@ def run_bench(workdir, header, netlist, spice_dir=None, with_tap=True, target_hz
     workdir.mkdir(parents=True, exist_ok=True)
     vdd, _ = read_header(header)
     write_includes(workdir, header, netlist, spice_dir)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
     summary = dict(swing=[], power=[], tap=0, tap_periods=0)
     session = Pipe(DECK, workdir / "ngspice.log", cwd=workdir)
     try:

@@ -11,7 +11,7 @@ import numpy as np
 from measure.blocks import CORNERS, models, worst_from_half
 from measure.ilfd import dco_swing, fill
 from measure.plan import BENCH, DCO_HZ, ILFD_CODES, ILFD_RATIO, ROOT
-from measure.checks import require_tools
+from measure.checks import ngspice_environment, require_mode, require_pdk, require_tools
 from measure.crossings import configuration, netlist_text
 from measure.waves import MeasureError, crossings, duty, read_wrdata
 
@@ -58,17 +58,17 @@ def simulate(folder, name, header, netlist, params):
         text = DECK.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {DECK}: {error}") from error
-    init = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / ".spiceinit"
-    if init.is_file():
-        (folder / ".spiceinit").write_text(init.read_text())
     path = folder / DECK.name
     path.write_text(fill(text, {"header.spice": header, "netlist.spice": netlist}, params))
     data = folder / "duty.dat"
     data.unlink(missing_ok=True)
     log = folder / "ngspice.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    for line in log.read_text(errors="replace").splitlines():
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=ngspice_environment())
+    text = log.read_text(errors="replace")
+    require_mode(text, str(log))
+    for line in text.splitlines():
         if re.search(r"\berror\b|fatal|no such vector|timestep too small|singular matrix", line, re.I):
             raise MeasureError(f"ngspice failed on {path}: {line.strip()}")
     if result.returncode != 0 or not data.exists():
@@ -188,10 +188,9 @@ def drive_swing(folder, header, netlist):
 def corner_files(corner, folder):
     """Header and netlist for a corner outside signoff, with the kit's lines from measure.blocks."""
     _, _, temp, vdd = CORNERS[corner]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    coils = require_pdk() / "libs.ref" / "sky130_fd_pr" / "spice"
     lines = models(corner) + [f".temp {temp}", f".param vdd={vdd}"]
-    lines += [f".include {pdk}/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__ind_{coil}.model.spice"
-              for coil in COILS]
+    lines += [f".include {coils}/sky130_fd_pr__ind_{coil}.model.spice" for coil in COILS]
     header = pathlib.Path(folder) / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     netlist = pathlib.Path(folder) / "cells.spice"

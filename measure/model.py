@@ -104,6 +104,8 @@ def fill(text, params):
 
 def run_deck(folder, name, params=None):
     """Runs bench/<name>.sp in folder with its parameters filled; the log text comes back."""
+    from measure.checks import ngspice_environment, require_mode
+
     source = ROOT / "bench" / f"{name}.sp"
     try:
         text = source.read_text()
@@ -112,9 +114,11 @@ def run_deck(folder, name, params=None):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(fill(text, params))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            env=ngspice_environment())
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    require_mode(log, name)
     stopped = "condition met: stop" in log
     for line in log.splitlines():
         if stopped and "tran simulation interrupted" in line:

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.plan import BENCH, DCO_HZ, FINE_UNITS, ILFD_RATIO, OUT_HZ, REF_HZ, WINDOW_HZ
-from measure.checks import require_tools
+from measure.checks import ngspice_environment, require_mode, require_tools
 from measure.waves import MeasureError, read_wrdata
 
 BAND_HZ = (10e3, 50e6)
@@ -339,17 +339,18 @@ def dco_rate_density(sensitivity, phases, difference, common, pushing, frequency
 def run_ngspice(deck, folder, commands, log_name):
     """Runs one interactive ngspice on deck with commands; returns the log and its CPU seconds."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     script = "\n".join(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, "quit"]) + "\n"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-p", str(deck)], cwd=folder, input=script, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-p", str(deck)], cwd=folder, input=script, capture_output=True, text=True,
+                                env=ngspice_environment())
     except OSError as error:
         raise MeasureError(f"cannot start ngspice: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / log_name).write_text(log)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    require_mode(log, str(folder / log_name))
     for line in log.splitlines():
         if re.search(r"\berror\b|aborted|fatal|timestep too small|singular matrix|no such vector", line, re.I):
             raise MeasureError(f"{deck.name}: ngspice: {line.strip()}")

@@ -2,6 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure.checks import ngspice_environment, require_mode
 from measure.waves import MeasureError
 
 # lines of ngspice's output that end a bench
@@ -13,22 +14,30 @@ class Pipe:
     Each batch of commands ends with an echoed marker, and its output is read up to that marker."""
 
     def __init__(self, deck, log, cwd=None):
+        self.name = log
         self.log = open(log, "w")
         self.marker = 0
         try:
             self.process = subprocess.Popen(
                 ["ngspice", "-p", str(deck)], cwd=cwd or Path(deck).parent, stdin=subprocess.PIPE,
-                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=ngspice_environment())
         except OSError as error:
             self.log.close()
             raise MeasureError(f"cannot start ngspice: {error}") from error
         try:
-            self.run("set num_threads=1", "set nomoremode", "set wr_singlescale", "set wr_vecnames")
+            text = self.read("set num_threads=1", "set nomoremode", "set wr_singlescale", "set wr_vecnames")
+            require_mode("".join(text), self.name)
+            self.judge(text)
         except MeasureError:
             self.close()
             raise
 
     def run(self, *commands):
+        text = self.read(*commands)
+        self.judge(text)
+        return "".join(text)
+
+    def read(self, *commands):
         self.marker += 1
         tag = f"@@done{self.marker}"
         try:
@@ -46,13 +55,15 @@ class Pipe:
             if line.strip() == tag:
                 break
             text.append(line)
-        output = "".join(text)
-        self.log.write(output)
+        self.log.write("".join(text))
         self.log.flush()
+        return text
+
+    @staticmethod
+    def judge(text):
         for line in text:
             if ERRORS.search(line):
                 raise MeasureError(f"ngspice: {line.strip()}")
-        return output
 
     def kill(self):
         if self.process.poll() is None:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import model, plan
+from measure.checks import ngspice_environment, require_mode
 from measure.waves import MeasureError, crossings, read_wrdata
 
 # the alignment pause prints "run simulation interrupted", which is no failure
@@ -104,8 +105,9 @@ def run_deck(deck, folder, log_name):
     log = Path(folder) / log_name
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=ngspice_environment())
     text = log.read_text(errors="replace")
+    require_mode(text, str(log))
     if result.returncode != 0 or FAILURE.search(text):
         raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
     return text

@@ -261,7 +261,6 @@ def run_bench(workdir, header, netlist):
     workdir.mkdir(parents=True, exist_ok=True)
     vdd, _ = dco.read_header(header)
     dco.write_includes(workdir, header, netlist, prefix="spur", levels=LEVELS, cells=CELLS)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
 
     # two surveys, the code changing from the jump to the chosen band, then held
     jump = SURVEY_LENGTH + SECOND_LENGTH

@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import dco
 from measure.plan import BENCH, TDC_STAGES
-from measure.checks import require_tools
+from measure.checks import ngspice_environment, require_mode, require_tools
 from measure.waves import MeasureError, crossings, read_wrdata
 
 DECK = BENCH / "tdc.sp"
@@ -134,12 +134,14 @@ def simulate(workdir, name, commands):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log, open(command_path) as source:
         result = subprocess.run(["ngspice", "-p", str(DECK)], stdin=source, stdout=log, stderr=subprocess.STDOUT,
-                                cwd=workdir)
+                                cwd=workdir, env=ngspice_environment())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text = log_path.read_text(errors="replace")
+    require_mode(text, str(log_path))
     failed = result.returncode != 0
     stalled = False
-    for line in log_path.read_text(errors="replace").lower().splitlines():
+    for line in text.lower().splitlines():
         if line.startswith("error") or any(word in line for word in FAILURES):
             failed = True
         stalled = stalled or "timestep too small" in line

@@ -35,6 +35,8 @@ $(COSIM_LIBRARY): $(LOGIC_RTL) rtl/logic.mk | need-ngspice
 cosim-smoke: $(COSIM_LIBRARY)
 	@ngspice -b tb/cosim_smoke.cir > $(COSIM_BUILD)/cosim_smoke.log 2>&1; \
 	grep -E '^(smoke|fine_[a-z]+ = )' $(COSIM_BUILD)/cosim_smoke.log; \
+	mode=$$($(PYTHON) -m measure.checks --mode $(COSIM_BUILD)/cosim_smoke.log) \
+		|| { echo "cosim-smoke: FAIL, $$mode"; exit 1; }; \
 	grep -q '^smoke passed' $(COSIM_BUILD)/cosim_smoke.log; $(call verdict)
 
 LOGIC_BENCH := $(LOGIC_BUILD)/bench_obj/fourclk_tb

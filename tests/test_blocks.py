@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -199,7 +203,7 @@ def test_bias_missing_or_garbled_log_fails():
 
 
 DECK = """tap deck
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .param fin=3.3e9
@@ -223,10 +227,33 @@ def test_fast_corner_takes_low_passives():
     assert "parameters_fet_ff.spice" in text and "parameters_res_low.spice" in text and "res_low__cap_low" in text
 
 
-def test_prepare_keeps_typical_passives_at_tt(tmp_path):
+def test_prepare_keeps_typical_passives_at_tt(tmp_path, monkeypatch):
+    (tmp_path / "kit" / "sky130A").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     text = blocks.prepare(DECK, "tt", tmp_path)
-    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" in text
+    assert f".lib {tmp_path}/kit/sky130A/libs.tech/combined/sky130.lib.spice tt" in text
     assert "parameters_res" not in text and ".temp 27" in text
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_kit_without_pdk_root_fails(tmp_path, monkeypatch, corner):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasureError, match="^PDK_ROOT is not set or has no sky130A$"):
+        blocks.models(corner)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        blocks.prepare(DECK, corner, tmp_path)
+
+
+def test_blocks_command_on_a_wrong_kit_fails_in_one_line(tmp_path):
+    (tmp_path / "nokit").mkdir()
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = subprocess.run([sys.executable, "-m", "measure.blocks", "--block", "bias", "--folder", str(tmp_path / "run")],
+                            cwd=blocks.ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert (result.stdout + result.stderr).splitlines() == ["blocks: PDK_ROOT is not set or has no sky130A"]
+    assert not (tmp_path / "run").exists()
 
 
 def test_prepare_refuses_bad_input(tmp_path):

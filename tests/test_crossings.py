@@ -1,6 +1,10 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
-from measure import crossings
+from measure import checks, crossings
 from measure.waves import MeasureError
 
 ROWS = [
@@ -144,6 +148,44 @@ def test_arguments_reach_the_bench_command(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "run", record)
     crossings.bench_job("ilfd", "tt", tmp_path, crossings.configuration(), "--feedback off")
     assert commands == ["python3 -m measure.ilfd --feedback off"]
+
+
+def test_bench_runs_under_the_project_start_up_file_and_writes_none(tmp_path, monkeypatch):
+    environments = []
+
+    def record(command, folder, environment, name):
+        environments.append(environment)
+        folder.mkdir(parents=True, exist_ok=True)
+        return 0, "", 0.0
+
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr(crossings, "run", record)
+    crossings.bench_job("dco", "slow_cold", tmp_path, crossings.configuration())
+    crossings.blocks_job("bias", "slow_cold", tmp_path)
+    assert [environment["SPICE_USERINIT_DIR"] for environment in environments] == [str(checks.STARTUP)] * 2
+    assert environments[0]["SIGNOFF_DIR"] == str(tmp_path / "slow_cold" / "dco")
+    assert not list(tmp_path.rglob(".spiceinit"))
+
+
+def command(arguments, **environment):
+    return subprocess.run([sys.executable, "-m", "measure.crossings", *arguments], cwd=crossings.ROOT,
+                          env=dict(os.environ, **environment), capture_output=True, text=True)
+
+
+def test_wrong_kit_fails_in_one_line(tmp_path):
+    (tmp_path / "nokit").mkdir()
+    result = command(["--folder", str(tmp_path / "run")], PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0
+    assert (result.stdout + result.stderr).splitlines() == ["crossings: FAIL, PDK_ROOT is not set or has no sky130A"]
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("arguments", [["--corner", "nokit"], ["--bench", "loop"], ["--jobs", "0"], ["--jobs", "two"]])
+def test_bad_arguments_end_in_the_verdict_line(tmp_path, arguments):
+    result = command(["--folder", str(tmp_path / "run"), *arguments])
+    assert result.returncode == 2
+    assert result.stdout.splitlines()[-1].startswith("crossings: FAIL, argument --")
+    assert result.stderr.startswith("usage: python3 -m measure.crossings")
 
 
 def cell_setup(folder, own=None):

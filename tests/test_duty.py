@@ -320,3 +320,24 @@ def test_search_starts_on_the_given_code(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "simulate", simulate)
     assert duty.measure(tmp_path, "h", "n", VDD, 0.83, first=5)["code"] == 5
     assert calls == [(5, duty.CHECK_STOP), (5, duty.STOP)]
+
+
+def test_corner_files_take_the_kit_from_pdk_root(monkeypatch, tmp_path):
+    root = pathlib.Path(duty.os.environ["PDK_ROOT"])
+    monkeypatch.setattr(duty, "netlist_text", lambda bench, setup: ("* cells\n", "python3 -m measure.duty"))
+    header, netlist, vdd = duty.corner_files("slow_cold", tmp_path)
+    text = pathlib.Path(header).read_text()
+    assert vdd == 1.71 and ".temp -40" in text
+    coils = [line for line in text.splitlines() if "sky130_fd_pr__ind_" in line]
+    assert len(coils) == 3 and all(line.startswith(f".include {root}/sky130A/libs.ref/") for line in coils)
+    assert all(line.split()[1].startswith(str(root)) for line in text.splitlines() if line.startswith(".include"))
+
+
+def test_corner_files_on_a_wrong_kit_fail(monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        duty.corner_files("tt", tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        duty.corner_files("tt", tmp_path)

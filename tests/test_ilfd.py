@@ -276,8 +276,13 @@ def test_phase_decks_differ_only_in_the_second_gate():
 
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import pathlib, sys
+import os, pathlib, sys
 mode = pathlib.Path("mode").read_text().strip() if pathlib.Path("mode").exists() else "good"
+init = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "."), ".spiceinit")
+if init.is_file() and "set ngbehavior=hsa" in init.read_text().splitlines():
+    print("Note: Compatibility modes selected: hs a", flush=True)
+else:
+    print("Note: No compatibility mode selected!", flush=True)
 commands = open("commands", "w")
 for line in sys.stdin:
     commands.write(line)
@@ -333,6 +338,14 @@ def test_session_failures_raise(tmp_path, monkeypatch, mode):
     with pytest.raises(MeasureError):
         with fake_session(tmp_path, monkeypatch, mode) as session:
             session.run([], "one.dat", ["v(a)"], 10e-9)
+
+
+def test_session_under_a_start_up_file_without_the_mode_fails(tmp_path, monkeypatch):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "empty"))
+    with pytest.raises(MeasureError, match="Compatibility modes selected: hs a"):
+        fake_session(tmp_path, monkeypatch, "good")
 
 
 @pytest.mark.parametrize("text, vdd", [(".param vdd=1.71\n", 1.71), ("* fast\n.PARAM VDD = 1.89\n", 1.89)])
