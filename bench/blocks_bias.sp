@@ -1,5 +1,6 @@
 bias currents into unit mirrors and start-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* measure.blocks puts the corner's models from PDK_ROOT in place of this line
+.lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .include ../build/xschem/bias.spice

@@ -1,5 +1,6 @@
 chain divide by 10 with restart from the logic
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* measure.blocks puts the corner's models from PDK_ROOT in place of this line
+.lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .param fin=1e9

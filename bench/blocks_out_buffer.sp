@@ -1,5 +1,6 @@
 output buffer from an ilfd-like tank into the serializer and the chain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* measure.blocks puts the corner's models from PDK_ROOT in place of this line
+.lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .param fin=1e9 amp=0.6 vcm=1.0

@@ -1,5 +1,6 @@
 tap divide by 32 from an inverter at the top of the dco range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* measure.blocks puts the corner's models from PDK_ROOT in place of this line
+.lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .param fin=3.3e9

@@ -1,5 +1,5 @@
 * slow
 .param MC_MM_SWITCH=0
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
 .temp 125
 .param vdd=1.71
