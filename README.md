@@ -105,6 +105,140 @@ The extraction of commit e164299 puts 148 and 149 fF on the tank nodes, 97 fF on
 
 2.880 and 3.120 GHz are the search's 4 % bounds. The schematic no longer carries wire loads inside the core, so it calibrates about two codes above the extracted core, and only the extracted core is judged. At the crossings the extracted core of commit 6e62823 (the ilfd bench's command on the netlist of the slow run, with each crossing's header from measure.crossings) divides on code 5 from 2.940 to 3.120 GHz or more at fast-hot, with no margin at 2.94 GHz, on code 3 from 2.880 or less to 3.120 or more with passives high and on code 6 from 2.910 to 3.120 or more with passives low. At slow-cold codes 2 and 3 pass at 3.0 GHz, but code 2 divides from 2.955 to 3.090 GHz and neither holds both edges of the window, so the calibration there ends in cal_error. That crossing is in signoff/pending.
 
+## Logic
+
+The logic (`fourclk_logic`, rtl/) calibrates the DCO and the ILFD from a cold start, closes the PI loop on the TDC, watches the loop with the frequency monitor, and holds the register block. A cold start runs the 2 us bias wait, the binary band search on the tap, the ILFD tank-code search with its recheck at the window's edges, the band correction, the chain restart and acquisition. With `warm_start` high at reset release the stored codes go straight to the banks and the chain restart falls on the sixth reference edge after `rst_n` rises. Acquisition then starts from the stored codes if `trust_warm` was written on the third, fourth or fifth edge. Otherwise the stored codes get the same recheck at the window's edges first, and a stored code that fails either edge starts a full calibration from the band search. The first 64 filter updates after every restart or band hop use the acquisition gains (gear shifting), then the register gains. A loop that has not raised its lock flag within 4096 reference cycles of tracking goes back to the searches through the monitor verdict.
+
+### Tank-code choice and recheck
+
+The tank-code search judges the eight codes one monitor window each with the DCO on the searched band and the fine code at 32. A code passes when its window raises no ratio flag, which means that it divides 3.0 GHz. Over the same windows the tap is counted for 4096 reference cycles (`tap_sum`), which gives the searched band's frequency to one count, 0.78 MHz. The passing codes form runs of adjacent codes. The widest run is tried first, and of runs of equal width the one with the lowest codes. An odd run tries its middle code. An even run tries its lower middle code and then its upper middle code.
+
+Each code tried is judged by one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz. The lower edge is judged even when the upper edge has failed, so that a code holding the lower edge alone is known. The first code that holds both edges is kept, and the band correction follows. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f² is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The rise is used as measured, so the recheck lands just beyond each edge or a little inside it, and the bench accepts a landing inside by less than one tap count of a monitor window (6.25 MHz). In the logic bench's sweep (case recheck_sweep, 15 cold starts over the bench's band tables at tt, slow and fast with the band search up to 20 MHz off, `make logic-bench`, commit e503e3f, cycle model) it landed from 0.24 to 5.64 MHz above 3.06 GHz and from 0.06 MHz inside to 6.10 MHz below 2.94 GHz. The probe and the band counts are taken once a calibration and shared by every code tried.
+
+When every run has been tried and no code held both edges, the logic falls back to a code that divides 3.0 GHz. It keeps the middle code of the widest run among the tried codes that held exactly one edge, or, where none held an edge, the middle code of the widest passing run. Runs are chosen and split as above (widest first, lowest of equal runs, lower middle of an even run). Only the codes that the recheck tried are judged at the edges, so an untried passing code never counts as holding an edge. The fallback sets `ilfd_narrow` and goes on to the band correction, the chain restart and acquisition as usual. Where an edge lies beyond the bank's reach or the probe's counts are implausible, no edge can be judged, and the middle code of the widest passing run is kept with `ilfd_narrow` set. The band correction then takes its band step from the probe's rise over the bands probed, or makes no band step and presets the fine code near mid-range where the rise is unusable. `cal_error` is set only when no code passes at 3.0 GHz, and lock is then never claimed. `ilfd_narrow` is cleared by a later calibration that keeps a code holding both edges, by a calibration that ends in `cal_error`, and by reset. A calibration started by `start` leaves it as it was until that calibration keeps its code.
+
+The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 24 to 35 bands in the recheck sweep). After a warm start the stored codes get the same edge windows, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass. A stored code that holds one edge alone, or fails 3.0 GHz, is never locked on. Its recheck fails and the full calibration that follows chooses again, by the fallback where it applies. A tank that runs free within the monitor's threshold of 1.0 GHz passes at 3.0 GHz and holds no edge, so it is kept with `ilfd_narrow` set. The loop cannot lock on it, and it returns to the searches each time the 4096-cycle acquisition limit runs out (case tank_free_running).
+
+| cold start, reset release to lock (`make logic-bench`, commit e503e3f, cycle model) | tt | slow | fast |
+|---|---|---|---|
+| first code tried holds both edges (cases cold_start_tt, cold_start_slow, cold_start_fast) | 79.0 us | 89.3 us | 78.9 us |
+
+At slow the lower middle code of the run (code 2) holds the upper edge only and code 3 is kept, which costs two more monitor windows. Every code tried costs two edge windows of 5.16 us with its settling, so each code that fails adds 10.3 us to the cold start. A warm start that passes its recheck locks 58.1 us after reset release at tt (case warm_recheck).
+
+| fallback case (`make logic-bench`, commit e503e3f, cycle model, tt band table) | passing codes | codes that held one edge | kept | lock after reset release |
+|---|---|---|---|---|
+| narrow_code: code 2 holds neither edge, code 3 the lower alone | 2, 3 | 3 | 3 | 89.3 us |
+| narrow_split_edges: code 2 holds the upper edge alone (2.955 to 3.090 GHz, as the extracted core at slow-cold), code 3 the lower alone | 2, 3 | 2, 3 | 2 | 89.3 us |
+| narrow_no_edge: codes 2 to 4 pass, code 3 (the only one tried) holds neither edge | 2, 3, 4 | none | 3 | 79.0 us |
+| recheck_out_of_reach: the top band lies at 3.05 GHz | 3, 4 | not judged | 3 | locked with no hop, acquisition starting 0.81 MHz low |
+
+Every fallback case checks that `ilfd_narrow` is set, `cal_error` is clear, and lock is claimed and held for 1600 cycles with no monitor flag or band hop. Case narrow_cleared widens code 3 and writes `start`, and the second calibration keeps code 3 with `ilfd_narrow` clear. Case warm_narrow_code stores code 4, which holds the lower edge alone and fails 3.0 GHz, and checks that no lock is claimed on it and that the calibration keeps code 2 with `ilfd_narrow` set. Case tank_unlockable checks that `cal_error` comes with `ilfd_narrow` clear.
+
+The model's cold start with every tank code's lock range cut to miss its farther window edge by 2 MHz at the output, with every code that divided 3.0 GHz still dividing it (`make model-narrow`, commit e503e3f, model at its nominal parameters), keeps code 3, which then holds neither edge, and raises its lock flag 81.3 us after reset release with `ilfd_narrow` set and `cal_error` clear. The same run on the model fitted at tt by the model bench (`python3 -m measure.model --nominal --narrow --params` on that fit) keeps code 4, which holds the upper edge alone, and locks in 79.0 us. The nominal cold start without narrowing (`make sim-model`) locks in 81.2 us on code 3, the same as before the fallback.
+
+### Monitor and self-test
+
+The monitor compares the tap and chain counts over back-to-back windows of 512 reference cycles, 480 and 512 in lock, and flags a window whose tap count lies more than 3 from 480 (`monitor_freq`) or whose chain count lies more than 3 from 16/15 of the tap count (`monitor_ratio`). In closed loop, manual codes and the monitor verdict, `self_test` moves both expectations by 8 counts, so that every window flags, and its flags go to `self_test_flag` instead of the monitor flags and the loss-of-lock terms. A change of the bit starts a new window, so that no window mixes the two expectations. A window's flags are routed by the mode in which the window was judged. A write that changes `self_test` on the edge that ends a window (count 511) leaves that window judged under the mode in force while it ran, and a write on an earlier count restarts the window, which is then dropped. Clearing `self_test` on counts 508 to 511 and 0 of a locked loop therefore raises no loss of lock, no monitor flag and no recalibration, and `self_test_flag` rises for the windows that ended on or before the write (counts 511 and 0). Setting it on the same counts raises no loss of lock (case self_test_window_edges, `make logic-bench`, commit e503e3f, cycle model).
+
+### Ports
+
+| port | direction | meaning |
+|---|---|---|
+| ref_clk | input | buffered reference, 100 MHz |
+| rst_n | input | asynchronous reset, released synchronously in each clock domain |
+| tdc_q[15:0], tdc_sign | input | vernier taps and arbiter sign |
+| fb_clk | input | chain output, 100 MHz in lock |
+| tap_clk | input | DCO divided by 32, 93.75 MHz at 3.0 GHz |
+| warm_start | input | start from the stored codes at reset release |
+| warm_coarse[6:0], warm_fine[6:0], warm_ilfd[2:0] | input | stored codes |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | input | register write, sampled on the rising edge of reg_clk |
+| reg_clk | output | the buffered reference, which clocks the register block, for the register master |
+| reg_rdata[15:0] | output | read data of the word at reg_addr |
+| restart | output | holds the chain while high |
+| ilfd_code[2:0] | output | ILFD tank code |
+| coarse[6:0] | output | DCO band, a higher code being a lower frequency |
+| fine[63:0] | output | DCO fine bank, thermometer |
+| locked | output | lock flag |
+| state[3:0], fine_code[6:0], error_half[5:0], loss_of_lock, monitor_freq, monitor_ratio, cal_error, ilfd_narrow, hops[7:0], tap_count[10:0], chain_count[10:0] | output | status, also readable through the registers |
+
+The first register write after reset must come on the third reference edge after `rst_n` rises or later, because the register block leaves reset on the second.
+
+### Registers
+
+Words are 16 bits. Bits not listed read as zero. A w1 bit acts for one cycle when written with 1 and reads 0. A w1c bit is sticky and is cleared by writing 1 to it. An event wins over a clear written on the same edge.
+
+| address | field | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0 | start | 0 | w1 | 0 | runs the calibration again from the band search |
+| 0 | hold | 1 | rw | 0 | freezes the fine code and masks the loss-of-lock terms, with no hop or relock |
+| 0 | manual | 2 | rw | 0 | codes from addresses 2 and 3 with the loop open. Clearing it restarts the chain and acquires from those codes |
+| 0 | relock | 3 | w1 | 0 | chain restart and acquisition at the present codes |
+| 0 | self_test | 4 | rw | 0 | moves the monitor's expected counts by 8, flags to self_test_flag only (Monitor and self-test) |
+| 0 | trust_warm | 5 | rw | 0 | acquires on the stored codes after a warm start without their recheck, if written on the third, fourth or fifth reference edge after `rst_n` rises |
+| 1 | locked | 0 | r | 0 | lock flag |
+| 1 | loss_of_lock | 1 | w1c | 0 | a loss of lock in lock or while the lock returns after a band hop: 16 saturated cycles or a flagged monitor window |
+| 1 | monitor_freq | 2 | w1c | 0 | a monitor window with the tap count more than 3 from 480 |
+| 1 | monitor_ratio | 3 | w1c | 0 | a monitor window with the chain count more than 3 from 16/15 of the tap count |
+| 1 | cal_error | 4 | r | 0 | no tank code passed at 3.0 GHz |
+| 1 | self_test_flag | 5 | w1c | 0 | a monitor window judged in self-test flagged |
+| 1 | hop_in_lock | 6 | w1c | 0 | a band hop in lock, which drops the lock flag until it returns |
+| 1 | ilfd_narrow | 7 | r | 0 | the tank code kept by the last calibration divides 3.0 GHz but was not shown to hold both window edges |
+| 1 | state | 11:8 | r | 0 | sequencer state (table below) |
+| 2 | manual_coarse | 6:0 | rw | 64 | band in manual mode |
+| 2 | manual_ilfd | 10:8 | rw | 4 | tank code in manual mode |
+| 3 | manual_fine | 6:0 | rw | 32 | fine code in manual mode |
+| 4 | kp | 7:0 | rw | 20 | proportional gain, u4.4 codes a TDC step (1.25) |
+| 4 | ki | 15:8 | rw | 2 | integral gain, u1.7 codes a TDC step (1/64) |
+| 5 | gear_kp | 7:0 | rw | 64 | proportional gain in acquisition (4.0) |
+| 5 | gear_ki | 15:8 | rw | 32 | integral gain in acquisition (1/4) |
+| 6 | gear_cycles | 7:0 | rw | 64 | filter updates at the acquisition gains |
+| 6 | band_units | 13:8 | rw | 36 | fine units by which a band hop shifts the fine code |
+| 7 | count_units | 5:0 | rw | 25 | quarter fine units a tap count of the band correction (0.78 MHz) |
+| 8 | coarse | 6:0 | r | 64 | band |
+| 8 | ilfd_code | 10:8 | r | 4 | tank code |
+| 9 | fine_code | 6:0 | r | 32 | fine code |
+| 9 | hops | 15:8 | r | 0 | band hops since reset, held at 255 |
+| 10 | tap_count | 10:0 | r | 0 | tap count of the last monitor window |
+| 11 | chain_count | 10:0 | r | 0 | chain count of the last monitor window |
+| 12 | error_half | 5:0 | r | | TDC error in half steps, two's complement |
+| 13 | pass_map | 7:0 | r | 0 | tank codes that passed at 3.0 GHz |
+| 14 | tap_sum | 12:0 | r | 0 | tap count over 4096 reference cycles of the tank-code search, or of a warm start's recheck (3840 at 3.0 GHz) |
+| 15 | band_counts | 10:0 | r | 0 | tap count difference of the recheck windows at 3.06 and 2.94 GHz, or the probe's rise in counts of a 512-cycle window where no edge could be reached |
+
+The reset values of addresses 8 and 9 are those of a cold start. A warm start shows the stored codes.
+
+### Sequencer states
+
+| state | name | chain |
+|---|---|---|
+| 0 | start, one edge after reset release | held |
+| 1 | bias wait, 2 us | held |
+| 2 | band search, 7 windows of 256 cycles | held |
+| 3 | tank-code search, 8 windows of 512 cycles | running |
+| 4 | recheck: the warm start's 4096-cycle count, the probe 32 bands up, the bands to each edge, the window at 3.06 GHz, and the choice of the fallback code | running |
+| 5 | recheck window at 2.94 GHz | running |
+| 6 | band correction and fine preset | held |
+| 7 | chain restart, 4 cycles, also the first cycles of a warm start | held |
+| 8 | acquisition at the gear gains | running |
+| 9 | tracking at the register gains | running |
+| 10 | manual codes | running |
+| 11 | cal_error, lock never claimed | held |
+| 12 | monitor verdict after a loss of lock: one whole monitor window at the held codes, then the band search | running |
+
+### Verification
+
+`make logic-test` runs the logic bench (tb/fourclk_tb.sv in Verilator, with a cycle model of the DCO bands, the ILFD's tank codes, the chain, the tap and the TDC) and the reset test (tb/fourclk_reset_tb.sv in Icarus, which fails on any unknown output). On commit e503e3f the bench ran 62 cases and 609 checks with no failure, and the reset test made 2404 checks with no unknown output, in 49 CPU seconds for both (`python3 -m measure.logic`). `make logic-synth` synthesises `fourclk_logic` in Yosys and finds no latch. The planted fault logic_monitor_wrong_count, applied to a copy of that commit, failed 127 checks of the bench in 34 cases.
+
+### Co-simulation
+
+`make cosim` builds `fourclk_cosim`, the d_cosim wrapper, into build/cosim/fourclk_cosim.so. Its input vector of 60 bits is split most significant first into `din_2`, `din_1` and `din_0`: {rst_n, warm_start, warm_ilfd[2:0], warm_coarse[6:0], warm_fine[6:0], reg_we, reg_addr[3:0], reg_wdata[15:0], tap_clk, fb_clk, tdc_sign, tdc_q[15:0], ref_clk}. Its output vector of 76 bits is split into `dout_3` to `dout_0`: {locked, restart, ilfd_code[2:0], coarse[6:0], fine[63:0]}. On every rising reference edge it prints
+
+    loop_trace CYCLE RST_N ERROR_HALF FINE_CODE LOCKED COARSE ILFD_CODE STATE LOSS MON_FREQ MON_RATIO CAL_ERROR HOPS TAP_COUNT CHAIN_COUNT ILFD_NARROW
+
+in decimal, where LOSS is the sticky loss-of-lock bit and the monitor fields are those of the last window. ILFD_NARROW is last, so that a reader of the first fifteen fields finds them where they were. The wrapper flushes each line, but ngspice can still print its own progress text in front of the trace on the same line, so a reader must search for `loop_trace` within the line.
+
+The benches that start the loop from preset codes (the model's warm starts, the loop and step decks and tb/cosim_smoke.cir) write `trust_warm` on the third reference edge after `rst_n` rises, ahead of their own register writes, to keep acquisition starting on the sixth edge from their codes.
+
 ## Analog pins
 
 The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C, as the specification sets. The reference input is a CMOS inverter with no termination on chip, and the output drives the serializer's clock input directly.
@@ -117,7 +251,9 @@ The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C,
 
 ## Commands
 
-Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status. `make crossings` and `make ilfd-cut` end with the `crossings:` line of measure.crossings instead, and `make pending` with its count of open rows. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line (ngspice not found on PATH, or PDK_ROOT is not set or has no sky130A).
+Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status, and so does a target stopped by a bad argument or a missing tool. `make crossings` and `make ilfd-cut` print the `crossings:` line of measure.crossings before their own, and `make pending` counts its open rows. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line. The kit is taken from PDK_ROOT alone, and no script or deck names a kit folder.
+
+Every ngspice run outside signoff reads the start-up file ngspice/.spiceinit, which holds the lines that signoff gives its own runs (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10 and num_threads=1). The Makefile exports SPICE_USERINIT_DIR to that folder, and the bench commands name it for every ngspice they start unless they run under signoff, which names its own file. Each run's log must say `Compatibility modes selected: hs a`, under signoff too, and a run whose log lacks it fails. Without ngbehavior=hsa the kit bins its multi-finger devices on their total width, so such a run simulates another circuit (a 4-finger nfet of 12 um fails BSIM4's parameter check). The folder is kept apart from the decks, because a .spiceinit beside a deck would win over signoff's.
 
 | command | what it does | passes when |
 |---|---|---|
@@ -126,11 +262,12 @@ Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or
 | `make schematics` | netlists every leaf cell's xschem schematic in batch into build/xschem | xschem writes each netlist with its subcircuit line and reports no missing symbol or error |
 | `make layout` | runs layout/ilfd_core.tcl in Magic and writes build/ilfd_core.gds | Magic reports no error and writes the GDS |
 | `make layout-plot` | draws doc/plots/ilfd_core_layout.png from the GDS with KLayout (`$PYTHON_EXE`, which has the klayout module) | the picture is written |
-| `make sim` | checks SIM_CODES, runs the loop bench at tt (`signoff sim`), then the cold start of the model fitted there, and writes build/sim/loop_settle.png, loop_lock_transient.png and cold_start.png | `signoff sim` meets every row of the loop bench with locked = 1, and the model's cold start raises its lock flag |
+| `make sim` | refuses SIM_CODES, runs the loop bench at tt (`signoff sim`), then the cold start of the model fitted there, and writes build/sim/loop_settle.png, loop_lock_transient.png and cold_start.png | `signoff sim` meets every row of the loop bench with locked = 1, and the model's cold start raises its lock flag |
 | `make sim-whole` | checks SIM_CODES, then runs the whole transistor loop at tt for 120 cycles from a 60 ps error (`python3 -m measure.loop --whole`, over two CPU hours) into build/sim/whole, and copies its plot to build/lock_transient.png. It takes the loop bench's header and cells at tt, and runs that bench first where they are missing. | the whole loop holds lock over its last 50 cycles |
 | `make step` | `signoff sim signoff/fourclk.toml step --corner $(CORNER)`, the frequency-step bench, 12 to 19 CPU minutes a corner when run alone (CORNER defaults to tt) | `signoff sim` meets every row of the step bench |
 | `make sim-model` | the model's cold start at its nominal parameters with the product RTL, into build/model_run, and prints the lock time | the lock flag rises within 140 us |
-| `make model-unlockable` | the model's cold start with every tank code 10 % high | cal_error rises and no lock is claimed |
+| `make model-unlockable` | the model's cold start with every tank code 10 % high | cal_error rises with `ilfd_narrow` clear and no lock is claimed |
+| `make model-narrow` | the model's cold start at its nominal parameters with every tank code's lock range cut to miss its farther window edge by 2 MHz at the output, every code that divided 3.0 GHz still dividing it, into build/model_run/narrow | the lock flag rises with `ilfd_narrow` set and `cal_error` clear |
 | `make pytest` | pytest of measure | every test passes |
 | `make logic-test` | the logic bench (`make logic-bench`, Verilator) and the reset test (`make logic-reset`, Icarus) | the bench's log counts no failed check and the reset test finds no unknown output |
 | `make cosim-smoke` | the co-simulation smoke deck, tb/cosim_smoke.cir | the deck prints smoke passed |
@@ -142,7 +279,7 @@ Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or
 | `make signoff` | `signoff run` on both configurations alone, after the build | both runs end in SIGNOFF PASS or SIGNOFF OPEN |
 | `make clean` | removes build/ | always |
 
-SIM_CODES presets the whole loop as `SIM_CODES="COARSE FINE ILFD"`, three integers with the band from 0 to 127, the fine code from 0 to 64 (the thermometer's end codes in the RTL) and the ILFD code from 0 to 7. Anything else is refused in one line before anything is simulated. Left empty, the codes come from the model fitted at tt.
+SIM_CODES presets the whole loop of `make sim-whole` as `SIM_CODES="COARSE FINE ILFD"`, from the command line or the environment, three integers with the band from 0 to 127, the fine code from 0 to 64 (the thermometer's end codes in the RTL) and the ILFD code from 0 to 7. Anything else is refused in one line before anything is simulated. Left empty, the codes come from the model fitted at tt. `make sim` refuses any codes, because its loop bench takes its preset from its own model fit.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
