@@ -82,7 +82,7 @@ sim: sim-no-codes need-ngspice need-pdk setup all
 	else \
 		echo "sim: FAIL, loop bench exit $$loop with locked=$${locked:-none}, model cold start exit $$cold"; exit 1; fi
 
-# the whole transistor loop at tt for 120 cycles from a 60 ps error, over two CPU hours. It runs on copies
+# the whole transistor loop at tt for 120 cycles from a 60 ps error, about 45 CPU minutes. It runs on copies
 # of the loop bench's header and cells, so that a later signoff run cannot empty them under it, and the
 # loop bench runs first where they are missing.
 sim-whole: sim-codes need-ngspice need-pdk setup all
@@ -92,7 +92,7 @@ sim-whole: sim-codes need-ngspice need-pdk setup all
 		signoff sim $(SIGNOFF_CONFIG) loop --corner tt > $(SIM_DIR)/whole/loop.log 2>&1; fi; \
 	cp $(LOOP_TT)/header.spice $(LOOP_TT)/cells.spice $(SIM_DIR)/whole/ \
 		|| { echo "sim-whole: FAIL, no header and cells from the loop bench"; exit 1; }; \
-	echo "sim-whole: whole transistor loop at tt, 120 cycles (about two CPU hours)"; \
+	echo "sim-whole: whole transistor loop at tt, 120 cycles (about 45 CPU minutes)"; \
 	$(PYTHON) -u -m measure.loop --whole $(SIM_DIR)/whole $(SIM_DIR)/whole/header.spice \
 		$(SIM_DIR)/whole/cells.spice tt $$SIM_CODES > $(SIM_DIR)/whole/whole.log; status=$$?; \
 	grep -E '^(whole_|whole loop)' $(SIM_DIR)/whole/whole.log; \

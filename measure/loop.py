@@ -248,6 +248,19 @@ def check_in_lock(result, preset_fine, cycles=plan.CHECK_CYCLES, ratio_limit=RAT
     }
 
 
+def source(netlist):
+    """What the transistor runs simulate, from the cells that signoff hands the bench."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    if not re.search(r"^\.subckt\s", text, re.M | re.I):
+        raise MeasureError(f"{netlist} holds no subcircuit")
+    if re.search(r"^\*\s*ilfd_core, extracted\b", text, re.M):
+        return "schematic, ILFD core extracted"
+    return "schematic"
+
+
 def plot(path, trace, errors, title, model_errors=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -336,7 +349,7 @@ def main():
     progress("loop: model runs for the phase-step agreement")
     model_errors, figure = agree_phase(folder, result, codes, fitted)
     plot(folder / "lock_transient.png", result["trace"][1:], result["errors"][1:plan.CHECK_CYCLES + 1],
-         f"loop bench, {corner}: transistor cycles from lock (schematic) and model", model_errors)
+         f"loop bench, {corner}: transistor cycles from lock and model\n({source(netlist)})", model_errors)
     print(f"bench_cpu_s = {cpu_seconds():.0f}")
     print(f"phase_step_error_pct = {figure:.2f}")
 
@@ -366,8 +379,8 @@ def whole(folder, header, netlist, corner, preset_codes=None, root=plan.ROOT):
     verdict = settle.judge(result["trace"], result["ref_rises"], result["fb_rises"])
     cycle = settle.lock_cycle(result["trace"])
     plot(folder / "lock_transient.png", result["trace"], result["errors"],
-         f"whole transistor loop, {corner}, 60 ps start: lock flag at cycle {cycle}, "
-         f"locked = {verdict['locked']} (schematic)")
+         f"whole transistor loop, {corner}, 60 ps start ({source(netlist)})\n"
+         f"lock flag at cycle {cycle}, locked = {verdict['locked']}")
     print(f"whole_dco_ghz = {result['dco_hz'] / 1e9:.6f}")
     print(f"whole_lock_cycle = {cycle}")
     print(f"whole_first_error_ps = {result['errors'][0] * 1e12:.1f}")

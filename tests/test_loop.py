@@ -209,3 +209,20 @@ def test_plot_writes_a_figure(tmp_path):
     trace = np.array([[index, 1, 1, 32, int(index > 5), 54, 3, 9] for index in range(12)])
     loop.plot(tmp_path / "run.png", trace, np.linspace(20e-12, 2e-12, 11), "run", np.linspace(21e-12, 3e-12, 11))
     assert (tmp_path / "run.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_source_names_the_extracted_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench loop\n* ilfd_core, extracted by Magic\n.subckt ilfd_core a b\n.ends\n")
+    assert loop.source(cells) == "schematic, ILFD core extracted"
+    cells.write_text("* The cells of bench loop\n* ilfd_core\n.subckt ilfd_core a b\n.ends\n")
+    assert loop.source(cells) == "schematic"
+
+
+def test_source_refuses_missing_or_empty_cells(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.source(tmp_path / "missing.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing here\n")
+    with pytest.raises(MeasureError):
+        loop.source(empty)

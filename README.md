@@ -54,9 +54,9 @@ The four planted faults ran after the benches and were caught: logic_monitor_wro
 
 Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.39, 2.79 and 6.81 mW, and the DCO buffer 3.53, 2.93 and 4.04 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 76 at tt (final error 8.0 ps), 70 at slow (13.0 ps) and 77 at fast (7.1 ps) from a 60 ps start.
 
-The whole transistor loop at tt (now `make sim-whole`) ran on the one-coil ILFD of commit 0aaacbb (`python3 -m measure.loop --whole`, 120 cycles from a 60 ps error, schematic). It raised its lock flag at reference cycle 77 after the restart and ended at -1.0 ps with the fine code at 20 of 64, drawing 19.4 mW, in 7000 CPU seconds (doc/plots/lock_transient.png). It has not been rerun on the three-coil or the drawn ILFD.
+The whole transistor loop at tt ran with the kit's compatibility mode on commit 08e13ef (`make sim-whole`, 120 cycles from a 60 ps error, schematic with the ILFD core extracted, the loop bench's cells). Its model fit preset band 53, fine code 19 and tank code 4, the same as the loop bench under signoff (fine gain 155.9 kHz). It raised its lock flag at reference cycle 76 after the restart and ended at 0.9 ps with the fine code at 21 of 64, drawing 17.4 mW, in 2521 CPU seconds for the transistor run and 52.6 minutes of wall time for the whole target (doc/plots/lock_transient.png). The former record on the one-coil ILFD of commit 0aaacbb was made without that mode.
 
-The crossings are in the Layout section for the drawn ILFD core. The other blocks met their rows at all four crossings in former make crossings runs on schematics (dco, tdc, bias, tap, chain, reference buffer and output buffer at commit 61d63d5, duty at commit 184361a, 49.76 to 50.32 %), which have not been rerun.
+`make crossings` ran every block's shortest bench at the four crossings on schematics with the kit's compatibility mode (commit 08e13ef, 4 workers, 21.3 CPU minutes). Every row was met except ilfd_low with passives low, where the ILFD schematic ran to the top of its bank (code 7, no code held both edges, divided from 2.970 GHz). The schematic carries no wiring inside the core and calibrates about two codes above the extracted core, which the crossings do not run yet. The smallest margins elsewhere were the DCO's overlap at slow-cold (29.8 %), the ILFD schematic at slow-cold (code 4 from 2.910 to 3.060 GHz) and at fast-hot (code 7 from 2.940 GHz), and the TDC's largest step at slow-cold (10.09 ps). The duty cycle stayed within 50.01 to 50.31 %. The drawn core's crossings are in the Layout section, from runs made before the mode was given to commands outside signoff.
 
 CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 1.5, 1.3, 1.5 (its ngspice runs); ilfd 3.5, 3.3, 3.6; ilfd_core 3.4, 3.2, 3.5; tdc 1.1, 1.0, 1.3; duty 0.5, 0.6, 0.5 and 14.7 for the 30 slow samples (at most 0.7 each); spur 5.5, 5.2, 6.0; model 4.4, 4.1, 4.4; loop 12.5, 12.0, 13.1; step 12.7, 11.9, 11.5; logic 0.6. The longest wall times of a bench were 13 minutes (loop at fast) and 4.5 (model at tt). DRC, LVS and extraction of the core took 11 s, and the faults 506 s of wall time (fourclk) and 3 s (ilfd_core). The whole `.ci/run`, with its set-up, builds, pytest and both configurations, took 166 CPU minutes (9871 s user, 88 s system) and 32.6 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes. The same benches took more CPU in the clean-clone run of commit 0675d4d (254 CPU minutes in all), and the cause was not looked into.
 
@@ -68,7 +68,7 @@ The range comes from the tank's impedance. With the same switches the lock range
 
 The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.94 and 3.06 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. `make ilfd-cut CORNER=tt` runs the same bench with the amplifier's input cut.
 
-The ranges of the drawn core, schematic against extracted, are in the Layout section. `make ilfd-cut` runs on the schematic. On the core before the layout (commit 80e537b, 0.85 pF T-network, schematic with estimated wire loads) the bench read the same calibrated codes and edges at tt and slow with the amplifier's input cut as with it working, and at fast code 5 from 2.910 GHz in place of code 6 from 2.880 GHz or less.
+The ranges of the drawn core, schematic against extracted, are in the Layout section. `make ilfd-cut` runs on the schematic. Its records below were made before the commands gave ngspice the kit's compatibility mode, so they simulate the multi-finger devices binned on their total width, another circuit, and they stand only until the bench is run again. On the core before the layout (commit 80e537b, 0.85 pF T-network, schematic with estimated wire loads) the bench read the same calibrated codes and edges at tt and slow with the amplifier's input cut as with it working, and at fast code 5 from 2.910 GHz in place of code 6 from 2.880 GHz or less.
 
 ## Schematics
 
@@ -263,7 +263,7 @@ Every ngspice run outside signoff reads the start-up file ngspice/.spiceinit, wh
 | `make layout` | runs layout/ilfd_core.tcl in Magic and writes build/ilfd_core.gds | Magic reports no error and writes the GDS |
 | `make layout-plot` | draws doc/plots/ilfd_core_layout.png from the GDS with KLayout (`$PYTHON_EXE`, which has the klayout module) | the picture is written |
 | `make sim` | refuses SIM_CODES, runs the loop bench at tt (`signoff sim`), then the cold start of the model fitted there, and writes build/sim/loop_settle.png, loop_lock_transient.png and cold_start.png | `signoff sim` meets every row of the loop bench with locked = 1, and the model's cold start raises its lock flag |
-| `make sim-whole` | checks SIM_CODES, then runs the whole transistor loop at tt for 120 cycles from a 60 ps error (`python3 -m measure.loop --whole`, over two CPU hours) into build/sim/whole, and copies its plot to build/lock_transient.png. It takes the loop bench's header and cells at tt, and runs that bench first where they are missing. | the whole loop holds lock over its last 50 cycles |
+| `make sim-whole` | checks SIM_CODES, then runs the whole transistor loop at tt for 120 cycles from a 60 ps error (`python3 -m measure.loop --whole`, about 45 CPU minutes) into build/sim/whole, and copies its plot to build/lock_transient.png. It takes the loop bench's header and cells at tt, and runs that bench first where they are missing. | the whole loop holds lock over its last 50 cycles |
 | `make step` | `signoff sim signoff/fourclk.toml step --corner $(CORNER)`, the frequency-step bench, 12 to 19 CPU minutes a corner when run alone (CORNER defaults to tt) | `signoff sim` meets every row of the step bench |
 | `make sim-model` | the model's cold start at its nominal parameters with the product RTL, into build/model_run, and prints the lock time | the lock flag rises within 140 us |
 | `make model-unlockable` | the model's cold start with every tank code 10 % high | cal_error rises with `ilfd_narrow` clear and no lock is claimed |
