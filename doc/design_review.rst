@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, a review of the plan as revised after the first loop added R11 to R15, and a review of the corners added R16 to R29. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
+The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, a review of the plan as revised after the first loop added R11 to R15, a review of the corners added R16 to R29, and a reading of the drawn ILFD core, the logic, the scripts and the documents added R30 to R41. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The self-injection path ran opposite to the reference paper's: a push-push pair on the tank nodes drove the T-network node, turned its second harmonic by 72 to 96 degrees and raised the low lock edge by 15 MHz.
      - fails ilfd_low, ilfd_high at slow
      - The T-network node drives the feedback amplifier's gate, and the amplifier's load on ind_05_125 is the supply of the pair's PMOS sources (node amp), as in the reference paper's Fig. 8. The push-push pair is gone.
-     - ilfd bench (``signoff sim``) against the same bench with the amplifier's input cut (``make ilfd-cut``), schematic. One-coil core (commit 6f76921): tt 2.955 to 3.060 GHz against 2.955 to 3.075 cut, slow 2.985 to 3.030 either way, fast code 5 from 2.955 to past 3.120 against code 6 from 2.910 to 3.090. Three-coil core as kept (commit 80e537b): tt code 4 and slow code 2 read the same edges either way (past 2.880 to past 3.120, and past 2.880 to 3.075 GHz), fast code 6 from past 2.880 to past 3.120 against code 5 from 2.910 to past 3.120 cut. The path as built adds no range that the bench can see, because its amplifier runs starved (0.2 mA). Given its bias and current through a coupling capacitor (Design failures, Slow range, attempt 7) it raised the 2 GHz at the supply node from 0.021 to 0.125 V at tt but narrowed slow to code 1 from 2.955 GHz, with no code holding the window, while the same commit with the input cut held it on code 2. Not kept.
+     - ilfd bench (``signoff sim``) against the same bench with the amplifier's input cut (``make ilfd-cut``), schematic. The cut runs were made without the kit's compatibility mode (R41) and are to be made again. One-coil core (commit 6f76921): tt 2.955 to 3.060 GHz against 2.955 to 3.075 cut, slow 2.985 to 3.030 either way, fast code 5 from 2.955 to past 3.120 against code 6 from 2.910 to 3.090. Three-coil core as kept (commit 80e537b): tt code 4 and slow code 2 read the same edges either way (past 2.880 to past 3.120, and past 2.880 to 3.075 GHz), fast code 6 from past 2.880 to past 3.120 against code 5 from 2.910 to past 3.120 cut. The path as built adds no range that the bench can see, because its amplifier runs starved (0.2 mA). Given its bias and current through a coupling capacitor (Design failures, Slow range, attempt 7) it raised the 2 GHz at the supply node from 0.021 to 0.125 V at tt but narrowed slow to code 1 from 2.955 GHz, with no code holding the window, while the same commit with the input cut held it on code 2. Not kept.
    * - R17
      - The ILFD's oscillation current follows the bias, and the slow range halves.
      - fails ilfd_low, ilfd_high, lock_time at slow
@@ -157,6 +157,36 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - false lock
      - Recheck the stored code at the window's edges after a warm start.
      - Logic bench cases warm_stale_code and warm_recheck (R21). The benches that start the loop from preset codes write trust_warm (address 0, bit 5) on the third reference edge, so that they keep starting acquisition on the sixth.
+   * - R32
+     - Clearing self_test on the edge where the monitor window ends throws a locked loop into relock.
+     - false loss_of_lock and a full recalibration
+     - A window's verdict is judged under the mode in force when the window began, so that a window begun in self-test never raises loss_of_lock, monitor_freq or monitor_ratio after the clear.
+     - Logic bench case self_test_window_edges (commit e503e3f, cycle model at tt): self_test is cleared at window counts 508, 509, 510, 511 and 0 and set at the same counts. After every clear the status reads no loss, monitor or hop flag, the lock flag is held on every edge and no recalibration starts. The self-test flag is set after the clears at 511 and 0 only, where the window that ended on or before the write was judged in self-test. Before the fix the clear at 511 set loss_of_lock, monitor_freq and monitor_ratio and started the band search.
+   * - R33
+     - The kit's path is fixed in two scripts, and the dco, spur and noise benches and the crossings write a .spiceinit that ngspice never reads.
+     - a wrong kit on another machine
+     - The kit is taken from PDK_ROOT alone, and the dead .spiceinit files are gone. No script or deck names a kit folder, and the block decks call the kit's library by name.
+     - pytest with PDK_ROOT on a folder named nokit (tests/test_blocks.py, tests/test_checks.py, tests/test_crossings.py) fails in one line naming the missing kit. ``make ilfd-cut CORNER=nokit`` ends with its verdict line.
+   * - R34
+     - Commands drop or ignore what the user gives them.
+     - a run on other codes than the user asked
+     - SIM_CODES is taken from the command line or the environment (``SIM_CODES ?=`` in the Makefile) and checked before any run. ``make sim`` refuses any codes, because its loop bench takes its preset from its own model fit. Every exit ends in a verdict line.
+     - The make targets were run once with each case: SIM_CODES="53 19 200" from the environment is refused by ``make sim-whole`` for its ILFD code, ``make sim SIM_CODES="53 19 4"`` stops in one line before anything runs, and ``make ilfd-cut CORNER=nokit`` prints the ``crossings:`` line and ``ilfd-cut: FAIL`` with exit status 2. tests/test_checks.py holds the code checks.
+   * - R35
+     - The README's logic and register tables were gone while this review points to them, and the spur's floor and cause were misread.
+     - a reader cannot find the register map, the spur's cause is misread
+     - Logic, ports, registers and sequencer tables restored. The spur's floor is the record with the code held and the blocks' current at its mean, and the 100 MHz line comes mostly from the blocks' current on the shared supply.
+     - Read in the README (Logic and Results sections). A scratch run of the spur bench at tt with the fine code held (commit 47d0e18, schematic) read the 100 MHz line at -61.23 dBc, against -61.3 dBc with the code moving, so the code alone does not set the line.
+   * - R40
+     - Code 2 at slow-cold divides 3.0 GHz from the transistor DCO but misses 2.94 GHz, so no code holds both edges and the calibration ends in cal_error.
+     - the IP stays unlocked at slow-cold
+     - Where codes pass at 3.0 GHz and none holds both edges, the logic keeps the middle of the widest run of tried codes that held one edge, or of the widest passing run where none did, sets ilfd_narrow (status register bit 7) and locks. cal_error means that no code divides 3.0 GHz, or that the kept narrow code ran out the 4096-cycle acquisition limit. The window row is judged as before.
+     - Logic bench cases narrow_code, narrow_split_edges, narrow_no_edge, narrow_cleared, recheck_out_of_reach, warm_narrow_code, tank_unlockable and tank_free_running (cycle model at tt). narrow_code keeps code 3, the one code of two passing that held an edge, and locks 89.3 us after reset release with ilfd_narrow set and cal_error clear. narrow_no_edge keeps code 3, the middle of passing codes 2 to 4, and locks in 79.0 us. The model's cold start with every code's range cut to miss its farther edge by 2 MHz at the output (``make model-narrow``, model at nominal parameters) keeps code 3 and locks in 81.3 us with ilfd_narrow set, and the same run on the model fitted at tt keeps code 4 and locks in 79.0 us. The README's results give the clean-clone run.
+   * - R41
+     - Every run outside signoff simulated the kit's multi-finger devices in another mode.
+     - records outside CI are not of this design
+     - ngspice/.spiceinit holds signoff's lines (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10), the Makefile names its folder in SPICE_USERINIT_DIR, and every script that runs ngspice fails when a run's log lacks "Compatibility modes selected: hs a".
+     - tests/test_checks.py reads logs with other modes and with none, which fail, and runs ngspice under the project's start-up file, whose log holds the mode. ``make sim-whole`` at tt ran again in the mode (commit 08e13ef, schematic with the ILFD core extracted): its model fit put 3.0 GHz on band 53 with a fine gain of 155.9 kHz, as the loop bench under signoff does, and it raised its lock flag at reference cycle 76 and ended at 0.9 ps. ``make crossings`` ran again (commit 08e13ef, schematics), with every row met but ilfd_low with passives low on the ILFD schematic (README). The ``make ilfd-cut`` records of R16 were made without the mode and are to be made again.
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift
@@ -166,7 +196,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The tank-code search can accept an ILFD that is not injection-locked: a tank free-running at 1.004 GHz passes the 3-count threshold at 3.000 GHz on roughly 40 % of such parts.
      - fails calibration
      - Recheck the chosen code with the DCO moved 10 bands (about 1.5 %) up and then down, and require the chain-to-tap ratio at both. An even run of passing codes rechecks its lower middle code, then its upper one.
-     - Logic bench: case tank_free_running at 1.004 GHz passes the one-point check, is refused by the recheck, sets cal_error and never claims lock. Case even_run keeps the upper middle code after the lower fails its recheck.
+     - Logic bench: case tank_free_running at 1.004 GHz passes the one-point check and holds neither edge, so the fallback of R40 keeps it with ilfd_narrow set. It never claims lock, and cal_error rises 4100 reference edges after the restart, when the acquisition limit runs out, with no return to the searches. Case even_run keeps the upper middle code after the lower fails its recheck.
    * - S3
      - Register writes are sampled on the buffered reference, which no port brings out, so a write can be taken half old and half new at some corner.
      - corrupts register writes

@@ -660,6 +660,12 @@ One survey missed 3.0 GHz at slow and fast
    The band predicted from band 63 alone with the nominal band step of 4.3 MHz put the carrier at 3.0406 GHz at slow (band 6 from 2.7817 GHz on band 63) and at 3.0326 GHz at fast (band 95 from 3.1490 GHz), in signoff sim on commit d2bf463 (schematic), because the band step is larger at slow and smaller at fast than the nominal one (4.5 and 3.7 MHz on average between the two bands measured). The bench now measures the predicted band as well and takes the slope of 1 / f squared against the code from the two, which gave band 14 at 3.0007 GHz at slow and band 104 at 3.0014 GHz at fast on commit f174954. The 100 MHz figure stayed at -54.21 dBc at slow and moved from -66.94 to -67.67 dBc at fast.
 
 
+Self-test clear on the window's last edge
+   Cleared on the edge where the monitor window ends (count 511), self_test dropped the mask in the same cycle that the window's verdict came out, so a window counted in self-test with its offset expected counts was judged as a normal one. The status read loss_of_lock, monitor_freq and monitor_ratio, the lock flag dropped and the band search began. The monitor now keeps the mode in which each window began and routes the window's flags by it. The logic bench's case self_test_window_edges clears and sets self_test at counts 508 to 511 and 0.
+
+Narrow code that never locks
+   With the tank-code fallback, a tank free-running within the monitor's threshold of 1.0 GHz passed at 3.0 GHz, held no edge and was kept with ilfd_narrow set. The loop never locked on it, and each time the 4096-cycle acquisition limit ran out the searches kept the same code again, so the IP cycled without end and never raised cal_error (logic bench case tank_free_running, commit e503e3f, cycle model). The acquisition limit on a code kept by the fallback now ends the calibration in cal_error with ilfd_narrow kept, 4100 reference edges after the restart in that case.
+
 Input checks and make targets
 -----------------------------
 
@@ -680,6 +686,9 @@ Block benches in a relative folder
 
 Records that leave out time zero
    A run started with ``uic`` can begin its record at the first step: blocks_bias.dat starts at 50 ps and the model's loop record at 10 fs. The span check gives a record's start a thousandth of the span and its end a hundred-thousandth, because stop times reach ngspice with six or seven digits.
+
+Simulator mode outside sign-off
+   ngspice reads ngbehavior=hsa only from the start-up file beside the deck or in the folder that SPICE_USERINIT_DIR names, and signoff names its own. make sim-whole, make crossings, make ilfd-cut and bench commands run by hand started ngspice without it, so the kit's multi-finger devices were binned on their total width. On the same tree at tt the whole loop's own model fit read a fine gain of 98.8 kHz and put 3.0 GHz on band 34, where the loop bench under signoff read 155.9 kHz and band 53, and a 4-finger nfet of 12 um failed BSIM4's parameter check. The project's ngspice/.spiceinit now holds signoff's lines, the Makefile names its folder, and every script that runs ngspice refuses a log without "Compatibility modes selected: hs a". The crossings and the whole loop were run again in that mode (README, commit 08e13ef). The self-injection cut records of commit 80e537b stay marked as made without it.
 
 
 ILFD core layout

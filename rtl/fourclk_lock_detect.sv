@@ -13,7 +13,8 @@ module fourclk_lock_detect #(
     output logic              locked,
     output logic              loss,
     output logic              hop_in_lock,
-    output logic              relock
+    output logic              relock,
+    output logic              timeout
 );
 
     logic [5:0]  settled_count;
@@ -42,6 +43,7 @@ module fourclk_lock_detect #(
     assign relock      = tracking && !mask
                          && ((held && (saturation_loss || monitor_flag)) || (!locked && timed_out));
     assign loss        = relock && held;
+    assign timeout     = relock && !held;
     assign hop_in_lock = tracking && !mask && held && hop;
 
     always_ff @(posedge ref_clk or negedge reset_n)

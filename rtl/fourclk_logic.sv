@@ -72,6 +72,7 @@ module fourclk_logic (
     logic        hop_up;
     logic        hop_down;
     logic        relock;
+    logic        acquire_timeout;
     logic        loss;
     logic        hop_in_lock;
     logic        monitor_state;
@@ -177,6 +178,7 @@ module fourclk_logic (
         .tap_total     (tap_total),
         .ratio_flag    (monitor_ratio),
         .relock        (relock),
+        .timeout       (acquire_timeout),
         .hop_up        (hop_up),
         .hop_down      (hop_down),
         .fine_code     (fine_code),
@@ -286,7 +288,8 @@ module fourclk_logic (
         .locked      (locked),
         .loss        (loss),
         .hop_in_lock (hop_in_lock),
-        .relock      (relock)
+        .relock      (relock),
+        .timeout     (acquire_timeout)
     );
 
     // hop count, held at its top

@@ -37,6 +37,7 @@ module fourclk_sequencer #(
     input  logic [12:0] tap_total,
     input  logic        ratio_flag,
     input  logic        relock,
+    input  logic        timeout,
     input  logic        hop_up,
     input  logic        hop_down,
     input  logic [6:0]  fine_code,
@@ -616,8 +617,14 @@ module fourclk_sequencer #(
                     // A loss of lock waits for one whole monitor window at the
                     // held codes before the searches, because the searches reuse
                     // the counters and would drop the window that flags the error.
+                    // A narrow code that never locks within the acquisition limit
+                    // ends the calibration, because the searches would keep the
+                    // same code again and cycle without end.
                     ACQUIRE, TRACK: begin
-                        if (relock) begin
+                        if (timeout && ilfd_narrow) begin
+                            current   <= CAL_ERROR;
+                            cal_error <= 1'b1;
+                        end else if (relock) begin
                             current         <= VERDICT;
                             preset_register <= fine_code;
                             wait_count      <= '0;

@@ -1104,13 +1104,14 @@ module fourclk_tb;
 
     // A tank free-running near 1.0 GHz with no injection lock passes the
     // one-point check and holds no edge, so it is kept with ilfd_narrow. The
-    // loop must never claim lock on it and returns to the searches once the
+    // loop must never claim lock on it and ends in cal_error once the
     // acquisition limit runs out.
     task automatic test_free_running_tank();
         int edges;
         int claimed = 0;
         int searched = 0;
         int errors = 0;
+        int error_edge = -1;
         begin_case("tank_free_running");
         set_corner("tt");
         for (int code = 0; code < 8; code++) begin
@@ -1129,15 +1130,20 @@ module fourclk_tb;
             wait_edges(1);
             if (locked)
                 claimed++;
-            if (cal_error)
+            if (cal_error) begin
                 errors++;
+                if (error_edge < 0)
+                    error_edge = tick;
+            end
             if (state == 4'(STATE_BAND))
                 searched++;
         end
-        $display("  free-running tank: %0d edges locked, %0d in the band search, state %0d", claimed, searched, state);
+        $display("  free-running tank: %0d edges locked, %0d in the band search, cal_error from edge %0d, state %0d",
+                 claimed, searched, error_edge, state);
         check(claimed == 0, "lock never claimed");
-        check(errors == 0, "cal_error stays clear while a code passes at 3.0 GHz");
-        check(searched > 0, "the acquisition limit sends the loop back to the searches");
+        check(error_edge >= 4000 && error_edge < 4200, "cal_error set when the acquisition limit runs out");
+        check(state == 4'(STATE_CAL_ERROR) && cal_error && ilfd_narrow, "cal_error held with ilfd_narrow kept");
+        check(searched == 0, "no return to the searches on the kept narrow code");
         end_case();
     endtask
 

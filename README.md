@@ -103,7 +103,7 @@ The extraction of commit e164299 puts 148 and 149 fF on the tank nodes, 97 fF on
 | extracted, 0.85 pF T-network (commit cc12363) | code 2, 2.895 to 3.120 or more | code 0, 2.910 to 3.105 | code 5, 2.880 or less to 3.120 or more |
 | extracted, 0.70 pF T-network (`signoff run signoff/ilfd_core.toml`, commit 6e62823) | code 4, 2.910 to 3.120 or more | code 2, 2.910 to 3.090 | code 6, 2.880 or less to 3.120 or more |
 
-2.880 and 3.120 GHz are the search's 4 % bounds. The schematic no longer carries wire loads inside the core, so it calibrates about two codes above the extracted core, and only the extracted core is judged. At the crossings the extracted core of commit 6e62823 (the ilfd bench's command on the netlist of the slow run, with each crossing's header from measure.crossings) divides on code 5 from 2.940 to 3.120 GHz or more at fast-hot, with no margin at 2.94 GHz, on code 3 from 2.880 or less to 3.120 or more with passives high and on code 6 from 2.910 to 3.120 or more with passives low. At slow-cold codes 2 and 3 pass at 3.0 GHz, but code 2 divides from 2.955 to 3.090 GHz and neither holds both edges of the window, so the calibration there ends in cal_error. That crossing is in signoff/pending.
+2.880 and 3.120 GHz are the search's 4 % bounds. The schematic no longer carries wire loads inside the core, so it calibrates about two codes above the extracted core, and only the extracted core is judged. At the crossings the extracted core of commit 6e62823 (the ilfd bench's command on the netlist of the slow run, with each crossing's header from measure.crossings) divides on code 5 from 2.940 to 3.120 GHz or more at fast-hot, with no margin at 2.94 GHz, on code 3 from 2.880 or less to 3.120 or more with passives high and on code 6 from 2.910 to 3.120 or more with passives low. At slow-cold codes 2 and 3 pass at 3.0 GHz, but code 2 divides from 2.955 to 3.090 GHz and neither holds both edges of the window, so the calibration there keeps code 2 by the fallback below, with `ilfd_narrow` set. That crossing is in signoff/pending.
 
 ## Logic
 
@@ -115,9 +115,9 @@ The tank-code search judges the eight codes one monitor window each with the DCO
 
 Each code tried is judged by one monitor window at each edge of the window, 3.06 GHz and then 2.94 GHz. The lower edge is judged even when the upper edge has failed, so that a code holding the lower edge alone is known. The first code that holds both edges is kept, and the band correction follows. Because the band step follows f cubed and differs between corners, the bands to each edge are measured, not assumed. One 512-cycle tap count is taken 32 bands above the searched band (the probe). Since 1/f² is linear in the band code, the bands to an edge are the linear estimate from the probe's rise over `tap_sum`, scaled by 1 + 1.5 (f_probe - f_edge) / f. The rise is used as measured, so the recheck lands just beyond each edge or a little inside it, and the bench accepts a landing inside by less than one tap count of a monitor window (6.25 MHz). In the logic bench's sweep (case recheck_sweep, 15 cold starts over the bench's band tables at tt, slow and fast with the band search up to 20 MHz off, `make logic-bench`, commit e503e3f, cycle model) it landed from 0.24 to 5.64 MHz above 3.06 GHz and from 0.06 MHz inside to 6.10 MHz below 2.94 GHz. The probe and the band counts are taken once a calibration and shared by every code tried.
 
-When every run has been tried and no code held both edges, the logic falls back to a code that divides 3.0 GHz. It keeps the middle code of the widest run among the tried codes that held exactly one edge, or, where none held an edge, the middle code of the widest passing run. Runs are chosen and split as above (widest first, lowest of equal runs, lower middle of an even run). Only the codes that the recheck tried are judged at the edges, so an untried passing code never counts as holding an edge. The fallback sets `ilfd_narrow` and goes on to the band correction, the chain restart and acquisition as usual. Where an edge lies beyond the bank's reach or the probe's counts are implausible, no edge can be judged, and the middle code of the widest passing run is kept with `ilfd_narrow` set. The band correction then takes its band step from the probe's rise over the bands probed, or makes no band step and presets the fine code near mid-range where the rise is unusable. `cal_error` is set only when no code passes at 3.0 GHz, and lock is then never claimed. `ilfd_narrow` is cleared by a later calibration that keeps a code holding both edges, by a calibration that ends in `cal_error`, and by reset. A calibration started by `start` leaves it as it was until that calibration keeps its code.
+When every run has been tried and no code held both edges, the logic falls back to a code that divides 3.0 GHz. It keeps the middle code of the widest run among the tried codes that held exactly one edge, or, where none held an edge, the middle code of the widest passing run. Runs are chosen and split as above (widest first, lowest of equal runs, lower middle of an even run). Only the codes that the recheck tried are judged at the edges, so an untried passing code never counts as holding an edge. The fallback sets `ilfd_narrow` and goes on to the band correction, the chain restart and acquisition as usual. Where an edge lies beyond the bank's reach or the probe's counts are implausible, no edge can be judged, and the middle code of the widest passing run is kept with `ilfd_narrow` set. The band correction then takes its band step from the probe's rise over the bands probed, or makes no band step and presets the fine code near mid-range where the rise is unusable. `cal_error` is set when no code passes at 3.0 GHz, and when a code kept by the fallback runs out the 4096-cycle acquisition limit without a lock flag. Lock is then never claimed, and the logic waits for `start`. `ilfd_narrow` is cleared by a later calibration that keeps a code holding both edges, by a calibration in which no code passes, and by reset, and it stays set when the kept narrow code times out. A calibration started by `start` leaves it as it was until that calibration keeps its code.
 
-The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 24 to 35 bands in the recheck sweep). After a warm start the stored codes get the same edge windows, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass. A stored code that holds one edge alone, or fails 3.0 GHz, is never locked on. Its recheck fails and the full calibration that follows chooses again, by the fallback where it applies. A tank that runs free within the monitor's threshold of 1.0 GHz passes at 3.0 GHz and holds no edge, so it is kept with `ilfd_narrow` set. The loop cannot lock on it, and it returns to the searches each time the 4096-cycle acquisition limit runs out (case tank_free_running).
+The band correction and fine preset that follow use `band_counts`, the tap count difference of the two edge windows, over the bands between them (`span`, 24 to 35 bands in the recheck sweep). After a warm start the stored codes get the same edge windows, with the 4096-cycle count taken at the stored band and fine code, and acquisition starts from the stored codes once both edges pass. A stored code that holds one edge alone, or fails 3.0 GHz, is never locked on. Its recheck fails and the full calibration that follows chooses again, by the fallback where it applies. A tank that runs free within the monitor's threshold of 1.0 GHz passes at 3.0 GHz and holds no edge, so it is kept with `ilfd_narrow` set. The loop cannot lock on it, and when the 4096-cycle acquisition limit runs out the calibration ends in `cal_error` with `ilfd_narrow` still set, rather than searching again and keeping the same code (case tank_free_running: `cal_error` 4100 reference edges after the restart, no lock claimed, no return to the band search).
 
 | cold start, reset release to lock (`make logic-bench`, commit e503e3f, cycle model) | tt | slow | fast |
 |---|---|---|---|
@@ -179,7 +179,7 @@ Words are 16 bits. Bits not listed read as zero. A w1 bit acts for one cycle whe
 | 1 | loss_of_lock | 1 | w1c | 0 | a loss of lock in lock or while the lock returns after a band hop: 16 saturated cycles or a flagged monitor window |
 | 1 | monitor_freq | 2 | w1c | 0 | a monitor window with the tap count more than 3 from 480 |
 | 1 | monitor_ratio | 3 | w1c | 0 | a monitor window with the chain count more than 3 from 16/15 of the tap count |
-| 1 | cal_error | 4 | r | 0 | no tank code passed at 3.0 GHz |
+| 1 | cal_error | 4 | r | 0 | no tank code passed at 3.0 GHz, or the code kept with `ilfd_narrow` never locked within the acquisition limit |
 | 1 | self_test_flag | 5 | w1c | 0 | a monitor window judged in self-test flagged |
 | 1 | hop_in_lock | 6 | w1c | 0 | a band hop in lock, which drops the lock flag until it returns |
 | 1 | ilfd_narrow | 7 | r | 0 | the tank code kept by the last calibration divides 3.0 GHz but was not shown to hold both window edges |
