@@ -227,7 +227,7 @@ The reset values of addresses 8 and 9 are those of a cold start. A warm start sh
 
 ### Verification
 
-`make logic-test` runs the logic bench (tb/fourclk_tb.sv in Verilator, with a cycle model of the DCO bands, the ILFD's tank codes, the chain, the tap and the TDC) and the reset test (tb/fourclk_reset_tb.sv in Icarus, which fails on any unknown output). On commit e503e3f the bench ran 62 cases and 609 checks with no failure, and the reset test made 2404 checks with no unknown output, in 49 CPU seconds for both (`python3 -m measure.logic`). `make logic-synth` synthesises `fourclk_logic` in Yosys and finds no latch. The planted fault logic_monitor_wrong_count, applied to a copy of that commit, failed 127 checks of the bench in 34 cases.
+`make logic-test` runs the logic bench (tb/fourclk_tb.sv in Verilator, with a cycle model of the DCO bands, the ILFD's tank codes, the chain, the tap and the TDC) and the reset test (tb/fourclk_reset_tb.sv in Icarus, which fails on any unknown output). On commit 0e00565 the bench ran 62 cases and 610 checks with no failure, and the reset test made 2404 checks with no unknown output, in 46 CPU seconds for both (`make logic-test`). `make logic-synth` synthesises `fourclk_logic` in Yosys and finds no latch. The planted fault logic_monitor_wrong_count, applied to a copy of that commit, failed 127 of the 610 checks. The narrowed cold start of the model (`make model-narrow`, same commit) still locks in 81.3 us with `ilfd_narrow` set.
 
 ### Co-simulation
 
