@@ -415,7 +415,7 @@ def centre_runs(benches, codes=CODES):
     return {code: columns for result in results for code, columns in result.items()}
 
 
-def measure_bench(benches, chosen, vdd, window=False):
+def measure_bench(benches, chosen, vdd, window=False, resolution=EDGE_RESOLUTION, reach=EDGE_REACH):
     bench = benches[0]
     verdicts, records = {}, {}
 
@@ -454,12 +454,15 @@ def measure_bench(benches, chosen, vdd, window=False):
 
     edges = {}
     for name, direction, limit in (("low", -1, WINDOW_HZ[0]), ("high", +1, WINDOW_HZ[1])):
-        edge, bound = find_edge(lambda frequency: divides(code, frequency), DCO_HZ, limit, direction)
+        edge, bound = find_edge(lambda frequency: divides(code, frequency), DCO_HZ, limit, direction, resolution,
+                                reach)
         edges[name] = edge
         print(f"lock_{name}_ghz = {edge / 1e9:.4f}")
         if bound:
-            print(f"lock_{name}_ghz is a bound: still locked there, the search stops {EDGE_REACH:.0%} out",
+            print(f"lock_{name}_ghz is a bound: still locked there, the search stops {reach:.0%} out",
                   file=sys.stderr)
+
+    print(f"lock_range_mhz = {(edges['high'] - edges['low']) / 1e6:.1f}")
 
     if window:
         failing = [frequency for frequency in WINDOW_INNER_HZ if not divides(code, frequency)]
@@ -479,7 +482,15 @@ def main(argv=None):
     parser.add_argument("--neighbours", metavar="FOLDER",
                         help="take the blocks that the netlist lacks from the schematic netlists in FOLDER")
     parser.add_argument("--code", type=int, choices=CODES, help="this tank code in place of the search")
+    parser.add_argument("--resolution-mhz", type=float, default=EDGE_RESOLUTION / 1e6,
+                        help="lock edges found to this step (the bench's own is 15 MHz)")
+    parser.add_argument("--reach-percent", type=float, default=EDGE_REACH * 100,
+                        help="the edge search stops this far from 3.0 GHz (the bench's own is 4 %%)")
     arguments = parser.parse_args(argv)
+    if not 0.1 <= arguments.resolution_mhz <= 100:
+        parser.error(f"argument --resolution-mhz: {arguments.resolution_mhz:g} lies outside 0.1 to 100")
+    if not 1 <= arguments.reach_percent <= 20:
+        parser.error(f"argument --reach-percent: {arguments.reach_percent:g} lies outside 1 to 20")
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -500,7 +511,8 @@ def main(argv=None):
         with ExitStack() as stack:
             benches = [stack.enter_context(Bench(folder / f"runs{index}", header, netlist, 0.5 * swing, vdd,
                                                  arguments.phases)) for index in range(SESSIONS)]
-            measure_bench(benches, arguments.code, vdd, arguments.window)
+            measure_bench(benches, arguments.code, vdd, arguments.window, arguments.resolution_mhz * 1e6,
+                          arguments.reach_percent / 100)
     except MeasureError as error:
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         return 1

@@ -425,3 +425,21 @@ def test_neighbours_without_their_folder_fail(tmp_path):
     netlist.write_text(NEIGHBOUR_CASE)
     with pytest.raises(MeasureError):
         ilfd.with_neighbours(netlist, tmp_path / "run", tmp_path / "nothing")
+
+
+@pytest.mark.parametrize("low, high", [(2.7713e9, 3.0891e9), (2.9044e9, 3.1856e9), (2.8e9, 3.215e9)])
+def test_edges_bisected_to_two_megahertz_up_to_eight_percent(low, high):
+    locks = lambda frequency: low <= frequency <= high
+    found_low, low_bound = ilfd.find_edge(locks, 3.0e9, 2.94e9, -1, 2e6, 0.08)
+    found_high, high_bound = ilfd.find_edge(locks, 3.0e9, 3.06e9, +1, 2e6, 0.08)
+    assert low <= found_low <= low + 2e6
+    assert high - 2e6 <= found_high <= high
+    assert not low_bound and not high_bound
+
+
+@pytest.mark.parametrize("arguments", [["--resolution-mhz", "0"], ["--resolution-mhz", "x"],
+                                       ["--reach-percent", "40"]])
+def test_edge_search_arguments_out_of_range_fail(arguments):
+    with pytest.raises(SystemExit) as stop:
+        ilfd.main(arguments)
+    assert stop.value.code == 2
