@@ -55,9 +55,9 @@ WINDOW_INNER_HZ = (2.97e9, 3.03e9)
 NEIGHBOURS = ("bank_driver", "dco_buffer", "out_buffer", "tspc_div2", "tspc_div2_flop", "tspc_div5", "chain_sync",
               "bias", "dco")
 
-# the feedback amplifier's input device as the schematic's netlist names it (instance Mfeed, kit prefix X), and the
-# t-network node on its gate, cut for the run with the path off
-FEEDBACK_DEVICES = ("xmfeed",)
+# the feedback amplifier's coupling capacitor as the schematic's netlist names it (instance Cfeedcouple, kit prefix X),
+# its top plate on the t-network node; the cut moves that plate onto the bottom one, the amplifier's input
+FEEDBACK_DEVICES = ("xcfeedcouple",)
 FEEDBACK_INPUT = "common"
 
 WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)"]
@@ -205,8 +205,8 @@ def with_neighbours(netlist, folder, source):
 
 
 def cut_feedback(netlist, folder):
-    """A copy of the netlist with the feedback amplifier's gate moved from the t-network node to its own source,
-    so the amplifier's input is cut and the rest of the netlist is unchanged."""
+    """A copy of the netlist with the feedback amplifier's coupling capacitor moved off the t-network node onto
+    the amplifier's input, so that input stays at its DC and the rest of the netlist is unchanged."""
     try:
         lines = pathlib.Path(netlist).read_text().splitlines()
     except OSError as error:
@@ -215,9 +215,10 @@ def cut_feedback(netlist, folder):
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() in FEEDBACK_DEVICES:
-            if len(words) < 5 or words[2].lower() != FEEDBACK_INPUT:
-                raise MeasureError(f"{words[0]} in {netlist} has no gate on {FEEDBACK_INPUT}: {line.strip()}")
-            words[2] = words[3]
+            if len(words) < 4 or words[1].lower() != FEEDBACK_INPUT or words[2].lower() == FEEDBACK_INPUT:
+                raise MeasureError(f"{words[0]} in {netlist} does not couple {FEEDBACK_INPUT} into the amplifier: "
+                                   f"{line.strip()}")
+            words[1] = words[2]
             lines[index] = " ".join(words)
             cut += 1
     if cut != len(FEEDBACK_DEVICES):

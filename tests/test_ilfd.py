@@ -240,8 +240,10 @@ def test_feedback_cut(tmp_path):
     original = (CASES / "ilfd_feedback.spice").read_text().splitlines()
     copy = pathlib.Path(ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)).read_text().splitlines()
     lines = {line.split()[0]: line.split() for line in copy if line.strip()}
-    assert lines["XMfeed"][1:5] == ["amp", "feedsource", "feedsource", "vss"]
-    assert lines["XMfeedtail"][1:4] == ["feedsource", "ref", "vss"]
+    assert lines["XCfeedcouple"][1:3] == ["feedin", "feedin"]
+    assert lines["XMfeed"][1:5] == ["amp", "feedgate", "feedin", "vss"]
+    assert lines["XMfeedtail"][1:4] == ["feedin", "ref", "vss"]
+    assert lines["XCteep"][1:3] == ["common", "outp"]
     assert lines["XMinjp"][1:4] == ["outp", "injp", "common"]
     assert lines["XMpp"][3] == "amp"
     assert lines["XMnp"][2] == "outn"
@@ -249,12 +251,14 @@ def test_feedback_cut(tmp_path):
 
     changed = [index for index, (before, after) in enumerate(zip(original, copy)) if before.split() != after.split()]
     assert len(copy) == len(original)
-    assert [original[index].split()[0] for index in changed] == ["XMfeed"]
+    assert [original[index].split()[0] for index in changed] == ["XCfeedcouple"]
 
 
-@pytest.mark.parametrize("netlist", ["ilfd_garbled.dat", "ilfd_feedback_push_push.spice",
-                                     "ilfd_feedback_tank_gate.spice", "ilfd_feedback_hand_written.spice",
-                                     "absent.spice"])
+# the former common-source amplifier, its gate on the t-network node, is refused with the rest
+@pytest.mark.parametrize("netlist", ["ilfd_garbled.dat", "ilfd_feedback_common_source.spice",
+                                     "ilfd_feedback_coupling_reversed.spice", "ilfd_feedback_coupling_twice.spice",
+                                     "ilfd_feedback_push_push.spice", "ilfd_feedback_tank_gate.spice",
+                                     "ilfd_feedback_hand_written.spice", "absent.spice"])
 def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path, netlist):
     with pytest.raises(MeasureError):
         ilfd.cut_feedback(CASES / netlist, tmp_path)

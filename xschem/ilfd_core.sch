@@ -39,13 +39,19 @@ ground for 2 GHz} 640 -250 0 0 0.25 0.25 {}
 T {1.3 pF with the coil's own capacitance puts this tank below 2 GHz,
 as when it was linked to the t-network} 640 270 0 0 0.25 0.25 {}
 T {feedback amplifier
-The t-network node drives the gate, and the load on ind_05_125 is the core
-supply, so the converter's own second harmonic is amplified and injected back
-through the pair. Its input is cut for the record with self-injection off
-(measure/ilfd.py), which expects exactly this device with its gate on common.} 1150 350 0 0 0.25 0.25 {}
-T {0.8 pF gave the widest range at tt on the middle code of
-0.4, 0.6 and 0.8 pF, tried on one tank coil} 1150 500 0 0 0.25 0.25 {}
-T {24 times the reference} 1150 680 0 0 0.25 0.25 {}
+A common-gate stage, so the second harmonic of the t-network node reaches
+the core supply at amp without inversion. A common-source stage here turned
+it by 180 degrees and narrowed the range. The cut for the record without
+self-injection (measure/ilfd.py) moves Cfeedcouple's top plate onto feedin,
+so it expects exactly this capacitor with its top plate on common.} 1150 310 0 0 0.25 0.25 {}
+T {0.32 pF gave the widest range at slow-cold
+of none, 0.23, 0.32 and 0.46 pF} 1150 530 0 0 0.25 0.25 {}
+T {72 times the reference, about 2.5 mA at tt.
+24 and 48 times gave 30 and 12 MHz less at slow-cold on 1.0 pF coupling} 1150 780 0 0 0.25 0.25 {}
+T {3.3 pF gave the widest range at slow-cold
+of 1.0, 1.8 and 3.3 pF} 1400 330 0 0 0.25 0.25 {}
+T {gate near 1.18 V at tt and 1.12 V at slow-cold,
+which keeps the tail out of triode} 1700 560 0 0 0.25 0.25 {}
 N -220 -730 -220 -760 {lab=amp}
 N -220 -670 -220 -640 {lab=outp}
 N -180 -700 -140 -700 {lab=outn}
@@ -139,17 +145,25 @@ N 1260 200 1260 220 {lab=on2}
 N 1300 200 1300 240 {lab=off2}
 N 1340 200 1340 220 {lab=vss}
 N 720 420 720 390 {lab=amp}
-N 680 450 640 450 {lab=common}
-N 720 480 720 510 {lab=feedsource}
+N 680 450 640 450 {lab=feedgate}
+N 720 480 720 510 {lab=feedin}
 N 720 450 830 450 {lab=vss}
 N 1000 420 1000 390 {lab=amp}
 N 1000 480 1000 510 {lab=vss}
-N 720 670 720 640 {lab=feedsource}
+N 720 670 720 640 {lab=feedin}
 N 680 700 640 700 {lab=ref}
 N 720 730 720 760 {lab=vss}
 N 720 700 830 700 {lab=vss}
-N 1000 670 1000 640 {lab=feedsource}
+N 1000 670 1000 640 {lab=feedgate}
 N 1000 730 1000 760 {lab=vss}
+N 1300 420 1300 390 {lab=common}
+N 1300 480 1300 510 {lab=feedin}
+N 1600 420 1600 390 {lab=vdd}
+N 1600 480 1600 510 {lab=feedgate}
+N 1620 450 1660 450 {lab=vss}
+N 1600 670 1600 640 {lab=feedgate}
+N 1600 730 1600 760 {lab=vss}
+N 1620 700 1660 700 {lab=vss}
 N 700 900 700 870 {lab=amp}
 N 660 1000 660 1020 {lab=on0}
 N 700 1000 700 1040 {lab=off0}
@@ -424,48 +438,48 @@ C {lab_pin.sym} 1260 220 0 0 {name=l90 lab=on2}
 C {lab_pin.sym} 1300 240 0 1 {name=l91 lab=off2}
 C {lab_pin.sym} 1340 220 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 450 0 0 {name=Mfeed
-W=16
+W=48
 L=0.15
-nf=4
-ad=4.64
-as=4.64
-pd=34
-ps=34
-nrd="'0.14/16'"
-nrs="'0.14/16'"
+nf=12
+ad=13.92
+as=13.92
+pd=98
+ps=98
+nrd="'0.14/48'"
+nrs="'0.14/48'"
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 720 390 0 1 {name=l93 lab=amp}
-C {lab_pin.sym} 640 450 0 0 {name=l94 lab=common}
-C {lab_pin.sym} 720 510 0 1 {name=l95 lab=feedsource}
+C {lab_pin.sym} 640 450 0 0 {name=l94 lab=feedgate}
+C {lab_pin.sym} 720 510 0 1 {name=l95 lab=feedin}
 C {lab_pin.sym} 830 450 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=Cfeedfixed W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=Cfeedfixed W=12.5 L=12.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 390 0 1 {name=l97 lab=amp}
 C {lab_pin.sym} 1000 510 0 1 {name=l98 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=Mfeedtail
-W=48
+W=144
 L=1
-nf=8
-ad=13.92
-as=13.92
-pd=97
-ps=97
-nrd="'0.14/48'"
-nrs="'0.14/48'"
+nf=24
+ad=41.76
+as=41.76
+pd=290
+ps=290
+nrd="'0.14/144'"
+nrs="'0.14/144'"
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 640 0 1 {name=l99 lab=feedsource}
+C {lab_pin.sym} 720 640 0 1 {name=l99 lab=feedin}
 C {lab_pin.sym} 640 700 0 0 {name=l100 lab=ref}
 C {lab_pin.sym} 720 760 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 830 700 0 1 {name=l102 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=Cfeeddecap W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 640 0 1 {name=l103 lab=feedsource}
+C {lab_pin.sym} 1000 640 0 1 {name=l103 lab=feedgate}
 C {lab_pin.sym} 1000 760 0 1 {name=l104 lab=vss}
 C {ilfd_load_unit.sym} 700 950 0 0 {name=xfeed0}
 C {lab_pin.sym} 700 870 0 1 {name=l105 lab=amp}
@@ -482,3 +496,22 @@ C {lab_pin.sym} 1300 870 0 1 {name=l113 lab=amp}
 C {lab_pin.sym} 1260 1020 0 0 {name=l114 lab=on2}
 C {lab_pin.sym} 1300 1040 0 1 {name=l115 lab=off2}
 C {lab_pin.sym} 1340 1020 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 450 0 0 {name=Cfeedcouple W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1300 390 0 1 {name=l117 lab=common}
+C {lab_pin.sym} 1300 510 0 1 {name=l118 lab=feedin}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 450 2 0 {name=Rfeedtop
+L=11
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1600 390 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 1600 510 0 1 {name=l120 lab=feedgate}
+C {lab_pin.sym} 1660 450 0 1 {name=l121 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 700 2 0 {name=Rfeedbottom
+L=22
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1600 640 0 1 {name=l122 lab=feedgate}
+C {lab_pin.sym} 1600 760 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1660 700 0 1 {name=l124 lab=vss}
