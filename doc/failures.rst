@@ -485,7 +485,7 @@ Reference: the common-source amplifier of commit c41a724
    With ``python3 -m measure.crossings --bench ilfd`` on that commit the core read 2.8900 to 3.1620 GHz (272.0 MHz) at tt with the amplifier working and 2.8820 to 3.1877 GHz (305.7 MHz) with its gate cut, and 2.9040 to 3.0600 GHz (156.0 MHz) at slow-cold either way. Its stage inverts, so the amplified second harmonic works against the one the pair already puts on amp, and at slow-cold its gate at the T-network node's DC left it without current. Its load with the pair attached peaked at 1.78 to 1.58 GHz over the codes in an AC probe at the operating point (scratch deck, current into amp).
 
 Attempt 1: common-gate stage at the T-network node's second harmonic
-   The T-network node was coupled through a 1.0 pF MIM capacitor (Cfeedcouple, 22 um) into the source node feedin of a common-gate lvt nfet of 16 um, whose drain drives amp and whose sink is the 48/1 device on the local reference. The gate sat at 0.90 V on a high_po divider (l=22 over l=22) with the former source plate on it, and the load capacitor went from 0.8 to 0.23 pF. The cut moves the coupling capacitor's top plate onto feedin. At tt the range was 2.7971 to 3.2113 GHz (414.2 MHz) working against 2.8580 to 3.2164 GHz (358.4 MHz) cut, at slow-cold 2.8820 to 3.0450 GHz (163.0 MHz) against 2.8980 to 3.0581 GHz (160.1 MHz), 5.26 mW at tt. The sign was now right, but the operating point put feedin at 0.165 V at tt and 0.085 V at slow-cold, so the sink was in triode and the stage drew only 0.60 and 0.38 mA.
+   The T-network node was coupled through a 1.0 pF MIM capacitor (Cfeedcouple, 22 um) into the source node feedin of a common-gate lvt nfet of 16 um, whose drain drives amp and whose sink is the 48/1 device on the local reference. The gate sat at 0.90 V on a high_po divider (l=22 over l=22), with Cfeeddecap moved onto it, and the load capacitor went from 0.8 to 0.23 pF. The cut moves the coupling capacitor's top plate onto feedin. At tt the range was 2.7971 to 3.2113 GHz (414.2 MHz) working against 2.8580 to 3.2164 GHz (358.4 MHz) cut, at slow-cold 2.8820 to 3.0450 GHz (163.0 MHz) against 2.8980 to 3.0581 GHz (160.1 MHz), 5.26 mW at tt. The sign was now right, but the operating point put feedin at 0.165 V at tt and 0.085 V at slow-cold, so the sink was in triode and the stage drew only 0.60 and 0.38 mA.
 
 Attempt 2: no load capacitor
    Attempt 1 without the 0.23 pF load capacitor, so the AC peak at tt code 6 rose from 1.78 to 1.89 GHz. It read 2.7954 to 3.1944 GHz (399.0 MHz) at tt and 2.8780 to 3.0356 GHz (157.6 MHz) at slow-cold, both narrower. Not kept.
@@ -506,13 +506,13 @@ Attempt 7: 1.8 pF coupling
    Attempt 6 with a 30 um coupling capacitor. Slow-cold read 2.8380 to 3.0720 GHz (234.0 MHz) against the same 158.2 MHz cut, and tt both bounds at 8.82 mW.
 
 Attempt 8: load capacitor swept at 1.8 pF coupling
-   Without the load capacitor (AC peak 2.18 GHz at tt code 4) slow-cold read 2.8520 to 3.0525 GHz (200.5 MHz), with 0.46 pF (15 um) 2.8600 to 3.0820 GHz (222.0 MHz), and with 0.32 pF (12.5 um) 2.8380 to 3.0960 GHz (258.0 MHz) against 2.9020 to 3.0581 GHz (156.1 MHz) cut, at 8.80 mW at tt. The widest range sits with the load below 2 GHz in the AC probe, so the drive at the window's centre is not the guide.
+   Without the load capacitor (AC peak 2.18 GHz at tt code 4) slow-cold read 2.8520 to 3.0525 GHz (200.5 MHz), with 0.46 pF (15 um) 2.8600 to 3.0820 GHz (222.0 MHz), and with 0.32 pF (12.5 um) 2.8380 to 3.0960 GHz (258.0 MHz) against 2.9020 to 3.0581 GHz (156.1 MHz) cut, at 8.80 mW at tt. The widest range came with the load below 2 GHz in the AC probe.
 
 Attempt 9: 3.3 pF coupling
    Attempt 7 with a 40 um coupling capacitor read 2.8220 to 3.0640 GHz (242.0 MHz) at slow-cold against the same 158.2 MHz cut. Each larger coupling capacitor moved the low edge down more than the high edge, likely because the stage's input loads the T-network node and pulls the tank.
 
 Attempt 10: 3.3 pF coupling and 0.32 pF load
-   The combination of attempts 8 and 9, kept in the schematic: Cfeedcouple 3.3 pF (40 um), Mfeed lvt 48 um (nf 12, L 0.15), Mfeedtail 144/1 on the reference, the gate on the l=11 over l=22 divider with Cfeeddecap, and Cfeedfixed 0.32 pF (12.5 um). The stage draws 2.55 mA at tt and 2.17 mA at slow-cold in the operating point. The figures below come from ``python3 -m measure.crossings --bench ilfd`` on this schematic, except slow-cold, whose working and cut runs are of the identical candidate netlist.
+   The combination of attempts 8 and 9, kept in the schematic: Cfeedcouple 3.3 pF (40 um), Mfeed lvt 48 um (nf 12, L 0.15), Mfeedtail 144/1 on the reference, the gate on the l=11 over l=22 divider with Cfeeddecap, and Cfeedfixed 0.32 pF (12.5 um). The stage draws 2.55 mA at tt and 2.17 mA at slow-cold in the operating point. The figures below come from ``python3 -m measure.crossings --bench ilfd`` on this schematic, except the cut at slow-cold, which ran on the identical candidate netlist.
 
    ==========  ====  ==================================  ==================================  ========
    corner      code  working (GHz, MHz)                  cut (GHz, MHz)                      ilfd mW
@@ -525,7 +525,7 @@ Attempt 10: 3.3 pF coupling and 0.32 pF load
    fast-hot    6     2.9040 to 3.2400 or more            does not divide 3.0 GHz             8.16
    ==========  ====  ==================================  ==================================  ========
 
-   Code 4 at tt and codes 4 and 6 at slow, fast and fast-hot are the bench's own calibration with the path working. With the cut the calibration takes code 7 at fast (2.8760 to 3.2400 GHz or more) and code 7 at fast-hot, where only that code divides 3.0 GHz and it locks from 2.9494 GHz. With the path working, codes 2 to 7 divide 3.0 GHz at fast and 5 to 7 at fast-hot. SLOWCOLD_CAL
+   Code 4 at tt and codes 4 and 6 at slow, fast and fast-hot are the bench's own calibration with the path working. With the cut the calibration takes code 7 at fast (2.8760 to 3.2400 GHz or more) and code 7 at fast-hot, where only that code divides 3.0 GHz and it locks from 2.9494 GHz. With the path working, codes 2 to 7 divide 3.0 GHz at fast and 5 to 7 at fast-hot. At slow-cold the calibration takes code 4 with the path working (codes 3 to 5 divide 3.0 GHz) and ends in cal_error with the cut, because neither code 3 nor code 4 then holds both 2.94 and 3.06 GHz. At tt the cut calibrates on code 6, as the common-source amplifier did.
 
    In the AC probe the load with the pair attached peaks at 2.10 GHz on code 0 to 1.77 GHz on code 7 at tt (1.88 GHz on code 4) and at 2.12 GHz on code 4 at slow-cold, so it is not at 2.0 GHz on every code. That probe is taken at the operating point, not under the oscillation's swing, and the bisected edges put the best load below the probe's 2 GHz. The drawn core still holds the common-source amplifier, so the layout, its LVS and the extracted figures wait for the core to be drawn again.
 
