@@ -705,3 +705,50 @@ Extracted core out of trim at slow and cold
 
 Window figure counted a point twice
    The first version of the ilfd_core bench's window figure added the span around a failing inner point (2.97 or 3.03 GHz) on top of the part outside the lock edges, even where that point already lay outside them. A scratch run at slow-cold on the extracted netlist with 19.3 um T-network plates read 75 MHz uncovered for code 1 dividing from 2.985 to 3.105 GHz, where 45 MHz is the true figure. The figure is now the length of the union of the uncovered spans, and a pytest case with a failing point outside the edges holds it (commit 6e62823).
+
+ILFD self-injection and headroom
+--------------------------------
+
+The attempts below ran on the schematic with the kit's compatibility mode, through the ilfd bench on a fixed code with edges bisected to 2 MHz and a reach of 8 % (``python3 -m measure.crossings --bench ilfd --jobs 1 --arguments "--code N --resolution-mhz 2 --reach-percent 8"``, or the bench's command run on a copy of the same cells with the change made in the core's netlist). Core current is the mean current of the common-source coil, which carries the tail's whole current, and the tail's drain is the mean of node sink. Both come from the bench's deck with these nodes also written, run at 3.0 GHz on the same code and averaged after 20 ns of settling. The schematic calibrates about two codes above the extracted core, so slow-cold is measured on code 4 and tt on code 6, where the extracted core uses codes 2 and 4.
+
+Slow-cold range of the recentred core
+   On commit c41a724 the schematic divides on code 4 from 2.904 to 3.060 GHz at slow-cold (156 MHz) and on code 6 from 2.890 to 3.162 GHz at tt (272 MHz, 4.42 mW). Slow calibrates on code 4 from 2.868 to 3.074 GHz (206 MHz), and code 7 reads 2.922 to 3.235 GHz at fast (313 MHz) and 2.934 to 3.152 GHz at fast-hot (218 MHz). The core draws 1.27 mA at slow-cold with the tail's drain at 70 mV, and 2.20 mA at tt with it at 155 mV, and the tank swings 1.75 and 1.62 V differential peak. At slow-cold the window plus one code step and the recheck's landing error needs about 224 MHz of input on one code.
+
+Tail attempt 1: a wider tail
+   The tail's share on the resistor reference was raised from 140 to 420 and 1400 units (L 1 um), which puts the tail deeper into triode instead of into saturation. On code 4 at slow-cold the range grew from 156 to 182 and 190 MHz (2.888 to 3.070 and 2.882 to 3.072 GHz), the core current from 1.27 to 1.42 and 1.49 mA, and the tail's drain fell from 70 to 29 and 11 mV. So the range follows the current that the pair can pass there, not the tail's headroom, and the swing stays at the rails (1.80 and 1.82 V differential peak). The pair's capacitance was left alone.
+
+Tail attempt 2: lvt injection switches
+   64 um nfet_01v8_lvt switches in place of the regular ones widened code 4 at slow-cold to 186 MHz (2.932 to 3.118 GHz, 1.46 mA, sink 83 mV) and moved its centre up by about 50 MHz. With the 420-unit tail share it read 204 MHz (2.918 to 3.122 GHz), at tt 2.898 to 3.198 GHz (300 MHz, 6.05 mW), and at fast on code 7 2.846 to 3.191 GHz (345 MHz). The kept core swings 1.88 V differential peak at fast, so the halving that lvt switches gave the first core there does not recur on the three-coil tank. With the 1400-unit share the switch width was swept at slow-cold on code 4.
+
+   ======  =====================  =========  =========
+   width   edges (GHz)            range      core
+   ======  =====================  =========  =========
+   64 um   2.914 to 3.134         220 MHz    1.78 mA
+   48 um   2.924 to 3.148         224 MHz    1.84 mA
+   40 um   2.924 to 3.152         228 MHz    1.85 mA
+   ======  =====================  =========  =========
+
+   The tail's drain sat at 13 mV in each of these runs. With the 420-unit share 80 um switches read 2.910 to 3.106 GHz (196 MHz, against 204 MHz for 64 um). The narrower switches win because their capacitance on the tank and the common node costs more than the conductance they add. At 48 um tt read 2.868 to 3.170 GHz (302 MHz, 6.22 mW) and fast-hot on code 7 2.920 to 3.166 GHz (246 MHz). The 40 um switches are kept. The scratch netlists of this attempt kept the 64 um switches' junction areas.
+
+Tail attempt 3: a lower tank Q
+   By Eq. 12 a lower loaded Q widens the range. A resistor of 6 or 3 kohm across the tank (ideal, on the 48 um lvt switches and 1400-unit share) read 2.936 to 3.158 GHz (222 MHz) and 2.9475 to 3.166 GHz (218.5 MHz) on code 4 at slow-cold, against 224 MHz without it, so it was dropped.
+
+Tail attempt 4: a wider PMOS pair
+   A 90 um PMOS pair on the 48 um lvt switches read 2.860 to 3.090 GHz on code 4 at slow-cold (230 MHz against 224), its centre moved down by about 60 MHz, and with 40 um switches code 3 read 2.936 to 3.174 GHz (238 MHz). The gain is within a code's difference, and the pair's added source capacitance falls on the feedback amplifier's 2 GHz load at node amp as well as on the 1 GHz tank. Not kept, so the capacitance stays in the T-network.
+
+Tail attempt 5: T-network recentred
+   The lvt switches raised code 4's centre at slow-cold from 2.982 to 3.038 GHz. T-network plates of 19.0 and 19.3 um in place of 18.5 um read 2.890 to 3.122 GHz (232 MHz) and 2.870 to 3.104 GHz (234 MHz), and 19.3 um (0.76 pF a side) puts the centre back at 2.99 GHz, so it is kept.
+
+   The kept core has 40 um lvt injection switches, 1400 units on the resistor reference and 19.3 um T-network plates. Its bench records (``python3 -m measure.crossings`` as above, schematic, slow on its calibrated code and the other corners on the codes that the former core used) and the core's operating point at 3.0 GHz are below.
+
+   ==========  ====  =====================  =======  ========  ========  =======
+   corner      code  edges (GHz)            range    core      sink      ILFD
+   ==========  ====  =====================  =======  ========  ========  =======
+   tt          6     2.828 to 3.118         290 MHz  3.05 mA   22 mV     6.02 mW
+   slow        3     2.902 to 3.152         250 MHz  2.24 mA   23 mV     3.96 mW
+   fast        7     2.836 to 3.146         310 MHz  3.92 mA   20 mV     8.62 mW
+   slow-cold   4     2.876 to 3.110         234 MHz  1.82 mA   11 mV     3.17 mW
+   fast-hot    7     2.892 to 3.122         230 MHz  3.03 mA   28 mV     5.81 mW
+   ==========  ====  =====================  =======  ========  ========  =======
+
+   At tt the calibration itself keeps code 5 (codes 4 to 7 divide 3.0 GHz), which divides from 2.898 to 3.208 GHz (310 MHz, 6.06 mW). The code step was not changed, and every corner's range is centred within 27 MHz of 3.0 GHz. Slow now calibrates one code lower than before (codes 2 to 4 divide 3.0 GHz against 3 and 4), so the eight codes still cover the spread of the five corners. The drawn core still has the regular 64 um switches, the 140-unit share and 18.5 um plates, so its LVS and extracted figures stand for the former circuit until the layout follows. The tail was never brought into saturation at slow-cold, because every step towards a lower drain voltage and more current widened the range there.

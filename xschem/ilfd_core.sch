@@ -14,25 +14,29 @@ T {cross-coupled pair
 the pmos sources take the core supply from the feedback amplifier's load,
 which the amplifier modulates at 2 GHz} -1150 -780 0 0 0.25 0.25 {}
 T {t-network
-0.70 pF a side. The drawn core's wiring and plate overlaps add about
-80 fF across the tank, two codes' worth, and 18.5 um plates in place of
-20.5 um put the calibrated codes back where the schematic had them.
+0.76 pF a side. The drawn core's wiring and plate overlaps add about
+80 fF across the tank, two codes' worth, which 18.5 um plates took back.
+The lvt injection switches then raised the tank by about half a code,
+and 19.3 um plates put the codes back where they were.
 The top plates meet on the common node, so the bottom plates'
 substrate capacitance falls on the tank.} -1150 -290 0 0 0.25 0.25 {}
 T {injection switches
-Standard threshold on purpose. The two switches must not conduct together,
-because their overlap shorts the tank through the common node. With lvt
-devices at fast it halved the tank swing. 64 um balances the range at tt and
-slow, which wants more width, against the swing at fast.} -1150 -30 0 0 0.25 0.25 {}
+lvt, so that the buffer's swing still turns them on at slow-cold, where the
+regular device's threshold cost about 30 MHz of range. Their overlap shorts the
+tank through the common node, which halved the swing at fast on the first core,
+so fast is rechecked after any change here. 40 um gave more range at slow-cold
+than 48, 64 or 80 um, whose capacitance outweighs their conductance.} -1150 -30 0 0 0.25 0.25 {}
 T {tank bank
 8 fF fixed, the trim position for the centre, because the pair, switches and
 t-network already tune the tank. Bit 0 is one unit, bit 1 two, bit 2 four.} -1150 260 0 0 0.25 0.25 {}
 T {code inverters} -800 400 0 0 0.25 0.25 {}
 T {resistor reference, about 34 uA at tt} 640 -870 0 0 0.25 0.25 {}
 T {tail
-200 units, 60 on the shared bias and 140 on the divider's own resistor reference.
-Its drain sits near 0.1 V at tt, so it acts as a resistor and the pair's devices
-set the core current, which follows the corner.} 640 -370 0 0 0.25 0.25 {}
+1460 units, 60 on the shared bias and 1400 on the divider's own resistor reference.
+It acts as a resistor at every corner and the pair's devices set the core current.
+The range at slow-cold grew with the tail's width (156, 182 and 190 MHz at 1, 3
+and 10 times the former reference share), so the tail is made wide rather than
+saturated.} 640 -370 0 0 0.25 0.25 {}
 T {common-source tank
 10 pF in six plates of the largest size the kit draws, which holds the tail at
 ground for 2 GHz} 640 -250 0 0 0.25 0.25 {}
@@ -251,44 +255,44 @@ C {lab_pin.sym} 220 -510 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 220 -390 0 1 {name=l14 lab=second}
 C {lab_pin.sym} 140 -450 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 330 -450 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 1 {name=Cteep W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 1 {name=Cteep W=19.3 L=19.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -200 -260 0 0 {name=l17 lab=common}
 C {lab_pin.sym} -200 -140 0 0 {name=l18 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cteen W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cteen W=19.3 L=19.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 -260 0 1 {name=l19 lab=common}
 C {lab_pin.sym} 200 -140 0 1 {name=l20 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} -200 50 0 1 {name=Minjp
-W=64
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 50 0 1 {name=Minjp
+W=40
 L=0.15
-nf=16
-ad=18.56
-as=18.56
-pd=129
-ps=129
-nrd="'0.14/64'"
-nrs="'0.14/64'"
+nf=10
+ad=11.6
+as=11.6
+pd=80.58
+ps=80.58
+nrd="'0.14/40'"
+nrs="'0.14/40'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -220 -10 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} -220 110 0 0 {name=l22 lab=common}
 C {lab_pin.sym} -140 50 0 1 {name=l23 lab=injp}
 C {lab_pin.sym} -330 50 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=Minjn
-W=64
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 50 0 0 {name=Minjn
+W=40
 L=0.15
-nf=16
-ad=18.56
-as=18.56
-pd=129
-ps=129
-nrd="'0.14/64'"
-nrs="'0.14/64'"
+nf=10
+ad=11.6
+as=11.6
+pd=80.58
+ps=80.58
+nrd="'0.14/40'"
+nrs="'0.14/40'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -10 0 1 {name=l25 lab=outn}
@@ -381,15 +385,15 @@ C {lab_pin.sym} 640 -450 0 0 {name=l68 lab=vbn}
 C {lab_pin.sym} 720 -390 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 830 -450 0 1 {name=l70 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -450 0 0 {name=Mtailref
-W=140
+W=1400
 L=1
-nf=14
-ad=40.6
-as=40.6
-pd=281.4
-ps=281.4
-nrd="'0.14/140'"
-nrs="'0.14/140'"
+nf=140
+ad=406
+as=406
+pd=2800.58
+ps=2800.58
+nrd="'0.14/1400'"
+nrs="'0.14/1400'"
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8

@@ -62,9 +62,9 @@ CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dc
 
 ## ILFD
 
-The ILFD divides the DCO by 3. Its core (xschem/ilfd_core.sch) is drawn, and the level above it (spice/ilfd.spice) holds the five coils as the kit's pi models, the code drivers and the wires to them. A CMOS cross-coupled pair (lvt NMOS 32 um, PMOS 60 um) drives a tank of three ind_05_220 in series, 29.8 nH, with a 3-bit bank of MIM units of 0.047 pF and 8 fF fixed. A capacitive T-network of 0.70 pF a side joins the tank nodes at a common node that carries only even harmonics, and two standard-threshold injection switches of 64 um run from the tank nodes to that node with their gates on opposite DCO buffer phases. The 1 GHz locking current is the product of the switches' 3 GHz conductance and the 2 GHz voltage at the common node, which is the odd-to-even harmonic converter of the reference paper's Section II-C. The pair's common source sees a 2 GHz tank on ind_05_125, and the common node drives the feedback amplifier, whose load on ind_05_125, switched with the tank code, is the supply of the PMOS sources (Fig. 8 of the paper).
+The ILFD divides the DCO by 3. Its core (xschem/ilfd_core.sch) is drawn, and the level above it (spice/ilfd.spice) holds the five coils as the kit's pi models, the code drivers and the wires to them. A CMOS cross-coupled pair (lvt NMOS 32 um, PMOS 60 um) drives a tank of three ind_05_220 in series, 29.8 nH, with a 3-bit bank of MIM units of 0.047 pF and 8 fF fixed. A capacitive T-network of 0.76 pF a side joins the tank nodes at a common node that carries only even harmonics, and two lvt injection switches of 40 um run from the tank nodes to that node with their gates on opposite DCO buffer phases. The 1 GHz locking current is the product of the switches' 3 GHz conductance and the 2 GHz voltage at the common node, which is the odd-to-even harmonic converter of the reference paper's Section II-C. The pair's common source sees a 2 GHz tank on ind_05_125, and the common node drives the feedback amplifier, whose load on ind_05_125, switched with the tank code, is the supply of the PMOS sources (Fig. 8 of the paper).
 
-The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The self-injection path, as built, adds no range that the bench can see, and with its amplifier given the bias and current to work it narrowed the slow range (attempt 7). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
+The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The self-injection path, as built, adds no range that the bench can see, and with its amplifier given the bias and current to work it narrowed the slow range (attempt 7). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending). The tail is made wide rather than saturated, and the switches are lvt, because at slow-cold the range grew with the core current and with the switches' gate drive. Together with 19.3 um T-network plates, which put the codes back, they widened one code at slow-cold from 156 to 234 MHz of input on the schematic (Design failures, ILFD self-injection and headroom). The drawn core does not have these three changes yet, so the layout figures below are those of the former circuit.
 
 The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.94 and 3.06 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. `make ilfd-cut CORNER=tt` runs the same bench with the amplifier's input cut.
 
