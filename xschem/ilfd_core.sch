@@ -399,15 +399,15 @@ C {lab_pin.sym} 640 -450 0 0 {name=l68 lab=vbn}
 C {lab_pin.sym} 720 -390 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 830 -450 0 1 {name=l70 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -450 0 0 {name=Mtailref
-W=1400
+W=140
 L=1
-nf=140
-ad=406
-as=406
-pd=2800.58
-ps=2800.58
-nrd="'0.14/1400'"
-nrs="'0.14/1400'"
+nf=14
+ad=40.6
+as=40.6
+pd=281.4
+ps=281.4
+nrd="'0.14/140'"
+nrs="'0.14/140'"
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
