@@ -8,7 +8,7 @@ CORNER ?= tt
 # name their own file for the benches they start.
 export SPICE_USERINIT_DIR := $(CURDIR)/ngspice
 
-.PHONY: all setup need-ngspice need-pdk sim-codes sim-no-codes sim sim-whole step ilfd-cut test pytest signoff \
+.PHONY: all setup need-ngspice need-pdk sim-codes sim-no-codes sim sim-whole step ilfd-cut ilfd-dco test pytest signoff \
 	pending clean
 
 comma := ,
@@ -103,11 +103,26 @@ sim-whole: sim-codes need-ngspice need-pdk setup all
 step: need-ngspice need-pdk setup all
 	@signoff sim $(SIGNOFF_CONFIG) step --corner $(CORNER); $(call verdict,$(comma) step bench at $(CORNER))
 
-# the ilfd bench with the feedback amplifier's input cut, at one corner (CORNER=tt, slow, fast or a crossing),
-# outside CI, under build/ilfd_cut
-ilfd-cut: setup schematics
-	@$(PYTHON) -m measure.crossings --folder build/ilfd_cut --corner "$(CORNER)" --bench ilfd \
-		--arguments "--feedback off"; $(call verdict,$(comma) both ILFD rows met at $(CORNER),$(comma) see the line above)
+# the ilfd bench on the extracted core at each of CORNER, calibrated with the feedback path working and then
+# on that code with the amplifier's input cut, under build/ilfd_cut; JOBS ngspice processes at once
+JOBS ?= 2
+ilfd-cut: need-ngspice need-pdk setup
+	@$(PYTHON) -m measure.ilfd_cut --check --corners "$(CORNER)" || exit 1; \
+	$(MAKE) --no-print-directory schematics layout || { echo "ilfd-cut: FAIL, no netlists or layout"; exit 1; }; \
+	signoff extract signoff/ilfd_core.toml ilfd_core \
+		|| { echo "ilfd-cut: FAIL, signoff extract did not write build/extracted/ilfd_core.spice"; exit 1; }; \
+	$(PYTHON) -m measure.ilfd_cut --corners "$(CORNER)" --jobs "$(JOBS)"
+
+# the transistor dco driving the extracted core on the calibrated tank code (ILFD_CODE, else the one that
+# make ilfd-cut chose at CORNER), just beyond each edge of the window and at its centre, under build/ilfd_dco
+ILFD_CODE ?=
+export ILFD_CODE
+ilfd-dco: need-ngspice need-pdk setup
+	@$(PYTHON) -m measure.dco_ilfd --check --corner "$(CORNER)" --code "$$ILFD_CODE" || exit 1; \
+	$(MAKE) --no-print-directory schematics layout || { echo "ilfd-dco: FAIL, no netlists or layout"; exit 1; }; \
+	signoff extract signoff/ilfd_core.toml ilfd_core \
+		|| { echo "ilfd-dco: FAIL, signoff extract did not write build/extracted/ilfd_core.spice"; exit 1; }; \
+	$(PYTHON) -m measure.dco_ilfd --corner "$(CORNER)" --code "$$ILFD_CODE"
 
 pytest: setup
 	@$(PYTHON) -m pytest -q tests; $(call verdict)

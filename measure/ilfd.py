@@ -48,6 +48,10 @@ EDGE_RESOLUTION = 15e6
 # the search stops at the architecture's 4 % and reports that frequency as a bound
 EDGE_REACH = 0.04
 
+# The logic lands up to 6.10 MHz below and 5.64 MHz above the window when it rechecks a code, so the bench
+# rechecks beyond both edges to refuse what the logic refuses.
+RECHECK_HZ = (2.934e9, 3.066e9)
+
 # inner points of the window tried for ilfd_core_window, besides its ends and the centre, which every code divides
 WINDOW_INNER_HZ = (2.97e9, 3.03e9)
 
@@ -59,8 +63,16 @@ NEIGHBOURS = ("bank_driver", "dco_buffer", "out_buffer", "tspc_div2", "tspc_div2
 # t-network node on its gate, cut for the run with the path off
 FEEDBACK_DEVICES = ("xmfeed",)
 FEEDBACK_INPUT = "common"
+# Magic numbers the extracted fingers and swaps drain and source at will, so there they are found by their
+# channel nodes and each gate goes to the amplifier's source node
+FEEDBACK_FINGER = re.compile(r"x\d+$")
+FEEDBACK_CHANNEL = ("amp", "feedsource")
 
-WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)"]
+# the probe in series with the 2 GHz coil carries the tail's current, and sink is the tail's drain
+TAIL_CURRENT = "i(v.xilfd.vtail)"
+TAIL_DRAIN = "v(xilfd.sink)"
+
+WAVES = ["v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vilfd)", "i(vbuffer)", TAIL_CURRENT, TAIL_DRAIN]
 
 
 def bits(code):
@@ -220,6 +232,16 @@ def cut_feedback(netlist, folder):
             words[2] = words[3]
             lines[index] = " ".join(words)
             cut += 1
+    fingers = 0
+    for index, line in enumerate(lines if cut == 0 else []):
+        words = line.split()
+        if len(words) >= 5 and FEEDBACK_FINGER.match(words[0].lower()) and words[2].lower() == FEEDBACK_INPUT \
+                and sorted((words[1].lower(), words[3].lower())) == sorted(FEEDBACK_CHANNEL):
+            words[2] = FEEDBACK_CHANNEL[1]
+            lines[index] = " ".join(words)
+            fingers += 1
+    if fingers:
+        cut = len(FEEDBACK_DEVICES)
     if cut != len(FEEDBACK_DEVICES):
         raise MeasureError(f"found {cut} feedback amplifier inputs in {netlist}, expected {len(FEEDBACK_DEVICES)}")
     path = pathlib.Path(folder) / "netlist_feedback_off.spice"
@@ -298,11 +320,11 @@ def middle_codes(first, length):
     return [lower] if length % 2 else [lower, lower + 1]
 
 
-def calibrate(divides, codes=CODES, centre=DCO_HZ, window=WINDOW_HZ):
+def calibrate(divides, codes=CODES, centre=DCO_HZ, recheck=RECHECK_HZ):
     """The calibration's choice of tank code; divides(code, frequency) -> bool.
 
     Every code is judged at the centre. The middle codes of the runs of passing codes, widest run first, are
-    then rechecked at both edges of the window, and the first that divides at both is kept. Returns the pass
+    then rechecked at both recheck frequencies, and the first that divides at both is kept. Returns the pass
     map, the codes rechecked in order, and the kept code or None.
     """
     passing = [divides(code, centre) for code in codes]
@@ -312,7 +334,7 @@ def calibrate(divides, codes=CODES, centre=DCO_HZ, window=WINDOW_HZ):
     for first, length in runs_widest_first(passing):
         for code in middle_codes(first, length):
             tried.append(code)
-            if all(divides(code, edge) for edge in window):
+            if all(divides(code, edge) for edge in recheck):
                 return passing, tried, code
     return passing, tried, None
 
@@ -382,6 +404,16 @@ def power(columns, vdd, start=SETTLE):
     return ilfd, buffer
 
 
+def core_bias(columns, start=SETTLE):
+    """Mean tail current and mean tail drain voltage after start."""
+    time = columns["time"]
+    keep = time >= start
+    span = time[keep][-1] - time[keep][0]
+    current = np.trapezoid(columns[TAIL_CURRENT][keep], time[keep]) / span
+    drain = np.trapezoid(columns[TAIL_DRAIN][keep], time[keep]) / span
+    return current, drain
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -436,7 +468,7 @@ def measure_bench(benches, chosen, vdd, window=False, resolution=EDGE_RESOLUTION
         calibrated = code is not None
         if not calibrated:
             code = tried[0]
-            print(f"no code divides at both {WINDOW_HZ[0] / 1e9:.2f} and {WINDOW_HZ[1] / 1e9:.2f} GHz, so the "
+            print(f"no code divides at both {RECHECK_HZ[0] / 1e9:.3f} and {RECHECK_HZ[1] / 1e9:.3f} GHz, so the "
                   f"calibration ends in cal_error; the edges below are those of code {code}", file=sys.stderr)
     else:
         code = chosen
@@ -451,6 +483,9 @@ def measure_bench(benches, chosen, vdd, window=False, resolution=EDGE_RESOLUTION
     ilfd_watts, buffer_watts = power(columns, vdd)
     print(f"ilfd_power_mw = {ilfd_watts * 1e3:.2f}")
     print(f"buffer_power_mw = {buffer_watts * 1e3:.2f}")
+    current, drain = core_bias(columns)
+    print(f"core_current_ma = {current * 1e3:.3f}")
+    print(f"tail_drain_v = {drain:.4f}")
 
     edges = {}
     for name, direction, limit in (("low", -1, WINDOW_HZ[0]), ("high", +1, WINDOW_HZ[1])):
@@ -481,6 +516,8 @@ def main(argv=None):
                         help="also print the part of the 2.94 to 3.06 GHz window that the code does not divide")
     parser.add_argument("--neighbours", metavar="FOLDER",
                         help="take the blocks that the netlist lacks from the schematic netlists in FOLDER")
+    parser.add_argument("--sessions", type=int, choices=(1, 2), default=SESSIONS,
+                        help="ngspice sessions that share the codes' runs at 3.0 GHz")
     parser.add_argument("--code", type=int, choices=CODES, help="this tank code in place of the search")
     parser.add_argument("--resolution-mhz", type=float, default=EDGE_RESOLUTION / 1e6,
                         help="lock edges found to this step (the bench's own is 15 MHz)")
@@ -510,7 +547,7 @@ def main(argv=None):
             netlist = cut_feedback(netlist, folder)
         with ExitStack() as stack:
             benches = [stack.enter_context(Bench(folder / f"runs{index}", header, netlist, 0.5 * swing, vdd,
-                                                 arguments.phases)) for index in range(SESSIONS)]
+                                                 arguments.phases)) for index in range(arguments.sessions)]
             measure_bench(benches, arguments.code, vdd, arguments.window, arguments.resolution_mhz * 1e6,
                           arguments.reach_percent / 100)
     except MeasureError as error:

@@ -13,7 +13,9 @@ xcoilb middle middle2 tap4 vss sky130_fd_pr__ind_05_220
 xcoilc middle2 outn tap5 vss sky130_fd_pr__ind_05_220
 
 * common-source tank, near 2 GHz, which holds the pair as a current source there
-xcoil2 second sink tap2 vss sky130_fd_pr__ind_05_125
+xcoil2 second coil2sink tap2 vss sky130_fd_pr__ind_05_125
+* 0 V probe of the tail's current, which the ilfd bench prints as core_current_ma
+vtail coil2sink sink 0
 
 * feedback amplifier's load, the core's supply
 xcoil3 amp vdd tap3 vss sky130_fd_pr__ind_05_125

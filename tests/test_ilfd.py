@@ -128,7 +128,21 @@ def test_recheck_uses_both_window_edges():
         asked.append((code, frequency))
         return code == 5
     assert ilfd.calibrate(divides)[2] == 5
-    assert asked[8:] == [(5, 2.94e9), (5, 3.06e9)]
+    assert asked[8:] == [(5, 2.934e9), (5, 3.066e9)]
+
+
+def span_map(low, high):
+    return lambda code, frequency: code == 3 and low <= frequency <= high
+
+
+def test_recheck_refuses_a_code_short_of_the_logic_landings():
+    assert ilfd.calibrate(span_map(2.937e9, 3.063e9))[1:] == ([3], None)
+    assert ilfd.calibrate(span_map(2.933e9, 3.063e9))[2] is None
+    assert ilfd.calibrate(span_map(2.937e9, 3.067e9))[2] is None
+
+
+def test_recheck_keeps_a_code_beyond_the_logic_landings():
+    assert ilfd.calibrate(span_map(2.933e9, 3.067e9))[1:] == ([3], 3)
 
 
 def edges(locks):
@@ -193,6 +207,15 @@ def test_record_without_source_raises():
 def test_missing_record_raises():
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "ilfd_absent.dat")
+
+
+def test_core_bias_known_answer():
+    time = np.linspace(0.0, 40e-9, 401)
+    columns = {"time": time, ilfd.TAIL_CURRENT: 1.2e-3 + 0.4e-3 * np.sin(2 * np.pi * 2e9 * time),
+               ilfd.TAIL_DRAIN: np.where(time < ilfd.SETTLE, 0.5, 0.016)}
+    current, drain = ilfd.core_bias(columns)
+    assert current == pytest.approx(1.2e-3, rel=1e-2)
+    assert drain == pytest.approx(0.016, rel=1e-2)
 
 
 def test_power_known_answer():
@@ -443,3 +466,25 @@ def test_edge_search_arguments_out_of_range_fail(arguments):
     with pytest.raises(SystemExit) as stop:
         ilfd.main(arguments)
     assert stop.value.code == 2
+
+
+def test_feedback_cut_of_the_extracted_fingers(tmp_path):
+    original = (CASES / "ilfd_feedback_extracted.spice").read_text().splitlines()
+    copy = pathlib.Path(ilfd.cut_feedback(CASES / "ilfd_feedback_extracted.spice", tmp_path)).read_text().splitlines()
+    lines = {line.split()[0]: line.split() for line in copy if not line.startswith(("*", "."))}
+    for finger in ("X60", "X94", "X131", "X184"):
+        assert lines[finger][2] == "feedsource"
+    assert lines["X60"][1:4] == ["feedsource", "feedsource", "amp"]
+    assert lines["X94"][1:4] == ["amp", "feedsource", "feedsource"]
+    assert lines["Cw0"][1:3] == ["amp", "common"]
+    changed = [before.split()[0] for before, after in zip(original, copy) if before.split() != after.split()]
+    assert len(copy) == len(original)
+    assert changed == ["X60", "X94", "X131", "X184"]
+
+
+def test_feedback_cut_refuses_extracted_fingers_off_the_amplifier(tmp_path):
+    text = (CASES / "ilfd_feedback_extracted.spice").read_text().replace("common amp", "common outp")
+    text = text.replace("amp common feedsource", "outp common feedsource")
+    (tmp_path / "moved.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        ilfd.cut_feedback(tmp_path / "moved.spice", tmp_path)
