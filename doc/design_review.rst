@@ -177,6 +177,11 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - a reader cannot find the register map, the spur's cause is misread
      - Logic, ports, registers and sequencer tables restored. The spur's floor is the record with the code held and the blocks' current at its mean, and the 100 MHz line comes mostly from the blocks' current on the shared supply.
      - Read in the README (Logic and Results sections). A scratch run of the spur bench at tt with the fine code held (commit 47d0e18, schematic) read the 100 MHz line at -61.23 dBc, against -61.3 dBc with the code moving, so the code alone does not set the line.
+   * - R39
+     - The ilfd bench rechecked its code at exactly 2.94 and 3.06 GHz, while the logic lands up to 6.10 MHz below and 5.64 MHz above the window, so a code dividing 2.937 to 3.063 GHz passed the bench and is refused by the logic.
+     - a false pass of ilfd_core_window
+     - The bench rechecks at the logic's worst landings, 2.934 and 3.066 GHz. The window row still counts 2.94 to 3.06 GHz.
+     - tests/test_ilfd.py: a code dividing 2.937 to 3.063 GHz is refused and one dividing 2.933 to 3.067 GHz is kept. ``make ilfd-cut CORNER=slow_cold`` (commit cb087b9, extracted layout) rechecked codes 2 and 3 at 2.934 and 3.066 GHz, and neither held both.
    * - R40
      - Code 2 at slow-cold divides 3.0 GHz from the transistor DCO but misses 2.94 GHz, so no code holds both edges and the calibration ends in cal_error.
      - the IP stays unlocked at slow-cold

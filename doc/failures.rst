@@ -476,6 +476,12 @@ Slow range, attempt 8: tail scaled down to set the core current
 
    The spread over the corners fell only from 0.52 to 1.51 of tt to 0.58 to 1.45, at a quarter less current at tt. At slow-cold the tail still sits in triode, because the pair's own gate drive there is what limits the current, and the tail on the resistor reference alone (60 units, every corner on code 4, so slow-cold and fast ran unlocked) gave 0.95 mA at slow-cold and 2.37 mA at fast against 1.57 mA at tt. Not kept, because the range followed the current at slow and the change lowers it everywhere. A flat current at the tt figure still needs a pair that passes it at slow-cold (Tail in triode, so the core current follows the devices).
 
+Bench kept a code that the logic refuses
+   The ilfd bench rechecked its calibrated code at exactly 2.94 and 3.06 GHz, while the logic's recheck moves the DCO by whole bands and lands up to 6.10 MHz below and 5.64 MHz above the window. A code dividing only 2.937 to 3.063 GHz passed the bench and would be refused by the logic. The bench now rechecks at 2.934 and 3.066 GHz, and tests/test_ilfd.py holds both a code of 2.937 to 3.063 GHz, which is refused, and one of 2.933 to 3.067 GHz, which is kept. The window row still counts 2.94 to 3.06 GHz.
+
+Amplifier cut not found in the extracted core
+   The first run of make ilfd-cut on the extracted core failed in the run with the path cut, because the cut looked for the schematic's device name (XMfeed), and Magic writes the amplifier as four numbered fingers with drain and source in either order. The cut now also takes the numbered devices whose gate is on the T-network node and whose channel joins amp and feedsource, and ties each gate to feedsource. A pytest case holds an excerpt of the extracted netlist.
+
 Output buffer and duty bench
 ----------------------------
 

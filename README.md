@@ -66,9 +66,17 @@ The ILFD divides the DCO by 3. Its core (xschem/ilfd_core.sch) is drawn, and the
 
 The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The self-injection path, as built, adds no range that the bench can see, and with its amplifier given the bias and current to work it narrowed the slow range (attempt 7). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
 
-The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.94 and 3.06 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. `make ilfd-cut CORNER=tt` runs the same bench with the amplifier's input cut.
+The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.934 and 3.066 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. The rechecks lie just beyond the logic's worst landings, 6.10 MHz below 2.94 GHz and 5.64 MHz above 3.06 GHz, so the bench never keeps a code that the logic refuses. The window row still counts what the code leaves uncovered of 2.94 to 3.06 GHz.
 
-The ranges of the drawn core, schematic against extracted, are in the Layout section. `make ilfd-cut` runs on the schematic. Its records below were made before the commands gave ngspice the kit's compatibility mode, so they simulate the multi-finger devices binned on their total width, another circuit, and they stand only until the bench is run again. On the core before the layout (commit 80e537b, 0.85 pF T-network, schematic with estimated wire loads) the bench read the same calibrated codes and edges at tt and slow with the amplifier's input cut as with it working, and at fast code 5 from 2.910 GHz in place of code 6 from 2.880 GHz or less.
+The ranges of the drawn core, schematic against extracted, are in the Layout section.
+
+`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the amplifier's input cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The run below was made on commit cb087b9 (extracted layout, `make ilfd-cut CORNER=slow_cold JOBS=1`).
+
+| corner | code | working (GHz) | cut (GHz) | working less cut | tail current | tail drain | CPU |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 2 | 2.9475 to 3.0820, 134.5 MHz | 2.9456 to 3.0820, 136.4 MHz | -1.9 MHz (-1.4 %) | 1.215 mA | 0.067 V | 506 s |
+
+Codes 2 and 3 divide 3.0 GHz at slow-cold and neither holds both rechecks, so the bench keeps code 2 with its calibration flag clear. The two ranges differ by less than the 2 MHz resolution, so the path as built adds no range there. The tail's drain sits at 67 mV, in triode. The cut records of the schematic at tt, slow and fast (commit 80e537b) were made without the kit's compatibility mode and have not been made again.
 
 ## Schematics
 
@@ -251,7 +259,7 @@ The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C,
 
 ## Commands
 
-Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status, and so does a target stopped by a bad argument or a missing tool. `make crossings` and `make ilfd-cut` print the `crossings:` line of measure.crossings before their own, and `make pending` counts its open rows. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line. The kit is taken from PDK_ROOT alone, and no script or deck names a kit folder.
+Every target writes under build/ and ends with a verdict line, `TARGET: PASS` or `TARGET: FAIL`, with a matching exit status, and so does a target stopped by a bad argument or a missing tool. `make crossings` prints the `crossings:` line of measure.crossings before its own, and `make pending` counts its open rows. Targets that run ngspice first check that it is on PATH and that `$PDK_ROOT/sky130A` exists, and otherwise stop with one line. The kit is taken from PDK_ROOT alone, and no script or deck names a kit folder.
 
 Every ngspice run outside signoff reads the start-up file ngspice/.spiceinit, which holds the lines that signoff gives its own runs (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10 and num_threads=1). The Makefile exports SPICE_USERINIT_DIR to that folder, and the bench commands name it for every ngspice they start unless they run under signoff, which names its own file. Each run's log must say `Compatibility modes selected: hs a`, under signoff too, and a run whose log lacks it fails. Without ngbehavior=hsa the kit bins its multi-finger devices on their total width, so such a run simulates another circuit (a 4-finger nfet of 12 um fails BSIM4's parameter check). The folder is kept apart from the decks, because a .spiceinit beside a deck would win over signoff's.
 
@@ -274,7 +282,8 @@ Every ngspice run outside signoff reads the start-up file ngspice/.spiceinit, wh
 | `make logic-synth` | synthesises the logic with Yosys | no latch is found |
 | `make test` | set-up, build, logic bench, reset test, smoke deck and pytest, then `signoff run` on signoff/fourclk.toml and signoff/ilfd_core.toml, and prints signoff/pending | both runs end in SIGNOFF PASS or SIGNOFF OPEN |
 | `make crossings` | each block's shortest bench once at the crossings (slow and cold, fast and hot at 1.71 V, tt with passives high and low) into build/crossings | every bench run exits 0 and no row fails at any crossing |
-| `make ilfd-cut CORNER=tt` | the ilfd bench with the feedback amplifier's input cut, at tt, slow or fast, into build/ilfd_cut | the bench exits 0 and both ILFD rows are met |
+| `make ilfd-cut CORNER=tt` | the ilfd bench on the extracted core (`make layout`, `signoff extract`), calibrated with the feedback path working and then on that code with the amplifier's input cut, into build/ilfd_cut/CORNER/on and off, with one table of both ranges, their difference, the tail's current and drain voltage and the CPU seconds. CORNER is one or more of tt, slow, fast, slow_cold and fast_hot, run side by side on at most JOBS ngspice processes (default 2). | both runs of every corner complete and are read |
+| `make ilfd-dco CORNER=slow_cold` | the transistor DCO driving the extracted core (bench/dco_ilfd.sp) on the tank code of build/ilfd_cut/CORNER/on or ILFD_CODE, with the DCO landed just below 2.94 GHz, at 3.0 GHz and just above 3.06 GHz, into build/ilfd_dco/CORNER | at every point the DCO lands and its edges come exactly 3 to an output period over 40 or more output cycles, with a phase drift under 0.02 output cycle |
 | `make pending` | prints signoff/pending and the number of open rows | always |
 | `make signoff` | `signoff run` on both configurations alone, after the build | both runs end in SIGNOFF PASS or SIGNOFF OPEN |
 | `make clean` | removes build/ | always |
