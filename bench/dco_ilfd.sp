@@ -5,7 +5,7 @@ transistor dco driving the ilfd
 .include ../spice/tap.spice
 .include ../spice/ilfd.spice
 
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 fine=32 k0=0 k1=1 k2=0 stop=76n step=8p
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 fine=32 k0=0 k1=1 k2=0 stop=146n step=8p
 .csparam tstep={step} tstop={stop}
 .options method=trap klu
 

@@ -15,7 +15,9 @@ FOLDER = ROOT / "build" / "ilfd_dco"
 LEAVES = ilfd.NEIGHBOURS + ("tap_input",)
 
 STEP = 8e-12
-SETTLE = 30e-9
+# Near the edges the core pulls in slowly: at slow-cold on code 2 and 3.063 GHz it slipped until 45 ns and then
+# held. The logic counts over windows of microseconds after each band move, so the run waits 100 ns.
+SETTLE = 100e-9
 WINDOW = 45e-9
 STOP = SETTLE + WINDOW + 1e-9
 CYCLES = 40
@@ -100,7 +102,7 @@ def measure_point(session, name, target, fit, first, last, code, vdd, offset=0.0
     """Runs the dco on the codes nearest target, aiming again with the measured offset from the band fit until
     the dco lands. Returns the last run's result and the offset."""
     tried = set()
-    for attempt in range(TRIES):
+    for _ in range(TRIES):
         chosen = dco.choose_codes(fit, first, last, target - offset)
         coarse, fine = chosen["coarse"], chosen["fine"]
         if (coarse, fine) in tried:
@@ -119,8 +121,8 @@ def line(result):
     counts = "/".join(map(str, result["counts"])) or "none"
     verdict = "divides" if result["divides"] else "does not divide"
     where = "" if result["landed"] else ", not landed"
-    return (f"{result['name']}: coarse {result['coarse']} fine {result['fine']}, dco {result['source_hz'] / 1e9:.5f} GHz"
-            f"{where}, {result['cycles']} output cycles, inputs a cycle {counts}, drift {drift} output cycle, "
+    return (f"{result['name']}: coarse {result['coarse']} fine {result['fine']}, "
+            f"dco {result['source_hz'] / 1e9:.5f} GHz{where}, {result['cycles']} output cycles, inputs a cycle {counts}, drift {drift} output cycle, "
             f"{verdict}")
 
 
@@ -173,8 +175,10 @@ def main(argv=None):
         summary = dco.run_bench(folder / "dco", header, netlist, with_tap=False)
         print(f"dco bands {summary['first']} to {summary['last']} fitted within {summary['residual'] * 1e6:.1f} ppm")
         results = []
+        for stale in (folder / "runs").glob("*.dat"):
+            stale.unlink()
         with ilfd.Session(DECK, folder / "runs", header, netlist, {"stop": STOP, "step": STEP}) as session:
-            # the ilfd on the tank code and the top level's bias filters move the dco off the dco bench's fit
+            # the dco runs a few MHz off the dco bench's fit in this deck, so each run aims with the last offset
             offset = 0.0
             for name, target in POINTS:
                 result, offset = measure_point(session, name, target, summary["fit"], summary["first"],
@@ -183,10 +187,10 @@ def main(argv=None):
                 print(line(result), flush=True)
     except MeasureError as error:
         print(error)
+        print(f"cpu_seconds = {ilfd.child_seconds():.0f}")
         print("ilfd-dco: FAIL, not every run completed and read")
         return 1
-    finally:
-        print(f"cpu_seconds = {ilfd.child_seconds():.0f}")
+    print(f"cpu_seconds = {ilfd.child_seconds():.0f}")
     text, status = verdict(results, code)
     print(text)
     return status

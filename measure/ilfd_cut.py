@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from measure import crossings
+from measure import blocks, crossings
 from measure.checks import ngspice_environment, require_tools
 from measure.plan import ROOT
 from measure.waves import MeasureError
@@ -64,8 +64,6 @@ def read_run(folder, names):
 
 def run_bench(folder, corner, netlist, arguments, setup):
     """The ilfd bench on the netlist at one corner, as signoff would hand it, with its output kept in folder."""
-    from measure import blocks
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     process, _, temp, vdd = blocks.CORNERS[corner]

@@ -94,8 +94,10 @@ def test_calibrated_code_refuses_a_failed_or_missing_result(folder):
         dco_ilfd.calibrated_code(CASES / "ilfd_cut" / folder)
 
 
-@pytest.mark.parametrize("arguments", [["--corner", "slow_cold", "--code", "8"], ["--corner", "cold", "--code", "2"],
-                                       ["--corner", "tt slow", "--code", "2"], ["--corner", "slow_cold", "--code", "x"]])
+@pytest.mark.parametrize("arguments", [["--corner", "slow_cold", "--code", "8"],
+                                       ["--corner", "cold", "--code", "2"],
+                                       ["--corner", "tt slow", "--code", "2"],
+                                       ["--corner", "slow_cold", "--code", "x"]])
 def test_bad_arguments_end_in_a_verdict(arguments, capsys):
     assert dco_ilfd.main(arguments + ["--check"]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "ilfd-dco: FAIL, nothing run"
