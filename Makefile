@@ -8,8 +8,8 @@ CORNER ?= tt
 # name their own file for the benches they start.
 export SPICE_USERINIT_DIR := $(CURDIR)/ngspice
 
-.PHONY: all setup need-ngspice need-pdk sim-codes sim-no-codes sim sim-whole step ilfd-cut ilfd-dco test pytest signoff \
-	pending clean
+.PHONY: all setup need-ngspice need-pdk sim-codes sim-no-codes sim sim-whole step ilfd-cut ilfd-dco test pytest \
+	signoff pending clean
 
 comma := ,
 # the target that was asked for, which the verdict of a failed prerequisite names

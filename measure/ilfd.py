@@ -39,6 +39,7 @@ STEP = 8e-12
 SETTLE = 20e-9
 WINDOW = 12e-9
 STOP = SETTLE + WINDOW + 0.5e-9
+EDGE_ROUNDING = 1e-15
 # refuses any beat above 0.6 MHz at the output (0.0072 output cycles over 12 ns)
 BEAT_LIMIT = 0.6e6
 PHASE_LIMIT = BEAT_LIMIT * WINDOW
@@ -259,7 +260,8 @@ def phase_drift(time, output, source, start, window):
     inputs = crossings(time, source, 0.0, rising=True)
     outputs = crossings(time, output, 0.0, rising=True)
     stop = start + window
-    if inputs.size < 2 or inputs[0] > start or inputs[-1] < stop:
+    # lock_time's window runs from the first input edge to the last, whose sum can round a femtosecond past it
+    if inputs.size < 2 or inputs[0] > start or inputs[-1] < stop - EDGE_ROUNDING:
         raise MeasureError("input edges do not cover the window")
     outputs = outputs[(outputs >= start) & (outputs <= stop)]
     expected = window * (inputs.size - 1) / (inputs[-1] - inputs[0]) / ILFD_RATIO

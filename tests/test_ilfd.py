@@ -60,6 +60,15 @@ def test_lock_time_of_decaying_phase():
     assert ilfd.lock_time(time, output, source) == pytest.approx(expected, abs=1.2e-9)
 
 
+def test_window_ending_on_the_last_input_edge_within_rounding():
+    time, output, source = waves(INPUT_HZ / 3)
+    inputs = ilfd.crossings(time, source, 0.0)
+    start = inputs[0]
+    assert ilfd.phase_drift(time, output, source, start, inputs[-1] - start + 1e-16) is not None
+    with pytest.raises(MeasureError):
+        ilfd.phase_drift(time, output, source, start, inputs[-1] - start + 1e-12)
+
+
 def test_lock_time_refuses_unlocked_run():
     with pytest.raises(MeasureError):
         ilfd.lock_time(*waves(INPUT_HZ / 3 * 1.002))
