@@ -91,7 +91,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The self-injection path ran opposite to the reference paper's: a push-push pair on the tank nodes drove the T-network node, turned its second harmonic by 72 to 96 degrees and raised the low lock edge by 15 MHz.
      - fails ilfd_low, ilfd_high at slow
      - The T-network node drives the feedback amplifier's gate, and the amplifier's load on ind_05_125 is the supply of the pair's PMOS sources (node amp), as in the reference paper's Fig. 8. The push-push pair is gone.
-     - ilfd bench (``signoff sim``) against the same bench with the amplifier's input cut (``make ilfd-cut``), schematic. The cut runs were made without the kit's compatibility mode (R41) and are to be made again. One-coil core (commit 6f76921): tt 2.955 to 3.060 GHz against 2.955 to 3.075 cut, slow 2.985 to 3.030 either way, fast code 5 from 2.955 to past 3.120 against code 6 from 2.910 to 3.090. Three-coil core as kept (commit 80e537b): tt code 4 and slow code 2 read the same edges either way (past 2.880 to past 3.120, and past 2.880 to 3.075 GHz), fast code 6 from past 2.880 to past 3.120 against code 5 from 2.910 to past 3.120 cut. The path as built adds no range that the bench can see, because its amplifier runs starved (0.2 mA). Given its bias and current through a coupling capacitor (Design failures, Slow range, attempt 7) it raised the 2 GHz at the supply node from 0.021 to 0.125 V at tt but narrowed slow to code 1 from 2.955 GHz, with no code holding the window, while the same commit with the input cut held it on code 2. Not kept.
+     - ilfd bench (``signoff sim``) against the same bench with the amplifier's input cut (``make ilfd-cut``), schematic. These cut runs were made without the kit's compatibility mode (R41). One-coil core (commit 6f76921): tt 2.955 to 3.060 GHz against 2.955 to 3.075 cut, slow 2.985 to 3.030 either way, fast code 5 from 2.955 to past 3.120 against code 6 from 2.910 to 3.090. Three-coil core as kept (commit 80e537b): tt code 4 and slow code 2 read the same edges either way (past 2.880 to past 3.120, and past 2.880 to 3.075 GHz), fast code 6 from past 2.880 to past 3.120 against code 5 from 2.910 to past 3.120 cut. The path as built adds no range that the bench can see, because its amplifier runs starved (0.2 mA). Given its bias and current through a coupling capacitor (Design failures, Slow range, attempt 7) it raised the 2 GHz at the supply node from 0.021 to 0.125 V at tt but narrowed slow to code 1 from 2.955 GHz, with no code holding the window, while the same commit with the input cut held it on code 2. Not kept. Made again in the mode on the extracted core with the edges bisected to 2 MHz (``make ilfd-cut``, commits cb087b9 to 1306235, README), the range with the path working less the range with it cut is -25.9 MHz at tt, +2.0 at slow, -86 or less at fast, -1.9 at slow-cold and -37.4 at fast-hot, so the path as built narrows the range at tt, fast and fast-hot and adds nothing that the bench resolves at slow and slow-cold.
    * - R17
      - The ILFD's oscillation current follows the bias, and the slow range halves.
      - fails ilfd_low, ilfd_high, lock_time at slow
@@ -191,7 +191,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - Every run outside signoff simulated the kit's multi-finger devices in another mode.
      - records outside CI are not of this design
      - ngspice/.spiceinit holds signoff's lines (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10), the Makefile names its folder in SPICE_USERINIT_DIR, and every script that runs ngspice fails when a run's log lacks "Compatibility modes selected: hs a".
-     - tests/test_checks.py reads logs with other modes and with none, which fail, and runs ngspice under the project's start-up file, whose log holds the mode. ``make sim-whole`` at tt ran again in the mode (commit 08e13ef, schematic with the ILFD core extracted): its model fit put 3.0 GHz on band 53 with a fine gain of 155.9 kHz, as the loop bench under signoff does, and it raised its lock flag at reference cycle 76 and ended at 0.9 ps. ``make crossings`` ran again (commit 08e13ef, schematics), with every row met but ilfd_low with passives low on the ILFD schematic (README). The ``make ilfd-cut`` records of R16 were made without the mode and are to be made again.
+     - tests/test_checks.py reads logs with other modes and with none, which fail, and runs ngspice under the project's start-up file, whose log holds the mode. ``make sim-whole`` at tt ran again in the mode (commit 08e13ef, schematic with the ILFD core extracted): its model fit put 3.0 GHz on band 53 with a fine gain of 155.9 kHz, as the loop bench under signoff does, and it raised its lock flag at reference cycle 76 and ended at 0.9 ps. ``make crossings`` ran again (commit 08e13ef, schematics), with every row met but ilfd_low with passives low on the ILFD schematic (README). The ``make ilfd-cut`` records of R16 were made without the mode. They were made again in the mode on the extracted core at all five corners, with the edges bisected to 2 MHz (README, ILFD section).
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift

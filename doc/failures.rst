@@ -482,6 +482,9 @@ Bench kept a code that the logic refuses
 Amplifier cut not found in the extracted core
    The first run of make ilfd-cut on the extracted core failed in the run with the path cut, because the cut looked for the schematic's device name (XMfeed), and Magic writes the amplifier as four numbered fingers with drain and source in either order. The cut now also takes the numbered devices whose gate is on the T-network node and whose channel joins amp and feedsource, and ties each gate to feedsource. A pytest case holds an excerpt of the extracted netlist.
 
+Lock time refused a whole record
+   The first make ilfd-cut at fast-hot failed in the run with the path cut on code 5 at 3.0 GHz with "input edges do not cover the window", although the record ran its full length. The lock time takes its window from the first input edge to the last, and the first edge plus that span rounded a femtosecond past the last edge. The window check now allows 1 fs, and a pytest case holds a window that ends 0.1 fs past the last edge.
+
 Output buffer and duty bench
 ----------------------------
 

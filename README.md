@@ -70,13 +70,27 @@ The ilfd bench chooses its tank code by the calibration's rule (every code judge
 
 The ranges of the drawn core, schematic against extracted, are in the Layout section.
 
-`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the amplifier's input cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The run below was made on commit cb087b9 (extracted layout, `make ilfd-cut CORNER=slow_cold JOBS=1`).
+`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the amplifier's input cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The runs below were made on the extracted layout, slow-cold on commit cb087b9 (`make ilfd-cut CORNER=slow_cold JOBS=1`), tt and slow on commit b9c8d65 (`make ilfd-cut CORNER="tt slow" JOBS=1`), fast on commit d0c2e21 and fast-hot on commit 1306235 (`make ilfd-cut CORNER="fast fast_hot"` and `make ilfd-cut CORNER=fast_hot`). The bench code of these commits is the same but for the lock time's rounding fix of commit 1306235. CPU is that of both runs of a corner.
 
 | corner | code | working (GHz) | cut (GHz) | working less cut | tail current | tail drain | CPU |
 |---|---|---|---|---|---|---|---|
+| tt | 4 | 2.9060 to 3.1860, 280.0 MHz | 2.9020 to 3.2079, 305.9 MHz | -25.9 MHz (-8.5 %) | 2.206 mA | 0.156 V | 742 s |
+| slow | 2 | 2.9040 to 3.1020, 198.0 MHz | 2.9080 to 3.1040, 196.0 MHz | +2.0 MHz (+1.0 %) | 1.559 mA | 0.137 V | 592 s |
+| fast | 6 | 2.8680 to 3.1720, 304.0 MHz | 2.8500 to 3.2400 or more, 390.0 MHz or more | -86.0 MHz (-22.1 %) or less | 2.946 mA | 0.175 V | 673 s |
 | slow_cold | 2 | 2.9475 to 3.0820, 134.5 MHz | 2.9456 to 3.0820, 136.4 MHz | -1.9 MHz (-1.4 %) | 1.215 mA | 0.067 V | 506 s |
+| fast_hot | 5 | 2.9300 to 3.1560, 226.0 MHz | 2.9260 to 3.1894, 263.4 MHz | -37.4 MHz (-14.2 %) | 2.161 mA | 0.190 V | 612 s |
 
-Codes 2 and 3 divide 3.0 GHz at slow-cold and neither holds both rechecks, so the bench keeps code 2 with its calibration flag clear. The two ranges differ by less than the 2 MHz resolution, so the path as built adds no range there. The tail's drain sits at 67 mV, in triode. The cut records of the schematic at tt, slow and fast (commit 80e537b) were made without the kit's compatibility mode and have not been made again.
+3.240 GHz is the search's 8 % bound. Codes 2 and 3 divide 3.0 GHz at slow-cold and neither holds both rechecks, so the bench keeps code 2 with its calibration flag clear. Every other corner calibrates. At slow and slow-cold the two ranges differ by no more than the 2 MHz resolution, and at tt, fast and fast-hot the path as built narrows the range, so it adds range at no corner. The tail's drain sits at 67 mV at slow-cold, in triode. The cut records of the schematic at tt, slow and fast (commit 80e537b) were made without the kit's compatibility mode and are superseded by these.
+
+`make ilfd-dco CORNER=slow_cold` drives the extracted core from the transistor DCO with its bank drivers and buffer, the output buffer and chain as load, and the bias filters of the analog top level (bench/dco_ilfd.sp). It fits the DCO's bands with the dco bench's sweep, then lands the DCO just below 2.94 GHz, near 3.0 GHz and just above 3.06 GHz, each within 3 MHz, aiming again with the offset measured from the fit. Each point runs 146 ns and counts the DCO's rising edges in each output period over the last 45 ns. A point divides when every period holds exactly 3 edges and the output's phase against a third of the DCO drifts less than 0.02 output cycle. The tank code is the one that `make ilfd-cut` chose at the same corner, or ILFD_CODE. The run below was made on commit d0c2e21 (extracted layout, code 2, 960 CPU seconds).
+
+| point | band, fine code | DCO (GHz) | output cycles | DCO edges a period | drift (output cycle) | verdict |
+|---|---|---|---|---|---|---|
+| below 2.94 GHz | 40, 49 | 2.93850 | 43 | 2 or 3 | 0.374 | does not divide |
+| centre | 27, 36 | 2.99938 | 44 | 3 | 0.0002 | divides |
+| above 3.06 GHz | 14, 21 | 3.06296 | 45 | 3 | 0.0005 | divides |
+
+The target ends in FAIL at slow-cold, which agrees with the ilfd bench's lower edge of 2.9475 GHz on the same code. The DCO ran about 5 MHz below the dco bench's fit in this deck, so the lower point took a second run. Near the upper edge the core pulls in slowly. With a 30 ns wait (commit b9c8d65) the run at 3.063 GHz slipped until 45 ns and then held, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
 
 ## Schematics
 
