@@ -218,8 +218,8 @@ cellname create ilfd_core
 load ilfd_core
 
 # injection switches and t-network
-set injp [mos nfet_01v8 5.0 4.6 4 0.15 16]
-set injn [mos nfet_01v8 5.0 -4.6 4 0.15 16]
+set injp [mos nfet_01v8_lvt 5.0 4.6 4 0.15 10]
+set injn [mos nfet_01v8_lvt 5.0 -4.6 4 0.15 10]
 buses $injp 1
 buses $injn -1
 gate_to $injp top 0.0
@@ -227,33 +227,36 @@ gate_to $injn bottom 0.0
 pin injp m1 0.15 [dict get $injp top]
 pin injn m1 0.15 [dict get $injn bottom]
 foreach sign {1 -1} {
-    hwire m2 8.84 10.4 [expr {$sign * 3.6}] 0.6
+    hwire m2 7.4 10.4 [expr {$sign * 3.6}] 0.6
     stack 10.4 [expr {$sign * 3.6}] 2 3
-    hwire m2 8.84 12.0 [expr {$sign * 5.6}] 0.6
-    stack 12.0 [expr {$sign * 5.6}] 2 3
-    hwire m3 11.7 12.6 [expr {$sign * 5.6}] 0.6
-    capacitor 22.5 [expr {$sign * 11.6}] 18.5
-    rect m4 32.18 [expr {$sign * 5.6}] 35.0 [expr {$sign * 6.6}]
+    hwire m2 7.4 11.7 [expr {$sign * 5.6}] 0.6
+    stack 11.7 [expr {$sign * 5.6}] 2 3
+    hwire m3 11.4 12.6 [expr {$sign * 5.6}] 0.6
+    capacitor 22.5 [expr {$sign * 11.6}] 19.3
+    rect m4 32.6 [expr {$sign * 5.6}] 35.0 [expr {$sign * 6.6}]
     stack 35.25 [expr {$sign * 6.1}] 4 5
 }
 vwire m3 10.4 -3.6 3.6 0.4
 stack 10.4 0 3 4
-hwire m4 10.4 37.6 0 0.8
+hwire m4 10.4 21.7 0 0.8
 vwire m4 21.7 -3.0 3.0 1.4
 
-# feedback amplifier
-set feed [mos nfet_01v8_lvt 39.6 0 4 0.15 4]
+# common-gate feedback amplifier, source on feedin and gate on feedgate
+set feed [mos nfet_01v8_lvt 39.6 21.0 4 0.15 12]
 buses $feed 1
-hwire m2 40.56 42.2 1.0 0.6
-stack 42.2 1.0 2 3
-vwire m3 42.2 1.0 13.7 0.4
+stack 42.2 22.0 2 3
+vwire m3 42.2 22.0 13.7 0.4
 stack 42.2 13.7 3 5
-hwire m2 36.5 38.64 -1.0 0.6
-stack 36.5 -1.0 2 3
-vwire m3 36.5 -1.0 45.0 0.4
-stack 37.6 0 1 4
-hwire m1 37.6 38.3 0 0.3
-vwire m3 35.3 -50.8 31.3 0.4
+stack 36.5 20.0 2 3
+vwire m3 36.5 20.0 31.5 0.4
+hwire m1 [dict get $feed last] 43.2 [dict get $feed top] 0.28
+stack 43.2 [dict get $feed top] 1 3
+vwire m3 43.2 [dict get $feed top] 40.0 0.4
+stack 43.2 40.0 3 4
+hwire m4 43.2 81.0 40.0 0.8
+vwire m3 35.3 -50.8 26.0 0.4
+stack 35.3 26.0 1 3
+vwire m1 35.3 26.0 31.3 0.3
 
 # tank, amp and second banks
 set bits {0 1 1 2 2 2 2}
@@ -310,7 +313,7 @@ vwire m3 169.2 2.5 -13.7 1.0
 stack 169.2 -13.7 3 5
 vwire m3 170.8 -11.3 13.7 1.0
 stack 170.8 13.7 3 5
-vwire m3 172.0 13.13 -44.6 0.4
+vwire m3 172.0 49.2 -44.6 0.4
 stack 172.0 -44.6 2 3
 
 # m5 bands over the banks
@@ -327,28 +330,41 @@ pin second m5 169.2 -78.1
 
 # feedback amplifier's tail and capacitors
 hwire m2 0.3 175.2 28.0 1.0
-capacitor 18.5 46.2 30
-vwire m4 30.0 60.0 63.2 0.8
-stack 30.0 62.7 4 5
-hwire m5 30.0 37.35 62.7 1.7
-vwire m5 36.5 62.7 45.0 1.7
-stack 36.5 45.0 3 5
-vwire m3 10.0 31.2 28.0 0.8
-stack 10.0 28.0 2 3
-set feedtail [mos nfet_01v8 44.0 34.6 6 1 8]
+capacitor 21.0 51.0 40
+vwire m4 21.7 20.0 31.5 1.4
+set feedtail [mos nfet_01v8 61.0 34.6 6 1 24]
 buses $feedtail 1
 gate_to $feedtail bottom 35.3
-stack 35.3 31.3 1 3
-hwire m2 36.5 38.84 36.1 0.6
-stack 36.5 36.1 2 3
-hwire m2 49.16 51.0 33.1 0.6
-stack 51.0 33.1 2 3
-vwire m3 51.0 33.1 28.0 0.4
-stack 51.0 28.0 2 3
-capacitor 163.0 40.2 20
-vwire m4 170.8 49.5 52.6 0.8
+hwire m2 41.5 [dict get $feedtail first] 36.1 0.6
+stack 41.5 36.1 2 3
+foreach x {50.0 60.0 70.0} {
+    vwire m2 $x 28.0 33.1 0.6
+}
+capacitor 96.0 46.2 30
+vwire m3 96.0 31.2 28.0 0.8
+stack 96.0 28.0 2 3
+
+# gate divider, feedgate at the top ends
+resistor 116.0 55.5 11
+resistor 118.0 50.0 22
+foreach x {116.0 118.0} {
+    vwire m1 $x 62.0 64.5 0.3
+}
+hwire m1 116.0 118.0 64.5 0.3
+stack 117.0 64.5 1 4
+hwire m4 100.0 117.0 64.5 0.8
+vwire m4 100.0 60.5 64.5 0.8
+stack 116.0 49.0 1 3
+hwire m3 116.0 172.2 49.0 0.4
+stack 118.0 38.0 1 2
+vwire m2 118.0 38.0 28.0 0.6
+
+# amp's fixed capacitor
+capacitor 163.0 40.2 12.5
+vwire m4 165.0 45.0 52.4 0.8
+hwire m4 165.0 170.8 52.0 0.8
 stack 170.8 52.0 4 5
-vwire m3 160.0 30.0 28.0 0.8
+vwire m3 160.0 34.0 28.0 0.8
 stack 160.0 28.0 2 3
 
 # sink decoupling, top plates facing the middle
