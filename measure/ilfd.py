@@ -60,14 +60,12 @@ WINDOW_INNER_HZ = (2.97e9, 3.03e9)
 NEIGHBOURS = ("bank_driver", "dco_buffer", "out_buffer", "tspc_div2", "tspc_div2_flop", "tspc_div5", "chain_sync",
               "bias", "dco")
 
-# the feedback amplifier's coupling capacitor as the schematic's netlist names it (instance Cfeedcouple, kit prefix X),
-# its top plate on the t-network node; the cut moves that plate onto the bottom one, the amplifier's input
-FEEDBACK_DEVICES = ("xcfeedcouple",)
+# the feedback amplifier's coupling capacitor, a MIM with its top plate on the t-network node and its bottom plate on
+# the amplifier's input. Magic's extraction names it X<number> with the same terminal order, and adds the plates'
+# own met4 over met3 term as a wiring capacitor between the same two nodes, which the cut moves with it.
+FEEDBACK_MODEL = "cap_mim_m3_1"
 FEEDBACK_INPUT = "common"
-# Magic numbers the extracted fingers and swaps drain and source at will, so there they are found by their
-# channel nodes and each gate goes to the amplifier's source node
-FEEDBACK_FINGER = re.compile(r"x\d+$")
-FEEDBACK_CHANNEL = ("amp", "feedsource")
+FEEDBACK_SOURCE = "feedin"
 
 # the probe in series with the 2 GHz coil carries the tail's current, and sink is the tail's drain
 TAIL_CURRENT = "i(v.xilfd.vtail)"
@@ -224,28 +222,25 @@ def cut_feedback(netlist, folder):
         lines = pathlib.Path(netlist).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {netlist}: {error}") from error
-    cut = 0
+    pair = sorted((FEEDBACK_INPUT, FEEDBACK_SOURCE))
+    couplings = []
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0].lower() in FEEDBACK_DEVICES:
-            if len(words) < 4 or words[1].lower() != FEEDBACK_INPUT or words[2].lower() == FEEDBACK_INPUT:
-                raise MeasureError(f"{words[0]} in {netlist} does not couple {FEEDBACK_INPUT} into the amplifier: "
-                                   f"{line.strip()}")
-            words[1] = words[2]
-            lines[index] = " ".join(words)
-            cut += 1
-    fingers = 0
-    for index, line in enumerate(lines if cut == 0 else []):
-        words = line.split()
-        if len(words) >= 5 and FEEDBACK_FINGER.match(words[0].lower()) and words[2].lower() == FEEDBACK_INPUT \
-                and sorted((words[1].lower(), words[3].lower())) == sorted(FEEDBACK_CHANNEL):
-            words[2] = FEEDBACK_CHANNEL[1]
-            lines[index] = " ".join(words)
-            fingers += 1
-    if fingers:
-        cut = len(FEEDBACK_DEVICES)
-    if cut != len(FEEDBACK_DEVICES):
-        raise MeasureError(f"found {cut} feedback amplifier inputs in {netlist}, expected {len(FEEDBACK_DEVICES)}")
+        if len(words) < 4 or sorted(word.lower() for word in words[1:3]) != pair:
+            continue
+        if words[0][0] in "xX" and words[3].lower().endswith(FEEDBACK_MODEL):
+            if words[1].lower() != FEEDBACK_INPUT:
+                raise MeasureError(f"{words[0]} in {netlist} has its top plate on {FEEDBACK_SOURCE}, "
+                                   f"not on {FEEDBACK_INPUT}: {line.strip()}")
+            couplings.append(words[0])
+        elif words[0][0] not in "cC":
+            continue
+        position = 1 if words[1].lower() == FEEDBACK_INPUT else 2
+        words[position] = words[3 - position]
+        lines[index] = " ".join(words)
+    if len(couplings) != 1:
+        raise MeasureError(f"found {len(couplings)} coupling capacitors from {FEEDBACK_INPUT} to {FEEDBACK_SOURCE} "
+                           f"in {netlist}, expected 1")
     path = pathlib.Path(folder) / "netlist_feedback_off.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

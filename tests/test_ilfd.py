@@ -290,7 +290,8 @@ def test_feedback_cut(tmp_path):
 @pytest.mark.parametrize("netlist", ["ilfd_garbled.dat", "ilfd_feedback_common_source.spice",
                                      "ilfd_feedback_coupling_reversed.spice", "ilfd_feedback_coupling_twice.spice",
                                      "ilfd_feedback_push_push.spice", "ilfd_feedback_tank_gate.spice",
-                                     "ilfd_feedback_hand_written.spice", "absent.spice"])
+                                     "ilfd_feedback_hand_written.spice", "ilfd_feedback_extracted_common_source.spice",
+                                     "absent.spice"])
 def test_feedback_cut_refuses_a_netlist_without_the_amplifier(tmp_path, netlist):
     with pytest.raises(MeasureError):
         ilfd.cut_feedback(CASES / netlist, tmp_path)
@@ -481,23 +482,29 @@ def test_edge_search_arguments_out_of_range_fail(arguments):
     assert stop.value.code == 2
 
 
-def test_feedback_cut_of_the_extracted_fingers(tmp_path):
+def test_feedback_cut_of_the_extracted_core(tmp_path):
     original = (CASES / "ilfd_feedback_extracted.spice").read_text().splitlines()
     copy = pathlib.Path(ilfd.cut_feedback(CASES / "ilfd_feedback_extracted.spice", tmp_path)).read_text().splitlines()
     lines = {line.split()[0]: line.split() for line in copy if not line.startswith(("*", "."))}
-    for finger in ("X60", "X94", "X131", "X184"):
-        assert lines[finger][2] == "feedsource"
-    assert lines["X60"][1:4] == ["feedsource", "feedsource", "amp"]
-    assert lines["X94"][1:4] == ["amp", "feedsource", "feedsource"]
-    assert lines["Cw0"][1:3] == ["amp", "common"]
+    assert lines["X190"][1:4] == ["feedin", "feedin", "sky130_fd_pr__cap_mim_m3_1"]
+    assert lines["Cw30"][1:3] == ["feedin", "feedin"]
+    assert lines["X108"][1:3] == ["common", "outp"]
+    assert lines["X96"][1:4] == ["common", "injp", "outp"]
+    assert lines["X32"][1:4] == ["amp", "feedgate", "feedin"]
+    assert lines["Cw29"][1:3] == ["common", "feedgate"]
+    assert lines["Cw37"][1:3] == ["feedgate", "feedin"]
     changed = [before.split()[0] for before, after in zip(original, copy) if before.split() != after.split()]
     assert len(copy) == len(original)
-    assert changed == ["X60", "X94", "X131", "X184"]
+    assert changed == ["X190", "Cw30"]
 
 
-def test_feedback_cut_refuses_extracted_fingers_off_the_amplifier(tmp_path):
-    text = (CASES / "ilfd_feedback_extracted.spice").read_text().replace("common amp", "common outp")
-    text = text.replace("amp common feedsource", "outp common feedsource")
-    (tmp_path / "moved.spice").write_text(text)
+# the wiring term alone, the plates swapped, or the capacitor off the t-network node
+@pytest.mark.parametrize("old, new", [("X190 common feedin sky130_fd_pr__cap_mim_m3_1 l=40 w=40\n", ""),
+                                      ("X190 common feedin", "X190 feedin common"),
+                                      ("X190 common feedin", "X190 outp feedin")])
+def test_feedback_cut_refuses_an_extracted_core_without_the_coupling(tmp_path, old, new):
+    text = (CASES / "ilfd_feedback_extracted.spice").read_text()
+    assert old in text
+    (tmp_path / "moved.spice").write_text(text.replace(old, new))
     with pytest.raises(MeasureError):
         ilfd.cut_feedback(tmp_path / "moved.spice", tmp_path)
