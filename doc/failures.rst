@@ -768,6 +768,12 @@ Extracted core out of trim at slow and cold
 Window figure counted a point twice
    The first version of the ilfd_core bench's window figure added the span around a failing inner point (2.97 or 3.03 GHz) on top of the part outside the lock edges, even where that point already lay outside them. A scratch run at slow-cold on the extracted netlist with 19.3 um T-network plates read 75 MHz uncovered for code 1 dividing from 2.985 to 3.105 GHz, where 45 MHz is the true figure. The figure is now the length of the union of the uncovered spans, and a pytest case with a failing point outside the edges holds it (commit 6e62823).
 
+Via2 beside the grown T-network plate
+   When the T-network's plates grew from 18.5 to 19.3 um, the via2 that brings each injection switch's tank-side bus up to the plate's met3 lay inside the 0.1 um clearance that Magic's full rules ask between a MIM and a via2 (capm.8, 12 hits on the first draw of the redrawn core). The via moved 0.3 um away from the plate, and the bus's met3 reaches the plate instead.
+
+Extracted codes of the redrawn core
+   The core was redrawn for the common-gate amplifier, the lvt injection switches and the 19.3 um plates (commit d1a9511), and its extraction calibrates on code 3 at tt, 2 at slow, 3 at fast, 1 at slow-cold and 5 at fast-hot (``signoff sim signoff/ilfd_core.toml ilfd_core --corner CORNER``, extracted layout). The codes that divide 3.0 GHz are 0 to 3 at slow-cold and 3 to 7 at fast-hot, so those runs meet the two ends of the bank. With the edges searched up to 8 % (``make ilfd-cut``, commit 53e5cb6) code 1 at slow-cold divides from 2.832 GHz and code 5 at fast-hot from 2.834 GHz, both to past 3.240 GHz. The two ends of the spread hold the same margin, and a trim would take a code from one end to give it to the other, so the plates stay at 19.3 um in the schematic and the layout.
+
 ILFD self-injection and headroom
 --------------------------------
 

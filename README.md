@@ -62,35 +62,35 @@ CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dc
 
 ## ILFD
 
-The ILFD divides the DCO by 3. Its core (xschem/ilfd_core.sch) is drawn, and the level above it (spice/ilfd.spice) holds the five coils as the kit's pi models, the code drivers and the wires to them. A CMOS cross-coupled pair (lvt NMOS 32 um, PMOS 60 um) drives a tank of three ind_05_220 in series, 29.8 nH, with a 3-bit bank of MIM units of 0.047 pF and 8 fF fixed. A capacitive T-network of 0.70 pF a side joins the tank nodes at a common node that carries only even harmonics, and two standard-threshold injection switches of 64 um run from the tank nodes to that node with their gates on opposite DCO buffer phases. The 1 GHz locking current is the product of the switches' 3 GHz conductance and the 2 GHz voltage at the common node, which is the odd-to-even harmonic converter of the reference paper's Section II-C. The pair's common source sees a 2 GHz tank on ind_05_125, and the common node drives the feedback amplifier, a common-gate lvt stage of 48 um on 72 times the local reference, fed through a 3.3 pF coupling capacitor, whose load on ind_05_125, switched with the tank code, is the supply of the PMOS sources (Fig. 8 of the paper).
+The ILFD divides the DCO by 3. Its core (xschem/ilfd_core.sch) is drawn, and the level above it (spice/ilfd.spice) holds the five coils as the kit's pi models, the code drivers and the wires to them. A CMOS cross-coupled pair (lvt NMOS 32 um, PMOS 60 um) drives a tank of three ind_05_220 in series, 29.8 nH, with a 3-bit bank of MIM units of 0.047 pF and 8 fF fixed. A capacitive T-network of 0.76 pF a side joins the tank nodes at a common node that carries only even harmonics, and two lvt injection switches of 40 um run from the tank nodes to that node with their gates on opposite DCO buffer phases. The 1 GHz locking current is the product of the switches' 3 GHz conductance and the 2 GHz voltage at the common node, which is the odd-to-even harmonic converter of the reference paper's Section II-C. The pair's common source sees a 2 GHz tank on ind_05_125, and the common node drives the feedback amplifier, a common-gate lvt stage of 48 um on 72 times the local reference with its gate on a high_po divider, fed through a 3.3 pF coupling capacitor, whose load on ind_05_125, switched with the tank code, is the supply of the PMOS sources (Fig. 8 of the paper).
 
-The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The common-source amplifier of the earlier rounds inverted the self-injected harmonic and narrowed the range (attempt 7). The common-gate stage that replaced it widens code 4 at slow-cold on the schematic from 156.1 MHz of input with its input cut to 276.0 MHz (Design failures, ILFD self-injection and headroom). The drawn core does not contain that stage yet, so the layout and its extracted figures below are those of the common-source amplifier. The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
+The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The common-source amplifier of the earlier rounds inverted the self-injected harmonic and narrowed the range (attempt 7). The common-gate stage that replaced it widens code 4 at slow-cold on the schematic from 156.1 MHz of input with its input cut to 276.0 MHz (Design failures, ILFD self-injection and headroom). On the extracted core the calibrated code at slow-cold divides from 2.832 GHz to past 3.240 GHz with the stage working and from 2.964 to 3.184 GHz with its input cut (`make ilfd-cut` below). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
 
 The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.934 and 3.066 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. The rechecks lie just beyond the logic's worst landings, 6.10 MHz below 2.94 GHz and 5.64 MHz above 3.06 GHz, so the bench never keeps a code that the logic refuses. The window row still counts what the code leaves uncovered of 2.94 to 3.06 GHz.
 
 The ranges of the drawn core, schematic against extracted, are in the Layout section.
 
-`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the amplifier's input cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The runs below were made on the extracted layout, slow-cold on commit cb087b9 (`make ilfd-cut CORNER=slow_cold JOBS=1`), tt and slow on commit b9c8d65 (`make ilfd-cut CORNER="tt slow" JOBS=1`), fast on commit d0c2e21 and fast-hot on commit 1306235 (`make ilfd-cut CORNER="fast fast_hot"` and `make ilfd-cut CORNER=fast_hot`). The bench code of these commits is the same but for the lock time's rounding fix of commit 1306235. CPU is that of both runs of a corner.
+`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the amplifier's input cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The cut moves the top plate of the coupling capacitor, and the extraction's plate term between the same nodes, from common onto feedin (measure/ilfd.py), so feedin stays at its DC. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The runs below were made on the extracted layout of commit 53e5cb6 (`make ilfd-cut CORNER=slow_cold JOBS=1`, `make ilfd-cut CORNER="fast_hot tt" JOBS=2` and `python3 -m measure.ilfd_cut --corners "slow fast" --jobs 2` on the same extraction). CPU is that of both runs of a corner.
 
 | corner | code | working (GHz) | cut (GHz) | working less cut | tail current | tail drain | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 2.9060 to 3.1860, 280.0 MHz | 2.9020 to 3.2079, 305.9 MHz | -25.9 MHz (-8.5 %) | 2.206 mA | 0.156 V | 742 s |
-| slow | 2 | 2.9040 to 3.1020, 198.0 MHz | 2.9080 to 3.1040, 196.0 MHz | +2.0 MHz (+1.0 %) | 1.559 mA | 0.137 V | 592 s |
-| fast | 6 | 2.8680 to 3.1720, 304.0 MHz | 2.8500 to 3.2400 or more, 390.0 MHz or more | -86.0 MHz (-22.1 %) or less | 2.946 mA | 0.175 V | 673 s |
-| slow_cold | 2 | 2.9475 to 3.0820, 134.5 MHz | 2.9456 to 3.0820, 136.4 MHz | -1.9 MHz (-1.4 %) | 1.215 mA | 0.067 V | 506 s |
-| fast_hot | 5 | 2.9300 to 3.1560, 226.0 MHz | 2.9260 to 3.1894, 263.4 MHz | -37.4 MHz (-14.2 %) | 2.161 mA | 0.190 V | 612 s |
+| tt | 3 | 2.7600 to 3.2400 or more, 480.0 MHz | 2.9320 to 3.2400 or more, 308.0 MHz | 172.0 MHz lower at the lower edge | 2.398 mA | 0.177 V | 536 s |
+| slow | 2 | 2.8380 to 3.1480, 310.0 MHz | 2.8960 to 3.1280, 232.0 MHz | +78.0 MHz (+33.6 %) | 1.677 mA | 0.151 V | 629 s |
+| fast | 3 | 2.7954 to 3.2400 or more, 444.6 MHz | code 3 does not divide 3.0 GHz | none | | | |
+| slow_cold | 1 | 2.8320 to 3.2400 or more, 408.0 MHz | 2.9644 to 3.1840, 219.6 MHz | +188.4 MHz or more | 1.572 mA | 0.091 V | 559 s |
+| fast_hot | 5 | 2.8340 to 3.2400 or more, 406.0 MHz | 2.9400 to 3.2181, 278.1 MHz | +127.9 MHz or more | 2.292 mA | 0.208 V | 539 s |
 
-3.240 GHz is the search's 8 % bound. Codes 2 and 3 divide 3.0 GHz at slow-cold and neither holds both rechecks, so the bench keeps code 2 with its calibration flag clear. Every other corner calibrates. At slow and slow-cold the two ranges differ by no more than the 2 MHz resolution, and at tt, fast and fast-hot the path as built narrows the range, so it adds range at no corner. The tail's drain sits at 67 mV at slow-cold, in triode. The cut records of the schematic at tt, slow and fast (commit 80e537b) were made without the kit's compatibility mode and are superseded by these.
+3.240 GHz is the search's 8 % bound. Every corner calibrates, and the path widens the range at every corner where the cut could be measured, most at slow-cold. At fast the cut run ends in FAIL, because code 3 no longer divides 3.0 GHz once the 3.3 pF coupling capacitor leaves the common node, which moves the tank's centre. The tail's drain sits at 91 mV at slow-cold, in triode.
 
-`make ilfd-dco CORNER=slow_cold` drives the extracted core from the transistor DCO with its bank drivers and buffer, the output buffer and chain as load, and the bias filters of the analog top level (bench/dco_ilfd.sp). It fits the DCO's bands with the dco bench's sweep, then lands the DCO just below 2.94 GHz, near 3.0 GHz and just above 3.06 GHz, each within 3 MHz, aiming again with the offset measured from the fit. Each point runs 146 ns and counts the DCO's rising edges in each output period over the last 45 ns. A point divides when every period holds exactly 3 edges and the output's phase against a third of the DCO drifts less than 0.02 output cycle. The tank code is the one that `make ilfd-cut` chose at the same corner, or ILFD_CODE. The run below was made on commit d0c2e21 (extracted layout, code 2, 960 CPU seconds).
+`make ilfd-dco CORNER=slow_cold` drives the extracted core from the transistor DCO with its bank drivers and buffer, the output buffer and chain as load, and the bias filters of the analog top level (bench/dco_ilfd.sp). It fits the DCO's bands with the dco bench's sweep, then lands the DCO just below 2.94 GHz, near 3.0 GHz and just above 3.06 GHz, each within 3 MHz, aiming again with the offset measured from the fit. Each point runs 146 ns and counts the DCO's rising edges in each output period over the last 45 ns. A point divides when every period holds exactly 3 edges and the output's phase against a third of the DCO drifts less than 0.02 output cycle. The tank code is the one that `make ilfd-cut` chose at the same corner, or ILFD_CODE. The run below was made on commit 53e5cb6 (extracted layout, code 1, 899 CPU seconds).
 
 | point | band, fine code | DCO (GHz) | output cycles | DCO edges a period | drift (output cycle) | verdict |
 |---|---|---|---|---|---|---|
-| below 2.94 GHz | 40, 49 | 2.93850 | 43 | 2 or 3 | 0.374 | does not divide |
-| centre | 27, 36 | 2.99938 | 44 | 3 | 0.0002 | divides |
-| above 3.06 GHz | 14, 21 | 3.06296 | 45 | 3 | 0.0005 | divides |
+| below 2.94 GHz | 40, 49 | 2.93848 | 44 | 2 or 3 | 1.197 | does not divide |
+| centre | 27, 37 | 2.99949 | 44 | 3 | 0.0002 | divides |
+| above 3.06 GHz | 14, 21 | 3.06295 | 45 | 3 | 0.0001 | divides |
 
-The target ends in FAIL at slow-cold, which agrees with the ilfd bench's lower edge of 2.9475 GHz on the same code. The DCO ran about 5 MHz below the dco bench's fit in this deck, so the lower point took a second run. Near the upper edge the core pulls in slowly. With a 30 ns wait (commit b9c8d65) the run at 3.063 GHz slipped until 45 ns and then held, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
+The target ends in FAIL at slow-cold. The ilfd bench divides on the same code from 2.832 GHz, driven by ideal sources through the DCO buffer, so the two benches disagree at the lower edge by more than 100 MHz, and the cause has not been found. Near the upper edge the core pulls in slowly, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
 
 ## Schematics
 
@@ -109,23 +109,24 @@ A leaf that another leaf places (bank_driver, tspc_div2_flop) has `spice_primiti
 
 ## Layout
 
-The ILFD core is drawn by layout/ilfd_core.tcl, a Magic script that places the kit's devices from Magic's generators and wires them with painted metal and vias. `make layout` writes build/ilfd_core.gds, which is built and never committed, and `make layout-plot` draws doc/plots/ilfd_core_layout.png with KLayout (layout/plot_layout.py, last run on commit 6e62823). The coils stay outside as the kit's pi models in spice/ilfd.spice.
+The ILFD core is drawn by layout/ilfd_core.tcl, a Magic script that places the kit's devices from Magic's generators and wires them with painted metal and vias. `make layout` writes build/ilfd_core.gds, which is built and never committed, and `make layout-plot` draws doc/plots/ilfd_core_layout.png with KLayout (layout/plot_layout.py, last run on commit 53e5cb6). The coils stay outside as the kit's pi models in spice/ilfd.spice.
 
 ![ILFD core](doc/plots/ilfd_core_layout.png)
 
-The core is 237.3 by 142.1 um (33,725 um2). The differential axis runs from left to right, with every outp part above it and its outn twin mirrored below. The injection switches sit at the left edge, where injp and injn arrive from the DCO buffer, one on each side of the T-network's common node, with the two T-network capacitors beside them and the feedback amplifier's input device on the axis. Seven bank columns follow, one for each tank unit, each with the unit's switch on the axis, its two capacitors either side, the amp load unit above and the second load unit below. The cross-coupled pair sits at the coil side, where outp and outn leave on met5 bands that run over the banks. amp leaves at the top edge, second at the bottom and sink below the six decoupling plates at the right. The code inverters, the resistor reference, the tail and the second tank's capacitors form a strip along the bottom, where on0 to on2 and vbn enter, and vdd and vss run as met2 rails.
+The core is 237.3 by 149.7 um (35,528 um2). The differential axis runs from left to right, with every outp part above it and its outn twin mirrored below. The injection switches sit at the left edge, where injp and injn arrive from the DCO buffer, one on each side of the T-network's common node, with the two T-network capacitors beside them. Seven bank columns follow, one for each tank unit, each with the unit's switch on the axis, its two capacitors either side, the amp load unit above and the second load unit below. The cross-coupled pair sits at the coil side, where outp and outn leave on met5 bands that run over the banks. The feedback amplifier fills a band along the top edge. Its 3.3 pF coupling capacitor stands above the T-network, and its top plate meets the upper T-network capacitor's on met4. The input device sits between the upper T-network capacitor and the first bank column, and its sink device, the gate's decoupling capacitor, the gate divider and the amp capacitor follow to the right. amp leaves at the top edge, second at the bottom and sink below the six decoupling plates at the right. The code inverters, the resistor reference, the tail and the second tank's capacitors form a strip along the bottom, where on0 to on2 and vbn enter, and vdd and vss run as met2 rails.
 
-signoff/ilfd_core.toml signs the core off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 109 devices and 13 ports against the schematic, and a capacitance-only extraction, which every bench that lists ilfd_core in signoff/fourclk.toml simulates. Its one row, ilfd_core_window, is the part of 2.94 to 3.06 GHz that the extracted core does not divide by exactly 3 on its calibrated code, driven by the DCO buffer and loaded by the output buffer and chain (`python3 -m measure.ilfd --window`, which also tries 2.97 and 3.03 GHz). The layout fault layout_injection_drain_swapped places the two injection switches on each other's side of the axis, which DRC passes and LVS refuses.
+signoff/ilfd_core.toml signs the core off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 112 devices and 13 ports against the schematic, and a capacitance-only extraction, which every bench that lists ilfd_core in signoff/fourclk.toml simulates. Its one row, ilfd_core_window, is the part of 2.94 to 3.06 GHz that the extracted core does not divide by exactly 3 on its calibrated code, driven by the DCO buffer and loaded by the output buffer and chain (`python3 -m measure.ilfd --window`, which also tries 2.97 and 3.03 GHz). The layout fault layout_injection_drain_swapped places the two injection switches on each other's side of the axis, which DRC passes and LVS refuses.
 
-The extraction of commit e164299 puts 148 and 149 fF on the tank nodes, 97 fF on the common node, 144 fF on second and 124 fF on amp, coupling included. Of each tank node's share, 43 fF lies between the T-network's plates and about 37 fF between the bank capacitors' plates, which is Magic's met4 over met3 term across each MIM, and the rest is wiring. On the first drawn core, with the schematic's 0.85 pF T-network and 158 fF on each tank node, this moved the calibrated code two steps down, to code 0 at slow, the end of the bank. The T-network plates went from 20.5 to 18.5 um (0.70 pF a side), which put the calibrated codes back on those of the schematic before the layout.
+The extraction of commit d1a9511 (`signoff run signoff/ilfd_core.toml --only drc,lvs,pex`) holds 1822 fF of wiring. It puts 147 fF on each tank node, 233 fF on the common node, 144 fF on second, 110 fF on amp, 205 fF on feedin and 97 fF on feedgate, coupling included. Of each tank node's share, 41 fF lies between the T-network's plates and 38 fF between the bank capacitors' plates, which is Magic's met4 over met3 term across each MIM, and the rest is wiring. The same term puts 139 fF across the coupling capacitor, between common and feedin. On the first drawn core this term and the wiring moved the calibrated code two steps down, which the T-network's plates took back (Design failures, ILFD core layout).
 
-| ilfd bench, input divided by exactly 3 (GHz) | tt | slow | fast |
-|---|---|---|---|
-| schematic, 0.70 pF T-network (`signoff sim signoff/fourclk.toml ilfd --schematic`, commit 6e62823) | code 6, 2.895 to 3.120 or more | code 4, 2.880 or less to 3.060 | code 7, 2.925 to 3.120 or more |
-| extracted, 0.85 pF T-network (commit cc12363) | code 2, 2.895 to 3.120 or more | code 0, 2.910 to 3.105 | code 5, 2.880 or less to 3.120 or more |
-| extracted, 0.70 pF T-network (`signoff run signoff/ilfd_core.toml`, commit 6e62823) | code 4, 2.910 to 3.120 or more | code 2, 2.910 to 3.090 | code 6, 2.880 or less to 3.120 or more |
+| extracted core (`signoff sim signoff/ilfd_core.toml ilfd_core --corner CORNER`, commit d1a9511) | tt | slow | fast | slow-cold | fast-hot |
+|---|---|---|---|---|---|
+| codes that divide 3.0 GHz | 0 to 7 | 1 to 3 | 0 to 7 | 0 to 3 | 3 to 7 |
+| calibrated code | 3 | 2 | 3 | 1 | 5 |
+| input divided by exactly 3 on that code (GHz) | 2.880 or less to 3.120 or more | 2.880 or less to 3.120 or more | 2.880 or less to 3.120 or more | 2.880 or less to 3.120 or more | 2.880 or less to 3.120 or more |
+| ILFD power | 9.04 mW | 6.25 mW | 12.47 mW | 6.47 mW | 8.24 mW |
 
-2.880 and 3.120 GHz are the search's 4 % bounds. The schematic no longer carries wire loads inside the core, so it calibrates about two codes above the extracted core, and only the extracted core is judged. At the crossings the extracted core of commit 6e62823 (the ilfd bench's command on the netlist of the slow run, with each crossing's header from measure.crossings) divides on code 5 from 2.940 to 3.120 GHz or more at fast-hot, with no margin at 2.94 GHz, on code 3 from 2.880 or less to 3.120 or more with passives high and on code 6 from 2.910 to 3.120 or more with passives low. At slow-cold codes 2 and 3 pass at 3.0 GHz, but code 2 divides from 2.955 to 3.090 GHz and neither holds both edges of the window, so the calibration there keeps code 2 by the fallback below, with `ilfd_narrow` set. That crossing is in signoff/pending.
+2.880 and 3.120 GHz are the search's 4 % bounds, so every corner holds the window with at least 60 MHz to spare on each side, and ilfd_core_window reads 0 MHz at all five. The passing codes were read from the bench's runs at 3.0 GHz. The runs reach the bottom of the bank at slow-cold and its top at fast-hot about equally, and the calibrated codes there are 1 and 5. The schematic carries no wire loads inside the core and calibrates about two codes above the extracted core, and only the extracted core is judged.
 
 ## Logic
 
