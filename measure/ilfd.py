@@ -66,6 +66,7 @@ NEIGHBOURS = ("bank_driver", "dco_buffer", "out_buffer", "tspc_div2", "tspc_div2
 FEEDBACK_MODEL = "cap_mim_m3_1"
 FEEDBACK_INPUT = "common"
 FEEDBACK_SOURCE = "feedin"
+FEEDBACK_GROUND = "vss"
 
 # the probe in series with the 2 GHz coil carries the tail's current, and sink is the tail's drain
 TAIL_CURRENT = "i(v.xilfd.vtail)"
@@ -216,8 +217,9 @@ def with_neighbours(netlist, folder, source):
 
 
 def cut_feedback(netlist, folder):
-    """A copy of the netlist with the feedback amplifier's coupling capacitor moved off the t-network node onto
-    the amplifier's input, so that input stays at its DC and the rest of the netlist is unchanged."""
+    """A copy of the netlist with the feedback amplifier's coupling capacitor, and the wiring term across it, moved
+    off the amplifier's input onto vss. The t-network node keeps its load, so the tank keeps its centre, and the
+    amplifier's input stays at its DC; the rest of the netlist is unchanged."""
     try:
         lines = pathlib.Path(netlist).read_text().splitlines()
     except OSError as error:
@@ -235,8 +237,8 @@ def cut_feedback(netlist, folder):
             couplings.append(words[0])
         elif words[0][0] not in "cC":
             continue
-        position = 1 if words[1].lower() == FEEDBACK_INPUT else 2
-        words[position] = words[3 - position]
+        position = 2 if words[1].lower() == FEEDBACK_INPUT else 1
+        words[position] = FEEDBACK_GROUND
         lines[index] = " ".join(words)
     if len(couplings) != 1:
         raise MeasureError(f"found {len(couplings)} coupling capacitors from {FEEDBACK_INPUT} to {FEEDBACK_SOURCE} "

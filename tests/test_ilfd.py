@@ -272,7 +272,7 @@ def test_feedback_cut(tmp_path):
     original = (CASES / "ilfd_feedback.spice").read_text().splitlines()
     copy = pathlib.Path(ilfd.cut_feedback(CASES / "ilfd_feedback.spice", tmp_path)).read_text().splitlines()
     lines = {line.split()[0]: line.split() for line in copy if line.strip()}
-    assert lines["XCfeedcouple"][1:3] == ["feedin", "feedin"]
+    assert lines["XCfeedcouple"][1:3] == ["common", "vss"]
     assert lines["XMfeed"][1:5] == ["amp", "feedgate", "feedin", "vss"]
     assert lines["XMfeedtail"][1:4] == ["feedin", "ref", "vss"]
     assert lines["XCteep"][1:3] == ["common", "outp"]
@@ -486,8 +486,8 @@ def test_feedback_cut_of_the_extracted_core(tmp_path):
     original = (CASES / "ilfd_feedback_extracted.spice").read_text().splitlines()
     copy = pathlib.Path(ilfd.cut_feedback(CASES / "ilfd_feedback_extracted.spice", tmp_path)).read_text().splitlines()
     lines = {line.split()[0]: line.split() for line in copy if not line.startswith(("*", "."))}
-    assert lines["X190"][1:4] == ["feedin", "feedin", "sky130_fd_pr__cap_mim_m3_1"]
-    assert lines["Cw30"][1:3] == ["feedin", "feedin"]
+    assert lines["X190"][1:4] == ["common", "vss", "sky130_fd_pr__cap_mim_m3_1"]
+    assert lines["Cw30"][1:3] == ["common", "vss"]
     assert lines["X108"][1:3] == ["common", "outp"]
     assert lines["X96"][1:4] == ["common", "injp", "outp"]
     assert lines["X32"][1:4] == ["amp", "feedgate", "feedin"]

@@ -46,8 +46,8 @@ T {feedback amplifier
 A common-gate stage, so the second harmonic of the t-network node reaches
 the core supply at amp without inversion. A common-source stage here turned
 it by 180 degrees and narrowed the range. The cut for the record without
-self-injection (measure/ilfd.py) moves Cfeedcouple's top plate onto feedin,
-so it expects exactly this capacitor with its top plate on common.} 1150 310 0 0 0.25 0.25 {}
+self-injection (measure/ilfd.py) moves Cfeedcouple's lower plate from feedin
+to vss, so it expects exactly this capacitor with its top plate on common.} 1150 310 0 0 0.25 0.25 {}
 T {0.32 pF gave the widest range at slow-cold
 of none, 0.23, 0.32 and 0.46 pF} 1150 530 0 0 0.25 0.25 {}
 T {72 times the reference, about 2.5 mA at tt.
