@@ -157,6 +157,16 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - false lock
      - Recheck the stored code at the window's edges after a warm start.
      - Logic bench cases warm_stale_code and warm_recheck (R21). The benches that start the loop from preset codes write trust_warm (address 0, bit 5) on the third reference edge, so that they keep starting acquisition on the sixth.
+   * - R30
+     - The self-injection narrowed the lock range: the common-source amplifier inverted the T-network node's second harmonic, and its load fell below 2 GHz once the pair's sources loaded it.
+     - the technique that sets the design apart works against it
+     - A common-gate lvt stage (48 um on a 144/1 sink on the core's reference, 2.55 mA at tt) whose source node feedin is fed from the T-network node through a 3.3 pF MIM, with its gate on a high_po divider (1.18 V at tt, 1.12 V at slow-cold), so the second harmonic reaches amp without inversion. Its load on ind_05_125 keeps the switched units and 0.32 pF fixed, which the bisected edges chose over none, 0.23 and 0.46 pF. With the pair attached the load peaks at 2.10 to 1.77 GHz over the codes at tt (1.88 GHz on code 4), so it is not at 2.0 GHz on every code (Design failures, ILFD self-injection and headroom).
+     - ``make ilfd-cut CORNER="tt slow fast slow_cold fast_hot" JOBS=5`` (commit 362ecac, extracted layout), edges bisected to 2 MHz up to 8 % out on the calibrated code, working against cut. The cut moves the coupling capacitor's lower plate, and the wiring term across it, from feedin to vss, so the T-network node keeps its load. Working and cut: tt code 3 from 2.7600 or less to 3.2400 GHz or more against 2.9588 to 3.1340 GHz (175.2 MHz); slow code 2 from 2.8380 to 3.1480 (310.0 MHz) against 2.9140 to 3.0281 (114.1 MHz); fast code 3 from 2.7954 to 3.2400 or more against no lock at 3.0 GHz; slow-cold code 1 from 2.8320 to 3.2400 or more (408.0 MHz or more) against 2.9700 to 3.1060 (136.0 MHz); fast-hot code 5 from 2.8340 to 3.2400 or more against 2.9625 to 3.0960 (133.5 MHz). The path widens the range at every corner, by 171.7 % at slow, by 174 % or more at tt, slow-cold and fast-hot, and from no lock at 3.0 GHz at fast, against the reference paper's 47.8 %. A first cut that moved the capacitor's top plate onto feedin, and so took its load off the T-network node, read 78 to 188 MHz of widening at tt, slow, slow-cold and fast-hot (commit 53e5cb6). The former amplifier, measured the same way on commit cb087b9, narrowed tt from 305.9 to 280.0 MHz and fast from 390.0 or more to 304.0 MHz.
+   * - R31
+     - The core could not calibrate at slow-cold: code 2 divided from 2.955 to 3.075 GHz, and the tail's drain sat at 16 mV, so the pair set the current.
+     - the IP fails inside its specified range
+     - The common-gate self-injection of R30, 40 um lvt injection switches, whose gate drive from the DCO buffer holds at ss and -40 C, and 19.3 um T-network plates to put the codes back. The tail stays in triode: a wider tail widened slow-cold only by the current it added, and with the amplifier the extra current took the ILFD over 10 mW at tt (Design failures, ILFD tail and injection switches). slow_cold and fast_hot are corners of the ILFD core's configuration.
+     - ``signoff run signoff/ilfd_core.toml`` at five corners (README, Results): ilfd_core_window reads 0 MHz at every corner. The core current and the tail's drain at 3.0 GHz on the calibrated code (``make ilfd-cut``, as in R30): 2.398 mA and 0.177 V at tt, 1.677 mA and 0.151 V at slow, 3.256 mA and 0.212 V at fast, 1.572 mA and 0.091 V at slow-cold, 2.292 mA and 0.208 V at fast-hot. The ILFD draws 9.04 mW at tt. ``make ilfd-dco CORNER=slow_cold`` (transistor DCO driving the extracted core on code 1) divides at 2.99949 and 3.06295 GHz, with 0.0002 and 0.0001 output cycle of drift over 44 and 45 cycles, but not at 2.93848 GHz, where the output runs at 1.005 GHz. The bench with its ideal source divides the same code from 2.832 GHz. Scratch runs of the same deck place the cause in the tap, which loads the DCO buffer's inj_p phase alone, in the analog top level as in the deck, while the ilfd bench has no tap: without the tap the core divides 2.93839 GHz, and with it, stepped from lock at 3.0 GHz, it drops lock at once. This stands open (ilfd_dco_edges in signoff/pending).
    * - R32
      - Clearing self_test on the edge where the monitor window ends throws a locked loop into relock.
      - false loss_of_lock and a full recalibration
@@ -177,6 +187,21 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - a reader cannot find the register map, the spur's cause is misread
      - Logic, ports, registers and sequencer tables restored. The spur's floor is the record with the code held and the blocks' current at its mean, and the 100 MHz line comes mostly from the blocks' current on the shared supply.
      - Read in the README (Logic and Results sections). A scratch run of the spur bench at tt with the fine code held (commit 47d0e18, schematic) read the 100 MHz line at -61.23 dBc, against -61.3 dBc with the code moving, so the code alone does not set the line.
+   * - R36
+     - The range arithmetic did not close at slow-cold: about 224 MHz of input was needed on one code against 135 MHz measured.
+     - ilfd_core_window at slow_cold could stay unmet
+     - The need stated as the window plus a step plus the landing error, and only measured gains credited.
+     - ``make ilfd-cut`` (R30) bisected slow-cold on the extracted core: code 1 divides from 2.8320 to 3.2400 GHz or more, at least 408 MHz against the 224 MHz needed, and 136.0 MHz with the path cut. The schematic's attempts before drawing are in Design failures (ILFD self-injection and headroom, ILFD tail and injection switches). The transistor DCO does not reach the bench's lower edge (R31).
+   * - R37
+     - Headroom for the tail costs tank capacitance and had bought no range at slow-cold.
+     - costs range where it is short
+     - The pair's capacitance counted in both tanks, and the capacitance kept in the T-network where a change widened nothing.
+     - Schematic runs at slow-cold on code 4, bisected to 2 MHz (Design failures, ILFD tail and injection switches): the tail on the reference at 140, 420 and 1400 units read 156, 182 and 190 MHz, with its drain falling from 70 to 29 and 11 mV, so the range followed the current, never a saturated tail. A 90 um PMOS pair read 230 against 224 MHz and loaded the amplifier's load; a 48 um NMOS pair read 238 MHz after recentring and moved tt 24 MHz further from the centre. Neither was kept, and the capacitance stays in the T-network.
+   * - R38
+     - A common-gate input on the T-network node has no operating point of its own.
+     - the first example of the plan cannot be biased
+     - The T-network node drives the stage's own source node feedin through a 3.3 pF MIM. feedin has its own sink, and the gate sits on a high_po divider from vdd (l = 11 over l = 22) with 30 um of MIM decoupling.
+     - Operating point of the schematic (Design failures, ILFD self-injection and headroom, attempt 4 and on): gate 1.18 V at tt and 1.12 V at slow-cold, feedin 0.375 and 0.265 V, so the sink saturates, and 2.55 mA at tt and 2.17 mA at slow-cold in the stage. The bisected ranges working against cut are those of R30.
    * - R39
      - The ilfd bench rechecked its code at exactly 2.94 and 3.06 GHz, while the logic lands up to 6.10 MHz below and 5.64 MHz above the window, so a code dividing 2.937 to 3.063 GHz passed the bench and is refused by the logic.
      - a false pass of ilfd_core_window

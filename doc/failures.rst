@@ -486,7 +486,7 @@ Lock time refused a whole record
    The first make ilfd-cut at fast-hot failed in the run with the path cut on code 5 at 3.0 GHz with "input edges do not cover the window", although the record ran its full length. The lock time takes its window from the first input edge to the last, and the first edge plus that span rounded a femtosecond past the last edge. The window check now allows 1 fs, and a pytest case holds a window that ends 0.1 fs past the last edge.
 
 ILFD self-injection and headroom
--------------------------------
+--------------------------------
 
 The attempts below are schematic runs of the ilfd bench on a fixed code with bisected edges (``--code N --resolution-mhz 2 --reach-percent 8``, so 2.760 and 3.240 GHz are the search's bounds), each with the path working and with its input cut (``--feedback off``). Candidate netlists were edits of the schematic netlist of commit c41a724 run through measure/ilfd.py with the headers of measure/crossings.py, and the kept one was then drawn in the schematic. The codes of the extracted core (4 at tt, 2 at slow-cold) do not divide 3.0 GHz on the schematic, which calibrates two codes higher, so tt ran on code 6 and slow-cold on code 4.
 
@@ -774,7 +774,7 @@ Via2 beside the grown T-network plate
 Extracted codes of the redrawn core
    The core was redrawn for the common-gate amplifier, the lvt injection switches and the 19.3 um plates (commit d1a9511), and its extraction calibrates on code 3 at tt, 2 at slow, 3 at fast, 1 at slow-cold and 5 at fast-hot (``signoff sim signoff/ilfd_core.toml ilfd_core --corner CORNER``, extracted layout). The codes that divide 3.0 GHz are 0 to 3 at slow-cold and 3 to 7 at fast-hot, so those runs meet the two ends of the bank. With the edges searched up to 8 % (``make ilfd-cut``, commit 53e5cb6) code 1 at slow-cold divides from 2.832 GHz and code 5 at fast-hot from 2.834 GHz, both to past 3.240 GHz. The two ends of the spread hold the same margin, and a trim would take a code from one end to give it to the other, so the plates stay at 19.3 um in the schematic and the layout.
 
-ILFD self-injection and headroom
+ILFD tail and injection switches
 --------------------------------
 
 The attempts below ran on the schematic with the kit's compatibility mode, through the ilfd bench on a fixed code with edges bisected to 2 MHz and a reach of 8 % (``python3 -m measure.crossings --bench ilfd --jobs 1 --arguments "--code N --resolution-mhz 2 --reach-percent 8"``, or the bench's command run on a copy of the same cells with the change made in the core's netlist). Core current is the mean current of the common-source coil, which carries the tail's whole current, and the tail's drain is the mean of node sink. Both come from the bench's deck with these nodes also written, run at 3.0 GHz on the same code and averaged after 20 ns of settling. The schematic calibrates about two codes above the extracted core, so slow-cold is measured on code 4 and tt on code 6, where the extracted core uses codes 2 and 4.
@@ -820,3 +820,6 @@ Tail attempt 5: T-network recentred
    ==========  ====  =====================  =======  ========  ========  =======
 
    At tt the calibration itself keeps code 5 (codes 4 to 7 divide 3.0 GHz), which divides from 2.898 to 3.208 GHz (310 MHz, 6.06 mW). The code step was not changed, and every corner's range is centred within 27 MHz of 3.0 GHz. Slow now calibrates one code lower than before (codes 2 to 4 divide 3.0 GHz against 3 and 4), so the eight codes still cover the spread of the five corners. The drawn core still has the regular 64 um switches, the 140-unit share and 18.5 um plates, so its LVS and extracted figures stand for the former circuit until the layout follows. The tail was never brought into saturation at slow-cold, because every step towards a lower drain voltage and more current widened the range there.
+
+Both changes together
+   The common-gate amplifier (Attempt 10 of the section above) and the kept core of Tail attempt 5, merged, calibrated on code 3 at slow-cold and divided from 2.760 GHz or less to 3.240 GHz or more, and at tt on code 4 from 2.767 GHz, but the ILFD drew 10.50 mW at tt, over its 10 mW, and 14.64 mW at fast (``python3 -m measure.crossings --bench ilfd --jobs 1 --arguments "--resolution-mhz 2 --reach-percent 8"``, schematic). The amplifier's 2.5 mA and the wider tail's extra core current add up. With the tail back at 140 units on the reference, and the lvt switches and 19.3 um plates kept, the schematic calibrated on code 3 at slow-cold from 2.7651 to 3.2113 GHz (446.2 MHz, 6.51 mW), on code 4 at tt from 2.7921 GHz to 3.2400 GHz or more (9.11 mW) and on code 6 at fast-hot from 2.8940 GHz to 3.2400 GHz or more (8.29 mW). That core was drawn. The tail stays in triode, because the range no longer needs the current that it would set, and a tail in saturation at slow-cold would take headroom from the swing.

@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -62,6 +63,29 @@ def read_run(folder, names):
         raise MeasureError(f"{path}: {error}") from error
 
 
+# the one failure of the cut run that is a measured outcome: the calibrated code no longer divides 3.0 GHz
+NO_CENTRE = re.compile(r"^ilfd bench failed: code (\d) does not divide 3\.000 GHz by exactly 3$", re.M)
+
+
+def read_cut(folder):
+    """Figures of the run with the path cut; a code that no longer divides 3.0 GHz reads as no range at all."""
+    path = Path(folder) / "result.json"
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if isinstance(result, dict) and result.get("exit") == 1 and isinstance(result.get("cpu"), (int, float)):
+        try:
+            error_text = (Path(folder) / "command.err").read_text()
+        except OSError as error:
+            raise MeasureError(f"{path}: the bench exited 1 and left no command.err: {error}") from error
+        found = NO_CENTRE.findall(error_text)
+        if len(found) == 1:
+            return dict(code=float(found[0]), lock_low_ghz=math.nan, lock_high_ghz=math.nan, lock_range_mhz=0.0,
+                        cpu=float(result["cpu"]))
+    return read_run(folder, FIGURES)
+
+
 def run_bench(folder, corner, netlist, arguments, setup):
     """The ilfd bench on the netlist at one corner, as signoff would hand it, with its output kept in folder."""
     folder = Path(folder)
@@ -89,14 +113,16 @@ def corner_job(corner, folder, netlist, setup, sessions):
 def row(corner, folder):
     """One line of the table from the two runs of a corner."""
     working = read_run(Path(folder) / corner / "on", FIGURES + BIAS)
-    cut = read_run(Path(folder) / corner / "off", FIGURES)
+    cut = read_cut(Path(folder) / corner / "off")
     if working["code"] != cut["code"]:
         raise MeasureError(f"{corner}: the cut ran on code {cut['code']:g}, the calibration chose {working['code']:g}")
-    if cut["lock_range_mhz"] <= 0:
+    divides = not math.isnan(cut["lock_low_ghz"])
+    if divides and cut["lock_range_mhz"] <= 0:
         raise MeasureError(f"{corner}: the cut range is {cut['lock_range_mhz']:g} MHz")
     difference = working["lock_range_mhz"] - cut["lock_range_mhz"]
+    percent = 100 * difference / cut["lock_range_mhz"] if divides else math.inf
     return dict(corner=corner, code=int(working["code"]), working=working, cut=cut, difference_mhz=difference,
-                difference_percent=100 * difference / cut["lock_range_mhz"], cpu=working["cpu"] + cut["cpu"])
+                difference_percent=percent, cpu=working["cpu"] + cut["cpu"])
 
 
 def table(rows):
@@ -104,9 +130,13 @@ def table(rows):
     for line in rows:
         working, cut = line["working"], line["cut"]
         cells = [line["corner"], str(line["code"]), f"{working['lock_low_ghz']:.4f}", f"{working['lock_high_ghz']:.4f}",
-                 f"{working['lock_range_mhz']:.1f}", f"{cut['lock_low_ghz']:.4f}", f"{cut['lock_high_ghz']:.4f}",
-                 f"{cut['lock_range_mhz']:.1f}", f"{line['difference_mhz']:+.1f}", f"{line['difference_percent']:+.1f}",
-                 f"{working['core_current_ma']:.3f}", f"{working['tail_drain_v']:.4f}", f"{line['cpu']:.0f}"]
+                 f"{working['lock_range_mhz']:.1f}"]
+        if math.isnan(cut["lock_low_ghz"]):
+            cells += ["no lock at 3.0 GHz", "", "0.0", f"{line['difference_mhz']:+.1f}", "from none"]
+        else:
+            cells += [f"{cut['lock_low_ghz']:.4f}", f"{cut['lock_high_ghz']:.4f}", f"{cut['lock_range_mhz']:.1f}",
+                      f"{line['difference_mhz']:+.1f}", f"{line['difference_percent']:+.1f}"]
+        cells += [f"{working['core_current_ma']:.3f}", f"{working['tail_drain_v']:.4f}", f"{line['cpu']:.0f}"]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

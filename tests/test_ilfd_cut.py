@@ -102,3 +102,21 @@ def test_bad_arguments_end_in_a_verdict(arguments, capsys):
     assert ilfd_cut.main(arguments) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 2 and lines[1] == "ilfd-cut: FAIL, nothing run"
+
+
+NO_CENTRE = pathlib.Path(__file__).parent / "cases" / "ilfd_cut_no_centre"
+
+
+def test_cut_code_that_no_longer_divides_the_centre_reads_as_no_range():
+    row = ilfd_cut.row("fast", NO_CENTRE)
+    assert row["code"] == 3
+    assert row["cut"]["lock_range_mhz"] == 0.0
+    assert row["difference_mhz"] == pytest.approx(444.6)
+    assert row["difference_percent"] == float("inf")
+    assert "| fast | 3 | 2.7954 | 3.2400 | 444.6 | no lock at 3.0 GHz |  | 0.0 | +444.6 | from none |" \
+        in ilfd_cut.table([row])
+
+
+def test_cut_run_that_failed_otherwise_still_fails():
+    with pytest.raises(MeasureError):
+        ilfd_cut.row("fast_hot", NO_CENTRE)

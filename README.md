@@ -66,23 +66,23 @@ CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dc
 
 The ILFD divides the DCO by 3. Its core (xschem/ilfd_core.sch) is drawn, and the level above it (spice/ilfd.spice) holds the five coils as the kit's pi models, the code drivers and the wires to them. A CMOS cross-coupled pair (lvt NMOS 32 um, PMOS 60 um) drives a tank of three ind_05_220 in series, 29.8 nH, with a 3-bit bank of MIM units of 0.047 pF and 8 fF fixed. A capacitive T-network of 0.76 pF a side joins the tank nodes at a common node that carries only even harmonics, and two lvt injection switches of 40 um run from the tank nodes to that node with their gates on opposite DCO buffer phases. The 1 GHz locking current is the product of the switches' 3 GHz conductance and the 2 GHz voltage at the common node, which is the odd-to-even harmonic converter of the reference paper's Section II-C. The pair's common source sees a 2 GHz tank on ind_05_125, and the common node drives the feedback amplifier, a common-gate lvt stage of 48 um on 72 times the local reference with its gate on a high_po divider, fed through a 3.3 pF coupling capacitor, whose load on ind_05_125, switched with the tank code, is the supply of the PMOS sources (Fig. 8 of the paper).
 
-The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The common-source amplifier of the earlier rounds inverted the self-injected harmonic and narrowed the range (attempt 7). The common-gate stage that replaced it widens code 4 at slow-cold on the schematic from 156.1 MHz of input with its input cut to 276.0 MHz (Design failures, ILFD self-injection and headroom). On the extracted core the calibrated code at slow-cold divides from 2.832 GHz to past 3.240 GHz with the stage working and from 2.964 to 3.184 GHz with its input cut (`make ilfd-cut` below). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
+The range comes from the tank's impedance. With the same switches the lock range grew from about 45 MHz of input on one coil to at least 195 MHz on three at slow, because the loaded Q fell from about 8.9 to 4.1 at about the same tank resistance (the paper's Eq. 12, Design failures, Slow range, attempts 5 and 6). The three coils cost three times one coil's area. The common-source amplifier of the earlier rounds inverted the self-injected harmonic and narrowed the range (attempt 7). The common-gate stage that replaced it widens code 4 at slow-cold on the schematic from 156.1 MHz of input with its input cut to 276.0 MHz (Design failures, ILFD self-injection and headroom). On the extracted core the calibrated code at slow-cold divides from 2.832 GHz to past 3.240 GHz with the stage working and from 2.970 to 3.106 GHz with the path cut (`make ilfd-cut` below). The injection switches are lvt, so that the DCO buffer's swing still turns them on at slow-cold, and the T-network's plates are 19.3 um, which puts the codes back where the lvt switches moved them (Design failures, ILFD tail and injection switches). The core current is not held flat over the corners, because the tail sits in triode and the pair sets the current (attempt 8, ilfd_current in signoff/pending).
 
 The ilfd bench chooses its tank code by the calibration's rule (every code judged at 3.0 GHz, then the middle codes of each run of passing codes, widest run first, rechecked at 2.934 and 3.066 GHz), and then searches the lock edges from 3.0 GHz on that code up to 4 % out. The rechecks lie just beyond the logic's worst landings, 6.10 MHz below 2.94 GHz and 5.64 MHz above 3.06 GHz, so the bench never keeps a code that the logic refuses. The window row still counts what the code leaves uncovered of 2.94 to 3.06 GHz.
 
 The ranges of the drawn core, schematic against extracted, are in the Layout section.
 
-`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the amplifier's input cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The cut moves the top plate of the coupling capacitor, and the extraction's plate term between the same nodes, from common onto feedin (measure/ilfd.py), so feedin stays at its DC. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The runs below were made on the extracted layout of commit 53e5cb6 (`make ilfd-cut CORNER=slow_cold JOBS=1`, `make ilfd-cut CORNER="fast_hot tt" JOBS=2` and `python3 -m measure.ilfd_cut --corners "slow fast" --jobs 2` on the same extraction). CPU is that of both runs of a corner.
+`make ilfd-cut CORNER=...` measures what the self-injection path adds on the extracted core. At each corner it runs the ilfd bench with the calibration and the path working, then the same bench on the calibrated code with the path cut (`--feedback off --code N`), both with the edges bisected to 2 MHz up to 8 % out. The cut moves the lower plate of the coupling capacitor, and the extraction's plate term across it, from feedin to vss (measure/ilfd.py), so the T-network node keeps its load and the tank its centre, and the stage's input stays at its DC. A cut code that no longer divides 3.0 GHz is read as no range. The tail's current and drain voltage are read in the working run at 3.0 GHz on that code, through a 0 V probe in series with the 2 GHz coil (spice/ilfd.spice), whose lower end is the tail's drain. The runs below were made on the extracted layout of commit 362ecac (`make ilfd-cut CORNER="tt slow fast slow_cold fast_hot" JOBS=5`). CPU is that of both runs of a corner.
 
 | corner | code | working (GHz) | cut (GHz) | working less cut | tail current | tail drain | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 2.7600 to 3.2400 or more, 480.0 MHz | 2.9320 to 3.2400 or more, 308.0 MHz | 172.0 MHz lower at the lower edge | 2.398 mA | 0.177 V | 536 s |
-| slow | 2 | 2.8380 to 3.1480, 310.0 MHz | 2.8960 to 3.1280, 232.0 MHz | +78.0 MHz (+33.6 %) | 1.677 mA | 0.151 V | 629 s |
-| fast | 3 | 2.7954 to 3.2400 or more, 444.6 MHz | code 3 does not divide 3.0 GHz | none | | | |
-| slow_cold | 1 | 2.8320 to 3.2400 or more, 408.0 MHz | 2.9644 to 3.1840, 219.6 MHz | +188.4 MHz or more | 1.572 mA | 0.091 V | 559 s |
-| fast_hot | 5 | 2.8340 to 3.2400 or more, 406.0 MHz | 2.9400 to 3.2181, 278.1 MHz | +127.9 MHz or more | 2.292 mA | 0.208 V | 539 s |
+| tt | 3 | 2.7600 or less to 3.2400 or more, 480.0 MHz or more | 2.9588 to 3.1340, 175.2 MHz | +304.8 MHz or more | 2.398 mA | 0.177 V | 676 s |
+| slow | 2 | 2.8380 to 3.1480, 310.0 MHz | 2.9140 to 3.0281, 114.1 MHz | +195.9 MHz (+171.7 %) | 1.677 mA | 0.151 V | 671 s |
+| fast | 3 | 2.7954 to 3.2400 or more, 444.6 MHz or more | no lock at 3.0 GHz | from none | 3.256 mA | 0.212 V | 486 s |
+| slow_cold | 1 | 2.8320 to 3.2400 or more, 408.0 MHz or more | 2.9700 to 3.1060, 136.0 MHz | +272.0 MHz or more | 1.572 mA | 0.091 V | 661 s |
+| fast_hot | 5 | 2.8340 to 3.2400 or more, 406.0 MHz or more | 2.9625 to 3.0960, 133.5 MHz | +272.5 MHz or more | 2.292 mA | 0.208 V | 670 s |
 
-3.240 GHz is the search's 8 % bound. Every corner calibrates, and the path widens the range at every corner where the cut could be measured, most at slow-cold. At fast the cut run ends in FAIL, because code 3 no longer divides 3.0 GHz once the 3.3 pF coupling capacitor leaves the common node, which moves the tank's centre. The tail's drain sits at 91 mV at slow-cold, in triode.
+3.240 GHz and 2.760 GHz are the search's 8 % bounds. The path widens the range at every corner. A first cut that moved the capacitor's top plate onto feedin, and so also took 3.4 pF off the T-network node, read 78 MHz more at slow and 128 to 188 MHz or more at tt, slow-cold and fast-hot with the path working, and lost code 3 at fast because the tank's centre moved (commit 53e5cb6). The tail's drain sits at 91 mV at slow-cold, in triode, and the pair sets the core current. The stage adds 2.55 mA at tt, and the ILFD draws 9.04 mW there.
 
 `make ilfd-dco CORNER=slow_cold` drives the extracted core from the transistor DCO with its bank drivers and buffer, the output buffer and chain as load, and the bias filters of the analog top level (bench/dco_ilfd.sp). It fits the DCO's bands with the dco bench's sweep, then lands the DCO just below 2.94 GHz, near 3.0 GHz and just above 3.06 GHz, each within 3 MHz, aiming again with the offset measured from the fit. Each point runs 146 ns and counts the DCO's rising edges in each output period over the last 45 ns. A point divides when every period holds exactly 3 edges and the output's phase against a third of the DCO drifts less than 0.02 output cycle. The tank code is the one that `make ilfd-cut` chose at the same corner, or ILFD_CODE. The run below was made on commit 53e5cb6 (extracted layout, code 1, 899 CPU seconds).
 
@@ -92,7 +92,7 @@ The ranges of the drawn core, schematic against extracted, are in the Layout sec
 | centre | 27, 37 | 2.99949 | 44 | 3 | 0.0002 | divides |
 | above 3.06 GHz | 14, 21 | 3.06295 | 45 | 3 | 0.0001 | divides |
 
-The target ends in FAIL at slow-cold. The ilfd bench divides on the same code from 2.832 GHz, driven by ideal sources through the DCO buffer, so the two benches disagree at the lower edge by more than 100 MHz, and the cause has not been found. Near the upper edge the core pulls in slowly, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
+The target ends in FAIL at slow-cold. The ilfd bench divides on the same code from 2.832 GHz, driven by ideal sources through the DCO buffer. Scratch copies of the deck at the lower point show the cause: the tap hangs on the buffer's inj_p phase alone, as in the analog top level, while the ilfd bench carries no tap. Without the tap the core divides 2.93839 GHz, and started in lock at 3.0 GHz with the tap in place it drops lock as soon as the DCO steps to 2.9385 GHz. A matching load on inj_n is the fix still to be built (ilfd_dco_edges in signoff/pending). Near the upper edge the core pulls in slowly, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
 
 ## Schematics
 
