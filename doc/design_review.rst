@@ -166,7 +166,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The core could not calibrate at slow-cold: code 2 divided from 2.955 to 3.075 GHz, and the tail's drain sat at 16 mV, so the pair set the current.
      - the IP fails inside its specified range
      - The common-gate self-injection of R30, 40 um lvt injection switches, whose gate drive from the DCO buffer holds at ss and -40 C, and 19.3 um T-network plates to put the codes back. The tail stays in triode: a wider tail widened slow-cold only by the current it added, and with the amplifier the extra current took the ILFD over 10 mW at tt (Design failures, ILFD tail and injection switches). slow_cold and fast_hot are corners of the ILFD core's configuration.
-     - ``signoff run signoff/ilfd_core.toml`` at five corners (README, Results): ilfd_core_window reads 0 MHz at every corner. The core current and the tail's drain at 3.0 GHz on the calibrated code (``make ilfd-cut``, as in R30): 2.398 mA and 0.177 V at tt, 1.677 mA and 0.151 V at slow, 3.256 mA and 0.212 V at fast, 1.572 mA and 0.091 V at slow-cold, 2.292 mA and 0.208 V at fast-hot. The ILFD draws 9.04 mW at tt. ``make ilfd-dco CORNER=slow_cold`` (transistor DCO driving the extracted core on code 1) divides at 2.99949 and 3.06295 GHz, with 0.0002 and 0.0001 output cycle of drift over 44 and 45 cycles, but not at 2.93848 GHz, where the output runs at 1.005 GHz. The bench with its ideal source divides the same code from 2.832 GHz. Scratch runs of the same deck place the cause in the tap, which loads the DCO buffer's inj_p phase alone, in the analog top level as in the deck, while the ilfd bench has no tap: without the tap the core divides 2.93839 GHz, and with it, stepped from lock at 3.0 GHz, it drops lock at once. This stands open (ilfd_dco_edges in signoff/pending).
+     - ``signoff run signoff/ilfd_core.toml`` at five corners (README, Results): ilfd_core_window reads 0 MHz at every corner. The core current and the tail's drain at 3.0 GHz on the calibrated code (``make ilfd-cut``, as in R30): 2.398 mA and 0.177 V at tt, 1.677 mA and 0.151 V at slow, 3.256 mA and 0.212 V at fast, 1.572 mA and 0.091 V at slow-cold, 2.292 mA and 0.208 V at fast-hot. The ILFD draws 9.04 mW at tt. ``make ilfd-dco CORNER=slow_cold`` (transistor DCO driving the extracted core on code 1) divides at 2.99949 and 3.06295 GHz, with 0.0002 and 0.0001 output cycle of drift over 44 and 45 cycles, but not at 2.93848 GHz, where the output runs at 1.005 GHz. The bench with its ideal source divides the same code from 2.832 GHz. In scratch copies of the deck the core divides 2.93839 GHz with the tap taken off the buffer's inj_p phase, runs free at 1.018 GHz with a second tap on inj_n, and drops lock at once when the DCO steps there from lock at 3.0 GHz. The ilfd bench with the same tap added still divides from 2.880 GHz or less. The real DCO's drive through the tap-loaded buffer narrows the lower edge, and the cause inside the buffer is not yet found. This stands open (ilfd_dco_edges in signoff/pending).
    * - R32
      - Clearing self_test on the edge where the monitor window ends throws a locked loop into relock.
      - false loss_of_lock and a full recalibration

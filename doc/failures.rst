@@ -823,3 +823,6 @@ Tail attempt 5: T-network recentred
 
 Both changes together
    The common-gate amplifier (Attempt 10 of the section above) and the kept core of Tail attempt 5, merged, calibrated on code 3 at slow-cold and divided from 2.760 GHz or less to 3.240 GHz or more, and at tt on code 4 from 2.767 GHz, but the ILFD drew 10.50 mW at tt, over its 10 mW, and 14.64 mW at fast (``python3 -m measure.crossings --bench ilfd --jobs 1 --arguments "--resolution-mhz 2 --reach-percent 8"``, schematic). The amplifier's 2.5 mA and the wider tail's extra core current add up. With the tail back at 140 units on the reference, and the lvt switches and 19.3 um plates kept, the schematic calibrated on code 3 at slow-cold from 2.7651 to 3.2113 GHz (446.2 MHz, 6.51 mW), on code 4 at tt from 2.7921 GHz to 3.2400 GHz or more (9.11 mW) and on code 6 at fast-hot from 2.8940 GHz to 3.2400 GHz or more (8.29 mW). That core was drawn. The tail stays in triode, because the range no longer needs the current that it would set, and a tail in saturation at slow-cold would take headroom from the swing.
+
+Lower edge lost with the transistor DCO
+   ``make ilfd-dco CORNER=slow_cold`` on the redrawn core (commit 53e5cb6, extracted layout, code 1) divides at 2.99949 and 3.06295 GHz but not at 2.93848 GHz, where the ilfd bench divides the same code from 2.832 GHz. Scratch copies of the deck at 2.9384 GHz divided with the tap taken off the buffer's inj_p phase, ran free at 1.018 GHz with a second tap on inj_n, and dropped lock at once when the DCO stepped there from lock at 3.0 GHz. The ilfd bench with the tap added on its buffer (``signoff sim signoff/ilfd_core.toml ilfd_core --corner slow_cold`` on a scratch copy) still calibrated code 1 and divided from 2.880 GHz or less, so the tap change was not kept. The cause inside the tap-loaded buffer is open (ilfd_dco_edges in signoff/pending).

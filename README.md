@@ -92,7 +92,7 @@ The ranges of the drawn core, schematic against extracted, are in the Layout sec
 | centre | 27, 37 | 2.99949 | 44 | 3 | 0.0002 | divides |
 | above 3.06 GHz | 14, 21 | 3.06295 | 45 | 3 | 0.0001 | divides |
 
-The target ends in FAIL at slow-cold. The ilfd bench divides on the same code from 2.832 GHz, driven by ideal sources through the DCO buffer. Scratch copies of the deck at the lower point show the cause: the tap hangs on the buffer's inj_p phase alone, as in the analog top level, while the ilfd bench carries no tap. Without the tap the core divides 2.93839 GHz, and started in lock at 3.0 GHz with the tap in place it drops lock as soon as the DCO steps to 2.9385 GHz. A matching load on inj_n is the fix still to be built (ilfd_dco_edges in signoff/pending). Near the upper edge the core pulls in slowly, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
+The target ends in FAIL at slow-cold. The ilfd bench divides on the same code from 2.832 GHz, driven by ideal sources through the DCO buffer. In scratch copies of the deck at the lower point the core divides 2.93839 GHz with the tap taken off the buffer's inj_p phase, runs free at 1.018 GHz with a second tap on inj_n, and drops lock as soon as the DCO steps to 2.9385 GHz from lock at 3.0 GHz with the tap in place. The ilfd bench with the same tap added on its buffer still divides the code from 2.880 GHz or less. The real DCO's drive through the tap-loaded buffer therefore narrows the lower edge in a way that the bench's sine stand-in does not show, and the cause inside the buffer is not yet found (ilfd_dco_edges in signoff/pending). Near the upper edge the core pulls in slowly, so the deck waits 100 ns, well within the logic's monitor windows of microseconds.
 
 ## Schematics
 
