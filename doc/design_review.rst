@@ -96,7 +96,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The ILFD's oscillation current follows the bias, and the slow range halves.
      - fails ilfd_low, ilfd_high, lock_time at slow
      - Hold the core's oscillation current flat over the corners and crossings.
-     - Not met. The tail sits in triode (drain 0.016 V at slow-cold to 0.219 V at fast-hot on the one-coil core), so the pair sets the current, and the three-coil divider drew 1.34 mA at slow-cold, 2.56 mA at tt and 3.85 mA at fast (scratch runs of the ilfd deck at 3.0 GHz). A 100-unit tail narrowed the spread only from 0.52 to 1.51 of tt to 0.58 to 1.45 and lowered the current everywhere (Design failures, Slow range, attempt 8). The slow range came from the tank instead (R27). Listed as ilfd_current in signoff/pending.
+     - Not met. The tail sits in triode (drain 0.016 V at slow-cold to 0.219 V at fast-hot on the one-coil core), so the pair sets the current, and the three-coil divider drew 1.34 mA at slow-cold, 2.56 mA at tt and 3.85 mA at fast (scratch runs of the ilfd deck at 3.0 GHz). A 100-unit tail narrowed the spread only from 0.52 to 1.51 of tt to 0.58 to 1.45 and lowered the current everywhere (Design failures, Slow range, attempt 8). The slow range came from the tank instead (R27). Listed as ilfd_current in signoff/pending. On the redrawn core the tail still sits in triode, at 0.091 to 0.212 V, and the core draws 1.572 to 3.256 mA over the five corners (R31).
    * - R18
      - One code must hold the window plus a code step, about 7 % of input.
      - fails ilfd rows at slow
@@ -146,7 +146,7 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - The listed means cannot give the slow corner its lock width.
      - blocks ilfd rows, ilfd_core_window and lock_time at slow
      - A tank of higher impedance for the same injection switch.
-     - Three ind_05_220 in series (29.8 nH, three times one coil's area), T-network 0.85 pF a side, bank unit 0.047 pF (Design failures, Slow range, attempts 5 and 6). By the reference paper's Eq. 12 the slow tank has a loaded Q near 4.1 (8.9 on one coil) and i_inj at least 0.27 of i_osc, so most of the widening comes from the lower loaded Q at about the same tank resistance. Slow went from 3.000 to 3.030 GHz on one coil to past 2.880 to 3.075 GHz. The drawn core, extracted and recentred with a 0.70 pF T-network (``signoff run signoff/ilfd_core.toml``, commit 6e62823), divides on code 2 from 2.910 to 3.090 GHz at slow, and at the slow-cold crossing code 2 divides from 2.955 to 3.090 GHz, about 135 MHz, so no code holds the window there (scratch run of the bench's command with the crossing's header). ilfd_core_window is met at tt, slow and fast, and slow-cold stands in signoff/pending.
+     - Three ind_05_220 in series (29.8 nH, three times one coil's area), T-network 0.85 pF a side, bank unit 0.047 pF (Design failures, Slow range, attempts 5 and 6). By the reference paper's Eq. 12 the slow tank has a loaded Q near 4.1 (8.9 on one coil) and i_inj at least 0.27 of i_osc, so most of the widening comes from the lower loaded Q at about the same tank resistance. Slow went from 3.000 to 3.030 GHz on one coil to past 2.880 to 3.075 GHz. The drawn core, extracted and recentred with a 0.70 pF T-network (``signoff run signoff/ilfd_core.toml``, commit 6e62823), divides on code 2 from 2.910 to 3.090 GHz at slow, and at the slow-cold crossing code 2 divides from 2.955 to 3.090 GHz, about 135 MHz, so no code holds the window there (scratch run of the bench's command with the crossing's header). ilfd_core_window was then met at tt, slow and fast only. The core redrawn with the common-gate self-injection meets it at all five corners of its configuration (R30, R31).
    * - R28
      - The 1.5 % recheck keeps codes that miss the window.
      - ilfd rows fail on the calibrated code while another would hold
