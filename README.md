@@ -14,31 +14,31 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run` on signoff/fourclk.toml and signoff/ilfd_core.toml, commit c41a724, started 17:21 UTC on 2026-12-22). The ILFD core is simulated from its extracted layout in every bench that contains it (ilfd, duty, dco, spur, loop, step and model), and every other block from its schematic. signoff's own table calls a row "met on the schematic" unless all of its blocks are drawn. Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low), and for the ILFD core's own configuration also slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff, 1.71 V, 125 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built, and ilfd_core_window at slow_cold. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF OPEN.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run` on signoff/fourclk.toml and signoff/ilfd_core.toml, commit 17e8e65, started 19:25 UTC on 2026-12-22). The ILFD core is simulated from its extracted layout in every bench that contains it (ilfd, duty, dco, spur, loop, step and model), and every other block from its schematic. signoff's own table calls a row "met on the schematic" unless all of its blocks are drawn. Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low), and for the ILFD core's own configuration also slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff, 1.71 V, 125 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off. The fourclk configuration ended SIGNOFF OPEN and the ilfd_core configuration SIGNOFF PASS at its five corners.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | dco_low, lowest DCO frequency | at most 2.94 GHz | 2.731 | 2.556 | 2.930 | dco bench, schematic (ILFD core extracted as load) | met |
-| dco_high, highest DCO frequency | at least 3.06 GHz | 3.246 | 3.083 | 3.444 | dco bench, as above | met |
-| dco_overlap, smallest band overlap | at least 20 % | 45.5 | 37.4 | 55.7 | dco bench, as above | met |
-| dco_fine_step, largest fine step | at most 150 kHz | 135.5 | 133.9 | 134.0 | dco bench, as above | met |
+| dco_high, highest DCO frequency | at least 3.06 GHz | 3.246 | 3.082 | 3.444 | dco bench, as above | met |
+| dco_overlap, smallest band overlap | at least 20 % | 45.1 | 37.2 | 55.7 | dco bench, as above | met |
+| dco_fine_step, largest fine step | at most 150 kHz | 134.9 | 133.7 | 134.2 | dco bench, as above | met |
 | tap_divides, tap miscounts | 0 | 0 | 0 | 0 | dco bench, as above | met |
-| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.910 (code 4) | 2.910 (code 2) | 2.880 or less ¹ (code 6) | ilfd bench on the calibrated code, ILFD core extracted | met |
-| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.120 or more ¹ | 3.090 | 3.120 or more ¹ | ilfd bench, as above | met |
-| ilfd_core_window, window not divided by 3 | 0 MHz | 0 | 0 | 0 | ilfd_core bench, extracted layout | met ³ |
-| duty, output duty cycle | 48 to 52 % | 50.34 | 49.95 | 50.14 | duty bench, ILFD core extracted | met |
-| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.51 to 51.17 (30 samples) | | duty bench, as above | met |
+| ilfd_low, lowest input divided by 3 | at most 2.94 GHz | 2.880 or less ¹ (code 3) | 2.880 or less ¹ (code 2) | 2.880 or less ¹ (code 3) | ilfd bench on the calibrated code, ILFD core extracted | met |
+| ilfd_high, highest input divided by 3 | at least 3.06 GHz | 3.120 or more ¹ | 3.120 or more ¹ | 3.120 or more ¹ | ilfd bench, as above | met |
+| ilfd_core_window, window not divided by 3 | 0 MHz | 0 | 0 | 0 | ilfd_core bench, extracted layout | met, also at slow_cold and fast_hot ³ |
+| duty, output duty cycle | 48 to 52 % | 50.36 | 49.97 | 50.17 | duty bench, ILFD core extracted | met |
+| duty_mismatch, 30 samples at slow | 48 to 52 % | | 48.54 to 50.88 (30 samples) | | duty bench, as above | met |
 | tdc_step, largest vernier step | at most 15 ps | 8.54 | 9.61 | 6.61 | tdc bench, schematic | met |
 | tdc_steps, monotonic steps | at least 16 | 16 | 16 | 16 | tdc bench, schematic | met |
 | tdc_sign, wrong saturated signs | 0 | 0 | 0 | 0 | tdc bench, schematic | met |
-| spur, reference spur at the output | at most -40 dBc | -61.3 | -54.0 | -67.3 | spur bench, ILFD core extracted | met (stretch -45 dBc met) |
+| spur, reference spur at the output | at most -40 dBc | -61.2 | -54.2 | -67.7 | spur bench, ILFD core extracted | met (stretch -45 dBc met) |
 | loop_lock_typical, loop locks and holds lock | 1 | 1 | | | loop bench: settling run (model with transistor TDC) and ten transistor cycles, ILFD core extracted | met |
 | loop_lock, at every corner | 1 | 1 | 1 | 1 | loop bench, as above | met |
-| power, analog blocks in the locked loop | at most 45 mW | 17.4 | 14.7 | 20.2 | loop bench, ten transistor cycles | met (tt is the row) |
-| agree_phase, model against transistors | at most 20 % | 14.97 | 17.48 | 7.12 | loop bench, model and transistors | met |
-| agree_frequency, frequency-step agreement | at most 20 % | 8.99 ² | 10.83 ² | 14.11 ² | step bench, model and transistors | met |
-| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.44 | model bench, estimate | met (stretch 1.5 ps met) |
-| lock_time, cold start to lock | at most 100 us | 79.4 | 79.0 | 79.1 | model bench, model | met |
+| power, analog blocks in the locked loop | at most 45 mW | 21.7 | | | loop bench, ten transistor cycles | met (tt is the row) |
+| agree_phase, model against transistors | at most 20 % | 16.10 | 16.76 | 7.69 | loop bench, model and transistors | met |
+| agree_frequency, frequency-step agreement | at most 20 % | 12.56 ² | 13.65 ² | 15.49 ² | step bench, model and transistors | met |
+| jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
+| lock_time, cold start to lock | at most 100 us | 79.0 | 79.3 | 79.3 | model bench, model | met |
 | monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
 | monitor_quiet, flags in lock | 0 | 0 | 0 | 0 | model bench, model | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 62, 0 | | | logic bench (no corners) | met |
@@ -48,19 +48,19 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 
 ² Kp = 4 and Ki = 1/2 by register, a step of about +800 ppm and 15 compared cycles from fine code 24. The model with its integral path removed reads 60.60, 61.52 and 40.51 %, so the row tells it from the transistors at every corner. The fine code stayed between 22 and 53 in the compared cycles.
 
-³ At the ILFD core's crossings the same bench read 15 MHz at slow_cold, where codes 2 and 3 pass at 3.0 GHz, neither holds both edges and code 2 divides from 2.955 to 3.075 GHz, and 0 MHz at fast_hot on code 5 from 2.940 to 3.120 GHz or more, with no margin at the lower edge. slow_cold stands in signoff/pending.
+³ The ILFD core's own configuration also judges slow_cold and fast_hot. Its bench calibrated on code 1 at slow_cold (codes 0 to 3 pass at 3.0 GHz) and on code 5 at fast_hot (codes 3 to 7), and every corner divided from 2.880 GHz or less to 3.120 GHz or more, with 0 MHz of the window uncovered. At tt and fast all eight codes pass at 3.0 GHz.
 
-The ILFD core passed DRC in both decks with no violation, matched its schematic in LVS (109 devices and 13 ports) and extracted with 1625 fF of wiring. The spur bench's floor is its second record, in which the fine code is held and the 100 MHz blocks' supply current is replaced by its mean, so it is a quiet-supply floor. It reads -121.0, -83.6 and -85.6 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 100 MHz line comes mostly from the blocks' current on the shared supply, not from the fine code. With the code held through both records and the blocks' current still switching, the line read -61.23 dBc at tt, where the bench reads -61.3 with the code changing every cycle (`signoff sim signoff/fourclk.toml spur --corner tt` on a scratch copy of commit 47d0e18 with the dither set to zero, ILFD core extracted), and the supply carried 110 mV of ripple. The 50 MHz line reads -71.3 to -71.6 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.2 dBc (worst of the three corners).
+The ILFD core passed DRC in both decks with no violation, matched its schematic in LVS (112 devices and 13 ports) and extracted with 1822 fF of wiring. The spur bench's floor is its second record, in which the fine code is held and the 100 MHz blocks' supply current is replaced by its mean, so it is a quiet-supply floor. It reads -121.0, -83.6 and -85.6 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 100 MHz line comes mostly from the blocks' current on the shared supply, not from the fine code. With the code held through both records and the blocks' current still switching, the line read -61.23 dBc at tt, where the bench reads -61.3 with the code changing every cycle (`signoff sim signoff/fourclk.toml spur --corner tt` on a scratch copy of commit 47d0e18 with the dither set to zero, ILFD core extracted), and the supply carried 110 mV of ripple. The 50 MHz line reads -71.3 to -71.6 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.2 dBc (worst of the three corners).
 
-The four planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 127 checks of the logic bench, circuit_tdc_sign_swapped gave 33 to 40 wrong saturated signs over tt, slow and fast, model_bias_filter_bypassed raised the jitter to 1.80 to 7.40 ps, over 2.0 ps at two corners, and layout_injection_drain_swapped failed LVS (the two injection switches wired to the wrong tank nodes). The two circuit faults are planted in the xschem schematics and the netlists rebuilt from them.
+The four planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 127 checks of the logic bench, circuit_tdc_sign_swapped gave 33 to 40 wrong saturated signs over tt, slow and fast, model_bias_filter_bypassed raised the jitter to 1.79 to 7.37 ps, over 2.0 ps at two corners, and layout_injection_drain_swapped failed LVS (the two injection switches wired to the wrong tank nodes). The two circuit faults are planted in the xschem schematics and the netlists rebuilt from them.
 
-Other figures of the same run: the ILFD calibrates on code 4, 2 and 6 at tt, slow and fast and draws 4.39, 2.79 and 6.81 mW, and the DCO buffer 3.53, 2.93 and 4.04 mW. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 4, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 4 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 76 at tt (final error 8.0 ps), 70 at slow (13.0 ps) and 77 at fast (7.1 ps) from a 60 ps start.
+Other figures of the same run: the ILFD calibrates on code 3, 2 and 3 at tt, slow and fast and draws 9.04, 6.25 and 12.47 mW, of which its common-gate self-injection stage takes about 2.5 mA at tt, and the DCO buffer 3.11, 2.68 and 3.55 mW. The power row rose from 17.4 to 21.7 mW at tt with that stage. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 3, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 78 at tt (final error 9.1 ps), 70 at slow (13.5 ps) and 76 at fast (5.5 ps) from a 60 ps start.
 
 The whole transistor loop at tt ran with the kit's compatibility mode on commit 08e13ef (`make sim-whole`, 120 cycles from a 60 ps error, schematic with the ILFD core extracted, the loop bench's cells). Its model fit preset band 53, fine code 19 and tank code 4, the same as the loop bench under signoff (fine gain 155.9 kHz). It raised its lock flag at reference cycle 76 after the restart and ended at 0.9 ps with the fine code at 21 of 64, drawing 17.4 mW, in 2521 CPU seconds for the transistor run and 52.6 minutes of wall time for the whole target (doc/plots/lock_transient.png). The former record on the one-coil ILFD of commit 0aaacbb was made without that mode.
 
 `make crossings` ran every block's shortest bench at the four crossings on schematics with the kit's compatibility mode (commit 08e13ef, 4 workers, 21.3 CPU minutes). Every row was met except ilfd_low with passives low, where the ILFD schematic ran to the top of its bank (code 7, no code held both edges, divided from 2.970 GHz). The schematic carries no wiring inside the core and calibrates about two codes above the extracted core, which the crossings do not run yet. The smallest margins elsewhere were the DCO's overlap at slow-cold (29.8 %), the ILFD schematic at slow-cold (code 4 from 2.910 to 3.060 GHz) and at fast-hot (code 7 from 2.940 GHz), and the TDC's largest step at slow-cold (10.09 ps). The duty cycle stayed within 50.01 to 50.31 %. The drawn core's crossings are in the Layout section, from runs made before the mode was given to commands outside signoff.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 1.6, 1.4, 1.6 (its ngspice runs); ilfd 3.7, 3.5, 4.0; ilfd_core 4.1, 4.0, 4.2 and 3.9 at slow_cold and 3.6 at fast_hot; tdc 0.8, 0.8, 1.0; duty 0.7, 0.8, 0.5 and 14.2 for the 30 slow samples (at most 0.7 each); spur 5.3, 4.8, 5.9; model 5.1, 4.9, 5.5; loop 12.5, 12.0, 13.8; step 13.3, 12.7, 12.9; logic 0.8. The fourclk benches took 1422 s of wall time and its faults 614 s, and the ilfd_core benches 248 s, DRC, LVS and extraction 14 s and its fault 4 s. The whole `.ci/run`, with its set-up, builds, pytest and both configurations, took 185.6 CPU minutes (10979 s user, 160 s system) and 39.2 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes. An earlier clean-clone run of commit a89f894 ended SIGNOFF FAIL, because other simulations shared the machine and the spur bench at tt ran past its 18-minute limit and the step bench at tt past its 45 minutes. The run above had the machine to itself but for runs at the lowest priority.
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 1.7, 1.3, 1.7 (its ngspice runs); ilfd 4.0, 3.8, 4.1; ilfd_core 4.3, 4.1, 4.5 and 4.2 at slow_cold and 4.1 at fast_hot; tdc 0.9, 0.9, 1.2; duty 0.5, 0.5, 0.5 and 12.9 for the 30 slow samples (at most 0.5 each); spur 5.5, 5.6, 6.1; model 5.6, 5.2, 5.4; loop 13.7, 13.1, 14.7; step 13.9, 12.9, 13.5; logic 0.8. The fourclk benches took 1386 s of wall time and its faults 587 s, and the ilfd_core benches 250 s and its fault 4 s. The whole `.ci/run`, with its set-up, builds, pytest and both configurations, took 192.0 CPU minutes (11351 s user, 168 s system) and 38.0 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes. An earlier clean-clone run of commit a89f894 ended SIGNOFF FAIL, because other simulations shared the machine and the spur bench at tt ran past its 18-minute limit and the step bench at tt past its 45 minutes.
 
 ## ILFD
 
