@@ -826,3 +826,10 @@ Both changes together
 
 Lower edge lost with the transistor DCO
    ``make ilfd-dco CORNER=slow_cold`` on the redrawn core (commit 53e5cb6, extracted layout, code 1) divides at 2.99949 and 3.06295 GHz but not at 2.93848 GHz, where the ilfd bench divides the same code from 2.832 GHz. Scratch copies of the deck at 2.9384 GHz divided with the tap taken off the buffer's inj_p phase, ran free at 1.018 GHz with a second tap on inj_n, and dropped lock at once when the DCO stepped there from lock at 3.0 GHz. The ilfd bench with the tap added on its buffer (``signoff sim signoff/ilfd_core.toml ilfd_core --corner slow_cold`` on a scratch copy) still calibrated code 1 and divided from 2.880 GHz or less, so the tap change was not kept. The cause inside the tap-loaded buffer is open (ilfd_dco_edges in signoff/pending).
+
+Cut that moved the tank
+   The first cut of the common-gate path moved the coupling capacitor's top plate from common onto feedin, which took 3.3 pF and the 139 fF plate term off the T-network node. On the extracted core (commit 53e5cb6) the tank's centre moved, and at fast the calibrated code 3 no longer divided 3.0 GHz with the path cut, so that corner had no cut figure. The cut now moves the capacitor's lower plate and the plate term from feedin to vss, so the T-network node keeps its load and only the stage's drive into amp is removed (``make ilfd-cut``, commit 362ecac). A cut code that still fails 3.0 GHz is read as no range rather than as a failed run.
+
+Sign-off on a shared machine
+   A clean-clone ``.ci/run`` of commit a89f894 ran while other simulations shared the eight cores, and the spur bench at tt ran past its 18-minute limit and the step bench at tt past its 45 minutes, so fourclk ended SIGNOFF FAIL. The same tree, run again with every other simulation at the lowest priority, passed in 39.2 minutes. CI runs are made with the machine to themselves.
+
