@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, a review of the plan as revised after the first loop added R11 to R15, a review of the corners added R16 to R29, and a reading of the drawn ILFD core, the logic, the scripts and the documents added R30 to R41. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
+The plan was reviewed before design work began, by reviewers who saw only the requirements and the plan and worked concrete cases through it. Each finding below was folded into the architecture. A second reading of the plan and the specification added cases S1 to S3, a review of the plan as revised after the first loop added R11 to R15, a review of the corners added R16 to R29, and a reading of the drawn ILFD core, the logic, the scripts and the documents added R30 to R42. The table gives the failing case, its severity, the fix, and the test or run that covers it, with the figures of that run where it has been made. Runs named here are schematic runs unless the text says model or logic bench (the cycle model of the analog blocks in tb/fourclk_tb.sv). Figures of the ilfd, dco, tdc, spur, duty, loop and model benches are from ``signoff sim`` at one corner or from the bench's command run directly with the corner's header, as each entry says, unless the README's results table gives the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,11 @@ The plan was reviewed before design work began, by reviewers who saw only the re
      - records outside CI are not of this design
      - ngspice/.spiceinit holds signoff's lines (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10), the Makefile names its folder in SPICE_USERINIT_DIR, and every script that runs ngspice fails when a run's log lacks "Compatibility modes selected: hs a".
      - tests/test_checks.py reads logs with other modes and with none, which fail, and runs ngspice under the project's start-up file, whose log holds the mode. ``make sim-whole`` at tt ran again in the mode (commit 08e13ef, schematic with the ILFD core extracted): its model fit put 3.0 GHz on band 53 with a fine gain of 155.9 kHz, as the loop bench under signoff does, and it raised its lock flag at reference cycle 76 and ended at 0.9 ps. ``make crossings`` ran again (commit 08e13ef, schematics), with every row met but ilfd_low with passives low on the ILFD schematic (README). The ``make ilfd-cut`` records of R16 were made without the mode. They were made again in the mode on the extracted core at all five corners, with the edges bisected to 2 MHz (README, ILFD section).
+   * - R42
+     - The pins table gave the power before the common-gate stage, and monitor_detect omitted a held loop's later flag for errors begun late in a window.
+     - misleads a user
+     - 21.7 mW, and a note on window timing.
+     - README, Results.
    * - S1
      - A fine code stopped on its rail just short of its target never causes a cycle slip, so no band hop comes, and lock is gained and lost repeatedly.
      - fails lock under drift

@@ -257,7 +257,7 @@ Band hop in hold
    The hop request was gated by self-test but not by hold, so in hold a cycle slip with the code on its rail would have moved the band (found by reading the filter against R5). Hold now also gates the hop, and the bench case hold_on_rail holds the code on its top rail while the reference gains a cycle on every edge; with the old gate that case failed.
 
 Monitor window lost at a loss of lock
-   In the phase-domain model a 1 % DCO error applied in lock saturated the TDC within a few cycles, and 16 saturated cycles later the sequencer went back to the band search, whose first window restarted the monitor's counters. The window that would have flagged the error never ended, so no flag came within 15 us. A loss of lock now holds the codes for one whole monitor window (state 12) before the searches, and the logic bench flags a 1 % error in lock, up and down, 5.31 us after the step.
+   In the phase-domain model a 1 % DCO error applied in lock saturated the TDC within a few cycles, and 16 saturated cycles later the sequencer went back to the band search, whose first window restarted the monitor's counters. The window that would have flagged the error never ended, so no flag came within 15 us. A loss of lock now holds the codes for one whole monitor window (state 12) before the searches, and the logic bench flags a 1 % error in lock, up and down, 5.31 us after a step at one point of a monitor window, one window after the loss of lock (README, Results, note to monitor_detect).
 
 Even run of passing tank codes
    In the model at tt codes 2 and 3 passed the tank-code search, and the middle-of-run rule kept code 2, whose lock edge lay 2 MHz from the searched frequency, so the recheck 1.5 % low failed and the cold start ended in cal_error although code 3 held both rechecks. For an even run the recheck now tries the lower middle code and then the upper one before cal_error. The logic bench's case even_run keeps code 4 after code 3 fails its recheck.
@@ -620,7 +620,7 @@ Ten-cycle count passed a slipping divider
    In the loop bench at tt on the frozen ILFD the fitted model passed ILFD codes 2 and 3, and the middle-of-run rule took code 2. On transistors that code did not divide by 3: the feedback period was about 9.79 ns against a reference of 10.01 ns, the error ran from -120 to -2416 ps over the ten cycles, and the TDC stayed saturated. The check still read ten feedback edges in ten cycles and a correction of the right sign, because a 2 % slip adds only a fifth of an edge over ten cycles. The check now also requires the mean feedback period to be thirty DCO periods within 0.5 %, and the preset takes the passing code whose fitted lock range is most nearly centred on 1.0 GHz (code 3 on the final netlist at tt).
 
 Dividers' fitting run ended before the feedback edge at slow
-   The model's fitting deck of the output buffer and chain released the chain's restart a second time at 31 ns and stopped at 41 ns. At slow, with the output buffer's duty loops, the first feedback edge after that release came at 41.1 ns, so the fit stopped with "no feedback edge after the release" and the model and loop benches gave no figure at slow in the clean-clone run. The deck now stops at 46 ns, and the model and loop benches at slow then ran through (lock_time 140 us with cal_error, monitor 5.31 us, jitter 1.25 ps, loop locked).
+   The model's fitting deck of the output buffer and chain released the chain's restart a second time at 31 ns and stopped at 41 ns. At slow, with the output buffer's duty loops, the first feedback edge after that release came at 41.1 ns, so the fit stopped with "no feedback edge after the release" and the model and loop benches gave no figure at slow in the clean-clone run. The deck now stops at 46 ns, and the model and loop benches at slow then ran through (lock_time 140 us with cal_error, monitor 5.31 us at the bench's one timing of the error, jitter 1.25 ps, loop locked).
 
 Operating point of the whole loop at fast
    At fast the operating point of the analog part at the preset codes failed gmin and source stepping, and ngspice was still in its transient operating point 50 minutes later, so the loop bench gives no figure there. The duty bench fails the same way at fast. The output buffer's duty loops hold its inverters at mid-supply at DC, which leaves the chain's clock input between the rails. The output buffer was not the only cause, and the fix is under Operating point of the analog part at fast below.

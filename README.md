@@ -39,7 +39,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 | agree_frequency, frequency-step agreement | at most 20 % | 12.56 ² | 13.65 ² | 15.49 ² | step bench, model and transistors | met |
 | jitter, 10 kHz to 50 MHz | at most 2.0 ps rms | 1.29 | 1.24 | 1.43 | model bench, estimate | met (stretch 1.5 ps met) |
 | lock_time, cold start to lock | at most 100 us | 79.0 | 79.3 | 79.3 | model bench, model | met |
-| monitor_detect, 1 % DCO error | at most 12 us | 5.31 | 5.31 | 5.31 | model bench, model | met |
+| monitor_detect, 1 % DCO error | at most 12 us | 5.31 ⁴ | 5.31 ⁴ | 5.31 ⁴ | model bench, model | met |
 | monitor_quiet, flags in lock | 0 | 0 | 0 | 0 | model bench, model | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 62, 0 | | | logic bench (no corners) | met |
 | flow_routing, flow_setup, flow_hold, logic_power | | | | | no flow yet | pending |
@@ -50,13 +50,15 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 
 ³ The ILFD core's own configuration also judges slow_cold and fast_hot. Its bench calibrated on code 1 at slow_cold (codes 0 to 3 pass at 3.0 GHz) and on code 5 at fast_hot (codes 3 to 7), and every corner divided from 2.880 GHz or less to 3.120 GHz or more, with 0 MHz of the window uncovered. At tt and fast all eight codes pass at 3.0 GHz.
 
+⁴ The model bench applies the error in closed loop at one time for each sign, so at one point of a 512-cycle monitor window. The TDC saturates within a few cycles, and the loss of lock 16 saturated cycles later restarts the window for the verdict (sequencer state 12), which flags at its end, one window after the loss of lock. An error that raises no loss of lock, as with `hold` set, is flagged at the end of the window in which it begins or, when it begins late in that window, at the end of the next one, because a whole window of a 1 % error moves the tap count by only 4.8 against a threshold of more than 3.
+
 The ILFD core passed DRC in both decks with no violation, matched its schematic in LVS (112 devices and 13 ports) and extracted with 1822 fF of wiring. The spur bench's floor is its second record, in which the fine code is held and the 100 MHz blocks' supply current is replaced by its mean, so it is a quiet-supply floor. It reads -121.0, -83.6 and -85.6 dBc for the 100 MHz line at tt, slow and fast, and every tone reported stands above its floor. The 100 MHz line comes mostly from the blocks' current on the shared supply, not from the fine code. With the code held through both records and the blocks' current still switching, the line read -61.23 dBc at tt, where the bench reads -61.3 with the code changing every cycle (`signoff sim signoff/fourclk.toml spur --corner tt` on a scratch copy of commit 47d0e18 with the dither set to zero, ILFD core extracted), and the supply carried 110 mV of ripple. The 50 MHz line reads -71.3 to -71.6 dBc, and the 200 and 300 MHz lines, lifted by the package and decoupling resonance near 260 MHz, reach -47.0 and -52.2 dBc (worst of the three corners).
 
 The four planted faults ran after the benches and were caught: logic_monitor_wrong_count failed 127 checks of the logic bench, circuit_tdc_sign_swapped gave 33 to 40 wrong saturated signs over tt, slow and fast, model_bias_filter_bypassed raised the jitter to 1.79 to 7.37 ps, over 2.0 ps at two corners, and layout_injection_drain_swapped failed LVS (the two injection switches wired to the wrong tank nodes). The two circuit faults are planted in the xschem schematics and the netlists rebuilt from them.
 
 Other figures of the same run: the ILFD calibrates on code 3, 2 and 3 at tt, slow and fast and draws 9.04, 6.25 and 12.47 mW, of which its common-gate self-injection stage takes about 2.5 mA at tt, and the DCO buffer 3.11, 2.68 and 3.55 mW. The power row rose from 17.4 to 21.7 mW at tt with that stage. The ilfd and duty benches drive the DCO buffer with the DCO's own swing measured in the same run (1.26, 1.23 and 1.19 V differential peak). The model's cold start locks on tank code 3, 2 and 5 at tt, slow and fast. The loop bench's preset codes are band 53, fine 19 and ILFD code 3 at tt, band 15, fine 15 and code 2 at slow, and band 108, fine 25 and code 5 at fast. In the ten transistor cycles at every corner every feedback count was 10 and the first TDC reading moved the fine code the correcting way. The settling runs locked at cycle 78 at tt (final error 9.1 ps), 70 at slow (13.5 ps) and 76 at fast (5.5 ps) from a 60 ps start.
 
-The whole transistor loop at tt ran with the kit's compatibility mode on commit 08e13ef (`make sim-whole`, 120 cycles from a 60 ps error, schematic with the ILFD core extracted, the loop bench's cells). Its model fit preset band 53, fine code 19 and tank code 4, the same as the loop bench under signoff (fine gain 155.9 kHz). It raised its lock flag at reference cycle 76 after the restart and ended at 0.9 ps with the fine code at 21 of 64, drawing 17.4 mW, in 2521 CPU seconds for the transistor run and 52.6 minutes of wall time for the whole target (doc/plots/lock_transient.png). The former record on the one-coil ILFD of commit 0aaacbb was made without that mode.
+The whole transistor loop at tt last ran on commit 08e13ef, on the ILFD core as it was before the common-gate self-injection stage, with the kit's compatibility mode (`make sim-whole`, 120 cycles from a 60 ps error, schematic with the ILFD core extracted, the loop bench's cells). Its model fit preset band 53, fine code 19 and tank code 4, the same as the loop bench under signoff (fine gain 155.9 kHz). It raised its lock flag at reference cycle 76 after the restart and ended at 0.9 ps with the fine code at 21 of 64, in 2521 CPU seconds for the transistor run and 52.6 minutes of wall time for the whole target (doc/plots/lock_transient.png). The former record on the one-coil ILFD of commit 0aaacbb was made without that mode.
 
 `make crossings` ran every block's shortest bench at the four crossings on schematics with the kit's compatibility mode (commit 08e13ef, 4 workers, 21.3 CPU minutes). Every row was met except ilfd_low with passives low, where the ILFD schematic ran to the top of its bank (code 7, no code held both edges, divided from 2.970 GHz). The schematic carries no wiring inside the core and calibrates about two codes above the extracted core, which the crossings do not run yet. The smallest margins elsewhere were the DCO's overlap at slow-cold (29.8 %), the ILFD schematic at slow-cold (code 4 from 2.910 to 3.060 GHz) and at fast-hot (code 7 from 2.940 GHz), and the TDC's largest step at slow-cold (10.09 ps). The duty cycle stayed within 50.01 to 50.31 %. The drawn core's crossings are in the Layout section, from runs made before the mode was given to commands outside signoff.
 
@@ -270,7 +272,7 @@ The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C,
 
 | pin | direction | level and load | source |
 |---|---|---|---|
-| vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 17.4 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, commit 28d7602, schematic (Results) |
+| vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 21.7 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, clean-clone run of commit 17e8e65, schematic with the ILFD core extracted (Results) |
 | ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges (250 ps in the loop benches). The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; xschem/ref_buffer.sch; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
 | clk_out_p, clk_out_n | output | 1.0 GHz differential, CMOS levels from -0.02 to 1.84 V at tt into 50 fF a side, duty 50.36 %, 3.5 ps from the rising edge of clk_out_p to the falling edge of clk_out_n | specification (50 fF a side); bench/blocks_out_buffer.sp, same run, driven by a 1.2 V peak differential 1 GHz source through 300 ohm a side in place of the ILFD tank |
 
