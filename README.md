@@ -14,7 +14,7 @@ fourclk is a 3.0 GHz all-digital PLL on SKY130 at 1.8 V that makes the 1.0 GHz t
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run` on signoff/fourclk.toml and signoff/ilfd_core.toml, commit 17e8e65, started 19:25 UTC on 2026-12-22). The ILFD core is simulated from its extracted layout in every bench that contains it (ilfd, duty, dco, spur, loop, step and model), and every other block from its schematic. signoff's own table calls a row "met on the schematic" unless all of its blocks are drawn. Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low), and for the ILFD core's own configuration also slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff, 1.71 V, 125 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off. The fourclk configuration ended SIGNOFF OPEN and the ilfd_core configuration SIGNOFF PASS at its five corners.
+The figures below come from one run of `.ci/run` on a clean clone of this tree (`signoff run` on signoff/fourclk.toml and signoff/ilfd_core.toml, commit f34196e, started 07:13 UTC on 2026-12-23). The ILFD core is simulated from its extracted layout in every bench that contains it (ilfd, duty, dco, spur, loop, step and model), and every other block from its schematic. signoff's own table calls a row "met on the schematic" unless all of its blocks are drawn. Corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, 125 C, passives high), fast (ff, 1.89 V, -40 C, passives low), and for the ILFD core's own configuration also slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff, 1.71 V, 125 C, passives low). Every row is met at every corner except the flow rows, whose flow is not built. They stand in signoff/pending with the parts not built yet, and only SIGNOFF PASS is signed off. The fourclk configuration ended SIGNOFF OPEN and the ilfd_core configuration SIGNOFF PASS at its five corners.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The whole transistor loop at tt last ran on commit 08e13ef, on the ILFD core as 
 
 `make crossings` ran every block's shortest bench at the four crossings on schematics with the kit's compatibility mode (commit 08e13ef, 4 workers, 21.3 CPU minutes). Every row was met except ilfd_low with passives low, where the ILFD schematic ran to the top of its bank (code 7, no code held both edges, divided from 2.970 GHz). The schematic carries no wiring inside the core and calibrates about two codes above the extracted core, which the crossings do not run yet. The smallest margins elsewhere were the DCO's overlap at slow-cold (29.8 %), the ILFD schematic at slow-cold (code 4 from 2.910 to 3.060 GHz) and at fast-hot (code 7 from 2.940 GHz), and the TDC's largest step at slow-cold (10.09 ps). The duty cycle stayed within 50.01 to 50.31 %. The drawn core's crossings are in the Layout section, from runs made before the mode was given to commands outside signoff.
 
-CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 1.7, 1.3, 1.7 (its ngspice runs); ilfd 4.0, 3.8, 4.1; ilfd_core 4.3, 4.1, 4.5 and 4.2 at slow_cold and 4.1 at fast_hot; tdc 0.9, 0.9, 1.2; duty 0.5, 0.5, 0.5 and 12.9 for the 30 slow samples (at most 0.5 each); spur 5.5, 5.6, 6.1; model 5.6, 5.2, 5.4; loop 13.7, 13.1, 14.7; step 13.9, 12.9, 13.5; logic 0.8. The fourclk benches took 1386 s of wall time and its faults 587 s, and the ilfd_core benches 250 s and its fault 4 s. The whole `.ci/run`, with its set-up, builds, pytest and both configurations, took 192.0 CPU minutes (11351 s user, 168 s system) and 38.0 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes. An earlier clean-clone run of commit a89f894 ended SIGNOFF FAIL, because other simulations shared the machine and the spur bench at tt ran past its 18-minute limit and the step bench at tt past its 45 minutes.
+CPU of each bench in that run, one thread a run (tt, slow, fast, in minutes): dco 1.8, 1.6, 2.1 (its ngspice runs); ilfd 4.8, 4.7, 4.9; ilfd_core 3.9, 3.7, 4.0 and 3.7 at slow_cold and 3.7 at fast_hot; tdc 1.2, 1.1, 1.3; duty 0.5, 0.6, 0.6 and 14.4 for the 30 slow samples (at most 0.7 each); spur 5.6, 5.2, 6.0; model 5.8, 5.8, 6.0; loop 14.5, 13.5, 15.2; step 15.0, 14.3, 14.6; logic 1.0. The fourclk benches took 1471 s of wall time and its faults 652 s, and the ilfd_core benches 212 s and its fault 4 s. The whole `.ci/run`, with its set-up, builds, pytest and both configurations, took 204.5 CPU minutes (12083 s user, 188 s system) and 40.1 minutes of wall time on 8 cores, against the budget of 400 CPU minutes and 80 minutes. An earlier clean-clone run of commit a89f894 ended SIGNOFF FAIL, because other simulations shared the machine and the spur bench at tt ran past its 18-minute limit and the step bench at tt past its 45 minutes.
 
 ## ILFD
 
@@ -272,7 +272,7 @@ The IP runs from one 1.8 V supply within 5 % (1.71 to 1.89 V) from -40 to 125 C,
 
 | pin | direction | level and load | source |
 |---|---|---|---|
-| vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 21.7 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, clean-clone run of commit 17e8e65, schematic with the ILFD core extracted (Results) |
+| vdd, vss | supply | 1.8 V within 5 %. The analog blocks draw 21.7 mW at tt in the locked loop. | specification; loop bench, ten transistor cycles, clean-clone run of commit f34196e, schematic with the ILFD core extracted (Results) |
 | ref_in | input | 100 MHz from a 50 ohm source, driven 0 to 1.8 V with 200 ps edges (250 ps in the loop benches). The pin sees the input inverter's gates (PMOS 2/0.15 um, NMOS 1/0.15 um) and 10 fF of wire, and the benches add 300 fF of pad. ref_clk follows the source by 168 ps (rising) and 186 ps (falling) at tt. | specification; xschem/ref_buffer.sch; bench/blocks_ref_buffer.sp, `python3 -m measure.blocks --corner tt` on the cells of commit d43391d, schematic |
 | clk_out_p, clk_out_n | output | 1.0 GHz differential, CMOS levels from -0.02 to 1.84 V at tt into 50 fF a side, duty 50.36 %, 3.5 ps from the rising edge of clk_out_p to the falling edge of clk_out_n | specification (50 fF a side); bench/blocks_out_buffer.sp, same run, driven by a 1.2 V peak differential 1 GHz source through 300 ohm a side in place of the ILFD tank |
 
